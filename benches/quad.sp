@@ -1,0 +1,90 @@
+Cutlo quadrature chain at 3142.4 MHz with LO loads
+* ------------------------------------------------------------------------
+* quad.sp   Quadrature chain bench for I/Q error and duty
+* ------------------------------------------------------------------------
+.param vdd=1.2 vdd_osc=1.5 vdd_cml=2.5
+.param fosc=3.1424g
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/div2_cml.spice
+.include ../build/netlist/lo_buffer.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../build/netlist/tspc_div2.spice
+.include ../spice/lo_chain.spice
+
+* ------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------
+vdd      vdd      0  {vdd}
+vcml     vdd_cml  0  {vdd_cml}
+ven      en       0  {vdd}
+
+xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
+
+* ------------------------------------------------------------------------
+* Clock source (stands in for the tank)
+* ------------------------------------------------------------------------
+* 0.6 V differential peak, the least clock the plan allows at the divider,
+* behind 200 ohm differential with 10 fF of wire on each side. The tank
+* centre sits at vdd_osc. This group is the one to replace when the bench
+* is driven by the oscillator itself.
+* The sine starts 1.7 degrees early. A start at zero phase leaves a 10 mV
+* differential step on the AC-coupled clock bases, which decays with their
+* 1.5 ns time constant and reads as 1 degree of I/Q error.
+.param clock_peak=0.3 clock_phase=-1.7
+vckp     ck_src_p  0  sin({vdd_osc} {clock_peak} {fosc} 0 0 {clock_phase})
+vckn     ck_src_n  0  sin({vdd_osc} {clock_peak} {fosc} 0 0 {clock_phase+180})
+rckp     ck_src_p  ckp  100
+rckn     ck_src_n  ckn  100
+xwckp    ckp  0  cparasitic  c=10f
+xwckn    ckn  0  cparasitic  c=10f
+
+* ------------------------------------------------------------------------
+* Chain under test
+* ------------------------------------------------------------------------
+xchain   vdd_cml vdd 0 ckp ckn lo_ip lo_in lo_qp lo_qn div_clk
++        ib_div ib_bufi ib_bufq ib_cvi ib_cvq en  lo_chain
+
+* ------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------
+* Mixer input, 200 fF on each side
+xlip     lo_ip  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
+xlin     lo_in  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
+xlqp     lo_qp  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
+xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
+
+* Feedback divider
+xtspc    vdd 0 div_clk div_out en  tspc_div2
+xwdiv    div_out  0  cparasitic  c=3f
+
+* No initial condition is set on the divider. An .ic on its outputs stops
+* the operating point from converging once the bias cell is in place, and
+* the divider leaves its balanced point within the first clock cycles.
+* A divider that stays balanced gives no crossings, and quad_post.tcl fails.
+
+.control
+set num_threads=1
+tran 2p 7n
+
+* Supply currents
+meas tran i_cml_avg avg i(vcml) from=3n to=7n
+meas tran i_vdd_avg avg i(vdd) from=3n to=7n
+let i_cml_ma = -1e3 * i_cml_avg
+let i_vdd_ma = -1e3 * i_vdd_avg
+print i_cml_ma i_vdd_ma
+
+* LO waveforms for quad_post.tcl
+let lo_i = v(lo_ip) - v(lo_in)
+let lo_q = v(lo_qp) - v(lo_qn)
+set wr_singlescale
+set wr_vecnames
+wrdata quad_lo.txt lo_i lo_q
+.endc
+.end

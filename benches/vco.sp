@@ -1,0 +1,167 @@
+Cutlo oscillator bench: bank sweep over the control window and start-up
+* ------------------------------------------------------------------------
+* vco.sp   Oscillator bank sweep and start-up
+* ------------------------------------------------------------------------
+
+.param vdd=1.2 vdd_osc=1.5 vdd_cml=2.5
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.include ../build/netlist/coil.spice
+.include ../build/netlist/cap_bank.spice
+.include ../build/netlist/varactor.spice
+.include ../build/netlist/vco_core.spice
+.include ../spice/vco.spice
+.include ../spice/tail_codes.spice
+
+* ------------------------------------------------------------------------
+* Sweep state
+* ------------------------------------------------------------------------
+* vtune_point: 0 at 0.3 V, 1 at vdd - 0.3 V, 2 at vmid
+* start_mode:  1 applies the least tail code of the table at any bank code
+.param bank_code   = 0
+.param vtune_point = 0
+.param start_mode  = 0
+.param kick        = 4m
+
+.param vtune_set  = {vtune_point == 2 ? vdd/2 : 0.3 + vtune_point*(vdd - 0.6)}
+.param group      = {floor(bank_code/8)}
+.param tail_table = {(group==0)*tail_group0 + (group==1)*tail_group1 + (group==2)*tail_group2
++                  + (group==3)*tail_group3 + (group==4)*tail_group4 + (group==5)*tail_group5
++                  + (group==6)*tail_group6 + (group==7)*tail_group7}
+.param tail_least = {min(min(min(tail_group0, tail_group1), min(tail_group2, tail_group3)),
++                        min(min(tail_group4, tail_group5), min(tail_group6, tail_group7)))}
+.param tail_code  = {start_mode == 1 ? tail_least : tail_table}
+
+.param bank_bit0 = {floor(bank_code/1)  - 2*floor(bank_code/2)}
+.param bank_bit1 = {floor(bank_code/2)  - 2*floor(bank_code/4)}
+.param bank_bit2 = {floor(bank_code/4)  - 2*floor(bank_code/8)}
+.param bank_bit3 = {floor(bank_code/8)  - 2*floor(bank_code/16)}
+.param bank_bit4 = {floor(bank_code/16) - 2*floor(bank_code/32)}
+.param bank_bit5 = {floor(bank_code/32) - 2*floor(bank_code/64)}
+.param tail_bit0 = {floor(tail_code/1)  - 2*floor(tail_code/2)}
+.param tail_bit1 = {floor(tail_code/2)  - 2*floor(tail_code/4)}
+.param tail_bit2 = {floor(tail_code/4)  - 2*floor(tail_code/8)}
+.param tail_bit3 = {floor(tail_code/8)  - 2*floor(tail_code/16)}
+.param tail_bit4 = {floor(tail_code/16) - 2*floor(tail_code/32)}
+
+* ------------------------------------------------------------------------
+* Supplies and logic
+* ------------------------------------------------------------------------
+vosc  vdd_osc 0 {vdd_osc}
+vlog  vdd     0 {vdd}
+
+* Static control bits through a 1 kohm driver impedance
+ven   en_src  0 {vdd}
+ren   en_src  en 1k
+vb0   b0_src  0 {vdd*bank_bit0}
+vb1   b1_src  0 {vdd*bank_bit1}
+vb2   b2_src  0 {vdd*bank_bit2}
+vb3   b3_src  0 {vdd*bank_bit3}
+vb4   b4_src  0 {vdd*bank_bit4}
+vb5   b5_src  0 {vdd*bank_bit5}
+rb0   b0_src  bank0 1k
+rb1   b1_src  bank1 1k
+rb2   b2_src  bank2 1k
+rb3   b3_src  bank3 1k
+rb4   b4_src  bank4 1k
+rb5   b5_src  bank5 1k
+vt0   t0_src  0 {vdd*tail_bit0}
+vt1   t1_src  0 {vdd*tail_bit1}
+vt2   t2_src  0 {vdd*tail_bit2}
+vt3   t3_src  0 {vdd*tail_bit3}
+vt4   t4_src  0 {vdd*tail_bit4}
+rt0   t0_src  tail0 1k
+rt1   t1_src  tail1 1k
+rt2   t2_src  tail2 1k
+rt3   t3_src  tail3 1k
+rt4   t4_src  tail4 1k
+
+* ------------------------------------------------------------------------
+* Bias stand-in
+* ------------------------------------------------------------------------
+* The varactor gate biases are taken at vmid, vmid + 0.25 V and
+* vmid + 0.5 V of a ladder on vdd.
+vvar0 vvar0 0 {vdd*0.5}
+vvar1 vvar1 0 {vdd*(0.5 + 0.25/1.2)}
+vvar2 vvar2 0 {vdd*(0.5 + 0.5/1.2)}
+
+* iref is vmid across an rppd resistor (6 kohm at tt), sunk by an hv nmos
+* mirror, so it follows supply and sheet resistance as the bias cell does.
+vmid   vmid   0 {vdd/2}
+xrref  vmid   rsense 0 rppd w=1u l=22.9u m=1 b=0
+vsense rsense 0 0
+fref   0      sink_gate vsense 1
+xmsd   sink_gate sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xmso   iref      sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+
+* ------------------------------------------------------------------------
+* Loop filter output
+* ------------------------------------------------------------------------
+* R3 (6 kohm) and C3 (0.5 pF) of the filter
+vtune_src vtune_drive 0 {vtune_set}
+xr3       vtune_drive vtune 0 rppd w=1u l=22.9u m=1 b=0
+xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
+
+* ------------------------------------------------------------------------
+* Oscillator and its load
+* ------------------------------------------------------------------------
+xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
++    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 iref en vco
+
+* Divider and converter inputs, AC coupled, about 30 fF a side
+xcp  tp   load_p cap_cmim w=14u l=14u m=1
+xcn  tn   load_n cap_cmim w=14u l=14u m=1
+xlp  load_p 0 cparasitic C=33f
+xln  load_n 0 cparasitic C=33f
+xrp  load_p 0 0 rppd w=0.5u l=40u m=1 b=0
+xrn  load_n 0 0 rppd w=0.5u l=40u m=1 b=0
+
+* Start kick: a 100 ps current pulse across the tank. 4 mA starts the sweep
+* near its final swing, and the start-up runs use 10 uA (about 1 mV).
+ikick tp tn pulse(0 {kick} 10p 10p 10p 100p 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save tp tn vtune vosc#branch
+
+* Bank sweep at both ends of the control window
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  foreach point 0 1
+    alterparam bank_code = $code
+    alterparam vtune_point = $point
+    reset
+    tran 6p 6n 0 6p
+    let vdiff = v(tp) - v(tn)
+    let control = v(vtune)
+    let supply = -i(vosc)
+    set file = vco_c{$code}_v{$point}.txt
+    wrdata $file vdiff control supply
+    destroy all
+  end
+end
+
+* Start-up from rest at both ends of the bank, on the least tail code
+alterparam kick = 10u
+alterparam vtune_point = 2
+alterparam start_mode = 1
+foreach code 0 63
+  alterparam bank_code = $code
+  reset
+  tran 6p 12n 0 6p
+  let vdiff = v(tp) - v(tn)
+  let control = v(vtune)
+  let supply = -i(vosc)
+  set file = vco_start_c{$code}.txt
+  wrdata $file vdiff control supply
+  destroy all
+end
+.endc
+
+.end

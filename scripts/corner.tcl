@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------
+# corner.tcl   Corner headers for runs outside the sign-off command
+# ------------------------------------------------------------------------
+# The corners are read from the locked limits file, so hand runs and
+# make targets use exactly the corners that sign-off uses.
+namespace eval corner {}
+
+proc corner::read_all {path} {
+    if {![file readable $path]} {
+        error "corner::read_all: no file $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set corners [dict create]
+    foreach block [lrange [split [regsub -all {\[\[corner\]\]} $text "\x01"] "\x01"] 1 end] {
+        # a block ends at the next table
+        set block [lindex [split [regsub {\n\s*\[} $block "\x02"] "\x02"] 0]
+        set entry [dict create res typ cap typ hbt typ]
+        foreach line [split $block "\n"] {
+            set line [string trim [regsub {#.*$} $line ""]]
+            if {$line eq ""} continue
+            if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
+                dict set entry $key $value
+            } elseif {[regexp {^params\s*=\s*\{(.*)\}$} $line -> inner]} {
+                foreach pair [split $inner ","] {
+                    if {![regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $pair -> key value]} {
+                        error "corner::read_all: cannot read '$pair' in $path"
+                    }
+                    dict set entry params $key $value
+                }
+            } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+                dict set entry $key $value
+            } else {
+                error "corner::read_all: cannot read '$line' in $path"
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "corner::read_all: a corner in $path has no $key"
+            }
+        }
+        dict set corners [dict get $entry name] $entry
+    }
+    if {[dict size $corners] == 0} {
+        error "corner::read_all: $path holds no corner"
+    }
+    return $corners
+}
+
+# ------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------
+# The same sections, temperature and parameters as the sign-off header
+proc corner::header {entry} {
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set process [dict get $entry process]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerMOShv.lib mos_$process" \
+        ".lib $models/cornerRES.lib res_[dict get $entry res]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $entry cap]" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $entry hbt]" \
+        ".lib $models/cornerDIO.lib dio_$diode" \
+        ".option seed=1" \
+        ".temp [dict get $entry temp]" \
+        ".param vdd=[dict get $entry vdd]"]
+    if {[dict exists $entry params]} {
+        dict for {name value} [dict get $entry params] {
+            lappend lines ".param $name=$value"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Start-up file with the kit's compiled models, one thread a run
+proc corner::spiceinit {folder} {
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach path [lsort [glob $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] {
+        lappend lines "osdi $path"
+    }
+    file mkdir $folder
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream [join $lines \n]
+    close $stream
+}

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------
+# loop_measure.tcl   Figures of the closed-loop transistor runs
+# ------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval loop_measure {}
+
+# ------------------------------------------------------------------------
+# Divide ratio
+# ------------------------------------------------------------------------
+# Oscillator cycles per divider cycle between the first and the last
+# divider edge given. Each divider edge is placed between the oscillator
+# crossings around it, so a fraction of a cycle counts too.
+proc loop_measure::ratio {oscillator_edges divider_edges} {
+    if {[llength $divider_edges] < 2} {
+        error "loop_measure::ratio: fewer than two divider edges"
+    }
+    set first [loop_measure::edge_index $oscillator_edges [lindex $divider_edges 0]]
+    set last  [loop_measure::edge_index $oscillator_edges [lindex $divider_edges end]]
+    return [expr {($last - $first) / double([llength $divider_edges] - 1)}]
+}
+
+# Fractional position of a time within a list of rising edges
+proc loop_measure::edge_index {edges time} {
+    set count [llength $edges]
+    if {$count < 2 || $time < [lindex $edges 0] || $time > [lindex $edges end]} {
+        error "loop_measure::edge_index: $time lies outside the oscillator's edges"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set upper [lindex $edges $k]
+        if {$time <= $upper} {
+            set lower [lindex $edges [expr {$k - 1}]]
+            return [expr {$k - 1 + ($time - $lower) / ($upper - $lower)}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------
+# Control voltage
+# ------------------------------------------------------------------------
+# Change of the control voltage from the first to the last reference
+# cycle of a run, each taken as its time average so pump ripple cancels.
+proc loop_measure::tune_change {times tune reference_edges} {
+    if {[llength $reference_edges] < 3} {
+        error "loop_measure::tune_change: fewer than three reference edges"
+    }
+    set start [wave::average $times $tune [lindex $reference_edges 0] [lindex $reference_edges 1]]
+    set stop  [wave::average $times $tune [lindex $reference_edges end-1] [lindex $reference_edges end]]
+    return [expr {$stop - $start}]
+}
+
+# Correction in mV from the runs with and without a reference advanced by
+# the step. A reference that leads asks for a higher frequency, so the
+# correction is positive when the control voltage moves the way that
+# raises it (sign of the oscillator gain).
+proc loop_measure::correction_mv {change_step change_plain gain} {
+    if {$gain == 0} {
+        error "loop_measure::correction_mv: the oscillator gain is zero"
+    }
+    set sign [expr {$gain > 0 ? 1.0 : -1.0}]
+    return [expr {1000.0 * $sign * ($change_step - $change_plain)}]
+}
+
+# ------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------
+# supplies is a list of {volts current_column}. ngspice gives a source's
+# current into its positive node, so a supply that delivers power reads
+# negative.
+proc loop_measure::power_mw {columns supplies start stop} {
+    if {[llength $supplies] == 0} {
+        error "loop_measure::power_mw: no supply given"
+    }
+    set times [wave::column $columns time]
+    set total 0.0
+    foreach supply $supplies {
+        lassign $supply volts name
+        set current [wave::average $times [wave::column $columns $name] $start $stop]
+        set total [expr {$total - $volts * $current}]
+    }
+    return [expr {1000.0 * $total}]
+}

@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------------
+# vco_post.tcl   Oscillator range, overlap, swing and gain
+# ------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval vco_post {
+    variable codes        64
+    variable lock_ghz     3.1424
+    variable min_swing    0.4
+    variable min_ratio    0.95
+    variable count_start  2.5e-9
+    variable start_window 4e-9
+    variable start_swing  0.1
+    variable min_cycles   6
+    variable root         [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ------------------------------------------------------------------------
+# One waveform
+# ------------------------------------------------------------------------
+# Frequency, swing and envelope ratio of a differential tank voltage
+# between start and stop. Swing is the differential peak of each cycle,
+# taken between rising zero crossings. A tank that crosses zero fewer
+# than min_cycles times is reported with no frequency.
+proc vco_post::measure {times values start stop} {
+    variable min_cycles
+    lassign [wave::window $times $values $start $stop] inside_times inside_values
+    set edges [wave::crossings $inside_times $inside_values 0.0 rise]
+    if {[llength $edges] <= $min_cycles} {
+        set swing [expr {[wave::peak_to_peak $inside_values] / 2.0}]
+        return [dict create cycles [expr {max(0, [llength $edges] - 1)}] swing $swing]
+    }
+    set swings {}
+    set index 0
+    set count [llength $inside_times]
+    foreach lower [lrange $edges 0 end-1] upper [lrange $edges 1 end] {
+        set low 0.0
+        set high 0.0
+        while {$index < $count && [lindex $inside_times $index] < $lower} {
+            incr index
+        }
+        while {$index < $count && [lindex $inside_times $index] <= $upper} {
+            set value [lindex $inside_values $index]
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+            incr index
+        }
+        lappend swings [expr {($high - $low) / 2.0}]
+    }
+    set first [wave::mean [lrange $swings 0 1]]
+    set last  [wave::mean [lrange $swings end-1 end]]
+    set cycles [expr {[llength $edges] - 1}]
+    set frequency [expr {$cycles / ([lindex $edges end] - [lindex $edges 0])}]
+    return [dict create cycles $cycles frequency $frequency swing $last \
+        ratio [expr {$last / $first}]]
+}
+
+# Reads one run file and measures it over the counting interval
+proc vco_post::point {path start} {
+    set columns [wave::read $path]
+    set times [wave::column $columns time]
+    set stop [lindex $times end]
+    if {$stop <= $start} {
+        error "vco_post::point: $path ends at $stop s, before the counting interval"
+    }
+    set result [vco_post::measure $times [wave::column $columns vdiff] $start $stop]
+    dict set result control [wave::average $times [wave::column $columns control] $start $stop]
+    dict set result supply  [wave::average $times [wave::column $columns supply] $start $stop]
+    return $result
+}
+
+# Empty when the point is accepted, else the reason
+proc vco_post::rejection {result} {
+    variable min_swing
+    return [vco_post::failure $result $min_swing "the tank is not oscillating"]
+}
+
+# Empty when a start-up run from rest has grown to a steady oscillation,
+# else the reason. It runs on the least tail code, so its swing may stay
+# below the sweep's floor, and it must reach 100 times the 1 mV kick.
+proc vco_post::start_failure {result} {
+    variable start_swing
+    return [vco_post::failure $result $start_swing "the tank did not start"]
+}
+
+proc vco_post::failure {result floor stopped} {
+    variable min_ratio
+    if {![dict exists $result frequency]} {
+        return [format "%d cycles, %s" [dict get $result cycles] $stopped]
+    }
+    set swing [dict get $result swing]
+    set ratio [dict get $result ratio]
+    if {$swing < $floor} {
+        return [format "swing %.3f V below %.2f V" $swing $floor]
+    }
+    if {$ratio < $min_ratio} {
+        return [format "envelope ratio %.3f below %.2f, the tank is decaying" $ratio $min_ratio]
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------
+# Sweep figures
+# ------------------------------------------------------------------------
+# points is a dict keyed by code, each a list of two measured points
+# (low and high end of the control window). Returns a dict of figures.
+# Higher codes add capacitance, so code k + 1 lies below code k and the
+# overlap of a pair is the top of code k + 1 less the bottom of code k.
+proc vco_post::ranges {points} {
+    set figures [dict create]
+    set low_all  Inf
+    set high_all -Inf
+    set ranges [dict create]
+    foreach code [lsort -integer [dict keys $points]] {
+        set frequencies {}
+        foreach point [dict get $points $code] {
+            lappend frequencies [dict get $point frequency]
+        }
+        set bottom [tcl::mathfunc::min {*}$frequencies]
+        set top    [tcl::mathfunc::max {*}$frequencies]
+        dict set ranges $code [list $bottom $top]
+        set low_all  [expr {min($low_all, $bottom)}]
+        set high_all [expr {max($high_all, $top)}]
+    }
+    set overlap Inf
+    set worst_pair {}
+    set codes [lsort -integer [dict keys $ranges]]
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        if {$next != $code + 1} {
+            error "vco_post::ranges: code $next follows code $code"
+        }
+        set margin [expr {[lindex [dict get $ranges $next] 1] - [lindex [dict get $ranges $code] 0]}]
+        if {$margin < $overlap} {
+            set overlap $margin
+            set worst_pair $code
+        }
+    }
+    if {$worst_pair eq ""} {
+        error "vco_post::ranges: fewer than two codes"
+    }
+    dict set figures f_low_ghz   [expr {$low_all / 1e9}]
+    dict set figures f_high_ghz  [expr {$high_all / 1e9}]
+    dict set figures overlap_mhz [expr {$overlap / 1e6}]
+    dict set figures overlap_code $worst_pair
+    return $figures
+}
+
+# The code whose window holds the lock frequency with the control voltage
+# nearest mid-window, as the bank search leaves it
+proc vco_post::lock {points target} {
+    set best {}
+    set best_distance Inf
+    foreach code [lsort -integer [dict keys $points]] {
+        lassign [dict get $points $code] low high
+        set f_low  [dict get $low frequency]
+        set f_high [dict get $high frequency]
+        set v_low  [dict get $low control]
+        set v_high [dict get $high control]
+        if {$target < min($f_low, $f_high) || $target > max($f_low, $f_high) || $f_low == $f_high} {
+            continue
+        }
+        set share   [expr {($target - $f_low) / ($f_high - $f_low)}]
+        set control [expr {$v_low + $share * ($v_high - $v_low)}]
+        set distance [expr {abs($control - 0.5 * ($v_low + $v_high))}]
+        if {$distance < $best_distance} {
+            set best_distance $distance
+            set best [dict create code $code control $control \
+                gain  [expr {($f_high - $f_low) / ($v_high - $v_low)}] \
+                swing [expr {0.5 * ([dict get $low swing] + [dict get $high swing])}] \
+                supply [expr {0.5 * ([dict get $low supply] + [dict get $high supply])}]]
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------
+# Tail table
+# ------------------------------------------------------------------------
+# Reads the .param lines of tail_codes.spice into a list of eight codes
+proc vco_post::tail_table {path} {
+    if {![file readable $path]} {
+        error "vco_post::tail_table: no file $path"
+    }
+    set stream [open $path r]
+    set lines [split [read $stream] "\n"]
+    close $stream
+    set table [dict create]
+    foreach line $lines {
+        if {[string match {\**} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\.param\s+tail_group([0-7])\s*=\s*(\d+)\s*(\$.*)?$} $line -> group code]} {
+            error "vco_post::tail_table: cannot read '$line' in $path"
+        }
+        if {$code > 31} {
+            error "vco_post::tail_table: tail code $code of group $group exceeds 31"
+        }
+        dict set table $group $code
+    }
+    set codes {}
+    for {set group 0} {$group < 8} {incr group} {
+        if {![dict exists $table $group]} {
+            error "vco_post::tail_table: no tail code for group $group in $path"
+        }
+        lappend codes [dict get $table $group]
+    }
+    return $codes
+}
+
+proc vco_post::tail_for {table bank} {
+    return [lindex $table [expr {$bank >> 3}]]
+}
+
+# ------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------
+# Prints the figures of one run folder. Returns the list of printed lines.
+proc vco_post::report {folder table_path} {
+    variable codes
+    variable count_start
+    variable start_window
+    variable lock_ghz
+    set lines {}
+    set table [vco_post::tail_table $table_path]
+
+    # sweep points
+    set points [dict create]
+    set reasons {}
+    set swings {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set pair {}
+        foreach point {0 1} {
+            set path [file join $folder vco_c${code}_v${point}.txt]
+            set result [vco_post::point $path $count_start]
+            lappend swings [dict get $result swing]
+            set reason [vco_post::rejection $result]
+            if {$reason ne ""} {
+                lappend reasons [format "code %d at vtune %.3f V: %s" $code [dict get $result control] $reason]
+            }
+            lappend pair $result
+        }
+        dict set points $code $pair
+    }
+    lappend lines [format "amplitude_min_v = %.4f" [tcl::mathfunc::min {*}$swings]]
+    lappend lines [format "amplitude_max_v = %.4f" [tcl::mathfunc::max {*}$swings]]
+
+    # start-up from rest
+    set started 1
+    foreach code [list 0 [expr {$codes - 1}]] {
+        set path [file join $folder vco_start_c${code}.txt]
+        set columns [wave::read $path]
+        set times [wave::column $columns time]
+        set stop [lindex $times end]
+        set result [vco_post::measure $times [wave::column $columns vdiff] \
+            [expr {$stop - $start_window}] $stop]
+        set reason [vco_post::start_failure $result]
+        if {$reason ne ""} {
+            set started 0
+            lappend lines "vco_post: start-up at code $code failed: $reason"
+        }
+    }
+    lappend lines "start_ok = $started"
+
+    if {[llength $reasons] > 0} {
+        foreach reason $reasons {
+            lappend lines "vco_post: rejected $reason"
+        }
+        lappend lines "vco_post: [llength $reasons] points rejected, so no frequency figure is given"
+        return $lines
+    }
+
+    # frequency figures
+    set figures [vco_post::ranges $points]
+    foreach name {f_low_ghz f_high_ghz} {
+        lappend lines [format "%s = %.5f" $name [dict get $figures $name]]
+    }
+    lappend lines [format "overlap_mhz = %.3f" [dict get $figures overlap_mhz]]
+    lappend lines [format "overlap_code = %d" [dict get $figures overlap_code]]
+
+    set lock [vco_post::lock $points [expr {$lock_ghz * 1e9}]]
+    if {$lock eq ""} {
+        lappend lines "vco_post: no code holds $lock_ghz GHz inside the window"
+        return $lines
+    }
+    set code [dict get $lock code]
+    lappend lines "lock_code = $code"
+    lappend lines "tail_lock_code = [vco_post::tail_for $table $code]"
+    lappend lines [format "lock_vtune_v = %.4f" [dict get $lock control]]
+    lappend lines [format "kvco_lock_mhz_per_v = %.2f" [expr {[dict get $lock gain] / 1e6}]]
+    lappend lines [format "amplitude_lock_v = %.4f" [dict get $lock swing]]
+    lappend lines [format "current_lock_ma = %.4f" [expr {[dict get $lock supply] * 1e3}]]
+    return $lines
+}
+
+proc vco_post::main {arguments} {
+    variable root
+    if {[llength $arguments] == 1} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "vco_post: give the run folder or set SIGNOFF_DIR"
+    }
+    foreach line [vco_post::report $folder [file join $root spice tail_codes.spice]] {
+        puts $line
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {vco_post::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------
+# loop_measure.test   Closed-loop figures
+# ------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts loop_measure.tcl]
+
+# Edges of an oscillator with the given period, from time 0
+proc edges {period count {start 0}} {
+    set found {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend found [expr {$start + $k * $period}]
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# Ratio
+# ------------------------------------------------------------------------
+test ratio-1 {thirty-two oscillator cycles per divider cycle} -body {
+    set oscillator [edges 318.2e-12 400]
+    set divider [edges [expr {32 * 318.2e-12}] 10 [expr {3.5 * 318.2e-12}]]
+    format %.4f [loop_measure::ratio $oscillator $divider]
+} -result 32.0000
+
+test ratio-2 {a divide by sixteen is not taken for thirty-two} -body {
+    set oscillator [edges 318.2e-12 400]
+    set divider [edges [expr {16 * 318.2e-12}] 10 [expr {1.25 * 318.2e-12}]]
+    format %.4f [loop_measure::ratio $oscillator $divider]
+} -result 16.0000
+
+test ratio-3 {one slipped cycle shows as a fraction} -body {
+    set oscillator [edges 318.2e-12 400]
+    set divider [list 0.0 [expr {32 * 318.2e-12}] [expr {65 * 318.2e-12}]]
+    format %.2f [loop_measure::ratio $oscillator $divider]
+} -result 32.50
+
+test ratio-4 {a divider edge beyond the oscillator's fails} -body {
+    loop_measure::ratio [edges 1e-9 10] {0 20e-9}
+} -returnCodes error -match glob -result {*outside the oscillator's edges*}
+
+test ratio-5 {one divider edge fails} -body {
+    loop_measure::ratio [edges 1e-9 10] {1e-9}
+} -returnCodes error -match glob -result {*fewer than two divider edges*}
+
+# ------------------------------------------------------------------------
+# Control voltage and correction
+# ------------------------------------------------------------------------
+test tune-1 {a ramp of 1 mV per reference cycle over ten cycles} -body {
+    set times {}
+    set tune {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 1e-10}]
+        lappend times $time
+        lappend tune [expr {0.6 + 1e-3 * $time / 10e-9}]
+    }
+    format %.4f [expr {1000 * [loop_measure::tune_change $times $tune [edges 10e-9 11]]}]
+} -result 9.0000
+
+test tune-2 {ripple inside a cycle cancels} -body {
+    set times {}
+    set tune {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 1e-10}]
+        lappend times $time
+        lappend tune [expr {0.6 + 0.01 * sin(2 * acos(-1) * $time / 10e-9)}]
+    }
+    format %.4f [expr {1000 * [loop_measure::tune_change $times $tune [edges 10e-9 11]]}]
+} -result 0.0000
+
+test correction-1 {sign follows the run with the step} -body {
+    list [loop_measure::correction_mv 0.0031 0.0011 1e8] [loop_measure::correction_mv 0.0011 0.0031 1e8]
+} -result {2.0 -2.0}
+
+test correction-2 {a negative gain turns the sign} -body {
+    loop_measure::correction_mv 0.0031 0.0011 -1e8
+} -result -2.0
+
+test correction-3 {zero gain fails} -body {
+    loop_measure::correction_mv 0.0031 0.0011 0
+} -returnCodes error -match glob -result {*gain is zero*}
+
+# ------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------
+test power-1 {two supplies, delivered current reads negative} -body {
+    set columns [dict create time {0 1 2} i(vdd) {-0.001 -0.001 -0.001} i(vosc) {-0.002 -0.002 -0.002}]
+    format %.3f [loop_measure::power_mw $columns {{1.2 i(vdd)} {1.5 i(vosc)}} 0 2]
+} -result 4.200
+
+test power-2 {a missing supply column fails} -body {
+    set columns [dict create time {0 1 2} i(vdd) {-0.001 -0.001 -0.001}]
+    loop_measure::power_mw $columns {{1.2 i(vdd)} {1.5 i(vosc)}} 0 2
+} -returnCodes error -match glob -result {*no column i(vosc)*}
+
+cleanupTests

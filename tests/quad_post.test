@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------
+# quad_post.test   I/Q error, duty and swing measurement
+# ------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. scripts quad_post.tcl]
+set cases [file join $here cases]
+source $script
+
+# ------------------------------------------------------------------------
+# Synthetic LO waveforms
+# ------------------------------------------------------------------------
+# A limited sine with an offset has the duty asked for, and the middle of
+# its positive half cycle stays where the unshifted sine peaks, so the lag
+# of Q behind I is exactly lag whatever the two duties are.
+proc lo_wave {time period lag duty sharpness} {
+    set pi [expr {acos(-1)}]
+    set offset [expr {sin($pi * ($duty - 0.5))}]
+    set phase [expr {2 * $pi * $time / $period - $lag * $pi / 180.0}]
+    return [expr {0.4 * tanh($sharpness * (sin($phase) + $offset))}]
+}
+
+proc lo_columns {lag duty_i duty_q {step 5e-12} {sharpness 3.0} {stop 7e-9}} {
+    set period 636.46e-12
+    set times {}
+    set i_values {}
+    set q_values {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set time [expr {$k * $step}]
+        lappend times $time
+        lappend i_values [lo_wave $time $period 0 $duty_i $sharpness]
+        lappend q_values [lo_wave $time $period $lag $duty_q $sharpness]
+    }
+    return [dict create time $times lo_i $i_values lo_q $q_values]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc figure {figures name} {
+    format %.3f [dict get $figures $name]
+}
+
+# ------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------
+test quad-known-1 {stored case: Q lags by 91.5 degrees, duties 51 and 49} -body {
+    set figures [quad::measure [wave::read [file join $cases quad_known.txt]]]
+    list [near [dict get $figures iq_error_deg] 1.5 0.01] \
+         [near [dict get $figures duty_i_pct] 51.0 0.01] \
+         [near [dict get $figures duty_q_pct] 49.0 0.01] \
+         [near [dict get $figures lo_freq_mhz] 1571.19 0.05] \
+         [near [dict get $figures swing_i_mv] 796.0 1.0]
+} -result {1 1 1 1 1}
+
+test quad-known-2 {duties in the other order stay with their phases} -body {
+    set figures [quad::measure [lo_columns 90.0 0.49 0.515]]
+    list [near [dict get $figures duty_i_pct] 49.0 0.005] \
+         [near [dict get $figures duty_q_pct] 51.5 0.005] \
+         [near [dict get $figures iq_error_deg] 0.0 0.005]
+} -result {1 1 1}
+
+test quad-sign-1 {Q lagging by less than 90 degrees reads negative} -body {
+    figure [quad::measure [lo_columns 88.0 0.5 0.5]] iq_error_deg
+} -result {-2.000}
+
+test quad-sign-2 {swapped I and Q read 180 degrees off} -body {
+    figure [quad::measure [lo_columns -90.0 0.5 0.5]] iq_error_deg
+} -result {180.000}
+
+test quad-sign-3 {a duty error alone moves no phase} -body {
+    set figures [quad::measure [lo_columns 90.0 0.53 0.5]]
+    list [near [dict get $figures iq_error_deg] 0.0 0.005] [near [dict get $figures duty_i_pct] 53.0 0.005]
+} -result {1 1}
+
+test quad-coarse-1 {plain sine sampled every 20 ps} -body {
+    set figures [quad::measure [lo_columns 90.7 0.5 0.5 20e-12 0.3]]
+    list [near [dict get $figures iq_error_deg] 0.7 0.01] [near [dict get $figures duty_q_pct] 50.0 0.01]
+} -result {1 1}
+
+test quad-swing-1 {swing is the differential peak to peak in mV} -body {
+    set figures [quad::measure [lo_columns 90.0 0.5 0.5 5e-12 30.0]]
+    list [near [dict get $figures swing_i_mv] 800.0 0.5] [near [dict get $figures swing_q_mv] 800.0 0.5]
+} -result {1 1}
+
+# ------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------
+test quad-fail-1 {missing file} -body {
+    quad::main [list [file join $cases quad_no_such_file.txt]]
+} -returnCodes error -match glob -result {*no file*}
+
+test quad-fail-2 {garbled number} -body {
+    quad::main [list [file join $cases quad_garbled.txt]]
+} -returnCodes error -match glob -result {*line 300 holds*}
+
+test quad-fail-3 {no lo_q column} -body {
+    quad::main [list [file join $cases quad_no_q.txt]]
+} -returnCodes error -match glob -result {*no column lo_q*}
+
+test quad-fail-4 {too few cycles} -body {
+    quad::main [list [file join $cases quad_short.txt]]
+} -returnCodes error -match glob -result {*at least 8 needed*}
+
+test quad-fail-5 {a divider that never toggles} -body {
+    set columns [lo_columns 90.0 0.5 0.5]
+    dict set columns lo_i [lrepeat [llength [dict get $columns time]] 0.01]
+    quad::measure $columns
+} -returnCodes error -match glob -result {*0 rising edges of lo_i*}
+
+test quad-fail-6 {a glitch on Q} -body {
+    set columns [lo_columns 90.0 0.5 0.5]
+    set values [dict get $columns lo_q]
+    set index [expr {[llength $values] - 400}]
+    set level [lindex $values $index]
+    lset values $index [expr {-$level}]
+    dict set columns lo_q $values
+    quad::measure $columns
+} -returnCodes error -match glob -result {*edges of lo_q*not 1}
+
+test quad-fail-7 {no file named and no run folder} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {quad::main {}} message]
+    array set ::env $saved
+    list $code $message
+} -result {1 {quad: no wave file given and SIGNOFF_DIR is not set}}
+
+test quad-fail-8 {the command exits non-zero on a bad input} -body {
+    catch {exec [info nameofexecutable] $script [file join $cases quad_garbled.txt]} message options
+    dict get $options -errorcode
+} -match glob -result {CHILDSTATUS * 1}
+
+cleanupTests

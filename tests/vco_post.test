@@ -1,0 +1,259 @@
+# ------------------------------------------------------------------------
+# vco_post.test   Oscillator sweep measurement
+# ------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts vco_post.tcl]
+
+set cases [file join $here cases]
+set table [file join $here .. spice tail_codes.spice]
+
+# ------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------
+# Writes a run file in the wrdata layout of the bench: a sine of the given
+# frequency and differential peak, whose envelope is multiplied by
+# exp(-t/decay), with a constant control voltage and supply current.
+proc write_tank {path frequency swing {control 0.6} {decay Inf} {stop 6e-9} {step 5e-12}} {
+    set stream [open $path w]
+    puts $stream " time            vdiff           control         supply          "
+    set count [expr {int(round($stop / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set value [expr {$swing * exp(-$time / $decay) * sin(6.283185307179586 * $frequency * $time + 0.3)}]
+        puts $stream [format " %.8e  %.8e  %.8e  %.8e " $time $value $control 2.5e-3]
+    }
+    close $stream
+}
+
+proc tank {frequency swing {decay Inf}} {
+    set path [makeFile {} tank.txt]
+    write_tank $path $frequency $swing 0.6 $decay
+    return [vco_post::point $path 2.5e-9]
+}
+
+# A folder of four codes whose ranges step down by 50 MHz and span 60 MHz
+# over the window, so adjacent codes overlap by exactly 10 MHz
+proc write_sweep {folder {broken {}}} {
+    file mkdir $folder
+    for {set code 0} {$code < 4} {incr code} {
+        set bottom [expr {3.25e9 - 0.05e9 * $code}]
+        if {$code == $broken} {
+            write_tank [file join $folder vco_c${code}_v0.txt] $bottom 1.6 0.3 8e-9
+        } else {
+            write_tank [file join $folder vco_c${code}_v0.txt] $bottom 0.62 0.3
+        }
+        write_tank [file join $folder vco_c${code}_v1.txt] [expr {$bottom + 0.06e9}] 0.66 0.9
+    }
+    foreach code {0 3} {
+        write_tank [file join $folder vco_start_c${code}.txt] 3.2e9 0.3 0.6 Inf 12e-9
+    }
+}
+
+proc figure {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)$" $line -> value]} {
+            return $value
+        }
+    }
+    return missing
+}
+
+# ------------------------------------------------------------------------
+# Single points
+# ------------------------------------------------------------------------
+test vco-measure-1 {frequency and swing of a known sine} -body {
+    set result [tank 3.1e9 0.6]
+    list [format %.4f [expr {[dict get $result frequency] / 1e9}]] \
+        [format %.3f [dict get $result swing]] [format %.3f [dict get $result ratio]]
+} -result {3.1000 0.600 1.000}
+
+test vco-measure-2 {swing is the differential peak, not peak to peak} -body {
+    set result [tank 3.3e9 0.45]
+    expr {abs([dict get $result swing] - 0.45) < 0.005}
+} -result 1
+
+test vco-measure-3 {control and supply are averaged over the interval} -body {
+    set result [tank 3.0e9 0.6]
+    list [format %.3f [dict get $result control]] [format %.2e [dict get $result supply]]
+} -result {0.600 2.50e-03}
+
+test vco-accept-1 {a steady tank is accepted} -body {
+    vco_post::rejection [tank 3.1e9 0.6]
+} -result {}
+
+test vco-accept-2 {a decaying tank is rejected} -body {
+    vco_post::rejection [tank 3.1e9 1.2 7.3e-9]
+} -match glob -result {*decaying*}
+
+test vco-accept-3 {a small swing is rejected} -body {
+    vco_post::rejection [tank 3.1e9 0.35]
+} -match glob -result {swing 0.350 V below*}
+
+test vco-accept-4 {a stopped tank is rejected} -body {
+    vco_post::rejection [tank 3.1e9 0.0]
+} -match glob -result {*not oscillating}
+
+test vco-start-1 {a small steady start-up swing counts as started} -body {
+    vco_post::start_failure [tank 3.1e9 0.3]
+} -result {}
+
+test vco-start-2 {a start-up run that stays near the kick fails} -body {
+    vco_post::start_failure [tank 3.1e9 0.02]
+} -match glob -result {swing 0.020 V below*}
+
+test vco-start-3 {a decaying start-up run fails} -body {
+    vco_post::start_failure [tank 3.1e9 1.2 7.3e-9]
+} -match glob -result {*decaying*}
+
+test vco-start-4 {a stopped start-up run fails} -body {
+    vco_post::start_failure [tank 3.1e9 0.0]
+} -match glob -result {*did not start}
+
+test vco-file-1 {a missing file fails} -body {
+    vco_post::point [file join $cases vco_none.txt] 2.5e-9
+} -returnCodes error -match glob -result {*no file*}
+
+test vco-file-2 {a garbled number fails} -body {
+    vco_post::point [file join $cases vco_garbled.txt] 0
+} -returnCodes error -match glob -result {*holds '2.3x000000e-01'*}
+
+test vco-file-3 {a file without the control column fails} -body {
+    vco_post::point [file join $cases vco_no_control.txt] 0
+} -returnCodes error -match glob -result {*no column control*}
+
+# ------------------------------------------------------------------------
+# Worst of the sweep
+# ------------------------------------------------------------------------
+proc pair {bottom top} {
+    list [dict create frequency $bottom control 0.3 swing 0.6 supply 2e-3] \
+        [dict create frequency $top control 0.9 swing 0.6 supply 2e-3]
+}
+
+test vco-ranges-1 {overlap is the top of code k + 1 less the bottom of code k} -body {
+    set figures [vco_post::ranges [dict create 0 [pair 3.30e9 3.36e9] 1 [pair 3.25e9 3.305e9]]]
+    format %.1f [dict get $figures overlap_mhz]
+} -result 5.0
+
+test vco-ranges-2 {a gap gives a negative overlap} -body {
+    set figures [vco_post::ranges [dict create 0 [pair 3.30e9 3.36e9] 1 [pair 3.24e9 3.29e9]]]
+    format %.1f [dict get $figures overlap_mhz]
+} -result -10.0
+
+test vco-ranges-3 {least overlap found at the first pair} -body {
+    set figures [vco_post::ranges [dict create 0 [pair 3.30e9 3.36e9] 1 [pair 3.26e9 3.302e9] 2 [pair 3.20e9 3.28e9]]]
+    list [format %.1f [dict get $figures overlap_mhz]] [dict get $figures overlap_code]
+} -result {2.0 0}
+
+test vco-ranges-4 {least overlap found at the last pair} -body {
+    set figures [vco_post::ranges [dict create 0 [pair 3.30e9 3.36e9] 1 [pair 3.26e9 3.32e9] 2 [pair 3.20e9 3.263e9]]]
+    list [format %.1f [dict get $figures overlap_mhz]] [dict get $figures overlap_code]
+} -result {3.0 1}
+
+test vco-ranges-5 {extremes taken from either end of the bank and window} -body {
+    set forward [vco_post::ranges [dict create 0 [pair 3.40e9 3.46e9] 1 [pair 3.35e9 3.41e9]]]
+    set reverse [vco_post::ranges [dict create 0 [pair 3.46e9 3.40e9] 1 [pair 3.41e9 3.35e9]]]
+    list [dict get $forward f_low_ghz] [dict get $forward f_high_ghz] \
+        [dict get $reverse f_low_ghz] [dict get $reverse f_high_ghz]
+} -result {3.35 3.46 3.35 3.46}
+
+test vco-ranges-6 {a missing code in the sweep fails} -body {
+    vco_post::ranges [dict create 0 [pair 3.30e9 3.36e9] 2 [pair 3.20e9 3.28e9]]
+} -returnCodes error -match glob -result {*code 2 follows code 0*}
+
+test vco-lock-1 {lock code, control voltage and a positive gain} -body {
+    set lock [vco_post::lock [dict create 0 [pair 3.20e9 3.26e9] 1 [pair 3.10e9 3.16e9]] 3.1424e9]
+    list [dict get $lock code] [format %.3f [dict get $lock control]] [format %.1f [expr {[dict get $lock gain] / 1e6}]]
+} -result {1 0.724 100.0}
+
+test vco-lock-2 {a falling tuning curve gives a negative gain} -body {
+    set points [dict create 0 [list [dict create frequency 3.16e9 control 0.3 swing 0.6 supply 2e-3] \
+        [dict create frequency 3.10e9 control 0.9 swing 0.6 supply 2e-3]]]
+    set lock [vco_post::lock $points 3.1424e9]
+    list [format %.3f [dict get $lock control]] [format %.1f [expr {[dict get $lock gain] / 1e6}]]
+} -result {0.476 -100.0}
+
+test vco-lock-3 {the code nearest mid-window is taken} -body {
+    set lock [vco_post::lock [dict create 0 [pair 3.12e9 3.18e9] 1 [pair 3.11e9 3.17e9]] 3.1424e9]
+    dict get $lock code
+} -result 1
+
+# ------------------------------------------------------------------------
+# Tail table
+# ------------------------------------------------------------------------
+test vco-tail-1 {the project table gives eight codes within range} -body {
+    set codes [vco_post::tail_table $table]
+    list [llength $codes] [expr {[tcl::mathfunc::max {*}$codes] <= 31 && [tcl::mathfunc::min {*}$codes] >= 1}]
+} -result {8 1}
+
+test vco-tail-2 {bank[5:3] selects the group} -body {
+    list [vco_post::tail_for {1 2 3 4 5 6 7 8} 0] [vco_post::tail_for {1 2 3 4 5 6 7 8} 7] \
+        [vco_post::tail_for {1 2 3 4 5 6 7 8} 8] [vco_post::tail_for {1 2 3 4 5 6 7 8} 63]
+} -result {1 1 2 8}
+
+test vco-tail-3 {a garbled table fails} -body {
+    vco_post::tail_table [file join $cases vco_tail_garbled.spice]
+} -returnCodes error -match glob -result {*cannot read '.param tail_group1 = twenty'*}
+
+# ------------------------------------------------------------------------
+# Whole run folder
+# ------------------------------------------------------------------------
+test vco-report-1 {figures of a clean sweep} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_clean]
+    write_sweep $folder
+} -body {
+    set lines [vco_post::report $folder $table]
+    list [figure $lines f_low_ghz] [figure $lines f_high_ghz] [figure $lines overlap_mhz] \
+        [figure $lines lock_code] [figure $lines lock_vtune_v] [figure $lines kvco_lock_mhz_per_v] \
+        [figure $lines start_ok]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_clean
+} -result {3.10000 3.31000 10.000 3 0.7240 100.00 1}
+
+test vco-report-2 {a decaying point gives a reason and no frequency figure} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_decaying]
+    write_sweep $folder 2
+} -body {
+    set lines [vco_post::report $folder $table]
+    list [figure $lines f_low_ghz] [figure $lines overlap_mhz] \
+        [llength [lsearch -all -glob $lines {vco_post: rejected code 2 *decaying*}]]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_decaying
+} -result {missing missing 1}
+
+test vco-report-3 {a start-up run that stays at rest clears start_ok} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_no_start]
+    write_sweep $folder
+    write_tank [file join $folder vco_start_c3.txt] 3.2e9 0.001 0.6 Inf 12e-9
+} -body {
+    set lines [vco_post::report $folder $table]
+    list [figure $lines start_ok] [figure $lines f_low_ghz] \
+        [llength [lsearch -all -glob $lines {vco_post: start-up at code 3 failed*}]]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_no_start
+} -result {0 3.10000 1}
+
+test vco-report-4 {a missing run file fails} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_short]
+    write_sweep $folder
+    file delete [file join $folder vco_c1_v1.txt]
+} -body {
+    vco_post::report $folder $table
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_short
+} -returnCodes error -match glob -result {*no file*vco_c1_v1.txt}
+
+cleanupTests
