@@ -85,3 +85,37 @@ proc corner::spiceinit {folder} {
     puts $stream [join $lines \n]
     close $stream
 }
+
+# ------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------
+# A fresh folder with the start-up file, the corner's header and every
+# leaf netlist in one file, as the sign-off command gives a command bench.
+# Returns a dict with folder, header, netlist and the corner's entry.
+proc corner::prepare {root name folder} {
+    set corners [corner::read_all [file join $root signoff cutlo.limits.toml]]
+    if {![dict exists $corners $name]} {
+        error "no corner $name; there are [dict keys $corners]"
+    }
+    set entry [dict get $corners $name]
+    file delete -force $folder
+    file mkdir $folder
+    corner::spiceinit $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set ::env(PDK) ihp-sg13g2
+
+    set header [file join $folder header.spice]
+    set stream [open $header w]
+    puts -nonewline $stream [corner::header $entry]
+    close $stream
+
+    set netlist [file join $folder cells.spice]
+    set stream [open $netlist w]
+    foreach path [lsort [glob [file join $root build netlist *.spice]]] {
+        set input [open $path r]
+        puts $stream [read $input]
+        close $input
+    }
+    close $stream
+    return [dict create folder $folder header $header netlist $netlist entry $entry]
+}

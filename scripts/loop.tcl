@@ -44,31 +44,11 @@ proc loop::setup {argv} {
                 vdd_cml $::env(SIGNOFF_VDD_CML) cycles 10]
         }
         make {
-            set corners [corner::read_all [file join $root signoff cutlo.limits.toml]]
-            if {![dict exists $corners $corner_name]} {
-                error "no corner $corner_name; there are [dict keys $corners]"
-            }
-            set entry [dict get $corners $corner_name]
-            set folder [file join $root build loop $corner_name]
-            file delete -force $folder
-            file mkdir $folder
-            corner::spiceinit $folder
-            set ::env(SPICE_USERINIT_DIR) $folder
-            set ::env(PDK) ihp-sg13g2
-            set header [file join $folder header.spice]
-            set stream [open $header w]
-            puts -nonewline $stream [corner::header $entry]
-            close $stream
-            set netlist [file join $folder cells.spice]
-            set stream [open $netlist w]
-            foreach path [lsort [glob [file join $root build netlist *.spice]]] {
-                set input [open $path r]
-                puts $stream [read $input]
-                close $input
-            }
-            close $stream
+            set prepared [corner::prepare $root $corner_name [file join $root build loop $corner_name]]
+            set entry [dict get $prepared entry]
             set setting [dict create \
-                header $header netlist $netlist folder $folder corner $corner_name \
+                header [dict get $prepared header] netlist [dict get $prepared netlist] \
+                folder [dict get $prepared folder] corner $corner_name \
                 vdd [dict get $entry vdd] vdd_osc [dict get $entry params vdd_osc] \
                 vdd_cml [dict get $entry params vdd_cml] cycles 40]
         }
@@ -211,7 +191,8 @@ proc loop::oscillator_point {code tune} {
         "rtune tune_source vtune 6k" \
         [loop::loads] \
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
-        ".ic v(tp)={vdd_osc+0.05} v(tn)={vdd_osc-0.05}" \
+        "* start kick: 4 mA across the tank for 100 ps" \
+        "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
         ".tran 1p 10n 0 $max_step" \
         [loop::control $name "v(tp) v(tn)"]] \n]
     loop::simulate $name $body
@@ -220,7 +201,9 @@ proc loop::oscillator_point {code tune} {
 }
 
 # Frequency of the tank between start and stop, from rising zero
-# crossings. A tank below 0.4 V differential peak is refused.
+# crossings. The vco bench holds the swing to 0.4 V; here a tank below
+# 0.3 V differential peak is refused as not running, because the search
+# also visits codes far from lock.
 proc loop::tank_frequency {columns plus minus start stop what} {
     set times [wave::column $columns time]
     set tank {}
@@ -233,7 +216,7 @@ proc loop::tank_frequency {columns plus minus start stop what} {
         error "the oscillator ($what) gave [llength $edges] edges from $start to $stop s"
     }
     set amplitude [expr {[wave::peak_to_peak $late_tank] / 2}]
-    if {$amplitude < 0.4} {
+    if {$amplitude < 0.3} {
         error "the oscillator ($what) swings only [format %.3f $amplitude] V"
     }
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]

@@ -18,39 +18,13 @@ namespace eval swap {
 # ------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------
-# Header, start-up file and cell netlist for the corner, laid out as
-# loop::setup does in make mode but in a folder of its own, because
-# loop::setup clears build/loop.
+# Header, start-up file and cell netlist for the corner, in a folder of
+# its own
 proc swap::setup {} {
     variable corner_name
     variable setting
     global root
-    set corners [corner::read_all [file join $root signoff cutlo.limits.toml]]
-    if {![dict exists $corners $corner_name]} {
-        error "no corner $corner_name; there are [dict keys $corners]"
-    }
-    set folder [file join $root build swap $corner_name]
-    file delete -force $folder
-    file mkdir $folder
-    corner::spiceinit $folder
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set ::env(PDK) ihp-sg13g2
-
-    set header [file join $folder header.spice]
-    set stream [open $header w]
-    puts -nonewline $stream [corner::header [dict get $corners $corner_name]]
-    close $stream
-
-    set netlist [file join $folder cells.spice]
-    set stream [open $netlist w]
-    foreach path [lsort [glob [file join $root build netlist *.spice]]] {
-        set input [open $path r]
-        puts $stream [read $input]
-        close $input
-    }
-    close $stream
-
-    set setting [dict create folder $folder header $header netlist $netlist]
+    set setting [corner::prepare $root $corner_name [file join $root build swap $corner_name]]
 }
 
 # ------------------------------------------------------------------------
