@@ -50,9 +50,11 @@ signoff/pending.
      - The Verilog-A oscillator gives a steep limited wave with the bridge
        thresholds on its steep part. Phase error comes from interpolated
        analog crossings.
-     - A settling run with no step reads settle_ps below 0.5 ps (0.116 ps
-       at tt), and halving the maximum step moved it by 0.020 ps. The loop
-       bench's settling run starts with a 100 ps step and is held by the
+     - The loop bench's settling run with no step is held to 0.5 ps by the
+       row settle_quiet_tt (0.018 ps at tt, schematic blocks with the model
+       oscillator and divider). In hand runs of the same deck at tt with
+       nominal oscillator parameters, halving the maximum step moved
+       settle_ps by 0.020 ps. The run with a 100 ps step is held by the
        row lock_settle_tt.
    * - DR-4
      - The bank's low end misses 3.07 GHz at ff, and the search visits

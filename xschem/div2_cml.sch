@@ -385,3 +385,9 @@ T {wire estimates} 1150 1260 0 0 0.2 0.2 {}
 T {vclk sits one Vbe plus 0.26 V below vdd_cml, so the clock pairs stay out of
 saturation at 0.4 V single-ended peak and the tails keep 0.6 V of headroom} 0 1300 0 0 0.2 0.2 {}
 T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd from w and ng} 0 1380 0 0 0.2 0.2 {}
+T {rppd loads, the bias reference's resistor type, so the swing I R holds over corners} 240 -490 0 0 0.2 0.2 {}
+T {clock pairs: four Nx=1 instances a side, so the per-instance area spread averages} 0 -90 0 0 0.2 0.2 {}
+T {latch pairs: four instances a side, as the clock pairs} 1000 -370 0 0 0.2 0.2 {}
+T {0.8 mA latch tail, m=8 of the 100 uA reference, 1 um channel for mirror accuracy} 1040 -120 0 0 0.2 0.2 {}
+T {0.8 mA latch tail, m=8 of the 100 uA reference} 1040 480 0 0 0.2 0.2 {}
+T {0.3 pF coupling, large against the clock pairs' base load} -240 1240 0 0 0.2 0.2 {}

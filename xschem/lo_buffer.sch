@@ -112,3 +112,6 @@ follower shift would put 1.8 V across an off pair transistor at the fast corner}
 T {tail reference and enable} -40 100 0 0 0.4 0.4 {}
 T {MPE and MNE lift the 1.2 V enable to the 2.5 V domain, so MNK can clamp nbias} 600 280 0 0 0.2 0.2 {}
 T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd from w and ng} 0 360 0 0 0.2 0.2 {}
+T {rppd loads near 250 ohm: 1.6 mA gives about 0.4 V a side into 200 fF} 240 -490 0 0 0.2 0.2 {}
+T {four Nx=1 instances a side, so the per-instance area spread averages} 0 -370 0 0 0.2 0.2 {}
+T {1.6 mA tail, m=16 of the 100 uA reference} 40 -100 0 0 0.2 0.2 {}
