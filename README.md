@@ -49,7 +49,7 @@ Every figure below comes from the transistor schematics (xschem netlists with ju
 
 ### 4.1 Blocks
 
-The table below gives the block benches' figures, each from `signoff sim signoff/cutlo.toml BENCH --corner C` on the schematics.
+The table below gives the block benches' figures from the same whole sign-off run, on the schematics.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
@@ -67,20 +67,20 @@ The 1 degree stretch goal for the I/Q error is met at ff only. The oscillator's 
 
 ### 4.2 Closed loop
 
-The table below gives the loop bench (`signoff sim signoff/cutlo.toml loop --corner C`). The settling run uses the behavioural oscillator and divider (model) fitted at the corner, with the PFD, pump, filter and bias as transistors. Ratio, correction and power come from two all-transistor runs of ten reference cycles, started in lock from a preset found by hold-mode runs of the same netlist.
+The table below gives the loop bench from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 91743d2, SIGNOFF OPEN with every miss on the pending list). The settling runs use the behavioural oscillator and divider (model) fitted at the corner, with the PFD, pump, filter and bias as transistors. Ratio, correction and power come from two all-transistor runs of ten reference cycles, started in lock from a preset found by hold-mode runs of the same netlist.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
 | Band code left by the search (hold mode, whole netlist) | | 24 | 11 | 41 |
-| Oscillator gain at that band, fitted (MHz/V) | | 109.9 | 111.7 | 104.9 |
+| Oscillator gain at that band, fitted (MHz/V) | | 109.9 | 111.7 | 104.8 |
 | Preset vtune (V) | | 0.567 | 0.516 | 0.608 |
-| settle_ps, 100 ps step, 2 us (model oscillator and divider) | at most 2 | 0.315 | 0.357 | 0.306 |
-| settle_ps, no step, 1.2 us (model oscillator and divider) | at most 0.5 at tt | 0.018 | 0.056 | 0.015 |
+| settle_ps, 100 ps step, 2 us (model oscillator and divider) | at most 2 | 0.321 | 0.357 | 0.304 |
+| settle_ps, no step, 1.2 us (model oscillator and divider) | at most 0.5 at tt | 0.021 | 0.056 | 0.012 |
 | Divide ratio (all transistors) | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 |
 | Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 15.76 | 14.55 | 16.76 |
 | Power of the analog blocks (mW, all transistors) | at most 30 at tt | 19.16 | 15.54 | 24.05 |
 
-The tt and ff ratios were first printed as 33.18 and 32.82 because the edge at the dividers' enable was counted. They were recomputed from the same runs' waveforms after the edge selection was mended, and the ss run already used the mended script. The tt figure with no step is from the same settling deck run by hand at tt with the fitted gain. The no-step transistor runs drift by 30 to 65 ps over ten cycles from their preset, which the difference of the two runs cancels. The CPU time of each part of the bench is recorded in doc/run_time.md.
+The no-step transistor runs drift by 30 to 65 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench took 2,097 s of CPU at tt in that run, and the CPU time of each part is recorded in doc/run_time.md.
 
 ### 4.3 Not met or not built
 
