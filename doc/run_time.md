@@ -27,3 +27,7 @@ The table below gives the CPU time of one run of each block bench at tt, from `s
 | bias | 8 s | 60 s |
 
 The vco and dividers benches are over the plan's budget, but inside their own time limits in signoff/cutlo.toml.
+
+## 3. Whole sign-off
+
+One whole run of `bash .ci/run` on a fresh clone, with 8 cores and an empty HOME, took 56 minutes: about 2 minutes for the netlists, the oscillator model and the tests, 49 minutes for the benches at every corner (the loop bench at each corner is the longest part, 35 to 38 minutes of CPU), and 6.5 minutes for the planted fault. The loop bench took 2,097 s of CPU at tt, 2,060 s at ss and 2,304 s at ff in that run. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench.
