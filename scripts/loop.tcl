@@ -13,14 +13,12 @@ source [file join $root scripts settle.tcl]
 namespace eval loop {
     variable target      3142.4e6
     variable reference   98.2e6
-    variable divide      32
     variable step        100e-12
     variable max_step    6e-12
     variable settle_length 2e-6
     variable quiet_length  1.2e-6
     variable tails       {}
     variable cpu         0.0
-    variable points      0
 }
 
 # ------------------------------------------------------------------------
@@ -81,7 +79,6 @@ proc loop::get {key} {
 # missing data file stops the bench, since its figures would be void.
 proc loop::simulate {name body} {
     variable cpu
-    variable points
     set folder [loop::get folder]
     set deck [file join $folder $name.sp]
     set stream [open $deck w]
@@ -94,12 +91,10 @@ proc loop::simulate {name body} {
     puts $stream ".end"
     close $stream
     set log [file join $folder $name.log]
-    set started [clock milliseconds]
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b $deck >& $log} message]
     cd $here
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set stream [open $log r]
     set text [read $stream]
     close $stream
@@ -114,8 +109,10 @@ proc loop::simulate {name body} {
     if {![regexp {points\s*=\s*([0-9.e+]+)} $text -> count]} {
         error "ngspice run $name printed no point count; see $log"
     }
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+        error "ngspice run $name printed no analysis time; see $log"
+    }
     set cpu [expr {$cpu + $seconds}]
-    set points [expr {$points + round($count)}]
     return [list $seconds [expr {round($count)}]]
 }
 
@@ -130,6 +127,7 @@ proc loop::control {name vectors} {
         "wrdata $name.txt $vectors" \
         "let points = length(time)" \
         "print points" \
+        "rusage all" \
         "quit" \
         ".endc"] \n]
 }
