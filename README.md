@@ -80,7 +80,7 @@ The table below gives the loop bench from one whole sign-off run (`bash .ci/run`
 | Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 15.76 | 14.55 | 16.76 |
 | Power of the analog blocks (mW, all transistors) | at most 30 at tt | 19.16 | 15.54 | 24.05 |
 
-The no-step transistor runs drift by 30 to 65 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench took 2,097 s of CPU at tt in that run, and the CPU time of each part is recorded in doc/run_time.md.
+The no-step transistor runs drift by 30 to 65 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench took about 2,100 s at tt in that run, and the time of each part is recorded in doc/run_time.md.
 
 ### 4.3 Not met or not built
 

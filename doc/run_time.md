@@ -2,7 +2,7 @@
 
 ## 1. Loop bench
 
-The loop bench was run once at tt with `signoff sim signoff/cutlo.toml loop --corner tt`, one ngspice thread, on the machine that runs CI. The table below gives the CPU time of each part of that run.
+The loop bench was run once at tt with `signoff sim signoff/cutlo.toml loop --corner tt`, one ngspice thread, on the machine that runs CI. The table below gives the time of each part of that run. The settling runs give ngspice's own analysis time, and the other runs the elapsed time of each single-threaded ngspice process, which equals its CPU time on a machine with a free core. The bench now reports ngspice's analysis time for every run.
 
 | Part | Runs | Time points | CPU time |
 |---|---|---|---|
@@ -30,4 +30,4 @@ The vco and dividers benches are over the plan's budget, but inside their own ti
 
 ## 3. Whole sign-off
 
-One whole run of `bash .ci/run` on a fresh clone, with 8 cores and an empty HOME, took 56 minutes: about 2 minutes for the netlists, the oscillator model and the tests, 49 minutes for the benches at every corner (the loop bench at each corner is the longest part, 35 to 38 minutes of CPU), and 6.5 minutes for the planted fault. The loop bench took 2,097 s of CPU at tt, 2,060 s at ss and 2,304 s at ff in that run. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench.
+One whole run of `bash .ci/run` on a fresh clone, with 8 cores and an empty HOME, took 56 minutes: about 2 minutes for the netlists, the oscillator model and the tests, 49 minutes for the benches at every corner (the loop bench at each corner is the longest part, 35 to 38 minutes of CPU), and 6.5 minutes for the planted fault. The loop bench took 2,097 s at tt, 2,060 s at ss and 2,304 s at ff in that run, counted as in section 1 with never more ngspice processes than cores. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench.
