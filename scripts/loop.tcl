@@ -113,7 +113,6 @@ proc loop::simulate {name body} {
         error "ngspice run $name printed no analysis time; see $log"
     }
     set cpu [expr {$cpu + $seconds}]
-    return [list $seconds [expr {round($count)}]]
 }
 
 # Control block that writes the named vectors and counts the time points
@@ -198,16 +197,22 @@ proc loop::oscillator_point {code tune} {
     return [loop::tank_frequency $columns v(tp) v(tn) 6e-9 10e-9 "code $code at $tune V"]
 }
 
+# Differential tank voltage
+proc loop::difference {columns plus minus} {
+    set result {}
+    foreach high [wave::column $columns $plus] low [wave::column $columns $minus] {
+        lappend result [expr {$high - $low}]
+    }
+    return $result
+}
+
 # Frequency of the tank between start and stop, from rising zero
 # crossings. The vco bench holds the swing to 0.4 V; here a tank below
 # 0.3 V differential peak is refused as not running, because the search
 # also visits codes far from lock.
 proc loop::tank_frequency {columns plus minus start stop what} {
     set times [wave::column $columns time]
-    set tank {}
-    foreach high [wave::column $columns $plus] low [wave::column $columns $minus] {
-        lappend tank [expr {$high - $low}]
-    }
+    set tank [loop::difference $columns $plus $minus]
     lassign [wave::window $times $tank $start $stop] late_times late_tank
     set edges [wave::crossings $late_times $late_tank 0 rise]
     if {[llength $edges] < 4} {
@@ -442,10 +447,7 @@ proc loop::main {argv} {
 # Figures of the two transistor runs
 proc loop::report {plain stepped fit first_edge} {
     set times [wave::column $plain time]
-    set tank {}
-    foreach plus [wave::column $plain v(xcutlo.tp)] minus [wave::column $plain v(xcutlo.tn)] {
-        lappend tank [expr {$plus - $minus}]
-    }
+    set tank [loop::difference $plain v(xcutlo.tp) v(xcutlo.tn)]
     set divider [loop::edges_of $plain v(div_out)]
     # edges from the aligned one on, leaving out the one at enable
     set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
