@@ -15,6 +15,8 @@ Cutlo oscillator bench: bank sweep over the control window and start-up
 .include ../build/netlist/cap_bank.spice
 .include ../build/netlist/varactor.spice
 .include ../build/netlist/vco_core.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/div2_cml.spice
 .include ../spice/vco.spice
 .include ../spice/tail_codes.spice
 
@@ -113,13 +115,22 @@ xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
 +    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 iref en vco
 
-* Divider and converter inputs, AC coupled, about 30 fF a side
-xcp  tp   load_p cap_cmim w=14u l=14u m=1
-xcn  tn   load_n cap_cmim w=14u l=14u m=1
-xlp  load_p 0 cparasitic C=33f
-xln  load_n 0 cparasitic C=33f
-xrp  load_p 0 0 rppd w=0.5u l=40u m=1 b=0
-xrn  load_n 0 0 rppd w=0.5u l=40u m=1 b=0
+* The tank's load, as in the whole netlist: 15 fF of wire a side and the
+* quadrature divider's AC-coupled clock inputs, the divider biased by the
+* bias cell and its outputs loaded by 30 fF a side for the LO buffer, the
+* converter and their wires. With the whole LO chain and its mixer loads
+* in its place the swing moved by less than 0.1 mV (tt, bank code 24), at
+* 1.5 times this bench's time.
+xwtp   tp   0  cparasitic C=15f
+xwtn   tn   0  cparasitic C=15f
+vcml   vdd_cml 0 {vdd_cml}
+xbias  vdd 0 en bias_vmid bias_var0 bias_var1 bias_var2 vdd ib_div
++      vdd vdd vdd vdd vdd  bias
+xdiv   vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en  div2_cml
+xwip   div_ip  0  cparasitic C=30f
+xwin   div_in  0  cparasitic C=30f
+xwqp   div_qp  0  cparasitic C=30f
+xwqn   div_qn  0  cparasitic C=30f
 
 * Start kick: a 100 ps current pulse across the tank. 4 mA starts the sweep
 * near its final swing, and the start-up runs use 10 uA (about 1 mV).

@@ -19,7 +19,7 @@ C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=top0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 0 0 0 {name=M0 l=0.13u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 -30 0 1 {name=l3 lab=top0}
-C {lab_pin.sym} 330 0 0 0 {name=l4 lab=bank0}
+C {lab_pin.sym} 330 0 0 0 {name=l4 lab=gate0}
 C {lab_pin.sym} 370 30 0 1 {name=l5 lab=bot0}
 C {lab_pin.sym} 370 0 0 1 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C0b model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 200 220 0 1 {name=l25 lab=tp}
 C {lab_pin.sym} 200 280 0 1 {name=l26 lab=top1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 250 0 0 {name=M1 l=0.13u w=12.8u ng=8 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 220 0 1 {name=l27 lab=top1}
-C {lab_pin.sym} 330 250 0 0 {name=l28 lab=bank1}
+C {lab_pin.sym} 330 250 0 0 {name=l28 lab=gate1}
 C {lab_pin.sym} 370 280 0 1 {name=l29 lab=bot1}
 C {lab_pin.sym} 370 250 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 250 0 0 {name=C1b model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 200 470 0 1 {name=l49 lab=tp}
 C {lab_pin.sym} 200 530 0 1 {name=l50 lab=top2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 500 0 0 {name=M2 l=0.13u w=12.8u ng=8 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 470 0 1 {name=l51 lab=top2}
-C {lab_pin.sym} 330 500 0 0 {name=l52 lab=bank2}
+C {lab_pin.sym} 330 500 0 0 {name=l52 lab=gate2}
 C {lab_pin.sym} 370 530 0 1 {name=l53 lab=bot2}
 C {lab_pin.sym} 370 500 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C2b model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 200 720 0 1 {name=l73 lab=tp}
 C {lab_pin.sym} 200 780 0 1 {name=l74 lab=top3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 750 0 0 {name=M3 l=0.13u w=12.8u ng=8 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 720 0 1 {name=l75 lab=top3}
-C {lab_pin.sym} 330 750 0 0 {name=l76 lab=bank3}
+C {lab_pin.sym} 330 750 0 0 {name=l76 lab=gate3}
 C {lab_pin.sym} 370 780 0 1 {name=l77 lab=bot3}
 C {lab_pin.sym} 370 750 0 1 {name=l78 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 750 0 0 {name=C3b model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 200 970 0 1 {name=l97 lab=tp}
 C {lab_pin.sym} 200 1030 0 1 {name=l98 lab=top4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 1000 0 0 {name=M4 l=0.13u w=12.8u ng=8 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 970 0 1 {name=l99 lab=top4}
-C {lab_pin.sym} 330 1000 0 0 {name=l100 lab=bank4}
+C {lab_pin.sym} 330 1000 0 0 {name=l100 lab=gate4}
 C {lab_pin.sym} 370 1030 0 1 {name=l101 lab=bot4}
 C {lab_pin.sym} 370 1000 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C4b model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 200 1220 0 1 {name=l121 lab=tp}
 C {lab_pin.sym} 200 1280 0 1 {name=l122 lab=top5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 1250 0 0 {name=M5 l=0.13u w=12.8u ng=8 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 1220 0 1 {name=l123 lab=top5}
-C {lab_pin.sym} 330 1250 0 0 {name=l124 lab=bank5}
+C {lab_pin.sym} 330 1250 0 0 {name=l124 lab=gate5}
 C {lab_pin.sym} 370 1280 0 1 {name=l125 lab=bot5}
 C {lab_pin.sym} 370 1250 0 1 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 1250 0 0 {name=C5b model=cap_cmim w=3.4u l=3.4u m=32 spiceprefix=X}
@@ -232,3 +232,25 @@ T {fixed tank capacitance} 1400 -80 0 0 0.4 0.4 {}
 T {An off bit parks its plates at vdd/2 through the divider on bankb, so they swing about vdd/2} 150 -220 0 0 0.3 0.3 {}
 T {and the switch stays below 1.32 V. An on bit pulls them to vss for the full gate drive.} 150 -195 0 0 0.3 0.3 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the PDK model computes them from w and ng.} 150 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 50 0 0 0 {name=R0g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 -30 0 1 {name=l151 lab=bank0}
+C {lab_pin.sym} 50 30 0 1 {name=l152 lab=gate0}
+C {sg13g2_pr/rppd.sym} 50 250 0 0 {name=R1g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 220 0 1 {name=l153 lab=bank1}
+C {lab_pin.sym} 50 280 0 1 {name=l154 lab=gate1}
+C {sg13g2_pr/rppd.sym} 50 500 0 0 {name=R2g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 470 0 1 {name=l155 lab=bank2}
+C {lab_pin.sym} 50 530 0 1 {name=l156 lab=gate2}
+C {sg13g2_pr/rppd.sym} 50 750 0 0 {name=R3g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 720 0 1 {name=l157 lab=bank3}
+C {lab_pin.sym} 50 780 0 1 {name=l158 lab=gate3}
+C {sg13g2_pr/rppd.sym} 50 1000 0 0 {name=R4g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 970 0 1 {name=l159 lab=bank4}
+C {lab_pin.sym} 50 1030 0 1 {name=l160 lab=gate4}
+C {sg13g2_pr/rppd.sym} 50 1250 0 0 {name=R5g w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 50 1220 0 1 {name=l161 lab=bank5}
+C {lab_pin.sym} 50 1280 0 1 {name=l162 lab=gate5}
+T {gate resistor, 21 kohm} -30 -60 0 0 0.4 0.4 {}
+T {R0g to R5g: the switch gate floats at the oscillator frequency and follows the plates, so the on-resistance stays flat} 150 -135 0 0 0.3 0.3 {}
+T {over the cycle whatever drives the pin (tank swing 0.59 V with a gate held by a source, 0.66 V with the resistor, tt, code 24).} 150 -115 0 0 0.3 0.3 {}
+T {The largest gate, about 1 pF, settles through it in about 0.1 us, inside one 1.3 us search trial.} 150 -95 0 0 0.3 0.3 {}

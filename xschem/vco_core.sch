@@ -113,7 +113,7 @@ T {No switch sits in series with the reference, because a 1.2 V gate over nbias 
 T {With en low, MOFF grounds nbias instead. The hv inverter runs on vdd_osc.} 200 385 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l71 lab=em}
-C {lab_pin.sym} 180 700 0 0 {name=l72 lab=tail0}
+C {lab_pin.sym} 180 700 0 0 {name=l72 lab=tgate0}
 C {lab_pin.sym} 220 730 0 1 {name=l73 lab=leg0}
 C {lab_pin.sym} 220 700 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 700 0 0 {name=MT0 l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 370 730 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 370 700 0 1 {name=l78 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MS1 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l79 lab=em}
-C {lab_pin.sym} 480 700 0 0 {name=l80 lab=tail1}
+C {lab_pin.sym} 480 700 0 0 {name=l80 lab=tgate1}
 C {lab_pin.sym} 520 730 0 1 {name=l81 lab=leg1}
 C {lab_pin.sym} 520 700 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 700 0 0 {name=MT1 l=1u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 670 730 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 670 700 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MS2 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 670 0 1 {name=l87 lab=em}
-C {lab_pin.sym} 780 700 0 0 {name=l88 lab=tail2}
+C {lab_pin.sym} 780 700 0 0 {name=l88 lab=tgate2}
 C {lab_pin.sym} 820 730 0 1 {name=l89 lab=leg2}
 C {lab_pin.sym} 820 700 0 1 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 700 0 0 {name=MT2 l=1u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 970 730 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 970 700 0 1 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MS3 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 1 {name=l95 lab=em}
-C {lab_pin.sym} 1080 700 0 0 {name=l96 lab=tail3}
+C {lab_pin.sym} 1080 700 0 0 {name=l96 lab=tgate3}
 C {lab_pin.sym} 1120 730 0 1 {name=l97 lab=leg3}
 C {lab_pin.sym} 1120 700 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 700 0 0 {name=MT3 l=1u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1270 730 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1270 700 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MS4 l=0.13u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l103 lab=em}
-C {lab_pin.sym} 1380 700 0 0 {name=l104 lab=tail4}
+C {lab_pin.sym} 1380 700 0 0 {name=l104 lab=tgate4}
 C {lab_pin.sym} 1420 730 0 1 {name=l105 lab=leg4}
 C {lab_pin.sym} 1420 700 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1550 700 0 0 {name=MT4 l=1u w=2u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
@@ -187,3 +187,20 @@ vco_core.sch   Cross-coupled HBT pair and tail DAC
 ------------------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
 T {cross-coupled pair, four instances a side} 200 -80 0 0 0.4 0.4 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the PDK model computes them from w and ng.} 200 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 200 850 0 0 {name=RS0 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 820 0 1 {name=l121 lab=tail0}
+C {lab_pin.sym} 200 880 0 1 {name=l122 lab=tgate0}
+C {sg13g2_pr/rppd.sym} 500 850 0 0 {name=RS1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 820 0 1 {name=l123 lab=tail1}
+C {lab_pin.sym} 500 880 0 1 {name=l124 lab=tgate1}
+C {sg13g2_pr/rppd.sym} 800 850 0 0 {name=RS2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 820 0 1 {name=l125 lab=tail2}
+C {lab_pin.sym} 800 880 0 1 {name=l126 lab=tgate2}
+C {sg13g2_pr/rppd.sym} 1100 850 0 0 {name=RS3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 820 0 1 {name=l127 lab=tail3}
+C {lab_pin.sym} 1100 880 0 1 {name=l128 lab=tgate3}
+C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=RS4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 820 0 1 {name=l129 lab=tail4}
+C {lab_pin.sym} 1400 880 0 1 {name=l130 lab=tgate4}
+T {RS0 to RS4: 21 kohm in each tail switch gate. The emitter node carries the second harmonic, and a gate held by a source} 200 930 0 0 0.3 0.3 {}
+T {would let the switch current follow it; the resistor lets the gate follow instead, so the tail current does not depend on the logic driving the pin.} 200 955 0 0 0.3 0.3 {}

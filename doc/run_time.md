@@ -16,11 +16,11 @@ The all-transistor deck takes about 20 ms of CPU a time point at tt, with the ma
 
 ## 2. Block benches
 
-The table below gives the CPU time of one run of each block bench at tt, from `signoff sim`.
+The table below gives the CPU time of one run of each block bench at tt, from `signoff sim`. The vco bench was timed again after the quadrature divider replaced its linear stand-in load, from the elapsed time of its single-threaded ngspice process with three corners running at once on 8 cores (the stand-in load took 316 s).
 
 | Bench | CPU time of one run | Plan's budget |
 |---|---|---|
-| vco (128 points and two start-up runs) | 316 s | 240 s |
+| vco (128 points and two start-up runs, the quadrature divider as load) | about 910 s | 240 s |
 | quad, one mismatch sample | 25 s | 30 s |
 | pump | 63 s | 60 s |
 | dividers | 140 s | 60 s |
