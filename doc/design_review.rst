@@ -136,9 +136,16 @@ signoff/pending.
    * - R-3
      - Nothing selects the band-coded tail current, so the swing at the lock
        band can fall to 0.49 V at ss while the quad bench is driven at
-       0.6 V.
+       0.6 V. Held: the whole netlist gave 0.553 V at ss in lock-band hold
+       runs while the vco bench, on a stand-in load, read 0.627 V.
      - major
      - The TAIL code is a table of bank[5:3] (spice/tail_codes.spice) that
-       the logic will apply. The vco and loop benches use it.
+       the logic will apply. The vco and loop benches use it. The switch
+       gates of the bank and the tail sit behind resistors, so the swing
+       does not depend on what drives them, and the vco bench loads the
+       tank with the quadrature divider itself.
      - The vco bench prints the lock band's amplitude, held by the row
-       amplitude_lock to 0.6 V.
+       amplitude_lock to 0.6 V; the loop bench prints the least swing in
+       its all-transistor run in lock, held by amplitude_lock_loop to
+       0.6 V at every corner. The quad bench is driven at that 0.6 V floor,
+       which gave a wider I/Q error spread at ff than the 0.72 V swing there.

@@ -184,8 +184,14 @@ proc loop::oscillator_point {code tune} {
         [loop::bits tail [loop::tail $code] 5] \
         "* dividers enabled after the operating point, as the sequencer does" \
         "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "* R3 and C3 of the loop filter (sizes of xschem/loop_filter.sch), so" \
+        "* vtune sees the filter's impedance as on the chip, and the tank" \
+        "* wires of spice/cutlo.spice" \
         "vtune tune_source 0 $tune" \
-        "rtune tune_source vtune 6k" \
+        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" \
+        "xc3 vtune 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1" \
+        "xwire_tp tp 0 cparasitic C=15f" \
+        "xwire_tn tn 0 cparasitic C=15f" \
         [loop::loads] \
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         "* start kick: 4 mA across the tank for 100 ps" \
@@ -464,6 +470,7 @@ proc loop::report {plain stepped fit first_edge} {
         [list [loop::get vdd] i(vdd)] [list [loop::get vdd_osc] i(vosc)] [list [loop::get vdd_cml] i(vcml)]] \
         [lindex $reference_edges 0] [lindex $reference_edges end]]
     set errors [phase::pair $reference_edges $divider]
+    set swing [loop_measure::least_swing $times $tank $reference_edges]
 
     puts [format "ratio = %.4f" $ratio]
     puts [format "correction_mv = %.4f" $correction]
@@ -472,6 +479,7 @@ proc loop::report {plain stepped fit first_edge} {
     puts [format "phase_start_ps = %.2f" [lindex $errors 1]]
     puts [format "phase_end_ps = %.2f" [lindex $errors end]]
     puts [format "power_mw = %.3f" $power]
+    puts [format "tank_lock_v = %.4f" $swing]
     puts [format "transistor_points = %d" [llength $times]]
 }
 

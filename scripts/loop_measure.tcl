@@ -80,3 +80,24 @@ proc loop_measure::power_mw {columns supplies start stop} {
     }
     return [expr {1000.0 * $total}]
 }
+
+# ------------------------------------------------------------------------
+# Tank swing
+# ------------------------------------------------------------------------
+# Least swing of the differential tank voltage over the reference cycles
+# between the edges given: half the peak-to-peak of each cycle, the least
+# of them. This is the clock that the quadrature divider gets in lock.
+proc loop_measure::least_swing {times tank reference_edges} {
+    if {[llength $reference_edges] < 2} {
+        error "loop_measure::least_swing: fewer than two reference edges"
+    }
+    set least {}
+    foreach start [lrange $reference_edges 0 end-1] stop [lrange $reference_edges 1 end] {
+        lassign [wave::window $times $tank $start $stop] cycle_times cycle_tank
+        set swing [expr {[wave::peak_to_peak $cycle_tank] / 2.0}]
+        if {$least eq "" || $swing < $least} {
+            set least $swing
+        }
+    }
+    return $least
+}

@@ -93,4 +93,45 @@ test power-2 {a missing supply column fails} -body {
     loop_measure::power_mw $columns {{1.2 i(vdd)} {1.5 i(vosc)}} 0 2
 } -returnCodes error -match glob -result {*no column i(vosc)*}
 
+# ------------------------------------------------------------------------
+# Tank swing
+# ------------------------------------------------------------------------
+# A 3.1424 GHz tank wave sampled at 4 ps whose amplitude is first and
+# second for the first and last five of ten 10 ns reference cycles
+proc tank {first second} {
+    set times {}
+    set tank {}
+    for {set k 0} {$k <= 25000} {incr k} {
+        set time [expr {$k * 4e-12}]
+        set amplitude [expr {$time < 50e-9 ? $first : $second}]
+        lappend times $time
+        lappend tank [expr {$amplitude * sin(2 * acos(-1) * 3.1424e9 * $time)}]
+    }
+    return [list $times $tank]
+}
+
+test swing-1 {half the peak-to-peak, the least cycle, falling swing} -body {
+    lassign [tank 0.70 0.62] times values
+    format %.3f [loop_measure::least_swing $times $values [edges 10e-9 11]]
+} -result 0.620
+
+test swing-2 {the least cycle, rising swing} -body {
+    lassign [tank 0.62 0.70] times values
+    format %.3f [loop_measure::least_swing $times $values [edges 10e-9 11]]
+} -result 0.620
+
+test swing-3 {one reference edge fails} -body {
+    lassign [tank 0.62 0.70] times values
+    loop_measure::least_swing $times $values {10e-9}
+} -returnCodes error -match glob -result {*fewer than two reference edges*}
+
+test swing-4 {a cycle beyond the samples fails} -body {
+    lassign [tank 0.62 0.70] times values
+    loop_measure::least_swing $times $values {90e-9 100e-9 110e-9}
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test swing-5 {a garbled sample fails} -body {
+    loop_measure::least_swing {0 1e-9 2e-9 3e-9} {0.1 0.2 nonsense 0.3} {0 3e-9}
+} -returnCodes error -match glob -result {*expected floating-point number*}
+
 cleanupTests
