@@ -17,7 +17,7 @@ The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master
              +---- div_out <-- tspc_div8 <-- tspc_div2 <--------------------------+
 ```
 
-The varactor is three AC-coupled sg13_lv_nmos pairs whose gates sit at staggered biases (vvar0 to vvar2), so their C-V transitions overlap across the control window and the oscillator gain stays flat. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. The tail current of the oscillator is chosen per bank group from the table in spice/tail_codes.spice.
+The varactor is three AC-coupled sg13_lv_nmos pairs whose gates sit at staggered biases (vvar0 to vvar2), so their C-V transitions overlap across the control window and the oscillator gain stays flat. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. The tail current of the oscillator is chosen per bank group from the table in spice/tail_codes.spice. The gates of the cap-bank and tail switches sit behind resistors, so the tank swing does not depend on the logic that drives those pins.
 
 ## 2. Tools
 
@@ -49,38 +49,40 @@ Every figure below comes from the transistor schematics (xschem netlists with ju
 
 ### 4.1 Blocks
 
-The table below gives the block benches' figures from the same whole sign-off run, on the schematics.
+The table below gives the block benches' figures from one whole sign-off run (`bash .ci/run` on a fresh clone of commit aca8506, with an empty HOME; SIGNOFF OPEN with every miss on the pending list), on the schematics.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | at most 3.07 | 2.827 | 2.696 | 2.972 |
-| Highest oscillator frequency (GHz) | at least 3.22 | 3.456 | 3.317 | 3.606 |
-| Least overlap of adjacent codes (MHz) | at least 0 | 39.4 | 32.2 | 47.0 |
-| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.685 | 0.627 | 0.830 |
+| Lowest oscillator frequency (GHz) | at most 3.07 | 2.814 | 2.682 | 2.959 |
+| Highest oscillator frequency (GHz) | at least 3.22 | 3.432 | 3.292 | 3.582 |
+| Least overlap of adjacent codes (MHz) | at least 0 | 38.1 | 31.2 | 45.0 |
+| Tank swing at the lock code, vco bench (V, differential peak) | at least 0.6 | 0.654 | 0.677 | 0.846 |
 | I/Q error, mean and 3 sigma of 30 samples (deg) | within 2 | -0.97 to 1.08 | -1.14 to 1.39 | -0.81 to 0.85 |
 | Duty cycle of I, 30 samples (%) | 48 to 52 | 49.71 to 50.26 | 49.56 to 50.42 | 49.82 to 50.17 |
-| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.67 to 50.32 | 49.50 to 50.51 | 49.79 to 50.21 |
+| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.67 to 50.33 | 49.50 to 50.51 | 49.79 to 50.21 |
 | Icp R1 (V) | 2.024 to 2.376 | 2.211 | 2.102 | 2.319 |
 | Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 |
 
-The 1 degree stretch goal for the I/Q error is met at ff only. The oscillator's gain at the lock code is 104 MHz/V at tt (window average) and its current there is 2.23 mA from 1.5 V.
+The vco bench loads the tank with the quadrature divider itself, as the whole netlist does, and the swing at the lock code is read there. The quad bench drives the divider with the least clock that the swing rows allow, 0.6 V differential peak, at every corner. The 1 degree stretch goal for the I/Q error is met at ff only. The oscillator's gain at the lock code is 104 MHz/V at tt (window average) and its current there is 2.23 mA from 1.5 V.
 
 ### 4.2 Closed loop
 
-The table below gives the loop bench from one whole sign-off run (`bash .ci/run` on a fresh clone of commit 91743d2, SIGNOFF OPEN with every miss on the pending list). The settling runs use the behavioural oscillator and divider (model) fitted at the corner, with the PFD, pump, filter and bias as transistors. Ratio, correction and power come from two all-transistor runs of ten reference cycles, started in lock from a preset found by hold-mode runs of the same netlist.
+The table below gives the loop bench from the same run. The settling runs use the behavioural oscillator and divider (model) fitted at the corner, with the PFD, pump, filter and bias as transistors. Ratio, correction, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock from a preset found by hold-mode runs of the same netlist.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Band code left by the search (hold mode, whole netlist) | | 24 | 11 | 41 |
-| Oscillator gain at that band, fitted (MHz/V) | | 109.9 | 111.7 | 104.8 |
-| Preset vtune (V) | | 0.567 | 0.516 | 0.608 |
-| settle_ps, 100 ps step, 2 us (model oscillator and divider) | at most 2 | 0.321 | 0.357 | 0.304 |
-| settle_ps, no step, 1.2 us (model oscillator and divider) | at most 0.5 at tt | 0.021 | 0.056 | 0.012 |
+| Band code left by the search (hold mode, whole netlist) | | 24 | 9 | 41 |
+| Tail code of that band | | 17 | 21 | 18 |
+| Oscillator gain at that band, fitted (MHz/V) | | 107.5 | 108.9 | 100.0 |
+| Preset vtune (V) | | 0.588 | 0.477 | 0.584 |
+| settle_ps, 100 ps step, 2 us (model oscillator and divider) | at most 2 | 0.337 | 0.355 | 0.302 |
+| settle_ps, no step, 1.2 us (model oscillator and divider) | at most 0.5 at tt | 0.008 | 0.037 | 0.057 |
 | Divide ratio (all transistors) | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 15.76 | 14.55 | 16.76 |
-| Power of the analog blocks (mW, all transistors) | at most 30 at tt | 19.16 | 15.54 | 24.05 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 14.50 | 12.71 | 13.49 |
+| Least tank swing in lock (V, differential peak, all transistors) | at least 0.6 | 0.657 | 0.672 | 0.844 |
+| Power of the analog blocks (mW, all transistors) | at most 30 at tt | 19.16 | 15.83 | 24.31 |
 
-The no-step transistor runs drift by 30 to 65 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench took about 2,100 s at tt in that run, and the time of each part is recorded in doc/run_time.md.
+At ss the whole netlist ran 0.1 MHz below 3142.4 MHz at mid-supply on code 10, the code that the block search left, so the bench stepped to code 9, as the search on the chip would. The no-step transistor runs drift by 6 to 40 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench counted 1,566 s of ngspice analysis time at tt in that run, and the time of each part is recorded in doc/run_time.md.
 
 ### 4.3 Not met or not built
 

@@ -30,4 +30,4 @@ The vco and dividers benches are over the plan's budget, but inside their own ti
 
 ## 3. Whole sign-off
 
-One whole run of `bash .ci/run` on a fresh clone, with 8 cores and an empty HOME, took 56 minutes: about 2 minutes for the netlists, the oscillator model and the tests, 49 minutes for the benches at every corner (the loop bench at each corner is the longest part, 35 to 38 minutes of CPU), and 6.5 minutes for the planted fault. The loop bench took 2,097 s at tt, 2,060 s at ss and 2,304 s at ff in that run, counted as in section 1 with never more ngspice processes than cores. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench.
+One whole run of `bash .ci/run` on a fresh clone of commit aca8506, with 8 cores and an empty HOME, took 52 minutes (3,133 s): under a minute for the netlists, the oscillator model and the tests, 38 minutes for the benches at every corner (2,294 s; the loop bench at each corner is the longest part), and 14 minutes for the planted fault (833 s), which runs the vco bench at the three corners with the quadrature divider as its load. The loop bench's own count of ngspice analysis time (loop_cpu_s) was 1,566 s at tt, 1,806 s at ss and 1,764 s at ff in that run. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench and the vco bench.
