@@ -34,10 +34,10 @@ xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib
 * on each side. 0.6 V is the least clock that the rows amplitude_lock (vco
 * bench) and amplitude_lock_loop (whole netlist in lock) allow at every
 * corner, and the least clock is the case to judge: at ff, 30 mismatch
-* samples driven at 0.72 V (about the swing there) gave I/Q errors from
-* -0.75 to 0.79 degree (mean and 3 sigma), against -0.81 to 0.85 degree
-* at 0.6 V (signoff sim with --at clock_peak=0.36, schematic). The tank
-* centre sits at vdd_osc.
+* samples driven at 0.72 V (about the swing there; signoff sim with
+* --at clock_peak=0.36) gave I/Q errors from -0.75 to 0.79 degree (mean
+* and 3 sigma), against -0.81 to 0.85 degree at 0.6 V in the whole
+* sign-off run, both on the schematics. The tank centre sits at vdd_osc.
 * The sine starts 1.7 degrees early. A start at zero phase leaves a 10 mV
 * differential step on the AC-coupled clock bases, which decays with their
 * 1.5 ns time constant and reads as 1 degree of I/Q error.

@@ -137,7 +137,8 @@ signoff/pending.
      - Nothing selects the band-coded tail current, so the swing at the lock
        band can fall to 0.49 V at ss while the quad bench is driven at
        0.6 V. Held: the whole netlist gave 0.553 V at ss in lock-band hold
-       runs while the vco bench, on a stand-in load, read 0.627 V.
+       runs while the vco bench, on a stand-in load, read 0.627 V (both on
+       the schematics).
      - major
      - The TAIL code is a table of bank[5:3] (spice/tail_codes.spice) that
        the logic will apply. The vco and loop benches use it. The switch
@@ -148,4 +149,5 @@ signoff/pending.
        amplitude_lock to 0.6 V; the loop bench prints the least swing in
        its all-transistor run in lock, held by amplitude_lock_loop to
        0.6 V at every corner. The quad bench is driven at that 0.6 V floor,
-       which gave a wider I/Q error spread at ff than the 0.72 V swing there.
+       which gave a wider I/Q error spread at ff than the 0.72 V swing there
+       (30 mismatch samples each, quad bench, schematic).

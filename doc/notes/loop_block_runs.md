@@ -1,5 +1,7 @@
 # Loop bench: block runs above the whole netlist
 
+Every figure in this note comes from single ngspice runs of the loop bench's decks on the schematic netlists.
+
 ## 1. Failure
 
 At ss the loop bench's bank search on the oscillator block left code 12, and the hold-mode runs of the whole netlist then ran below 3142.4 MHz at mid-supply on codes 12, 11 and 10, so the bench stepped down three codes to 9, the last step it allows before it stops. At code 10 the block run gave 3167.5 MHz and the whole netlist 3142.3 MHz (ss, vtune at mid-supply, one run each).

@@ -1,5 +1,7 @@
 # Switch gates of the oscillator
 
+Every figure in this note comes from single ngspice runs of the schematic netlists, named where they are given.
+
 ## Failure
 
 Hold-mode runs of the whole netlist (one 26 ns run at each corner on the bank code that the loop bench's search had left, tail codes of the table then in use) gave a tank swing of 0.593 V differential peak at tt (code 24) and 0.553 V at ss (code 11). The vco bench gave 0.685 V and 0.627 V at its lock codes, and the row amplitude_lock read the vco bench, so it was met while the divider's clock on the chip was below the 0.6 V that the plan allows it.
