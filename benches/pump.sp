@@ -56,12 +56,11 @@ Vr1_m    r1_m    0     {vdd/2 - 0.05}
 * Ripple at lock
 * ------------------------------------------------------------------------
 * ref and div in phase with 50 ps edges behind 100 ohm. hold is released
-* one reference cycle before the first edge, so the filter starts at vmid.
-* The detector is powered up during hold, because its latches have no
-* unique DC state and the operating point fails at ss and -40 C.
+* and the detector enabled one reference cycle before the first edge, so
+* the filter starts at vmid.
 Vbias_l  vdd     vdd_bl  0
 Vcp_l    vdd     vdd_cl  0
-Vpfd_l   vdd_pl  0       pwl(0 0 1n {vdd})
+Vpfd_l   vdd_pl  0       {vdd}
 Xbias_l  vdd_bl 0 vdd vmid_l t0 t1 t2 m1 m2 m3 m4 m5 m6 iref_l bias
 
 Vref     ref_d   0  pulse(0 {vdd} {2*tref} 50p 50p {tref/2 - 50p} {tref})
@@ -70,8 +69,10 @@ Rref     ref_d   ref   100
 Rdiv     div_d   div   100
 Vhold    hold_d  0  pwl(0 {vdd} {tref} {vdd} {tref + 50p} 0)
 Rhold    hold_d  hold  1k
+Ven      en_d    0  pwl(0 0 {tref} 0 {tref + 50p} {vdd})
+Ren      en_d    en    1k
 
-Xpfd     vdd_pl 0 ref div up upb dn dnb pfd
+Xpfd     vdd_pl 0 ref div en up upb dn dnb pfd
 Xcp_l    vdd_cl 0 up upb dn dnb out vmid_l hold vdd 0 iref_l cp
 Vin      out     in    0
 Xlf      0 in vtune loop_filter

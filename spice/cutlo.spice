@@ -5,7 +5,7 @@
 * spice/lo_chain.spice, included by the deck.
 
 .subckt cutlo vdd vdd_osc vdd_cml vss ref_in lo_ip lo_in lo_qp lo_qn div_out
-+ en_bias en_osc en_div hold bank0 bank1 bank2 bank3 bank4 bank5
++ en_bias en_osc en_div hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5
 + tail0 tail1 tail2 tail3 tail4 icp0 icp1
 
 * bias and references
@@ -26,7 +26,7 @@ xdiv2   vdd vss div_clk div_half en_div  tspc_div2
 xdiv8   vdd vss div_half div_out en_div  tspc_div8
 
 * detector, pump and filter
-xpfd    vdd vss ref_in div_out up upb dn dnb  pfd
+xpfd    vdd vss ref_in div_out en_pfd up upb dn dnb  pfd
 xcp     vdd vss up upb dn dnb cp_out vmid hold icp0 icp1 ib_cp  cp
 xlf     vss cp_out vtune  loop_filter
 

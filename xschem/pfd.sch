@@ -11,6 +11,7 @@ C {iopin.sym} 0 -460 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} 0 -430 0 0 {name=p_vss lab=vss}
 C {ipin.sym} 0 -400 0 0 {name=p_ref lab=ref}
 C {ipin.sym} 0 -370 0 0 {name=p_div lab=div}
+C {ipin.sym} 0 -220 0 0 {name=p_en lab=en}
 C {opin.sym} 0 -340 0 0 {name=p_up lab=up}
 C {opin.sym} 0 -310 0 0 {name=p_upb lab=upb}
 C {opin.sym} 0 -280 0 0 {name=p_dn lab=dn}
@@ -276,9 +277,8 @@ C {sg13g2_pr/cap_cpara.sym} 1160 1220 0 0 {name=Cd5 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1160 1190 0 1 {name=l183 lab=dnb}
 C {lab_pin.sym} 1160 1250 0 1 {name=l184 lab=vss}
 T {wire estimate} 1180 1210 0 0 0.2 0.2 {}
-T {reset NOR} -20 1400 0 0 0.25 0.25 {}
-T {The NOR pull-up width sets the minimum UP and DN pulse
-(about 200 ps at tt), which keeps the pump out of its dead zone.} 400 1400 0 0 0.2 0.2 {}
+T {reset request NOR} -20 1400 0 0 0.25 0.25 {}
+
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M41 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} -20 1440 0 0 {name=l186 lab=ub}
@@ -287,19 +287,89 @@ C {lab_pin.sym} 20 1440 0 1 {name=l188 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M42 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l189 lab=rs}
 C {lab_pin.sym} -20 1600 0 0 {name=l190 lab=db}
-C {lab_pin.sym} 20 1630 0 1 {name=l191 lab=rst}
+C {lab_pin.sym} 20 1630 0 1 {name=l191 lab=rq}
 C {lab_pin.sym} 20 1600 0 1 {name=l192 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l193 lab=rst}
+C {lab_pin.sym} 20 1730 0 1 {name=l193 lab=rq}
 C {lab_pin.sym} -20 1760 0 0 {name=l194 lab=ub}
 C {lab_pin.sym} 20 1790 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1760 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 1730 0 1 {name=l197 lab=rst}
+C {lab_pin.sym} 180 1730 0 1 {name=l197 lab=rq}
 C {lab_pin.sym} 140 1760 0 0 {name=l198 lab=db}
 C {lab_pin.sym} 180 1790 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 180 1760 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 1960 0 0 {name=Cr0 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 360 1930 0 1 {name=l201 lab=rst}
+C {lab_pin.sym} 360 1930 0 1 {name=l201 lab=rq}
 C {lab_pin.sym} 360 1990 0 1 {name=l202 lab=vss}
 T {wire estimate} 380 1950 0 0 0.2 0.2 {}
+T {reset delay and enable} 600 1400 0 0 0.25 0.25 {}
+T {Three inverters after the NOR stretch the shortest up and dn pulse, so
+both pump switches turn fully on at zero phase error. en low holds
+rst high, which clears both latches whatever ref and div do.} 600 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1440 0 0 {name=M45 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1410 0 1 {name=lr1 lab=vdd}
+C {lab_pin.sym} 600 1440 0 0 {name=lr2 lab=rq}
+C {lab_pin.sym} 640 1470 0 1 {name=lr3 lab=rqb}
+C {lab_pin.sym} 640 1440 0 1 {name=lr4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1600 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=lr5 lab=rqb}
+C {lab_pin.sym} 600 1600 0 0 {name=lr6 lab=rq}
+C {lab_pin.sym} 640 1630 0 1 {name=lr7 lab=vss}
+C {lab_pin.sym} 640 1600 0 1 {name=lr8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1440 0 0 {name=M47 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1410 0 1 {name=lr9 lab=vdd}
+C {lab_pin.sym} 760 1440 0 0 {name=lr10 lab=rqb}
+C {lab_pin.sym} 800 1470 0 1 {name=lr11 lab=rqd}
+C {lab_pin.sym} 800 1440 0 1 {name=lr12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1600 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=lr13 lab=rqd}
+C {lab_pin.sym} 760 1600 0 0 {name=lr14 lab=rqb}
+C {lab_pin.sym} 800 1630 0 1 {name=lr15 lab=vss}
+C {lab_pin.sym} 800 1600 0 1 {name=lr16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1440 0 0 {name=M49 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1410 0 1 {name=lr17 lab=vdd}
+C {lab_pin.sym} 920 1440 0 0 {name=lr18 lab=rqd}
+C {lab_pin.sym} 960 1470 0 1 {name=lr19 lab=rqdb}
+C {lab_pin.sym} 960 1440 0 1 {name=lr20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1600 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1570 0 1 {name=lr21 lab=rqdb}
+C {lab_pin.sym} 920 1600 0 0 {name=lr22 lab=rqd}
+C {lab_pin.sym} 960 1630 0 1 {name=lr23 lab=vss}
+C {lab_pin.sym} 960 1600 0 1 {name=lr24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1440 0 0 {name=M51 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1410 0 1 {name=lr25 lab=vdd}
+C {lab_pin.sym} 1080 1440 0 0 {name=lr26 lab=rqdb}
+C {lab_pin.sym} 1120 1470 0 1 {name=lr27 lab=rst}
+C {lab_pin.sym} 1120 1440 0 1 {name=lr28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1440 0 0 {name=M52 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1410 0 1 {name=lr29 lab=vdd}
+C {lab_pin.sym} 1240 1440 0 0 {name=lr30 lab=en}
+C {lab_pin.sym} 1280 1470 0 1 {name=lr31 lab=rst}
+C {lab_pin.sym} 1280 1440 0 1 {name=lr32 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1600 0 0 {name=M53 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 1 {name=lr33 lab=rst}
+C {lab_pin.sym} 1080 1600 0 0 {name=lr34 lab=rqdb}
+C {lab_pin.sym} 1120 1630 0 1 {name=lr35 lab=rn}
+C {lab_pin.sym} 1120 1600 0 1 {name=lr36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1760 0 0 {name=M54 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1730 0 1 {name=lr37 lab=rn}
+C {lab_pin.sym} 1080 1760 0 0 {name=lr38 lab=en}
+C {lab_pin.sym} 1120 1790 0 1 {name=lr39 lab=vss}
+C {lab_pin.sym} 1120 1760 0 1 {name=lr40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1960 0 0 {name=Cr1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 620 1930 0 1 {name=lr41 lab=rqb}
+C {lab_pin.sym} 620 1990 0 1 {name=lr42 lab=vss}
+T {wire estimate} 640 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1960 0 0 {name=Cr2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 1930 0 1 {name=lr43 lab=rqd}
+C {lab_pin.sym} 780 1990 0 1 {name=lr44 lab=vss}
+T {wire estimate} 800 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 1960 0 0 {name=Cr3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 940 1930 0 1 {name=lr45 lab=rqdb}
+C {lab_pin.sym} 940 1990 0 1 {name=lr46 lab=vss}
+T {wire estimate} 960 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 1960 0 0 {name=Cr4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 1930 0 1 {name=lr47 lab=en}
+C {lab_pin.sym} 1100 1990 0 1 {name=lr48 lab=vss}
+T {wire estimate} 1120 1950 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ Vbias_l  vdd     vdd_bl  0
 Rbias_l  vdd_bl  0       48k
 Vcp_l    vdd     vdd_cl  0
 Rcp_l    vdd_cl  0       12k
-Vpfd_l   vdd_pl  0       pwl(0 0 1n {vdd})
+Vpfd_l   vdd_pl  0       {vdd}
 Rpfd_l   vdd_pl  0       24k
 
 Vout_l   out     0       0.605
