@@ -1,0 +1,185 @@
+// ------------------------------------------------------------------------
+// cutlo_search.sv   Binary search of the oscillator bank code
+// ------------------------------------------------------------------------
+
+module cutlo_search (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       clear,
+    input  logic       preset,
+    input  logic       start,
+    input  logic [8:0] rise_count,
+    input  logic [8:0] fall_count,
+    input  logic       rise_label,
+    input  logic       fall_label,
+    output logic       window,
+    output logic [5:0] bank,
+    output logic [9:0] count,
+    output logic       done,
+    output logic       off_target
+);
+
+    // --------------------------------------------------------------------
+    // Timing in logic cycles (two reference cycles each)
+    // --------------------------------------------------------------------
+    localparam int SETTLE_CYCLES = 4;    // 8 reference cycles after a code change
+    localparam int COUNT_CYCLES  = 64;   // 128 reference cycles
+    localparam int READ_CYCLES   = 6;    // counts and labels back across the domains
+
+    // Both edges over 128 reference cycles: 256 at the target frequency.
+    // A count this far from 256 at code 0 or 63 cannot be pulled in by
+    // the control window.
+    localparam logic [9:0] TARGET_COUNT = 10'd256;
+    localparam logic [9:0] LOW_LIMIT    = 10'd254;
+    localparam logic [9:0] HIGH_LIMIT   = 10'd258;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        COUNT,
+        READ
+    } state_t;
+
+    state_t     state;
+    logic [6:0] timer;
+    logic [2:0] bit_index;
+    logic       verify;
+    logic       started;
+    logic       rise_label_sync;
+    logic       fall_label_sync;
+    logic       fresh;
+    logic [9:0] total;
+    logic [5:0] kept;
+    logic [5:0] trial;
+
+    // --------------------------------------------------------------------
+    // Labels from the divider domain
+    // --------------------------------------------------------------------
+    cutlo_sync u_rise_label (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (rise_label),
+        .q       (rise_label_sync)
+    );
+
+    cutlo_sync u_fall_label (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (fall_label),
+        .q       (fall_label_sync)
+    );
+
+    // A count is used only if both counters took both toggles of the
+    // window. A stopped divider leaves the labels behind and reads as 0.
+    assign fresh = (rise_label_sync == window) && (fall_label_sync == window);
+    assign total = (started && fresh) ? 10'(rise_count) + 10'(fall_count) : 10'd0;
+
+    // Trial bit kept when the oscillator is at or above the target
+    always_comb begin
+        kept = bank;
+        if (total < TARGET_COUNT) begin
+            kept[bit_index] = 1'b0;
+        end
+        trial = kept;
+        if (bit_index != 0) begin
+            trial[bit_index - 1'b1] = 1'b1;
+        end
+    end
+
+    // --------------------------------------------------------------------
+    // Steps
+    // --------------------------------------------------------------------
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state      <= IDLE;
+            timer      <= '0;
+            bit_index  <= '0;
+            verify     <= 1'b0;
+            started    <= 1'b0;
+            window     <= 1'b0;
+            bank       <= '0;
+            count      <= '0;
+            done       <= 1'b0;
+            off_target <= 1'b0;
+        end else begin
+            done <= 1'b0;
+
+            if (clear) begin
+                state <= IDLE;
+                bank  <= '0;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (preset || start) begin
+                            bank <= 6'b100000;
+                        end
+                        if (start) begin
+                            bit_index  <= 3'd5;
+                            verify     <= 1'b0;
+                            off_target <= 1'b0;
+                            timer      <= 7'(SETTLE_CYCLES - 1);
+                            state      <= SETTLE;
+                        end
+                    end
+
+                    SETTLE: begin
+                        if (timer == 0) begin
+                            window  <= ~window;
+                            started <= 1'b0;
+                            timer   <= 7'(COUNT_CYCLES - 1);
+                            state   <= COUNT;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+                    end
+
+                    COUNT: begin
+                        if (timer == 7'(COUNT_CYCLES - READ_CYCLES)) begin
+                            started <= fresh;
+                        end
+                        if (timer == 0) begin
+                            window <= ~window;
+                            timer  <= 7'(READ_CYCLES - 1);
+                            state  <= READ;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+                    end
+
+                    READ: begin
+                        if (timer != 0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            count <= total;
+                            if (verify) begin
+                                off_target <= total <= LOW_LIMIT;
+                                done       <= 1'b1;
+                                state      <= IDLE;
+                            end else if (bit_index != 0) begin
+                                bank      <= trial;
+                                bit_index <= bit_index - 1'b1;
+                                timer     <= 7'(SETTLE_CYCLES - 1);
+                                state     <= SETTLE;
+                            end else begin
+                                bank <= kept;
+                                if (kept == 6'd0) begin
+                                    // Code 0 was never counted, so count it once
+                                    verify <= 1'b1;
+                                    timer  <= 7'(SETTLE_CYCLES - 1);
+                                    state  <= SETTLE;
+                                end else begin
+                                    off_target <= (kept == 6'd63) && (total >= HIGH_LIMIT);
+                                    done       <= 1'b1;
+                                    state      <= IDLE;
+                                end
+                            end
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
