@@ -1,0 +1,745 @@
+// ------------------------------------------------------------------------
+// cutlo_ctrl_tb.sv   Self-checking testbench of the control logic
+// ------------------------------------------------------------------------
+`timescale 1ps / 1fs
+
+module cutlo_ctrl_tb;
+
+    localparam real        FREF       = 98.2e6;
+    localparam real        TARGET_MHZ = 3142.4;
+    localparam real        REF_PS     = 1.0e12 / FREF;
+    localparam real        WINDOW_PS  = 128.0 * REF_PS;
+    localparam real        LOCK_US    = 30.0;
+
+    localparam logic [3:0] CTRL   = 4'h0;
+    localparam logic [3:0] STATUS = 4'h1;
+    localparam logic [3:0] BANK   = 4'h2;
+    localparam logic [3:0] TAIL   = 4'h3;
+    localparam logic [3:0] ICP    = 4'h4;
+    localparam logic [3:0] COUNT  = 4'h5;
+    localparam logic [3:0] ID     = 4'h6;
+
+    localparam logic [7:0] EN          = 8'h01;
+    localparam logic [7:0] CAL_START   = 8'h02;
+    localparam logic [7:0] AUTO_RELOCK = 8'h04;
+
+    // --------------------------------------------------------------------
+    // Design and loop
+    // --------------------------------------------------------------------
+    logic       ref_clk;
+    logic       div_clk;
+    logic       rst_n;
+    logic [3:0] addr;
+    logic [7:0] wdata;
+    logic       we;
+    logic [7:0] rdata;
+    logic       clk_logic;
+    logic       en_bias;
+    logic       en_osc;
+    logic       en_div;
+    logic       hold;
+    logic       en_pfd;
+    logic [5:0] bank;
+    logic [4:0] tail;
+    logic [1:0] icp;
+    logic       lock;
+    logic       out_of_range;
+
+    cutlo_ctrl dut (
+        .ref_clk      (ref_clk),
+        .div_clk      (div_clk),
+        .rst_n        (rst_n),
+        .addr         (addr),
+        .wdata        (wdata),
+        .we           (we),
+        .rdata        (rdata),
+        .clk_logic    (clk_logic),
+        .en_bias      (en_bias),
+        .en_osc       (en_osc),
+        .en_div       (en_div),
+        .hold         (hold),
+        .en_pfd       (en_pfd),
+        .bank         (bank),
+        .tail         (tail),
+        .icp          (icp),
+        .lock         (lock),
+        .out_of_range (out_of_range)
+    );
+
+    cutlo_loop_model loop (
+        .ref_clk (ref_clk),
+        .en_bias (en_bias),
+        .en_osc  (en_osc),
+        .en_div  (en_div),
+        .hold    (hold),
+        .en_pfd  (en_pfd),
+        .bank    (bank),
+        .icp     (icp),
+        .div_clk (div_clk)
+    );
+
+    // --------------------------------------------------------------------
+    // Reference, with dropped pulses on request
+    // --------------------------------------------------------------------
+    int ref_drop;
+
+    initial begin
+        ref_clk  = 1'b0;
+        ref_drop = 0;
+        forever begin
+            if (ref_drop > 0) begin
+                ref_drop--;
+                #(REF_PS);
+            end else begin
+                ref_clk = 1'b1;
+                #(REF_PS / 2.0);
+                ref_clk = 1'b0;
+                #(REF_PS / 2.0);
+            end
+        end
+    end
+
+    // --------------------------------------------------------------------
+    // Results
+    // --------------------------------------------------------------------
+    int    failures;
+    int    cases;
+    int    tail_table [0:7];
+    string table_path [0:2];
+    real   table_scale [0:2];
+    string corner_name [0:2];
+    real   corner_vdd [0:2];
+    int    tail_checks;
+    int    tail_errors;
+
+    function automatic void report(input string name, input bit pass, input string detail);
+        cases++;
+        if (!pass) begin
+            failures++;
+        end
+        $display("case %s %s %s", name, pass ? "PASS" : "FAIL", detail);
+    endfunction
+
+    // Tail code against the table of bank[5:3], after every logic edge
+    always @(posedge clk_logic) begin
+        #(1000);
+        if (rst_n === 1'b1) begin
+            tail_checks++;
+            if (tail !== (en_osc ? 5'(tail_table[bank[5:3]]) : 5'd0)) begin
+                tail_errors++;
+            end
+        end
+    end
+
+    // Searches started, seen as the first trial code after hold
+    int  searches;
+    real release_time;
+    real lock_time;
+
+    always @(posedge en_pfd) begin
+        release_time = $realtime;
+    end
+
+    always @(posedge lock) begin
+        lock_time = $realtime;
+    end
+
+    always @(posedge clk_logic) begin
+        if (rst_n === 1'b1 && dut.u_search.start) begin
+            searches++;
+        end
+    end
+
+    // First edge of each enable after power-on
+    real t_bias;
+    real t_osc;
+    real t_div;
+    real t_trial;
+    real t_release;
+    real t_hold;
+
+    always @(posedge en_bias) if (t_bias == 0.0) t_bias = $realtime;
+    always @(posedge en_osc) if (t_osc == 0.0) t_osc = $realtime;
+    always @(posedge en_div) if (t_div == 0.0) t_div = $realtime;
+    always @(posedge en_pfd) if (t_release == 0.0) t_release = $realtime;
+    always @(negedge hold) if (t_hold == 0.0) t_hold = $realtime;
+    always @(bank) if (t_div > 0.0 && t_trial == 0.0) t_trial = $realtime;
+
+    // --------------------------------------------------------------------
+    // Bus
+    // --------------------------------------------------------------------
+    task automatic bus_write(input logic [3:0] address, input logic [7:0] data);
+        @(posedge clk_logic);
+        #(1000);
+        addr  = address;
+        wdata = data;
+        we    = 1'b1;
+        @(posedge clk_logic);
+        #(1000);
+        we    = 1'b0;
+        wdata = 8'h00;
+    endtask
+
+    task automatic bus_read(input logic [3:0] address, output logic [7:0] data);
+        @(posedge clk_logic);
+        #(1000);
+        addr = address;
+        we   = 1'b0;
+        @(posedge clk_logic);
+        #(1000);
+        data = rdata;
+    endtask
+
+    // --------------------------------------------------------------------
+    // Set-up
+    // --------------------------------------------------------------------
+    // Power-on: discharged filter, nominal model settings, reset pulse
+    task automatic power_on();
+        rst_n = 1'b0;
+        addr  = 4'h0;
+        wdata = 8'h00;
+        we    = 1'b0;
+        ref_drop = 0;
+        loop.forced        = 1'b0;
+        loop.forced_offset = 0.0;
+        loop.jitter_ps     = 0.0;
+        loop.dead          = 1'b0;
+        loop.slip_request  = 1'b0;
+        loop.start_phase   = 0.0;
+        loop.slips         = 0;
+        #(200000);
+        loop.discharge();
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk_logic);
+        searches     = 0;
+        release_time = 0.0;
+        lock_time    = 0.0;
+        t_bias       = 0.0;
+        t_osc        = 0.0;
+        t_div        = 0.0;
+        t_trial      = 0.0;
+        t_release    = 0.0;
+        t_hold       = 0.0;
+    endtask
+
+    task automatic use_corner(input int corner);
+        int codes;
+        loop.vdd = corner_vdd[corner];
+        codes = loop.load_table(table_path[corner], table_scale[corner]);
+        if (codes != 64) begin
+            $display("table %s holds %0d codes, not 64", table_path[corner], codes);
+            loop.flat_table(1.0);
+        end
+    endtask
+
+    // Waits until lock or out of range, or until the time runs out (us)
+    task automatic wait_lock(input real limit_us);
+        real stop;
+        stop = $realtime + limit_us * 1.0e6;
+        while (lock !== 1'b1 && out_of_range !== 1'b1 && $realtime < stop) begin
+            #(10000);
+        end
+    endtask
+
+    task automatic wait_us(input real time_us);
+        #(time_us * 1.0e6);
+    endtask
+
+    // Waits for the end of a search: release or out of range
+    task automatic wait_search(input real limit_us);
+        real stop;
+        stop = $realtime + limit_us * 1.0e6;
+        while (en_pfd !== 1'b1 && out_of_range !== 1'b1 && $realtime < stop) begin
+            #(10000);
+        end
+    endtask
+
+    function automatic bit in_window(input int code);
+        real voltage;
+        voltage = loop.needed_vtune(code);
+        return (voltage >= 0.3) && (voltage <= loop.vdd - 0.3);
+    endfunction
+
+    // --------------------------------------------------------------------
+    // Cases
+    // --------------------------------------------------------------------
+    // Power-up to lock, with the order of the enables
+    task automatic case_power_up(input int corner);
+        real start;
+        bit  order;
+        bit  held;
+        bit  pass;
+        int  lock_code;
+
+        power_on();
+        use_corner(corner);
+        held = (hold === 1'b1) && (en_bias === 1'b0) && (en_osc === 1'b0) && (en_div === 1'b0) && (en_pfd === 1'b0);
+        start = $realtime;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        order = (t_bias > 0.0) && (t_osc > t_bias + 2.3e6) && (t_div > t_osc) && (t_trial > t_div)
+                && (t_release > t_trial) && (t_hold == t_release);
+        lock_code = bank;
+        wait_us(10.0 * WINDOW_PS / 1.0e6);
+        pass = held && order && lock === 1'b1 && out_of_range === 1'b0
+               && (lock_time - start) < LOCK_US * 1.0e6 && in_window(lock_code) && bank == lock_code;
+        report($sformatf("power_up_%s", corner_name[corner]), pass,
+               $sformatf("table=%s code=%0d vtune=%.3f lock_us=%.2f order=%0d held=%0d",
+                         table_path[corner], lock_code, loop.vtune, (lock_time - start) / 1.0e6, order, held));
+    endtask
+
+    // Every code misses the target: out_of_range, and the sequencer stops
+    task automatic case_out_of_range(input string name, input real mhz);
+        logic [7:0] status;
+        logic [5:0] stopped_bank;
+        bit         stopped;
+        bit         pass;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.linear_table(9.5, 100.0, mhz, 31);
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        wait_lock(60.0);
+        stopped_bank = bank;
+        wait_us(20.0);
+        bus_read(STATUS, status);
+        stopped = (bank == stopped_bank) && en_pfd === 1'b0 && hold === 1'b1 && lock === 1'b0 && searches == 1;
+        pass = out_of_range === 1'b1 && status == 8'h04 && stopped;
+
+        // Cleared by the next enable only
+        bus_write(CTRL, EN | CAL_START | AUTO_RELOCK);
+        wait_us(2.0);
+        pass = pass && out_of_range === 1'b1 && searches == 1;
+        bus_write(CTRL, 8'h00);
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        wait_us(1.0);
+        pass = pass && out_of_range === 1'b0 && en_bias === 1'b1;
+        report(name, pass, $sformatf("code=%0d status=%02h stopped=%0d", stopped_bank, status, stopped));
+    endtask
+
+    // DR-1 grid at the ss values: every final code holds the target in the window
+    task automatic case_search_grid();
+        int  misses;
+        int  points;
+        int  worst_code;
+        real worst_voltage;
+        real voltage;
+        real margin;
+        real worst_margin;
+
+        misses = 0;
+        points = 0;
+        worst_margin = 1.0;
+        worst_code = 0;
+        worst_voltage = 0.0;
+        for (int shift = 0; shift <= 8; shift++) begin
+            for (int phase = 0; phase < 16; phase++) begin
+                power_on();
+                loop.vdd = 1.14;
+                loop.linear_table(8.4, 75.0, TARGET_MHZ + shift, 31);
+                loop.start_phase = phase / 16.0;
+                bus_write(CTRL, EN);
+                wait_search(20.0);
+                voltage = loop.needed_vtune(bank);
+                margin  = (voltage - 0.30 < 0.84 - voltage) ? voltage - 0.30 : 0.84 - voltage;
+                if (margin < worst_margin) begin
+                    worst_margin  = margin;
+                    worst_code    = bank;
+                    worst_voltage = voltage;
+                end
+                if (en_pfd !== 1'b1 || !in_window(bank)) begin
+                    misses++;
+                    $display("grid miss: shift %0d MHz phase %0d/16 code %0d needs %.3f V", shift, phase, bank, voltage);
+                end
+                points++;
+            end
+        end
+        report("dr1_search_grid", misses == 0 && points == 144,
+               $sformatf("points=%0d misses=%0d least_margin_v=%.3f (code %0d at %.3f V)",
+                         points, misses, worst_margin, worst_code, worst_voltage));
+    endtask
+
+    // Forced divider edges on the reference edges with 2 ps of jitter
+    task automatic case_jitter_lock();
+        real windows;
+        bit  pass;
+        power_on();
+        use_corner(1);
+        loop.forced    = 1'b1;
+        loop.jitter_ps = 2.0;
+        loop.seed      = 32'd7;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        windows = (lock_time - release_time) / WINDOW_PS;
+        wait_us(20.0 * WINDOW_PS / 1.0e6);
+        pass = lock === 1'b1 && release_time > 0.0 && windows <= 5.0;
+        report("dr7_jitter_lock", pass, $sformatf("windows_to_lock=%.2f held_20_windows=%0d", windows, lock === 1'b1));
+    endtask
+
+    // An offset oscillator must not hold lock: lock falls at every slip
+    task automatic case_offset(input string name, input real offset_hz, input real run_us);
+        int  held_slips;
+        int  index;
+        real slip;
+        real stop;
+        bit  dropped;
+        bit  pass;
+
+        power_on();
+        use_corner(1);
+        loop.forced        = 1'b1;
+        loop.forced_offset = offset_hz;
+        bus_write(CTRL, EN);
+        held_slips = 0;
+        index = 0;
+        stop = $realtime + run_us * 1.0e6;
+        while ($realtime < stop) begin
+            if (index < loop.slips) begin
+                slip = loop.slip_time[index];
+                dropped = 1'b0;
+                while ($realtime < slip + 2.0 * WINDOW_PS) begin
+                    #(10000);
+                    if ($realtime > slip && lock !== 1'b1) begin
+                        dropped = 1'b1;
+                    end
+                end
+                if (!dropped) begin
+                    held_slips++;
+                end
+                index++;
+            end else begin
+                #(10000);
+            end
+        end
+        pass = index > 0 && held_slips == 0;
+        report(name, pass, $sformatf("slips=%0d held_through=%0d", index, held_slips));
+    endtask
+
+    // A cycle slip after lock restarts the search
+    task automatic case_slip_restart();
+        bit pass;
+        bit restarted;
+        real stop;
+
+        power_on();
+        use_corner(1);
+        loop.forced = 1'b1;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        wait_lock(LOCK_US + 20.0);
+        pass = lock === 1'b1;
+        wait_us(2.0 * WINDOW_PS / 1.0e6);
+        loop.slip_request = 1'b1;
+        restarted = 1'b0;
+        stop = $realtime + 3.0 * WINDOW_PS;
+        while ($realtime < stop && !restarted) begin
+            #(10000);
+            restarted = lock === 1'b0 && hold === 1'b1 && en_pfd === 1'b0;
+        end
+        wait_us(5.0);
+        pass = pass && restarted && searches == 2;
+        wait_lock(LOCK_US + 20.0);
+        report("dr7_slip_restart", pass,
+               $sformatf("restarted=%0d searches=%0d relocked=%0d", restarted, searches, lock === 1'b1));
+    endtask
+
+    // One slip in the closed loop with auto_relock: relocks with no flag
+    task automatic case_single_slip();
+        bit pass;
+        int code;
+
+        power_on();
+        use_corner(1);
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        wait_lock(LOCK_US + 20.0);
+        code = bank;
+        pass = lock === 1'b1;
+        wait_us(4.0 * WINDOW_PS / 1.0e6);
+        loop.slip_request = 1'b1;
+        wait_us(2.0 * WINDOW_PS / 1.0e6);
+        pass = pass && lock === 1'b0;
+        wait_lock(LOCK_US + 20.0);
+        wait_us(20.0 * WINDOW_PS / 1.0e6);
+        pass = pass && lock === 1'b1 && out_of_range === 1'b0 && searches == 2 && bank == code;
+        report("r1_single_slip", pass,
+               $sformatf("searches=%0d code=%0d relocked=%0d flag=%0d", searches, bank, lock === 1'b1, out_of_range));
+    endtask
+
+    // A target in a gap between codes: every restart fails, flag at the limit
+    task automatic case_repeated_failures();
+        bit  pass;
+        bit  early;
+        real stop;
+        real start;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.linear_table(9.5, 100.0, TARGET_MHZ, 31);
+        for (int code = 32; code < 64; code++) begin
+            loop.f_low[code]  = loop.f_low[code] - 80.0;
+            loop.f_high[code] = loop.f_high[code] - 80.0;
+        end
+        for (int code = 0; code < 32; code++) begin
+            loop.f_low[code]  = loop.f_low[code] + 40.0;
+            loop.f_high[code] = loop.f_high[code] + 40.0;
+        end
+        start = $realtime;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        early = 1'b0;
+        stop = $realtime + 200.0e6;
+        while ($realtime < stop && out_of_range !== 1'b1) begin
+            #(10000);
+            if (lock === 1'b1) begin
+                early = 1'b1;
+            end
+        end
+        wait_us(1.0);
+        pass = out_of_range === 1'b1 && searches == 4 && !early && en_pfd === 1'b0;
+        report("r1_repeated_failures", pass,
+               $sformatf("searches=%0d flag=%0d flag_us=%.1f", searches, out_of_range, ($realtime - start) / 1.0e6 - 1.0));
+    endtask
+
+    // Reference pulses dropped during the first trial: time-out, restart, lock
+    task automatic case_dropped_reference();
+        bit  pass;
+        int  first_code;
+        real stop;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.linear_table(9.5, 100.0, TARGET_MHZ, 23);
+        bus_write(CTRL, EN);
+        wait (dut.u_search.state == 2'd2);
+        wait_us(0.3);
+        ref_drop = 16;
+        wait_search(30.0);
+        first_code = bank;
+        stop = $realtime + 60.0e6;
+        while ($realtime < stop && !(lock === 1'b1 && searches == 2) && out_of_range !== 1'b1) begin
+            #(10000);
+        end
+        wait_us(5.0);
+        pass = first_code != 23 && searches == 2 && lock === 1'b1 && bank == 23 && out_of_range === 1'b0;
+        report("r2_dropped_reference", pass,
+               $sformatf("first_code=%0d searches=%0d final_code=%0d lock=%0d", first_code, searches, bank, lock));
+    endtask
+
+    // COUNT at lock, at 3.6 GHz and with a stopped oscillator
+    task automatic case_count();
+        logic [7:0] at_lock;
+        logic [7:0] at_high;
+        logic [7:0] at_dead;
+        int         high_37;
+        int         high_38;
+        bit         pass;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.linear_table(9.5, 100.0, TARGET_MHZ + 0.3, 29);
+        loop.start_phase = 0.25;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        bus_read(COUNT, at_lock);
+        pass = lock === 1'b1 && bank == 29 && at_lock == 8'h00;
+
+        // 3600 MHz gives 293.28 edges, so the count is 293 or 294 with the phase
+        high_37 = 0;
+        high_38 = 0;
+        for (int phase = 0; phase < 16; phase++) begin
+            power_on();
+            loop.flat_table(3600.0);
+            loop.start_phase = phase / 16.0;
+            bus_write(CTRL, EN);
+            wait_lock(LOCK_US);
+            bus_read(COUNT, at_high);
+            if (at_high == 8'd37 && bank == 63 && out_of_range === 1'b1) begin
+                high_37++;
+            end else if (at_high == 8'd38 && bank == 63 && out_of_range === 1'b1) begin
+                high_38++;
+            end
+        end
+        pass = pass && high_37 + high_38 == 16;
+
+        power_on();
+        loop.linear_table(9.5, 100.0, TARGET_MHZ, 31);
+        loop.dead = 1'b1;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US);
+        bus_read(COUNT, at_dead);
+        pass = pass && at_dead == 8'h80 && bank == 0 && out_of_range === 1'b1;
+        report("dr10_count", pass, $sformatf("at_lock=%02h at_3600mhz: 37 in %0d and 38 in %0d of 16 phases, stopped_oscillator=%02h",
+                                             at_lock, high_37, high_38, at_dead));
+    endtask
+
+    // Register write, read-back and ID
+    task automatic case_registers();
+        logic [7:0] value [0:15];
+        logic [7:0] after [0:15];
+        logic [7:0] data;
+        bit         pass;
+
+        power_on();
+        for (int address = 0; address < 16; address++) begin
+            bus_read(4'(address), data);
+            value[address] = data;
+        end
+        pass = value[CTRL] == 8'h00 && value[STATUS] == 8'h00 && value[BANK] == 8'h00
+               && value[TAIL] == 8'h00 && value[ICP] == 8'h01 && value[ID] == 8'h4C && icp == 2'd1;
+        for (int address = 7; address < 16; address++) begin
+            pass = pass && value[address] == 8'h00;
+        end
+
+        bus_write(ICP, 8'hFE);
+        bus_read(ICP, data);
+        after[ICP] = data;
+        pass = pass && after[ICP] == 8'h02 && icp == 2'd2;
+        bus_write(ICP, 8'h03);
+        bus_read(ICP, data);
+        after[ICP] = data;
+        pass = pass && after[ICP] == 8'h03 && icp == 2'd3;
+
+        bus_write(CTRL, AUTO_RELOCK | CAL_START);
+        bus_read(CTRL, data);
+        after[CTRL] = data;
+        pass = pass && after[CTRL] == 8'h04 && en_bias === 1'b0;
+
+        for (int address = 1; address < 16; address++) begin
+            if (address != ICP && address != CTRL) begin
+                bus_write(4'(address), 8'hFF);
+            end
+        end
+        bus_read(ID, data);
+        after[ID] = data;
+        bus_read(BANK, data);
+        after[BANK] = data;
+        bus_read(STATUS, data);
+        after[STATUS] = data;
+        pass = pass && after[ID] == 8'h4C && after[BANK] == 8'h00 && after[STATUS] == 8'h00;
+
+        use_corner(1);
+        bus_write(CTRL, EN);
+        wait_us(1.0);
+        bus_read(STATUS, data);
+        after[STATUS] = data;
+        bus_read(CTRL, data);
+        after[CTRL] = data;
+        pass = pass && after[STATUS] == 8'h02 && after[CTRL] == 8'h01;
+        wait_lock(LOCK_US + 20.0);
+        bus_read(STATUS, data);
+        after[STATUS] = data;
+        bus_read(BANK, data);
+        after[BANK] = data;
+        bus_read(TAIL, data);
+        after[TAIL] = data;
+        pass = pass && after[STATUS] == 8'h01 && after[BANK] == {2'b00, bank}
+               && after[TAIL] == 8'(tail_table[bank[5:3]]);
+        report("registers", pass, $sformatf("id=%02h icp_reset=%02h status_locked=%02h",
+                                           value[ID], value[ICP], after[STATUS]));
+    endtask
+
+    // Reset in the middle of a search, then a clean start
+    task automatic case_reset_in_search();
+        bit pass;
+        bit known;
+
+        power_on();
+        use_corner(1);
+        bus_write(CTRL, EN);
+        wait (dut.u_search.bit_index == 3'd3);
+        wait_us(0.5);
+        #(3333);
+        rst_n = 1'b0;
+        #(100);
+        known = en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && hold === 1'b1 && en_pfd === 1'b0
+                && bank === 6'd0 && tail === 5'd0 && icp === 2'd1 && lock === 1'b0
+                && out_of_range === 1'b0 && rdata === 8'h00 && clk_logic === 1'b0;
+        #(500000);
+        rst_n = 1'b1;
+        wait_us(5.0);
+        pass = known && en_bias === 1'b0 && hold === 1'b1 && bank == 6'd0;
+        searches = 0;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        pass = pass && lock === 1'b1 && searches == 1;
+        report("reset_in_search", pass, $sformatf("reset_values=%0d relocked=%0d", known, lock === 1'b1));
+    endtask
+
+    // A calibration from lock searches again and locks
+    task automatic case_calibrate();
+        bit pass;
+        power_on();
+        use_corner(1);
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        pass = lock === 1'b1;
+        bus_write(CTRL, EN | CAL_START);
+        wait_us(1.0);
+        pass = pass && lock === 1'b0 && hold === 1'b1;
+        wait_lock(LOCK_US + 20.0);
+        pass = pass && lock === 1'b1 && searches == 2;
+        bus_write(CTRL, 8'h00);
+        wait_us(0.2);
+        pass = pass && en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && hold === 1'b1
+               && en_pfd === 1'b0 && lock === 1'b0 && tail === 5'd0;
+        report("calibrate_and_disable", pass, $sformatf("searches=%0d", searches));
+    endtask
+
+    // --------------------------------------------------------------------
+    // Run
+    // --------------------------------------------------------------------
+    initial begin
+        string scale_text;
+        string path_text;
+        int    code;
+        failures    = 0;
+        cases       = 0;
+        tail_checks = 0;
+        tail_errors = 0;
+        searches    = 0;
+        corner_name[0] = "ss";
+        corner_name[1] = "tt";
+        corner_name[2] = "ff";
+        corner_vdd[0]  = 1.14;
+        corner_vdd[1]  = 1.2;
+        corner_vdd[2]  = 1.26;
+        for (int corner = 0; corner < 3; corner++) begin
+            table_scale[corner] = 1.0;
+            table_path[corner]  = "";
+            if ($value$plusargs($sformatf("table_%s=%%s", corner_name[corner]), path_text)) begin
+                table_path[corner] = path_text;
+            end
+            if ($value$plusargs($sformatf("scale_%s=%%s", corner_name[corner]), scale_text)) begin
+                table_scale[corner] = scale_text.atoreal();
+            end
+        end
+        for (int group = 0; group < 8; group++) begin
+            tail_table[group] = -1;
+            if ($value$plusargs($sformatf("tail%0d=%%d", group), code)) begin
+                tail_table[group] = code;
+            end
+        end
+
+        case_registers();
+        case_power_up(0);
+        case_power_up(1);
+        case_power_up(2);
+        case_out_of_range("out_of_range_above", TARGET_MHZ - 400.0);
+        case_out_of_range("out_of_range_below", TARGET_MHZ + 400.0);
+        case_jitter_lock();
+        case_offset("dr7_offset_3mhz", 3.0e6, 40.0);
+        case_offset("dr7_offset_0p2mhz", 0.2e6, 110.0);
+        case_slip_restart();
+        case_single_slip();
+        case_repeated_failures();
+        case_dropped_reference();
+        case_count();
+        case_reset_in_search();
+        case_calibrate();
+        case_search_grid();
+        report("r3_tail_code", tail_errors == 0 && tail_checks > 1000,
+               $sformatf("checks=%0d errors=%0d", tail_checks, tail_errors));
+
+        $display("bench failures %0d cases %0d", failures, cases);
+        $finish;
+    end
+
+endmodule
