@@ -464,6 +464,69 @@ module cutlo_ctrl_tb;
                $sformatf("searches=%0d code=%0d relocked=%0d flag=%0d", searches, bank, lock === 1'b1, out_of_range));
     endtask
 
+    // One slip, a given number of windows after lock, then wait for the
+    // sequencer to drop lock. Returns 0 if lock never came.
+    task automatic slip_after(input int windows, output bit locked);
+        wait_lock(LOCK_US + 20.0);
+        locked = lock === 1'b1;
+        if (locked) begin
+            wait_us(windows * WINDOW_PS / 1.0e6);
+            loop.slip_request = 1'b1;
+            wait_us(2.0 * WINDOW_PS / 1.0e6);
+        end
+    endtask
+
+    // Failed restarts are counted from each calibration, flag at the fourth
+    task automatic case_failure_count();
+        bit pass;
+        bit locked;
+        bit early;
+
+        power_on();
+        use_corner(1);
+        loop.forced = 1'b1;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        pass = 1'b1;
+        for (int slip = 0; slip < 3; slip++) begin
+            slip_after(1, locked);
+            pass = pass && locked;
+        end
+        early = out_of_range === 1'b1;
+
+        // A calibration clears the count, so three more slips set no flag
+        wait_lock(LOCK_US + 20.0);
+        bus_write(CTRL, EN | CAL_START | AUTO_RELOCK);
+        wait_us(0.2);
+        for (int slip = 0; slip < 3; slip++) begin
+            slip_after(1, locked);
+            pass = pass && locked;
+        end
+        early = early || out_of_range === 1'b1;
+        slip_after(1, locked);
+        wait_us(1.0);
+        pass = pass && locked && !early && out_of_range === 1'b1 && en_pfd === 1'b0 && searches == 8;
+        report("r1_failure_count", pass, $sformatf("searches=%0d early_flag=%0d flag=%0d", searches, early, out_of_range));
+    endtask
+
+    // Slips more than 16 locked windows apart never reach the limit
+    task automatic case_spaced_slips();
+        bit pass;
+        bit locked;
+
+        power_on();
+        use_corner(1);
+        loop.forced = 1'b1;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        pass = 1'b1;
+        for (int slip = 0; slip < 6; slip++) begin
+            slip_after(18, locked);
+            pass = pass && locked;
+        end
+        wait_lock(LOCK_US + 20.0);
+        pass = pass && lock === 1'b1 && out_of_range === 1'b0 && searches == 7;
+        report("r1_spaced_slips", pass, $sformatf("searches=%0d flag=%0d", searches, out_of_range));
+    endtask
+
     // A target in a gap between codes: every restart fails, flag at the limit
     task automatic case_repeated_failures();
         bit  pass;
@@ -730,6 +793,8 @@ module cutlo_ctrl_tb;
         case_slip_restart();
         case_single_slip();
         case_repeated_failures();
+        case_failure_count();
+        case_spaced_slips();
         case_dropped_reference();
         case_count();
         case_reset_in_search();
