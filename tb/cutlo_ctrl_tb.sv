@@ -646,7 +646,8 @@ module cutlo_ctrl_tb;
             value[address] = data;
         end
         pass = value[CTRL] == 8'h00 && value[STATUS] == 8'h00 && value[BANK] == 8'h00
-               && value[TAIL] == 8'h00 && value[ICP] == 8'h01 && value[ID] == 8'h4C && icp == 2'd1;
+               && value[TAIL] == 8'h00 && value[ICP] == 8'h01 && value[COUNT] == 8'h80
+               && value[ID] == 8'h4C && icp == 2'd1;
         for (int address = 7; address < 16; address++) begin
             pass = pass && value[address] == 8'h00;
         end
