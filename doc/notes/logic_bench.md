@@ -1,0 +1,46 @@
+# Logic bench
+
+## 1. Testbench
+
+The logic bench (`tclsh scripts/logic.tcl`, bench `logic` of the sign-off) builds the control logic with Icarus Verilog and runs two testbenches. tb/cutlo_ctrl_tb.sv closes the search and lock loops around tb/cutlo_loop_model.sv, a behavioural oscillator, divider, detector, pump and filter. tb/cutlo_reset_tb.sv is the reset test. The bench prints one line a case with PASS or FAIL, then the figures failures, cases and unknown_outputs. It exits non-zero when a build or a run fails, or when a log lacks its totals.
+
+The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
+
+The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has written it. Until then they use tests/cases/vco_table_nominal.txt, a table from the plan's figures (not a simulation), shifted by 0.93 at ss and 1.07 at ff as the plan's corner shift of the bank range. The bench also checks that rtl/cutlo_tail_table.sv equals a fresh generation from spice/tail_codes.spice, and the testbench checks TAIL against that SPICE table at every logic clock.
+
+## 2. Results
+
+The table below gives the cases of one run of `tclsh scripts/logic.tcl` on commit f452432 (behavioural loop of the testbench, nominal table at every corner). The run took 11.6 s of CPU time (user plus system), both builds included.
+
+| Case | Checks | Result |
+|---|---|---|
+| registers | reset values, ID 0x4C, ICP write and read-back, read-only registers, STATUS busy and lock | PASS |
+| power_up_ss, power_up_tt, power_up_ff | order of the enables, hold from reset, lock within 30 us, vtune in the window, still locked 10 windows later | PASS, lock 19.08 us after enable, codes 4, 29 and 55 |
+| out_of_range_above, out_of_range_below | target beyond code 0 or 63: out_of_range, sequencer stopped, flag kept through a calibration and cleared by the next enable | PASS |
+| dr7_jitter_lock | divider edges on the reference edges with 2 ps rms jitter | PASS, lock 4.13 windows after release |
+| dr7_offset_3mhz, dr7_offset_0p2mhz | lock falls within two windows of every cycle slip | PASS, 3 and 1 slips |
+| dr7_slip_restart | a dropped divider edge after lock restarts the search | PASS |
+| r1_single_slip | one slip in the closed loop with auto_relock relocks on the same code with no flag | PASS |
+| r1_repeated_failures | target in a gap between codes: four acquisitions time out, then out_of_range | PASS, flag after 131.6 us |
+| r1_failure_count | a calibration clears the count, the fourth failure after it sets the flag | PASS |
+| r1_spaced_slips | six slips 18 locked windows apart set no flag | PASS |
+| r2_dropped_reference | 16 reference pulses dropped in the first trial leave code 32, the time-out restarts the search, lock on code 23 | PASS |
+| dr10_count | COUNT at lock, at 3600 MHz over 16 phases, with a stopped oscillator | PASS, 0x00, +37 in 12 and +38 in 4 phases, 0x80 |
+| reset_in_search | reset values during a reset in the search, then a clean start and lock | PASS |
+| calibrate_and_disable | calibration from lock searches again and locks, en = 0 turns everything off | PASS |
+| dr1_search_grid | ss values, 9 targets over one code in 1 MHz steps, 16 divider phases | PASS, 144 points, least margin 0.113 V |
+| r3_tail_code | TAIL against spice/tail_codes.spice at every logic clock | PASS, 157,561 checks |
+| tail_table_current | generated table equals a fresh generation | PASS |
+
+The reset test drives every input unknown, asserts reset with the bus still unknown, then enables the logic and runs start-up and the search. It found no unknown output in 3,578 checks at both reference edges from the first logic clock after reset.
+
+At 3600 MHz the search count is 256 x 3600 / 3142.4 = 293.28 edges, so it reads 293 or 294 with the divider's phase, and COUNT reads +37 or +38. No saturation is involved. COUNT saturates only for a count below 128 or above 383, which only a stopped or failing divider gives.
+
+The grid was also run once with both search counters on the rising edge, which makes every count even. Two of its 144 points then needed 0.853 V, outside the window, as the design review predicts.
+
+## 3. Failures met
+
+- dr7_slip_restart failed in the first run. The free-running oscillator process of the testbench took the slip request before the forced-edge process, so no edge was dropped. The oscillator now takes a slip only while the forced edges are off.
+- r1_failure_count failed in its first form. The testbench waited for lock straight after writing cal_start, while lock was still high, and dropped an edge during the hold wait. It now waits 0.2 us after the write.
+- Icarus 13 crashed at the start of the simulation when an element of an unpacked array was passed as a task output. The bus read now returns into a plain variable.
+- A first check with reset held low from time zero left every flop unknown, because an asynchronous reset needs a falling edge in simulation. The testbenches drive rst_n unknown first and then low, as the reset test requires.
