@@ -26,9 +26,8 @@ module cutlo_search (
     localparam int COUNT_CYCLES  = 64;   // 128 reference cycles
     localparam int READ_CYCLES   = 6;    // counts and labels back across the domains
 
-    // Both edges over 128 reference cycles: 256 at the target frequency.
-    // A count this far from 256 at code 0 or 63 cannot be pulled in by
-    // the control window.
+    // Both edges over 128 reference cycles give 256 at the target. At code
+    // 0 or 63 a count one step past the tie is beyond the window's reach.
     localparam logic [9:0] TARGET_COUNT = 10'd256;
     localparam logic [9:0] LOW_LIMIT    = 10'd254;
     localparam logic [9:0] HIGH_LIMIT   = 10'd258;

@@ -229,8 +229,8 @@ module cutlo_sequencer (
         end
     end
 
-    // A failed acquisition or a loss of lock: search again, or stop at
-    // the limit until the next enable
+    // After a failed acquisition or a loss of lock, search again, or stop
+    // at the limit until the next enable
     task automatic restart();
         hold   <= 1'b1;
         en_pfd <= 1'b0;
