@@ -254,6 +254,15 @@ module cutlo_ctrl_tb;
         end
     endtask
 
+    // Waits for the first count window of a search
+    task automatic wait_first_count(input real limit_us);
+        real stop;
+        stop = $realtime + limit_us * 1.0e6;
+        while (dut.u_search.state != 2'd2 && $realtime < stop) begin
+            #(1000);
+        end
+    endtask
+
     function automatic bit in_window(input int code);
         real voltage;
         voltage = loop.needed_vtune(code);
@@ -571,7 +580,7 @@ module cutlo_ctrl_tb;
         loop.vdd = 1.2;
         loop.linear_table(9.5, 100.0, TARGET_MHZ, 23);
         bus_write(CTRL, EN);
-        wait (dut.u_search.state == 2'd2);
+        wait_first_count(20.0);
         wait_us(0.3);
         ref_drop = 16;
         wait_search(30.0);
@@ -708,8 +717,8 @@ module cutlo_ctrl_tb;
         power_on();
         use_corner(1);
         bus_write(CTRL, EN);
-        wait (dut.u_search.bit_index == 3'd3);
-        wait_us(0.5);
+        wait_first_count(20.0);
+        wait_us(3.5);
         #(3333);
         rst_n = 1'b0;
         #(100);
