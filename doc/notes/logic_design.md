@@ -50,7 +50,7 @@ Reset leaves every enable low, hold high and icp at 1. Writing en = 1 starts the
 | Search | six trials with hold high | 74 cycles a trial (9.04 us) |
 | Release | hold low and en_pfd high on the same edge | lock after 4 exact windows |
 
-The hold wait covers the 2.3 us that vtune needs in hold at tt to reach vmid from a discharged filter, which exceeds the 1.5 us that the plan allows for bias, hold and start-up. The release therefore comes 12.4 us after the write of en. TAIL follows bank[5:3] through the table in every step, the search included.
+The hold wait covers the 2.3 us that vtune needs in hold at tt to reach vmid from a discharged filter, which exceeds the 1.5 us that the plan allows for bias, hold and start-up. The release therefore comes 12.4 us after the write of en. While en_osc is high, TAIL follows bank[5:3] through the table at every code change, the search included, and it is 0 otherwise.
 
 ## 4. Bank search
 
