@@ -1,0 +1,183 @@
+Cutlo cold start with the control logic and the bring-up code
+* ------------------------------------------------------------------------
+* coldstart.sp   Behavioural cold start deck, filled in by coldstart.tcl
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Fitted parameters
+* ------------------------------------------------------------------------
+.param vdd     = @VDD@
+.param vmid    = @VMID@
+.param fref    = @FREF@
+.param fnom    = {@N@ * fref}
+.param fmax    = @FMAX@
+.param a       = @A@
+.param b       = @B@
+.param icp_up  = @ICP_UP@
+.param icp_dn  = @ICP_DN@
+.param r1      = @R1@
+.param c1      = @C1@
+.param c2      = @C2@
+.param r3      = @R3@
+.param c3      = @C3@
+.param cin     = @CIN@
+.param td_div  = @TD_DIV@
+
+* ------------------------------------------------------------------------
+* Run parameters
+* ------------------------------------------------------------------------
+.param tmax    = @TMAX@
+.param tedge   = 50p
+.param tclock  = 200p
+.param rsrc    = 300
+.param tpor    = 20n
+.param ghold   = 1m
+
+* ------------------------------------------------------------------------
+* Reference and power-on reset
+* ------------------------------------------------------------------------
+Vref    ref_src  0   pulse(0 {vdd} 1n {tedge} {tedge} {0.5 / fref - tedge} {1 / fref})
+Rref    ref_src  ref {rsrc}
+Vpor    por_src  0   pwl(0 0 {tpor} 0 {tpor + tedge} {vdd})
+Rpor    por_src  por {rsrc}
+
+* ------------------------------------------------------------------------
+* Input bridges
+* ------------------------------------------------------------------------
+Ain     [por ref div] [rst_n ref_d div_d] in_adc
+.model in_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+
+* ------------------------------------------------------------------------
+* Control logic and bring-up code
+* ------------------------------------------------------------------------
+* The outputs leave the model tclock after the edge that set them.
+Alogic  [rst_n div_d ref_d]
++       [en_bias_d en_osc_d en_div_d hold_d en_pfd_d
++        bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d
++        tail4_d tail3_d tail2_d tail1_d tail0_d icp1_d icp0_d
++        lock_d out_of_range_d enable_write_d done_d] logic
+.model logic d_cosim(simulation="@COSIM@" delay={tclock})
+
+Actl    [en_bias_d en_osc_d en_div_d hold_d en_pfd_d icp1_d icp0_d
++        lock_d out_of_range_d enable_write_d done_d]
++       [en_bias en_osc en_div_a hold en_pfd_a icp1 icp0
++        lock out_of_range enable_write done] ctl_dac
+Abank   [bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d]
++       [bank5 bank4 bank3 bank2 bank1 bank0] ctl_dac
+.model ctl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
++ input_load=1p t_rise={tedge} t_fall={tedge})
+
+* Observed outputs end on the next stage's gate load
+Cen_div en_div_a     0  2f
+Cen_pfd en_pfd_a     0  2f
+Clock   lock         0  2f
+Crange  out_of_range 0  2f
+Cwrite  enable_write 0  2f
+Cdone   done         0  2f
+
+* ------------------------------------------------------------------------
+* Bank code
+* ------------------------------------------------------------------------
+* Binary-weighted resistors sum the bits, so the code node sits at
+* vdd * code / 63.
+Rbank5  bank5  code  1k
+Rbank4  bank4  code  2k
+Rbank3  bank3  code  4k
+Rbank2  bank2  code  8k
+Rbank1  bank1  code  16k
+Rbank0  bank0  code  32k
+Ccode   code   0     2f
+
+* ------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------
+Nvco    vtune code en_osc osc_p osc_n vco_model
+.model vco_model cutlo_vco fmax={fmax} a={a} b={b} vmid={vmid} vcode={vdd}
++ ven={vdd} fnom={fnom} phase0=-0.25 cin={cin} amp=0.5 gain=30 hmax={tmax}
+
+* ------------------------------------------------------------------------
+* Divide-by-32
+* ------------------------------------------------------------------------
+* The threshold sits at the middle of the oscillator's steep edge. The
+* chain's own delay is put on the counter's output.
+Aosc    [osc_p en_div_a] [clk_d en_div_d2] osc_adc
+.model osc_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+Agate   [clk_d en_div_d2] clk_g div_gate
+.model div_gate d_and(rise_delay=1p fall_delay=1p input_load=1p)
+Adiv    clk_g div_q div_count
+.model div_count d_fdiv(div_factor=32 high_cycles=16 i_count=0
++ rise_delay={td_div} fall_delay={td_div} freq_in_load=1p)
+Adac    [div_q] [div_src] div_dac
+.model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
++ input_load=1p t_rise={tedge} t_fall={tedge})
+Rdiv    div_src  div {rsrc}
+Cdiv    div      0   2f
+
+* ------------------------------------------------------------------------
+* Detector
+* ------------------------------------------------------------------------
+* The reset path holds 180 ps in the AND gate and 10 ps in each flip-flop,
+* so up and dn both pulse for about 200 ps at lock. A low en_pfd holds
+* both flip-flops reset.
+Apfd_en [en_pfd_a] [en_pfd_d2] en_adc
+.model en_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+Aone    one high
+.model high d_pullup(load=1p)
+Aup     one ref_d NULL reset up_q upb_q pfd_flop
+Adn     one div_d NULL reset dn_q dnb_q pfd_flop
+.model pfd_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0
++ rise_delay=1p fall_delay=1p data_load=1p clk_load=1p set_load=1p reset_load=1p)
+Aboth   [up_q dn_q] both pfd_and
+.model pfd_and d_and(rise_delay=180p fall_delay=10p input_load=1p)
+Aoff    en_pfd_d2 pfd_off pfd_not
+.model pfd_not d_inverter(rise_delay=1p fall_delay=1p input_load=1p)
+Areset  [both pfd_off] reset pfd_or
+.model pfd_or d_or(rise_delay=1p fall_delay=1p input_load=1p)
+Aout    [up_q dn_q] [up dn] pfd_dac
+.model pfd_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
++ input_load=1p t_rise={tedge} t_fall={tedge})
+Cup     up  0  2f
+Cdn     dn  0  2f
+
+* ------------------------------------------------------------------------
+* Pump
+* ------------------------------------------------------------------------
+* Switched currents scaled by the ICP code (50 uA steps, code 1 is the
+* fitted value) and gated by the bias. In hold the pump pulls cpout to
+* vmid with at most its own current. The leak gives cpout a DC path.
+.param ion = {1 / vdd}
+Bup     0      cpout  I = {icp_up} * (1 + v(icp0) * {ion} + 2 * v(icp1) * {ion}) / 2
++       * min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(up) * {ion}, 0), 1)
+Bdn     cpout  0      I = {icp_dn} * (1 + v(icp0) * {ion} + 2 * v(icp1) * {ion}) / 2
++       * min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(dn) * {ion}, 0), 1)
+Bhold   0      cpout  I = min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(hold) * {ion}, 0), 1)
++       * min(max({ghold} * ({vmid} - v(cpout)), -{icp_dn}), {icp_up})
+Rleak   cpout  0      1e9
+
+* ------------------------------------------------------------------------
+* Filter
+* ------------------------------------------------------------------------
+C2      cpout  0      {c2}
+R1      cpout  zero   {r1}
+C1      zero   0      {c1}
+R3      cpout  vtune  {r3}
+C3      vtune  0      {c3}
+
+* ------------------------------------------------------------------------
+* Discharged filter at power-up
+* ------------------------------------------------------------------------
+.ic v(cpout)=0 v(zero)=0 v(vtune)=0
+
+.control
+set num_threads=1
+pre_osdi @OSDI@
+option method=trap reltol=1e-4
+tran 1p @TSTOP@ 0 @TMAX@
+rusage all
+meas tran enable_s  when v(enable_write)=@HALF@ rise=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata @WAVE@ v(ref) v(div) v(lock) v(vtune)
+.endc
+.end

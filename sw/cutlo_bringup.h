@@ -1,0 +1,9 @@
+/* ------------------------------------------------------------------------
+ * cutlo_bringup.h   Cutlo bring-up sequence
+ * ------------------------------------------------------------------------ */
+#ifndef CUTLO_BRINGUP_H
+#define CUTLO_BRINGUP_H
+
+int cutlo_bringup(void);
+
+#endif

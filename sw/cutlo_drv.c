@@ -1,0 +1,153 @@
+/* ------------------------------------------------------------------------
+ * cutlo_drv.c   Cutlo driver: enable, calibration and lock
+ * ------------------------------------------------------------------------ */
+#include "cutlo_drv.h"
+#include "cutlo_regs.h"
+
+static unsigned last_polls;
+
+static uint8_t poll_status(unsigned *polls)
+{
+    ++*polls;
+    return cutlo_read(CUTLO_REG_STATUS);
+}
+
+/* ------------------------------------------------------------------------
+ * Search
+ * ------------------------------------------------------------------------ */
+/* The status read just after the write can still show the state from
+ * before it, so busy must be seen once before its fall counts as the end
+ * of the search. */
+static int wait_search(unsigned timeout)
+{
+    unsigned polls = 0;
+    uint8_t status;
+
+    do {
+        status = poll_status(&polls);
+    } while (!(status & CUTLO_STATUS_BUSY) && polls < CUTLO_START_POLLS);
+    if (!(status & CUTLO_STATUS_BUSY)) {
+        last_polls = polls;
+        return CUTLO_ERR_NO_START;
+    }
+
+    while (status & CUTLO_STATUS_BUSY) {
+        if (status & CUTLO_STATUS_OUT_OF_RANGE) {
+            break;
+        }
+        if (polls >= timeout) {
+            last_polls = polls;
+            return CUTLO_ERR_TIMEOUT;
+        }
+        status = poll_status(&polls);
+    }
+    last_polls = polls;
+    return (status & CUTLO_STATUS_OUT_OF_RANGE) ? CUTLO_ERR_RANGE : CUTLO_OK;
+}
+
+/* ------------------------------------------------------------------------
+ * Interface
+ * ------------------------------------------------------------------------ */
+int cutlo_probe(void)
+{
+    last_polls = 0;
+    return cutlo_read(CUTLO_REG_ID) == CUTLO_ID_VALUE ? CUTLO_OK : CUTLO_ERR_ID;
+}
+
+int cutlo_set_pump(unsigned code)
+{
+    if (code > CUTLO_ICP_MASK) {
+        return CUTLO_ERR_ARGUMENT;
+    }
+    cutlo_write(CUTLO_REG_ICP, (uint8_t)code);
+    return (cutlo_read(CUTLO_REG_ICP) & CUTLO_ICP_MASK) == code ? CUTLO_OK : CUTLO_ERR_READBACK;
+}
+
+/* A new rising edge of en is what restarts the sequencer and clears the
+ * out-of-range flag, so an enabled block is disabled first. */
+int cutlo_enable(int auto_relock, unsigned timeout)
+{
+    uint8_t control = auto_relock ? CUTLO_CTRL_AUTO_RELOCK : 0u;
+
+    if (timeout == 0) {
+        return CUTLO_ERR_ARGUMENT;
+    }
+    if (cutlo_read(CUTLO_REG_CTRL) & CUTLO_CTRL_EN) {
+        cutlo_write(CUTLO_REG_CTRL, control);
+    }
+    cutlo_write(CUTLO_REG_CTRL, control | CUTLO_CTRL_EN);
+    return wait_search(timeout);
+}
+
+int cutlo_calibrate(unsigned timeout)
+{
+    uint8_t control = cutlo_read(CUTLO_REG_CTRL);
+
+    if (timeout == 0) {
+        return CUTLO_ERR_ARGUMENT;
+    }
+    if (!(control & CUTLO_CTRL_EN)) {
+        return CUTLO_ERR_NOT_ENABLED;
+    }
+    cutlo_write(CUTLO_REG_CTRL, (uint8_t)(control | CUTLO_CTRL_CAL_START));
+    return wait_search(timeout);
+}
+
+int cutlo_wait_lock(unsigned timeout)
+{
+    unsigned polls = 0;
+    uint8_t status;
+
+    if (timeout == 0) {
+        return CUTLO_ERR_ARGUMENT;
+    }
+    for (;;) {
+        status = poll_status(&polls);
+        if (status & CUTLO_STATUS_LOCK) {
+            last_polls = polls;
+            return CUTLO_OK;
+        }
+        if (status & CUTLO_STATUS_OUT_OF_RANGE) {
+            last_polls = polls;
+            return CUTLO_ERR_RANGE;
+        }
+        if (polls >= timeout) {
+            last_polls = polls;
+            return CUTLO_ERR_TIMEOUT;
+        }
+    }
+}
+
+void cutlo_disable(void)
+{
+    cutlo_write(CUTLO_REG_CTRL, 0u);
+}
+
+void cutlo_read_state(cutlo_state *state)
+{
+    state->status = cutlo_read(CUTLO_REG_STATUS);
+    state->bank   = cutlo_read(CUTLO_REG_BANK) & CUTLO_BANK_MASK;
+    state->tail   = cutlo_read(CUTLO_REG_TAIL) & CUTLO_TAIL_MASK;
+    state->icp    = cutlo_read(CUTLO_REG_ICP) & CUTLO_ICP_MASK;
+    state->count  = (int8_t)cutlo_read(CUTLO_REG_COUNT);
+}
+
+unsigned cutlo_polls(void)
+{
+    return last_polls;
+}
+
+const char *cutlo_result_name(int result)
+{
+    switch (result) {
+    case CUTLO_OK:              return "CUTLO_OK";
+    case CUTLO_ERR_ID:          return "CUTLO_ERR_ID";
+    case CUTLO_ERR_ARGUMENT:    return "CUTLO_ERR_ARGUMENT";
+    case CUTLO_ERR_NOT_ENABLED: return "CUTLO_ERR_NOT_ENABLED";
+    case CUTLO_ERR_NO_START:    return "CUTLO_ERR_NO_START";
+    case CUTLO_ERR_RANGE:       return "CUTLO_ERR_RANGE";
+    case CUTLO_ERR_TIMEOUT:     return "CUTLO_ERR_TIMEOUT";
+    case CUTLO_ERR_READBACK:    return "CUTLO_ERR_READBACK";
+    default:                    return "CUTLO_ERR_UNKNOWN";
+    }
+}

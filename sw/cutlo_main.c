@@ -1,0 +1,10 @@
+/* ------------------------------------------------------------------------
+ * cutlo_main.c   Bring-up program for the chip's processor
+ * ------------------------------------------------------------------------ */
+#include "cutlo_bringup.h"
+#include "cutlo_drv.h"
+
+int main(void)
+{
+    return cutlo_bringup() == CUTLO_OK ? 0 : 1;
+}
