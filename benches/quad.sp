@@ -16,6 +16,10 @@ Cutlo quadrature chain at 3142.4 MHz with LO loads
 .include ../build/netlist/lo_buffer.spice
 .include ../build/netlist/cml2cmos.spice
 .include ../build/netlist/tspc_div2.spice
+
+* 1 Tohm from every node to ground. Without it the operating point at ss
+* failed (gmin and source stepping) with the bias cell's tail reference.
+.option rshunt=1e12
 .include ../spice/lo_chain.spice
 
 * ------------------------------------------------------------------------
@@ -73,13 +77,20 @@ xwdiv    div_out  0  cparasitic  c=3f
 * the divider leaves its balanced point within the first clock cycles.
 * A divider that stays balanced gives no crossings, and quad_post.tcl fails.
 
+* ------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------
+* 6 ns at a 5 ps maximum step, 64 points a clock cycle. quad_post.tcl
+* measures the last four whole output cycles, after about 2.2 ns. The
+* start-up tail still moves the I/Q error by up to 0.04 degree there at
+* ss and ff, against a 9 ns run at a 1 ps step (runs without mismatch).
 .control
 set num_threads=1
-tran 2p 7n
+tran 5p 6n 0 5p
 
 * Supply currents
-meas tran i_cml_avg avg i(vcml) from=3n to=7n
-meas tran i_vdd_avg avg i(vdd) from=3n to=7n
+meas tran i_cml_avg avg i(vcml) from=2n to=6n
+meas tran i_vdd_avg avg i(vdd) from=2n to=6n
 let i_cml_ma = -1e3 * i_cml_avg
 let i_vdd_ma = -1e3 * i_vdd_avg
 print i_cml_ma i_vdd_ma

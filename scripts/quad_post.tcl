@@ -8,7 +8,7 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval quad {
-    variable cycles 6
+    variable cycles 4
 }
 
 # ------------------------------------------------------------------------
@@ -124,12 +124,18 @@ proc quad::main {arguments} {
     if {[llength $arguments] > 1} {
         error "usage: tclsh quad_post.tcl ?WAVEFILE?"
     }
+    set path quad_lo.txt
     if {[llength $arguments] == 1} {
         set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) quad_lo.txt]
-    } else {
-        error "quad: no wave file given and SIGNOFF_DIR is not set"
+    }
+
+    # A relative name is the run folder's file under signoff
+    if {[file pathtype $path] eq "relative"} {
+        if {[info exists ::env(SIGNOFF_DIR)]} {
+            set path [file join $::env(SIGNOFF_DIR) $path]
+        } elseif {[llength $arguments] == 0} {
+            error "quad: no wave file given and SIGNOFF_DIR is not set"
+        }
     }
     quad::report [quad::measure [wave::read $path]]
 }

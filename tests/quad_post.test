@@ -86,6 +86,15 @@ test quad-swing-1 {swing is the differential peak to peak in mV} -body {
     list [near [dict get $figures swing_i_mv] 800.0 0.5] [near [dict get $figures swing_q_mv] 800.0 0.5]
 } -result {1 1}
 
+test quad-folder-1 {a relative wave file is read from the run folder} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $cases
+    set code [catch {exec [info nameofexecutable] $script quad_known.txt} output]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $code [regexp {iq_error_deg  = 1\.50} $output]
+} -result {0 1}
+
 # ------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------
@@ -103,7 +112,7 @@ test quad-fail-3 {no lo_q column} -body {
 
 test quad-fail-4 {too few cycles} -body {
     quad::main [list [file join $cases quad_short.txt]]
-} -returnCodes error -match glob -result {*at least 8 needed*}
+} -returnCodes error -match glob -result {*at least 6 needed*}
 
 test quad-fail-5 {a divider that never toggles} -body {
     set columns [lo_columns 90.0 0.5 0.5]
@@ -128,6 +137,15 @@ test quad-fail-7 {no file named and no run folder} -body {
     array set ::env $saved
     list $code $message
 } -result {1 {quad: no wave file given and SIGNOFF_DIR is not set}}
+
+test quad-fail-9 {a relative name missing from the run folder} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $cases
+    set code [catch {quad::main {quad_lo.txt}} message]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $code [string match {*no file*quad_lo.txt*} $message]
+} -result {1 1}
 
 test quad-fail-8 {the command exits non-zero on a bad input} -body {
     catch {exec [info nameofexecutable] $script [file join $cases quad_garbled.txt]} message options
