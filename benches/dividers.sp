@@ -70,7 +70,7 @@ xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 * Detector, with a reference at the divided rate so that it resets
 vref     ref_src  0  pulse(0 {vdd} 1n 50p 50p {16/fosc - 50p} {32/fosc})
 rref     ref_src  ref  300
-xpfd     vdd 0 ref div_out up upb dn dnb  pfd
+xpfd     vdd 0 ref div_out en_div up upb dn dnb  pfd
 cup      up   0  10f
 cupb     upb  0  10f
 cdn      dn   0  10f
@@ -79,26 +79,27 @@ cdnb     dnb  0  10f
 * ------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------
-* Each ratio spans two whole output periods. The first output edge is
-* skipped, because the dividers leave reset on whichever clock edge meets
-* en_div. The step is held to 50 points per input cycle.
+* Each ratio spans one whole output period, from the first rising edge of
+* div_out after 5 ns. The start-up edge comes earlier, because the dividers
+* leave reset on whichever clock edge meets en_div. The maximum step is 30
+* points a cycle of the input.
 .control
 set num_threads=1
 
-tran 7.5p 41n 0 7.5p
+tran 12.8p 30n 0 12.8p
 let divider_mid = v(div_out) - 0.5 * v(vdd)
 meas tran low_first  when divider_mid=0 rise=1 td=5n
-meas tran low_last   when divider_mid=0 rise=3 td=5n
-let ratio_low = (low_last - low_first) * 2.6e9 / 2
+meas tran low_last   when divider_mid=0 rise=2 td=5n
+let ratio_low = (low_last - low_first) * 2.6e9
 print ratio_low
 
 alterparam fosc=3.8g
 reset
-tran 5p 30n 0 5p
+tran 8.8p 21.5n 0 8.8p
 let divider_mid = v(div_out) - 0.5 * v(vdd)
 meas tran high_first when divider_mid=0 rise=1 td=5n
-meas tran high_last  when divider_mid=0 rise=3 td=5n
-let ratio_high = (high_last - high_first) * 3.8e9 / 2
+meas tran high_last  when divider_mid=0 rise=2 td=5n
+let ratio_high = (high_last - high_first) * 3.8e9
 print ratio_high
 .endc
 
