@@ -177,6 +177,20 @@ proc coldstart::flag {times values level} {
     return [lindex $rises end]
 }
 
+# Lock time (us) from the enable write: the later of the lock flag and the
+# start of the settled phase error
+proc coldstart::lock_time {enable flag settle} {
+    foreach name {enable flag settle} {
+        if {![string is double -strict [set $name]]} {
+            error "coldstart::lock_time: $name is '[set $name]', not a time"
+        }
+    }
+    if {$flag < $enable || $settle < $enable} {
+        error "coldstart::lock_time: lock before the enable write"
+    }
+    return [expr {(max($flag, $settle) - $enable) * 1e6}]
+}
+
 # ------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------
@@ -294,7 +308,7 @@ proc coldstart::run {params folder args} {
         lassign [coldstart::settled $errors $band_ps $final $after] final_ps settle
         set flag_us [expr {($flag - $enable_s) * 1e6}]
         set settle_us [expr {($settle - $enable_s) * 1e6}]
-        set lock_us [expr {max($flag_us, $settle_us)}]
+        set lock_us [coldstart::lock_time $enable_s $flag $settle]
     }
     return [dict create \
         lock_us     $lock_us \
@@ -335,6 +349,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $result
         exit 1
     }
+    puts "params    = [lindex $argv 0]"
     foreach step [dict get $result steps] {
         lassign $step name value polls
         puts [format "driver %-9s %-21s polls %s" $name $value $polls]
@@ -344,9 +359,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "bank      = [dict get $result bank]"
     puts "tail      = [dict get $result tail]"
     puts "count     = [dict get $result count]"
-    foreach name {lock_us flag_us settle_us} {
+    foreach name {lock_us flag_us settle_us final_ps} {
         set value [dict get $result $name]
-        puts "[format %-9s $name] = [expr {$value eq {} ? {none} : [format %.3f $value]}]"
+        if {$value eq ""} {
+            set value none
+        } else {
+            set value [format %.3f $value]
+        }
+        puts "[format %-9s $name] = $value"
     }
     puts "cpu_s     = [dict get $result cpu_s]"
     puts "points    = [dict get $result points]"
