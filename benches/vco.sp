@@ -1,9 +1,10 @@
-Cutlo oscillator bench: bank sweep over the control window and start-up
+Cutlo oscillator bench: bank sweep over the control window
 * ------------------------------------------------------------------------
-* vco.sp   Oscillator bank sweep and start-up
+* vco.sp   Oscillator bank sweep and device stress
 * ------------------------------------------------------------------------
 
-.param vdd=1.2 vdd_osc=1.5 vdd_cml=2.5
+* vdd, vdd_osc and vdd_cml come from the sign-off command at each corner.
+* The deck must not set them again, because a later .param wins in ngspice.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -23,21 +24,16 @@ Cutlo oscillator bench: bank sweep over the control window and start-up
 * ------------------------------------------------------------------------
 * Sweep state
 * ------------------------------------------------------------------------
-* vtune_point: 0 at 0.3 V, 1 at vdd - 0.3 V, 2 at vmid
-* start_mode:  1 applies the least tail code of the table at any bank code
+* vtune_point: 0 at 0.3 V, 1 at vdd - 0.3 V
 .param bank_code   = 0
 .param vtune_point = 0
-.param start_mode  = 0
-.param kick        = 4m
 
-.param vtune_set  = {vtune_point == 2 ? vdd/2 : 0.3 + vtune_point*(vdd - 0.6)}
+.param vtune_set  = {0.3 + vtune_point*(vdd - 0.6)}
 .param group      = {floor(bank_code/8)}
 .param tail_table = {(group==0)*tail_group0 + (group==1)*tail_group1 + (group==2)*tail_group2
 +                  + (group==3)*tail_group3 + (group==4)*tail_group4 + (group==5)*tail_group5
 +                  + (group==6)*tail_group6 + (group==7)*tail_group7}
-.param tail_least = {min(min(min(tail_group0, tail_group1), min(tail_group2, tail_group3)),
-+                        min(min(tail_group4, tail_group5), min(tail_group6, tail_group7)))}
-.param tail_code  = {start_mode == 1 ? tail_least : tail_table}
+.param tail_code  = {tail_table}
 
 .param bank_bit0 = {floor(bank_code/1)  - 2*floor(bank_code/2)}
 .param bank_bit1 = {floor(bank_code/2)  - 2*floor(bank_code/4)}
@@ -84,22 +80,13 @@ rt3   t3_src  tail3 1k
 rt4   t4_src  tail4 1k
 
 * ------------------------------------------------------------------------
-* Bias stand-in
+* Bias
 * ------------------------------------------------------------------------
-* The varactor gate biases are taken at vmid, vmid + 0.25 V and
-* vmid + 0.5 V of a ladder on vdd.
-vvar0 vvar0 0 {vdd*0.5}
-vvar1 vvar1 0 {vdd*(0.5 + 0.25/1.2)}
-vvar2 vvar2 0 {vdd*(0.5 + 0.5/1.2)}
-
-* iref is vmid across an rppd resistor (6 kohm at tt), sunk by an hv nmos
-* mirror, so it follows supply and sheet resistance as the bias cell does.
-vmid   vmid   0 {vdd/2}
-xrref  vmid   rsense 0 rppd w=1u l=22.9u m=1 b=0
-vsense rsense 0 0
-fref   0      sink_gate vsense 1
-xmsd   sink_gate sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
-xmso   iref      sink_gate 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+* The bias cell feeds the oscillator's tail reference and varactor gates
+* and the divider, as in the whole netlist. Its other sinks, which feed
+* the LO buffers, converters and pump there, are returned to vdd.
+xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
++     vdd vdd vdd vdd vdd  bias
 
 * ------------------------------------------------------------------------
 * Loop filter output
@@ -113,7 +100,7 @@ xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
 * Oscillator and its load
 * ------------------------------------------------------------------------
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
-+    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 iref en vco
++    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco en vco
 
 * The tank's load, as in the whole netlist: 15 fF of wire a side and the
 * quadrature divider's AC-coupled clock inputs, the divider biased by the
@@ -124,23 +111,22 @@ xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
 xwtp   tp   0  cparasitic C=15f
 xwtn   tn   0  cparasitic C=15f
 vcml   vdd_cml 0 {vdd_cml}
-xbias  vdd 0 en bias_vmid bias_var0 bias_var1 bias_var2 vdd ib_div
-+      vdd vdd vdd vdd vdd  bias
 xdiv   vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en  div2_cml
 xwip   div_ip  0  cparasitic C=30f
 xwin   div_in  0  cparasitic C=30f
 xwqp   div_qp  0  cparasitic C=30f
 xwqn   div_qn  0  cparasitic C=30f
 
-* Start kick: a 100 ps current pulse across the tank. 4 mA starts the sweep
-* near its final swing, and the start-up runs use 10 uA (about 1 mV).
-ikick tp tn pulse(0 {kick} 10p 10p 10p 100p 1)
+* Start kick: a 100 ps pulse of 4 mA across the tank starts each point
+* near its final swing.
+ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tp tn vtune vosc#branch
+save tp tn vtune vosc#branch xdut.xcore.bp xdut.xcore.bn
++    xdut.xvar.gp0 xdut.xvar.gn0 xdut.xvar.gp1 xdut.xvar.gn1 xdut.xvar.gp2 xdut.xvar.gn2
 
 * Bank sweep at both ends of the control window
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -148,30 +134,31 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alterparam bank_code = $code
     alterparam vtune_point = $point
     reset
-    tran 6p 6n 0 6p
+    tran 6p 4.5n 0 6p
     let vdiff = v(tp) - v(tn)
     let control = v(vtune)
     let supply = -i(vosc)
+
+    * Varactor stress: largest voltage between any two terminals of the
+    * six devices (gate, vtune on source and drain, vss on the bulk).
+    * max(a, b) is written as (a + b + |a - b|) / 2.
+    let oxide = abs(v(vtune))
+    foreach gate gp0 gn0 gp1 gn1 gp2 gn2
+      let across = abs(v(xdut.xvar.$gate))
+      let oxide = 0.5*(oxide + across + abs(oxide - across))
+      let across = abs(v(xdut.xvar.$gate) - v(vtune))
+      let oxide = 0.5*(oxide + across + abs(oxide - across))
+    end
+
+    * Largest forward base-collector voltage of the core
+    let forward_p = v(xdut.xcore.bp) - v(tp)
+    let forward_n = v(xdut.xcore.bn) - v(tn)
+    let vbc = 0.5*(forward_p + forward_n + abs(forward_p - forward_n))
+
     set file = vco_c{$code}_v{$point}.txt
-    wrdata $file vdiff control supply
+    wrdata $file vdiff control supply oxide vbc
     destroy all
   end
-end
-
-* Start-up from rest at both ends of the bank, on the least tail code
-alterparam kick = 10u
-alterparam vtune_point = 2
-alterparam start_mode = 1
-foreach code 0 63
-  alterparam bank_code = $code
-  reset
-  tran 6p 12n 0 6p
-  let vdiff = v(tp) - v(tn)
-  let control = v(vtune)
-  let supply = -i(vosc)
-  set file = vco_start_c{$code}.txt
-  wrdata $file vdiff control supply
-  destroy all
 end
 .endc
 

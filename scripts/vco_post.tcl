@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# vco_post.tcl   Oscillator range, overlap, swing and gain
+# vco_post.tcl   Oscillator range, swing, stress and start-up
 # ------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -8,7 +8,7 @@ namespace eval vco_post {
     variable lock_ghz     3.1424
     variable min_swing    0.4
     variable min_ratio    0.95
-    variable count_start  2.5e-9
+    variable count_start  1.5e-9
     variable start_window 4e-9
     variable start_swing  0.1
     variable min_cycles   6
@@ -55,7 +55,9 @@ proc vco_post::measure {times values start stop} {
         ratio [expr {$last / $first}]]
 }
 
-# Reads one run file and measures it over the counting interval
+# Reads one run file and measures it over the counting interval. The
+# stress columns (varactor terminal voltage, forward base-collector
+# voltage) are taken as their largest value there.
 proc vco_post::point {path start} {
     set columns [wave::read $path]
     set times [wave::column $columns time]
@@ -66,6 +68,10 @@ proc vco_post::point {path start} {
     set result [vco_post::measure $times [wave::column $columns vdiff] $start $stop]
     dict set result control [wave::average $times [wave::column $columns control] $start $stop]
     dict set result supply  [wave::average $times [wave::column $columns supply] $start $stop]
+    foreach name {oxide vbc} {
+        set inside [lindex [wave::window $times [wave::column $columns $name] $start $stop] 1]
+        dict set result $name [tcl::mathfunc::max {*}$inside]
+    }
     return $result
 }
 
@@ -218,7 +224,6 @@ proc vco_post::tail_for {table bank} {
 proc vco_post::report {folder table_path} {
     variable codes
     variable count_start
-    variable start_window
     variable lock_ghz
     set lines {}
     set table [vco_post::tail_table $table_path]
@@ -244,22 +249,17 @@ proc vco_post::report {folder table_path} {
     lappend lines [format "amplitude_min_v = %.4f" [tcl::mathfunc::min {*}$swings]]
     lappend lines [format "amplitude_max_v = %.4f" [tcl::mathfunc::max {*}$swings]]
 
-    # start-up from rest
-    set started 1
-    foreach code [list 0 [expr {$codes - 1}]] {
-        set path [file join $folder vco_start_c${code}.txt]
-        set columns [wave::read $path]
-        set times [wave::column $columns time]
-        set stop [lindex $times end]
-        set result [vco_post::measure $times [wave::column $columns vdiff] \
-            [expr {$stop - $start_window}] $stop]
-        set reason [vco_post::start_failure $result]
-        if {$reason ne ""} {
-            set started 0
-            lappend lines "vco_post: start-up at code $code failed: $reason"
+    # device stress over every point of the sweep
+    set oxide {}
+    set forward {}
+    dict for {code pair} $points {
+        foreach result $pair {
+            lappend oxide   [dict get $result oxide]
+            lappend forward [dict get $result vbc]
         }
     }
-    lappend lines "start_ok = $started"
+    lappend lines [format "oxide_search_v = %.4f" [tcl::mathfunc::max {*}$oxide]]
+    lappend lines [format "vbc_search_v = %.4f" [tcl::mathfunc::max {*}$forward]]
 
     if {[llength $reasons] > 0} {
         foreach reason $reasons {
@@ -289,19 +289,107 @@ proc vco_post::report {folder table_path} {
     lappend lines [format "kvco_lock_mhz_per_v = %.2f" [expr {[dict get $lock gain] / 1e6}]]
     lappend lines [format "amplitude_lock_v = %.4f" [dict get $lock swing]]
     lappend lines [format "current_lock_ma = %.4f" [expr {[dict get $lock supply] * 1e3}]]
+
+    # stress at the lock code, the larger of the two window ends
+    lassign [dict get $points $code] low high
+    lappend lines [format "oxide_lock_v = %.4f" [expr {max([dict get $low oxide], [dict get $high oxide])}]]
+    lappend lines [format "vbc_lock_v = %.4f" [expr {max([dict get $low vbc], [dict get $high vbc])}]]
     return $lines
 }
 
+# ------------------------------------------------------------------------
+# Start-up folder
+# ------------------------------------------------------------------------
+# Prints the figures of the runs from rest at the two ends of the bank
+# on the least tail code of the table. Returns the list of printed lines.
+proc vco_post::start_report {folder} {
+    variable codes
+    variable start_window
+    set lines {}
+    set started 1
+    set swings {}
+    set oxide {}
+    set forward {}
+    foreach code [list 0 [expr {$codes - 1}]] {
+        set path [file join $folder vco_start_c${code}.txt]
+        set columns [wave::read $path]
+        set stop [lindex [wave::column $columns time] end]
+        set result [vco_post::point $path [expr {$stop - $start_window}]]
+        set reason [vco_post::start_failure $result]
+        if {$reason ne ""} {
+            set started 0
+            lappend lines "vco_post: start-up at code $code failed: $reason"
+        }
+        lappend swings  [dict get $result swing]
+        lappend oxide   [dict get $result oxide]
+        lappend forward [dict get $result vbc]
+    }
+    lappend lines "start_ok = $started"
+    lappend lines [format "start_amplitude_v = %.4f" [tcl::mathfunc::min {*}$swings]]
+    lappend lines [format "start_oxide_v = %.4f" [tcl::mathfunc::max {*}$oxide]]
+    lappend lines [format "start_vbc_v = %.4f" [tcl::mathfunc::max {*}$forward]]
+    return $lines
+}
+
+# ------------------------------------------------------------------------
+# Frequency table for the logic's testbench
+# ------------------------------------------------------------------------
+# One line a bank code: the frequencies at both ends of the control
+# window in MHz, under a first line that names the run.
+proc vco_post::table {folder source} {
+    variable codes
+    variable count_start
+    set lines [list "# Generated by scripts/vco_post.tcl from $source" \
+        "# code f_low_window_mhz f_high_window_mhz"]
+    for {set code 0} {$code < $codes} {incr code} {
+        set frequencies {}
+        foreach point {0 1} {
+            set path [file join $folder vco_c${code}_v${point}.txt]
+            set result [vco_post::point $path $count_start]
+            set reason [vco_post::rejection $result]
+            if {$reason ne ""} {
+                error "vco_post::table: code $code, window end $point: $reason"
+            }
+            lappend frequencies [expr {[dict get $result frequency] / 1e6}]
+        }
+        lappend lines [format "%d %.2f %.2f" $code {*}$frequencies]
+    }
+    return $lines
+}
+
+# vco_post.tcl [start] [FOLDER], the folder by default from SIGNOFF_DIR;
+# vco_post.tcl table FOLDER OUTPUT SOURCE writes the frequency table.
 proc vco_post::main {arguments} {
     variable root
+    if {[lindex $arguments 0] eq "table"} {
+        if {[llength $arguments] != 4} {
+            error "vco_post: table needs the run folder, the output file and the run's description"
+        }
+        lassign $arguments -> folder output source
+        set lines [vco_post::table $folder $source]
+        set stream [open $output w]
+        puts $stream [join $lines "\n"]
+        close $stream
+        return
+    }
+    set mode sweep
+    if {[lindex $arguments 0] eq "start"} {
+        set mode start
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] == 1} {
         set folder [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
     } else {
         error "vco_post: give the run folder or set SIGNOFF_DIR"
     }
-    foreach line [vco_post::report $folder [file join $root spice tail_codes.spice]] {
+    if {$mode eq "start"} {
+        set lines [vco_post::start_report $folder]
+    } else {
+        set lines [vco_post::report $folder [file join $root spice tail_codes.spice]]
+    }
+    foreach line $lines {
         puts $line
     }
 }

@@ -4,11 +4,11 @@
 * One line for each group of eight bank codes, selected by bank[5:3].
 * Read by benches/vco.sp and by scripts/vco_post.tcl.
 
-.param tail_group0 = 14  $ bank  0 to  7
-.param tail_group1 = 21  $ bank  8 to 15
-.param tail_group2 = 16  $ bank 16 to 23
-.param tail_group3 = 17  $ bank 24 to 31
-.param tail_group4 = 17  $ bank 32 to 39
-.param tail_group5 = 18  $ bank 40 to 47
+.param tail_group0 = 17  $ bank  0 to  7
+.param tail_group1 = 18  $ bank  8 to 15
+.param tail_group2 = 18  $ bank 16 to 23
+.param tail_group3 = 19  $ bank 24 to 31
+.param tail_group4 = 19  $ bank 32 to 39
+.param tail_group5 = 20  $ bank 40 to 47
 .param tail_group6 = 19  $ bank 48 to 55
-.param tail_group7 = 20  $ bank 56 to 63
+.param tail_group7 = 19  $ bank 56 to 63

@@ -12,17 +12,20 @@ set table [file join $here .. spice tail_codes.spice]
 # ------------------------------------------------------------------------
 # Synthetic waveforms
 # ------------------------------------------------------------------------
-# Writes a run file in the wrdata layout of the bench: a sine of the given
-# frequency and differential peak, whose envelope is multiplied by
-# exp(-t/decay), with a constant control voltage and supply current.
-proc write_tank {path frequency swing {control 0.6} {decay Inf} {stop 6e-9} {step 5e-12}} {
+# Writes a run file in the wrdata layout of the benches: a sine of the
+# given frequency and differential peak, whose envelope is multiplied by
+# exp(-t/decay), with a constant control voltage and supply current. The
+# stress columns follow the sine: oxide is 1.0 V plus half of it and vbc
+# is -0.4 V plus half of it, so their largest values are known.
+proc write_tank {path frequency swing {control 0.6} {decay Inf} {stop 4.5e-9} {step 5e-12}} {
     set stream [open $path w]
-    puts $stream " time            vdiff           control         supply          "
+    puts $stream " time            vdiff           control         supply          oxide           vbc             "
     set count [expr {int(round($stop / $step))}]
     for {set index 0} {$index <= $count} {incr index} {
         set time [expr {$index * $step}]
         set value [expr {$swing * exp(-$time / $decay) * sin(6.283185307179586 * $frequency * $time + 0.3)}]
-        puts $stream [format " %.8e  %.8e  %.8e  %.8e " $time $value $control 2.5e-3]
+        puts $stream [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e " $time $value $control 2.5e-3 \
+            [expr {1.0 + 0.5 * $value}] [expr {-0.4 + 0.5 * $value}]]
     }
     close $stream
 }
@@ -30,12 +33,14 @@ proc write_tank {path frequency swing {control 0.6} {decay Inf} {stop 6e-9} {ste
 proc tank {frequency swing {decay Inf}} {
     set path [makeFile {} tank.txt]
     write_tank $path $frequency $swing 0.6 $decay
-    return [vco_post::point $path 2.5e-9]
+    return [vco_post::point $path 1.5e-9]
 }
 
 # A folder of four codes whose ranges step down by 50 MHz and span 60 MHz
-# over the window, so adjacent codes overlap by exactly 10 MHz
-proc write_sweep {folder {broken {}}} {
+# over the window, so adjacent codes overlap by exactly 10 MHz. A broken
+# code decays at the low end of the window, and a loud code swings 0.70 V
+# at the high end, against 0.62 V and 0.66 V elsewhere.
+proc write_sweep {folder {broken {}} {loud {}}} {
     file mkdir $folder
     for {set code 0} {$code < 4} {incr code} {
         set bottom [expr {3.25e9 - 0.05e9 * $code}]
@@ -44,11 +49,16 @@ proc write_sweep {folder {broken {}}} {
         } else {
             write_tank [file join $folder vco_c${code}_v0.txt] $bottom 0.62 0.3
         }
-        write_tank [file join $folder vco_c${code}_v1.txt] [expr {$bottom + 0.06e9}] 0.66 0.9
+        set swing [expr {$code == $loud ? 0.70 : 0.66}]
+        write_tank [file join $folder vco_c${code}_v1.txt] [expr {$bottom + 0.06e9}] $swing 0.9
     }
-    foreach code {0 3} {
-        write_tank [file join $folder vco_start_c${code}.txt] 3.2e9 0.3 0.6 Inf 12e-9
-    }
+}
+
+# Runs from rest at codes 0 and 3 with the given steady swings
+proc write_start {folder first last} {
+    file mkdir $folder
+    write_tank [file join $folder vco_start_c0.txt] 3.2e9 $first 0.6 Inf 12e-9
+    write_tank [file join $folder vco_start_c3.txt] 3.0e9 $last 0.6 Inf 12e-9
 }
 
 proc figure {lines name} {
@@ -122,6 +132,23 @@ test vco-file-2 {a garbled number fails} -body {
 test vco-file-3 {a file without the control column fails} -body {
     vco_post::point [file join $cases vco_no_control.txt] 0
 } -returnCodes error -match glob -result {*no column control*}
+
+test vco-file-4 {a file without the stress columns fails} -body {
+    vco_post::point [file join $cases vco_no_stress.txt] 0
+} -returnCodes error -match glob -result {*no column oxide*}
+
+# ------------------------------------------------------------------------
+# Device stress
+# ------------------------------------------------------------------------
+test vco-stress-1 {stress columns give their largest value} -body {
+    set result [tank 3.1e9 0.6]
+    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]]
+} -result {1.300 -0.100}
+
+test vco-stress-2 {a larger swing gives a larger stress} -body {
+    set result [tank 3.1e9 1.0]
+    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]]
+} -result {1.500 0.100}
 
 # ------------------------------------------------------------------------
 # Worst of the sweep
@@ -206,13 +233,30 @@ test vco-report-1 {figures of a clean sweep} -setup {
     write_sweep $folder
 } -body {
     set lines [vco_post::report $folder $table]
-    list [figure $lines f_low_ghz] [figure $lines f_high_ghz] [figure $lines overlap_mhz] \
+    list [figure $lines f_low_ghz] [figure $lines f_high_ghz] [format %.1f [figure $lines overlap_mhz]] \
         [figure $lines lock_code] [figure $lines lock_vtune_v] [figure $lines kvco_lock_mhz_per_v] \
-        [figure $lines start_ok]
+        [format %.2f [figure $lines amplitude_min_v]] [format %.2f [figure $lines amplitude_max_v]] \
+        [figure $lines oxide_search_v] [figure $lines vbc_lock_v]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_clean
-} -result {3.10000 3.31000 10.000 3 0.7240 100.00 1}
+} -result {3.10000 3.31000 10.0 3 0.7240 100.00 0.62 0.66 1.3300 -0.0700}
+
+test vco-report-5 {search stress is the largest of the sweep, lock stress that of the lock code} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_sweep [makeDirectory sweep_loud_first] {} 0
+    write_sweep [makeDirectory sweep_loud_last] {} 3
+} -body {
+    set first [vco_post::report [file join [temporaryDirectory] sweep_loud_first] $table]
+    set last  [vco_post::report [file join [temporaryDirectory] sweep_loud_last] $table]
+    list [figure $first oxide_search_v] [figure $first oxide_lock_v] [figure $first vbc_search_v] \
+        [figure $last oxide_search_v] [figure $last oxide_lock_v] [figure $last vbc_lock_v]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_loud_first
+    removeDirectory sweep_loud_last
+} -result {1.3500 1.3300 -0.0500 1.3500 1.3500 -0.0500}
 
 test vco-report-2 {a decaying point gives a reason and no frequency figure} -setup {
     set saved $vco_post::codes
@@ -228,20 +272,58 @@ test vco-report-2 {a decaying point gives a reason and no frequency figure} -set
     removeDirectory sweep_decaying
 } -result {missing missing 1}
 
-test vco-report-3 {a start-up run that stays at rest clears start_ok} -setup {
+# ------------------------------------------------------------------------
+# Start-up folder
+# ------------------------------------------------------------------------
+test vco-start-report-1 {two steady runs from rest} -setup {
     set saved $vco_post::codes
     set vco_post::codes 4
-    set folder [makeDirectory sweep_no_start]
-    write_sweep $folder
-    write_tank [file join $folder vco_start_c3.txt] 3.2e9 0.001 0.6 Inf 12e-9
+    write_start [makeDirectory start_clean] 0.45 0.3
 } -body {
-    set lines [vco_post::report $folder $table]
-    list [figure $lines start_ok] [figure $lines f_low_ghz] \
-        [llength [lsearch -all -glob $lines {vco_post: start-up at code 3 failed*}]]
+    set lines [vco_post::start_report [file join [temporaryDirectory] start_clean]]
+    list [figure $lines start_ok] [format %.2f [figure $lines start_amplitude_v]] \
+        [figure $lines start_oxide_v] [figure $lines start_vbc_v]
 } -cleanup {
     set vco_post::codes $saved
-    removeDirectory sweep_no_start
-} -result {0 3.10000 1}
+    removeDirectory start_clean
+} -result {1 0.30 1.2250 -0.1750}
+
+test vco-start-report-2 {the least swing is found at either end of the bank} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_start [makeDirectory start_low_first] 0.25 0.5
+} -body {
+    set lines [vco_post::start_report [file join [temporaryDirectory] start_low_first]]
+    list [format %.2f [figure $lines start_amplitude_v]] [figure $lines start_oxide_v]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory start_low_first
+} -result {0.25 1.2500}
+
+test vco-start-report-3 {a run that stays at rest clears start_ok} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_start [makeDirectory start_rest] 0.45 0.001
+} -body {
+    set lines [vco_post::start_report [file join [temporaryDirectory] start_rest]]
+    list [figure $lines start_ok] [llength [lsearch -all -glob $lines {vco_post: start-up at code 3 failed*}]]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory start_rest
+} -result {0 1}
+
+test vco-start-report-4 {a missing run from rest fails} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory start_short]
+    write_start $folder 0.45 0.3
+    file delete [file join $folder vco_start_c0.txt]
+} -body {
+    vco_post::start_report $folder
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory start_short
+} -returnCodes error -match glob -result {*no file*vco_start_c0.txt}
 
 test vco-report-4 {a missing run file fails} -setup {
     set saved $vco_post::codes
@@ -255,5 +337,31 @@ test vco-report-4 {a missing run file fails} -setup {
     set vco_post::codes $saved
     removeDirectory sweep_short
 } -returnCodes error -match glob -result {*no file*vco_c1_v1.txt}
+
+# ------------------------------------------------------------------------
+# Frequency table
+# ------------------------------------------------------------------------
+test vco-table-1 {one line a code, low end of the window first} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_sweep [makeDirectory table_clean]
+} -body {
+    set lines [vco_post::table [file join [temporaryDirectory] table_clean] "a known sweep"]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 5]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory table_clean
+} -result {6 {# Generated by scripts/vco_post.tcl from a known sweep} {0 3250.00 3310.00} {3 3100.00 3160.00}}
+
+test vco-table-2 {a decaying point fails the table} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_sweep [makeDirectory table_decaying] 1
+} -body {
+    vco_post::table [file join [temporaryDirectory] table_decaying] "a broken sweep"
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory table_decaying
+} -returnCodes error -match glob -result {*code 1, window end 0*decaying*}
 
 cleanupTests

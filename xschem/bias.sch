@@ -152,7 +152,7 @@ C {lab_pin.sym} 740 1000 0 1 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=MK1 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 1 {name=l95 lab=ib_vco}
 C {lab_pin.sym} 1000 1030 0 1 {name=l96 lab=vss}
-C {lab_pin.sym} 960 1000 0 0 {name=l97 lab=nh}
+C {lab_pin.sym} 960 1000 0 0 {name=l97 lab=nvco}
 C {lab_pin.sym} 1000 1000 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1000 0 0 {name=MK2 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 970 0 1 {name=l99 lab=ib_div}
@@ -185,19 +185,19 @@ C {lab_pin.sym} 740 1230 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 700 1200 0 0 {name=l121 lab=nh}
 C {lab_pin.sym} 740 1200 0 1 {name=l122 lab=vss}
 T {vmid and varactor ladder} 130 1310 0 0 0.4 0.4 {}
-T {taps at 1/2, 17/24 and 11/12 of vdd: vmid, vmid + 0.25 V and vmid + 0.5 V at 1.2 V, where the varactor pairs step} 130 1470 0 0 0.2 0.2 {}
+T {taps at 1/2, 2/3 and 3/4 of vdd: vmid, vmid + 0.2 V and vmid + 0.3 V at 1.2 V, where the varactor pairs step} 130 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=ML1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 220 1430 0 1 {name=l124 lab=ltop}
 C {lab_pin.sym} 180 1400 0 0 {name=l125 lab=enb}
 C {lab_pin.sym} 220 1400 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=RL1 w=1e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=RL1 w=1e-6 l=46.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 1370 0 1 {name=l127 lab=ltop}
 C {lab_pin.sym} 460 1430 0 1 {name=l128 lab=vvar2}
-C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL2 w=1e-6 l=38.70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL2 w=1e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1370 0 1 {name=l129 lab=vvar2}
 C {lab_pin.sym} 720 1430 0 1 {name=l130 lab=vvar1}
-C {sg13g2_pr/rppd.sym} 980 1400 0 0 {name=RL3 w=1e-6 l=38.70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 1400 0 0 {name=RL3 w=1e-6 l=30.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 1370 0 1 {name=l131 lab=vvar1}
 C {lab_pin.sym} 980 1430 0 1 {name=l132 lab=vvar0}
 C {sg13g2_pr/rppd.sym} 1240 1400 0 0 {name=RL4 w=1e-6 l=92.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -271,3 +271,30 @@ C {lab_pin.sym} 1500 2030 0 1 {name=l168 lab=vss}
 T {wire estimate} 1570 1950 0 0 0.2 0.2 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the kit's MOS model computes them from w and ng.} 200 2240 0 0 0.3 0.3 {}
 T {Each cap_cpara instance is a wire estimate, not a device.} 200 2280 0 0 0.3 0.3 {}
+T {oscillator tail reference} 130 2410 0 0 0.4 0.4 {}
+T {ib_vco is 3 copies of the beta-multiplier current less 2 copies of the vmid/R current, about 100 uA at tt.} 130 2450 0 0 0.2 0.2 {}
+T {The difference rises with temperature and falls with vdd, against the coil's Q, so the tank swing holds across corners.} 130 2475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MB5 l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 220 2630 0 1 {name=l170 lab=nvco}
+C {lab_pin.sym} 180 2600 0 0 {name=l171 lab=pb}
+C {lab_pin.sym} 220 2600 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 2600 0 0 {name=MH2 l=2u w=320u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2570 0 1 {name=l173 lab=nvco}
+C {lab_pin.sym} 480 2630 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 440 2600 0 0 {name=l175 lab=nh}
+C {lab_pin.sym} 480 2600 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2600 0 0 {name=MH3 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2570 0 1 {name=l177 lab=nvco}
+C {lab_pin.sym} 740 2630 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 700 2600 0 0 {name=l179 lab=nvco}
+C {lab_pin.sym} 740 2600 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2600 0 0 {name=MH4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 2570 0 1 {name=l181 lab=nvco}
+C {lab_pin.sym} 1000 2630 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 960 2600 0 0 {name=l183 lab=enb}
+C {lab_pin.sym} 1000 2600 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 2600 0 0 {name=W14 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1240 2570 0 1 {name=l185 lab=nvco}
+C {lab_pin.sym} 1240 2630 0 1 {name=l186 lab=vss}
+T {wire estimate} 1310 2550 0 0 0.2 0.2 {}

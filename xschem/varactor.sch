@@ -17,12 +17,12 @@ C {lab_pin.sym} 200 30 0 1 {name=l2 lab=gp0}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C0n model=cap_cmim w=9.13u l=9.13u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=tn}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=gn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=M0p l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 0 0 0 {name=M0p l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 1 {name=l5 lab=vtune}
 C {lab_pin.sym} 430 0 0 0 {name=l6 lab=gp0}
 C {lab_pin.sym} 470 30 0 1 {name=l7 lab=vtune}
 C {lab_pin.sym} 470 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M0n l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 0 0 0 {name=M0n l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vtune}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gn0}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vtune}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 200 330 0 1 {name=l22 lab=gp1}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1n model=cap_cmim w=8.17u l=8.17u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l23 lab=tn}
 C {lab_pin.sym} 300 330 0 1 {name=l24 lab=gn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 300 0 0 {name=M1p l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 300 0 0 {name=M1p l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 470 270 0 1 {name=l25 lab=vtune}
 C {lab_pin.sym} 430 300 0 0 {name=l26 lab=gp1}
 C {lab_pin.sym} 470 330 0 1 {name=l27 lab=vtune}
 C {lab_pin.sym} 470 300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M1n l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 300 0 0 {name=M1n l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l29 lab=vtune}
 C {lab_pin.sym} 580 300 0 0 {name=l30 lab=gn1}
 C {lab_pin.sym} 620 330 0 1 {name=l31 lab=vtune}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 200 630 0 1 {name=l42 lab=gp2}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C2n model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=l43 lab=tn}
 C {lab_pin.sym} 300 630 0 1 {name=l44 lab=gn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=M2p l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 450 600 0 0 {name=M2p l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 470 570 0 1 {name=l45 lab=vtune}
 C {lab_pin.sym} 430 600 0 0 {name=l46 lab=gp2}
 C {lab_pin.sym} 470 630 0 1 {name=l47 lab=vtune}
 C {lab_pin.sym} 470 600 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M2n l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 600 0 0 {name=M2n l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l49 lab=vtune}
 C {lab_pin.sym} 580 600 0 0 {name=l50 lab=gn2}
 C {lab_pin.sym} 620 630 0 1 {name=l51 lab=vtune}
@@ -119,5 +119,5 @@ varactor.sch   Distributed-bias MOS varactor, three pairs
 T {pair k: coupling caps, varactors, gate bias from vvar k} 150 -80 0 0 0.4 0.4 {}
 T {A pair steps where vtune is about 0.27 V below its vvar, so vvar0 to vvar2 must sit near} 150 -250 0 0 0.3 0.3 {}
 T {vmid, vmid + 0.25 V and vmid + 0.5 V (0.60, 0.85, 1.10 V at tt) to cover 0.3 V to vdd - 0.3 V.} 150 -225 0 0 0.3 0.3 {}
-T {rfmode=1 selects the PDK RF (NQS) model of sg13_lv_nmos.} 150 -200 0 0 0.3 0.3 {}
+T {The kit RF symbol carries rfmode=1 (RF and NQS model of sg13_lv_nmos) into the netlist, where the plain symbol drops it.} 150 -200 0 0 0.3 0.3 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the PDK model computes them from w and ng.} 150 -165 0 0 0.3 0.3 {}
