@@ -17,9 +17,6 @@ Cutlo quadrature divider alone at 3142.4 MHz with its chain loads
 .include ../build/netlist/cml2cmos.spice
 .include ../build/netlist/tspc_div2.spice
 
-* 1 Tohm from every node to ground. Without it the operating point at ss
-* failed (gmin and source stepping) with the bias cell's tail reference.
-.option rshunt=1e12
 
 * ------------------------------------------------------------------------
 * Supplies and bias
@@ -63,10 +60,14 @@ xlin     lo_in  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 xlqp     lo_qp  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 
+* As in lo_chain, the Q converter's divider is held disabled, and the I
+* converter's is enabled once the converter runs. An enabled TSPC cell on
+* the converter's mid-rail bias is a three-stage ring at the operating point.
+vendiv   en_div   0  pwl(0 0 0.2n 0 0.25n {vdd})
 xcvi     vdd 0 i_p i_n div_clk ib_cvi en                   cml2cmos
 xcvq     vdd 0 q_p q_n dummy_clk ib_cvq en                 cml2cmos
-xtspci   vdd 0 div_clk div_out en                          tspc_div2
-xtspcq   vdd 0 dummy_clk dummy_out en                      tspc_div2
+xtspci   vdd 0 div_clk div_out en_div                      tspc_div2
+xtspcq   vdd 0 dummy_clk dummy_out 0                       tspc_div2
 xwclki   div_clk    0  cparasitic  c=3f
 xwclkq   dummy_clk  0  cparasitic  c=3f
 xwouti   div_out    0  cparasitic  c=3f

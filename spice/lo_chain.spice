@@ -22,11 +22,13 @@ xbufq   vdd_cml vss q_p q_n lo_qp lo_qn ib_bufq en          lo_buffer
 * Converters
 * ------------------------------------------------------------------------
 * The Q converter is a dummy that keeps the divider loads equal. Its output
-* drives a second tspc_div2, enabled with the chain, so that it sees the
-* same load as the I converter.
+* drives the clock input of a second tspc_div2, held disabled. Its clock
+* gates load the converter as the I side's do, and an enabled TSPC cell on
+* a converter at its mid-rail bias is a three-stage ring at the operating
+* point, which failed to converge in the quad bench at ss.
 xcvi    vdd vss i_p i_n div_clk ib_cvi en                   cml2cmos
 xcvq    vdd vss q_p q_n dummy_clk ib_cvq en                 cml2cmos
-xdummy  vdd vss dummy_clk dummy_out en                      tspc_div2
+xdummy  vdd vss dummy_clk dummy_out vss                     tspc_div2
 
 * ------------------------------------------------------------------------
 * Wire estimates

@@ -20,17 +20,17 @@ C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=xp}
 C {sg13g2_pr/rppd.sym} 120 -300 0 0 {name=RFP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -330 0 1 {name=l3 lab=yp}
 C {lab_pin.sym} 120 -270 0 1 {name=l4 lab=xp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MHP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MHP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l5 lab=hp}
 C {lab_pin.sym} 280 -300 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MAP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MAP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l9 lab=yp}
 C {lab_pin.sym} 480 -300 0 0 {name=l10 lab=xp}
 C {lab_pin.sym} 520 -330 0 1 {name=l11 lab=hp}
 C {lab_pin.sym} 520 -300 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l13 lab=yp}
 C {lab_pin.sym} 680 -300 0 0 {name=l14 lab=xp}
 C {lab_pin.sym} 720 -270 0 1 {name=l15 lab=vss}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 920 -330 0 1 {name=l17 lab=yp}
 C {lab_pin.sym} 880 -300 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 920 -270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 1 {name=l21 lab=zp}
 C {lab_pin.sym} 1080 -300 0 0 {name=l22 lab=yp}
 C {lab_pin.sym} 1120 -330 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1120 -300 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MEP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l25 lab=zp}
 C {lab_pin.sym} 1280 -300 0 0 {name=l26 lab=yp}
 C {lab_pin.sym} 1320 -270 0 1 {name=l27 lab=vss}
@@ -65,17 +65,17 @@ C {lab_pin.sym} 0 30 0 1 {name=l36 lab=xn}
 C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=RFN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -30 0 1 {name=l37 lab=yn}
 C {lab_pin.sym} 120 30 0 1 {name=l38 lab=xn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MHN l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MHN l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l39 lab=hn}
 C {lab_pin.sym} 280 0 0 0 {name=l40 lab=enb}
 C {lab_pin.sym} 320 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MAN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MAN l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l43 lab=yn}
 C {lab_pin.sym} 480 0 0 0 {name=l44 lab=xn}
 C {lab_pin.sym} 520 -30 0 1 {name=l45 lab=hn}
 C {lab_pin.sym} 520 0 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MBN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l47 lab=yn}
 C {lab_pin.sym} 680 0 0 0 {name=l48 lab=xn}
 C {lab_pin.sym} 720 30 0 1 {name=l49 lab=vss}
@@ -85,12 +85,12 @@ C {lab_pin.sym} 920 -30 0 1 {name=l51 lab=yn}
 C {lab_pin.sym} 880 0 0 0 {name=l52 lab=enb}
 C {lab_pin.sym} 920 30 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MDN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 1 {name=l55 lab=zn}
 C {lab_pin.sym} 1080 0 0 0 {name=l56 lab=yn}
 C {lab_pin.sym} 1120 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1120 0 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l59 lab=zn}
 C {lab_pin.sym} 1280 0 0 0 {name=l60 lab=yn}
 C {lab_pin.sym} 1320 30 0 1 {name=l61 lab=vss}
@@ -134,7 +134,8 @@ divider outputs see the same load. Its output zn is left to its wire estimate.} 
 T {output driver} -40 200 0 0 0.4 0.4 {}
 T {bias and enable} -40 450 0 0 0.4 0.4 {}
 T {Each front inverter biases itself at its trip point through RF, and the second inverter has
-the same ratio, so its trip point matches. With en low the headers MHP and MHN open,
+the same ratio, so its trip point matches. The second inverter is as wide as the front one's
+transistors: at half its width the chain gave 0.27 V at the output at ss, -40 C and 1.9 GHz. With en low the headers MHP and MHN open,
 MCP and MCN pull y to vss and out settles low. iref is not used by this converter.} 0 630 0 0 0.2 0.2 {}
 T {The inputs sit at about 2.3 V and are AC coupled (CCP, CCN), so no sg13_lv device
 sees the 2.5 V domain.} 0 730 0 0 0.2 0.2 {}
