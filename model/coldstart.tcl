@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# coldstart.tcl   Cold start of the behavioural loop with logic and C code
+# coldstart.tcl   Behavioural cold start with the logic and C code
 # ------------------------------------------------------------------------
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts wave.tcl]
 

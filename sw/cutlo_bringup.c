@@ -15,8 +15,10 @@ static int report(const char *step, int result)
     return result;
 }
 
-/* Returns the first result that is not CUTLO_OK, or CUTLO_OK after lock */
-int cutlo_bringup(void)
+/* Returns the first result that is not CUTLO_OK, or CUTLO_OK after lock.
+ * With recalibrate set, a locked loop is calibrated again and must lock
+ * again. */
+int cutlo_bringup(int recalibrate)
 {
     cutlo_state state;
     int result;
@@ -30,6 +32,12 @@ int cutlo_bringup(void)
     }
     if (result == CUTLO_OK) {
         result = report("lock", cutlo_wait_lock(CUTLO_LOCK_POLLS));
+    }
+    if (recalibrate && result == CUTLO_OK) {
+        result = report("calibrate", cutlo_calibrate(CUTLO_CALIBRATE_POLLS));
+    }
+    if (recalibrate && result == CUTLO_OK) {
+        result = report("relock", cutlo_wait_lock(CUTLO_LOCK_POLLS));
     }
 
     cutlo_read_state(&state);

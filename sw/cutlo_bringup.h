@@ -4,6 +4,6 @@
 #ifndef CUTLO_BRINGUP_H
 #define CUTLO_BRINGUP_H
 
-int cutlo_bringup(void);
+int cutlo_bringup(int recalibrate);
 
 #endif

@@ -1,5 +1,5 @@
 /* ------------------------------------------------------------------------
- * cutlo_drv.c   Cutlo driver: enable, calibration and lock
+ * cutlo_drv.c   Cutlo driver for enable, calibration and lock
  * ------------------------------------------------------------------------ */
 #include "cutlo_drv.h"
 #include "cutlo_regs.h"

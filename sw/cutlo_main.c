@@ -6,5 +6,5 @@
 
 int main(void)
 {
-    return cutlo_bringup() == CUTLO_OK ? 0 : 1;
+    return cutlo_bringup(0) == CUTLO_OK ? 0 : 1;
 }

@@ -18,6 +18,11 @@
  * advances with simulated time and the run does not depend on threads. */
 #define BUS_STACK_BYTES (256u * 1024u)
 
+/* A model built with CUTLO_BUS_RECALIBRATE=1 calibrates again after lock */
+#ifndef CUTLO_BUS_RECALIBRATE
+#define CUTLO_BUS_RECALIBRATE 0
+#endif
+
 static ucontext_t bus_context;
 static ucontext_t code_context;
 static char      *code_stack;
@@ -31,7 +36,7 @@ static uint8_t    response_data;
 
 static void run_code(void)
 {
-    cutlo_bringup();
+    cutlo_bringup(CUTLO_BUS_RECALIBRATE);
     finished = 1;
     request_write = 0;
     swapcontext(&code_context, &bus_context);

@@ -1,6 +1,7 @@
 // ------------------------------------------------------------------------
 // cutlo_cosim.v   Control logic with the bring-up code as bus master
 // ------------------------------------------------------------------------
+
 // vlnggen reorders the ports of the top, so the top has exactly one input
 // vector and one output vector, each listed from its most significant bit
 // in the d_cosim instance.
