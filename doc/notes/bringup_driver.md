@@ -39,7 +39,7 @@ The results are listed below with their values.
 
 ## 3. Start-up sequence
 
-The bring-up program (cutlo_bringup.c, with cutlo_main.c as the chip's entry point) makes the calls below in order and prints each result with its poll count, then the final state.
+The bring-up program (cutlo_bringup(0) in cutlo_bringup.c, called by cutlo_main.c on the chip) makes the calls below in order and prints each result with its poll count, then the final state.
 
 | Step | Call | Poll limit |
 |---|---|---|
@@ -49,7 +49,7 @@ The bring-up program (cutlo_bringup.c, with cutlo_main.c as the chip's entry poi
 | 4 | cutlo_wait_lock(CUTLO_LOCK_POLLS) | 8192 |
 | 5 | cutlo_read_state() | none |
 
-The enable write starts the logic's own order: bias, pump in hold, oscillator with its tail code, dividers, bank search and release of the hold. The limit of 8192 polls (at least 167 us) covers the first search and acquisition (about 19 us in the model at tt) and the four failed restarts of about 33 us each that end in out_of_range. A later recalibration is cutlo_calibrate followed by cutlo_wait_lock.
+The enable write starts the logic's own order: bias, pump in hold, oscillator with its tail code, dividers, bank search and release of the hold. The limit of 8192 polls (at least 167 us) covers the first search and acquisition (about 19 us in the model at tt) and the four failed restarts of about 33 us each that end in out_of_range. A later recalibration is cutlo_calibrate followed by cutlo_wait_lock, and cutlo_bringup(1) adds these two steps after the first lock.
 
 ## 4. Build
 
