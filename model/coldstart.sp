@@ -4,7 +4,7 @@ Cutlo cold start with the control logic and the bring-up code
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------
-* Fitted parameters
+* Model parameters
 * ------------------------------------------------------------------------
 .param vdd     = @VDD@
 .param vmid    = @VMID@
