@@ -45,11 +45,12 @@ The runs below used the plan's nominal values at tt (tests/cases/coldstart_nomin
 | tests/coldstart.test | 1.15 | 16 us | CUTLO_ERR_RANGE | out_of_range | 63 | none | none | none | 236,261 | 15 s |
 | by hand | 0.85 | 18 us | CUTLO_ERR_RANGE | out_of_range | 0 | none | none | none | 286,327 | 16 s |
 
-One more run used fitted parameters at tt from a fit.tcl run of the block benches on the schematic (fmax 3.391 GHz, a 0.006842, b -0.08172, vmid 0.596 V, icp_up 100.9 uA, icp_dn 101.0 uA, td_div 709 ps), a file that is not in the repository. The table below gives its result with a 40 us stop.
+One more run used fitted parameters at tt from a fit.tcl run of the block benches on the schematic (fmax 3.391 GHz, a 0.006842, b -0.08172, vmid 0.596 V, icp_up 100.9 uA, icp_dn 101.0 uA, td_div 709 ps), a file that is not in the repository. The table below gives its results.
 
-| Run | Driver | Status | Bank | COUNT | Lock flag | Settled | Lock time | Time points | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| by hand, fitted tt parameters | CUTLO_OK | locked | 25 | 0 | 17.75 us | 15.70 us | 17.75 us | 648,311 | 31 s |
+| Run | fmax scale | Stop | Driver | Status | Bank | COUNT | Lock flag | Settled | Lock time | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| by hand, fitted tt parameters | 1 | 40 us | CUTLO_OK | locked | 25 | 0 | 17.75 us | 15.70 us | 17.75 us | 648,311 | 31 s |
+| by hand, fitted tt parameters | 1.15 | 16 us | CUTLO_ERR_RANGE | out_of_range | 63 | +10 | none | none | none | 230,823 | 12 s |
 
 In the runs on nominal values the enable write comes at 0.44 us, and the driver's enable call returned after 936 polls. The final phase error at tt is 0.36 ps, and vtune ends at 0.611 V. Runs from the same inputs give identical waveforms. Halving the largest step leaves the lock time unchanged to 1 ns, moves the settling edge by 0.04 us and the final phase error from +0.36 ps to -0.37 ps, a shift of the size expected from the bridges, which post the reference and divider edges to the detector at accepted time points. The recalibration run used a model built with CUTLO_BUS_RECALIBRATE=1, so that the code calls cutlo_calibrate (840 polls) and cutlo_wait_lock again after the first lock. Its search ended at code 27 with COUNT +1, where the first ended at code 28 with COUNT -1, because the target lies within a count of the tie between the two codes. In that run the phase error settled 0.58 us after the lock flag rose, so the lock time is the settling time. The corners ss and ff were not run, because no whole-bank fit (fmax, a, b) exists for them yet.
 
