@@ -10,14 +10,14 @@ module cutlo_tail_table (
 
     always_comb begin
         case (group)
-            3'd0: tail = 5'd14;
-            3'd1: tail = 5'd21;
-            3'd2: tail = 5'd16;
-            3'd3: tail = 5'd17;
-            3'd4: tail = 5'd17;
-            3'd5: tail = 5'd18;
+            3'd0: tail = 5'd17;
+            3'd1: tail = 5'd18;
+            3'd2: tail = 5'd18;
+            3'd3: tail = 5'd19;
+            3'd4: tail = 5'd19;
+            3'd5: tail = 5'd20;
             3'd6: tail = 5'd19;
-            3'd7: tail = 5'd20;
+            3'd7: tail = 5'd19;
             default: tail = 5'd0;
         endcase
     end
