@@ -54,6 +54,8 @@ One more run used fitted parameters at tt from a fit.tcl run of the block benche
 
 In the runs on nominal values the enable write comes at 0.44 us, and the driver's enable call returned after 936 polls. The final phase error at tt is 0.36 ps, and vtune ends at 0.611 V. Runs from the same inputs give identical waveforms. Halving the largest step leaves the lock time unchanged to 1 ns, moves the settling edge by 0.04 us and the final phase error from +0.36 ps to -0.37 ps, a shift of the size expected from the bridges, which post the reference and divider edges to the detector at accepted time points. The recalibration run used a model built with CUTLO_BUS_RECALIBRATE=1, so that the code calls cutlo_calibrate (840 polls) and cutlo_wait_lock again after the first lock. Its search ended at code 27 with COUNT +1, where the first ended at code 28 with COUNT -1, because the target lies within a count of the tie between the two codes. In that run the phase error settled 0.58 us after the lock flag rose, so the lock time is the settling time. The corners ss and ff were not run, because no whole-bank fit (fmax, a, b) exists for them yet.
 
+Each COUNT read by the driver agrees within one edge with the count that the fitted curve gives at vmid, 2 × f(code, vmid) / 32 × 128 / fref - 256. On nominal values code 28 gives -0.09 (read -1), code 27 gives +0.63 (read +1), code 63 at a scale of 1.15 gives +13.1 (read +13) and code 0 at 0.85 gives -19.1 (read -19). The edges therefore reach the logic's counters through d_cosim once each, with no edge lost or repeated at rejected time points.
+
 The out-of-range case moves the oscillator's whole range with a scale on fmax, a parameter of the model deck only. At 1.15 the slowest code runs 160 MHz above the target, the search ends at code 63 with COUNT +13, and the driver's enable call returns CUTLO_ERR_RANGE after 608 polls. At 0.85 the search ends at code 0 with COUNT -19.
 
 ## 5. Use
