@@ -35,7 +35,7 @@ def written(params):
 class Parameters(unittest.TestCase):
     def test_nominal_reads(self):
         params = nominal()
-        self.assertEqual(budget.lock_band(params)["code"], 24)
+        self.assertEqual(budget.lock_band(params)["code"], params["lock_code"])
         self.assertAlmostEqual(budget.target_frequency(params), 3142.4e6, delta=1)
 
     def test_missing_key_fails(self):
@@ -63,7 +63,7 @@ class Parameters(unittest.TestCase):
 
     def test_lock_code_without_band_fails(self):
         params = nominal()
-        params["lock_code"] = 25
+        params["lock_code"] += 1
         with self.assertRaises(budget.BudgetError):
             budget.lock_band(params)
 

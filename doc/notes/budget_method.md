@@ -36,25 +36,27 @@ Small-signal runs of the varactor give the tank capacitance against vtune and ag
 
 ## 3. Results
 
-The table below gives the estimate at the LO from `model/budget.py` on the schematic netlists of commit 768f126 (the leaf cells are unchanged since aca8506 apart from the detector's enable). At tt the loop is the plan's nominal loop. At ss and ff the lock band and its gain are those of the loop bench in the whole sign-off run on aca8506 (ss code 9, 108.9 MHz/V at 0.477 V, ff code 41, 100 MHz/V at 0.584 V), with the nominal pump and filter.
+The table below gives the estimate at the LO from `model/budget.py` on the schematic netlists of commit c479bdc, at the lock band that the vco bench of that commit reports at each corner (tt code 25 at 0.625 V and 113.4 MHz/V, ss code 9 at 0.565 V and 113.3 MHz/V, ff code 43 at 0.639 V and 109.1 MHz/V), with the tail code of the table and the plan's nominal pump and filter.
 
 | Source (dBc/Hz at the LO) | tt 10 kHz | tt 100 kHz | tt 1 MHz | tt 10 MHz | ss 1 MHz | ff 1 MHz |
 |---|---|---|---|---|---|---|
-| reference | -125.9 | -125.5 | -126.3 | -154.9 | -126.0 | -126.3 |
-| detector | -154.4 | -154.0 | -154.8 | -183.4 | -154.2 | -155.2 |
-| divider | -143.2 | -142.8 | -143.6 | -172.2 | -137.9 | -148.1 |
-| pump | -115.5 | -119.2 | -120.7 | -149.4 | -120.0 | -119.5 |
-| bias | -135.9 | -127.1 | -129.5 | -155.8 | -127.3 | -129.2 |
-| filter | -147.2 | -128.2 | -123.5 | -150.5 | -122.1 | -125.1 |
-| oscillator | -133.8 | -122.1 | -119.2 | -139.0 | -119.1 | -120.4 |
-| total | -115.0 | -116.1 | -115.5 | -138.2 | -114.8 | -115.7 |
+| reference | -125.9 | -125.6 | -125.9 | -153.8 | -125.9 | -126.0 |
+| detector | -154.4 | -154.0 | -154.3 | -182.2 | -154.0 | -154.9 |
+| divider | -143.2 | -142.8 | -143.1 | -171.0 | -139.8 | -146.1 |
+| pump | -115.5 | -119.2 | -120.2 | -148.2 | -119.9 | -119.1 |
+| bias | -131.6 | -122.4 | -124.2 | -151.0 | -124.1 | -114.9 |
+| filter | -147.2 | -128.2 | -123.0 | -148.4 | -121.9 | -124.7 |
+| oscillator | -142.5 | -124.4 | -119.0 | -138.5 | -117.1 | -120.3 |
+| total | -115.0 | -115.9 | -114.8 | -137.3 | -113.7 | -112.2 |
 
-The integrated jitter at the LO from 10 kHz to 10 MHz is estimated at 0.36 ps rms at tt, 0.39 ps at ss and 0.35 ps at ff. The pump dominates in band and the oscillator above the loop bandwidth. At the oscillator the estimate is -109.5 dBc/Hz at 1 MHz and about -109 dBc/Hz in band at tt.
+The integrated jitter at the LO from 10 kHz to 10 MHz is estimated at 0.39 ps rms at tt, 0.44 ps at ss and 0.55 ps at ff. The pump dominates in band and the oscillator above the loop bandwidth. At the oscillator the estimate at tt is -108.8 dBc/Hz at 1 MHz and about -109 dBc/Hz in band.
+
+The bias cell's share comes mostly from its 1/f noise in the oscillator's tail current, through the pushing. The pushing depends on the control voltage, so the share moves with the lock point. At ff it reaches -110 dBc/Hz at 100 kHz. At tt with code 23 at 0.497 V, a band of the model bench's fit, the pushing was 5 times that at code 25 and the jitter 0.61 ps.
 
 ## 4. Limits
 
-The estimate leaves out the tank's common-mode noise, takes white noise near every harmonic at its level at the oscillator frequency, and bounds the tank's 1/f share from above. The TSPC stages are not simulated for noise. The pushing is read before vtune has fully settled through R3 and C3 after each edge of the pulse, and moved by 2% between 100 and 200 time steps a cycle. The oscillator runs in the budget load the tank with the quadrature divider only and ran within 0.2% of 3142.4 MHz at every corner.
+The estimate leaves out the tank's common-mode noise, takes white noise near every harmonic at its level at the oscillator frequency, and bounds the tank's 1/f share from above. The TSPC stages are not simulated for noise. The pushing is read before vtune has fully settled through R3 and C3 after each edge of the pulse, and moved by 2% between 100 and 200 time steps a cycle. The oscillator runs in the budget load the tank with the quadrature divider only, and at the vco bench's lock voltage they ran 0.5% above 3142.4 MHz at every corner.
 
 ## 5. Run time
 
-The budget's ngspice runs took 41 s of CPU at tt and 46 s at ss and ff in the runs of section 3, and the whole program 42 s at tt and 48 s at ss and ff, with other simulations sharing the machine. Most of it is the oscillator's transient (8,826 time points at 100 steps a cycle).
+The budget's ngspice runs took 39 to 43 s of CPU a corner in the runs of section 3, and the whole program 41 to 45 s, with other simulations sharing the machine. Most of it is the oscillator's transient (8,831 time points at 100 steps a cycle).
