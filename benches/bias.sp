@@ -88,13 +88,19 @@ let ib_cp_ua    = -i_cp * 1e6
 let idd_bias_ua = i_cell * 1e6
 let ib_off_ua   = -i_off * 1e6
 compose sinks values $&ib_vco_ua $&ib_div_ua $&ib_bufi_ua $&ib_bufq_ua $&ib_cvi_ua $&ib_cvq_ua $&ib_cp_ua
-let ib_min_ua   = vecmin(sinks)
-let ib_max_ua   = vecmax(sinks)
+compose fixed values $&ib_div_ua $&ib_bufi_ua $&ib_bufq_ua $&ib_cvi_ua $&ib_cvq_ua $&ib_cp_ua
+let ib_min_ua       = vecmin(sinks)
+let ib_max_ua       = vecmax(sinks)
+let ib_fixed_min_ua = vecmin(fixed)
 
-* started: the beta multiplier conducts and every sink has 80% of 100 uA
-let started     = (beta_ua gt 1) & (ib_min_ua ge 80)
+* started: the beta multiplier conducts, every fixed sink has 80% of
+* 100 uA and ib_vco has 30 uA. ib_vco is three beta-multiplier copies less
+* two vmid/R copies, which by design runs from about 42 uA (ss, -40 C) to
+* 125 uA (ss, 85 C), so it is held only to a level far above the 2 nA
+* that the disabled copy leaks. Its level is judged by the vco bench.
+let started     = (beta_ua gt 1) & (ib_fixed_min_ua ge 80) & (ib_vco_ua ge 30)
 print vmid_v vvar0_v vvar1_v vvar2_v
 print ib_vco_ua ib_div_ua ib_bufi_ua ib_bufq_ua ib_cvi_ua ib_cvq_ua ib_cp_ua
-print ib_min_ua ib_max_ua beta_ua idd_bias_ua ib_off_ua started
+print ib_min_ua ib_max_ua ib_fixed_min_ua beta_ua idd_bias_ua ib_off_ua started
 .endc
 .end
