@@ -9,7 +9,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
@@ -286,21 +285,26 @@ class Runner:
         os.makedirs(self.folder, exist_ok=True)
         self.spiceinit()
 
-    # The kit's compiled models and one thread a run, as the header's own
-    # folder has them where it has a start-up file
+    # The start-up file of the sign-off command or of the header's folder
+    # where there is one, else the kit's compiled models. Every run is held
+    # to one thread.
     def spiceinit(self):
         target = os.path.join(self.folder, ".spiceinit")
-        beside = os.path.join(os.path.dirname(self.header), ".spiceinit")
-        if os.path.isfile(beside):
-            if os.path.abspath(beside) != target:
-                shutil.copyfile(beside, target)
-            return
-        models = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
-        if not models:
-            raise BudgetError("no kit models under PDK_ROOT and no .spiceinit beside %s" % self.header)
+        found = [os.path.join(folder, ".spiceinit") for folder in
+                 (os.environ.get("SPICE_USERINIT_DIR", ""), os.path.dirname(self.header)) if folder]
+        found = [path for path in found if os.path.isfile(path)]
+        if found:
+            with open(found[0]) as stream:
+                lines = stream.read().splitlines()
+        else:
+            models = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech",
+                                                   "ngspice", "osdi", "*.osdi")))
+            if not models:
+                raise BudgetError("no kit models under PDK_ROOT and no .spiceinit for %s" % self.header)
+            lines = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + ["osdi " + path for path in models]
+        lines = [line for line in lines if not line.strip().startswith("set num_threads")] + ["set num_threads=1"]
         with open(target, "w") as stream:
-            stream.write("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-                                   + ["osdi " + path for path in models]) + "\n")
+            stream.write("\n".join(lines) + "\n")
 
     def run(self, name, template, fields):
         with open(os.path.join(ROOT, "model", template)) as stream:
