@@ -36,7 +36,7 @@ Small-signal runs of the varactor give the tank capacitance against vtune and ag
 
 ## 3. Results
 
-The table below gives the estimate at the LO from `model/budget.py` on the schematic netlists of commit c479bdc, at the lock band that the vco bench of that commit reports at each corner (tt code 25 at 0.625 V and 113.4 MHz/V, ss code 9 at 0.565 V and 113.3 MHz/V, ff code 43 at 0.639 V and 109.1 MHz/V), with the tail code of the table and the plan's nominal pump and filter.
+The table below gives the estimate at the LO from `model/budget.py` on the schematic netlists of commit c479bdc, at the lock band that vco bench runs of the same oscillator found at each corner (tt code 25 at 0.625 V and 113.4 MHz/V, ss code 9 at 0.565 V and 113.3 MHz/V, ff code 43 at 0.639 V and 109.1 MHz/V), with the tail code of the table and the plan's nominal pump and filter.
 
 | Source (dBc/Hz at the LO) | tt 10 kHz | tt 100 kHz | tt 1 MHz | tt 10 MHz | ss 1 MHz | ff 1 MHz |
 |---|---|---|---|---|---|---|
