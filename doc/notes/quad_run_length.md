@@ -10,7 +10,7 @@ The step itself costs little: at ss and ff, a 3 ps and a 5 ps step gave the same
 
 | Corner | Reference (deg) | 7 ns, 2 ps, six cycles (deg) | 6 ns, 5 ps, four cycles (deg) | 5 ns, 5 ps, four cycles (deg) |
 |---|---|---|---|---|
-| tt | -0.002 | -0.002 | | 0.000 |
+| tt | -0.002 | -0.002 | 0.000 | 0.000 |
 | ss | 0.010 | 0.039 | 0.050 | 0.070 |
 | ff | -0.003 | -0.027 | -0.033 | -0.054 |
 
