@@ -12,6 +12,7 @@ Cutlo loop with behavioural or transistor detector, pump and bias
 .param detector_cell = @DETECTOR_CELL@
 .param pump_cell     = @PUMP_CELL@
 .param bias_cell     = @BIAS_CELL@
+.param filter_cell   = @FILTER_CELL@
 
 * ------------------------------------------------------------------------
 * Run parameters
@@ -27,7 +28,8 @@ Cutlo loop with behavioural or transistor detector, pump and bias
 .param step   = @STEP@
 .param tmax   = @TMAX@
 .param tedge  = 50p
-.param icp    = 100u
+.param icp_up = @ICP_UP@
+.param icp_dn = @ICP_DN@
 .param isink  = 100u
 
 * Reference and divider drive the detector through the same resistance, so
@@ -49,6 +51,11 @@ Vhold   hold     0   0
 Vicp0   icp0     0   {vdd}
 Vicp1   icp1     0   0
 
+* The detector is held reset through the operating point and released
+* 0.5 ns before the first reference edge.
+Ven_pfd en_pfd_src 0 pwl(0 0 {tref0 - 0.55n} 0 {tref0 - 0.5n} {vdd})
+Ren_pfd en_pfd_src en_pfd 1k
+
 * ------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------
@@ -59,7 +66,7 @@ Rref    ref_src  ref {rsrc}
 * Detector
 * ------------------------------------------------------------------------
 .if (detector_cell == 1)
-Xpfd    vdd 0 ref div up upb dn dnb pfd
+Xpfd    vdd 0 ref div en_pfd up upb dn dnb pfd
 .else
 * The reset path holds 180 ps in the AND gate and 10 ps in each flip-flop,
 * so up and dn both pulse for about 200 ps at lock.
@@ -86,8 +93,8 @@ Xcp     vdd 0 up upb dn dnb cpout vmid hold icp0 icp1 ib_cp cp
 .else
 * Dump-free ideal pump. The leak gives cpout a DC path for the operating
 * point and costs 0.6 nA at the preset.
-Bup     0      cpout  I = {icp} * min(max(v(up) / {vdd}, 0), 1)
-Bdn     cpout  0      I = {icp} * min(max(v(dn) / {vdd}, 0), 1)
+Bup     0      cpout  I = {icp_up} * min(max(v(up) / {vdd}, 0), 1)
+Bdn     cpout  0      I = {icp_dn} * min(max(v(dn) / {vdd}, 0), 1)
 Rleak   cpout  0      1e9
 * The reference input ends on 6 kohm, a stand-in for the pump's diode.
 * Without a load the ideal sink leaves ib_cp floating and ngspice crashes.
@@ -112,7 +119,16 @@ Iref    ib_cp    0   {isink}
 * ------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------
+.if (filter_cell == 1)
 Xlf     0 cpout vtune loop_filter
+.else
+* Fitted values, the wires of the cell and the top level included
+Cf2     cpout    0      @C2@
+Rf1     cpout    zero   @R1@
+Cf1     zero     0      @C1@
+Rf3     cpout    vtune  @R3@
+Cf3     vtune    0      @C3@
+.endif
 
 * ------------------------------------------------------------------------
 * Behavioural oscillator
@@ -138,8 +154,12 @@ Rdiv    div_src  div {rsrc}
 * ------------------------------------------------------------------------
 * Preset
 * ------------------------------------------------------------------------
-* xlf.zero is the node between the filter's R1 and C1.
+* zero is the node between the filter's R1 and C1.
+.if (filter_cell == 1)
 .ic v(cpout)={vpre} v(xlf.zero)={vpre} v(vtune)={vpre}
+.else
+.ic v(cpout)={vpre} v(zero)={vpre} v(vtune)={vpre}
+.endif
 
 .control
 set num_threads=1

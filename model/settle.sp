@@ -42,6 +42,11 @@ Vhold   hold     0   0
 Vicp0   icp0     0   {vdd}
 Vicp1   icp1     0   0
 
+* The detector is held reset through the operating point and released
+* 0.5 ns before the first reference edge.
+Ven_pfd en_pfd_src 0 pwl(0 0 {tref0 - 0.55n} 0 {tref0 - 0.5n} {vdd})
+Ren_pfd en_pfd_src en_pfd 1k
+
 * ------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------
@@ -53,7 +58,7 @@ Rref    ref_src  ref {rsrc}
 * ------------------------------------------------------------------------
 * The sinks of blocks not simulated here end on their own supplies.
 Xbias   vdd 0 en vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias
-Xpfd    vdd 0 ref div up upb dn dnb pfd
+Xpfd    vdd 0 ref div en_pfd up upb dn dnb pfd
 Xcp     vdd 0 up upb dn dnb cpout vmid hold icp0 icp1 ib_cp cp
 Xlf     0 cpout vtune loop_filter
 

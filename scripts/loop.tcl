@@ -1,24 +1,31 @@
 # ------------------------------------------------------------------------
-# loop.tcl   Closed-loop runs of Cutlo at one corner
+# loop.tcl   Model fit and closed-loop runs of Cutlo at one corner
 # ------------------------------------------------------------------------
-# tclsh scripts/loop.tcl signoff          inside the sign-off command
+# tclsh scripts/loop.tcl model            model bench, inside the sign-off command
+# tclsh scripts/loop.tcl signoff          loop bench, inside the sign-off command
+# tclsh scripts/loop.tcl start            first reference edge of the whole netlist
+# tclsh scripts/loop.tcl settle_start     first cycles of the settling deck
 # tclsh scripts/loop.tcl make CORNER      make loop: 40 reference cycles
+# tclsh scripts/loop.tcl make_model CORNER   make model
+# tclsh scripts/loop.tcl review CORNER ?FOLDER?   design review runs (step size, preset, sign)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_measure.tcl]
 source [file join $root scripts corner.tcl]
-source [file join $root scripts vco_post.tcl]
 source [file join $root scripts phase.tcl]
 source [file join $root scripts settle.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model linear.tcl]
 
 namespace eval loop {
-    variable target      3142.4e6
-    variable reference   98.2e6
-    variable step        100e-12
-    variable max_step    6e-12
-    variable settle_length 2e-6
-    variable quiet_length  1.2e-6
-    variable tails       {}
-    variable cpu         0.0
+    variable target        3142.4e6
+    variable reference     98.2e6
+    variable step          100e-12
+    variable max_step      6e-12
+    variable settle_length 1.6e-6
+    variable quiet_length  0.8e-6
+    variable start_tune    0.010
+    variable start_phase   20.0
+    variable model_template [file join $::root model behavioural_loop.sp]
 }
 
 # ------------------------------------------------------------------------
@@ -29,10 +36,10 @@ proc loop::setup {argv} {
     global root
     lassign $argv mode corner_name
     switch -- $mode {
-        signoff {
+        model - signoff - start - settle_start {
             foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VDD_OSC SIGNOFF_VDD_CML} {
                 if {![info exists ::env($name)]} {
-                    error "loop.tcl signoff needs $name from the sign-off command"
+                    error "loop.tcl $mode needs $name from the sign-off command"
                 }
             }
             set setting [dict create \
@@ -41,8 +48,15 @@ proc loop::setup {argv} {
                 vdd     $::env(SIGNOFF_VDD)    vdd_osc $::env(SIGNOFF_VDD_OSC) \
                 vdd_cml $::env(SIGNOFF_VDD_CML) cycles 10]
         }
-        make {
-            set prepared [corner::prepare $root $corner_name [file join $root build loop $corner_name]]
+        make - make_model - review {
+            if {$corner_name eq ""} {
+                error "usage: loop.tcl $mode CORNER"
+            }
+            set folder [file join $root build [dict get {make loop make_model model review review} $mode] $corner_name]
+            if {$mode eq "review" && [llength $argv] == 3} {
+                set folder [file normalize [lindex $argv 2]]
+            }
+            set prepared [corner::prepare $root $corner_name $folder]
             set entry [dict get $prepared entry]
             set setting [dict create \
                 header [dict get $prepared header] netlist [dict get $prepared netlist] \
@@ -51,20 +65,11 @@ proc loop::setup {argv} {
                 vdd_cml [dict get $entry params vdd_cml] cycles 40]
         }
         default {
-            error "usage: loop.tcl signoff | loop.tcl make CORNER"
+            error "usage: loop.tcl model | signoff | start | settle_start | make CORNER | make_model CORNER | review CORNER ?FOLDER?"
         }
     }
-    return $setting
-}
-
-# Tail code of a bank code, from the table that the vco bench uses
-proc loop::tail {code} {
-    variable tails
-    global root
-    if {$tails eq ""} {
-        set tails [vco_post::tail_table [file join $root spice tail_codes.spice]]
-    }
-    return [vco_post::tail_for $tails $code]
+    fit::configure $setting
+    return $mode
 }
 
 proc loop::get {key} {
@@ -73,134 +78,380 @@ proc loop::get {key} {
 }
 
 # ------------------------------------------------------------------------
-# ngspice
+# Model
 # ------------------------------------------------------------------------
-# Runs one deck in the run folder. Any error line, a failed measure or a
-# missing data file stops the bench, since its figures would be void.
-proc loop::simulate {name body} {
-    variable cpu
-    set folder [loop::get folder]
-    set deck [file join $folder $name.sp]
-    set stream [open $deck w]
-    puts $stream "* $name"
-    puts $stream ".include [loop::get header]"
-    puts $stream "* 10 Gohm from every node to ground, so the dynamic nodes of the"
-    puts $stream "* TSPC dividers have an operating point"
-    puts $stream ".option rshunt=1e10"
-    puts $stream $body
-    puts $stream ".end"
+# Linear loop at each measured band, with the mean of the up and down
+# currents there, and the spur from the ripple at the search's band with
+# the largest gain of the bands
+proc loop::model_figures {fitted} {
+    set parameters [dict get $fitted parameters]
+    set margins {}
+    set widths {}
+    set gains {}
+    puts "bands = [dict get $fitted bands]"
+    puts "search_band = [dict get $fitted search]"
+    foreach band [dict get $fitted details] {
+        set code [dict get $band code]
+        set values [dict create \
+            icp [expr {0.5 * ([dict get $band icp_up] + [dict get $band icp_dn])}] \
+            kvco [dict get $band kvco] n [dict get $parameters n] cin [dict get $band cin]]
+        foreach key {r1 c1 c2 r3 c3} {
+            dict set values $key [dict get $parameters $key]
+        }
+        set width [linear::bandwidth $values]
+        set margin [linear::phase_margin $values]
+        lappend widths $width
+        lappend margins $margin
+        lappend gains [dict get $band kvco]
+        puts [format "band_%02d_tune_v = %.4f" $code [dict get $band tune]]
+        puts [format "band_%02d_kvco_mhz_per_v = %.2f" $code [expr {[dict get $band kvco] / 1e6}]]
+        puts [format "band_%02d_icp_up_ua = %.2f" $code [expr {1e6 * [dict get $band icp_up]}]]
+        puts [format "band_%02d_icp_dn_ua = %.2f" $code [expr {1e6 * [dict get $band icp_dn]}]]
+        puts [format "band_%02d_cin_pf = %.4f" $code [expr {1e12 * [dict get $band cin]}]]
+        puts [format "band_%02d_bw_mhz = %.4f" $code [expr {$width / 1e6}]]
+        puts [format "band_%02d_pm_deg = %.2f" $code $margin]
+    }
+    puts [format "fmax_mhz = %.2f" [expr {[dict get $parameters fmax] / 1e6}]]
+    puts [format "bank_a = %.6f" [dict get $parameters a]]
+    puts [format "bank_b = %.5f" [dict get $parameters b]]
+    puts [format "vmid_v = %.4f" [dict get $parameters vmid]]
+    foreach {key scale unit} {r1 1e-3 kohm c1 1e12 pf c2 1e12 pf r3 1e-3 kohm c3 1e12 pf} {
+        puts [format "%s_%s = %.4f" $key $unit [expr {[dict get $parameters $key] * $scale}]]
+    }
+    puts [format "td_div_ps = %.1f" [expr {1e12 * [dict get $parameters td_div]}]]
+    set ripple [dict get $fitted ripple]
+    set gain [tcl::mathfunc::max {*}$gains]
+    set spur [linear::spur_dbc $gain $ripple [dict get $parameters fref]]
+    puts [format "ripple_uv = %.3f" [expr {1e6 * $ripple}]]
+    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    puts [format "bw_min_mhz = %.4f" [expr {[tcl::mathfunc::min {*}$widths] / 1e6}]]
+    puts [format "bw_max_mhz = %.4f" [expr {[tcl::mathfunc::max {*}$widths] / 1e6}]]
+    puts [format "spur_dbc = %.2f" $spur]
+    flush stdout
+}
+
+# Model bench: the fit, the linear loop, the cold start and the noise
+# budget where they are built
+proc loop::model {} {
+    global root
+    set fitted [fit::parameters]
+    loop::model_figures $fitted
+    set cpu [dict get $fitted cpu]
+    set parameters [dict get $fitted parameters]
+    set json [file join [loop::get folder] model_parameters.json]
+    set stream [open $json w]
+    puts -nonewline $stream [fit::json $parameters]
     close $stream
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
-    foreach pattern {{(?n)^\s*Error\M} {(?n)error:} {Timestep too small} {simulation\(s\) aborted} {(?n)failed!$} {no such vector}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice run $name failed ([string trim $line]); see $log"
+
+    set coldstart [file join $root model coldstart.tcl]
+    if {[file exists $coldstart]} {
+        namespace eval :: [list source $coldstart]
+        set started [coldstart::run $parameters [file join [loop::get folder] coldstart]]
+        if {[dict get $started status] ne "locked"} {
+            error "the cold start ended as [dict get $started status]"
+        }
+        puts [format "lock_us = %.3f" [dict get $started lock_us]]
+        set cpu [expr {$cpu + [dict get $started cpu_s]}]
+    }
+
+    set budget [file join $root model budget.py]
+    if {[file exists $budget]} {
+        set out [file join [loop::get folder] budget]
+        file mkdir $out
+        set text [exec /usr/bin/python3 $budget --header [loop::get header] --netlist [loop::get netlist] \
+            --params $json --out $out 2>@1]
+        if {![regexp -line {^jitter_ps\s*=\s*([0-9.eE+-]+)\s*$} $text -> jitter]} {
+            error "the noise budget printed no jitter_ps"
+        }
+        puts "jitter_ps = $jitter"
+        if {![regexp -line {^budget_cpu_s\s*=\s*([0-9.eE+-]+)\s*$} $text -> seconds]} {
+            error "the noise budget printed no budget_cpu_s"
+        }
+        set cpu [expr {$cpu + $seconds}]
+    }
+    puts [format "model_cpu_s = %.1f" $cpu]
+    return $fitted
+}
+
+# ------------------------------------------------------------------------
+# Transistor loop runs
+# ------------------------------------------------------------------------
+proc loop::top {code hold enable} {
+    return [join [list \
+        [fit::includes] \
+        [fit::supplies] \
+        "xcutlo vdd vdd_osc vdd_cml 0 ref_in lo_ip lo_in lo_qp lo_qn div_out" \
+        "+ en_bias en_osc en_div hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5" \
+        "+ tail0 tail1 tail2 tail3 tail4 icp0 icp1 cutlo" \
+        "ven_bias en_bias 0 {vdd}" \
+        "ven_osc  en_osc  0 {vdd}" \
+        "* dividers enabled after the operating point, as the sequencer does" \
+        "ven_div  en_div  0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "vhold    hold    0 [expr {$hold ? "{vdd}" : "0"}]" \
+        "* detector held reset until it is released" \
+        "ven_pfd  en_pfd_source 0 $enable" \
+        "ren_pfd  en_pfd_source en_pfd 1k" \
+        [fit::bits bank $code 6] \
+        [fit::bits tail [fit::tail $code] 5] \
+        [fit::bits icp 1 2] \
+        [fit::loads] \
+        "xcount  div_out 0 cparasitic C=8f"] \n]
+}
+
+# Free-running start: the whole netlist from a control voltage, the pump
+# idle (hold low, detector reset). Gives the frequency and the mean vtune
+# from 12 to 20 ns, vtune at each time, and the first divider edge after
+# start-up.
+proc loop::free_run {code tune} {
+    variable max_step
+    set name [format "free_%02d" $code]
+    set body [join [list \
+        [loop::top $code 0 0] \
+        "vref ref_in 0 0" \
+        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$tune" \
+        [fit::control $name "tran 1p 20n 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(div_out) v(xcutlo.vtune)"]] \n]
+    return [list $name $body]
+}
+
+proc loop::free_read {code} {
+    set name [format "free_%02d" $code]
+    set columns [fit::data $name]
+    set times [wave::column $columns time]
+    set tune [wave::column $columns v(xcutlo.vtune)]
+    set frequency [fit::tank_frequency $columns v(xcutlo.tp) v(xcutlo.tn) 12e-9 20e-9 "free run at code $code"]
+    set mean [wave::average $times $tune 12e-9 20e-9]
+    set divider [loop::edges_of $columns v(div_out)]
+    set after [lsearch -real -bisect $divider 12e-9]
+    if {$after + 1 >= [llength $divider]} {
+        error "the divider gave no edge after start-up in the free run at code $code"
+    }
+    return [list $frequency $mean [lindex $divider [expr {$after + 1}]] $times $tune]
+}
+
+# Closed loop from the preset, the reference aligned with the divider's
+# edges and advanced by lead, the detector released 0.5 ns before the
+# first reference edge
+proc loop::closed_run {name code preset shift first_edge lead} {
+    variable reference
+    variable max_step
+    set period [expr {1.0 / $reference}]
+    set cycles [loop::get cycles]
+    set delay [expr {$first_edge - $lead}]
+    set stop [expr {$first_edge + ($cycles + 0.5) * $period}]
+    set release [expr {$delay - 0.5e-9}]
+    set body [join [list \
+        [loop::top $code 0 "pwl(0 0 $release 0 [expr {$release + 50e-12}] {vdd})"] \
+        "* reference: 50 ps edges behind 100 ohm" \
+        "vref ref_source 0 pulse(0 {vdd} [expr {$delay - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        "rref ref_source ref_in 100" \
+        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=[expr {$preset - $shift}] v(xcutlo.cp_out)=[expr {$preset - $shift}] v(xcutlo.xlf.zero)=$preset" \
+        [fit::control $name "tran 1p $stop 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml)"]] \n]
+    return [list $name $body]
+}
+
+proc loop::edges_of {columns name} {
+    return [wave::crossings [wave::column $columns time] [wave::column $columns $name] [expr {[loop::get vdd] / 2}] rise]
+}
+
+# ------------------------------------------------------------------------
+# Preset
+# ------------------------------------------------------------------------
+# The search's band from the fit, checked on the whole netlist started
+# from the preset that the block fit gives, with the pump idle. While the
+# netlist runs below the target at the hold voltage (the bias cell's vmid)
+# the code steps down, as the search on the chip would. The band's curve
+# is moved onto the netlist's frequency at its mean vtune, and the preset
+# is where it meets the target.
+#
+# The varactors' mean charge changes as the tank's swing builds up, which
+# moves vtune by some millivolts in the first nanoseconds. The closed runs
+# therefore start vtune and the pump output that much away from the
+# preset, and the filter's C1 at the preset, so vtune is at the preset at
+# the first reference edge. vtune also carries the tank's common-mode
+# ripple, some tens of millivolts, so it is always taken as a mean over
+# the nanosecond before an edge.
+proc loop::preset {fitted} {
+    variable target
+    set code [dict get $fitted search]
+    set vmid [dict get $fitted parameters vmid]
+    set band [lsearch -inline -index 1 [dict get $fitted parameters bands] $code]
+    set vdd [loop::get vdd]
+    for {set tries 0} {1} {incr tries} {
+        set start [fit::band_voltage $band $target]
+        if {$start eq "" || $start < $fit::margin || $start > $vdd - $fit::margin} {
+            set start $vmid
+        }
+        fit::batch [list [loop::free_run $code $start]]
+        lassign [loop::free_read $code] held mean first_edge times tune
+        set offset [expr {$held - [fit::band_frequency $band $mean]}]
+        set band [dict replace $band f0 [expr {[dict get $band f0] + $offset}]]
+        if {[fit::band_frequency $band $vmid] >= $target || $code == 0} break
+        if {$tries == 3} {
+            error "the whole netlist stays below [expr {$target / 1e6}] MHz at vmid down to code $code"
+        }
+        incr code -1
+        set rows [fit::oscillator_points [list [list $code $fit::margin] [list $code [expr {$vdd / 2}]] [list $code [expr {$vdd - $fit::margin}]]]]
+        set band [fit::band $rows $vmid]
+    }
+    set preset [fit::band_voltage $band $target]
+    if {$preset eq ""} {
+        error "the band at code $code never reaches the target"
+    }
+    set first_edge [expr {$first_edge * $held / $target}]
+    set shift [expr {[wave::average $times $tune [expr {$first_edge - 1e-9}] $first_edge] - $start}]
+    puts [format "band_code = %d" $code]
+    puts [format "tail_code = %d" [fit::tail $code]]
+    puts [format "free_frequency_mhz = %.3f" [expr {$held / 1e6}]]
+    puts [format "free_tune_v = %.4f" $mean]
+    puts [format "vmid_frequency_mhz = %.3f" [expr {[fit::band_frequency $band $vmid] / 1e6}]]
+    puts [format "start_shift_mv = %.3f" [expr {1000 * $shift}]]
+    puts [format "kvco_mhz_per_v = %.2f" [expr {[fit::band_gain $band $preset] / 1e6}]]
+    puts [format "preset_v = %.4f" $preset]
+    flush stdout
+    return [dict create code $code band $band preset $preset shift $shift first_edge $first_edge]
+}
+
+# ------------------------------------------------------------------------
+# Behavioural runs
+# ------------------------------------------------------------------------
+# Settling deck (behavioural oscillator and divider, transistor detector,
+# pump and bias) or the model's own loop (fitted pump and filter,
+# behavioural detector), written for a batch
+proc loop::behavioural {name band step length {model {}} {maxstep 160e-12}} {
+    variable model_template
+    set folder [file join [loop::get folder] $name]
+    if {$model eq ""} {
+        set prepared [settle::prepare [loop::get header] [loop::get netlist] $band $step $folder $length $maxstep]
+    } else {
+        set saved $settle::template
+        set settle::template $model_template
+        set fill [list @DETECTOR_CELL@ 0 @PUMP_CELL@ 0 @BIAS_CELL@ 0 @FILTER_CELL@ 0 \
+            @ICP_UP@ [dict get $model icp_up] @ICP_DN@ [dict get $model icp_dn]]
+        foreach key {r1 c1 c2 r3 c3} {
+            lappend fill @[string toupper $key]@ [dict get $model $key]
+        }
+        set status [catch {settle::prepare [loop::get header] [loop::get netlist] $band $step $folder $length 20e-12 $fill} prepared]
+        set settle::template $saved
+        if {$status} {
+            error $prepared
         }
     }
-    if {$failed} {
-        error "ngspice run $name exited with an error; see $log"
-    }
-    if {![regexp {points\s*=\s*([0-9.e+]+)} $text -> count]} {
-        error "ngspice run $name printed no point count; see $log"
-    }
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
-        error "ngspice run $name printed no analysis time; see $log"
-    }
-    set cpu [expr {$cpu + $seconds}]
-}
-
-# Control block that writes the named vectors and counts the time points
-proc loop::control {name vectors} {
-    return [join [list \
-        ".control" \
-        "set num_threads=1" \
-        "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.txt $vectors" \
-        "let points = length(time)" \
-        "print points" \
-        "rusage all" \
-        "quit" \
-        ".endc"] \n]
-}
-
-proc loop::data {name} {
-    return [wave::read [file join [loop::get folder] $name.txt]]
+    return $prepared
 }
 
 # ------------------------------------------------------------------------
-# Common deck parts
+# Loop bench
 # ------------------------------------------------------------------------
-proc loop::includes {{levels {vco lo_chain cutlo}}} {
-    global root
-    set lines [list ".include [loop::get netlist]"]
-    foreach level $levels {
-        lappend lines ".include $root/spice/$level.spice"
+proc loop::bench {} {
+    variable step
+    variable reference
+    variable settle_length
+    variable quiet_length
+    variable start_tune
+    variable start_phase
+    set fitted [fit::parameters 0]
+    set parameters [dict get $fitted parameters]
+    set chosen [loop::preset $fitted]
+    set code [dict get $chosen code]
+    set preset [dict get $chosen preset]
+    set first_edge [dict get $chosen first_edge]
+    set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
+    set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
+
+    # every later run side by side
+    set period [expr {1.0 / $reference}]
+    set model_length [expr {4.25 / (32 * $reference) + 2e-12 + ([loop::get cycles] + 0.6) * $period}]
+    set model [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]]
+    set behavioural [dict create \
+        settle       [loop::behavioural settle $band $step $settle_length] \
+        settle_quiet [loop::behavioural settle_quiet $band 0 $quiet_length] \
+        model_step   [loop::behavioural model_step $band [expr {-$step}] $model_length $model] \
+        model_plain  [loop::behavioural model_plain $band 0 $model_length $model]]
+    set shift [dict get $chosen shift]
+    set runs [list [loop::closed_run plain $code $preset $shift $first_edge 0] [loop::closed_run stepped $code $preset $shift $first_edge $step]]
+    dict for {name prepared} $behavioural {
+        lappend runs [list $name {} [dict get $prepared folder] settle.sp settle.log]
     }
-    return [join $lines \n]
-}
-
-proc loop::supplies {} {
-    return [join [list \
-        ".param vdd=[loop::get vdd] vdd_osc=[loop::get vdd_osc] vdd_cml=[loop::get vdd_cml]" \
-        "vdd     vdd     0 {vdd}" \
-        "vosc    vdd_osc 0 {vdd_osc}" \
-        "vcml    vdd_cml 0 {vdd_cml}"] \n]
-}
-
-# Static control bits, each a level source (the logic's outputs are static
-# during these runs)
-proc loop::bits {prefix value count} {
-    set lines {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "v$prefix$bit $prefix$bit 0 $level"
+    set before $fit::cpu
+    fit::batch $runs
+    set transistor_cpu [expr {$fit::cpu - $before}]
+    set results [dict create]
+    set behavioural_cpu 0.0
+    dict for {name prepared} $behavioural {
+        dict set results $name [settle::collect $prepared]
+        set behavioural_cpu [expr {$behavioural_cpu + [dict get $results $name cpu_s]}]
     }
-    return [join $lines \n]
+
+    puts [format "settle_ps = %.4f" [dict get $results settle settle_ps]]
+    puts [format "settle_cpu_s = %.1f" [dict get $results settle cpu_s]]
+    puts [format "settle_quiet_ps = %.4f" [dict get $results settle_quiet settle_ps]]
+    puts [format "settle_quiet_cpu_s = %.1f" [dict get $results settle_quiet cpu_s]]
+
+    # model's change of vtune after the step, over the same ten cycles
+    set changes {}
+    foreach name {model_step model_plain} {
+        set result [dict get $results $name]
+        set edges [lrange [dict get $result reference] 0 [loop::get cycles]]
+        lappend changes [loop_measure::tune_change [dict get $result times] [dict get $result tune] $edges]
+    }
+    lassign $changes model_step model_plain
+
+    set plain [fit::data plain]
+    set stepped [fit::data stepped]
+    loop::report $plain $stepped [dict get $chosen band] $first_edge $preset $model_step $model_plain
+    puts [format "transistor_cpu_s = %.1f" $transistor_cpu]
+    puts [format "loop_cpu_s = %.1f" [expr {$fit::cpu + $behavioural_cpu}]]
 }
 
-# ------------------------------------------------------------------------
-# Oscillator block runs
-# ------------------------------------------------------------------------
-# The oscillator with its bias and its real load, the LO chain, at one
-# code and control voltage. Returns the frequency from 6 to 10 ns.
-proc loop::oscillator_point {code tune} {
-    variable max_step
-    set name [format "osc_%02d_%03.0f" $code [expr {1000 * $tune}]]
-    set body [join [list \
-        [loop::includes {vco lo_chain}] \
-        [loop::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp bias" \
-        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
-        "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
-        [loop::bits bank $code 6] \
-        [loop::bits tail [loop::tail $code] 5] \
-        "* dividers enabled after the operating point, as the sequencer does" \
-        "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "* R3 and C3 of the loop filter (sizes of xschem/loop_filter.sch), so" \
-        "* vtune sees the filter's impedance as on the chip, and the tank" \
-        "* wires of spice/cutlo.spice" \
-        "vtune tune_source 0 $tune" \
-        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" \
-        "xc3 vtune 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1" \
-        "xwire_tp tp 0 cparasitic C=15f" \
-        "xwire_tn tn 0 cparasitic C=15f" \
-        [loop::loads] \
-        "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
-        "* start kick: 4 mA across the tank for 100 ps" \
-        "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
-        ".tran 1p 10n 0 $max_step" \
-        [loop::control $name "v(tp) v(tn)"]] \n]
-    loop::simulate $name $body
-    set columns [loop::data $name]
-    return [loop::tank_frequency $columns v(tp) v(tn) 6e-9 10e-9 "code $code at $tune V"]
+# Figures of the two transistor runs, after each is checked to start from
+# its preset
+proc loop::report {plain stepped band first_edge preset model_step model_plain} {
+    variable step
+    variable start_tune
+    variable start_phase
+    set times [wave::column $plain time]
+    set tank [loop::difference $plain v(xcutlo.tp) v(xcutlo.tn)]
+    set divider [loop::edges_of $plain v(div_out)]
+    # edges from the aligned one on, leaving out the one at enable
+    set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
+    set ratio [loop_measure::ratio [wave::crossings $times $tank 0 rise] $divider]
+
+    set changes {}
+    set drifts {}
+    foreach columns [list $plain $stepped] name {plain stepped} lead [list 0 $step] {
+        set run_times [wave::column $columns time]
+        set tune [wave::column $columns v(xcutlo.vtune)]
+        set edges [loop::edges_of $columns v(ref_in)]
+        set run_divider [loop::edges_of $columns v(div_out)]
+        set run_divider [lrange $run_divider [expr {[lsearch -real -bisect $run_divider [expr {$first_edge - 1e-9}]] + 1}] end]
+        set errors [phase::pair $edges $run_divider]
+        set first [lindex $edges 0]
+        loop_measure::check_start [wave::average $run_times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
+            [lindex $errors 1] [expr {1e12 * $lead}] $start_phase "transistor run $name"
+        lappend changes [loop_measure::tune_change $run_times $tune $edges]
+        lappend drifts [loop_measure::phase_drift $errors]
+    }
+    lassign $changes plain_change stepped_change
+    set correction [loop_measure::correction_mv $stepped_change $plain_change [dict get $band k1]]
+    set agreement [loop_measure::agreement_pct $model_step $model_plain $stepped_change $plain_change]
+    set reference_edges [loop::edges_of $plain v(ref_in)]
+    set power [loop_measure::power_mw $plain [list \
+        [list [loop::get vdd] i(vdd)] [list [loop::get vdd_osc] i(vosc)] [list [loop::get vdd_cml] i(vcml)]] \
+        [lindex $reference_edges 0] [lindex $reference_edges end]]
+    set swing [loop_measure::least_swing $times $tank $reference_edges]
+
+    puts [format "ratio = %.4f" $ratio]
+    puts [format "correction_mv = %.4f" $correction]
+    puts [format "tune_change_plain_mv = %.4f" [expr {1000 * $plain_change}]]
+    puts [format "tune_change_step_mv = %.4f" [expr {1000 * $stepped_change}]]
+    puts [format "model_change_plain_mv = %.4f" [expr {1000 * $model_plain}]]
+    puts [format "model_change_step_mv = %.4f" [expr {1000 * $model_step}]]
+    puts [format "agreement_pct = %.2f" $agreement]
+    puts [format "drift_ps = %.2f" [lindex $drifts 0]]
+    puts [format "drift_mv = %.4f" [expr {1000 * $plain_change}]]
+    puts [format "power_mw = %.3f" $power]
+    puts [format "tank_lock_v = %.4f" $swing]
+    puts [format "transistor_points = %d" [llength $times]]
 }
 
 # Differential tank voltage
@@ -212,280 +463,181 @@ proc loop::difference {columns plus minus} {
     return $result
 }
 
-# Frequency of the tank between start and stop, from rising zero
-# crossings. The vco bench holds the swing to 0.4 V; here a tank below
-# 0.3 V differential peak is refused as not running, because the search
-# also visits codes far from lock.
-proc loop::tank_frequency {columns plus minus start stop what} {
-    set times [wave::column $columns time]
-    set tank [loop::difference $columns $plus $minus]
-    lassign [wave::window $times $tank $start $stop] late_times late_tank
-    set edges [wave::crossings $late_times $late_tank 0 rise]
-    if {[llength $edges] < 4} {
-        error "the oscillator ($what) gave [llength $edges] edges from $start to $stop s"
-    }
-    set amplitude [expr {[wave::peak_to_peak $late_tank] / 2}]
-    if {$amplitude < 0.3} {
-        error "the oscillator ($what) swings only [format %.3f $amplitude] V"
-    }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-}
-
-# Binary search of the bank at mid-supply, as the logic does it: a trial
-# bit stays where the frequency is at or above the target, since more
-# capacitance lowers it.
-proc loop::search {} {
+# ------------------------------------------------------------------------
+# Short crossing benches
+# ------------------------------------------------------------------------
+# Preset of a short bench: the search's code from the whole-bank fit and
+# a three-point fit of that code alone
+proc loop::short_preset {} {
     variable target
-    set vmid [expr {[loop::get vdd] / 2}]
-    set code 0
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        if {[loop::oscillator_point $trial $vmid] >= $target} {
-            set code $trial
-        }
-    }
-    return $code
-}
-
-# Quadratic fit of f(vtune) about mid-supply from five block runs
-proc loop::fit {code} {
-    set vmid [expr {[loop::get vdd] / 2}]
-    set offsets {-0.3 -0.15 0 0.15 0.3}
+    set vdd [loop::get vdd]
+    set middle [expr {$vdd / 2}]
+    set low $fit::margin
+    set high [expr {$vdd - $fit::margin}]
+    set points [list [list 0 $middle] [list 31 $middle] [list 63 $middle] [list 31 $low] [list 31 $high]]
+    set runs [lmap point $points {fit::oscillator_run {*}$point}]
+    lappend runs [fit::vmid_run]
+    fit::batch $runs
     set rows {}
-    foreach offset $offsets {
-        lappend rows [list $offset [loop::oscillator_point $code [expr {$vmid + $offset}]]]
+    foreach point $points run [lrange $runs 0 end-1] {
+        lassign $point code tune
+        lappend rows [list $code $tune [fit::oscillator_frequency [lindex $run 0] "code $code at $tune V"]]
     }
-    return [loop::least_squares $rows $vmid]
+    set vmid [fit::printed [fit::log_text vmid] vmid_v]
+    lassign [fit::predicted_bands [fit::whole_bank $rows $vmid] $vmid $low $high] bands code
+    set band [fit::band [fit::oscillator_points [list [list $code $low] [list $code $middle] [list $code $high]]] $vmid]
+    set preset [fit::band_voltage $band $target]
+    if {$preset eq ""} {
+        error "the band at code $code never reaches the target"
+    }
+    puts [format "band_code = %d" $code]
+    puts [format "preset_v = %.4f" $preset]
+    return [list $code $band $preset $vmid]
 }
 
-# Least squares of f = f0 + k1 x + k2 x^2 by the normal equations
-proc loop::least_squares {rows centre} {
-    set sums [lrepeat 5 0.0]
-    set moments [lrepeat 3 0.0]
-    foreach row $rows {
-        lassign $row x f
-        for {set power 0} {$power < 5} {incr power} {
-            lset sums $power [expr {[lindex $sums $power] + pow($x, $power)}]
-        }
-        for {set power 0} {$power < 3} {incr power} {
-            lset moments $power [expr {[lindex $moments $power] + $f * pow($x, $power)}]
-        }
-    }
-    lassign $sums s0 s1 s2 s3 s4
-    lassign $moments m0 m1 m2
-    set matrix [list [list $s0 $s1 $s2 $m0] [list $s1 $s2 $s3 $m1] [list $s2 $s3 $s4 $m2]]
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot [lindex $matrix $column $column]
-        if {abs($pivot) < 1e-30} {
-            error "loop::least_squares: the fit is singular"
-        }
-        for {set row 0} {$row < 3} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $matrix $row $column] / $pivot}]
-            for {set k 0} {$k < 4} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-        }
-    }
-    set result [dict create v0 $centre]
-    foreach key {f0 k1 k2} row {0 1 2} {
-        dict set result $key [expr {[lindex $matrix $row 3] / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
-# Control voltage where the fitted curve meets a frequency
-proc loop::solve {fit frequency} {
-    set f0 [dict get $fit f0]
-    set k1 [dict get $fit k1]
-    set k2 [dict get $fit k2]
-    set x 0.0
-    for {set k 0} {$k < 20} {incr k} {
-        set slope [expr {$k1 + 2 * $k2 * $x}]
-        if {$slope == 0} {
-            error "loop::solve: the fitted gain is zero"
-        }
-        set x [expr {$x - ($f0 + $k1 * $x + $k2 * $x * $x - $frequency) / $slope}]
-    }
-    return [expr {[dict get $fit v0] + $x}]
-}
-
-# ------------------------------------------------------------------------
-# Transistor loop runs
-# ------------------------------------------------------------------------
-proc loop::top {code hold} {
-    return [join [list \
-        [loop::includes] \
-        [loop::supplies] \
-        "xcutlo vdd vdd_osc vdd_cml 0 ref_in lo_ip lo_in lo_qp lo_qn div_out" \
-        "+ en_bias en_osc en_div hold bank0 bank1 bank2 bank3 bank4 bank5" \
-        "+ tail0 tail1 tail2 tail3 tail4 icp0 icp1 cutlo" \
-        "ven_bias en_bias 0 {vdd}" \
-        "ven_osc  en_osc  0 {vdd}" \
-        "* dividers enabled after the operating point, as the sequencer does" \
-        "ven_div  en_div  0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "vhold    hold    0 [expr {$hold ? "{vdd}" : "0"}]" \
-        [loop::bits bank $code 6] \
-        [loop::bits tail [loop::tail $code] 5] \
-        [loop::bits icp 1 2] \
-        [loop::loads] \
-        "xcount  div_out 0 cparasitic C=8f"] \n]
-}
-
-# The mixer's 200 fF a side and the feedback divider's input
-proc loop::loads {} {
-    return [join [list \
-        "* mixer and divider loads" \
-        "xmix_ip lo_ip 0 cap_cmim w=11.5u l=11.5u" \
-        "xmix_in lo_in 0 cap_cmim w=11.5u l=11.5u" \
-        "xmix_qp lo_qp 0 cap_cmim w=11.5u l=11.5u" \
-        "xmix_qn lo_qn 0 cap_cmim w=11.5u l=11.5u" \
-        "xclock  div_clk 0 cparasitic C=3f"] \n]
-}
-
-# Hold-mode run: the pump holds vtune at mid-supply while the oscillator
-# starts. Gives the whole netlist's frequency at mid-supply and the first
-# divider edge after start-up.
-proc loop::hold_run {code} {
-    variable max_step
-    set name [format "hold_%02d" $code]
-    set body [join [list \
-        [loop::top $code 1] \
-        "vref ref_in 0 0" \
-        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05}" \
-        ".tran 1p 26n 0 $max_step" \
-        [loop::control $name "v(xcutlo.tp) v(xcutlo.tn) v(div_out)"]] \n]
-    loop::simulate $name $body
-    set columns [loop::data $name]
-    set frequency [loop::tank_frequency $columns v(xcutlo.tp) v(xcutlo.tn) 12e-9 26e-9 "hold run at code $code"]
-    set divider [loop::edges_of $columns v(div_out)]
-    set after [lsearch -real -bisect $divider 12e-9]
-    if {$after + 1 >= [llength $divider]} {
-        error "the divider gave no edge after start-up in the hold run at code $code"
-    }
-    return [list $frequency [lindex $divider [expr {$after + 1}]]]
-}
-
-# Closed loop from the preset, the reference aligned with the divider's
-# edges and advanced by lead. Returns the run's data.
-proc loop::closed_run {name code preset first_edge lead} {
+# The whole netlist from its preset, the detector released 0.5 ns before
+# the first reference edge at 14 ns, up to 1 ns after it. The mean of
+# vtune over each nanosecond before that edge shows whether the pump
+# drained the filter before the loop was closed.
+proc loop::start {} {
     variable reference
     variable max_step
+    lassign [loop::short_preset] code band preset
     set period [expr {1.0 / $reference}]
-    set cycles [loop::get cycles]
-    set delay [expr {$first_edge - $lead}]
-    set stop [expr {$first_edge + ($cycles + 0.5) * $period}]
+    set first 14e-9
     set body [join [list \
-        [loop::top $code 0] \
-        "* reference: 50 ps edges behind 100 ohm" \
-        "vref ref_source 0 pulse(0 {vdd} [expr {$delay - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        [loop::top $code 0 "pwl(0 0 [expr {$first - 0.5e-9}] 0 [expr {$first - 0.45e-9}] {vdd})"] \
+        "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
-        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$preset v(xcutlo.cp_out)=$preset" \
-        ".tran 1p $stop 0 $max_step" \
-        [loop::control $name "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml)"]] \n]
-    loop::simulate $name $body
-    return [loop::data $name]
+        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$preset v(xcutlo.cp_out)=$preset v(xcutlo.xlf.zero)=$preset" \
+        [fit::control start "tran 1p [expr {$first + 1e-9}] 0 $max_step" "v(xcutlo.vtune) v(ref_in)"]] \n]
+    fit::batch [list [list start $body]]
+    set columns [fit::data start]
+    set times [wave::column $columns time]
+    set tune [wave::column $columns v(xcutlo.vtune)]
+    set edges [loop::edges_of $columns v(ref_in)]
+    if {[llength $edges] != 1} {
+        error "the start run shows [llength $edges] reference edges, not one"
+    }
+    set edge [lindex $edges 0]
+    set at_edge [wave::average $times $tune [expr {$edge - 1e-9}] $edge]
+    set worst 0.0
+    for {set stop 2e-9} {$stop <= $edge} {set stop [expr {$stop + 1e-9}]} {
+        set mean [wave::average $times $tune [expr {$stop - 1e-9}] $stop]
+        set worst [expr {max($worst, abs($mean - $preset))}]
+    }
+    puts [format "start_tune_v = %.4f" $at_edge]
+    puts [format "start_error_mv = %.3f" [expr {1000 * abs($at_edge - $preset)}]]
+    puts [format "start_worst_mv = %.3f" [expr {1000 * $worst}]]
+    puts [format "start_cpu_s = %.1f" $fit::cpu]
 }
 
-proc loop::edges_of {columns name} {
-    return [wave::crossings [wave::column $columns time] [wave::column $columns $name] [expr {[loop::get vdd] / 2}] rise]
+# The settling deck from its preset for five reference cycles
+proc loop::settle_start {} {
+    variable reference
+    lassign [loop::short_preset] code band preset vmid
+    set cin [fit::static_cin $preset]
+    set band [dict merge $band [dict create cin $cin]]
+    set prepared [loop::behavioural settle_start $band 0 [expr {1.4e-9 + 5.5 / $reference}]]
+    fit::batch [list [list settle_start {} [dict get $prepared folder] settle.sp settle.log]]
+    set result [settle::collect $prepared 0]
+    puts [format "start_tune_v = %.4f" [dict get $result start_tune]]
+    puts [format "start_error_mv = %.3f" [expr {1000 * abs([dict get $result start_tune] - [dict get $result vpre_v])}]]
+    puts [format "start_phase_ps = %.2f" [dict get $result start_phase]]
+    puts [format "start_cpu_s = %.1f" [expr {$fit::cpu + [dict get $result cpu_s]}]]
+}
+
+# ------------------------------------------------------------------------
+# Design review runs
+# ------------------------------------------------------------------------
+# The settling run at half the largest step, the transistor runs from a
+# preset 10 mV higher, and a step of the other sign, beside the runs of
+# the loop bench itself
+proc loop::review {} {
+    variable step
+    variable reference
+    variable settle_length
+    set fitted [fit::parameters 0]
+    set parameters [dict get $fitted parameters]
+    set chosen [loop::preset $fitted]
+    set code [dict get $chosen code]
+    set preset [dict get $chosen preset]
+    set shift [dict get $chosen shift]
+    set first_edge [dict get $chosen first_edge]
+    set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
+    set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
+    set model [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]]
+    set model_length [expr {4.25 / (32 * $reference) + 2e-12 + ([loop::get cycles] + 0.6) / $reference}]
+    set moved [expr {$preset + 0.010}]
+
+    set behavioural [dict create \
+        settle      [loop::behavioural settle $band $step $settle_length] \
+        settle_half [loop::behavioural settle_half $band $step $settle_length {} 80e-12] \
+        model_step  [loop::behavioural model_step $band [expr {-$step}] $model_length $model] \
+        model_plain [loop::behavioural model_plain $band 0 $model_length $model] \
+        model_back  [loop::behavioural model_back $band $step $model_length $model]]
+    set runs [list \
+        [loop::closed_run plain $code $preset $shift $first_edge 0] \
+        [loop::closed_run stepped $code $preset $shift $first_edge $step] \
+        [loop::closed_run plain_moved $code $moved $shift $first_edge 0] \
+        [loop::closed_run stepped_moved $code $moved $shift $first_edge $step] \
+        [loop::closed_run stepped_back $code $preset $shift $first_edge [expr {-$step}]]]
+    dict for {name prepared} $behavioural {
+        lappend runs [list $name {} [dict get $prepared folder] settle.sp settle.log]
+    }
+    fit::batch $runs
+    set results [dict create]
+    dict for {name prepared} $behavioural {
+        dict set results $name [settle::collect $prepared]
+    }
+    foreach name {settle settle_half} {
+        puts [format "%s_ps = %.4f" $name [dict get $results $name settle_ps]]
+        puts [format "%s_cpu_s = %.1f" $name [dict get $results $name cpu_s]]
+        puts [format "%s_points = %d" $name [dict get $results $name points]]
+    }
+    set model_changes [dict create]
+    foreach name {model_step model_plain model_back} {
+        set result [dict get $results $name]
+        set edges [lrange [dict get $result reference] 0 [loop::get cycles]]
+        dict set model_changes $name [loop_measure::tune_change [dict get $result times] [dict get $result tune] $edges]
+    }
+    set changes [dict create]
+    foreach name {plain stepped plain_moved stepped_moved stepped_back} {
+        set columns [fit::data $name]
+        dict set changes $name [loop_measure::tune_change [wave::column $columns time] \
+            [wave::column $columns v(xcutlo.vtune)] [loop::edges_of $columns v(ref_in)]]
+        puts [format "%s_change_mv = %.4f" $name [expr {1000 * [dict get $changes $name]}]]
+    }
+    set gain [dict get $chosen band k1]
+    foreach {label stepped plain model_step} {
+        base stepped plain model_step
+        moved stepped_moved plain_moved model_step
+    } {
+        puts [format "correction_%s_mv = %.4f" $label \
+            [loop_measure::correction_mv [dict get $changes $stepped] [dict get $changes $plain] $gain]]
+        puts [format "agreement_%s_pct = %.2f" $label [loop_measure::agreement_pct \
+            [dict get $model_changes $model_step] [dict get $model_changes model_plain] \
+            [dict get $changes $stepped] [dict get $changes $plain]]]
+    }
+    puts [format "correction_back_mv = %.4f" \
+        [loop_measure::correction_mv [dict get $changes stepped_back] [dict get $changes plain] $gain]]
+    puts [format "model_correction_back_mv = %.4f" \
+        [expr {1000 * ([dict get $model_changes model_back] - [dict get $model_changes model_plain])}]]
+    puts [format "review_cpu_s = %.1f" $fit::cpu]
 }
 
 # ------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------
 proc loop::main {argv} {
-    variable target
-    variable step
-    variable settle_length
-    variable quiet_length
-    loop::setup $argv
-
-    # bank search and fit on the oscillator block with its real load
-    set code [loop::search]
-    set fit [loop::fit $code]
-
-    # the whole netlist in hold mode, moving to a lower code while it runs
-    # below the target at mid-supply, as the search on the chip would
-    for {set tries 0} {1} {incr tries} {
-        lassign [loop::hold_run $code] held first_edge
-        if {$held >= $target || $code == 0} break
-        if {$tries == 3} {
-            error "the whole netlist stays below [expr {$target / 1e6}] MHz at mid-supply down to code $code"
-        }
-        incr code -1
-        set fit [loop::fit $code]
+    set mode [loop::setup $argv]
+    switch -- $mode {
+        model - make_model { loop::model }
+        signoff - make     { loop::bench }
+        start              { loop::start }
+        review             { loop::review }
+        settle_start       { loop::settle_start }
     }
-
-    # the fit recentred on the whole netlist's frequency at mid-supply
-    set offset [expr {$held - [loop::solve_frequency $fit [dict get $fit v0]]}]
-    set fit [dict replace $fit f0 [expr {[dict get $fit f0] + $offset}]]
-    set preset [loop::solve $fit $target]
-    puts [format "band_code = %d" $code]
-    puts [format "tail_code = %d" [loop::tail $code]]
-    puts [format "hold_frequency_mhz = %.3f" [expr {$held / 1e6}]]
-    puts [format "kvco_mhz_per_v = %.2f" [expr {[dict get $fit k1] / 1e6}]]
-    puts [format "preset_v = %.4f" $preset]
-
-    # settling run on the behavioural oscillator and dividers
-    set started [clock milliseconds]
-    set settle [settle::run [loop::get header] [loop::get netlist] $fit $step [file join [loop::get folder] settle] $settle_length]
-    puts [format "settle_ps = %.4f" [dict get $settle settle_ps]]
-    puts [format "settle_cpu_s = %.1f" [dict get $settle cpu_s]]
-
-    # the same run with no step, which must read a settled loop as still
-    set quiet [settle::run [loop::get header] [loop::get netlist] $fit 0 [file join [loop::get folder] settle_quiet] $quiet_length]
-    puts [format "settle_quiet_ps = %.4f" [dict get $quiet settle_ps]]
-
-    # two all-transistor runs from the same preset, the reference aligned
-    # with the divider's first edge, one advanced by the step
-    set first_edge [expr {$first_edge * $held / $target}]
-    set before $loop::cpu
-    set plain [loop::closed_run plain $code $preset $first_edge 0]
-    set stepped [loop::closed_run stepped $code $preset $first_edge $step]
-    set seconds [expr {$loop::cpu - $before}]
-
-    loop::report $plain $stepped $fit $first_edge
-    puts [format "transistor_cpu_s = %.1f" $seconds]
-    puts [format "loop_cpu_s = %.1f" [expr {$loop::cpu + [dict get $settle cpu_s] + [dict get $quiet cpu_s]}]]
-}
-
-# Figures of the two transistor runs
-proc loop::report {plain stepped fit first_edge} {
-    set times [wave::column $plain time]
-    set tank [loop::difference $plain v(xcutlo.tp) v(xcutlo.tn)]
-    set divider [loop::edges_of $plain v(div_out)]
-    # edges from the aligned one on, leaving out the one at enable
-    set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
-    set ratio [loop_measure::ratio [wave::crossings $times $tank 0 rise] $divider]
-
-    set changes {}
-    foreach columns [list $plain $stepped] {
-        set edges [loop::edges_of $columns v(ref_in)]
-        lappend changes [loop_measure::tune_change [wave::column $columns time] [wave::column $columns v(xcutlo.vtune)] $edges]
-    }
-    set correction [loop_measure::correction_mv [lindex $changes 1] [lindex $changes 0] [dict get $fit k1]]
-    set reference_edges [loop::edges_of $plain v(ref_in)]
-    set power [loop_measure::power_mw $plain [list \
-        [list [loop::get vdd] i(vdd)] [list [loop::get vdd_osc] i(vosc)] [list [loop::get vdd_cml] i(vcml)]] \
-        [lindex $reference_edges 0] [lindex $reference_edges end]]
-    set errors [phase::pair $reference_edges $divider]
-    set swing [loop_measure::least_swing $times $tank $reference_edges]
-
-    puts [format "ratio = %.4f" $ratio]
-    puts [format "correction_mv = %.4f" $correction]
-    puts [format "tune_change_plain_mv = %.4f" [expr {1000 * [lindex $changes 0]}]]
-    puts [format "tune_change_step_mv = %.4f" [expr {1000 * [lindex $changes 1]}]]
-    puts [format "phase_start_ps = %.2f" [lindex $errors 1]]
-    puts [format "phase_end_ps = %.2f" [lindex $errors end]]
-    puts [format "power_mw = %.3f" $power]
-    puts [format "tank_lock_v = %.4f" $swing]
-    puts [format "transistor_points = %d" [llength $times]]
-}
-
-proc loop::solve_frequency {fit tune} {
-    set x [expr {$tune - [dict get $fit v0]}]
-    return [expr {[dict get $fit f0] + [dict get $fit k1] * $x + [dict get $fit k2] * $x * $x}]
 }
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {

@@ -101,3 +101,44 @@ proc loop_measure::least_swing {times tank reference_edges} {
     }
     return $least
 }
+
+# ------------------------------------------------------------------------
+# Start from the preset
+# ------------------------------------------------------------------------
+# A run that does not start from its preset fails, since its figures
+# would describe an acquisition rather than a step response. tune is
+# vtune at the first reference edge (V) and phase the first phase error
+# (ps), against the preset and the step's expected error.
+proc loop_measure::check_start {tune preset tune_limit phase expected phase_limit what} {
+    foreach {name value} [list tune $tune preset $preset phase $phase expected $expected] {
+        if {![string is double -strict $value]} {
+            error "loop_measure::check_start: $name is '$value', not a number ($what)"
+        }
+    }
+    if {abs($tune - $preset) > $tune_limit} {
+        error [format "the run starts with vtune at %.4f V, not at its preset %.4f V (%s)" $tune $preset $what]
+    }
+    if {abs($phase - $expected) > $phase_limit} {
+        error [format "the run's first phase error is %.1f ps, not %.1f ps (%s)" $phase $expected $what]
+    }
+}
+
+# Change of the phase error (ps) from the first to the last reference
+# cycle of a run, from a flat list of edge time and error pairs
+proc loop_measure::phase_drift {errors} {
+    if {[llength $errors] < 4} {
+        error "loop_measure::phase_drift: fewer than two phase errors"
+    }
+    return [expr {[lindex $errors end] - [lindex $errors 1]}]
+}
+
+# Agreement (%) of the model's control-voltage change after the step with
+# the transistors', each the difference of its step and no-step runs
+proc loop_measure::agreement_pct {model_step model_plain transistor_step transistor_plain} {
+    set transistor [expr {$transistor_step - $transistor_plain}]
+    set model [expr {$model_step - $model_plain}]
+    if {$transistor == 0} {
+        error "loop_measure::agreement_pct: the transistor runs show no correction"
+    }
+    return [expr {100.0 * abs($model - $transistor) / abs($transistor)}]
+}

@@ -2,12 +2,15 @@
 # settle.tcl   Settling run of the loop with behavioural blocks
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] phase.tcl]
+source [file join [file dirname [info script]] loop_measure.tcl]
 
 namespace eval settle {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root model settle.sp]
     variable osdi [file join $root build osdi cutlo_osc.osdi]
     variable fnom [expr {32 * 98.2e6}]
+    variable start_tune  0.005
+    variable start_phase 20.0
 }
 
 # ------------------------------------------------------------------------
@@ -58,10 +61,26 @@ proc settle::supply {header} {
 # oscillator is a dict with f0, k1, k2, v0 (Hz, Hz/V, Hz/V^2, V) and
 # optionally cin (F, the varactors' load on vtune). step is the reference
 # delay (s), so a positive step makes the divider lead. length and maxstep
-# are the run's stop time and largest time step (s). Returns a dict with
-# settle_ps, cpu_s, points (accepted time points), vpre_v, vtune_end_v,
-# wave (the wrdata file) and errors (edge time and phase error pairs).
-proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 160e-12}} {
+# are the run's stop time and largest time step (s). fill holds more
+# template keys and their values, for another template. Returns a dict
+# with settle_ps (empty for a run shorter than its window), cpu_s, points
+# (accepted time points), vpre_v, vtune_end_v, wave (the wrdata file),
+# errors (edge time and phase error pairs), times, tune and reference.
+proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 160e-12} {fill {}}} {
+    set prepared [settle::prepare $header $netlist $oscillator $step $folder $length $maxstep $fill]
+    set here [pwd]
+    cd [dict get $prepared folder]
+    set status [catch {exec ngspice -b [dict get $prepared deck] >[dict get $prepared log] 2>@1} message]
+    cd $here
+    if {$status} {
+        error "settle::run: ngspice failed ($message), see [dict get $prepared log]"
+    }
+    return [settle::collect $prepared]
+}
+
+# Writes the deck. Returns a dict with folder, deck, log, wave, vpre and
+# level, for settle::collect once ngspice has run the deck in the folder.
+proc settle::prepare {header netlist oscillator step folder length maxstep {fill {}}} {
     variable template
     variable osdi
     foreach path [list $header $netlist $template $osdi] {
@@ -88,7 +107,7 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
     set stream [open $template r]
     set text [read $stream]
     close $stream
-    set text [string map [list \
+    set text [string map [concat $fill [list \
         @HEADER@  [file normalize $header] \
         @NETLIST@ [file normalize $netlist] \
         @OSDI@    $osdi \
@@ -101,25 +120,28 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
         @VPRE@    [format %.9f $vpre] \
         @STEP@    $step \
         @TSTOP@   $length \
-        @TMAX@    $maxstep] $text]
-    if {[regexp {@[A-Z0-9]+@} $text missing]} {
+        @TMAX@    $maxstep]] $text]
+    if {[regexp {@[A-Z0-9_]+@} $text missing]} {
         error "settle::run: $missing left unfilled in the deck"
     }
     set stream [open $deck w]
     puts -nonewline $stream $text
     close $stream
+    return [dict create folder $folder deck $deck log $log wave $wave vpre $vpre level $level step $step]
+}
 
-    # Simulation
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
-    cd $here
+# Reads a run that settle::prepare wrote and ngspice ran. Besides the
+# figures, the run must start from its preset: vtune at the first
+# reference edge within start_tune (V) of the preset, and the first
+# phase error within start_phase (ps) of the step, unless check is 0.
+proc settle::collect {prepared {check 1}} {
+    dict with prepared {}
+    if {![file readable $log]} {
+        error "settle::run: no log $log"
+    }
     set stream [open $log r]
     set output [read $stream]
     close $stream
-    if {$status} {
-        error "settle::run: ngspice failed ($message), see $log"
-    }
     foreach line [split $output "\n"] {
         # Failed gmin or source stepping is a warning when the next method
         # succeeds, so only lines that are not warnings count.
@@ -139,16 +161,45 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
         error "settle::run: no count of time points in $log"
     }
 
-    # Phase error
+    # Phase error and start
     set errors [phase::errors $wave v(ref) v(div) $level]
+    set columns [wave::read $wave]
+    set times [wave::column $columns time]
+    set reference_edges [wave::crossings $times [wave::column $columns v(ref)] $level rise]
+    set first_tune [settle::value_at $times [wave::column $columns v(vtune)] [lindex $reference_edges 0]]
+    if {$check} {
+        loop_measure::check_start $first_tune $vpre $settle::start_tune [lindex $errors 1] [expr {-1e12 * $step}] $settle::start_phase $log
+    }
+    set cycles [expr {[llength $errors] / 2}]
     return [dict create \
-        settle_ps   [phase::settle_ps $errors] \
+        settle_ps   [expr {$cycles >= $phase::window ? [phase::settle_ps $errors] : ""}] \
         cpu_s       $cpu \
         points      $points \
         vpre_v      $vpre \
         vtune_end_v $vtune_end \
         wave        $wave \
-        errors      $errors]
+        errors      $errors \
+        times       $times \
+        tune        [wave::column $columns v(vtune)] \
+        reference   $reference_edges \
+        start_tune  $first_tune \
+        start_phase [lindex $errors 1]]
+}
+
+# Value of a sampled wave at a time, interpolated
+proc settle::value_at {times values time} {
+    set index [lsearch -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "settle::value_at: $time lies outside the samples"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # ------------------------------------------------------------------------

@@ -11,7 +11,9 @@ namespace eval swap {
     variable step        100e-12
     variable length      2e-6
 
-    # Nominal oscillator parameters, not a fit of the transistor oscillator
+    # Nominal oscillator parameters, not a fit of the transistor oscillator.
+    # The stages keep the filter cell, so the fitted filter values of the
+    # template are filled with the architecture's nominal ones, unused.
     variable oscillator  [dict create f0 3.1424e9 k1 110e6 k2 0 v0 0.6]
 }
 
@@ -50,7 +52,11 @@ proc swap::stage {name detector pump bias} {
     set text [string map [list \
         @DETECTOR_CELL@ $detector \
         @PUMP_CELL@     $pump \
-        @BIAS_CELL@     $bias] $text]
+        @BIAS_CELL@     $bias \
+        @FILTER_CELL@   1 \
+        @ICP_UP@        100u \
+        @ICP_DN@        100u \
+        @R1@ 22k @C1@ 45p @C2@ 1p @R3@ 6k @C3@ 0.5p] $text]
     set copy [file join $folder behavioural_loop.sp]
     set stream [open $copy w]
     puts -nonewline $stream $text

@@ -134,4 +134,58 @@ test swing-5 {a garbled sample fails} -body {
     loop_measure::least_swing {0 1e-9 2e-9 3e-9} {0.1 0.2 nonsense 0.3} {0 3e-9}
 } -returnCodes error -match glob -result {*expected floating-point number*}
 
+# ------------------------------------------------------------------------
+# Start from the preset
+# ------------------------------------------------------------------------
+test start-1 {a run at its preset and its step passes} -body {
+    loop_measure::check_start 0.5952 0.5950 0.005 -101.5 -100.0 20 plain
+} -result {}
+
+test start-2 {vtune drained before the first edge fails} -body {
+    loop_measure::check_start 0.151 0.526 0.005 48 0 20 plain
+} -returnCodes error -match glob -result {*vtune at 0.1510 V, not at its preset 0.5260 V*}
+
+test start-3 {a run from 0 V after a failed operating point fails} -body {
+    loop_measure::check_start 0.0 0.494 0.005 -2 0 20 settle
+} -returnCodes error -match glob -result {*not at its preset*}
+
+test start-4 {a phase far from the step fails} -body {
+    loop_measure::check_start 0.595 0.595 0.005 2700 -100 20 settle
+} -returnCodes error -match glob -result {*first phase error is 2700.0 ps, not -100.0 ps*}
+
+test start-5 {a step of the other sign fails} -body {
+    loop_measure::check_start 0.595 0.595 0.005 100 -100 20 settle
+} -returnCodes error -match glob -result {*first phase error*}
+
+test start-6 {a missing first error fails} -body {
+    loop_measure::check_start 0.595 0.595 0.005 {} 0 20 settle
+} -returnCodes error -match glob -result {*phase is '', not a number*}
+
+# ------------------------------------------------------------------------
+# Drift and agreement
+# ------------------------------------------------------------------------
+test drift-1 {phase error change over the run} -body {
+    loop_measure::phase_drift {0 -2.0 10e-9 -1.0 20e-9 3.0}
+} -result 5.0
+
+test drift-2 {one error is no drift} -body {
+    loop_measure::phase_drift {0 -2.0}
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test agreement-1 {model 10% over the transistors} -body {
+    format %.1f [loop_measure::agreement_pct 0.0132 0.0011 0.0120 0.0010]
+} -result 10.0
+
+test agreement-2 {model 10% under, no-step runs taken off} -body {
+    format %.1f [loop_measure::agreement_pct 0.0100 0.0001 0.0120 0.0010]
+} -result 10.0
+
+test agreement-3 {a model of the wrong sign is far off} -body {
+    format %.0f [loop_measure::agreement_pct -0.011 0 0.011 0]
+} -result 200
+
+test agreement-4 {no transistor correction fails} -body {
+    loop_measure::agreement_pct 0.01 0 0.002 0.002
+} -returnCodes error -match glob -result {*no correction*}
+
 cleanupTests

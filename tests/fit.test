@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------------
+# fit.test   Model fit from block runs
+# ------------------------------------------------------------------------
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. model fit.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# ------------------------------------------------------------------------
+# Least squares and band fits
+# ------------------------------------------------------------------------
+test squares-1 {an exact line} -body {
+    lmap value [fit::least_squares {{1 0} {1 1} {1 2}} {1 3 5}] {format %.6f $value}
+} -result {1.000000 2.000000}
+
+test squares-2 {a singular fit fails} -body {
+    fit::least_squares {{1 2} {2 4} {3 6}} {1 2 3}
+} -returnCodes error -match glob -result {*singular*}
+
+test squares-3 {fewer rows than unknowns fail} -body {
+    fit::least_squares {{1 2 3} {1 3 4}} {1 2}
+} -returnCodes error -match glob -result {*fewer rows*}
+
+# 3.1 GHz + 100 MHz/V (v - 0.6) + 20 MHz/V^2 (v - 0.6)^2
+proc curve {v} {
+    expr {3.1e9 + 100e6 * ($v - 0.6) + 20e6 * ($v - 0.6) ** 2}
+}
+
+test band-1 {three points give the quadratic} -body {
+    set band [fit::band [list [list 5 0.3 [curve 0.3]] [list 5 0.6 [curve 0.6]] [list 5 0.9 [curve 0.9]]] 0.6]
+    list [dict get $band code] [format %.1f [expr {[dict get $band k1] / 1e6}]] [format %.1f [expr {[dict get $band k2] / 1e6}]]
+} -result {5 100.0 20.0}
+
+test band-2 {the lock voltage and the gain there} -body {
+    set band [dict create code 5 f0 3.1e9 k1 100e6 k2 20e6 v0 0.6]
+    set tune [fit::band_voltage $band 3.1424e9]
+    list [format %.4f $tune] [format %.2f [expr {[fit::band_gain $band $tune] / 1e6}]]
+} -result {0.9931 115.72}
+
+test band-3 {a falling curve gives its own root} -body {
+    set band [dict create code 5 f0 3.1e9 k1 -100e6 k2 0 v0 0.6]
+    format %.3f [fit::band_voltage $band 3.09e9]
+} -result 0.700
+
+test band-4 {a curve that never reaches the target gives no voltage} -body {
+    fit::band_voltage [dict create code 5 f0 3.1e9 k1 0 k2 -20e6 v0 0.6] 3.2e9
+} -result {}
+
+# ------------------------------------------------------------------------
+# Whole-bank fit and bands
+# ------------------------------------------------------------------------
+proc bank_rows {fmax a b vmid points} {
+    set rows {}
+    foreach point $points {
+        lassign $point code tune
+        lappend rows [list $code $tune [expr {$fmax / sqrt(1 + $a * $code + $b * ($tune - $vmid))}]]
+    }
+    return $rows
+}
+
+test bank-1 {five points give fmax, a and b} -body {
+    set rows [bank_rows 3.45e9 0.0078 -0.05 0.6 {{0 0.6} {31 0.6} {63 0.6} {31 0.3} {31 0.9}}]
+    set bank [fit::whole_bank $rows 0.6]
+    list [format %.4f [expr {[dict get $bank fmax] / 1e9}]] [format %.5f [dict get $bank a]] [format %.4f [dict get $bank b]]
+} -result {3.4500 0.00780 -0.0500}
+
+# 3.45 GHz / sqrt(1 + 0.0078 code) meets 3142.4 MHz near code 26.5
+test bank-2 {the bands lie around the target, the search below the middle} -body {
+    set bank [dict create fmax 3.45e9 a 0.0078 b -0.05]
+    lassign [fit::predicted_bands $bank 0.6 0.3 0.9] bands search
+    list [lindex $bands 0] [lindex $bands end] $search
+} -result {25 28 26}
+
+test bank-3 {a bank that never reaches the target fails} -body {
+    fit::predicted_bands [dict create fmax 2.9e9 a 0.0078 b -0.05] 0.6 0.3 0.9
+} -returnCodes error -match glob -result {*no code holds*}
+
+# ------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------
+proc elements {args} {
+    set list {
+        {xc2 c in vss cap_cmim {} {}}
+        {xr1 r in zero rppd {} {vss}}
+        {xc1 c zero vss cap_cmim {} {}}
+        {xr3 r in vtune rppd {} {vss}}
+        {xc3 c vtune vss cap_cmim {} {}}
+        {xw1 c in vss cparasitic {} {}}
+    }
+    return [concat $list $args]
+}
+
+set measured [dict create xc2 1e-12 xr1 22e3 xc1 45e-12 xr3 6e3 xc3 0.5e-12 xw1 10e-15 xw3 20e-15]
+
+test filter-1 {elements sorted by their nodes, wires folded} -body {
+    set filter [fit::filter_values [elements] $measured]
+    lmap key {r1 c1 c2 r3 c3} {format %.4g [dict get $filter $key]}
+} -result {2.2e+04 4.5e-11 1.01e-12 6000 5e-13}
+
+test filter-2 {a resistor from in to vtune is R3, not R1} -body {
+    set filter [fit::filter_values [elements] [dict replace $measured xr1 6e3 xr3 22e3]]
+    list [dict get $filter r1] [dict get $filter r3]
+} -result {6000.0 22000.0}
+
+test filter-3 {a filter with no C1 fails} -body {
+    fit::filter_values [lsearch -all -inline -not -index 0 [elements] xc1] $measured
+} -returnCodes error -match glob -result {*no c1*}
+
+test filter-4 {an element across the filter fails} -body {
+    fit::filter_values [elements {xw3 c in vtune cparasitic {} {}}] $measured
+} -returnCodes error -match glob -result {*no place*}
+
+# ------------------------------------------------------------------------
+# Interpolation, stage delay and ripple
+# ------------------------------------------------------------------------
+test interpolate-1 {between two points} -body {
+    format %.4g [fit::interpolate {{0.3 1e-4} {0.4 2e-4}} 0.35]
+} -result 0.00015
+
+test interpolate-2 {outside the sweep fails} -body {
+    fit::interpolate {{0.3 1e-4} {0.4 2e-4}} 0.5
+} -returnCodes error -match glob -result {*outside*}
+
+test delay-1 {a stage 80 ps behind its input} -body {
+    format %.1f [expr {1e12 * [fit::stage_delay {0 1e-9 2e-9 3e-9} 2.08e-9]}]
+} -result 80.0
+
+test delay-2 {a stage that follows the other edge fails} -body {
+    fit::stage_delay {0 1e-9 2e-9 3e-9} 2.6e-9
+} -returnCodes error -match glob -result {*over half the input's period*}
+
+proc ripple {amplitude slope} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set time [expr {$k * 10e-9 / 1000}]
+        lappend times $time
+        lappend values [expr {0.6 + $slope * $time + $amplitude * sin(2 * 3.14159265358979 * 98.2e6 * $time + 0.4)
+                              + 0.3 * $amplitude * sin(4 * 3.14159265358979 * 98.2e6 * $time)}]
+    }
+    return [list $times $values]
+}
+
+test ripple-1 {1 mV at fref on a drift of 1 mV a cycle, a harmonic beside it} -body {
+    lassign [ripple 1e-3 1e5] times values
+    format %.3f [expr {1e3 * [fit::fundamental $times $values 5e-9 3 98.2e6]}]
+} -result 1.000
+
+test ripple-2 {twice the ripple reads twice} -body {
+    lassign [ripple 2e-3 -1e5] times values
+    format %.3f [expr {1e3 * [fit::fundamental $times $values 5e-9 3 98.2e6]}]
+} -result 2.000
+
+test ripple-3 {a window beyond the samples fails} -body {
+    lassign [ripple 1e-3 0] times values
+    fit::fundamental $times $values 20e-9 3 98.2e6
+} -returnCodes error -match glob -result {*do not cover*}
+
+# ------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------
+test printed-1 {a value printed by ngspice} -body {
+    fit::printed "x\ncin0 = 3.240000e-13\ny" cin0
+} -result 3.240000e-13
+
+test printed-2 {a missing value fails} -body {
+    fit::printed "x\ncin1 = 3.2e-13\n" cin0
+} -returnCodes error -match glob -result {*no value of cin0*}
+
+test printed-3 {a garbled value fails} -body {
+    fit::printed "cin0 = nan\n" cin0
+} -returnCodes error -match glob -result {*no value of cin0*}
+
+cleanupTests
