@@ -451,7 +451,8 @@ module cutlo_ctrl_tb;
                $sformatf("restarted=%0d searches=%0d relocked=%0d", restarted, searches, lock === 1'b1));
     endtask
 
-    // One slip in the closed loop with auto_relock: relocks with no flag
+    // One slip in the closed loop with auto_relock relocks with no flag. The
+    // new search may end one code away where the target sits near a tie.
     task automatic case_single_slip();
         bit pass;
         int code;
@@ -468,9 +469,10 @@ module cutlo_ctrl_tb;
         pass = pass && lock === 1'b0;
         wait_lock(LOCK_US + 20.0);
         wait_us(20.0 * WINDOW_PS / 1.0e6);
-        pass = pass && lock === 1'b1 && out_of_range === 1'b0 && searches == 2 && bank == code;
+        pass = pass && lock === 1'b1 && out_of_range === 1'b0 && searches == 2 && in_window(bank);
         report("r1_single_slip", pass,
-               $sformatf("searches=%0d code=%0d relocked=%0d flag=%0d", searches, bank, lock === 1'b1, out_of_range));
+               $sformatf("searches=%0d first_code=%0d code=%0d relocked=%0d flag=%0d",
+                         searches, code, bank, lock === 1'b1, out_of_range));
     endtask
 
     // One slip, a given number of windows after lock, then wait for the

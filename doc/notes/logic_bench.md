@@ -42,5 +42,6 @@ The grid was also run once with both search counters on the rising edge, which m
 
 - dr7_slip_restart failed in the first run. The free-running oscillator process of the testbench took the slip request before the forced-edge process, so no edge was dropped. The oscillator now takes a slip only while the forced edges are off.
 - r1_failure_count failed in its first form. The testbench waited for lock straight after writing cal_start, while lock was still high, and dropped an edge during the hold wait. It now waits 0.2 us after the write.
+- r1_single_slip failed on the vco bench's tt table, because it required the search after the slip to end on the first code. The target lies near the tie between codes 24 and 25 there, so the count at code 25 reads 255 or 256 with the divider's phase, and either code holds the target inside the window. The case now requires lock with no flag on a code that holds the target inside the window.
 - Icarus 13 crashed at the start of the simulation when an element of an unpacked array was passed as a task output. The bus read now returns into a plain variable.
 - A first check with reset held low from time zero left every flop unknown, because an asynchronous reset needs a falling edge in simulation. The testbenches drive rst_n unknown first and then low, as the reset test requires.
