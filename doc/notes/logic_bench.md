@@ -20,7 +20,7 @@ The table below gives the cases of one run of `tclsh scripts/logic.tcl` on commi
 | dr7_jitter_lock | divider edges on the reference edges with 2 ps rms jitter | PASS, lock 4.13 windows after release |
 | dr7_offset_3mhz, dr7_offset_0p2mhz | lock falls within two windows of every cycle slip | PASS, 3 and 1 slips |
 | dr7_slip_restart | a dropped divider edge after lock restarts the search | PASS |
-| r1_single_slip | one slip in the closed loop with auto_relock relocks on the same code with no flag | PASS |
+| r1_single_slip | one slip in the closed loop with auto_relock relocks with no flag, on a code that holds the target in the window | PASS |
 | r1_repeated_failures | target in a gap between codes: four acquisitions time out, then out_of_range | PASS, flag after 131.6 us |
 | r1_failure_count | a calibration clears the count, the fourth failure after it sets the flag | PASS |
 | r1_spaced_slips | six slips 18 locked windows apart set no flag | PASS |
