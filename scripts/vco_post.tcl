@@ -301,7 +301,9 @@ proc vco_post::report {folder table_path} {
 # Start-up folder
 # ------------------------------------------------------------------------
 # Prints the figures of the runs from rest at the two ends of the bank
-# on the least tail code of the table. Returns the list of printed lines.
+# on the least tail code of the table. Code 0 is also given alone, since
+# the least code is at most the code the table gives there. Returns the
+# list of printed lines.
 proc vco_post::start_report {folder} {
     variable codes
     variable start_window
@@ -326,6 +328,7 @@ proc vco_post::start_report {folder} {
     }
     lappend lines "start_ok = $started"
     lappend lines [format "start_amplitude_v = %.4f" [tcl::mathfunc::min {*}$swings]]
+    lappend lines [format "start_amplitude_code0_v = %.4f" [lindex $swings 0]]
     lappend lines [format "start_oxide_v = %.4f" [tcl::mathfunc::max {*}$oxide]]
     lappend lines [format "start_vbc_v = %.4f" [tcl::mathfunc::max {*}$forward]]
     return $lines

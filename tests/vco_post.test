@@ -282,11 +282,12 @@ test vco-start-report-1 {two steady runs from rest} -setup {
 } -body {
     set lines [vco_post::start_report [file join [temporaryDirectory] start_clean]]
     list [figure $lines start_ok] [format %.2f [figure $lines start_amplitude_v]] \
-        [figure $lines start_oxide_v] [figure $lines start_vbc_v]
+        [figure $lines start_oxide_v] [figure $lines start_vbc_v] \
+        [format %.2f [figure $lines start_amplitude_code0_v]]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory start_clean
-} -result {1 0.30 1.2250 -0.1750}
+} -result {1 0.30 1.2250 -0.1750 0.45}
 
 test vco-start-report-2 {the least swing is found at either end of the bank} -setup {
     set saved $vco_post::codes
@@ -294,11 +295,12 @@ test vco-start-report-2 {the least swing is found at either end of the bank} -se
     write_start [makeDirectory start_low_first] 0.25 0.5
 } -body {
     set lines [vco_post::start_report [file join [temporaryDirectory] start_low_first]]
-    list [format %.2f [figure $lines start_amplitude_v]] [figure $lines start_oxide_v]
+    list [format %.2f [figure $lines start_amplitude_v]] [figure $lines start_oxide_v] \
+        [format %.2f [figure $lines start_amplitude_code0_v]]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory start_low_first
-} -result {0.25 1.2500}
+} -result {0.25 1.2500 0.25}
 
 test vco-start-report-3 {a run that stays at rest clears start_ok} -setup {
     set saved $vco_post::codes
