@@ -368,6 +368,48 @@ module cutlo_ctrl_tb;
                          points, misses, worst_margin, worst_code, worst_voltage));
     endtask
 
+    // The same rule on each corner's table, over 16 divider phases
+    task automatic case_corner_phases();
+        int  misses;
+        int  points;
+        int  worst_code;
+        int  worst_corner;
+        real voltage;
+        real margin;
+        real worst_margin;
+
+        misses = 0;
+        points = 0;
+        worst_margin = 1.0;
+        worst_code = 0;
+        worst_corner = 0;
+        for (int corner = 0; corner < 3; corner++) begin
+            for (int phase = 0; phase < 16; phase++) begin
+                power_on();
+                use_corner(corner);
+                loop.start_phase = phase / 16.0;
+                bus_write(CTRL, EN);
+                wait_search(20.0);
+                voltage = loop.needed_vtune(bank);
+                margin  = (voltage - 0.3 < loop.vdd - 0.3 - voltage) ? voltage - 0.3 : loop.vdd - 0.3 - voltage;
+                if (margin < worst_margin) begin
+                    worst_margin = margin;
+                    worst_code   = bank;
+                    worst_corner = corner;
+                end
+                if (en_pfd !== 1'b1 || !in_window(bank)) begin
+                    misses++;
+                    $display("corner miss: %s phase %0d/16 code %0d needs %.3f V",
+                             corner_name[corner], phase, bank, voltage);
+                end
+                points++;
+            end
+        end
+        report("dr1_corner_tables", misses == 0 && points == 48,
+               $sformatf("points=%0d misses=%0d least_margin_v=%.3f (%s, code %0d)",
+                         points, misses, worst_margin, corner_name[worst_corner], worst_code));
+    endtask
+
     // Forced divider edges on the reference edges with 2 ps of jitter
     task automatic case_jitter_lock();
         real windows;
@@ -812,6 +854,7 @@ module cutlo_ctrl_tb;
         case_reset_in_search();
         case_calibrate();
         case_search_grid();
+        case_corner_phases();
         report("r3_tail_code", tail_errors == 0 && tail_checks > 1000,
                $sformatf("checks=%0d errors=%0d", tail_checks, tail_errors));
 
