@@ -10,17 +10,17 @@ The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has w
 
 ## 2. Results
 
-The table below gives the cases of one run of `tclsh scripts/logic.tcl` on commit f452432 (behavioural loop of the testbench, nominal table at every corner). The run took 11.6 s of CPU time (user plus system), both builds included.
+The table below gives the cases of one run of `tclsh scripts/logic.tcl` on a clean copy of commit 1d8d3bb, with the vco bench's tables at ss, tt and ff (schematic sweeps at commit 5207578) in the behavioural loop of the testbench. The run took 13.6 s of CPU time (user plus system), both builds included.
 
 | Case | Checks | Result |
 |---|---|---|
 | registers | reset values, ID 0x4C, ICP write and read-back, read-only registers, STATUS busy and lock | PASS |
-| power_up_ss, power_up_tt, power_up_ff | order of the enables, hold from reset, lock within 30 us, vtune in the window, still locked 10 windows later | PASS, lock 19.08 us after enable, codes 4, 29 and 55 |
+| power_up_ss, power_up_tt, power_up_ff | order of the enables, hold from reset, lock within 30 us, vtune in the window, still locked 10 windows later | PASS, lock 17.78 us after enable, codes 9, 25 and 43 |
 | out_of_range_above, out_of_range_below | target beyond code 0 or 63: out_of_range, sequencer stopped, flag kept through a calibration and cleared by the next enable | PASS |
 | dr7_jitter_lock | divider edges on the reference edges with 2 ps rms jitter | PASS, lock 4.13 windows after release |
 | dr7_offset_3mhz, dr7_offset_0p2mhz | lock falls within two windows of every cycle slip | PASS, 3 and 1 slips |
 | dr7_slip_restart | a dropped divider edge after lock restarts the search | PASS |
-| r1_single_slip | one slip in the closed loop with auto_relock relocks with no flag, on a code that holds the target in the window | PASS |
+| r1_single_slip | one slip in the closed loop with auto_relock relocks with no flag, on a code that holds the target in the window | PASS, codes 25 then 24 |
 | r1_repeated_failures | target in a gap between codes: four acquisitions time out, then out_of_range | PASS, flag after 131.6 us |
 | r1_failure_count | a calibration clears the count, the fourth failure after it sets the flag | PASS |
 | r1_spaced_slips | six slips 18 locked windows apart set no flag | PASS |
@@ -29,7 +29,8 @@ The table below gives the cases of one run of `tclsh scripts/logic.tcl` on commi
 | reset_in_search | reset values during a reset in the search, then a clean start and lock | PASS |
 | calibrate_and_disable | calibration from lock searches again and locks, en = 0 turns everything off | PASS |
 | dr1_search_grid | ss values, 9 targets over one code in 1 MHz steps, 16 divider phases | PASS, 144 points, least margin 0.113 V |
-| r3_tail_code | TAIL against spice/tail_codes.spice at every logic clock | PASS, 157,561 checks |
+| dr1_corner_tables | each corner's table over 16 divider phases | PASS, 48 points, least margin 0.181 V (ss, code 10) |
+| r3_tail_code | TAIL against spice/tail_codes.spice at every logic clock | PASS, 186,668 checks |
 | tail_table_current | generated table equals a fresh generation | PASS |
 
 The reset test drives every input unknown, asserts reset with the bus still unknown, then enables the logic and runs start-up and the search. It found no unknown output in 3,578 checks at both reference edges from the first logic clock after reset.
