@@ -6,7 +6,7 @@ The logic bench (`tclsh scripts/logic.tcl`, bench `logic` of the sign-off) build
 
 The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
 
-The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has written it. Until then they use tests/cases/vco_table_nominal.txt, a table from the plan's figures (not a simulation), shifted by 0.93 at ss and 1.07 at ff as the plan's corner shift of the bank range. The bench also checks that rtl/cutlo_tail_table.sv equals a fresh generation from spice/tail_codes.spice, and the testbench checks TAIL against that SPICE table at every logic clock.
+The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has written it. Until then they use tests/cases/vco_table_nominal.txt, a table from the plan's figures (not a simulation), shifted by 0.93 at ss and 1.07 at ff as the plan's corner shift of the bank range. Cases that need a working oscillator but no particular corner use the tt table. The bench also checks that rtl/cutlo_tail_table.sv equals a fresh generation from spice/tail_codes.spice, and the testbench checks TAIL against that SPICE table at every logic clock.
 
 ## 2. Results
 
