@@ -6,4 +6,4 @@ Each ratio was measured over two output periods at 50 points a cycle of the inpu
 
 ## 2. Results
 
-Both control blocks were run by hand, one after the other, on the deck that `signoff sim signoff/cutlo.toml dividers --corner tt` writes (schematic netlists with the widened converter). The old runs read ratios of 31.99999 and 31.99997 in 64.8 s of CPU, and the new ones 31.99997 and 31.99995 in 28.2 s, 0.44 of the old time. The same ratio takes the 140 s of the whole sign-off run to about 61 s. Through `signoff sim` the new bench took 33 to 53 s at tt, ss, ff and both crossings on the loaded machine.
+Both control blocks were run by hand, one after the other, on the deck that `signoff sim signoff/cutlo.toml dividers --corner tt` writes (schematic netlists with the widened converter). The old runs read ratios of 31.99999 and 31.99997 in 64.8 s of CPU, and the new ones 31.99997 and 31.99995 in 28.2 s, 0.44 of the old time. The same ratio takes the 140 s of the whole sign-off run to about 61 s. Through `signoff sim` the new bench took 32 to 53 s at tt, ss, ff and both crossings on the loaded machine.
