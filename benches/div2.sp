@@ -17,7 +17,6 @@ Cutlo quadrature divider alone at 3142.4 MHz with its chain loads
 .include ../build/netlist/cml2cmos.spice
 .include ../build/netlist/tspc_div2.spice
 
-
 * ------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------
@@ -61,8 +60,8 @@ xlqp     lo_qp  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 
 * As in lo_chain, the Q converter's divider is held disabled, and the I
-* converter's is enabled once the converter runs. An enabled TSPC cell on
-* the converter's mid-rail bias is a three-stage ring at the operating point.
+* converter's is enabled at 0.2 ns. An enabled TSPC cell on the
+* converter's mid-rail bias is a three-stage ring at the operating point.
 vendiv   en_div   0  pwl(0 0 0.2n 0 0.25n {vdd})
 xcvi     vdd 0 i_p i_n div_clk ib_cvi en                   cml2cmos
 xcvq     vdd 0 q_p q_n dummy_clk ib_cvq en                 cml2cmos

@@ -16,7 +16,6 @@ Cutlo quadrature chain at 3142.4 MHz with LO loads
 .include ../build/netlist/lo_buffer.spice
 .include ../build/netlist/cml2cmos.spice
 .include ../build/netlist/tspc_div2.spice
-
 .include ../spice/lo_chain.spice
 
 * ------------------------------------------------------------------------
@@ -65,9 +64,8 @@ xlin     lo_in  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 xlqp     lo_qp  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 
-* Feedback divider, enabled once the converter runs, as on the chip. An
-* enabled TSPC cell on the converter's mid-rail bias is a three-stage ring
-* at the operating point.
+* Feedback divider, enabled at 0.2 ns. An enabled TSPC cell on the
+* converter's mid-rail bias is a three-stage ring at the operating point.
 vendiv   en_div   0  pwl(0 0 0.2n 0 0.25n {vdd})
 xtspc    vdd 0 div_clk div_out en_div  tspc_div2
 xwdiv    div_out  0  cparasitic  c=3f
