@@ -167,7 +167,9 @@ pre_osdi @OSDI@
 option method=trap reltol=1e-4
 tran 1p @TSTOP@ 0 @TMAX@
 rusage all
-meas tran vtune_end find v(vtune) at=@TSTOP@
+* the last accepted point, since a measure at the stop time can miss it
+let vtune_end = v(vtune)[length(time) - 1]
+print vtune_end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

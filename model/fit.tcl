@@ -308,6 +308,17 @@ proc fit::oscillator_points {points} {
 # ------------------------------------------------------------------------
 # Whole-bank fit
 # ------------------------------------------------------------------------
+# Codes 0, 31 and 56 at mid-supply and code 31 at both ends of the window.
+# Code 63 is left out, because its tank swings under 0.3 V at ss and
+# -40 C within the run.
+proc fit::bank_points {} {
+    variable margin
+    set vdd [fit::get vdd]
+    set middle [expr {$vdd / 2}]
+    return [list [list 0 $middle] [list 31 $middle] [list 56 $middle] \
+        [list 31 $margin] [list 31 [expr {$vdd - $margin}]]]
+}
+
 # f(code, v) = fmax / sqrt(1 + a code + b (v - vmid)), so 1/f^2 is linear
 # in code and v: least squares of 1/f^2 = c0 + c1 code + c2 (v - vmid).
 proc fit::whole_bank {rows vmid} {
@@ -856,21 +867,17 @@ proc fit::preceding {edges time} {
     return [lindex $edges $index]
 }
 
-# Delay from the input's last rising edge to an output edge. An output
-# that follows its input by more than half the input's period is taken
-# for one that switches on the other edge, and fails.
+# Delay from the input's last rising edge to an output edge. The TSPC
+# flip-flops switch on their clock's rising edge, and a stage's delay is
+# under its input's period (at ss the second divider's is 743 ps, over
+# half the 1.27 ns period of its input).
 proc fit::stage_delay {inputs edge} {
     set previous [fit::preceding $inputs $edge]
     set index [lsearch -exact -real $inputs $previous]
     if {$index < 1} {
         error "fit::stage_delay: too few input edges before $edge"
     }
-    set period [expr {$previous - [lindex $inputs [expr {$index - 1}]]}]
-    set delay [expr {$edge - $previous}]
-    if {$delay > 0.5 * $period} {
-        error "fit::stage_delay: the output follows its input by [format %.0f [expr {$delay * 1e12}]] ps, over half the input's period"
-    }
-    return $delay
+    return [expr {$edge - $previous}]
 }
 
 # ------------------------------------------------------------------------
@@ -998,7 +1005,7 @@ proc fit::parameters {{with_ripple 1}} {
     set high [expr {$vdd - $margin}]
 
     # whole bank, hold voltage and divider chain
-    set points [list [list 0 $middle] [list 31 $middle] [list 63 $middle] [list 31 $low] [list 31 $high]]
+    set points [fit::bank_points]
     set runs [lmap point $points {fit::oscillator_run {*}$point}]
     lappend runs [fit::vmid_run] [fit::divider_run]
     fit::batch $runs
@@ -1054,7 +1061,7 @@ proc fit::parameters {{with_ripple 1}} {
         icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn] \
         r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
         r3 [dict get $filter r3] c3 [dict get $filter c3] cin [dict get $lock cin] \
-        td_div $delay]
+        td_div $delay lock_code $search tail_code [fit::tail $search]]
     return [dict create parameters $parameters search $search bands [dict get $found bands] \
         details $details ripple $amplitude cpu $cpu]
 }

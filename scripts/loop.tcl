@@ -5,9 +5,9 @@
 # tclsh scripts/loop.tcl signoff          loop bench, inside the sign-off command
 # tclsh scripts/loop.tcl start            first reference edge of the whole netlist
 # tclsh scripts/loop.tcl settle_start     first cycles of the settling deck
-# tclsh scripts/loop.tcl make CORNER      make loop: 40 reference cycles
-# tclsh scripts/loop.tcl make_model CORNER   make model
-# tclsh scripts/loop.tcl review CORNER ?FOLDER?   design review runs (step size, preset, sign)
+# tclsh scripts/loop.tcl make CORNER ?FOLDER?         make loop: 40 reference cycles
+# tclsh scripts/loop.tcl make_model CORNER ?FOLDER?   make model
+# tclsh scripts/loop.tcl review CORNER ?FOLDER?       design review runs (step size, preset, sign)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_measure.tcl]
 source [file join $root scripts corner.tcl]
@@ -53,7 +53,7 @@ proc loop::setup {argv} {
                 error "usage: loop.tcl $mode CORNER"
             }
             set folder [file join $root build [dict get {make loop make_model model review review} $mode] $corner_name]
-            if {$mode eq "review" && [llength $argv] == 3} {
+            if {[llength $argv] == 3} {
                 set folder [file normalize [lindex $argv 2]]
             }
             set prepared [corner::prepare $root $corner_name $folder]
@@ -65,7 +65,7 @@ proc loop::setup {argv} {
                 vdd_cml [dict get $entry params vdd_cml] cycles 40]
         }
         default {
-            error "usage: loop.tcl model | signoff | start | settle_start | make CORNER | make_model CORNER | review CORNER ?FOLDER?"
+            error "usage: loop.tcl model | signoff | start | settle_start | make CORNER ?FOLDER? | make_model CORNER ?FOLDER? | review CORNER ?FOLDER?"
         }
     }
     fit::configure $setting
@@ -88,7 +88,10 @@ proc loop::model_figures {fitted} {
     set margins {}
     set widths {}
     set gains {}
-    puts "bands = [dict get $fitted bands]"
+    set bands [dict get $fitted bands]
+    puts "band_first = [lindex $bands 0]"
+    puts "band_last = [lindex $bands end]"
+    puts "band_count = [llength $bands]"
     puts "search_band = [dict get $fitted search]"
     foreach band [dict get $fitted details] {
         set code [dict get $band code]
@@ -474,7 +477,7 @@ proc loop::short_preset {} {
     set middle [expr {$vdd / 2}]
     set low $fit::margin
     set high [expr {$vdd - $fit::margin}]
-    set points [list [list 0 $middle] [list 31 $middle] [list 63 $middle] [list 31 $low] [list 31 $high]]
+    set points [fit::bank_points]
     set runs [lmap point $points {fit::oscillator_run {*}$point}]
     lappend runs [fit::vmid_run]
     fit::batch $runs

@@ -126,9 +126,17 @@ test delay-1 {a stage 80 ps behind its input} -body {
     format %.1f [expr {1e12 * [fit::stage_delay {0 1e-9 2e-9 3e-9} 2.08e-9]}]
 } -result 80.0
 
-test delay-2 {a stage that follows the other edge fails} -body {
-    fit::stage_delay {0 1e-9 2e-9 3e-9} 2.6e-9
-} -returnCodes error -match glob -result {*over half the input's period*}
+test delay-2 {a stage slower than half its input's period} -body {
+    format %.1f [expr {1e12 * [fit::stage_delay {0 1e-9 2e-9 3e-9} 2.7e-9]}]
+} -result 700.0
+
+test delay-3 {an output edge before the second input edge fails} -body {
+    fit::stage_delay {1e-9 2e-9 3e-9} 1.5e-9
+} -returnCodes error -match glob -result {*too few input edges*}
+
+test delay-4 {an output edge before every input edge fails} -body {
+    fit::stage_delay {1e-9 2e-9 3e-9} 0.5e-9
+} -returnCodes error -match glob -result {*no input edge before*}
 
 proc ripple {amplitude slope} {
     set times {}

@@ -17,7 +17,7 @@ The table below lists the block runs. The independent runs go side by side, at m
 
 ## 2. Bands
 
-A band is a bank code that holds 3142.4 MHz inside the control window, 0.3 V to vdd - 0.3 V. The whole-bank fit f(code, v) = fmax / sqrt(1 + a code + b (v - vmid)) comes from codes 0, 31 and 63 at mid-supply and code 31 at both window edges, and it predicts the bands and the code that the search leaves (the highest code at or above the target at vmid). The two extreme bands and the search's band are then measured at 0.3 V, vdd/2 and vdd - 0.3 V. An extreme band whose measured curve does not reach the target inside the window gives way to its neighbour, and a search code below the target at vmid steps down, up to three times. The bands between the extremes lock at control voltages between theirs, so the three measured bands bound the gain.
+A band is a bank code that holds 3142.4 MHz inside the control window, 0.3 V to vdd - 0.3 V. The whole-bank fit f(code, v) = fmax / sqrt(1 + a code + b (v - vmid)) comes from codes 0, 31 and 56 at mid-supply and code 31 at both window edges, and it predicts the bands and the code that the search leaves (the highest code at or above the target at vmid). The two extreme bands and the search's band are then measured at 0.3 V, vdd/2 and vdd - 0.3 V. An extreme band whose measured curve does not reach the target inside the window gives way to its neighbour, and a search code below the target at vmid steps down, up to three times. The bands between the extremes lock at control voltages between theirs, so the three measured bands bound the gain.
 
 ## 3. Linear loop
 
