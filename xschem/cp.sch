@@ -194,9 +194,9 @@ C {lab_pin.sym} 1260 1200 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1500 1200 0 0 {name=CC1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 1 {name=l133 lab=pg}
 C {lab_pin.sym} 1500 1230 0 1 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1200 0 0 {name=MV1 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1200 0 0 {name=MV1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1170 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1780 1230 0 1 {name=l136 lab=x}
+C {lab_pin.sym} 1780 1230 0 1 {name=l136 lab=xv}
 C {lab_pin.sym} 1740 1200 0 0 {name=l137 lab=pg}
 C {lab_pin.sym} 1780 1200 0 1 {name=l138 lab=vdd}
 T {vmid/R reference, 50 uA} 1830 1150 0 0 0.2 0.2 {}
@@ -205,19 +205,19 @@ C {lab_pin.sym} 200 1370 0 1 {name=l139 lab=x}
 C {lab_pin.sym} 200 1430 0 1 {name=l140 lab=vss}
 T {12 kohm, same width and sheet as the filter R1} 270 1350 0 0 0.2 0.2 {}
 T {up current sources} 130 1510 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MU0 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MU0 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 220 1630 0 1 {name=l142 lab=np}
+C {lab_pin.sym} 220 1630 0 1 {name=l142 lab=nu0}
 C {lab_pin.sym} 180 1600 0 0 {name=l143 lab=pg}
 C {lab_pin.sym} 220 1600 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1600 0 0 {name=MU1 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1600 0 0 {name=MU1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1570 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 480 1630 0 1 {name=l146 lab=np}
+C {lab_pin.sym} 480 1630 0 1 {name=l146 lab=nu1}
 C {lab_pin.sym} 440 1600 0 0 {name=l147 lab=pg1}
 C {lab_pin.sym} 480 1600 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MU2 l=2u w=40u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MU2 l=1u w=80u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 740 1630 0 1 {name=l150 lab=np}
+C {lab_pin.sym} 740 1630 0 1 {name=l150 lab=nu2}
 C {lab_pin.sym} 700 1600 0 0 {name=l151 lab=pg2}
 C {lab_pin.sym} 740 1600 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1600 0 0 {name=MT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -437,6 +437,8 @@ C {sg13g2_pr/cap_cmim.sym} 1240 3200 0 0 {name=CD1 model=cap_cmim w=18.2e-6 l=18
 C {lab_pin.sym} 1240 3170 0 1 {name=l317 lab=dump}
 C {lab_pin.sym} 1240 3230 0 1 {name=l318 lab=vss}
 T {buffer input select and hold switch} 130 3310 0 0 0.4 0.4 {}
+T {MX5 and MX6 are wide because the hold current into R1 flows through
+them: an empty filter then reaches vmid within 10 mV in about 1.1 us at tt.} 200 3270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3400 0 0 {name=MX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3370 0 1 {name=l319 lab=bin}
 C {lab_pin.sym} 220 3430 0 1 {name=l320 lab=out}
@@ -457,12 +459,12 @@ C {lab_pin.sym} 1000 3370 0 1 {name=l331 lab=vmid}
 C {lab_pin.sym} 1000 3430 0 1 {name=l332 lab=bin}
 C {lab_pin.sym} 960 3400 0 0 {name=l333 lab=holdb}
 C {lab_pin.sym} 1000 3400 0 1 {name=l334 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3400 0 0 {name=MX5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3400 0 0 {name=MX5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 3370 0 1 {name=l335 lab=out}
 C {lab_pin.sym} 1260 3430 0 1 {name=l336 lab=dump}
 C {lab_pin.sym} 1220 3400 0 0 {name=l337 lab=hold}
 C {lab_pin.sym} 1260 3400 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3400 0 0 {name=MX6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3400 0 0 {name=MX6 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3370 0 1 {name=l339 lab=dump}
 C {lab_pin.sym} 1520 3430 0 1 {name=l340 lab=out}
 C {lab_pin.sym} 1480 3400 0 0 {name=l341 lab=holdb}
@@ -518,3 +520,42 @@ C {lab_pin.sym} 1240 3830 0 1 {name=l366 lab=vss}
 T {wire estimate} 1310 3750 0 0 0.2 0.2 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the kit's MOS model computes them from w and ng.} 200 4040 0 0 0.3 0.3 {}
 T {Each cap_cpara instance is a wire estimate, not a device.} 200 4080 0 0 0.3 0.3 {}
+T {up cascodes} 130 4110 0 0 0.4 0.4 {}
+T {MB13 leaves about 0.2 V across each up source, which stays saturated
+at W/L = 80 up to vdd - 0.3 V on the output at ss. MQV gives the
+vmid/R reference the same drain voltage as the sources it mirrors.} 200 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4200 0 0 {name=MQ0 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4170 0 1 {name=lq1 lab=nu0}
+C {lab_pin.sym} 180 4200 0 0 {name=lq2 lab=vcp}
+C {lab_pin.sym} 220 4230 0 1 {name=lq3 lab=np}
+C {lab_pin.sym} 220 4200 0 1 {name=lq4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 4200 0 0 {name=MQ1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 4170 0 1 {name=lq5 lab=nu1}
+C {lab_pin.sym} 440 4200 0 0 {name=lq6 lab=vcp}
+C {lab_pin.sym} 480 4230 0 1 {name=lq7 lab=np}
+C {lab_pin.sym} 480 4200 0 1 {name=lq8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4200 0 0 {name=MQ2 l=0.5u w=80u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4170 0 1 {name=lq9 lab=nu2}
+C {lab_pin.sym} 700 4200 0 0 {name=lq10 lab=vcp}
+C {lab_pin.sym} 740 4230 0 1 {name=lq11 lab=np}
+C {lab_pin.sym} 740 4200 0 1 {name=lq12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 4200 0 0 {name=MQV l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 4170 0 1 {name=lq13 lab=xv}
+C {lab_pin.sym} 960 4200 0 0 {name=lq14 lab=vcp}
+C {lab_pin.sym} 1000 4230 0 1 {name=lq15 lab=x}
+C {lab_pin.sym} 1000 4200 0 1 {name=lq16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 4200 0 0 {name=MB12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 4170 0 1 {name=lq17 lab=vcp}
+C {lab_pin.sym} 1220 4200 0 0 {name=lq18 lab=nbn}
+C {lab_pin.sym} 1260 4230 0 1 {name=lq19 lab=vss}
+C {lab_pin.sym} 1260 4200 0 1 {name=lq20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4200 0 0 {name=MB13 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 4170 0 1 {name=lq21 lab=vdd}
+C {lab_pin.sym} 1480 4200 0 0 {name=lq22 lab=vcp}
+C {lab_pin.sym} 1520 4230 0 1 {name=lq23 lab=vcp}
+C {lab_pin.sym} 1520 4200 0 1 {name=lq24 lab=vdd}
+T {up cascode bias} 1570 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 4400 0 0 {name=W13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 4370 0 1 {name=lq25 lab=vcp}
+C {lab_pin.sym} 200 4430 0 1 {name=lq26 lab=vss}
+T {wire estimate} 270 4350 0 0 0.2 0.2 {}
