@@ -73,14 +73,17 @@ proc corners::parse {text bench corner} {
             }
             lappend rows [dict create name $name status $status value $value]
             set seen 1
-        } elseif {[regexp "^[string map {. \\.} $bench] \[^:\]*: (.*)$" $line -> list]} {
+        } elseif {[regexp "^[string map {. \\.} $bench] (\\S+)(\[^:\]*): (.*)$" $line -> -> qualifier list]} {
+            # a row's own crossing (at) prints a line of its own
+            set qualifier [string trim [string map {mismatch ""} $qualifier]]
+            set suffix [expr {$qualifier eq "" ? "" : " ($qualifier)"}]
             # signoff sim shortens a long list to its first figures
             set more 0
             regexp {^(.*) and ([0-9]+) more$} $list -> list more
             foreach pair [split $list ","] {
                 set pair [string trim $pair]
                 if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*)=(.+)$} $pair -> name value]} {
-                    lappend figures $name $value
+                    lappend figures $name$suffix $value
                 }
             }
             if {$more > 0} {
