@@ -134,7 +134,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alterparam bank_code = $code
     alterparam vtune_point = $point
     reset
-    tran 6p 4.5n 0 6p
+    tran 7p 4.2n 0 7p
     let vdiff = v(tp) - v(tn)
     let control = v(vtune)
     let supply = -i(vosc)
