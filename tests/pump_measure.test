@@ -104,14 +104,25 @@ test pump-known-8 {worst deviation over the window, sign kept} -body {
         [near [figure $known updn_window_pct] $split_high 1e-4]
 } -result {1 1 1}
 
+# A resting level r lengthens a pulse with 20 ps edges by 20 r / (vdd - r)
+# at half swing.
+proc width {set rest} {
+    expr {$set + 20.0 * $rest / (1.2 - $rest)}
+}
+
 test pump-known-9 {pulse widths, the up pulse the shorter} -body {
-    list [near [figure $known pulse_up_ps] 300 0.1] [near [figure $known pulse_dn_ps] 350 0.1] \
-        [near [figure $known min_pulse_ps] 300 0.1]
+    list [near [figure $known pulse_up_ps] [width 300 0.02] 0.02] \
+        [near [figure $known pulse_dn_ps] [width 350 0.05] 0.02] \
+        [near [figure $known min_pulse_ps] [width 300 0.02] 0.02]
 } -result {1 1 1}
+
+test pump-known-10 {reset level is the higher resting output, here dn} -body {
+    near [figure $known reset_level_mv] 50 1e-3
+} -result 1
 
 # Each window also holds 0.1 uA over a cycle and 0.3 fC returned by the
 # 150 fF output as out ramps.
-test pump-known-10 {charge per cycle against phase error} -body {
+test pump-known-11 {charge per cycle against phase error} -body {
     set base [expr {0.1e-6 * $tref * 1e15 + 0.3}]
     list [near [figure $known c_out_ff] 150 1e-3] [near [figure $known q_p0_fc] $base 0.01] \
         [near [figure $known q_p50_fc] [expr {$base + 4.5}] 0.01] \
@@ -119,12 +130,12 @@ test pump-known-10 {charge per cycle against phase error} -body {
         [near [figure $known q_m5_fc] [expr {$base - 0.45}] 0.01]
 } -result {1 1 1 1 1}
 
-test pump-known-11 {pump gain and no dead zone} -body {
+test pump-known-12 {pump gain and no dead zone} -body {
     list [near [figure $known pump_gain_pct] 90 0.2] [near [figure $known gain_up_pct] 90 0.2] \
         [near [figure $known gain_dn_pct] 90 0.2] [near [figure $known zero_slope_ratio] 1 0.01]
 } -result {1 1 1 1}
 
-test pump-known-12 {hold settles at the 10 mV band} -body {
+test pump-known-13 {hold settles at the 10 mV band} -body {
     list [near [figure $known hold_settle_us] [expr {2 * 0.595 / 0.6}] 1e-3] \
         [near [figure $known hold_end_mv] -5 1e-3]
 } -result {1 1}
@@ -154,16 +165,21 @@ test pump-swapped-4 {worst deviation over the window, other ends} -body {
 } -result {1 1 1}
 
 test pump-swapped-5 {pulse widths, the dn pulse the shorter} -body {
-    list [near [figure $swapped pulse_up_ps] 350 0.1] [near [figure $swapped min_pulse_ps] 300 0.1]
+    list [near [figure $swapped pulse_up_ps] [width 350 0.05] 0.02] \
+        [near [figure $swapped min_pulse_ps] [width 300 0.02] 0.02]
 } -result {1 1}
 
+test pump-swapped-6 {reset level is the higher resting output, here up} -body {
+    near [figure $swapped reset_level_mv] 50 1e-3
+} -result 1
+
 # 5 ps of dead zone each side, 100 uA of gain above it and 80 uA below.
-test pump-swapped-6 {dead zone and unequal gains} -body {
+test pump-swapped-7 {dead zone and unequal gains} -body {
     list [near [figure $swapped pump_gain_pct] 81 0.2] [near [figure $swapped gain_up_pct] 90 0.2] \
         [near [figure $swapped gain_dn_pct] 72 0.2] [near [figure $swapped zero_slope_ratio] [expr {0.036 / 0.081}] 0.01]
 } -result {1 1 1 1}
 
-test pump-swapped-7 {hold ending above the held level} -body {
+test pump-swapped-8 {hold ending above the held level} -body {
     list [near [figure $swapped hold_settle_us] [expr {2 * 0.595 / 0.61}] 1e-3] \
         [near [figure $swapped hold_end_mv] 5 1e-3]
 } -result {1 1}

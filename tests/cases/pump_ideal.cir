@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------
 * The including deck sets i_up and i_dn, the up and down currents at code
 * 01, their relative change at the window ends (up_lo, up_hi, dn_lo, dn_hi),
-* the pump charge of cycles 10 to 18 in fC (q10 to q18), the widths of the
-* up and dn pulses (w_up, w_dn) and the level where hold ends (hold_top).
+* the pump charge of cycles 10 to 18 in fC (q10 to q18), the resting levels
+* and widths of the up and dn pulses (up_rest, dn_rest, w_up, w_dn) and the
+* level where hold ends (hold_top).
 
 .param vdd=1.2 tref=10.18330e-9
 
@@ -57,9 +58,10 @@ Vdiv     div     0       pwl(0 0 1 0)
 Vhold    hold    0       pwl(0 {vdd} {tref} {vdd} {tref + 50p} 0)
 Ven      en      0       pwl(0 0 {tref} 0 {tref + 50p} {vdd})
 
-* Pulses in cycle 9: 20 ps edges add 20 ps to each width at half swing.
-Vup_l    up      0       pulse(0 {vdd} {9*tref} 20p 20p {w_up - 20p} 1)
-Vdn_l    dn      0       pulse(0 {vdd} {9*tref + 3p} 20p 20p {w_dn - 20p} 1)
+* Pulses in cycle 9 from a resting level: 20 ps edges add 20 ps to each
+* width at half swing.
+Vup_l    up      0       pulse({up_rest} {vdd} {9*tref} 20p 20p {w_up - 20p} 1)
+Vdn_l    dn      0       pulse({dn_rest} {vdd} {9*tref + 3p} 20p 20p {w_dn - 20p} 1)
 
 * out ramps by 2 mV a cycle from cycle 10 on, which the 150 fF output
 * returns as 0.3 fC a cycle.
