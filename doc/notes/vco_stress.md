@@ -4,7 +4,7 @@ Every figure in this note comes from the vco bench on the schematic netlists, `s
 
 ## 1. Failure
 
-With the bias cell feeding the oscillator, the kit's RF model on the varactors, the coil's temperature coefficient and the corner supplies in force (see the notes on the bench supplies and the varactor RF model), the first 33 points at ff (build/sim/osc/vco_ff_base, commit a4071cf with these repairs) gave 1.43 V of tank swing in bank group 1, 1.73 V between the top varactor gate and vss, and 0.91 V of forward base-collector voltage on the core's HBTs. The sg13_lv limit is 1.32 V. At ss the same run gave 0.35 V in group 0, below the sweep's 0.4 V floor.
+With the bias cell feeding the oscillator, the kit's RF model on the varactors, the coil's temperature coefficient and the corner supplies in force (see the notes on the bench supplies and the varactor RF model), the first 33 points of a run at ff on commit a4071cf with these repairs made (build/sim/osc/vco_ff_base) gave 1.43 V of tank swing in bank group 1, 1.73 V between the top varactor gate and vss, and 0.91 V of forward base-collector voltage on the core's HBTs. The sg13_lv limit is 1.32 V. At ss the same run gave 0.35 V in group 0, below the sweep's 0.4 V floor.
 
 ## 2. Cause
 
@@ -23,20 +23,20 @@ The forward base-collector voltage is vbase less vdd_osc plus about 1.7 times th
 
 ## 4. Results
 
-The table below gives the figures of the vco bench at commit 5207578. Lock is the bank code that holds 3142.4 MHz nearest mid-window, search is every bank code at both ends of the control window. Stress figures are the largest over each run's counting interval.
+The table below gives the figures of the vco bench at commit 6d48953. Lock is the bank code that holds 3142.4 MHz nearest mid-window, search is every bank code at both ends of the control window. Stress figures are the largest over each point's counting interval.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency (GHz) | 2.812 | 2.662 | 2.963 |
-| Highest frequency (GHz) | 3.437 | 3.277 | 3.593 |
-| Least overlap (MHz) | 42.2 | 32.0 | 54.4 |
+| Lowest frequency (GHz) | 2.811 | 2.661 | 2.962 |
+| Highest frequency (GHz) | 3.435 | 3.276 | 3.591 |
+| Least overlap (MHz) | 42.2 | 31.9 | 54.4 |
 | Lock code | 25 | 9 | 43 |
-| Swing at lock (V) | 0.735 | 0.634 | 0.649 |
-| Least swing (V) | 0.564 | 0.446 | 0.520 |
-| Largest swing (V) | 0.808 | 0.669 | 0.750 |
-| Varactor terminal voltage at lock (V) | 1.265 | 1.142 | 1.275 |
-| Varactor terminal voltage over the search (V) | 1.274 | 1.143 | 1.294 |
-| Forward base-collector voltage at lock (V) | 0.338 | 0.217 | 0.257 |
-| Forward base-collector voltage over the search (V) | 0.382 | 0.223 | 0.328 |
+| Swing at lock (V) | 0.734 | 0.635 | 0.646 |
+| Least swing (V) | 0.564 | 0.446 | 0.517 |
+| Largest swing (V) | 0.807 | 0.670 | 0.748 |
+| Varactor terminal voltage at lock (V) | 1.265 | 1.142 | 1.274 |
+| Varactor terminal voltage over the search (V) | 1.274 | 1.142 | 1.292 |
+| Forward base-collector voltage at lock (V) | 0.338 | 0.216 | 0.256 |
+| Forward base-collector voltage over the search (V) | 0.381 | 0.223 | 0.327 |
 
-The largest varactor voltage is between the top gate and vss at the high end of the window. The plan's 0.8 V ceiling is exceeded at tt only, by 8 mV in group 1 (see the note on tail selection).
+The largest varactor voltage is between the top gate and vss at the high end of the window. The plan's 0.8 V ceiling is exceeded at tt only, by 7 mV in group 1 (see the note on tail selection). The crossings are described in the note on the oscillator swing at the fast-hot crossing.
