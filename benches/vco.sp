@@ -117,8 +117,9 @@ xwin   div_in  0  cparasitic C=30f
 xwqp   div_qp  0  cparasitic C=30f
 xwqn   div_qn  0  cparasitic C=30f
 
-* Start kick: a 100 ps pulse of 4 mA across the tank starts each point
-* near its final swing.
+* Start kick: a 100 ps pulse of 4 mA across the tank starts each point at
+* about 0.5 V, at or below its final swing, so a healthy point grows into
+* the counting interval and a decaying one stands out.
 ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)
 
 .control
