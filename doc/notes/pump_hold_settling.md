@@ -6,4 +6,4 @@ In hold the dump buffer drives the filter input through the hold switch (MX5 and
 
 ## Fix
 
-The hold switch was widened four times (MX5 16 um, MX6 32 um, four fingers each). vtune now comes within 10 mV of its held level, counted from power-up with every node at 0 V, in 1.07 us at tt, 1.67 us at ss and 0.67 us at ff (pump bench, schematic). The ss figure is over the 1.5 us allowed for bias, hold and start-up, so the logic's sequencer must wait for it. The rest of the delay is the buffer's output resistance and the start of the bias cell, about 0.2 us at ss. A faster hold needs a stronger buffer or a switch across R1 in the filter.
+The hold switch was widened four times (MX5 16 um, MX6 32 um, four fingers each). vtune now comes within 10 mV of its held level, counted from power-up with every node at 0 V, in 1.07 us at tt, 1.67 us at ss and 0.67 us at ff, and in 2.32 us at ss, -40 C and 1.14 V (pump bench, schematic). The ss figures are over the 1.5 us allowed for bias, hold and start-up, so the logic's sequencer must wait for it. The rest of the delay is the buffer's output resistance and the start of the bias cell, about 0.2 us at ss. A faster hold needs a stronger buffer or a switch across R1 in the filter.
