@@ -5,7 +5,7 @@
 * Read by benches/vco.sp and by scripts/vco_post.tcl.
 
 .param tail_group0 = 17  $ bank  0 to  7
-.param tail_group1 = 18  $ bank  8 to 15
+.param tail_group1 = 19  $ bank  8 to 15
 .param tail_group2 = 18  $ bank 16 to 23
 .param tail_group3 = 19  $ bank 24 to 31
 .param tail_group4 = 19  $ bank 32 to 39

@@ -55,10 +55,10 @@ C {lab_pin.sym} 580 170 0 1 {name=l29 lab=tn}
 C {lab_pin.sym} 540 200 0 0 {name=l30 lab=bn}
 C {lab_pin.sym} 580 230 0 1 {name=l31 lab=em}
 C {lab_pin.sym} 580 200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l33 lab=tn}
 C {lab_pin.sym} 800 30 0 1 {name=l34 lab=bp}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l35 lab=tp}
 C {lab_pin.sym} 900 30 0 1 {name=l36 lab=bn}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -77,7 +77,7 @@ C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 sp
 C {lab_pin.sym} 1400 -30 0 1 {name=l45 lab=vbase}
 C {lab_pin.sym} 1400 30 0 1 {name=l46 lab=vss}
 T {base coupling and bias} 800 -80 0 0 0.4 0.4 {}
-T {vbase = 0.75 vdd_osc keeps the forward Vbc under 0.4 V up to about 0.85 V differential peak at ff.} 800 -120 0 0 0.3 0.3 {}
+T {vbase = 0.75 vdd_osc, and C1 and C2 (11 um) pass only part of the tank swing to the bases, so the forward Vbc stays under 0.4 V.} 800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 450 0 0 {name=MP1 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l47 lab=vdd_osc}
 C {lab_pin.sym} 180 450 0 0 {name=l48 lab=iref}
