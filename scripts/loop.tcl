@@ -62,7 +62,7 @@ proc loop::setup {argv} {
                 header [dict get $prepared header] netlist [dict get $prepared netlist] \
                 folder [dict get $prepared folder] corner $corner_name \
                 vdd [dict get $entry vdd] vdd_osc [dict get $entry params vdd_osc] \
-                vdd_cml [dict get $entry params vdd_cml] cycles 40]
+                vdd_cml [dict get $entry params vdd_cml] cycles [expr {$mode eq "make" ? 40 : 10}]]
         }
         default {
             error "usage: loop.tcl model | signoff | start | settle_start | make CORNER ?FOLDER? | make_model CORNER ?FOLDER? | review CORNER ?FOLDER?"
