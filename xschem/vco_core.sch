@@ -67,17 +67,17 @@ C {lab_pin.sym} 1000 30 0 1 {name=l38 lab=vbase}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l39 lab=bn}
 C {lab_pin.sym} 1100 30 0 1 {name=l40 lab=vbase}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=0.5u l=12.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=0.5u l=12.74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l41 lab=vdd_osc}
 C {lab_pin.sym} 1200 30 0 1 {name=l42 lab=vbase}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R4 w=0.5u l=36.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R4 w=0.5u l=36.26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l43 lab=vbase}
 C {lab_pin.sym} 1300 30 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l45 lab=vbase}
 C {lab_pin.sym} 1400 30 0 1 {name=l46 lab=vss}
 T {base coupling and bias} 800 -80 0 0 0.4 0.4 {}
-T {vbase = 0.75 vdd_osc, and C1 and C2 (11 um) pass only part of the tank swing to the bases, so the forward Vbc stays under 0.4 V.} 800 -120 0 0 0.3 0.3 {}
+T {vbase = 0.74 vdd_osc, and C1 and C2 (11 um) pass only part of the tank swing to the bases, so the forward Vbc stays under 0.4 V.} 800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 450 0 0 {name=MP1 l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l47 lab=vdd_osc}
 C {lab_pin.sym} 180 450 0 0 {name=l48 lab=iref}
