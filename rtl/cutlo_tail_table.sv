@@ -11,7 +11,7 @@ module cutlo_tail_table (
     always_comb begin
         case (group)
             3'd0: tail = 5'd17;
-            3'd1: tail = 5'd18;
+            3'd1: tail = 5'd19;
             3'd2: tail = 5'd18;
             3'd3: tail = 5'd19;
             3'd4: tail = 5'd19;
