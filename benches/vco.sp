@@ -3,8 +3,7 @@ Cutlo oscillator bench: bank sweep over the control window
 * vco.sp   Oscillator bank sweep and device stress
 * ------------------------------------------------------------------------
 
-* vdd, vdd_osc and vdd_cml come from the sign-off command at each corner.
-* The deck must not set them again, because a later .param wins in ngspice.
+* Supplies vdd, vdd_osc and vdd_cml come from the sign-off command
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
