@@ -10,10 +10,11 @@ Design review findings
 
 The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
-cases R-1 to R-3. The table below gives each fault with its failing case,
-its severity, the fix and the test or run that covers it. A finding marked
-pending names the piece of work that will cover it and stands in
-signoff/pending.
+cases R-1 to R-3, and a review of the first loop on transistors added DR-11
+to DR-19. The table below gives each fault with its failing case, its
+severity, the fix and the test or run that covers it. Every figure comes
+from the schematics unless it says model. A finding marked pending stands
+in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +30,16 @@ signoff/pending.
        a code up to 33 MHz from the target, beyond the 20 MHz that the
        control window reaches.
      - critical
-     - Each edge counter has its own synchroniser. A count of 256 or more
-       keeps the bit under trial, so the code left lies between 12.3 MHz
-       below and one step above the target.
-     - Pending: the logic bench's case grid at the ss values and the
-       model's cold start at every corner (control logic and model).
+     - Each edge counter has its own synchroniser on its own edge. A count
+       of 256 or more keeps the bit under trial, so the code left lies
+       between 12.3 MHz below and one step above the target.
+     - The logic bench's case dr1_search_grid at the ss values (step
+       8.4 MHz, 75 MHz/V, window 0.30 to 0.84 V, 9 targets over one code in
+       1 MHz steps, 16 divider phases): every final code holds the target
+       inside the window, least margin 0.113 V. dr1_corner_tables does the
+       same on the vco bench's tables at ss, tt and ff (least margin
+       0.181 V). With both counters on one edge, 2 points fall outside. The
+       model's cold start locks at tt, ss and ff (model bench, lock_time).
    * - DR-2
      - A beta-multiplier pump current makes Icp R1 0.61 to 1.39 of typical,
        which moves the bandwidth outside 0.6 to 1.5 MHz.
@@ -42,37 +48,46 @@ signoff/pending.
        only the supply. The filter is R1 22 kOhm, C1 45 pF, C2 1.0 pF,
        R3 6 kOhm.
      - The pump bench prints icp_r1_v at every corner, held by the row
-       icp_r1 to 8% of typical. The model's bandwidth rows are pending.
+       icp_r1 to 8% of typical (2.224, 2.118 and 2.329 V at tt, ss and
+       ff). The model's bandwidth rows hold the loop, and bandwidth_high is
+       pending on the oscillator's gain (DR-15 and the varactor note).
    * - DR-3
      - Behavioural divider edges fall on the time step, so settle_ps reads
        6 to 14 ps on a settled loop.
      - critical
      - The Verilog-A oscillator gives a steep limited wave with the bridge
-       thresholds on its steep part. Phase error comes from interpolated
-       analog crossings.
-     - The loop bench's settling run with no step is held to 0.5 ps by the
-       row settle_quiet_tt (0.018 ps at tt, schematic blocks with the model
-       oscillator and divider). In hand runs of the same deck at tt with
-       nominal oscillator parameters, halving the maximum step moved
-       settle_ps by 0.020 ps. The run with a 100 ps step is held by the
-       row lock_settle_tt.
+       thresholds on its steep part and a time point just past every
+       crossing. Phase error comes from interpolated analog crossings.
+     - The row settle_quiet_tt holds the settling run with no step to
+       0.5 ps (0.011, 0.032 and 0.022 ps at tt, ss and ff in loop bench
+       runs, model oscillator and divider). At tt, halving the largest step
+       moved settle_ps by 0.013 ps and the cold start's lock time by under
+       0.1 us (model, doc/notes/loop_review_runs.md).
    * - DR-4
      - The bank's low end misses 3.07 GHz at ff, and the search visits
        2.75 to 3.62 GHz, beyond the divider's verified range.
      - major
      - The tt range is 2.85 to 3.46 GHz. The divider chain counts from 2.6
        to 3.8 GHz at every corner.
-     - The vco bench at ff (row vco_low) and the dividers bench at 2.6 and
-       3.8 GHz at every corner (rows divide_low and divide_high).
+     - The vco bench at ff (row vco_low, 2.964 GHz) and at the fast-hot
+       crossing at low supply (2.925 GHz). The dividers bench at 2.6 and
+       3.8 GHz at every corner (rows divide_low and divide_high). At the
+       slow-cold crossing the converter lost its swing at 3.8 GHz until its
+       inverters were widened, and the row divide_slow_cold now holds the
+       ratio at ss and -40 C (31.9999).
    * - DR-5
      - A preset from the vco bench drifts the ten-cycle run by as much as
        the 100 ps step.
      - major
-     - Correction comes from the difference of two all-transistor runs from
-       the same preset, with and without the step. The preset comes from a
-       hold-mode run of the same netlist.
-     - The loop bench. The 10 mV preset test and the -100 ps sign test are
-       pending (model and corners).
+     - Correction and agreement come from the difference of two
+       all-transistor runs from the same preset and the same largest step.
+       The preset comes from a free-running start of the whole netlist, and
+       the model fits the up and down pump currents separately.
+     - At tt, moving the preset by 10 mV moved the correction by 3.9%, and
+       a -100 ps step reversed its sign on transistors (-11.21 mV) and in
+       the model (-11.84 mV). The agreement moved by 4.3 points (31% of its
+       value), so dr_5 stays pending. The rows loop_drift_phase and
+       loop_drift_tune hold the no-step run's own drift.
    * - DR-6
      - One HBT instance per side gives 3.7 mV of pair offset whatever its
        size, 2.1 degrees of I/Q error at 3 sigma.
@@ -80,19 +95,24 @@ signoff/pending.
      - Every matched pair in div2_cml, lo_buffer and cml2cmos is at least
        four separate kit instances, and the clock reaches the divider with
        at least 0.6 V differential peak.
-     - The quad bench, 30 mismatch samples at every corner. A hand run
-       with one clock device's area at 1.1 moved the I/Q error by
-       0.003 degrees against 0.036 by hand, because the kit's area factor
-       also scales the junction capacitance. An explicit 2.45 mV offset
-       on the clock gave 0.145 degrees against 0.137 by hand. The check
-       stays pending until it is a bench.
+     - The quad bench, 30 mismatch samples at every corner, and 5 samples
+       at both crossings. A run at tt without mismatch with one clock
+       device's area at 1.1 moved the I/Q error by 0.0011 degrees against
+       0.036 by hand, because the kit's area factor also scales the
+       device's capacitance and base resistance. An explicit 0.638 mV
+       offset on the same pair gave 0.038 degrees. The 20% check stays
+       pending (dr_6).
    * - DR-7
      - A lock count of both edges sits on the window boundaries, so four
        exact windows take about 39 us.
      - major
      - Lock detection counts rising edges in a window launched from the
        reference's falling edge, 128 exactly in lock.
-     - Pending: logic-bench cases (control logic).
+     - Logic-bench cases dr7_jitter_lock (divider edges on the reference
+       edges with 2 ps rms jitter, lock 4.13 windows after release),
+       dr7_offset_3mhz and dr7_offset_0p2mhz (lock falls at each slip) and
+       dr7_slip_restart (a dropped divider edge restarts the search). The
+       planted fault logic_window_edge fails three cases.
    * - DR-8
      - A one-transient vco sweep reports frequencies of a tank that has
        stopped.
@@ -100,54 +120,159 @@ signoff/pending.
      - A point counts only where the amplitude is at least 0.4 V
        differential peak and the end-to-start ratio at least 0.95. Codes 0
        and 63 start from rest.
-     - The vco bench, and the planted fault half_tail that the vco bench
-       must catch.
+     - The vco bench (row amplitude_floor), the start-up bench vco_start
+       (rows vco_start and start_amplitude), and the planted fault
+       half_tail, which fails start_amplitude (0.299 V at ss).
    * - DR-9
      - With the pump enabled last, vtune sits at 0 V while the tank starts
        and a varactor oxide sees 1.45 to 1.65 V.
      - minor
      - Hold is asserted from reset, and the order is bias, pump in hold,
-       oscillator, dividers, search.
-     - The loop bench's hold-mode run starts the oscillator with hold
-       asserted. The power-on oxide run at ff is pending (corners).
+       oscillator, dividers, search. The varactor taps sit at 1/2, 2/3 and
+       3/4 of vdd.
+     - The power-on run benches/power_on.sp at ff, by hand: largest
+       varactor terminal voltage 1.229 V, vtune 0.596 V when the oscillator
+       is enabled (doc/notes/vco_power_on.md). The logic's sequencer keeps
+       that order (logic bench).
    * - DR-10
      - An 8-bit COUNT cannot show a count of 256.
      - minor
-     - The counter has 10 bits and COUNT reads it less 256.
-     - Pending: the logic bench (control logic).
+     - The counter has 10 bits and COUNT reads it less 256 as a signed,
+       saturated byte.
+     - The logic bench's case dr10_count reads COUNT 0x00 at lock. At
+       3.6 GHz the count is 293.28 edges, so COUNT reads +37 in 12 and +38
+       in 4 of 16 divider phases.
    * - R-1
      - One recoverable cycle slip on code 31 with auto_relock set restarts
        the search, which ends on code 31 again, and the same-code rule
        stops the synthesizer with a false out-of-range flag.
      - major
      - Consecutive restarts that fail to regain lock are counted. The count
-       clears after lock has held for 16 windows and on each enable or
-       calibration, and out_of_range is set only when it reaches its limit.
-     - Pending: a logic-bench case with a single slip (control logic).
+       clears after 16 locked windows and on each enable or calibration,
+       and out_of_range is set only at the fourth failure.
+     - Logic-bench cases r1_single_slip (relocks, no flag),
+       r1_repeated_failures (flag after four time-outs), r1_failure_count
+       (a calibration clears the count) and r1_spaced_slips (six slips 18
+       locked windows apart set no flag).
    * - R-2
      - A disturbed reference during a trial leaves code 32 where 23 is
        right. Lock is never declared and nothing restarts the search.
      - major
      - An acquisition time-out of 16 lock windows after hold is released
-       restarts the search, and a fixed number of consecutive failures sets
+       restarts the search, and the fourth consecutive failure sets
        out_of_range.
-     - Pending: a logic-bench case with dropped reference pulses (control
-       logic).
+     - The logic bench's case r2_dropped_reference: 16 reference pulses
+       dropped in the first trial leave code 32, the time-out restarts the
+       search, which locks on code 23 with no flag.
    * - R-3
      - Nothing selects the band-coded tail current, so the swing at the lock
        band can fall to 0.49 V at ss while the quad bench is driven at
-       0.6 V. Held: the whole netlist gave 0.553 V at ss in lock-band hold
-       runs while the vco bench, on a stand-in load, read 0.627 V (both on
-       the schematics).
+       0.6 V.
      - major
-     - The TAIL code is a table of bank[5:3] (spice/tail_codes.spice) that
-       the logic will apply. The vco and loop benches use it. The switch
-       gates of the bank and the tail sit behind resistors, so the swing
-       does not depend on what drives them, and the vco bench loads the
-       tank with the quadrature divider itself.
-     - The vco bench prints the lock band's amplitude, held by the row
-       amplitude_lock to 0.6 V; the loop bench prints the least swing in
-       its all-transistor run in lock, held by amplitude_lock_loop to
-       0.6 V at every corner. The quad bench is driven at that 0.6 V floor,
-       which gave a wider I/Q error spread at ff than the 0.72 V swing there
-       (30 mismatch samples each, quad bench, schematic).
+     - The logic takes TAIL from rtl/cutlo_tail_table.sv, generated from
+       spice/tail_codes.spice by scripts/tail_table.tcl. The switch gates of
+       the bank and the tail sit behind resistors, and the vco bench loads
+       the tank with the quadrature divider itself.
+     - The logic bench checks TAIL against the SPICE table at every logic
+       clock, and fails, as does the test tail_table-committed, when the
+       generated file is stale. The rows amplitude_lock (vco bench) and
+       amplitude_lock_loop (loop bench) hold 0.6 V at the lock code.
+   * - DR-11
+     - The vco bench fed the oscillator from ideal stand-ins for the bias
+       cell (vvar taps, vmid, and a current-controlled source for iref),
+       while the bias cell's own ib_vco output was tied to vdd.
+     - major
+     - The bias cell's ib_vco and vvar outputs feed the oscillator in the
+       vco bench, and the stand-ins are gone. The sources of every other
+       block bench were read for the same fault: they take their bias from
+       the bias cell and drive only stimuli through a source impedance.
+     - The vco bench at every corner, with the tail table chosen again on
+       it: swing at the lock code 0.729, 0.649 and 0.636 V at tt, ss and
+       ff (row amplitude_lock).
+   * - DR-12
+     - The kit's plain sg13_lv_nmos symbol dropped rfmode=1 from the
+       varactor netlist, so the varactors ran without the kit's RF model.
+     - major
+     - The varactor uses the kit's sg13_lv_rf_nmos symbol, and all six
+       netlist lines carry rfmode=1.
+     - The vco bench at every corner and the loop bench at every corner on
+       the RF model.
+   * - DR-13
+     - The up sources drove their switches without a cascode. The up
+       current fell 2.6% at tt from vmid to vdd - 0.3 V while the down
+       current held within about 1%.
+     - major
+     - Pmos cascodes on every up source and on the vmid/R reference, with
+       the sources at W/L = 80.
+     - Rows pump_up_window, pump_dn_window and pump_mismatch (each within
+       2%) at every corner: worst -0.43%, -1.15% and -1.11%, and -0.62%,
+       -1.59% and -1.68% at the crossings (pump bench).
+   * - DR-14
+     - One CI run took 13,850 s of CPU, over the 10,000 s that a 2-core
+       machine can give in CI's 120 minutes.
+     - major
+     - The loop bench runs its independent runs side by side, each bench is
+       budgeted in time points, and the faults aim at short benches.
+     - CPU a corner: loop about 960 to 1,110 s (was 1,566 to 1,806 s), vco
+       348 to 395 s (was about 910 s), quad about 10 s a sample (was 25 s),
+       dividers about 45 s (was 140 s). The half_tail fault reruns the
+       start-up bench (14 to 19 s a corner). doc/run_time.md records the
+       CPU time of the whole CI run.
+   * - DR-15
+     - At ff with the coil's temperature coefficient and the bias cell, the
+       tank swung 1.43 V with 1.73 V on the varactors and 0.91 V forward on
+       the oscillator's base-collector junctions.
+     - major
+     - The oscillator's tail reference is three beta-multiplier currents
+       less two vmid/R currents, which follows the coil's Q. The varactor
+       taps sit lower, the base bias is 0.74 of vdd_osc behind 11 um
+       coupling capacitors, and the tail table was chosen again.
+     - Rows varactor_oxide_lock and varactor_oxide_search (at most 1.32 V,
+       worst 1.309 V at ff) and vbc_lock and vbc_search (at most 0.4 V,
+       worst 0.380 V at tt). The swing ceiling of the plan (row
+       amplitude_ceiling, 0.8 V) is missed at tt (0.853 V) and stays
+       pending. At the fast-hot crossing at low supply the swing reaches
+       1.20 V (crossing_runs).
+   * - DR-16
+     - The coil's Q did not change with temperature.
+     - minor
+     - The coil's series resistors carry tc1 = 3800 ppm/K, the TopMetal2
+       coefficient of the SG13G2 Process Specification (section 2, Process
+       Control Parameters), with Q = 10 at 27 C.
+     - The vco bench at ss (0.649 V at the lock code) and the loop bench at
+       ss with the coefficient.
+   * - DR-17
+     - Nothing measured the detector's minimum pulse or a dead zone.
+     - minor
+     - Three inverters in the detector's reset path set the minimum pulse.
+       The pump bench measures the shortest pulses in lock and the charge
+       per cycle at 0, 5, 10, 25 and 50 ps of phase error either way.
+     - Rows pfd_min_pulse (at least 200 ps: 240 ps at ff to 486 ps at ss),
+       pump_gain (85 to 110%: 92 to 96%) and pump_dead_zone (0.8 to 1.25:
+       1.00 to 1.07, and 1.23 at the slow-cold crossing).
+   * - DR-18
+     - The detector had no unique operating point with ref and div low, and
+       at the fast-hot crossing at low supply the loop's transistor run
+       started with dn asserted.
+     - major
+     - An enable (en_pfd at the top) holds both latches reset through
+       static paths while low. The logic raises it when it releases hold,
+       and the loop decks hold it low until 0.5 ns before the first
+       reference edge.
+     - Row pfd_reset (under 0.006 mV at every corner and crossing). Row
+       start_fast_hot_low on the short bench loop_start at the crossing
+       (23.1 mV against 50 mV). Rows loop_drift_phase and loop_drift_tune
+       hold at tt (-6.8 ps, 3.6 mV) and are pending at ss (-28.8 ps,
+       5.2 mV) and ff (-20.8 ps), because the free-run preset is about
+       0.5 MHz off while the tank still settles.
+   * - DR-19
+     - At the slow-cold crossing the settling deck's operating point
+       failed, vtune started at 0 V, and the bench still printed a
+       settle_ps.
+     - major
+     - Every deck reaches its operating point with the detector reset, and
+       the bench stops with no figures when a run does not start from its
+       preset (vtune and the first phase error, loop_measure::check_start,
+       with tests of runs that start away from the preset).
+     - Rows settle_start_slow_cold and settle_start_phase_slow_cold on the
+       short bench loop_settle_start at the crossing (0.0 mV and 0.05 ps).
