@@ -261,10 +261,11 @@ in signoff/pending with its figure.
        reference edge.
      - Row pfd_reset (under 0.006 mV at every corner and crossing). Row
        start_fast_hot_low on the short bench loop_start at the crossing
-       (23.1 mV against 50 mV). Rows loop_drift_phase and loop_drift_tune
-       hold at tt (-6.8 ps, 3.6 mV) and are pending at ss (-28.8 ps,
-       5.2 mV) and ff (-20.8 ps), because the free-run preset is about
-       0.5 MHz off while the tank still settles.
+       (23.1 mV against 50 mV). Row loop_drift_tune holds at every corner
+       (3.4, 4.9 and -3.4 mV at tt, ss and ff). Row loop_drift_phase holds
+       at tt (-10.6 ps) and is pending at ss (-33.4 ps) and ff (-27.5 ps),
+       because the free-run preset is about 0.5 MHz off while the tank
+       still settles.
    * - DR-19
      - At the slow-cold crossing the settling deck's operating point
        failed, vtune started at 0 V, and the bench still printed a
