@@ -1,35 +1,41 @@
 # Cutlo
 
-Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/.
+Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/. The control logic is SystemVerilog in rtl/, and the bring-up code is C in sw/.
 
 ## 1. Block diagram
 
-The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master and slave outputs are I and Q. Each phase feeds one CML LO buffer into the mixer's 200 fF a side and one CML-to-CMOS converter. The converter on I closes the loop through two TSPC dividers, and the converter on Q is an identical dummy.
+The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master and slave outputs are I and Q. Each phase feeds one CML LO buffer into the mixer's 200 fF a side and one CML-to-CMOS converter. The converter on I closes the loop through two TSPC dividers, and the converter on Q is an identical dummy. The control logic, clocked at half the reference rate, enables the blocks in turn, searches the bank, applies the tail code of the bank group, and detects lock and loss of lock.
 
 ```
              +--------------------------------------------------------+
              |                                                        |
  ref_in --> PFD --> CP --> loop filter --vtune--> VCO ---+--> div2_cml -+--> lo_buffer I --> lo_ip, lo_in
-             ^       ^                             ^     |      |      +--> lo_buffer Q --> lo_qp, lo_qn
+             ^ en_pfd ^ hold, icp                  ^     |      |      +--> lo_buffer Q --> lo_qp, lo_qn
              |     bias (vmid/R currents, vvar)    |     |      +--> cml2cmos I --+
              |                                  bank, tail      +--> cml2cmos Q (dummy)
-             |                                                                    |
+             |                                     ^                              |
+             |                         cutlo_ctrl -+ (register bus)               |
+             |                                     ^                              |
              +---- div_out <-- tspc_div8 <-- tspc_div2 <--------------------------+
 ```
 
-The varactor is three AC-coupled sg13_lv_nmos pairs whose gates sit at staggered biases (vvar0 to vvar2), so their C-V transitions overlap across the control window and the oscillator gain stays flat. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. The tail current of the oscillator is chosen per bank group from the table in spice/tail_codes.spice. The gates of the cap-bank and tail switches sit behind resistors, so the tank swing does not depend on the logic that drives those pins.
+The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at staggered biases (vvar0 to vvar2, at 1/2, 2/3 and 3/4 of vdd), so their C-V transitions overlap across the control window. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. Both pump directions are cascoded. The oscillator's tail reference is three beta-multiplier currents less two vmid/R currents, which follows the coil's Q over the corners, and its tail code is chosen per bank group from the table in spice/tail_codes.spice. The detector is held reset by en_pfd until the logic releases hold.
 
 ## 2. Tools
 
-The project needs these tools, which the machine image provides:
+The project needs these tools, which the machine image provides, and Debian's packages that .ci/run installs (gcc, Python 3 with NumPy and Matplotlib):
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| ngspice 45 with OSDI | every simulation |
+| ngspice 45 with OSDI, XSPICE and d_cosim | every simulation |
 | xschem | netlists of the leaf cells |
-| OpenVAF | the behavioural oscillator (model/cutlo_osc.va) |
-| tclsh with tcltest | measurement scripts and their tests |
+| OpenVAF | the behavioural oscillators (model/cutlo_osc.va, model/cutlo_vco.va) |
+| Verilator | lint of the logic, and its co-simulation model with the C code through DPI |
+| Icarus Verilog | the logic's testbench and reset test |
+| gcc | the bring-up code |
+| tclsh with tcltest | measurement scripts, the model and their tests |
+| Python 3 with NumPy | the noise budget (model/budget.py), and Matplotlib for its plot |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and symbols |
 
 ## 3. Set-up and commands
@@ -38,65 +44,158 @@ On a fresh machine two commands do the work:
 
 ```
 make loop          # closed loop on transistors at CORNER=tt (default), 40 reference cycles
-make test          # the tests of the project's own measurement code
+make test          # the tests of the project's own measurement code, model, logic and driver
 ```
 
-`make netlist` builds the leaf netlists from xschem into build/netlist, `make osdi` compiles the behavioural oscillator, and `make signoff` runs `signoff run signoff/cutlo.toml`. CI (.ci/run) builds everything from source, runs `make test` and then the whole sign-off. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
+The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one corner.
+
+| Target | What it does |
+|---|---|
+| `make model CORNER=ss` | fits the model to short block runs at the corner, runs the linear loop, the cold start and the noise budget, and prints the model's figures |
+| `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
+| `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |
+| `make quad` | the fixed-seed mismatch bench at the three corners |
+| `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset) |
+| `make logic` | the logic's testbench and reset test |
+| `make signoff` | `signoff run` on both configurations in signoff/ |
+
+CI (.ci/run) builds everything from source, runs `make test` and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
 
 ## 4. Results
 
-Every figure below comes from the transistor schematics (xschem netlists with junction areas and wire estimates) unless it says model. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit c300d91 with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 21.7 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
-### 4.1 Blocks
+### 4.1 Oscillator
 
-The table below gives the block benches' figures from one whole sign-off run (`bash .ci/run` on a fresh clone of commit aca8506, with an empty HOME; SIGNOFF OPEN with every miss on the pending list), on the schematics.
-
-| Figure | Row | tt | ss | ff |
-|---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | at most 3.07 | 2.814 | 2.682 | 2.959 |
-| Highest oscillator frequency (GHz) | at least 3.22 | 3.432 | 3.292 | 3.582 |
-| Least overlap of adjacent codes (MHz) | at least 0 | 38.1 | 31.2 | 45.0 |
-| Tank swing at the lock code, vco bench (V, differential peak) | at least 0.6 | 0.654 | 0.677 | 0.846 |
-| I/Q error, mean and 3 sigma of 30 samples (deg) | within 2 | -0.97 to 1.08 | -1.14 to 1.39 | -0.81 to 0.85 |
-| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.71 to 50.26 | 49.56 to 50.42 | 49.82 to 50.17 |
-| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.67 to 50.33 | 49.50 to 50.51 | 49.79 to 50.21 |
-| Icp R1 (V) | 2.024 to 2.376 | 2.211 | 2.102 | 2.319 |
-| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 |
-
-The vco bench loads the tank with the quadrature divider itself, as the whole netlist does, and the swing at the lock code is read there. The quad bench drives the divider with the least clock that the swing rows allow, 0.6 V differential peak, at every corner. The 1 degree stretch goal for the I/Q error is met at ff only. The oscillator's gain at the lock code is 104 MHz/V at tt (window average) and its current there is 2.23 mA from 1.5 V.
-
-### 4.2 Closed loop
-
-The table below gives the loop bench from the same run. The settling runs use the behavioural oscillator and divider (model) fitted at the corner, with the PFD, pump, filter and bias as transistors. Ratio, correction, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock from a preset found by hold-mode runs of the same netlist.
+The table below gives the vco bench (64 bank codes at both ends of the control window, the quadrature divider as the tank's load, the bias cell feeding the oscillator) and the start-up bench (codes 0 and 63 from rest on the least tail code).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Band code left by the search (hold mode, whole netlist) | | 24 | 9 | 41 |
-| Tail code of that band | | 17 | 21 | 18 |
-| Oscillator gain at that band, fitted (MHz/V) | | 107.5 | 108.9 | 100.0 |
-| Preset vtune (V) | | 0.588 | 0.477 | 0.584 |
-| settle_ps, 100 ps step, 2 us (model oscillator and divider) | at most 2 | 0.337 | 0.355 | 0.302 |
-| settle_ps, no step, 1.2 us (model oscillator and divider) | at most 0.5 at tt | 0.008 | 0.037 | 0.057 |
-| Divide ratio (all transistors) | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 14.50 | 12.71 | 13.49 |
-| Least tank swing in lock (V, differential peak, all transistors) | at least 0.6 | 0.657 | 0.672 | 0.844 |
-| Power of the analog blocks (mW, all transistors) | at most 30 at tt | 19.16 | 15.83 | 24.31 |
+| Lowest oscillator frequency (GHz) | at most 3.07 | 2.812 | 2.663 | 2.964 |
+| Highest oscillator frequency (GHz) | at least 3.22 | 3.437 | 3.277 | 3.594 |
+| Least overlap of adjacent codes (MHz) | at least 0 | 42.42 | 31.7 | 54.39 |
+| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.7292 | 0.6486 | 0.6356 |
+| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.5589 to 0.8525 | 0.4224 to 0.6856 | 0.5083 to 0.7856 |
+| Largest varactor terminal voltage, lock code and search (V) | at most 1.32 | 1.262, 1.291 | 1.144, 1.145 | 1.269, 1.309 |
+| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2937, 0.38 | 0.1875, 0.1915 | 0.2079, 0.3234 |
+| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.7308 | 0.593 | 0.6459 |
 
-At ss the whole netlist ran 0.1 MHz below 3142.4 MHz at mid-supply on code 10, the code that the block search left, so the bench stepped to code 9, as the search on the chip would. The no-step transistor runs drift by 6 to 40 ps over ten cycles from their preset, which the difference of the two runs cancels. The loop bench counted 1,566 s of ngspice analysis time at tt in that run, and the time of each part is recorded in doc/run_time.md.
+The largest swing at tt (bank group 1, which carries tail code 19 so that the ss lock code keeps 0.6 V in the whole netlist) is over the plan's 0.8 V and stands on the pending list.
 
-### 4.3 Not met or not built
+### 4.2 LO chain, detector and pump
 
-Everything that is not met or not built yet stands in signoff/pending with its reason, and CI prints it. The behavioural model and its rows (phase margin, bandwidth, jitter, lock time, reference spur and agreement), the control logic, the bring-up code, the layout of the divider, the logic's flow and the datasheet are not built yet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3 sigma), the divider's own configuration (signoff/div2_cml.toml, no mismatch), the dividers bench and the pump bench.
 
-## 5. Repository
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| I/Q error, 30 samples (deg) | within 2 | -0.95 to 0.80 | -1.11 to 1.02 | -0.81 to 0.63 |
+| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.59 to 50.42 | 49.41 to 50.63 | 49.73 to 50.27 |
+| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.73 to 50.30 | 49.58 to 50.44 | 49.82 to 50.20 |
+| I/Q error of the divider alone (deg) | within 0.5 | -0.0031 | 0.0471 | -0.0311 |
+| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 31.99997, 31.99999 | 31.99999, 31.99995 | 31.99997, 31.99999 |
+| Icp R1 (V) | 2.024 to 2.376 | 2.224 | 2.118 | 2.329 |
+| Up, down and up against down over the window (%) | within 2 | -0.3489, -1.045, -0.9621 | -0.4259, -1.15, 0.9476 | -0.3101, -0.9789, -1.107 |
+| Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.6 |
+| Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.84 | 92.08 | 96.33 |
+| Slope near zero over the wide slope | 0.8 to 1.25 | 1.023 | 1.067 | 0.9961 |
+
+### 4.3 Model
+
+The model bench fits the behavioural loop to short block runs at each corner (oscillator frequency and gain at each band, pump up and down currents at the lock voltage, divider delay, the filter's devices) and evaluates the linear loop at every band, the reference spur from the vtune ripple of the transistor detector, pump and filter, the cold start with the logic and the C driver, and the noise budget. The table below gives its figures (model).
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Bands (search's band) | | 22 to 28 (25) | 7 to 11 (9) | 40 to 47 (43) |
+| Least phase margin (deg) | at least 50 | 57.43 | 54.14 | 60.17 |
+| Least bandwidth (MHz) | at least 0.6 | 0.639 | 0.8186 | 0.6483 |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.722 | 1.732 | 1.725 |
+| Reference spur at the LO (dBc) | at most -45 | -90.19 | -87.67 | -94.38 |
+| Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 19.05 |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.4953 | 0.4914 | 0.9469 |
+
+The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage is about 1.8 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
+
+### 4.4 Closed loop
+
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock from a preset found by a free-running start of the same netlist, with the detector reset until 0.5 ns before the first reference edge. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6058 | 0.5454 | 0.7021 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0116 | 0.0562 | 0.0026 |
+| Divide ratio (all transistors) | 31.99 to 32.01 | 31.99980 | 32.00000 | 31.99990 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 10.98 | 10.92 | 10.78 |
+| Agreement, model against transistors (%) | at most 20 | 13.97 | 9.77 | 9.45 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | -10.56, 3.399 | -33.36, 4.87 | -27.49, -3.405 |
+| Least tank swing in lock (V) | at least 0.6 | 0.7096 | 0.6065 | 0.623 |
+| Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.02 |
+
+The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.33 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
+
+### 4.5 Noise budget
+
+The noise budget (`make budget`, model/budget.py) estimates the phase noise at the LO by source. It takes .noise of the schematic's devices at their operating points and the oscillator's impulse sensitivity from charge kicks in one transient at the lock code, and shapes each source by the fitted loop from its own injection point. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate. The table below gives the estimate at tt from `make bringup CORNER=tt` followed by `make budget CORNER=tt` in a clone of commit 6df009a (the model's fit at tt, lock code 25, 130 MHz/V, loop bandwidth 1.32 MHz), beside the figures measured in the reference paper (A Low Power Dissipation Wide-Band CMOS Frequency Synthesizer for a Dual-Band GPS Receiver, section 3, Table 1), which are given at its 3.142 GHz oscillator.
+
+| Offset | Estimate at the LO (1571.2 MHz, dBc/Hz) | Estimate at the oscillator (dBc/Hz) | Reference paper, measured at 3.142 GHz (dBc/Hz) |
+|---|---|---|---|
+| 10 kHz | -113.3 | -107.3 | below -82 in band |
+| 100 kHz | -111.2 | -105.2 | below -82 in band |
+| 1 MHz | -113.2 | -107.2 | -112 |
+| 10 MHz | -137.1 | -131.1 | |
+
+Pump and bias noise lead in band and the oscillator above the loop bandwidth. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.50 ps rms in that run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit.
+
+### 4.6 Not met or not built
+
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3), the plan's 0.8 V swing ceiling at tt (4.1) and the no-step run's drift in phase at ss and ff (4.4). Three findings of the design review are still open: the agreement's change with a 10 mV preset shift (DR-5), the one-device area run against the hand estimate (DR-6), and vtune's settling in hold from an empty filter, which takes 1.67 us at ss and 2.32 us at the slow-cold crossing against the 1.5 us of the lock-time budget (the logic waits 2.61 us). At the fast-hot crossing at low supply the tank swings up to 1.20 V with 0.71 V of forward base-collector voltage, because the tail reference rises with temperature (doc/notes/vco_crossing_swing.md). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+
+## 5. Control logic and bring-up
+
+### 5.1 Registers
+
+The register block is a synchronous bus in the logic clock domain (addr[3:0], wdata[7:0], we, rdata[7:0]), and read data arrives one logic clock after the address. The table below gives the register map.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | R/W | 0 en, 1 cal_start (a written 1 starts a search, reads 0), 2 auto_relock | 0x00 |
+| 0x1 | STATUS | R | 0 lock, 1 busy, 2 out_of_range | 0x00 |
+| 0x2 | BANK | R | 5:0 bank code in use | 0x00 |
+| 0x3 | TAIL | R | 4:0 tail code in use, 0 while the oscillator is off | 0x00 |
+| 0x4 | ICP | R/W | 1:0 pump current code (50 to 200 uA) | 0x01 |
+| 0x5 | COUNT | R | last search count less 256, signed, saturated to -128 to +127 | 0x80 |
+| 0x6 | ID | R | 0x4C | 0x4C |
+| 0x7 to 0xF | | R | read 0 | 0x00 |
+
+### 5.2 Sequence
+
+Writing en starts the logic's own order: bias, pump in hold, oscillator with its tail code, dividers, bank search with vtune held at vmid, then release of hold and of the detector. Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the search when auto_relock is set. Lock must come within 16 windows of the release, or the search restarts, and the fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
+
+The C driver (sw/cutlo_drv.h) wraps that sequence. Its register layer is a volatile byte access at CUTLO_BASE on the chip and a DPI call in the model, so the same source serves both. Time-outs are counted in status polls.
+
+| Call | Action | Results |
+|---|---|---|
+| `cutlo_probe()` | reads ID and expects 0x4C | OK, ERR_ID |
+| `cutlo_set_pump(code)` | writes ICP and reads it back | OK, ERR_ARGUMENT, ERR_READBACK |
+| `cutlo_enable(auto_relock, timeout)` | writes en and waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_calibrate(timeout)` | writes cal_start on an enabled block and waits | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_wait_lock(timeout)` | polls STATUS until lock | OK, ERR_ARGUMENT, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_disable()`, `cutlo_read_state()` | turn the block off, read its registers | |
+
+Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `cutlo_wait_lock(8192)`, then reads the state. In the model the Verilator model of cutlo_ctrl runs this code through DPI, and ngspice co-simulates it with the behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the fitted pump and filter).
+
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | vco, lo_chain and cutlo, and the tail code table |
 | benches/ | ngspice decks of the block benches |
-| model/ | Verilog-A oscillator and the behavioural decks |
+| rtl/ | control logic, and its tail table generated from spice/tail_codes.spice |
+| tb/ | the logic's testbench and reset test |
+| sw/ | C bring-up code |
+| model/ | Verilog-A oscillators, behavioural decks, the fit and the linear loop, the noise budget, the co-simulation wrapper |
 | scripts/ | Tcl measurement and run scripts |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs and planted faults |
-| doc/ | design review, design notes and run times |
+| doc/ | design review, design notes, run times and plots |
+

@@ -1,33 +1,28 @@
 # Run times
 
-## 1. Loop bench
+## 1. Benches
 
-The loop bench was run once at tt with `signoff sim signoff/cutlo.toml loop --corner tt`, one ngspice thread, on the machine that runs CI. The table below gives the time of each part of that run. The settling runs give ngspice's own analysis time, and the other runs the elapsed time of each single-threaded ngspice process, which equals its CPU time on a machine with a free core. The bench now reports ngspice's analysis time for every run.
+The table below gives the CPU time of one run of each bench at one corner, one ngspice thread a run, on the 8-core machine that runs CI. The figures marked alone come from `signoff sim` runs of that bench with other work beside it, and those marked in CI from the whole run of section 2, where every bench runs at once and each run takes a quarter to a third longer. The loop and model benches give ngspice's own analysis time (loop_cpu_s and model_cpu_s, which they print), the others the user plus system time of `signoff sim` for that bench. The plan's budget is given where it sets one.
 
-| Part | Runs | Time points | CPU time |
+| Bench | What runs | CPU time a corner | Plan's budget |
 |---|---|---|---|
-| Oscillator block runs (search and two fits, 10 ns each) | 16 | 1,683 each | about 25 s each |
-| Hold-mode runs of the whole netlist (26 ns each) | 2 | 4,350 each | about 90 s each |
-| Settling run, 100 ps step, 2 us (behavioural oscillator and divider) | 1 | | 453 s |
-| All-transistor runs, ten reference cycles from the preset | 2 | 20,687 each | 826 s together |
-| Whole bench | | | 1,767 s |
+| vco | 128 points of 4.2 ns at a 7 ps step, the quadrature divider as load | 348 to 395 s | 300 s |
+| vco_start | codes 0 and 63 from rest | 14 to 19 s | |
+| quad | one mismatch sample, 6 ns at a 5 ps step | about 6 to 10 s a sample, 30 samples | 10 s a sample |
+| pump | window ends, lock, phase sweep and hold settling | 80 to 89 s | 60 s |
+| dividers | one output period at 2.6 and 3.8 GHz | 42 to 53 s | 60 s |
+| bias | power-up of the bias cell | 4 s | 60 s |
+| div2 (signoff/div2_cml.toml) | the divider alone at 3142.4 MHz | 8 s | |
+| logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
+| model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 315 to 330 s in CI | 360 s |
+| loop | block fit, free run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,074 to 1,129 s alone, 1,409 to 1,461 s in CI | 1,200 s |
+| loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
+| loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
-The all-transistor deck takes about 20 ms of CPU a time point at tt, with the maximum step at 6 ps (50 steps a cycle of the oscillator). The run with no step added to the bench after this run (1.2 us) took 208 s by hand at tt. `make loop` runs 40 reference cycles in each all-transistor run, about four times the transistor time above.
+The vco and pump benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
-## 2. Block benches
+## 2. Whole CI run
 
-The table below gives the CPU time of one run of each block bench at tt, from `signoff sim`. The vco bench was timed again after the quadrature divider replaced its linear stand-in load, from the elapsed time of its single-threaded ngspice process with three corners running at once on 8 cores (the stand-in load took 316 s).
+One whole run of `bash .ci/run` on a fresh clone of commit c300d91, beside the project, with an empty HOME and CI=true, on the 8-core machine, took 21.7 minutes (1,300 s) and 7,360 s of CPU (user 7,284 s and system 77 s, from `time`). It ended with exit 0 and SIGNOFF OPEN, every failing item on the pending list. The netlists, the oscillator models, the co-simulation library and `make test` took about a minute, the divider's own configuration 7 s, the benches of signoff/cutlo.toml at every corner 893 s, and the three planted faults 335 s (the model bench at three corners for pump_resistor, the start-up bench for half_tail and the logic bench for logic_window_edge).
 
-| Bench | CPU time of one run | Plan's budget |
-|---|---|---|
-| vco (128 points and two start-up runs, the quadrature divider as load) | about 910 s | 240 s |
-| quad, one mismatch sample | 25 s | 30 s |
-| pump | 63 s | 60 s |
-| dividers | 140 s | 60 s |
-| bias | 8 s | 60 s |
-
-The vco and dividers benches are over the plan's budget, but inside their own time limits in signoff/cutlo.toml.
-
-## 3. Whole sign-off
-
-One whole run of `bash .ci/run` on a fresh clone of commit aca8506, with 8 cores and an empty HOME, took 52 minutes (3,133 s): under a minute for the netlists, the oscillator model and the tests, 38 minutes for the benches at every corner (2,294 s; the loop bench at each corner is the longest part), and 14 minutes for the planted fault (833 s), which runs the vco bench at the three corners with the quadrature divider as its load. The loop bench's own count of ngspice analysis time (loop_cpu_s) was 1,566 s at tt, 1,806 s at ss and 1,764 s at ff in that run. CI's limit is 120 minutes, and its 30-minute aim is missed because of the loop bench and the vco bench.
+The CPU time is within the 10,000 s that CI's 120 minutes give on a 2-core machine. The run before these benches were cut took 13,850 s of CPU and 54.7 minutes on a fresh clone. The loop bench at ss is the longest single part, about 1,460 s of CPU.
