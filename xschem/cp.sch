@@ -438,7 +438,8 @@ C {lab_pin.sym} 1240 3170 0 1 {name=l317 lab=dump}
 C {lab_pin.sym} 1240 3230 0 1 {name=l318 lab=vss}
 T {buffer input select and hold switch} 130 3310 0 0 0.4 0.4 {}
 T {MX5 and MX6 are wide because the hold current into R1 flows through
-them: an empty filter then reaches vmid within 10 mV in about 1.1 us at tt.} 200 3270 0 0 0.2 0.2 {}
+them: with the tail boost below, an empty filter reaches its held level
+within 10 mV in about 0.7 us at tt.} 200 3270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3400 0 0 {name=MX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3370 0 1 {name=l319 lab=bin}
 C {lab_pin.sym} 220 3430 0 1 {name=l320 lab=out}
@@ -559,3 +560,35 @@ C {sg13g2_pr/cap_cpara.sym} 200 4400 0 0 {name=W13 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 200 4370 0 1 {name=lq25 lab=vcp}
 C {lab_pin.sym} 200 4430 0 1 {name=lq26 lab=vss}
 T {wire estimate} 270 4350 0 0 0.2 0.2 {}
+T {dump buffer tail boost in hold} 130 4510 0 0 0.4 0.4 {}
+T {MF6 and MB14 add three times each tail current while hold is high, so
+the buffer drives the empty filter's R1 current with a lower output
+resistance. MF7 and MB15 cut the extra current in lock.} 200 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4600 0 0 {name=MF6 l=1u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4570 0 1 {name=lk1 lab=tnb}
+C {lab_pin.sym} 220 4630 0 1 {name=lk2 lab=vss}
+C {lab_pin.sym} 180 4600 0 0 {name=lk3 lab=nbn}
+C {lab_pin.sym} 220 4600 0 1 {name=lk4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 4600 0 0 {name=MF7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4570 0 1 {name=lk5 lab=tn}
+C {lab_pin.sym} 480 4630 0 1 {name=lk6 lab=tnb}
+C {lab_pin.sym} 440 4600 0 0 {name=lk7 lab=hold}
+C {lab_pin.sym} 480 4600 0 1 {name=lk8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4600 0 0 {name=MB14 l=1u w=72u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4570 0 1 {name=lk9 lab=vdd}
+C {lab_pin.sym} 740 4630 0 1 {name=lk10 lab=tpb}
+C {lab_pin.sym} 700 4600 0 0 {name=lk11 lab=iref}
+C {lab_pin.sym} 740 4600 0 1 {name=lk12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 4600 0 0 {name=MB15 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 4570 0 1 {name=lk13 lab=tpb}
+C {lab_pin.sym} 1000 4630 0 1 {name=lk14 lab=tp}
+C {lab_pin.sym} 960 4600 0 0 {name=lk15 lab=holdb}
+C {lab_pin.sym} 1000 4600 0 1 {name=lk16 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1240 4600 0 0 {name=W14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1240 4570 0 1 {name=lk17 lab=tnb}
+C {lab_pin.sym} 1240 4630 0 1 {name=lk18 lab=vss}
+T {wire estimate} 1310 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 4600 0 0 {name=W15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 4570 0 1 {name=lk19 lab=tpb}
+C {lab_pin.sym} 1500 4630 0 1 {name=lk20 lab=vss}
+T {wire estimate} 1570 4550 0 0 0.2 0.2 {}
