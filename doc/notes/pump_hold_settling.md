@@ -35,3 +35,5 @@ The pump rows with the change are listed below. Against the runs before the chan
 | pump_dead_zone     | 1.019  | 1.072  | 1.009  | 1.229                 |
 
 A switch across R1 would act on the R1 C1 time constant directly, but R1 lies in the filter, which the pump cannot reach without a new port.
+
+A hand run of the pump bench's hold transient at the slow-cold crossing (schematic, with the tail boost) shows where the remaining time goes. The filter input stays below 25 mV for the first 0.2 us while vmid and the bias come up, and reaches 0.51 V at 0.3 us. At 1 us the hold switch drops 16 mV from dump to out, while the buffer's output is only about 4 mV further from vmid than its final offset of 10 mV. With MX5 and MX6 close to threshold at -40 C and 1.14 V, the hold switch now limits the crossing, so a buffer that senses out rather than dump in hold, or a faster start of the bias cell, is the next step.
