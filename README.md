@@ -147,7 +147,7 @@ Pump and bias noise lead in band and the oscillator above the loop bandwidth. Th
 
 ### 4.6 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3), the plan's 0.8 V swing ceiling at tt (4.1) and the no-step run's drift in phase at ss and ff (4.4). Three findings of the design review are still open: the agreement's change with a 10 mV preset shift (DR-5), the one-device area run against the hand estimate (DR-6), and vtune's settling in hold from an empty filter, which takes 1.67 us at ss and 2.32 us at the slow-cold crossing against the 1.5 us of the lock-time budget (the logic waits 2.61 us). At the fast-hot crossing at low supply the tank swings up to 1.20 V with 0.71 V of forward base-collector voltage, because the tail reference rises with temperature (doc/notes/vco_crossing_swing.md). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3), the plan's 0.8 V swing ceiling at tt (4.1) and the no-step run's drift in phase at ss and ff (4.4). Three findings of the design review are still open: the agreement's change with a 10 mV preset shift (DR-5), the one-device area run against the hand estimate (DR-6), and vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench runs after the dump buffer's hold current was raised, schematic), so the logic waits 2.61 us. At the fast-hot crossing at low supply the tank swings up to 1.20 V with 0.71 V of forward base-collector voltage, because the tail reference rises with temperature (doc/notes/vco_crossing_swing.md). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 ## 5. Control logic and bring-up
 
