@@ -30,4 +30,4 @@ The trim meets loop_drift_phase at every corner, but the control voltage then ri
 
 Two more ss runs from the trimmed preset started the reference late, so the divider led it at the first edge as in lock. With the reference 28 ps late (a first phase error of -25.5 ps, near the -30 ps at which vtune levelled off in the loop bench's own ss run) the run drifted by 1.91 ps and vtune rose by 4.87 mV, with 0.606 V of tank swing. With 15 ps it drifted by -4.12 ps and rose by 6.30 mV. A start at the loop's static phase offset from the trimmed preset therefore meets both rows at ss, by 0.13 mV on loop_drift_tune. The loop bench has no way yet to find that offset from runs of its own netlist, and these starts were not run at tt or ff.
 
-The trim alone does not meet loop_drift_tune at ss, so it was not taken into the loop bench, and the loop bench's figures are those of the first paragraph. The three-cycle run was not run inside the loop bench. It would add about 100 s of analysis time at each corner (a run to 51 ns where the no-step run goes to 123 ns), which takes the loop bench from 1,074 to 1,129 s to about 1,180 to 1,230 s.
+The trim alone does not meet loop_drift_tune at ss, so it was not taken into the loop bench, and the loop bench's figures are those of the first paragraph. With the trim inside the loop bench, one `signoff sim` run at ss beside other work gave -11.06 ps and 7.95 mV, with every other loop row met, and its three-cycle run took 112 s of analysis time, which brought loop_cpu_s to 1,241 s. The trim was not run inside the loop bench at tt or ff.
