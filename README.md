@@ -63,7 +63,7 @@ CI (.ci/run) builds everything from source, runs `make test` and then the whole 
 
 ## 4. Results
 
-Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit c300d91 with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 21.7 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit e17366c with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 25.3 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
@@ -95,9 +95,9 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 | Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 31.99997, 31.99999 | 31.99999, 31.99995 | 31.99997, 31.99999 |
 | Icp R1 (V) | 2.024 to 2.376 | 2.224 | 2.118 | 2.329 |
 | Up, down and up against down over the window (%) | within 2 | -0.3489, -1.045, -0.9621 | -0.4259, -1.15, 0.9476 | -0.3101, -0.9789, -1.107 |
-| Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.6 |
-| Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.84 | 92.08 | 96.33 |
-| Slope near zero over the wide slope | 0.8 to 1.25 | 1.023 | 1.067 | 0.9961 |
+| Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.7 |
+| Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.93 | 92.25 | 96.43 |
+| Slope near zero over the wide slope | 0.8 to 1.25 | 1.019 | 1.072 | 1.009 |
 
 ### 4.3 Model
 
@@ -109,9 +109,9 @@ The model bench fits the behavioural loop to short block runs at each corner (os
 | Least phase margin (deg) | at least 50 | 57.43 | 54.14 | 60.17 |
 | Least bandwidth (MHz) | at least 0.6 | 0.639 | 0.8186 | 0.6483 |
 | Greatest bandwidth (MHz) | at most 1.5 | 1.722 | 1.732 | 1.725 |
-| Reference spur at the LO (dBc) | at most -45 | -90.19 | -87.67 | -94.38 |
+| Reference spur at the LO (dBc) | at most -45 | -90.21 | -87.67 | -94.42 |
 | Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 19.05 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.4953 | 0.4914 | 0.9469 |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.495 | 0.491 | 0.9468 |
 
 The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage is about 1.8 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
 
@@ -121,12 +121,12 @@ The settling runs use the behavioural oscillator and divider fitted at the corne
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6058 | 0.5454 | 0.7021 |
-| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0116 | 0.0562 | 0.0026 |
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6274 | 0.5134 | 0.7115 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.007 | 0.0408 | 0.0033 |
 | Divide ratio (all transistors) | 31.99 to 32.01 | 31.99980 | 32.00000 | 31.99990 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 10.98 | 10.92 | 10.78 |
-| Agreement, model against transistors (%) | at most 20 | 13.97 | 9.77 | 9.45 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | -10.56, 3.399 | -33.36, 4.87 | -27.49, -3.405 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 10.97 | 10.92 | 10.77 |
+| Agreement, model against transistors (%) | at most 20 | 7.71 | 7.75 | 6 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | -10.6, 3.406 | -33.39, 4.878 | -27.54, -3.395 |
 | Least tank swing in lock (V) | at least 0.6 | 0.7096 | 0.6065 | 0.623 |
 | Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.02 |
 

@@ -9,7 +9,7 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | vco | 128 points of 4.2 ns at a 7 ps step, the quadrature divider as load | 348 to 395 s | 300 s |
 | vco_start | codes 0 and 63 from rest | 14 to 19 s | |
 | quad | one mismatch sample, 6 ns at a 5 ps step | about 6 to 10 s a sample, 30 samples | 10 s a sample |
-| pump | window ends, lock, phase sweep and hold settling | 80 to 89 s | 60 s |
+| pump | window ends, lock, phase sweep and hold settling | 61 to 89 s | 60 s |
 | dividers | one output period at 2.6 and 3.8 GHz | 42 to 53 s | 60 s |
 | bias | power-up of the bias cell | 4 s | 60 s |
 | div2 (signoff/div2_cml.toml) | the divider alone at 3142.4 MHz | 8 s | |
@@ -26,3 +26,5 @@ The vco and pump benches are over the plan's budget and inside their own time li
 One whole run of `bash .ci/run` on a fresh clone of commit c300d91, beside the project, with an empty HOME and CI=true, on the 8-core machine, took 21.7 minutes (1,300 s) and 7,360 s of CPU (user 7,284 s and system 77 s, from `time`). It ended with exit 0 and SIGNOFF OPEN, every failing item on the pending list. The netlists, the oscillator models, the co-simulation library and `make test` took about a minute, the divider's own configuration 7 s, the benches of signoff/cutlo.toml at every corner 893 s, and the three planted faults 335 s (the model bench at three corners for pump_resistor, the start-up bench for half_tail and the logic bench for logic_window_edge).
 
 The CPU time is within the 10,000 s that CI's 120 minutes give on a 2-core machine. The run before these benches were cut took 13,850 s of CPU and 54.7 minutes on a fresh clone. The loop bench at ss is the longest single part, about 1,460 s of CPU.
+
+A second whole run on a fresh clone of commit e17366c, after the pump's dump buffer gained its hold current, took 25.3 minutes and 7,774 s of CPU (user 7,700 s and system 74 s), with exit 0 and the same verdict. Another simulation of two ngspice processes shared the machine for its first part, so that run's times are the longer ones. README's figures come from it.
