@@ -731,7 +731,7 @@ proc fit::static_read {count} {
     set name static
 
     # pump currents: up drives current out of the pump into out_up
-    set columns [fit::sweep_table [file join [fit::get folder] $name.txt]]
+    set columns [wave::read [file join [fit::get folder] $name.txt] v-sweep]
     set sweep [wave::column $columns v-sweep]
     set up {}
     set dn {}
@@ -756,33 +756,6 @@ proc fit::static_read {count} {
     dict set filter c2 [expr {[dict get $filter c2] + [dict get $wires c2]}]
     dict set filter c3 [expr {[dict get $filter c3] + [dict get $wires c3]}]
     return [dict create up $up dn $dn cin $cin filter $filter]
-}
-
-# A wrdata file of a DC sweep: a dict of column name to list of numbers
-proc fit::sweep_table {path} {
-    if {![file readable $path]} {
-        error "fit::sweep_table: no file $path"
-    }
-    set stream [open $path r]
-    set lines [split [string trim [read $stream]] \n]
-    close $stream
-    set names [lindex $lines 0]
-    if {[llength $lines] < 3 || [lindex $names 0] ne "v-sweep"} {
-        error "fit::sweep_table: $path holds no sweep"
-    }
-    set columns [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "fit::sweep_table: $path has a short line"
-        }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} {
-                error "fit::sweep_table: $path holds '$value'"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
 }
 
 # A value printed by ngspice as "name = value"

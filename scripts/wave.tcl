@@ -7,8 +7,9 @@ namespace eval wave {}
 # Reading
 # ------------------------------------------------------------------------
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-# Returns a dict of column name to list of numbers; time is under "time".
-proc wave::read {path} {
+# Returns a dict of column name to list of numbers; the scale (time, or
+# v-sweep for a DC sweep) is under its own name.
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "wave::read: no file $path"
     }
@@ -19,8 +20,8 @@ proc wave::read {path} {
         error "wave::read: $path holds fewer than two samples"
     }
     set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time"} {
-        error "wave::read: $path has no time column in its header"
+    if {[lindex $names 0] ne $scale} {
+        error "wave::read: $path has no $scale column in its header"
     }
     set columns [dict create]
     foreach name $names {
