@@ -28,3 +28,5 @@ One whole run of `bash .ci/run` on a fresh clone of commit c300d91, beside the p
 The CPU time is within the 10,000 s that CI's 120 minutes give on a 2-core machine. The run before these benches were cut took 13,850 s of CPU and 54.7 minutes on a fresh clone. The loop bench at ss is the longest single part, about 1,460 s of CPU.
 
 A second whole run on a fresh clone of commit e17366c, after the pump's dump buffer gained its hold current, took 25.3 minutes and 7,774 s of CPU (user 7,700 s and system 74 s), with exit 0 and the same verdict. Another simulation of two ngspice processes shared the machine for its first part, so that run's times are the longer ones. README's figures come from it.
+
+The last whole run, on a fresh clone of commit 1facc98 (the fit's sweep read through wave::read, no change to any figure's arithmetic), took 23.0 minutes and 7,875 s of CPU (user 7,802 s and system 73 s), with exit 0 and the same verdicts: spec 48 of 56 items with every failing item on the pending list, faults 3 of 3.
