@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist osdi sw cosim tail_table test logic loop model budget bringup quad corners swap signoff clean
+.PHONY: all netlist osdi sw cosim tail_table test logic loop model budget bringup quad corners crossings swap signoff clean
 
 all: netlist osdi sw cosim
 
@@ -131,9 +131,16 @@ swap: all
 quad: netlist
 	signoff sim signoff/cutlo.toml quad --corner tt,ss,ff -j 1 --out build/quad
 
-# Every bench at every corner, written to doc/corners.md; BENCHES names a subset
+# Every bench at every corner, written to doc/corners.md; BENCHES names a subset,
+# JOBS runs side by side (one loop bench takes LOOP_JOBS of them, 3 unless set)
+JOBS    ?= 1
 corners: all
-	tclsh scripts/corners.tcl $(BENCHES)
+	tclsh scripts/corners.tcl -jobs $(JOBS) $(BENCHES)
+
+# Short benches and the loop bench at the crossings of signoff/crossings.toml,
+# written to doc/crossings.md; BENCHES may name benches and crossings
+crossings: all
+	tclsh scripts/corners.tcl -jobs $(JOBS) crossings $(BENCHES)
 
 # ------------------------------------------------------------------------
 # Sign-off
