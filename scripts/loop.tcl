@@ -25,6 +25,7 @@ namespace eval loop {
     variable quiet_length  0.8e-6
     variable start_tune    0.010
     variable start_phase   20.0
+    variable trial_cycles  3
     variable model_template [file join $::root model behavioural_loop.sp]
 }
 
@@ -234,11 +235,13 @@ proc loop::free_read {code} {
 # Closed loop from the preset, the reference aligned with the divider's
 # edges and advanced by lead, the detector released 0.5 ns before the
 # first reference edge
-proc loop::closed_run {name code preset shift first_edge lead} {
+proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
     variable reference
     variable max_step
     set period [expr {1.0 / $reference}]
-    set cycles [loop::get cycles]
+    if {$cycles eq ""} {
+        set cycles [loop::get cycles]
+    }
     set delay [expr {$first_edge - $lead}]
     set stop [expr {$first_edge + ($cycles + 0.5) * $period}]
     set release [expr {$delay - 0.5e-9}]
@@ -248,7 +251,7 @@ proc loop::closed_run {name code preset shift first_edge lead} {
         "vref ref_source 0 pulse(0 {vdd} [expr {$delay - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
         ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=[expr {$preset - $shift}] v(xcutlo.cp_out)=[expr {$preset - $shift}] v(xcutlo.xlf.zero)=$preset" \
-        [fit::control $name "tran 1p $stop 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml)"]] \n]
+        [fit::control $name "tran 1p $stop 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml) v(xcutlo.xlf.zero) v(xcutlo.cp_out)"]] \n]
     return [list $name $body]
 }
 
@@ -314,6 +317,57 @@ proc loop::preset {fitted} {
     return [dict create code $code band $band preset $preset shift $shift first_edge $first_edge]
 }
 
+# Start in lock, from a closed run of a few cycles at the preset with the
+# reference on the divider's edge. Its drift in phase gives the
+# oscillator's offset at the run's mean vtune, and the preset moves to
+# where that offset is zero. The filter also takes a steady charge of a
+# few femtocoulombs a cycle that the phase error does not account for, so
+# the loop holds the phase error at which the pump takes it back, and the
+# closed runs start at that error. A run from zero error would move vtune
+# until it got there.
+proc loop::trial {chosen fitted} {
+    variable target
+    variable start_tune
+    variable start_phase
+    variable trial_cycles
+    set parameters [dict get $fitted parameters]
+    set code [dict get $chosen code]
+    set preset [dict get $chosen preset]
+    set first_edge [dict get $chosen first_edge]
+    fit::batch [list [loop::closed_run trial $code $preset [dict get $chosen shift] $first_edge 0 $trial_cycles]]
+    set columns [fit::data trial]
+    set times [wave::column $columns time]
+    set tune [wave::column $columns v(xcutlo.vtune)]
+    set edges [loop::edges_of $columns v(ref_in)]
+    set divider [loop::edges_of $columns v(div_out)]
+    set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
+    set errors [phase::pair $edges $divider]
+    set first [lindex $edges 0]
+    loop_measure::check_start [wave::average $times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
+        [lindex $errors 1] 0.0 $start_phase "transistor run trial"
+
+    # preset where the oscillator meets the target
+    set mean [wave::average $times $tune [lindex $errors 0] [lindex $errors end-1]]
+    set trimmed [expr {$mean + [loop_measure::tune_correction $errors $target [fit::band_gain [dict get $chosen band] $preset]]}]
+
+    # phase error of zero net charge
+    set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
+    set icp [expr {0.5 * ([dict get $lock icp_up] + [dict get $lock icp_dn])}]
+    set nodes [list \
+        [list [dict get $parameters c1] [wave::column $columns v(xcutlo.xlf.zero)]] \
+        [list [dict get $parameters c2] [wave::column $columns v(xcutlo.cp_out)]] \
+        [list [expr {[dict get $parameters c3] + [dict get $parameters cin]}] $tune]]
+    set balance [loop_measure::balance_phase $times $nodes $edges $errors $icp]
+
+    puts [format "trial_drift_ps = %.2f" [loop_measure::phase_drift $errors]]
+    puts [format "trial_tune_v = %.4f" $mean]
+    puts [format "trim_mv = %.3f" [expr {1000 * ($trimmed - $preset)}]]
+    puts [format "trimmed_preset_v = %.4f" $trimmed]
+    puts [format "balance_ps = %.2f" $balance]
+    flush stdout
+    return [dict replace $chosen preset $trimmed lead [expr {1e-12 * $balance}]]
+}
+
 # ------------------------------------------------------------------------
 # Behavioural runs
 # ------------------------------------------------------------------------
@@ -354,10 +408,11 @@ proc loop::bench {} {
     variable start_phase
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
-    set chosen [loop::preset $fitted]
+    set chosen [loop::trial [loop::preset $fitted] $fitted]
     set code [dict get $chosen code]
     set preset [dict get $chosen preset]
     set first_edge [dict get $chosen first_edge]
+    set lead [dict get $chosen lead]
     set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
     set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
 
@@ -371,7 +426,9 @@ proc loop::bench {} {
         model_step   [loop::behavioural model_step $band [expr {-$step}] $model_length $model] \
         model_plain  [loop::behavioural model_plain $band 0 $model_length $model]]
     set shift [dict get $chosen shift]
-    set runs [list [loop::closed_run plain $code $preset $shift $first_edge 0] [loop::closed_run stepped $code $preset $shift $first_edge $step]]
+    set runs [list \
+        [loop::closed_run plain $code $preset $shift $first_edge $lead] \
+        [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]]]
     dict for {name prepared} $behavioural {
         lappend runs [list $name {} [dict get $prepared folder] settle.sp settle.log]
     }
@@ -401,14 +458,14 @@ proc loop::bench {} {
 
     set plain [fit::data plain]
     set stepped [fit::data stepped]
-    loop::report $plain $stepped [dict get $chosen band] $first_edge $preset $model_step $model_plain
+    loop::report $plain $stepped [dict get $chosen band] $first_edge $preset $lead $model_step $model_plain
     puts [format "transistor_cpu_s = %.1f" $transistor_cpu]
     puts [format "loop_cpu_s = %.1f" [expr {$fit::cpu + $behavioural_cpu}]]
 }
 
 # Figures of the two transistor runs, after each is checked to start from
-# its preset
-proc loop::report {plain stepped band first_edge preset model_step model_plain} {
+# its preset and its own phase error
+proc loop::report {plain stepped band first_edge preset lead model_step model_plain} {
     variable step
     variable start_tune
     variable start_phase
@@ -421,7 +478,7 @@ proc loop::report {plain stepped band first_edge preset model_step model_plain} 
 
     set changes {}
     set drifts {}
-    foreach columns [list $plain $stepped] name {plain stepped} lead [list 0 $step] {
+    foreach columns [list $plain $stepped] name {plain stepped} start [list $lead [expr {$lead + $step}]] {
         set run_times [wave::column $columns time]
         set tune [wave::column $columns v(xcutlo.vtune)]
         set edges [loop::edges_of $columns v(ref_in)]
@@ -430,7 +487,7 @@ proc loop::report {plain stepped band first_edge preset model_step model_plain} 
         set errors [phase::pair $edges $run_divider]
         set first [lindex $edges 0]
         loop_measure::check_start [wave::average $run_times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
-            [lindex $errors 1] [expr {1e12 * $lead}] $start_phase "transistor run $name"
+            [lindex $errors 1] [expr {1e12 * $start}] $start_phase "transistor run $name"
         lappend changes [loop_measure::tune_change $run_times $tune $edges]
         lappend drifts [loop_measure::phase_drift $errors]
     }
@@ -562,11 +619,12 @@ proc loop::review {} {
     variable settle_length
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
-    set chosen [loop::preset $fitted]
+    set chosen [loop::trial [loop::preset $fitted] $fitted]
     set code [dict get $chosen code]
     set preset [dict get $chosen preset]
     set shift [dict get $chosen shift]
     set first_edge [dict get $chosen first_edge]
+    set lead [dict get $chosen lead]
     set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
     set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
     set model [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]]
@@ -580,11 +638,11 @@ proc loop::review {} {
         model_plain [loop::behavioural model_plain $band 0 $model_length $model] \
         model_back  [loop::behavioural model_back $band $step $model_length $model]]
     set runs [list \
-        [loop::closed_run plain $code $preset $shift $first_edge 0] \
-        [loop::closed_run stepped $code $preset $shift $first_edge $step] \
-        [loop::closed_run plain_moved $code $moved $shift $first_edge 0] \
-        [loop::closed_run stepped_moved $code $moved $shift $first_edge $step] \
-        [loop::closed_run stepped_back $code $preset $shift $first_edge [expr {-$step}]]]
+        [loop::closed_run plain $code $preset $shift $first_edge $lead] \
+        [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]] \
+        [loop::closed_run plain_moved $code $moved $shift $first_edge $lead] \
+        [loop::closed_run stepped_moved $code $moved $shift $first_edge [expr {$lead + $step}]] \
+        [loop::closed_run stepped_back $code $preset $shift $first_edge [expr {$lead - $step}]]]
     dict for {name prepared} $behavioural {
         lappend runs [list $name {} [dict get $prepared folder] settle.sp settle.log]
     }

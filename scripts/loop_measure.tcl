@@ -142,3 +142,73 @@ proc loop_measure::agreement_pct {model_step model_plain transistor_step transis
     }
     return [expr {100.0 * abs($model - $transistor) / abs($transistor)}]
 }
+
+# ------------------------------------------------------------------------
+# Start in lock
+# ------------------------------------------------------------------------
+# Control-voltage correction (V) that takes out a run's drift in phase,
+# from a flat list of edge time and error pairs. A divider edge that
+# comes earlier each cycle means an oscillator above the target.
+proc loop_measure::tune_correction {errors target gain} {
+    if {$gain == 0} {
+        error "loop_measure::tune_correction: the oscillator gain is zero"
+    }
+    set drift [loop_measure::phase_drift $errors]
+    set span [expr {[lindex $errors end-1] - [lindex $errors 0]}]
+    if {$span <= 0} {
+        error "loop_measure::tune_correction: the phase errors span no time"
+    }
+    set offset [expr {-$target * 1e-12 * $drift / $span}]
+    return [expr {-$offset / $gain}]
+}
+
+# Phase error (ps) at which the pump's charge per cycle balances every
+# other current into the filter. nodes is a list of {farads voltages}, one
+# for each filter node. The filter's charge is taken as its mean over each
+# reference cycle, and its change from one cycle to the next less the
+# pump's charge at the error of the edge between them (icp times the error)
+# is the charge that the pump must take back in lock.
+proc loop_measure::balance_phase {times nodes reference_edges errors icp} {
+    if {![string is double -strict $icp] || $icp <= 0} {
+        error "loop_measure::balance_phase: the pump current is '$icp'"
+    }
+    if {[llength $nodes] == 0} {
+        error "loop_measure::balance_phase: no filter node given"
+    }
+    if {[llength $reference_edges] < 3} {
+        error "loop_measure::balance_phase: fewer than three reference edges"
+    }
+
+    # filter charge per cycle
+    set charges {}
+    foreach start [lrange $reference_edges 0 end-1] stop [lrange $reference_edges 1 end] {
+        set charge 0.0
+        foreach node $nodes {
+            lassign $node capacitance values
+            if {[llength $values] != [llength $times]} {
+                error "loop_measure::balance_phase: a node has [llength $values] samples against [llength $times] times"
+            }
+            set charge [expr {$charge + $capacitance * [wave::average $times $values $start $stop]}]
+        }
+        lappend charges $charge
+    }
+
+    # balance at each inner edge
+    set period [expr {([lindex $reference_edges end] - [lindex $reference_edges 0]) / ([llength $reference_edges] - 1)}]
+    set balances {}
+    for {set k 1} {$k < [llength $charges]} {incr k} {
+        set edge [lindex $reference_edges $k]
+        set error {}
+        foreach {time value} $errors {
+            if {abs($time - $edge) < 0.01 * $period} {
+                set error $value
+            }
+        }
+        if {$error eq ""} {
+            error [format "loop_measure::balance_phase: no phase error at the reference edge at %.4g s" $edge]
+        }
+        set added [expr {[lindex $charges $k] - [lindex $charges [expr {$k - 1}]]}]
+        lappend balances [expr {$error - 1e12 * $added / $icp}]
+    }
+    return [expr {[tcl::mathop::+ {*}$balances] / [llength $balances]}]
+}

@@ -188,4 +188,124 @@ test agreement-4 {no transistor correction fails} -body {
     loop_measure::agreement_pct 0.01 0 0.002 0.002
 } -returnCodes error -match glob -result {*no correction*}
 
+# ------------------------------------------------------------------------
+# Start in lock
+# ------------------------------------------------------------------------
+test trim-1 {a divider that comes early asks for a lower vtune} -body {
+    format %.4f [expr {1000 * [loop_measure::tune_correction {0 0.0 10e-9 -1.0 20e-9 -2.0} 3.2e9 160e6]}]
+} -result -2.0000
+
+test trim-2 {a divider that comes late asks for a higher vtune} -body {
+    format %.4f [expr {1000 * [loop_measure::tune_correction {0 0.0 10e-9 1.0 20e-9 2.0} 3.2e9 160e6]}]
+} -result 2.0000
+
+test trim-3 {a negative gain turns the correction} -body {
+    format %.4f [expr {1000 * [loop_measure::tune_correction {0 0.0 10e-9 -1.0 20e-9 -2.0} 3.2e9 -160e6]}]
+} -result 2.0000
+
+test trim-4 {the same drift over twice the time is half the correction} -body {
+    format %.4f [expr {1000 * [loop_measure::tune_correction {0 0.0 20e-9 -1.0 40e-9 -2.0} 3.2e9 160e6]}]
+} -result -1.0000
+
+test trim-5 {a zero gain fails} -body {
+    loop_measure::tune_correction {0 0.0 10e-9 -1.0} 3.2e9 0
+} -returnCodes error -match glob -result {*gain is zero*}
+
+test trim-6 {one error fails} -body {
+    loop_measure::tune_correction {0 0.0} 3.2e9 160e6
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test trim-7 {a garbled error fails} -body {
+    loop_measure::tune_correction {0 0.0 10e-9 nonsense} 3.2e9 160e6
+} -returnCodes error -match glob -result {*non-numeric*}
+
+# A filter whose charge steps at each 10 ns reference edge by the pump's
+# charge at that edge's error (100 uA) plus a steady charge that the pump
+# must take back at the balance error. share splits each step between a
+# large and a small capacitor, so each node counts at its own value.
+proc filter_run {errors balance {share 0.8} {large 40e-12} {small 2e-12}} {
+    set icp 100e-6
+    set times {}
+    set high {}
+    set low {}
+    set charge 0.0
+    set k 0
+    foreach {edge error} $errors {
+        lappend times [expr {$edge - 1e-12}]
+        lappend high [expr {$share * $charge / $large}]
+        lappend low [expr {(1 - $share) * $charge / $small}]
+        if {$k > 0} {
+            set charge [expr {$charge + $icp * 1e-12 * ($error - $balance)}]
+        }
+        lappend times [expr {$edge + 1e-12}]
+        lappend high [expr {$share * $charge / $large}]
+        lappend low [expr {(1 - $share) * $charge / $small}]
+        incr k
+    }
+    set nodes [list [list $large $high] [list $small $low]]
+    return [list $times $nodes]
+}
+
+proc filter_edges {errors} {
+    return [lmap {edge error} $errors {set edge}]
+}
+
+test balance-1 {a steady charge into the filter asks for a divider that leads} -body {
+    set errors {1e-12 -20.0 10e-9 -22.0 20e-9 -24.0 30e-9 -26.0 40e-9 -28.0}
+    lassign [filter_run $errors -50.0] times nodes
+    format %.2f [loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 100e-6]
+} -result -50.00
+
+test balance-2 {a steady drain asks for a divider that lags} -body {
+    set errors {1e-12 5.0 10e-9 12.0 20e-9 18.0 30e-9 21.0 40e-9 22.0}
+    lassign [filter_run $errors 30.0 0.3] times nodes
+    format %.2f [loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 100e-6]
+} -result 30.00
+
+test balance-3 {twice the pump current halves the charge's weight} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0 30e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    format %.2f [loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 200e-6]
+} -result -20.00
+
+test balance-4 {the small capacitor counts at its own value} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0 30e-9 0.0}
+    lassign [filter_run $errors -40.0 0.5] times nodes
+    lassign $nodes large small
+    set nodes [list $large [list 4e-12 [lindex $small 1]]]
+    format %.2f [loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 100e-6]
+} -result -60.00
+
+test balance-5 {two reference edges fail} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    loop_measure::balance_phase $times $nodes {1e-12 10e-9} $errors 100e-6
+} -returnCodes error -match glob -result {*fewer than three reference edges*}
+
+test balance-6 {an edge with no phase error fails} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    loop_measure::balance_phase $times $nodes [filter_edges $errors] {1e-12 0.0 20e-9 0.0} 100e-6
+} -returnCodes error -match glob -result {*no phase error at the reference edge*}
+
+test balance-7 {a node cut short fails} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    set nodes [list [list 40e-12 [lrange [lindex $nodes 0 1] 0 end-1]]]
+    loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 100e-6
+} -returnCodes error -match glob -result {*samples against*}
+
+test balance-8 {a garbled sample fails} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    set nodes [list [list 40e-12 [lreplace [lindex $nodes 0 1] 2 2 nonsense]]]
+    loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors 100e-6
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test balance-9 {a missing pump current fails} -body {
+    set errors {1e-12 0.0 10e-9 0.0 20e-9 0.0}
+    lassign [filter_run $errors -40.0] times nodes
+    loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors {}
+} -returnCodes error -match glob -result {*pump current is ''*}
+
 cleanupTests

@@ -31,3 +31,34 @@ The trim meets loop_drift_phase at every corner, but the control voltage then ri
 Two more ss runs from the trimmed preset started the reference late, so the divider led it at the first edge as in lock. With the reference 28 ps late (a first phase error of -25.5 ps, near the -30 ps at which vtune levelled off in the loop bench's own ss run) the run drifted by 1.91 ps and vtune rose by 4.87 mV, with 0.606 V of tank swing. With 15 ps it drifted by -4.12 ps and rose by 6.30 mV. A start at the loop's static phase offset from the trimmed preset therefore meets both rows at ss, by 0.13 mV on loop_drift_tune. The loop bench has no way yet to find that offset from runs of its own netlist, and these starts were not run at tt or ff.
 
 The trim alone does not meet loop_drift_tune at ss, so it was not taken into the loop bench, and the loop bench's figures are those of the first paragraph. With the trim inside the loop bench, one `signoff sim` run at ss beside other work gave -11.06 ps and 7.95 mV, with every other loop row met, and its three-cycle run took 112 s of analysis time, which brought loop_cpu_s to 1,241 s. The trim was not run inside the loop bench at tt or ff.
+
+## 5. Start at the loop's own phase offset
+
+The loop bench now starts both transistor runs in lock. A closed run of three reference cycles (the trial run) is made from the free run's preset, with the reference on the divider's edge, and it gives two figures.
+
+- The preset. The drift in phase over the trial run gives the oscillator's offset at the trial run's mean vtune, and the preset becomes that mean voltage less the offset over the band's gain. The second attempt applied the same correction to the free run's preset instead, but the trial run's mean vtune lies 2 to 4 mV above that preset, so at ss the second attempt's preset was 4 mV too low.
+- The start phase. The filter's charge in each reference cycle is taken as C1, C2, and C3 with the varactors' load, each times the mean of its node voltage over the cycle. Its change from one cycle to the next, less the pump current times the phase error of the edge between them, is a steady 2 to 5 fC a cycle, which the phase error does not account for. A loop in lock holds the phase error at which the pump takes that charge back (balance_ps). The plain run starts at that error, and the stepped run 100 ps after it, so correction and agreement still come from the difference of the two runs.
+
+A 50 ns free run at ss with the pump idle (run by hand in the second attempt, with C1's node saved) adds only about 0.3 fC a cycle to the filter, so most of that charge comes with the detector and the pump switching. It may be the charge of the pump's switches or a difference of the edge rates at the detector's two inputs, which the measurement at the pins sees as a phase error. The two were not separated.
+
+The table below gives the loop bench at each corner with the trial run inside it, one `signoff sim` run a corner with three ngspice processes at a time, on the schematic netlists, beside other loop benches on the same machine. Every loop row is met at every corner.
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Free run's preset (V) | | 0.5409 | 0.4906 | 0.5612 |
+| Trial run's drift (ps) | | -3.28 | -7.86 | -11.68 |
+| Preset from the trial run (V) | | 0.5407 | 0.4887 | 0.5534 |
+| balance_ps (start phase error) | | -31.47 | -58.00 | -17.75 |
+| drift_ps | within 20 | 6.27 | 1.19 | 10.99 |
+| drift_mv | within 5 | -0.039 | -0.575 | 0.188 |
+| correction_mv | at least 0.1 | 11.10 | 11.06 | 10.22 |
+| agreement_pct | at most 20 | 6.44 | 6.33 | 11.64 |
+| ratio | 31.99 to 32.01 | 31.9997 | 31.9999 | 31.9999 |
+| settle_ps | at most 2 | 0.627 | 0.513 | 0.712 |
+| settle_quiet_ps | at most 0.5 at tt | 0.007 | 0.041 | 0.003 |
+| power_mw | at most 30 | 20.03 | 16.87 | 23.02 |
+| tank_lock_v | at least 0.6 | 0.710 | 0.606 | 0.622 |
+| Trial run's analysis time (s) | | 106 | 141 | 124 |
+| loop_cpu_s | | 1,364 | 1,340 | 1,340 |
+
+In the plain runs the filter's charge changes by under 0.5 fC a cycle at tt and ss and under 1.1 fC at ff, and vtune stays within 1 mV of its first cycle. What remains of drift_ps at ff is the slow fall of the oscillator's frequency as the tank settles (section 4), which the trial run does not see. The trial run adds about a third of one ten-cycle transistor run to the bench. The machine ran two or three other loop benches at the same time, which made each transistor run take about 40% more analysis time than in the second attempt's runs, so the loop_cpu_s figures above are high by about that much on the runs they share.
