@@ -39,4 +39,4 @@ The table below gives the control-voltage change over the ten reference cycles o
 | Preset + 10 mV | -5.662 | 5.653 | 11.314 | 4.46 |
 | Preset, step of -100 ps | -0.039 | -11.194 | -11.155 | |
 
-Moving the preset by 10 mV moves each run's change by about 5.6 mV, while the correction from their difference moves by 0.21 mV (1.9%) and the agreement by 2.0 points (from 6.44% to 4.46%). The model's change is the same in both, so the agreement moves by the correction's move, and the 2.0 points are 31% of its own small value. After a -100 ps step the transistors give -11.15 mV and the model -11.84 mV, against 11.10 mV and 11.74 mV after +100 ps, so both change sign with the step. The settling run gave 0.627 ps at the largest step of 160 ps and 0.610 ps at 80 ps, a move of 0.017 ps.
+Moving the preset by 10 mV moves each run's change by about 5.6 mV, while the correction from their difference moves by 0.21 mV (1.9%) and the agreement by 2.0 points (from 6.44% to 4.46%). The model's change is the same in both, so the agreement moves by the correction's move, and the 2.0 points are 31% of its own small value. After a -100 ps step the transistors give -11.15 mV and the model -11.84 mV, against 11.10 mV and 11.82 mV after +100 ps (each less its no-step run), so both change sign with the step. The settling run gave 0.627 ps at the largest step of 160 ps and 0.610 ps at 80 ps, a move of 0.017 ps.
