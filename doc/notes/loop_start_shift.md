@@ -41,7 +41,7 @@ The loop bench now starts both transistor runs in lock. A closed run of three re
 
 A 50 ns free run at ss with the pump idle (run by hand in the second attempt, with C1's node saved) adds only about 0.3 fC a cycle to the filter, so most of that charge comes with the detector and the pump switching. It may be the charge of the pump's switches or a difference of the edge rates at the detector's two inputs, which the measurement at the pins sees as a phase error. The two were not separated.
 
-The table below gives the loop bench at each corner with the trial run inside it, one `signoff sim` run a corner with three ngspice processes at a time, on the schematic netlists, beside other loop benches on the same machine. Every loop row is met at every corner.
+The table below gives the loop bench at each corner with the trial run inside it (the scripts of commit b3088c3), one `signoff sim` run a corner with three ngspice processes at a time, on the schematic netlists, beside other loop benches on the same machine. Every loop row is met at every corner.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
@@ -61,4 +61,4 @@ The table below gives the loop bench at each corner with the trial run inside it
 | Trial run's analysis time (s) | | 106 | 141 | 124 |
 | loop_cpu_s | | 1,364 | 1,340 | 1,340 |
 
-In the plain runs the filter's charge changes by under 0.5 fC a cycle at tt and ss and under 1.1 fC at ff, and vtune stays within 1 mV of its first cycle. What remains of drift_ps at ff is the slow fall of the oscillator's frequency as the tank settles (section 4), which the trial run does not see. The trial run adds about a third of one ten-cycle transistor run to the bench. The machine ran two or three other loop benches at the same time, which made each transistor run take about 40% more analysis time than in the second attempt's runs, so the loop_cpu_s figures above are high by about that much on the runs they share.
+In the plain runs the filter's charge changes by under 0.5 fC a cycle at tt and ss and under 1.1 fC at ff, and vtune stays within 1 mV of its first cycle. What remains of drift_ps at ff is the slow fall of the oscillator's frequency as the tank settles (section 4), which the trial run does not see. The trial run adds about a third of one ten-cycle transistor run to the bench, and the bench runs the same decks as in the second attempt, whose ss run gave loop_cpu_s = 1,241 s. Here two or three other loop benches ran at the same time, and each ten-cycle transistor run at ss took 284 s against 246 s in that run.
