@@ -28,24 +28,24 @@ Note that `--corner` replaces the corners of every row, so the rows held at tt a
 
 The table below gives every row missed or not measured at a crossing, with the vco bench's rows from the runs of section 5. The bias, pump, dividers and quad rows are met at all four crossings, and every row of the benches of make crossings is met at fast_hot_low and ss_bcs.
 
-| Crossing     | Bench     | Row                                                                           | Figure       | Limit          | Cause                                                                          |
-|--------------|-----------|-------------------------------------------------------------------------------|--------------|----------------|--------------------------------------------------------------------------------|
-| slow_cold    | vco_start | start_amplitude                                                               | 0.3968 V     | at least 0.4 V | tail reference of 42.5 uA (section 3)                                          |
-| slow_cold    | loop      | amplitude_lock_loop                                                           | 0.3919 V     | at least 0.6 V | tail reference of 42.5 uA (section 3)                                          |
-| slow_cold    | loop      | loop_drift_phase                                                              | -44.6 ps     | within 20 ps   | vtune rises 9 mV in the no-step run (section 4)                                |
-| slow_cold    | loop      | loop_drift_tune                                                               | 7.434 mV     | within 5 mV    | vtune rises 9 mV in the no-step run (section 4)                                |
-| slow_cold    | vco       | amplitude_floor                                                               | 0.2737 V     | at least 0.4 V | tail reference of 42.5 uA (section 3)                                          |
-| slow_cold    | vco       | vco_low, vco_high, vco_overlap, amplitude_lock, varactor_oxide_lock, vbc_lock | not measured |                | 116 of 128 points under 0.4 V of swing (section 5)                             |
-| ff_wcs       | vco_start | start_amplitude                                                               | 0.3608 V     | at least 0.4 V | tail reference of 35.2 uA (section 3)                                          |
-| ff_wcs       | loop      | every loop row (12)                                                           | not measured |                | block fit refused the oscillator at bank code 56, 0.278 V of swing (section 3) |
-| ff_wcs       | vco       | amplitude_floor                                                               | 0.2506 V     | at least 0.4 V | tail reference of 35.2 uA (section 3)                                          |
-| ff_wcs       | vco       | vco_low, vco_high, vco_overlap, amplitude_lock, varactor_oxide_lock, vbc_lock | not measured |                | 124 of 128 points under 0.4 V of swing (section 5)                             |
-| fast_hot_low | vco       | amplitude_ceiling                                                             | 1.1999 V     | at most 0.8 V  | tail reference of 176.8 uA (section 5)                                         |
-| fast_hot_low | vco       | vbc_lock                                                                      | 0.5647 V     | at most 0.4 V  | tail reference of 176.8 uA (section 5)                                         |
-| fast_hot_low | vco       | vbc_search                                                                    | 0.7057 V     | at most 0.4 V  | tail reference of 176.8 uA (section 5)                                         |
-| ss_bcs       | vco       | amplitude_ceiling                                                             | 1.0204 V     | at most 0.8 V  | tail reference of 165.2 uA (section 5)                                         |
-| ss_bcs       | vco       | vbc_lock                                                                      | 0.4073 V     | at most 0.4 V  | tail reference of 165.2 uA (section 5)                                         |
-| ss_bcs       | vco       | vbc_search                                                                    | 0.5685 V     | at most 0.4 V  | tail reference of 165.2 uA (section 5)                                         |
+| Crossing     | Bench     | Row                                                                           | Figure       | Limit          | Cause                                                                            |
+|--------------|-----------|-------------------------------------------------------------------------------|--------------|----------------|----------------------------------------------------------------------------------|
+| slow_cold    | vco_start | start_amplitude                                                               | 0.3968 V     | at least 0.4 V | tail reference of 42.5 uA (section 3)                                            |
+| slow_cold    | loop      | amplitude_lock_loop                                                           | 0.3919 V     | at least 0.6 V | tail reference of 42.5 uA (section 3)                                            |
+| slow_cold    | loop      | loop_drift_phase                                                              | -44.6 ps     | within 20 ps   | vtune rises 9 mV to the loop's phase offset; met from commit b3088c3 (section 4) |
+| slow_cold    | loop      | loop_drift_tune                                                               | 7.434 mV     | within 5 mV    | vtune rises 9 mV to the loop's phase offset; met from commit b3088c3 (section 4) |
+| slow_cold    | vco       | amplitude_floor                                                               | 0.2737 V     | at least 0.4 V | tail reference of 42.5 uA (section 3)                                            |
+| slow_cold    | vco       | vco_low, vco_high, vco_overlap, amplitude_lock, varactor_oxide_lock, vbc_lock | not measured |                | 116 of 128 points under 0.4 V of swing (section 5)                               |
+| ff_wcs       | vco_start | start_amplitude                                                               | 0.3608 V     | at least 0.4 V | tail reference of 35.2 uA (section 3)                                            |
+| ff_wcs       | loop      | every loop row (12)                                                           | not measured |                | block fit refused the oscillator at bank code 56, 0.278 V of swing (section 3)   |
+| ff_wcs       | vco       | amplitude_floor                                                               | 0.2506 V     | at least 0.4 V | tail reference of 35.2 uA (section 3)                                            |
+| ff_wcs       | vco       | vco_low, vco_high, vco_overlap, amplitude_lock, varactor_oxide_lock, vbc_lock | not measured |                | 124 of 128 points under 0.4 V of swing (section 5)                               |
+| fast_hot_low | vco       | amplitude_ceiling                                                             | 1.1999 V     | at most 0.8 V  | tail reference of 176.8 uA (section 5)                                           |
+| fast_hot_low | vco       | vbc_lock                                                                      | 0.5647 V     | at most 0.4 V  | tail reference of 176.8 uA (section 5)                                           |
+| fast_hot_low | vco       | vbc_search                                                                    | 0.7057 V     | at most 0.4 V  | tail reference of 176.8 uA (section 5)                                           |
+| ss_bcs       | vco       | amplitude_ceiling                                                             | 1.0204 V     | at most 0.8 V  | tail reference of 165.2 uA (section 5)                                           |
+| ss_bcs       | vco       | vbc_lock                                                                      | 0.4073 V     | at most 0.4 V  | tail reference of 165.2 uA (section 5)                                           |
+| ss_bcs       | vco       | vbc_search                                                                    | 0.5685 V     | at most 0.4 V  | tail reference of 165.2 uA (section 5)                                           |
 
 The loop bench at ff_wcs stopped after 69 s in its block fit. Its oscillator runs at bank codes 0, 31 and 56 (vtune 0.63 V, each kicked with 4 mA for 100 ps) decayed from 1 to 6 ns, from 0.384 to 0.368 V at code 0, 0.341 to 0.331 V at code 31 and 0.288 to 0.270 V at code 56, and the fit refuses a tank under 0.3 V as not running. The vco_start bench shows the same tank from rest: it starts at ff_wcs (start_ok = 1) but settles at 0.3608 V at code 0 and 0.2217 V at code 63 on the least tail code.
 
@@ -71,7 +71,9 @@ In the loop bench at slow_cold the tank holds a steady 0.392 V (bank code 13, ta
 
 In the loop bench's no-step run at slow_cold the oscillator runs at 3142.57 MHz from 12 to 22 ns, 0.17 MHz above the target, so the preset from the free run is close. vtune then rises from 0.4478 to 0.4571 V by 100 ns, and the oscillator with it to 3144.18 MHz, while the tank's swing stays at 0.392 V. The divider therefore comes earlier each cycle (-44.6 ps over ten cycles, or 1.38 MHz on average) and vtune ends 7.43 mV above its start. The model's no-step run moves vtune by 0.04 mV.
 
-This is the effect that the note "Loop bench: vtune leaves the preset while the tank starts" (section 4) describes at ss: a run started at zero phase error moves vtune until the loop reaches the phase offset at which the pump's charge per cycle balances. The band's gain at slow_cold is 174.3 MHz/V, against 116.7 and 109.8 MHz/V at fast_hot_low and ss_bcs, so the same move of vtune gives about 1.5 times the drift in phase. The run at ss_bcs drifted by -15.44 ps and 4.56 mV, inside both rows. The phase offset at slow_cold was not measured, and no run was made to confirm this cause there.
+This is the effect that the note "Loop bench: vtune leaves the preset while the tank starts" (section 4) describes at ss: a run started at zero phase error moves vtune until the loop reaches the phase offset at which the pump's charge per cycle balances. The band's gain at slow_cold is 174.3 MHz/V, against 116.7 and 109.8 MHz/V at fast_hot_low and ss_bcs, so the same move of vtune gives about 1.5 times the drift in phase. The run at ss_bcs drifted by -15.44 ps and 4.56 mV, inside both rows.
+
+The loop bench of commit b3088c3 starts both transistor runs at the preset and phase error that a three-cycle closed run gives. One `signoff sim signoff/crossings.toml loop --corner slow_cold` run of it, on a fresh clone of commit 033a240 with LOOP_JOBS=3 (schematic, 1,280 s of CPU), found the loop's phase offset at -70.25 ps (balance_ps) and drifted by -1.11 ps and 0.5635 mV, so loop_drift_phase and loop_drift_tune are met at slow_cold on that commit. That run confirms the cause. Its amplitude_lock_loop is still 0.3916 V, and every other loop row is met. Results at the crossings were not rerun on it.
 
 ## 5. The vco bench at the crossings
 
@@ -94,4 +96,4 @@ At the cold crossings the bench's reader refused 116 of the 128 points at slow_c
 
 ## 6. Fix
 
-Not mended. The swing rows missed at the cold crossings and the ceiling and base-collector rows missed at the hot crossings have one cause, a tail reference that changes by a factor of 5 (35.2 to 176.8 uA) over the crossings. That note gives an amplitude control loop as the way to hold the swing at every crossing. The drift at slow_cold needs the loop bench to start at the loop's own phase offset, which it cannot yet find from runs of its own netlist.
+Not mended. The swing rows missed at the cold crossings and the ceiling and base-collector rows missed at the hot crossings have one cause, a tail reference that changes by a factor of 5 (35.2 to 176.8 uA) over the crossings. The note "Oscillator swing at the fast-hot crossing" gives an amplitude control loop as the way to hold the swing at every crossing. The drift at slow_cold needs the loop bench to start at the loop's own phase offset, which the loop bench of commit b3088c3 finds from a short closed run of its own netlist.
