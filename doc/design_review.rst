@@ -83,10 +83,13 @@ in signoff/pending with its figure.
        all-transistor runs from the same preset and the same largest step.
        The preset comes from a free-running start of the whole netlist, and
        the model fits the up and down pump currents separately.
-     - At tt, moving the preset by 10 mV moved the correction by 3.9%, and
-       a -100 ps step reversed its sign on transistors (-11.21 mV) and in
-       the model (-11.84 mV). The agreement moved by 4.3 points (31% of its
-       value), so dr_5 stays pending. The rows loop_drift_phase and
+     - The loop bench starts both transistor runs in lock, at the preset
+       and phase error that a three-cycle closed run of the same netlist
+       gives. At tt (commit b3088c3), moving the preset by 10 mV moved the
+       correction by 1.9%, and a -100 ps step reversed its sign on
+       transistors (-11.15 mV) and in the model (-11.84 mV). The agreement
+       moved from 6.44% to 4.46%, 2.0 points and 31% of its own value, so
+       dr_5 stays pending on that reading. The rows loop_drift_phase and
        loop_drift_tune hold the no-step run's own drift.
    * - DR-6
      - One HBT instance per side gives 3.7 mV of pair offset whatever its
@@ -261,11 +264,11 @@ in signoff/pending with its figure.
        reference edge.
      - Row pfd_reset (under 0.006 mV at every corner and crossing). Row
        start_fast_hot_low on the short bench loop_start at the crossing
-       (23.1 mV against 50 mV). Row loop_drift_tune holds at every corner
-       (3.4, 4.9 and -3.4 mV at tt, ss and ff). Row loop_drift_phase holds
-       at tt (-10.6 ps) and is pending at ss (-33.4 ps) and ff (-27.5 ps),
-       because the free-run preset is about 0.5 MHz off while the tank
-       still settles.
+       (23.1 mV against 50 mV). Rows loop_drift_phase and loop_drift_tune
+       hold at every corner (6.27, 1.19 and 10.99 ps; -0.04, -0.58 and
+       0.19 mV at tt, ss and ff, loop bench at commit b3088c3), with both
+       runs started at the phase error where the pump's charge per cycle
+       balances the filter's, found by a three-cycle closed run.
    * - DR-19
      - At the slow-cold crossing the settling deck's operating point
        failed, vtune started at 0 V, and the bench still printed a

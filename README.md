@@ -55,7 +55,8 @@ The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs a
 | `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
 | `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |
 | `make quad` | the fixed-seed mismatch bench at the three corners |
-| `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset) |
+| `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset, `JOBS=N` runs N benches side by side) |
+| `make crossings` | the short benches and the loop bench at the four crossings of signoff/crossings.toml (slow-cold, fast-hot at low supply, and ff and ss devices against the other passives), written to doc/crossings.md |
 | `make logic` | the logic's testbench and reset test |
 | `make signoff` | `signoff run` on both configurations in signoff/ |
 
