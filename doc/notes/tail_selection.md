@@ -42,3 +42,27 @@ The runs from rest of the vco_start bench at bank code 0 on tail code 17 settled
 ## 4. Limits
 
 Group 1 must carry 19 so that the ss lock code keeps 0.6 V with margin in the whole netlist, and the same group then reaches 0.853 V at tt (bank code 8, vtune 0.9 V), 7% above the plan's 0.8 V, with 0.38 V of forward base-collector voltage and 1.29 V on the varactors. At bank code 63 the least code gives 0.38 V at ss, which is why the row start_amplitude reads the run at code 0, where the least code is the table's own.
+
+## 5. Attempts on the swing ceiling
+
+Group 1 must hold at most 0.8 V at tt (bank code 8, top of the window) and keep the ss lock code at 0.6 V in the loop bench, which reads about 5% below the vco bench there. The cause is given in the note on the oscillator swing ceiling. The first attempt is the code 18 of section 2. Attempts 2 and 3 were run with `signoff sim signoff/cutlo.toml vco --corner tt,ss,ff` on the schematic netlists of a working copy of commit 75ad95c with the changes named, and attempt 3 also with `LOOP_JOBS=2 signoff sim signoff/cutlo.toml loop --corner ss -j 1` on the same copy and on one of commit 5985d73. Neither change is committed.
+
+The table below gives the changes and the tables tried.
+
+| Attempt | Change | Tail codes, groups 0 to 7 |
+|---|---|---|
+| 1 | group 1 at 18 (section 2) | 18 in group 1 |
+| 2 | vmid/R part of the tail reference 6.25% larger (MH2 340 um), MREF 1.74 um | 16 17 18 19 19 21 19 19 |
+| 3 | tail switches MS0 to MS4 three times as wide (6 um in three fingers), MREF 1.97 um | 15 16 16 16 17 19 18 18 |
+
+The table below gives the figures of the vco bench at tt, ss and ff, and the least swing in lock of the loop bench at ss.
+
+| Attempt | Largest swing (V) | Swing at lock (V) | Varactor voltage, search (V) | Forward Vbc, search (V) | Least swing (V) | Loop at ss (V) |
+|---|---|---|---|---|---|---|
+| 1 | about 0.81 at tt | not recorded | not recorded | not recorded | not recorded | 0.596 |
+| 2 | 0.7885, 0.6344, 0.6391 | 0.7499, 0.6002, 0.6054 | 1.2753, 1.1296, 1.2584 | 0.3159, 0.1530, 0.1872 | 0.5752, 0.4415, 0.4551 | not run |
+| 3 | 0.7927, 0.6830, 0.7142 | 0.6757, 0.6426, 0.6760 | 1.2937, 1.1655, 1.3040 | 0.3284, 0.1888, 0.2589 | 0.5807, 0.4883, 0.5335 | 0.5987, 0.5983 |
+
+Attempt 2 met every row of the vco bench, but its ss lock swing of 0.600 V is under the 0.629 V that the loop needs, so the loop was not run. Its lock codes were 25, 9 and 43 on tail codes 19, 17 and 21. In hand runs of the vco bench deck on the old table (bank codes 8, 9 and 43) the larger vmid/R part raised the swing at ss by only 2.3% against tt and lowered it at ff by 12.8% against tt, so no mix of the two reference currents meets group 1 and keeps the ff lock code in group 5 above 0.6 V.
+
+Attempt 3 met every row of the vco bench and of vco_start (0.694, 0.608 and 0.600 V from rest at code 0 on tail code 15). Its lock codes were 25, 9 and 42 on tail codes 16, 16 and 19, with the varactor voltage at lock 1.2597, 1.1655 and 1.3021 V and the forward Vbc at lock 0.2507, 0.1866 and 0.2511 V. The loop bench at ss read 0.5987 V in lock (band 9, tail code 16, vtune 0.498 V), 5.3% under the vco bench at that vtune, with loop_drift_tune at 5.11 mV against 4.87 mV before. The loop bench of commit 5985d73, which starts its transistor runs in lock, read 0.5983 V with both drift rows met (0.98 ps, -0.74 mV). With MREF at 1.95 um a reduced sweep of the vco bench deck gave 0.8016 V at tt, so the two limits of group 1 meet within about 0.3%. The table of sections 1 to 3 therefore stays.
