@@ -161,7 +161,7 @@ C {lab_pin.sym} 1570 670 0 1 {name=l107 lab=leg4}
 C {lab_pin.sym} 1530 700 0 0 {name=l108 lab=nbias}
 C {lab_pin.sym} 1570 730 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1570 700 0 1 {name=l110 lab=vss}
-T {tail DAC, about 0.11 mA per LSB} 200 600 0 0 0.4 0.4 {}
+T {tail DAC, about 0.12 mA per LSB at tt} 200 600 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l111 lab=tp}
 C {lab_pin.sym} 1500 30 0 1 {name=l112 lab=vss}
