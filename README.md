@@ -118,7 +118,7 @@ The greatest bandwidth is missed at every corner, because the oscillator's gain 
 
 ### 4.4 Closed loop
 
-The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock from a preset found by a free-running start of the same netlist, with the detector reset until 0.5 ns before the first reference edge. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from it gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
@@ -146,9 +146,22 @@ The noise budget (`make budget`, model/budget.py) estimates the phase noise at t
 
 Pump and bias noise lead in band and the oscillator above the loop bandwidth. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.50 ps rms in that run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit.
 
-### 4.6 Not met or not built
+### 4.6 Crossings
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3), the plan's 0.8 V swing ceiling at tt (4.1) and the no-step run's drift in phase at ss and ff (4.4). Three findings of the design review are still open: the agreement's change with a 10 mV preset shift (DR-5), the one-device area run against the hand estimate (DR-6), and vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench runs after the dump buffer's hold current was raised, schematic), so the logic waits 2.61 us. At the fast-hot crossing at low supply the tank swings up to 1.20 V with 0.71 V of forward base-collector voltage, because the tail reference rises with temperature (doc/notes/vco_crossing_swing.md). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+The crossings are run outside CI by `make crossings`, which runs the short benches and the loop bench of signoff/cutlo.toml at four further corners of signoff/crossings.toml: slow-cold (ss devices, -40 C, every supply 5% low, wcs passives), fast-hot at low supply (ff devices, 85 C, every supply 5% low, bcs passives), and ff and ss devices against the other corner's passives (ff_wcs at -40 C, ss_bcs at 85 C). doc/crossings.md holds every figure of one such run on a fresh clone of commit 7a4056c (schematic, 27.1 minutes and 4,752 s of CPU on 3 cores), and the vco bench was run beside it at each crossing. The table below gives what each crossing misses.
+
+| Crossing | Rows missed (schematic) |
+|---|---|
+| slow_cold | start-up swing 0.397 V (at least 0.4), swing in lock 0.392 V (at least 0.6), vco bench's least swing 0.274 V |
+| fast_hot_low | vco bench only: largest swing 1.20 V (at most 0.8), forward base-collector voltage 0.56 V at lock and 0.71 V in the search (at most 0.4) |
+| ff_wcs | start-up swing 0.361 V; the loop bench stopped in its block fit (0.278 V of swing at code 56), so its rows were not measured; vco bench's least swing 0.251 V |
+| ss_bcs | vco bench only: largest swing 1.02 V, forward base-collector voltage 0.41 V at lock and 0.57 V in the search |
+
+The bias, pump, dividers and quad rows are met at all four crossings, and every loop row at fast_hot_low and ss_bcs. Every miss has one cause: the tail reference (three beta-multiplier currents less two vmid/R currents) was balanced against the coil's Q at the signed-off corners, where the slow process is hot and the fast process cold, and over the crossings it spans 35 to 177 uA (doc/notes/crossing_runs.md). A fixed tail table cannot hold the swing at every crossing, so holding it there needs amplitude control. The loop's drift rows, missed at slow_cold on 7a4056c (-44.6 ps, 7.43 mV), are met there by the loop bench's start in lock (-1.11 ps, 0.56 mV on commit 033a240).
+
+### 4.7 Not met or not built
+
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 ## 5. Control logic and bring-up
 

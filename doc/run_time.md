@@ -15,7 +15,7 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | div2 (signoff/div2_cml.toml) | the divider alone at 3142.4 MHz | 8 s | |
 | logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
 | model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 315 to 330 s in CI | 360 s |
-| loop | block fit, free run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,074 to 1,129 s alone, 1,409 to 1,461 s in CI | 1,200 s |
+| loop | block fit, free run, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,291 to 1,378 s in make corners (three at a time), trial run 106 to 141 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
@@ -30,3 +30,17 @@ The CPU time is within the 10,000 s that CI's 120 minutes give on a 2-core machi
 A second whole run on a fresh clone of commit e17366c, after the pump's dump buffer gained its hold current, took 25.3 minutes and 7,774 s of CPU (user 7,700 s and system 74 s), with exit 0 and the same verdict. Another simulation of two ngspice processes shared the machine for its first part, so that run's times are the longer ones. README's figures come from it.
 
 The last whole run, on a fresh clone of commit 1facc98 (the fit's sweep read through wave::read, no change to any figure's arithmetic), took 23.0 minutes and 7,875 s of CPU (user 7,802 s and system 73 s), with exit 0 and the same verdicts: spec 48 of 56 items with every failing item on the pending list, faults 3 of 3.
+
+## 3. Runs outside CI
+
+The make targets that run at one corner or at every corner were run once each on fresh clones of commit 93b36c0 (make crossings on one of commit 7a4056c, before the loop bench's start in lock), beside other work on the same machine. The table below gives their wall and CPU times (user plus system, from `time`).
+
+| Command | Wall time | CPU time | Result |
+|---|---|---|---|
+| `make model CORNER=ss` | 3.5 minutes | 260 s | lock 17.75 us, jitter estimate 0.49 ps |
+| `make bringup CORNER=tt` (with the model's fit at tt) | 4.2 minutes | 307 s | driver CUTLO_OK, locked, 19.05 us |
+| `make budget CORNER=tt` | 1.0 minute | 58 s | jitter estimate 0.50 ps |
+| `make quad` (30 samples at three corners, one run at a time) | 10.2 minutes | 612 s | rows met, stretch row missed at ss (-1.11 degree) |
+| `make corners JOBS=3` | 64 minutes | 7,861 s | doc/corners.md; scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt) and bandwidth_high (model) |
+| `make crossings JOBS=3 LOOP_JOBS=1` | 27.1 minutes | 4,752 s | doc/crossings.md; exits 1 on the crossing misses of the README's section 4.6 |
+
