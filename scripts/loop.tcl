@@ -259,6 +259,24 @@ proc loop::edges_of {columns name} {
     return [wave::crossings [wave::column $columns time] [wave::column $columns $name] [expr {[loop::get vdd] / 2}] rise]
 }
 
+# A closed run's vtune, reference edges and phase errors, from the divider
+# edge aligned at first_edge on, after the check that the run starts from
+# its preset and its own start phase (ps)
+proc loop::closed_read {columns first_edge preset phase name} {
+    variable start_tune
+    variable start_phase
+    set times [wave::column $columns time]
+    set tune [wave::column $columns v(xcutlo.vtune)]
+    set edges [loop::edges_of $columns v(ref_in)]
+    set divider [loop::edges_of $columns v(div_out)]
+    set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
+    set errors [phase::pair $edges $divider]
+    set first [lindex $edges 0]
+    loop_measure::check_start [wave::average $times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
+        [lindex $errors 1] $phase $start_phase "transistor run $name"
+    return [dict create times $times tune $tune edges $edges errors $errors]
+}
+
 # ------------------------------------------------------------------------
 # Preset
 # ------------------------------------------------------------------------
@@ -327,8 +345,6 @@ proc loop::preset {fitted} {
 # until it got there.
 proc loop::trial {chosen fitted} {
     variable target
-    variable start_tune
-    variable start_phase
     variable trial_cycles
     set parameters [dict get $fitted parameters]
     set code [dict get $chosen code]
@@ -336,15 +352,8 @@ proc loop::trial {chosen fitted} {
     set first_edge [dict get $chosen first_edge]
     fit::batch [list [loop::closed_run trial $code $preset [dict get $chosen shift] $first_edge 0 $trial_cycles]]
     set columns [fit::data trial]
-    set times [wave::column $columns time]
-    set tune [wave::column $columns v(xcutlo.vtune)]
-    set edges [loop::edges_of $columns v(ref_in)]
-    set divider [loop::edges_of $columns v(div_out)]
-    set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
-    set errors [phase::pair $edges $divider]
-    set first [lindex $edges 0]
-    loop_measure::check_start [wave::average $times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
-        [lindex $errors 1] 0.0 $start_phase "transistor run trial"
+    set run [loop::closed_read $columns $first_edge $preset 0.0 trial]
+    dict with run {}
 
     # preset where the oscillator meets the target
     set mean [wave::average $times $tune [lindex $errors 0] [lindex $errors end-1]]
@@ -404,8 +413,6 @@ proc loop::bench {} {
     variable reference
     variable settle_length
     variable quiet_length
-    variable start_tune
-    variable start_phase
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
     set chosen [loop::trial [loop::preset $fitted] $fitted]
@@ -467,8 +474,6 @@ proc loop::bench {} {
 # its preset and its own phase error
 proc loop::report {plain stepped band first_edge preset lead model_step model_plain} {
     variable step
-    variable start_tune
-    variable start_phase
     set times [wave::column $plain time]
     set tank [loop::difference $plain v(xcutlo.tp) v(xcutlo.tn)]
     set divider [loop::edges_of $plain v(div_out)]
@@ -479,17 +484,9 @@ proc loop::report {plain stepped band first_edge preset lead model_step model_pl
     set changes {}
     set drifts {}
     foreach columns [list $plain $stepped] name {plain stepped} start [list $lead [expr {$lead + $step}]] {
-        set run_times [wave::column $columns time]
-        set tune [wave::column $columns v(xcutlo.vtune)]
-        set edges [loop::edges_of $columns v(ref_in)]
-        set run_divider [loop::edges_of $columns v(div_out)]
-        set run_divider [lrange $run_divider [expr {[lsearch -real -bisect $run_divider [expr {$first_edge - 1e-9}]] + 1}] end]
-        set errors [phase::pair $edges $run_divider]
-        set first [lindex $edges 0]
-        loop_measure::check_start [wave::average $run_times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
-            [lindex $errors 1] [expr {1e12 * $start}] $start_phase "transistor run $name"
-        lappend changes [loop_measure::tune_change $run_times $tune $edges]
-        lappend drifts [loop_measure::phase_drift $errors]
+        set run [loop::closed_read $columns $first_edge $preset [expr {1e12 * $start}] $name]
+        lappend changes [loop_measure::tune_change [dict get $run times] [dict get $run tune] [dict get $run edges]]
+        lappend drifts [loop_measure::phase_drift [dict get $run errors]]
     }
     lassign $changes plain_change stepped_change
     set correction [loop_measure::correction_mv $stepped_change $plain_change [dict get $band k1]]
