@@ -64,7 +64,7 @@ CI (.ci/run) builds everything from source, runs `make test` and then the whole 
 
 ## 4. Results
 
-Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit e17366c with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 25.3 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit 25dd53d with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 23.9 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
@@ -124,12 +124,13 @@ The settling runs use the behavioural oscillator and divider fitted at the corne
 |---|---|---|---|---|
 | settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6274 | 0.5134 | 0.7115 |
 | settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.007 | 0.0408 | 0.0033 |
-| Divide ratio (all transistors) | 31.99 to 32.01 | 31.99980 | 32.00000 | 31.99990 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 10.97 | 10.92 | 10.77 |
-| Agreement, model against transistors (%) | at most 20 | 7.71 | 7.75 | 6 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | -10.6, 3.406 | -33.39, 4.878 | -27.54, -3.395 |
-| Least tank swing in lock (V) | at least 0.6 | 0.7096 | 0.6065 | 0.623 |
+| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9997 | 31.9999 | 31.9999 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.10 | 11.06 | 10.22 |
+| Agreement, model against transistors (%) | at most 20 | 6.44 | 6.33 | 11.64 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 6.27, -0.039 | 1.19, -0.575 | 10.99, 0.188 |
+| Least tank swing in lock (V) | at least 0.6 | 0.7096 | 0.6058 | 0.622 |
 | Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.02 |
+| Start phase error in lock, balance_ps (ps, all transistors) | | -31.47 | -58.00 | -17.75 |
 
 The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.33 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 

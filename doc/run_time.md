@@ -15,11 +15,11 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | div2 (signoff/div2_cml.toml) | the divider alone at 3142.4 MHz | 8 s | |
 | logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
 | model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 315 to 330 s in CI | 360 s |
-| loop | block fit, free run, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,291 to 1,378 s in make corners (three at a time), trial run 106 to 141 s | 1,200 s |
+| loop | block fit, free run, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,291 to 1,378 s in make corners (three at a time), 1,330 to 1,445 s in CI; trial run 106 to 141 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
-The vco and pump benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
+The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
 ## 2. Whole CI run
 
@@ -27,9 +27,11 @@ One whole run of `bash .ci/run` on a fresh clone of commit c300d91, beside the p
 
 The CPU time is within the 10,000 s that CI's 120 minutes give on a 2-core machine. The run before these benches were cut took 13,850 s of CPU and 54.7 minutes on a fresh clone. The loop bench at ss is the longest single part, about 1,460 s of CPU.
 
-A second whole run on a fresh clone of commit e17366c, after the pump's dump buffer gained its hold current, took 25.3 minutes and 7,774 s of CPU (user 7,700 s and system 74 s), with exit 0 and the same verdict. Another simulation of two ngspice processes shared the machine for its first part, so that run's times are the longer ones. README's figures come from it.
+A second whole run on a fresh clone of commit e17366c, after the pump's dump buffer gained its hold current, took 25.3 minutes and 7,774 s of CPU (user 7,700 s and system 74 s), with exit 0 and the same verdict. Another simulation of two ngspice processes shared the machine for its first part, so that run's times are the longer ones.
 
-The last whole run, on a fresh clone of commit 1facc98 (the fit's sweep read through wave::read, no change to any figure's arithmetic), took 23.0 minutes and 7,875 s of CPU (user 7,802 s and system 73 s), with exit 0 and the same verdicts: spec 48 of 56 items with every failing item on the pending list, faults 3 of 3.
+A third whole run, on a fresh clone of commit 1facc98 (the fit's sweep read through wave::read, no change to any figure's arithmetic), took 23.0 minutes and 7,875 s of CPU (user 7,802 s and system 73 s), with exit 0 and the same verdicts: spec 48 of 56 items with every failing item on the pending list, faults 3 of 3.
+
+The last whole run, on a fresh clone of commit 25dd53d, after the loop bench gained its three-cycle trial run and its start in lock, took 23.9 minutes (1,435 s) and 7,671 s of CPU (user 7,597 s and system 74 s), with exit 0 and SIGNOFF OPEN for both configurations: spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3, and the lock check not applicable in that clone, which has no copy of the lock beside it (`signoff lock` in the project gives LOCK PASS). README's figures come from this run.
 
 ## 3. Runs outside CI
 
