@@ -408,31 +408,35 @@ proc loop::behavioural {name band step length {model {}} {maxstep 160e-12}} {
 # ------------------------------------------------------------------------
 # Loop bench
 # ------------------------------------------------------------------------
-proc loop::bench {} {
-    variable step
+# Fit, preset and start in lock of the closed runs, with the model's
+# loop and the band with the varactors' load on vtune for the
+# behavioural runs
+proc loop::prepare {} {
     variable reference
-    variable settle_length
-    variable quiet_length
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
     set chosen [loop::trial [loop::preset $fitted] $fitted]
-    set code [dict get $chosen code]
-    set preset [dict get $chosen preset]
-    set first_edge [dict get $chosen first_edge]
-    set lead [dict get $chosen lead]
-    set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
     set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
+    set period [expr {1.0 / $reference}]
+    return [dict merge $chosen [dict create \
+        loaded_band  [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]] \
+        model        [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]] \
+        model_length [expr {4.25 / (32 * $reference) + 2e-12 + ([loop::get cycles] + 0.6) * $period}]]]
+}
+
+proc loop::bench {} {
+    variable step
+    variable settle_length
+    variable quiet_length
+    set chosen [loop::prepare]
+    dict with chosen {}
 
     # every later run side by side
-    set period [expr {1.0 / $reference}]
-    set model_length [expr {4.25 / (32 * $reference) + 2e-12 + ([loop::get cycles] + 0.6) * $period}]
-    set model [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]]
     set behavioural [dict create \
-        settle       [loop::behavioural settle $band $step $settle_length] \
-        settle_quiet [loop::behavioural settle_quiet $band 0 $quiet_length] \
-        model_step   [loop::behavioural model_step $band [expr {-$step}] $model_length $model] \
-        model_plain  [loop::behavioural model_plain $band 0 $model_length $model]]
-    set shift [dict get $chosen shift]
+        settle       [loop::behavioural settle $loaded_band $step $settle_length] \
+        settle_quiet [loop::behavioural settle_quiet $loaded_band 0 $quiet_length] \
+        model_step   [loop::behavioural model_step $loaded_band [expr {-$step}] $model_length $model] \
+        model_plain  [loop::behavioural model_plain $loaded_band 0 $model_length $model]]
     set runs [list \
         [loop::closed_run plain $code $preset $shift $first_edge $lead] \
         [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]]]
@@ -465,7 +469,7 @@ proc loop::bench {} {
 
     set plain [fit::data plain]
     set stepped [fit::data stepped]
-    loop::report $plain $stepped [dict get $chosen band] $first_edge $preset $lead $model_step $model_plain
+    loop::report $plain $stepped $band $first_edge $preset $lead $model_step $model_plain
     puts [format "transistor_cpu_s = %.1f" $transistor_cpu]
     puts [format "loop_cpu_s = %.1f" [expr {$fit::cpu + $behavioural_cpu}]]
 }
@@ -612,28 +616,17 @@ proc loop::settle_start {} {
 # the loop bench itself
 proc loop::review {} {
     variable step
-    variable reference
     variable settle_length
-    set fitted [fit::parameters 0]
-    set parameters [dict get $fitted parameters]
-    set chosen [loop::trial [loop::preset $fitted] $fitted]
-    set code [dict get $chosen code]
-    set preset [dict get $chosen preset]
-    set shift [dict get $chosen shift]
-    set first_edge [dict get $chosen first_edge]
-    set lead [dict get $chosen lead]
-    set band [dict merge [dict get $chosen band] [dict create cin [dict get $parameters cin]]]
-    set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
-    set model [dict merge $parameters [dict create icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn]]]
-    set model_length [expr {4.25 / (32 * $reference) + 2e-12 + ([loop::get cycles] + 0.6) / $reference}]
+    set chosen [loop::prepare]
+    dict with chosen {}
     set moved [expr {$preset + 0.010}]
 
     set behavioural [dict create \
-        settle      [loop::behavioural settle $band $step $settle_length] \
-        settle_half [loop::behavioural settle_half $band $step $settle_length {} 80e-12] \
-        model_step  [loop::behavioural model_step $band [expr {-$step}] $model_length $model] \
-        model_plain [loop::behavioural model_plain $band 0 $model_length $model] \
-        model_back  [loop::behavioural model_back $band $step $model_length $model]]
+        settle      [loop::behavioural settle $loaded_band $step $settle_length] \
+        settle_half [loop::behavioural settle_half $loaded_band $step $settle_length {} 80e-12] \
+        model_step  [loop::behavioural model_step $loaded_band [expr {-$step}] $model_length $model] \
+        model_plain [loop::behavioural model_plain $loaded_band 0 $model_length $model] \
+        model_back  [loop::behavioural model_back $loaded_band $step $model_length $model]]
     set runs [list \
         [loop::closed_run plain $code $preset $shift $first_edge $lead] \
         [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]] \
@@ -666,7 +659,7 @@ proc loop::review {} {
             [wave::column $columns v(xcutlo.vtune)] [loop::edges_of $columns v(ref_in)]]
         puts [format "%s_change_mv = %.4f" $name [expr {1000 * [dict get $changes $name]}]]
     }
-    set gain [dict get $chosen band k1]
+    set gain [dict get $band k1]
     foreach {label stepped plain model_step} {
         base stepped plain model_step
         moved stepped_moved plain_moved model_step
