@@ -26,13 +26,20 @@ proc fit::configure {setting} {
             error "fit::configure: no $key"
         }
     }
-    if {[info exists ::env(LOOP_JOBS)]} {
-        if {![string is integer -strict $::env(LOOP_JOBS)] || $::env(LOOP_JOBS) < 1} {
-            error "fit::configure: LOOP_JOBS is '$::env(LOOP_JOBS)', not a count"
-        }
-        set jobs [expr {min(3, $::env(LOOP_JOBS))}]
-    }
+    set jobs [fit::loop_jobs]
     set fit::setting $setting
+}
+
+# ngspice runs at once: LOOP_JOBS, at most 3, and 3 unless it is set
+proc fit::loop_jobs {} {
+    if {![info exists ::env(LOOP_JOBS)]} {
+        return 3
+    }
+    set value $::env(LOOP_JOBS)
+    if {![string is integer -strict $value] || $value < 1} {
+        error "fit::loop_jobs: LOOP_JOBS is '$value', not a count"
+    }
+    return [expr {min(3, $value)}]
 }
 
 proc fit::get {key} {

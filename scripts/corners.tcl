@@ -15,6 +15,7 @@ namespace eval corners {
     variable peak     0
 }
 source [file join $corners::root scripts corner.tcl]
+source [file join $corners::root model fit.tcl]
 
 # ------------------------------------------------------------------------
 # Configuration
@@ -448,18 +449,6 @@ proc corners::plan {benches default corner_list wanted loop_jobs} {
     return $plan
 }
 
-# Cores that one loop bench takes: LOOP_JOBS as model/fit.tcl reads it
-proc corners::loop_jobs {} {
-    if {![info exists ::env(LOOP_JOBS)]} {
-        return 3
-    }
-    set value $::env(LOOP_JOBS)
-    if {![string is integer -strict $value] || $value < 1} {
-        error "corners: LOOP_JOBS is '$value', not a count"
-    }
-    return [expr {min(3, $value)}]
-}
-
 # ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
@@ -483,9 +472,6 @@ proc corners::main {arguments} {
     if {[lindex $arguments 0] eq "-jobs"} {
         set jobs [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "corners: JOBS is '$jobs', not a count"
     }
     set crossings [expr {[lindex $arguments 0] eq "crossings"}]
     if {$crossings} {
@@ -520,7 +506,7 @@ proc corners::main {arguments} {
         set target $output
         set about {}
     }
-    set plan [corners::plan $benches $default $corner_list $arguments [corners::loop_jobs]]
+    set plan [corners::plan $benches $default $corner_list $arguments [fit::loop_jobs]]
 
     # longest benches first (lsort is stable), so the short ones fill the cores beside them
     set tasks {}
