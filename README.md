@@ -149,7 +149,7 @@ Pump and bias noise lead in band and the oscillator above the loop bandwidth. Th
 
 ### 4.6 Crossings
 
-The crossings are run outside CI by `make crossings`, which runs the short benches and the loop bench of signoff/cutlo.toml at four further corners of signoff/crossings.toml: slow-cold (ss devices, -40 C, every supply 5% low, wcs passives), fast-hot at low supply (ff devices, 85 C, every supply 5% low, bcs passives), and ff and ss devices against the other corner's passives (ff_wcs at -40 C, ss_bcs at 85 C). doc/crossings.md holds every figure of one such run on a fresh clone of commit 7a4056c (schematic, 27.1 minutes and 4,752 s of CPU on 3 cores), and the vco bench was run beside it at each crossing. The table below gives what each crossing misses.
+The crossings are run outside CI by `make crossings`, which runs the short benches and the loop bench of signoff/cutlo.toml at four further corners of signoff/crossings.toml: slow-cold (ss devices, -40 C, every supply 5% low, wcs passives), fast-hot at low supply (ff devices, 85 C, every supply 5% low, bcs passives), and ff and ss devices against the other corner's passives (ff_wcs at -40 C, ss_bcs at 85 C). doc/crossings.md holds every figure of one such run on a fresh clone of commit 7a4056c (schematic, 27.1 minutes and 4,752 s of CPU on 3 cores), and the vco bench was run beside it at each crossing on the same clone (schematic). The table below gives what each crossing misses.
 
 | Crossing | Rows missed (schematic) |
 |---|---|
@@ -158,7 +158,7 @@ The crossings are run outside CI by `make crossings`, which runs the short bench
 | ff_wcs | start-up swing 0.361 V; the loop bench stopped in its block fit (0.278 V of swing at code 56), so its rows were not measured; vco bench's least swing 0.251 V |
 | ss_bcs | vco bench only: largest swing 1.02 V, forward base-collector voltage 0.41 V at lock and 0.57 V in the search |
 
-The bias, pump, dividers and quad rows are met at all four crossings, and every loop row at fast_hot_low and ss_bcs. Every miss has one cause: the tail reference (three beta-multiplier currents less two vmid/R currents) was balanced against the coil's Q at the signed-off corners, where the slow process is hot and the fast process cold, and over the crossings it spans 35 to 177 uA (doc/notes/crossing_runs.md). A fixed tail table cannot hold the swing at every crossing, so holding it there needs amplitude control. The loop's drift rows, missed at slow_cold on 7a4056c (-44.6 ps, 7.43 mV), are met there by the loop bench's start in lock (-1.11 ps, 0.56 mV on commit 033a240).
+The bias, pump, dividers and quad rows are met at all four crossings, and every loop row at fast_hot_low and ss_bcs. Every miss has one cause: the tail reference (three beta-multiplier currents less two vmid/R currents) was balanced against the coil's Q at the signed-off corners, where the slow process is hot and the fast process cold, and over the crossings it spans 35 to 177 uA (doc/notes/crossing_runs.md). A fixed tail table cannot hold the swing at every crossing, so holding it there needs amplitude control. The loop's drift rows, missed at slow_cold on 7a4056c (-44.6 ps, 7.43 mV), are met there by the loop bench's start in lock (-1.11 ps, 0.56 mV, loop bench at the crossing on commit 033a240, schematic).
 
 ### 4.7 Not met or not built
 

@@ -39,10 +39,10 @@ The make targets that run at one corner or at every corner were run once each on
 
 | Command | Wall time | CPU time | Result |
 |---|---|---|---|
-| `make model CORNER=ss` | 3.5 minutes | 260 s | lock 17.75 us, jitter estimate 0.49 ps |
-| `make bringup CORNER=tt` (with the model's fit at tt) | 4.2 minutes | 307 s | driver CUTLO_OK, locked, 19.05 us |
-| `make budget CORNER=tt` | 1.0 minute | 58 s | jitter estimate 0.50 ps |
-| `make quad` (30 samples at three corners, one run at a time) | 10.2 minutes | 612 s | rows met, stretch row missed at ss (-1.11 degree) |
+| `make model CORNER=ss` | 3.5 minutes | 260 s | lock 17.75 us, jitter estimate 0.49 ps (model) |
+| `make bringup CORNER=tt` (with the model's fit at tt) | 4.2 minutes | 307 s | driver CUTLO_OK, locked, 19.05 us (model) |
+| `make budget CORNER=tt` | 1.0 minute | 58 s | jitter estimate 0.50 ps (model) |
+| `make quad` (30 samples at three corners, one run at a time) | 10.2 minutes | 612 s | rows met, stretch row missed at ss (-1.11 degree, schematic) |
 | `make corners JOBS=3` | 64 minutes | 7,861 s | doc/corners.md; scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt) and bandwidth_high (model) |
 | `make crossings JOBS=3 LOOP_JOBS=1` | 27.1 minutes | 4,752 s | doc/crossings.md; exits 1 on the crossing misses of the README's section 4.6 |
 
