@@ -64,7 +64,7 @@ CI (.ci/run) builds everything from source, runs `make test` and then the whole 
 
 ## 4. Results
 
-Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit 25dd53d with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 23.9 minutes on 8 cores). The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit 1ddd743 with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 27.2 minutes on 8 cores), whose figures are equal to those of the run on commit 25dd53d. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 

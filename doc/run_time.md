@@ -31,7 +31,9 @@ A second whole run on a fresh clone of commit e17366c, after the pump's dump buf
 
 A third whole run, on a fresh clone of commit 1facc98 (the fit's sweep read through wave::read, no change to any figure's arithmetic), took 23.0 minutes and 7,875 s of CPU (user 7,802 s and system 73 s), with exit 0 and the same verdicts: spec 48 of 56 items with every failing item on the pending list, faults 3 of 3.
 
-The last whole run, on a fresh clone of commit 25dd53d, after the loop bench gained its three-cycle trial run and its start in lock, took 23.9 minutes (1,435 s) and 7,671 s of CPU (user 7,597 s and system 74 s), with exit 0 and SIGNOFF OPEN for both configurations: spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3, and the lock check not applicable in that clone, which has no copy of the lock beside it (`signoff lock` in the project gives LOCK PASS). README's figures come from this run.
+A whole run on a fresh clone of commit 25dd53d, after the loop bench gained its three-cycle trial run and its start in lock, took 23.9 minutes (1,435 s) and 7,671 s of CPU (user 7,597 s and system 74 s), with exit 0 and SIGNOFF OPEN for both configurations. That clone had no copy of the lock beside it, so its lock check was not applicable.
+
+The last whole run, on a fresh clone of commit 1ddd743 beside the project (the set-up of the loop bench shared with its review runs, no change to any deck), took 27.2 minutes (1,634 s) and 9,063 s of CPU (user 8,979 s and system 84 s), with exit 0 and SIGNOFF OPEN for both configurations: lock passed, spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3. Its figures are equal to those of the run on 25dd53d, and README's figures come from both. The same decks took about a fifth more CPU time than in that run (loop_cpu_s 1,618 to 1,702 s against 1,330 to 1,445 s), with nothing else running on the machine, so the margin to the 10,000 s limit is about 9% on this machine's slower days.
 
 ## 3. Runs outside CI
 
