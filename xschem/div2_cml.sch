@@ -148,21 +148,6 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l101 lab=m_tail}
 C {lab_pin.sym} 980 -140 0 0 {name=l102 lab=nbias}
 C {lab_pin.sym} 1020 -110 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1020 -140 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -140 0 0 {name=CM1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 -170 0 1 {name=l105 lab=ip}
-C {lab_pin.sym} 1200 -110 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -140 0 0 {name=CM2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1300 -170 0 1 {name=l107 lab=in}
-C {lab_pin.sym} 1300 -110 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -140 0 0 {name=CM3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -170 0 1 {name=l109 lab=m_track}
-C {lab_pin.sym} 1400 -110 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -140 0 0 {name=CM4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 -170 0 1 {name=l111 lab=m_hold}
-C {lab_pin.sym} 1500 -110 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -140 0 0 {name=CM5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 -170 0 1 {name=l113 lab=m_tail}
-C {lab_pin.sym} 1600 -110 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RSP w=4e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 110 0 1 {name=l115 lab=vdd_cml}
 C {lab_pin.sym} 0 170 0 1 {name=l116 lab=qp}
@@ -294,21 +279,6 @@ C {lab_pin.sym} 1020 430 0 1 {name=l215 lab=s_tail}
 C {lab_pin.sym} 980 460 0 0 {name=l216 lab=nbias}
 C {lab_pin.sym} 1020 490 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 1020 460 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 460 0 0 {name=CS1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 430 0 1 {name=l219 lab=qp}
-C {lab_pin.sym} 1200 490 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 460 0 0 {name=CS2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1300 430 0 1 {name=l221 lab=qn}
-C {lab_pin.sym} 1300 490 0 1 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 460 0 0 {name=CS3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 430 0 1 {name=l223 lab=s_track}
-C {lab_pin.sym} 1400 490 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 460 0 0 {name=CS4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 430 0 1 {name=l225 lab=s_hold}
-C {lab_pin.sym} 1500 490 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 460 0 0 {name=CS5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 430 0 1 {name=l227 lab=s_tail}
-C {lab_pin.sym} 1600 490 0 1 {name=l228 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MP0 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l229 lab=iref}
 C {lab_pin.sym} -20 900 0 0 {name=l230 lab=iref}
@@ -367,21 +337,13 @@ C {lab_pin.sym} 820 1200 0 1 {name=l270 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=CD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1170 0 1 {name=l271 lab=vclk}
 C {lab_pin.sym} 1000 1230 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1150 1200 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1150 1170 0 1 {name=l273 lab=clkp}
-C {lab_pin.sym} 1150 1230 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 1200 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1250 1170 0 1 {name=l275 lab=clkn}
-C {lab_pin.sym} 1250 1230 0 1 {name=l276 lab=vss}
 T {master latch} -40 -560 0 0 0.4 0.4 {}
-T {wire estimates} 1200 -80 0 0 0.2 0.2 {}
+T {no wire estimates here: the extracted layout (layout/div2_cml.tcl) carries the wiring} 1200 -80 0 0 0.2 0.2 {}
 T {slave latch} -40 40 0 0 0.4 0.4 {}
-T {wire estimates} 1200 520 0 0 0.2 0.2 {}
 T {tail reference and enable} -40 800 0 0 0.4 0.4 {}
 T {en arrives at 1.2 V, so MPE and MNE form a ratioed inverter
 to 2.5 V that lets MNK clamp nbias and kill every tail} 600 980 0 0 0.2 0.2 {}
 T {clock input} -40 1100 0 0 0.4 0.4 {}
-T {wire estimates} 1150 1260 0 0 0.2 0.2 {}
 T {vclk sits one Vbe plus 0.26 V below vdd_cml, so the clock pairs stay out of
 saturation at 0.4 V single-ended peak and the tails keep 0.6 V of headroom} 0 1300 0 0 0.2 0.2 {}
 T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd from w and ng} 0 1380 0 0 0.2 0.2 {}
