@@ -250,9 +250,41 @@ proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
         "* reference: 50 ps edges behind 100 ohm" \
         "vref ref_source 0 pulse(0 {vdd} [expr {$delay - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
-        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=[expr {$preset - $shift}] v(xcutlo.cp_out)=[expr {$preset - $shift}] v(xcutlo.xlf.zero)=$preset" \
+        [loop::start_ic $preset $shift] \
         [fit::control $name "tran 1p $stop 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml) v(xcutlo.xlf.zero) v(xcutlo.cp_out)"]] \n]
     return [list $name $body]
+}
+
+proc loop::start_ic {preset shift} {
+    set tune [expr {$preset - $shift}]
+    return ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$preset"
+}
+
+# The divider edge that a closed run from this preset will align to. The
+# divider leaves its balanced start within its first clock cycles, and
+# which cycle that is can change with a millivolt of vtune, moving every
+# later edge by a whole LO period. This run has the closed run's netlist
+# and start with the reference held low and the detector reset, so it
+# follows the closed run exactly up to the detector's release.
+proc loop::align_run {name code preset shift} {
+    variable max_step
+    set body [join [list \
+        [loop::top $code 0 0] \
+        "vref ref_source 0 0" \
+        "rref ref_source ref_in 100" \
+        [loop::start_ic $preset $shift] \
+        [fit::control $name "tran 1p 20n 0 $max_step" "v(div_out)"]] \n]
+    return [list $name $body]
+}
+
+proc loop::aligned_edge {name code preset shift} {
+    fit::batch [list [loop::align_run $name $code $preset $shift]]
+    set divider [loop::edges_of [fit::data $name] v(div_out)]
+    set after [lsearch -real -bisect $divider 12e-9]
+    if {$after + 1 >= [llength $divider]} {
+        error "the divider gave no edge after start-up in the run $name"
+    }
+    return [lindex $divider [expr {$after + 1}]]
 }
 
 proc loop::edges_of {columns name} {
@@ -415,7 +447,14 @@ proc loop::prepare {} {
     variable reference
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
-    set chosen [loop::trial [loop::preset $fitted] $fitted]
+    set chosen [loop::preset $fitted]
+    dict with chosen {
+        set first_edge [loop::aligned_edge align_trial $code $preset $shift]
+    }
+    set chosen [loop::trial $chosen $fitted]
+    dict with chosen {
+        set first_edge [loop::aligned_edge align_lock $code $preset $shift]
+    }
     set lock [lsearch -inline -index 1 [dict get $fitted details] [dict get $fitted search]]
     set period [expr {1.0 / $reference}]
     return [dict merge $chosen [dict create \
@@ -620,6 +659,7 @@ proc loop::review {} {
     set chosen [loop::prepare]
     dict with chosen {}
     set moved [expr {$preset + 0.010}]
+    set moved_edge [loop::aligned_edge align_moved $code $moved $shift]
 
     set behavioural [dict create \
         settle      [loop::behavioural settle $loaded_band $step $settle_length] \
@@ -630,8 +670,8 @@ proc loop::review {} {
     set runs [list \
         [loop::closed_run plain $code $preset $shift $first_edge $lead] \
         [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]] \
-        [loop::closed_run plain_moved $code $moved $shift $first_edge $lead] \
-        [loop::closed_run stepped_moved $code $moved $shift $first_edge [expr {$lead + $step}]] \
+        [loop::closed_run plain_moved $code $moved $shift $moved_edge $lead] \
+        [loop::closed_run stepped_moved $code $moved $shift $moved_edge [expr {$lead + $step}]] \
         [loop::closed_run stepped_back $code $preset $shift $first_edge [expr {$lead - $step}]]]
     dict for {name prepared} $behavioural {
         lappend runs [list $name {} [dict get $prepared folder] settle.sp settle.log]
