@@ -214,7 +214,7 @@ proc layout::compare {results} {
         }
         lassign $pair schematic extracted
         dict set figures $label [list $schematic $extracted $unit]
-        lappend lines [format "| %s | %s | %.4g | %.4g | %+.3g |" $label $unit $schematic $extracted \
+        lappend lines [format "| %s | %s | %s | %s | %+.4g |" $label $unit $schematic $extracted \
             [expr {$extracted - $schematic}]]
     }
     return [dict create lines $lines figures $figures]

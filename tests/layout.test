@@ -114,7 +114,7 @@ proc results {schematic extracted} {
 
 test layout-compare-1 {schematic and extracted figures side by side, with the change} -body {
     dict get [layout::compare [results schematic extracted]] lines
-} -result {{| Figure | Unit | Schematic | Extracted | Change |} |---|---|---|---|---| {| I/Q error, no mismatch | deg | -0.002 | 0.0978 | +0.0998 |} {| Duty cycle of I, no mismatch | % | 49.99 | 49.98 | -0.009 |} {| Duty cycle of Q, no mismatch | % | 50 | 49.97 | -0.026 |} {| Current from vdd_cml, LO chain | mA | 5.627 | 5.624 | -0.0036 |} {| Least tank swing in lock, tank_lock_v | V | 0.7096 | 0.677 | -0.0326 |}}
+} -result {{| Figure | Unit | Schematic | Extracted | Change |} |---|---|---|---|---| {| I/Q error, no mismatch | deg | -0.002 | 0.0978 | +0.0998 |} {| Duty cycle of I, no mismatch | % | 49.994 | 49.985 | -0.009 |} {| Duty cycle of Q, no mismatch | % | 49.996 | 49.97 | -0.026 |} {| Current from vdd_cml, LO chain | mA | 5.6273 | 5.6237 | -0.0036 |} {| Least tank swing in lock, tank_lock_v | V | 0.7096 | 0.677 | -0.0326 |}}
 
 test layout-compare-2 {runs in the other order swap the columns and the sign} -body {
     set figures [dict get [layout::compare [results extracted schematic]] figures]
