@@ -12,7 +12,7 @@ namespace eval layout {
     variable config      signoff/cutlo.toml
     variable folder      build/layout
     variable corner      tt
-    variable steps       {draw extblock picture signoff compare}
+    variable steps       {draw extblock extract picture signoff compare}
 
     # figures side by side: bench, kind (figure or row), name, label, unit
     variable compared {
@@ -308,6 +308,11 @@ proc layout::extblock {} {
     variable drawn
     variable gds
     layout::run extblock [list [layout::python] scripts/gds_extblock.py $drawn $gds]
+}
+
+# Magic's netlist of the new GDS and the merged one that the benches use
+proc layout::extract {} {
+    layout::run extract [list make --no-print-directory extracted]
 }
 
 proc layout::picture {} {

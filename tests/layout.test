@@ -208,4 +208,7 @@ test layout-python-1 {every case of test_layout_gds.py passes} -body {
     list $failed [regexp {\nOK\s*$} $output]
 } -result {0 1}
 
+foreach name {a b c d} {
+    file delete -force [file join [tcltest::temporaryDirectory] layout_test_$name]
+}
 cleanupTests
