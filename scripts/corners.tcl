@@ -146,6 +146,21 @@ proc corners::command {folder config bench corner extra} {
     return $command
 }
 
+# User plus system seconds from the file that /usr/bin/time -f "%U %S"
+# wrote, or an empty string when it cannot be read
+proc corners::cpu_seconds {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set stream [open $path r]
+    set last [lindex [split [string trim [read $stream]] "\n"] end]
+    close $stream
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $last -> user system]} {
+        return ""
+    }
+    return [expr {$user + $system}]
+}
+
 # Result of one ended run: a dict of the exit code, the CPU seconds (user
 # plus system) and the parsed output. A run whose output or timing cannot
 # be read counts as failed.
@@ -156,14 +171,9 @@ proc corners::finish {folder bench corner code text} {
     puts $log $text
     close $log
 
-    set cpu ""
-    if {[file readable $base.time]} {
-        set stream [open $base.time r]
-        set last [lindex [split [string trim [read $stream]] "\n"] end]
-        close $stream
-        if {[regexp {^([0-9.]+) ([0-9.]+)$} $last -> user system]} {
-            set cpu [format %.0f [expr {$user + $system}]]
-        }
+    set cpu [corners::cpu_seconds $base.time]
+    if {$cpu ne ""} {
+        set cpu [format %.0f $cpu]
     }
     if {$cpu eq "" && $code == 0} {
         set code 1

@@ -258,14 +258,9 @@ proc layout::run {name command} {
     set log [open $base.log w]
     puts $log $output
     close $log
-    set cpu ""
-    if {[file readable $base.time]} {
-        set stream [open $base.time r]
-        set last [lindex [split [string trim [read $stream]] "\n"] end]
-        close $stream
-        if {[regexp {^([0-9.]+) ([0-9.]+)$} $last -> user system]} {
-            set cpu [format %.1f [expr {$user + $system}]]
-        }
+    set cpu [corners::cpu_seconds $base.time]
+    if {$cpu ne ""} {
+        set cpu [format %.1f $cpu]
     }
     if {$cpu eq ""} {
         set code [expr {$code ? $code : 1}]
