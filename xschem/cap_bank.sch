@@ -212,7 +212,7 @@ C {lab_pin.sym} 1150 1280 0 1 {name=l142 lab=park5}
 C {sg13g2_pr/rppd.sym} 1250 1250 0 0 {name=R5b w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 1220 0 1 {name=l143 lab=bot5}
 C {lab_pin.sym} 1250 1280 0 1 {name=l144 lab=park5}
-C {sg13g2_pr/cap_cmim.sym} 1450 0 0 0 {name=CF model=cap_cmim w=19.6u l=19.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1450 0 0 0 {name=CF model=cap_cmim w=19.35u l=19.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 1 {name=l145 lab=tp}
 C {lab_pin.sym} 1450 30 0 1 {name=l146 lab=tn}
 C {sg13g2_pr/cap_cpara.sym} 1450 250 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
@@ -229,6 +229,7 @@ cap_bank.sch   Six-bit binary MIM capacitor bank
 T {bit k: unit caps and switch, m = 2^k} 150 -80 0 0 0.4 0.4 {}
 T {inverter and park divider} 600 -80 0 0 0.4 0.4 {}
 T {fixed tank capacitance} 1400 -80 0 0 0.4 0.4 {}
+T {19.35 um: 15 fF under the first cut, for the extracted divider's clock load; it puts each corner's top band where the loop keeps 0.6 MHz} 1400 -50 0 0 0.2 0.2 {}
 T {An off bit parks its plates at vdd/2 through the divider on bankb, so they swing about vdd/2} 150 -220 0 0 0.3 0.3 {}
 T {and the switch stays below 1.32 V. An on bit pulls them to vss for the full gate drive.} 150 -195 0 0 0.3 0.3 {}
 T {Junction areas: as, ad, ps and pd are left at 0, so the PDK model computes them from w and ng.} 150 -160 0 0 0.3 0.3 {}
