@@ -10,11 +10,13 @@ Design review findings
 
 The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
-cases R-1 to R-3, and a review of the first loop on transistors added DR-11
-to DR-19. The table below gives each fault with its failing case, its
-severity, the fix and the test or run that covers it. Every figure comes
-from the schematics unless it says model. A finding marked pending stands
-in signoff/pending with its figure.
+cases R-1 to R-3, a review of the first loop on transistors added DR-11
+to DR-19, and a review of the divider's layout added DR-20 to DR-22. The
+table below gives each fault with its failing case, its severity, the fix
+and the test or run that covers it. Figures up to DR-19 come from the
+schematics and those of DR-20 to DR-22 from the extracted divider, unless
+they say model. A finding marked pending stands in signoff/pending with its
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +282,51 @@ in signoff/pending with its figure.
        with tests of runs that start away from the preset).
      - Rows settle_start_slow_cold and settle_start_phase_slow_cold on the
        short bench loop_settle_start at the crossing (0.0 mV and 0.05 ps).
+   * - DR-20
+     - The divider cannot be drawn as a mirror image, because the mapping
+       of outputs from master to slave (in to qn, qn to ip, ip to qp, qp
+       to in) is a cycle of four. In each latch's channel between the
+       track and hold rows one I track lies beside one Q track. The first
+       drawing coupled qp to the I pair by 8 fF and qn by 1.5 fF.
+     - major
+     - A grounded Metal3 shield runs along that channel between the I and
+       Q tracks, and the tracks of a pair are 1.4 um apart. The master's
+       track-row bases take the other order from the slave's, so that
+       each output has the shield beside it once, and each twin pair
+       (ip and qp, in and qn) crosses between the latches on mirror-image
+       wires of equal length.
+     - Extraction (signoff, capacitance only): 0.3 to 0.7 fF between I and
+       Q, 19.9 to 20.9 fF from each output to ground. Row div2_iq_error on
+       the extracted divider: 0.082, 0.125 and 0.046 degree at tt, ss and
+       ff (-0.006, 0.047 and -0.031 on the schematic).
+   * - DR-21
+     - The extracted divider loads its clock inputs with 13 fF each and
+       6.6 fF between them, against the schematic's 5 fF estimates, and the
+       oscillator ran 13 to 25 MHz lower at tt. Every band's lock voltage
+       moved, and the model missed bandwidth_low at ss and ff (0.466 and
+       0.568 MHz), because the highest band inside the window then locked
+       near the window's top, where the varactors' gain is lowest.
+     - major
+     - The fixed tank capacitor CF is 15 fF smaller (19.35 um a side), which
+       puts the top band's lock voltage at 0.771, 0.719 and 0.825 V at tt,
+       ss and ff (doc/notes/tank_trim_extracted.md). Every bench that holds
+       the tank, the LO chain or the loop simulates the extracted divider
+       (Magic's netlist with each MOS's parallel fingers as one instance).
+     - Row bandwidth_low: 0.789, 0.640 and 0.741 MHz (model bench on the
+       extracted divider). The margin at ss is about 0.4 fF of tank
+       capacitance, a property of the present varactors' gain. Row
+       amplitude_lock_loop at ss: 0.607 V. Every corner in CI.
+   * - DR-22
+     - With the extracted divider the loop bench's trial run started one LO
+       period (637 ps) from the phase it was set to. The reference was
+       placed on a divider edge of the free run, whose vtune started
+       2.6 mV away, and the divider leaves its balanced start on a cycle
+       that such a change can move.
+     - major
+     - Each closed run's reference is placed on the first divider edge of
+       a run with the closed run's own netlist and start, the reference
+       held low and the detector reset, which is the same simulation up to
+       the detector's release (doc/notes/loop_divider_start.md).
+     - The loop bench checks every transistor run's first phase error
+       against its set start. It meets every row at tt and ss on the
+       extracted divider, and at every corner in CI.

@@ -106,7 +106,7 @@ array set pin {
 load div2_cml -silent
 array set placed {}
 
-# Place part with its origin at (x, y); flip "v" mirrors it top to bottom
+# Place part with its origin at (x, y), mirrored top to bottom when flip is v
 proc place {name part x y {flip ""}} {
     global cell placed
     box values $x $y $x $y
@@ -175,9 +175,9 @@ array set twin {
     m_track s_track  m_hold s_hold  m_tail s_tail
 }
 
-# Track of each master net in each channel; the slave's twin uses the same
+# Track of each master net in each channel. The slave's twin uses the same
 # track, but for the track-row bases, which take the other order so that
-# each of the four outputs lies beside the TB channel's shield once
+# each of the four outputs lies beside the TB channel's shield once.
 array set track_of {
     track,c,in t_a        track,c,ip t_b
     track,b,qp tb_a       track,b,qn tb_b
@@ -376,8 +376,9 @@ foreach {wire x} [list m_tail $drop_a  m_tail $drop_b  s_tail [expr {-$drop_a}] 
 # Clock inputs
 # ------------------------------------------------------------------------
 # The coupling capacitors and bias resistors of the two clock phases are
-# mirror images. Each phase drives one clock track in each latch; its two
-# Metal4 drops and its Metal5 feed are the mirror of the other phase's.
+# mirror images. Each phase drives one clock track in each latch. Its two
+# Metal4 drops and its Metal5 feed are the other phase's mirrored left to
+# right, with the feed one track lower.
 set feed(clkp) -41.6
 set feed(clkn) -42.8
 foreach {wire track x} {clkp ct_a -3.0  clkp ct_b 6.0  clkn ct_a 3.0  clkn ct_b -6.0} {
@@ -405,7 +406,7 @@ foreach {name wire} {RBP clkp RBN clkn} {
     path metal3 0.5 $px $py $px $vclk_y
 }
 
-# Clock bias: a diode drop from vdd_cml, filtered by CD
+# Clock bias, a diode drop from vdd_cml filtered by CD
 place CD cclock 0.0 -66.0
 path metal3 0.6 -10.0 $vclk_y 34.5 $vclk_y
 rect metal3 -0.5 -55.5 0.5 [expr {$vclk_y + 0.3}]

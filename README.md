@@ -1,6 +1,6 @@
 # Cutlo
 
-Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/. The control logic is SystemVerilog in rtl/, and the bring-up code is C in sw/.
+Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/. The quadrature divider is also drawn, in Magic from one Tcl script in layout/, and the benches simulate its extracted netlist. The control logic is SystemVerilog in rtl/, and the bring-up code is C in sw/.
 
 ## 1. Block diagram
 
@@ -36,7 +36,9 @@ The project needs these tools, which the machine image provides, and Debian's pa
 | gcc | the bring-up code |
 | tclsh with tcltest | measurement scripts, the model and their tests |
 | Python 3 with NumPy | the noise budget (model/budget.py), and Matplotlib for its plot |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models and symbols |
+| Magic 8.3 | draws the quadrature divider from layout/div2_cml.tcl |
+| KLayout's Python module (`$PYTHON_EXE`) | adds EXTBlock to the divider's GDS and draws its picture |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, symbols, device generators and the npn13G2 layout cell |
 
 ## 3. Set-up and commands
 
@@ -57,29 +59,30 @@ The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs a
 | `make quad` | the fixed-seed mismatch bench at the three corners |
 | `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset, `JOBS=N` runs N benches side by side) |
 | `make crossings` | the short benches and the loop bench at the four crossings of signoff/crossings.toml (slow-cold, fast-hot at low supply, and ff and ss devices against the other passives), written to doc/crossings.md |
+| `make layout` | draws the quadrature divider in Magic, adds EXTBlock over its rppd resistors, extracts it, draws doc/div2_cml_layout.png, runs `signoff run signoff/div2_cml.toml`, and runs the quad bench (no mismatch) and the loop bench at tt on the extracted divider and on its schematic; it prints their figures side by side with the CPU time of each step, and exits 1 when a run fails or a figure is missing (`JOBS=2` runs the two loop benches side by side, `FROM=signoff` starts at a later step) |
 | `make logic` | the logic's testbench and reset test |
 | `make signoff` | `signoff run` on both configurations in signoff/ |
 
-CI (.ci/run) builds everything from source, runs `make test` and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
+CI (.ci/run) builds everything from source (the netlists, the divider's GDS and its extracted netlist among them), runs `make test` and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
 
 ## 4. Results
 
-Every figure below comes from the schematics (xschem netlists with junction areas and wire estimates), or from the model where it says so, in one whole sign-off run: `bash .ci/run` on a fresh clone of commit 1ddd743 with an empty HOME (exit 0, SIGNOFF OPEN, every failing item on the pending list, 27.2 minutes on 8 cores), whose figures are equal to those of the run on commit 25dd53d. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 2d7db92 with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 25.1 minutes on 8 cores), unless it names another run. In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
-The table below gives the vco bench (64 bank codes at both ends of the control window, the quadrature divider as the tank's load, the bias cell feeding the oscillator) and the start-up bench (codes 0 and 63 from rest on the least tail code).
+The table below gives the vco bench (64 bank codes at both ends of the control window, the extracted quadrature divider as the tank's load, the bias cell feeding the oscillator) and the start-up bench (codes 0 and 63 from rest on the least tail code).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | at most 3.07 | 2.812 | 2.663 | 2.964 |
-| Highest oscillator frequency (GHz) | at least 3.22 | 3.437 | 3.277 | 3.594 |
-| Least overlap of adjacent codes (MHz) | at least 0 | 42.42 | 31.7 | 54.39 |
-| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.7292 | 0.6486 | 0.6356 |
-| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.5589 to 0.8525 | 0.4224 to 0.6856 | 0.5083 to 0.7856 |
-| Largest varactor terminal voltage, lock code and search (V) | at most 1.32 | 1.262, 1.291 | 1.144, 1.145 | 1.269, 1.309 |
-| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2937, 0.38 | 0.1875, 0.1915 | 0.2079, 0.3234 |
-| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.7308 | 0.593 | 0.6459 |
+| Lowest oscillator frequency (GHz) | at most 3.07 | 2.817 | 2.669 | 2.967 |
+| Highest oscillator frequency (GHz) | at least 3.22 | 3.443 | 3.287 | 3.597 |
+| Least overlap of adjacent codes (MHz) | at least 0 | 43.00 | 31.97 | 55.20 |
+| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.7378 | 0.6479 | 0.6473 |
+| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.566 to 0.8584 | 0.4268 to 0.6909 | 0.5175 to 0.7877 |
+| Largest varactor terminal voltage, lock code and search (V) | at most 1.32 | 1.267, 1.289 | 1.142, 1.144 | 1.277, 1.306 |
+| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.3038, 0.3862 | 0.1873, 0.1964 | 0.2217, 0.3268 |
+| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.7301 | 0.5962 | 0.6396 |
 
 The largest swing at tt (bank group 1, which carries tail code 19 so that the ss lock code keeps 0.6 V in the whole netlist) is over the plan's 0.8 V and stands on the pending list.
 
@@ -89,11 +92,11 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| I/Q error, 30 samples (deg) | within 2 | -0.95 to 0.80 | -1.11 to 1.02 | -0.81 to 0.63 |
-| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.59 to 50.42 | 49.41 to 50.63 | 49.73 to 50.27 |
-| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.73 to 50.30 | 49.58 to 50.44 | 49.82 to 50.20 |
-| I/Q error of the divider alone (deg) | within 0.5 | -0.0031 | 0.0471 | -0.0311 |
-| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 31.99997, 31.99999 | 31.99999, 31.99995 | 31.99997, 31.99999 |
+| I/Q error, 30 samples (deg) | within 2 | -0.76 to 0.94 | -0.84 to 1.11 | -0.69 to 0.80 |
+| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.52 to 50.49 | 49.31 to 50.77 | 49.68 to 50.32 |
+| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.61 to 50.34 | 49.43 to 50.50 | 49.73 to 50.23 |
+| I/Q error of the divider alone (deg) | within 0.5 | 0.0815 | 0.1254 | 0.0463 |
+| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 31.99999, 31.99995 | 31.99999, 31.99991 | 31.99999, 31.99999 |
 | Icp R1 (V) | 2.024 to 2.376 | 2.224 | 2.118 | 2.329 |
 | Up, down and up against down over the window (%) | within 2 | -0.3489, -1.045, -0.9621 | -0.4259, -1.15, 0.9476 | -0.3101, -0.9789, -1.107 |
 | Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.7 |
@@ -106,33 +109,33 @@ The model bench fits the behavioural loop to short block runs at each corner (os
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Bands (search's band) | | 22 to 28 (25) | 7 to 11 (9) | 40 to 47 (43) |
-| Least phase margin (deg) | at least 50 | 57.43 | 54.14 | 60.17 |
-| Least bandwidth (MHz) | at least 0.6 | 0.639 | 0.8186 | 0.6483 |
-| Greatest bandwidth (MHz) | at most 1.5 | 1.722 | 1.732 | 1.725 |
-| Reference spur at the LO (dBc) | at most -45 | -90.21 | -87.67 | -94.42 |
+| Bands (search's band) | | 23 to 28 (25) | 8 to 12 (10) | 40 to 47 (44) |
+| Least phase margin (deg) | at least 50 | 58.50 | 56.64 | 60.25 |
+| Least bandwidth (MHz) | at least 0.6 | 0.7892 | 0.6395 | 0.7409 |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.647 | 1.564 | 1.714 |
+| Reference spur at the LO (dBc) | at most -45 | -91.16 | -88.66 | -91.72 |
 | Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 19.05 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.495 | 0.491 | 0.9468 |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.494 | 0.477 | 0.688 |
 
-The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage is about 1.8 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
+The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage (166 to 173 MHz/V) is about 1.7 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The least bandwidth holds at ss by 6.6%, where the top band locks at 0.719 V, and it depends on where the band plan sits within one band step (doc/notes/tank_trim_extracted.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
 
 ### 4.4 Closed loop
 
-The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from it gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from it gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6274 | 0.5134 | 0.7115 |
-| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.007 | 0.0408 | 0.0033 |
-| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9997 | 31.9999 | 31.9999 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.10 | 11.06 | 10.22 |
-| Agreement, model against transistors (%) | at most 20 | 6.44 | 6.33 | 11.64 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 6.27, -0.039 | 1.19, -0.575 | 10.99, 0.188 |
-| Least tank swing in lock (V) | at least 0.6 | 0.7096 | 0.6058 | 0.622 |
-| Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.02 |
-| Start phase error in lock, balance_ps (ps, all transistors) | | -31.47 | -58.00 | -17.75 |
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6612 | 0.6196 | 0.8871 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0072 | 0.0813 | 0.0165 |
+| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9998 | 32.0000 | 31.9999 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.11 | 11.09 | 10.61 |
+| Agreement, model against transistors (%) | at most 20 | 1.18 | 9.22 | 13.86 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 5.94, -0.252 | 2.03, -0.365 | 5.29, -1.355 |
+| Least tank swing in lock (V) | at least 0.6 | 0.7131 | 0.6069 | 0.6334 |
+| Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.04 |
+| Start phase error in lock, balance_ps (ps, all transistors) | | -32.91 | -56.01 | -16.27 |
 
-The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.33 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
+The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.42 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 
 ### 4.5 Noise budget
 
@@ -160,9 +163,27 @@ The crossings are run outside CI by `make crossings`, which runs the short bench
 
 The bias, pump, dividers and quad rows are met at all four crossings, and every loop row at fast_hot_low and ss_bcs. Every miss has one cause: the tail reference (three beta-multiplier currents less two vmid/R currents) was balanced against the coil's Q at the signed-off corners, where the slow process is hot and the fast process cold, and over the crossings it spans 35 to 177 uA (doc/notes/crossing_runs.md). A fixed tail table cannot hold the swing at every crossing, so holding it there needs amplitude control. The loop's drift rows, missed at slow_cold on 7a4056c (-44.6 ps, 7.43 mV), are met there by the loop bench's start in lock (-1.11 ps, 0.56 mV, loop bench at the crossing on commit 033a240, schematic).
 
-### 4.7 Not met or not built
+### 4.7 Divider layout
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). Not built yet: the layout of the divider and its extraction, the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
+
+The table below gives the divider's own configuration (signoff/div2_cml.toml, SIGNOFF PASS, its planted clock-stub fault caught by LVS) and a `make layout JOBS=2` run on a fresh clone of commit 2d7db92 (21.8 minutes and 2,581 s of CPU), which runs the same chain at tt on the schematic and on the extracted divider. The schematic's figure for the divider alone comes from `signoff sim signoff/div2_cml.toml div2 --corner tt --schematic` on commit 129175a.
+
+| Figure | Row | Schematic | Extracted |
+|---|---|---|---|
+| DRC errors and LVS | none, match | | 0, match |
+| Area (um2) and wiring capacitance (fF) | | | 15,984 and 418 |
+| I/Q error of the divider alone at tt, ss, ff (deg) | within 0.5 | -0.006 at tt | 0.082, 0.125, 0.046 |
+| I/Q error in the LO chain, no mismatch, tt (deg) | | -0.003 | 0.089 |
+| Duty cycle of I and Q, no mismatch, tt (%) | | 49.996, 49.997 | 49.996, 49.973 |
+| Current from vdd_cml, LO chain, tt (mA) | | 5.628 | 5.624 |
+| Least tank swing in lock, loop bench at tt (V) | at least 0.6 | 0.708 | 0.713 |
+
+The extraction loads the divider's clock inputs with 13 fF each and 6.6 fF between them, against the schematic's 5 fF estimates, so the tank's fixed capacitor is 15 fF smaller than its first cut (DR-21). The schematic's column runs with that smaller capacitor too.
+
+### 4.8 Not met or not built
+
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). Not built yet: the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 ## 5. Control logic and bring-up
 
@@ -204,6 +225,7 @@ Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | vco, lo_chain and cutlo, and the tail code table |
+| layout/ | Magic drawing script of the quadrature divider |
 | benches/ | ngspice decks of the block benches |
 | rtl/ | control logic, and its tail table generated from spice/tail_codes.spice |
 | tb/ | the logic's testbench and reset test |

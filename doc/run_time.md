@@ -6,16 +6,17 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 
 | Bench | What runs | CPU time a corner | Plan's budget |
 |---|---|---|---|
-| vco | 128 points of 4.2 ns at a 7 ps step, the quadrature divider as load | 348 to 395 s | 300 s |
+| vco | 128 points of 4.2 ns at a 7 ps step, the extracted quadrature divider as load | 348 to 395 s on the schematic, 331 s alone at tt on the extracted divider with merged fingers (452 s unmerged) | 300 s |
 | vco_start | codes 0 and 63 from rest | 14 to 19 s | |
 | quad | one mismatch sample, 6 ns at a 5 ps step | about 6 to 10 s a sample, 30 samples | 10 s a sample |
 | pump | window ends, lock, phase sweep and hold settling | 61 to 89 s | 60 s |
 | dividers | one output period at 2.6 and 3.8 GHz | 42 to 53 s | 60 s |
 | bias | power-up of the bias cell | 4 s | 60 s |
-| div2 (signoff/div2_cml.toml) | the divider alone at 3142.4 MHz | 8 s | |
+| div2 (signoff/div2_cml.toml) | the extracted divider alone at 3142.4 MHz | 8 to 11 s | |
+| drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
-| model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 315 to 330 s in CI | 360 s |
-| loop | block fit, free run, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,291 to 1,378 s in make corners (three at a time), 1,330 to 1,445 s in CI; trial run 106 to 141 s | 1,200 s |
+| model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI | 360 s |
+| loop | block fit, free run, two 20 ns alignment runs, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,407 to 1,534 s in CI; trial run 106 to 141 s, each alignment run about 27 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
@@ -33,7 +34,9 @@ A third whole run, on a fresh clone of commit 1facc98 (the fit's sweep read thro
 
 A whole run on a fresh clone of commit 25dd53d, after the loop bench gained its three-cycle trial run and its start in lock, took 23.9 minutes (1,435 s) and 7,671 s of CPU (user 7,597 s and system 74 s), with exit 0 and SIGNOFF OPEN for both configurations. That clone had no copy of the lock beside it, so its lock check was not applicable.
 
-The last whole run, on a fresh clone of commit 1ddd743 beside the project (the set-up of the loop bench shared with its review runs, no change to any deck), took 27.2 minutes (1,634 s) and 9,063 s of CPU (user 8,979 s and system 84 s), with exit 0 and SIGNOFF OPEN for both configurations: lock passed, spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3. Its figures are equal to those of the run on 25dd53d, and README's figures come from both. The same decks took about a fifth more CPU time than in that run (loop_cpu_s 1,618 to 1,702 s against 1,330 to 1,445 s), with nothing else running on the machine, so the margin to the 10,000 s limit is about 9% on this machine's slower days.
+A whole run on a fresh clone of commit 1ddd743 beside the project (the set-up of the loop bench shared with its review runs, no change to any deck), took 27.2 minutes (1,634 s) and 9,063 s of CPU (user 8,979 s and system 84 s), with exit 0 and SIGNOFF OPEN for both configurations: lock passed, spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3. Its figures are equal to those of the run on 25dd53d, and README's figures come from both. The same decks took about a fifth more CPU time than in that run (loop_cpu_s 1,618 to 1,702 s against 1,330 to 1,445 s), with nothing else running on the machine, so the margin to the 10,000 s limit is about 9% on this machine's slower days.
+
+The last whole run, on a fresh clone of commit 2d7db92 beside the project, after the divider was drawn and the benches took its extracted netlist, took 25.1 minutes (1,509 s) and 8,419 s of CPU (user 8,334 s and system 85 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml (lock, drc, lvs, pex, its row at three corners and its planted fault) and SIGNOFF OPEN for signoff/cutlo.toml, spec 49 of 56 items with every failing item on the pending list, faults 3 of 3. The extracted divider's MOS fingers are merged into one instance each, which keeps the benches at about their schematic cost, and the loop bench's two alignment runs add about 55 s a corner. README's figures come from this run. The commit after it changes only comments in layout/div2_cml.tcl, README.md, doc/design_review.rst, doc/run_time.md and signoff/pending's reasons.
 
 ## 3. Runs outside CI
 
@@ -47,4 +50,5 @@ The make targets that run at one corner or at every corner were run once each on
 | `make quad` (30 samples at three corners, one run at a time) | 10.2 minutes | 612 s | rows met, stretch row missed at ss (-1.11 degree, schematic) |
 | `make corners JOBS=3` | 64 minutes | 7,861 s | doc/corners.md; scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt) and bandwidth_high (model) |
 | `make crossings JOBS=3 LOOP_JOBS=1` | 27.1 minutes | 4,752 s | doc/crossings.md; exits 1 on the crossing misses of the README's section 4.6 |
+| `make layout JOBS=2` (fresh clone of commit 2d7db92) | 21.8 minutes | 2,581 s (`time`, its own table 2,565 s) | exit 0; SIGNOFF PASS for the divider, the quad and loop benches at tt on the schematic and the extracted divider side by side (README section 4.7) |
 
