@@ -212,7 +212,7 @@ proc loop::free_run {code tune} {
     set body [join [list \
         [loop::top $code 0 0] \
         "vref ref_in 0 0" \
-        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$tune" \
+        [loop::start_ic $tune 0] \
         [fit::control $name "tran 1p 20n 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(div_out) v(xcutlo.vtune)"]] \n]
     return [list $name $body]
 }
@@ -255,6 +255,8 @@ proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
     return [list $name $body]
 }
 
+# Initial condition of a whole-netlist run: the tank kicked, vtune and the
+# pump output shift below the preset, the filter's C1 at the preset
 proc loop::start_ic {preset shift} {
     set tune [expr {$preset - $shift}]
     return ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$preset"
@@ -609,7 +611,7 @@ proc loop::start {} {
         [loop::top $code 0 "pwl(0 0 [expr {$first - 0.5e-9}] 0 [expr {$first - 0.45e-9}] {vdd})"] \
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
-        ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$preset v(xcutlo.cp_out)=$preset v(xcutlo.xlf.zero)=$preset" \
+        [loop::start_ic $preset 0] \
         [fit::control start "tran 1p [expr {$first + 1e-9}] 0 $max_step" "v(xcutlo.vtune) v(ref_in)"]] \n]
     fit::batch [list [list start $body]]
     set columns [fit::data start]
