@@ -67,7 +67,7 @@ CI (.ci/run) builds everything from source (the netlists, the divider's GDS and 
 
 ## 4. Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 2d7db92 with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 25.1 minutes on 8 cores), unless it names another run. In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 2d7db92 with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 25.1 minutes on 8 cores), unless it names another run. A second whole run on commit a04e82f gave the same verdicts and equal figures in 22.5 minutes. In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
