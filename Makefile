@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic loop model budget bringup quad corners crossings swap layout signoff clean
+.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic loop model budget bringup quad corners crossings swap layout signoff record datasheet datasheet_plots clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -195,3 +195,43 @@ layout: netlist osdi sw cosim
 signoff: all
 	signoff run signoff/cutlo.toml
 	signoff run signoff/div2_cml.toml
+
+# ------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------
+# record copies the figures and verdicts of a sign-off run's report.json
+# into doc/datasheet/results.tsv; RUN describes that run in words
+REPORTS ?= build/signoff/cutlo/report.json build/signoff/div2_cml/report.json
+RUN     ?=
+
+record:
+	@test -n "$(RUN)" || { echo "record: RUN must describe the sign-off run"; exit 1; }
+	tclsh scripts/datasheet.tcl record doc/datasheet/results.tsv "$(RUN)" $(REPORTS)
+
+# The datasheet is built from the sources, the record and the committed
+# plots, and runs no simulation. pdfpic asks pdfinfo for each picture's
+# size, so groff runs unsafe (-U). The PDF's date is the record's.
+DATASHEET  := build/datasheet
+PICTURES   := tuning_curves lock_transient phase_noise div2_cml_layout
+
+datasheet:
+	@mkdir -p $(DATASHEET)
+	tclsh scripts/datasheet.tcl pages $(DATASHEET) doc/datasheet/results.tsv
+	for picture in $(PICTURES); do \
+	    img2pdf --nodate doc/$$picture.png -o $(DATASHEET)/$$picture.pdf || exit 1; \
+	done
+	SOURCE_DATE_EPOCH=$$(cat $(DATASHEET)/epoch) groff -U -s -ms -t -p -Tpdf -dpaper=a4 -P-pa4 \
+	    doc/datasheet/cutlo_datasheet.ms >$(DATASHEET)/cutlo_datasheet.pdf 2>$(DATASHEET)/groff.log \
+	    || { cat $(DATASHEET)/groff.log; exit 1; }
+	@! grep . $(DATASHEET)/groff.log || { echo "groff reported the lines above"; exit 1; }
+	pdfinfo $(DATASHEET)/cutlo_datasheet.pdf | grep '^Pages:'
+	cp $(DATASHEET)/cutlo_datasheet.pdf doc/cutlo_datasheet.pdf
+
+# Redraws the datasheet's plots from their committed tables. The tables
+# come from runs: tuning_CORNER.tsv from the vco bench's run folder
+# (tclsh scripts/datasheet.tcl tuning FOLDER CORNER RUN OUTPUT) and
+# lock_tt.tsv from the cold start of make bringup (tclsh
+# scripts/datasheet.tcl trace WAVE PARAMS RUN OUTPUT).
+datasheet_plots:
+	/usr/bin/python3 model/plot_datasheet.py tuning $(wildcard doc/datasheet/tuning_tt.tsv doc/datasheet/tuning_ss.tsv doc/datasheet/tuning_ff.tsv)
+	/usr/bin/python3 model/plot_datasheet.py lock doc/datasheet/lock_tt.tsv
