@@ -604,9 +604,17 @@ proc datasheet::pages {folder record_path {pending_path {}}} {
         dict lappend by_row [dict get $line config]/[dict get $line row] $line
     }
 
-    # rows of both configurations, grouped
+    # rows of every configuration in the record and of the two analog
+    # ones, grouped
+    set configs {cutlo div2_cml}
+    foreach line [dict get $record lines] {
+        set config [dict get $line config]
+        if {$config ni $configs} {
+            lappend configs $config
+        }
+    }
     set grouped [dict create]
-    foreach config {cutlo div2_cml} {
+    foreach config $configs {
         foreach row [datasheet::rows signoff/$config.toml] {
             dict set row config $config
             set name [dict get $row name]
