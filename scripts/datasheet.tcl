@@ -740,21 +740,24 @@ proc datasheet::has_corners {lines} {
 # Plots and tables placed after a group's rows
 proc datasheet::group_extra {group folder by_row} {
     variable root
+    variable corners
     set text ""
     switch -- $group {
         oscillator {
             set runs {}
-            foreach path [lsort [glob -nocomplain [file join $root doc datasheet tuning_*.tsv]]] {
-                regexp {tuning_(\w+)\.tsv$} $path -> corner
-                lappend runs "$corner from [datasheet::troff [datasheet::run_of $path]]"
+            foreach corner $corners {
+                set path [file join $root doc datasheet tuning_$corner.tsv]
+                if {[file exists $path]} {
+                    lappend runs "$corner from [datasheet::troff [datasheet::run_of $path]]"
+                }
             }
             if {$runs eq ""} {
-                error "datasheet: no doc/datasheet/tuning_*.tsv"
+                error "datasheet: no doc/datasheet/tuning_CORNER.tsv"
             }
             append text ".PP\nThe tuning curves of every bank code are shown below. "
             append text "The vco bench measures each code at the two ends of the control window only, so each line joins those two points.\n"
             append text ".PDFPIC $folder/tuning_curves.pdf 6.2i\n"
-            append text ".CAPTION Oscillator frequency against vtune for every bank code, schematic with the extracted divider ([join $runs {; }])\n"
+            append text ".CAPTION Oscillator frequency against vtune for every bank code, schematic with the extracted divider ([join $runs {, }])\n"
         }
         loop {
             set path [file join $root doc datasheet lock_tt.tsv]
