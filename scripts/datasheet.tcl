@@ -277,11 +277,12 @@ proc datasheet::record {output run reports {command {}}} {
 
 # Reads a record back: a dict with header (name to text) and lines (dicts
 # of the columns)
-proc datasheet::read_record {path} {
-    variable columns
+# Tab-separated table: the "# key text" lines of its header, its column
+# names and one dict per line, each with its line number
+proc datasheet::tsv {path} {
     set header [dict create]
-    set lines {}
     set names {}
+    set entries {}
     set number 0
     foreach line [split [datasheet::slurp $path] "\n"] {
         incr number
@@ -296,9 +297,6 @@ proc datasheet::read_record {path} {
         }
         set fields [split $line \t]
         if {$names eq ""} {
-            if {$fields ne $columns} {
-                error "datasheet: $path line $number is not the header of a record"
-            }
             set names $fields
             continue
         }
@@ -309,15 +307,30 @@ proc datasheet::read_record {path} {
         foreach name $names field $fields {
             dict set entry $name $field
         }
+        lappend entries [list $number $entry]
+    }
+    return [dict create header $header names $names entries $entries]
+}
+
+proc datasheet::read_record {path} {
+    variable columns
+    set table [datasheet::tsv $path]
+    if {[dict get $table names] eq ""} {
+        error "datasheet: $path holds no record"
+    }
+    if {[dict get $table names] ne $columns} {
+        error "datasheet: $path does not begin with the header of a record"
+    }
+    set lines {}
+    foreach item [dict get $table entries] {
+        lassign $item number entry
         set value [dict get $entry value]
         if {$value ne "" && ![string is double -strict $value]} {
             error "datasheet: $path line $number holds the figure '$value'"
         }
         lappend lines $entry
     }
-    if {$names eq ""} {
-        error "datasheet: $path holds no record"
-    }
+    set header [dict get $table header]
     foreach key {run commit recorded} {
         if {![dict exists $header $key]} {
             error "datasheet: $path does not name its $key"
@@ -443,23 +456,8 @@ proc datasheet::cell {text} {
 
 proc datasheet::table_rows {path} {
     set result [dict create]
-    set names {}
-    foreach line [split [datasheet::slurp $path] "\n"] {
-        if {[string match "#*" $line] || $line eq ""} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$names eq ""} {
-            set names $fields
-            continue
-        }
-        if {[llength $fields] != [llength $names]} {
-            error "datasheet: $path has a line of [llength $fields] fields: '$line'"
-        }
-        set entry [dict create]
-        foreach name $names field $fields {
-            dict set entry $name $field
-        }
+    foreach item [dict get [datasheet::tsv $path] entries] {
+        set entry [lindex $item 1]
         dict set result [dict get $entry row] $entry
     }
     return $result
