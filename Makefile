@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic loop model budget bringup quad corners crossings swap layout signoff clean
+.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup quad corners crossings swap layout signoff clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -81,6 +81,11 @@ tail_table:
 
 logic:
 	tclsh scripts/logic.tcl
+
+# The stock OpenROAD flow of $(FLOW_HOME) on the logic, in build/flow, and
+# its figures; the sign-off runs it as the bench flow
+flow:
+	tclsh flow/flow.tcl
 
 # ------------------------------------------------------------------------
 # Bring-up code and its co-simulation model
