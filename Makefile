@@ -82,8 +82,8 @@ tail_table:
 logic:
 	tclsh scripts/logic.tcl
 
-# The stock OpenROAD flow of $(FLOW_HOME) on the logic, in build/flow, and
-# its figures; the sign-off runs it as the bench flow
+# The stock OpenROAD flow of $(FLOW_HOME) on the logic in build/flow, with
+# its figures. The sign-off runs it as the bench flow.
 flow:
 	tclsh flow/flow.tcl
 

@@ -12,9 +12,9 @@ set io_delay     [expr {0.2 * $logic_period}]
 # ------------------------------------------------------------------------
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# The logic clock is the toggle flip-flop's output. The tree builder takes
-# this pin as the root of a tree of its own; it skips the net when a port
-# buffer shares it, so the flow buffers inputs only.
+# The logic clock is the toggle flip-flop's output, and the tree builder
+# takes this pin as the root of a tree of its own. It skips the net when a
+# port buffer shares it, so the flow buffers inputs only.
 create_generated_clock -name clk_logic -source [get_ports ref_clk] -divide_by 2 \
     [get_pins {clk_logic$*/Q}]
 
@@ -44,14 +44,14 @@ set_load 0.010 [all_outputs]
 set_input_delay -max $io_delay -clock clk_logic $bus_inputs
 set_input_delay -min 0.0       -clock clk_logic $bus_inputs
 
-# Every output leaves a clk_logic register; the enables, codes and flags
-# go to analog blocks and rdata to the bus master
+# Every output comes from clk_logic registers. The enables, codes and
+# flags go to analog blocks and rdata to the bus master.
 set_output_delay -max $io_delay -clock clk_logic $outputs
 set_output_delay -min 0.0       -clock clk_logic $outputs
 
 # clk_logic is the clock itself and gets no delay. rst_n is asynchronous
 # and reaches only the reset synchronizers (cutlo_reset_sync), which
-# release on their own clock; its bound follows below.
+# release on their own clock. Its bound is set with the crossings.
 set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
 
 # ------------------------------------------------------------------------
@@ -61,8 +61,8 @@ set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
 # a changing bit within one sample of the receiving clock. Hold across
 # clocks of no fixed phase means nothing, so it is cut on the same paths.
 
-# Reset release into the first and second stage of every reset
-# synchronizer; the second stage samples a held 0 while the first settles
+# Reset release into both stages of every reset synchronizer. The second
+# stage samples a held 0 while the first one settles.
 set_max_delay -ignore_clock_latency $div_period -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

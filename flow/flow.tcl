@@ -10,8 +10,8 @@ namespace eval flow {
     variable corners  {slow fast}
     variable cores    2
 
-    # Data inputs toggle 0.01 times a nanosecond (10 MHz of transitions,
-    # a fifth of the logic clock's rate); clocks run at their own rates
+    # Data inputs toggle 0.01 times a nanosecond, 10 million transitions a
+    # second. Clocks run at their own rates.
     variable input_density 0.01
 }
 
@@ -64,7 +64,7 @@ proc flow::path_slacks {text} {
                         hold  [tcl::mathfunc::min {*}[dict get $slacks min]]]
 }
 
-# Worse of every corner; reports is a dict of corner and report text
+# Worst over the corners of a dict of corner and report text
 proc flow::worst_slacks {reports} {
     if {[dict size $reports] == 0} {
         error "flow: no corner reports"

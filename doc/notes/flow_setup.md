@@ -22,7 +22,7 @@ The constraints define three clocks.
 |---|---|---|---|
 | ref_clk | port ref_clk | 10.183 (98.2 MHz) | reference, the logic clock's toggle flip-flop and its reset synchronizer, the lock window's falling-edge retiming |
 | clk_logic | generated, ref_clk divided by 2, on the toggle flip-flop's Q pin | 20.366 (49.1 MHz) | register bus, sequencer, search, lock detector |
-| div_clk | port div_clk | 8.421 (118.75 MHz) | edge counters; 3.8 GHz over 32, the highest the search can reach |
+| div_clk | port div_clk | 8.421 (118.75 MHz) | edge counters, at 3.8 GHz over 32, the highest the search can reach |
 
 Uncertainty is 0.2 ns for setup and 0.05 ns for hold on every clock. clk_logic is defined on the flip-flop's own output, and the tree builder of this installation builds its tree there (104 sinks) without a fault. Its output port carries the clock itself and has no output delay, which leaves it the one unconstrained endpoint.
 
@@ -51,14 +51,14 @@ CORNERS = slow fast, with sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast
 
 The power figure rests on these switching activities, which the bench also prints:
 
-- the data inputs (addr, wdata, we, rst_n) 10 million transitions a second (`set_power_activity -input -density 0.01`, in transitions a nanosecond), a fifth of the logic clock's rate, which is far more than a register bus written at bring-up sees;
-- ref_clk at 98.2 MHz, div_clk at 118.75 MHz (the top of the search, 21% above its rate in lock) and clk_logic at 49.1 MHz, from the clock definitions;
-- every other net propagated by OpenSTA from those;
-- the outputs of tie cells held static.
+- the data inputs (addr, wdata, we, rst_n) at 10 million transitions a second (`set_power_activity -input -density 0.01`, in transitions a nanosecond), a fifth of the logic clock's frequency and far more than a register bus written at bring-up sees
+- ref_clk at 98.2 MHz, div_clk at 118.75 MHz (the top of the search, 21% above its rate in lock) and clk_logic at 49.1 MHz, from the clock definitions
+- every other net as OpenSTA propagates it from those
+- the outputs of tie cells held static
 
 ## 7. Results
 
-The table below gives the figures of one run of `signoff sim signoff/cutlo.toml flow` on a clean copy of commit b70ba59 (extracted parasitics of the routed logic from OpenRCX with the platform's rules; 4.0 minutes, 360 s of CPU). A second run of `tclsh flow/flow.tcl` on the same configuration gave the same figures.
+The table below gives the figures of one run of `signoff sim signoff/cutlo.toml flow` on commit d5d91c9 with a clean working tree, which took 4.1 minutes and 361 s of CPU (user plus system). Its parasitics were extracted from the routed logic by OpenRCX with the platform's rules. Two earlier runs of the same flow configuration gave the same figures.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
