@@ -58,7 +58,7 @@ The power figure rests on these switching activities, which the bench also print
 
 ## 7. Results
 
-The table below gives the figures of one run of `signoff sim signoff/cutlo.toml flow` on commit d5d91c9 with a clean working tree, which took 4.1 minutes and 361 s of CPU (user plus system). Its parasitics were extracted from the routed logic by OpenRCX with the platform's rules. Two earlier runs of the same flow configuration gave the same figures.
+The table below gives the figures of one run of `signoff sim signoff/cutlo.toml flow` on commit b4187e0 with a clean working tree, which took 4.1 minutes and 365 s of CPU (user plus system). Its parasitics were extracted from the routed logic by OpenRCX with the platform's rules. Three earlier runs of the same flow configuration, one of them on commit d5d91c9 (361 s), gave the same figures.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
