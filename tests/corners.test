@@ -21,6 +21,25 @@ test corners-benches-2 {missing configuration} -body {
 } -returnCodes error -match glob -result {*no configuration*}
 
 # ------------------------------------------------------------------------
+# Extracted cells
+# ------------------------------------------------------------------------
+test corners-extracted-1 {only cells that name an extracted netlist, in either key order} -body {
+    corners::extracted [file join $cases corners_cells.toml]
+} -result {three two}
+
+test corners-extracted-2 {an included file's cells count once} -body {
+    corners::extracted [file join $cases corners_cells_include.toml]
+} -result {four three two}
+
+test corners-extracted-3 {missing configuration} -body {
+    corners::extracted [file join $cases corners_no_such.toml]
+} -returnCodes error -match glob -result {*no configuration*}
+
+test corners-extracted-4 {an extracted netlist with no cell name fails} -body {
+    corners::extracted [file join $cases corners_cell_unnamed.toml]
+} -returnCodes error -match glob -result {*has no name*}
+
+# ------------------------------------------------------------------------
 # Output of signoff sim
 # ------------------------------------------------------------------------
 set printed {quad tt mismatch: iq_error_deg=-0.5872..0.4154(sigma 0.288), duty_i_pct=49.714..50.288(sigma 0.123)
@@ -249,5 +268,23 @@ test corners-write-2 {the crossings table names its corners and its generator} -
          [string match "*| bias_start | bias | 1 flag, met |*" $text] \
          [string match "*4 s of CPU in all*" $text]
 } -result {1 1 1 1}
+
+test corners-write-3 {the table names the cells run on their extracted netlists} -body {
+    set results [dict create quad [dict create tt [dict create code 0 cpu 9 \
+        rows {{name iq_error status met value {0.5 deg}}} figures {swing 850}]]]
+    set texts {}
+    foreach extracted {{} div2_cml {div2_cml lo_buffer}} {
+        set path [file join [temporaryDirectory] corners_extracted.md]
+        corners::write $path $results {tt} abc1234 {} $extracted
+        set stream [open $path r]
+        lappend texts [read $stream]
+        close $stream
+        file delete $path
+    }
+    lassign $texts none one two
+    list [string match "*commit abc1234, on the schematics. A bench*" $none] \
+         [string match "*on the schematics, and on the extracted netlist of div2_cml in every bench that holds it.*" $one] \
+         [string match "*extracted netlists of div2_cml, lo_buffer in every bench that holds them.*" $two]
+} -result {1 1 1}
 
 cleanupTests

@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------
+# corners_cell_unnamed.toml   An extracted netlist with no cell name
+# ------------------------------------------------------------------------
+[[cell]]
+extracted = "build/extracted/lost.spice"
