@@ -167,8 +167,9 @@ swap: all
 # ------------------------------------------------------------------------
 # Runs at every corner
 # ------------------------------------------------------------------------
-# Fixed-seed mismatch samples of the quad bench at the three corners
-quad: netlist
+# Fixed-seed mismatch samples of the quad bench at the three corners, on
+# the extracted divider that signoff/cutlo.toml names
+quad: netlist extracted
 	signoff sim signoff/cutlo.toml quad --corner tt,ss,ff -j 1 --out build/quad
 
 # Every bench at every corner, written to doc/corners.md; BENCHES names a subset,
