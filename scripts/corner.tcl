@@ -87,6 +87,51 @@ proc corner::spiceinit {folder} {
 }
 
 # ------------------------------------------------------------------------
+# Extracted netlists
+# ------------------------------------------------------------------------
+# Cells whose [[cell]] names an extracted netlist, in a configuration and
+# the files it includes, each with that netlist's path under root.
+# signoff sim simulates that netlist in place of the schematic.
+proc corner::extracted {root path} {
+    if {![file readable $path]} {
+        error "corner::extracted: no configuration $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+
+    set found [dict create]
+    if {[regexp -line {^\s*include\s*=\s*(.*)$} $text -> value]} {
+        foreach included [regexp -all -inline {"[^"]+"} $value] {
+            set found [dict merge $found \
+                [corner::extracted $root [file join $root [string trim $included \"]]]]
+        }
+    }
+    set in_cell 0
+    set name ""
+    set netlist ""
+    foreach line [concat [split $text "\n"] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in_cell && $netlist ne ""} {
+                if {$name eq ""} {
+                    error "corner::extracted: a cell in $path has no name"
+                }
+                dict set found $name [file join $root [string map [list "{cell}" $name] $netlist]]
+            }
+            set in_cell [expr {$line eq {[[cell]]}}]
+            set name ""
+            set netlist ""
+        } elseif {$in_cell && [regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+            set name $value
+        } elseif {$in_cell && [regexp {^extracted\s*=\s*"([^"]+)"} $line -> value]} {
+            set netlist $value
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------
 # A fresh folder with the start-up file, the corner's header and every
@@ -109,9 +154,20 @@ proc corner::prepare {root name folder} {
     puts -nonewline $stream [corner::header $entry]
     close $stream
 
+    # A cell with an extracted netlist in signoff/cutlo.toml takes it in
+    # place of its schematic, as in the sign-off's benches
+    set extracted [corner::extracted $root [file join $root signoff cutlo.toml]]
     set netlist [file join $folder cells.spice]
     set stream [open $netlist w]
     foreach path [lsort [glob [file join $root build netlist *.spice]]] {
+        set cell [file rootname [file tail $path]]
+        if {[dict exists $extracted $cell]} {
+            set path [dict get $extracted $cell]
+            if {![file readable $path]} {
+                close $stream
+                error "corner::prepare: no extracted netlist $path of $cell (make extracted)"
+            }
+        }
         set input [open $path r]
         puts $stream [read $input]
         close $input

@@ -86,45 +86,10 @@ proc corners::all_benches {path} {
 }
 
 # Cells whose [[cell]] names an extracted netlist, in a configuration and
-# the files it includes. signoff sim simulates that netlist in place of
-# the schematic.
+# the files it includes
 proc corners::extracted {path} {
     variable root
-    if {![file readable $path]} {
-        error "corners: no configuration $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-
-    set found {}
-    if {[regexp -line {^\s*include\s*=\s*(.*)$} $text -> value]} {
-        foreach included [regexp -all -inline {"[^"]+"} $value] {
-            lappend found {*}[corners::extracted [file join $root [string trim $included \"]]]
-        }
-    }
-    set in_cell 0
-    set name ""
-    set has_netlist 0
-    foreach line [concat [split $text "\n"] {{[end]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$in_cell && $has_netlist} {
-                if {$name eq ""} {
-                    error "corners: a cell in $path has no name"
-                }
-                lappend found $name
-            }
-            set in_cell [expr {$line eq {[[cell]]}}]
-            set name ""
-            set has_netlist 0
-        } elseif {$in_cell && [regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
-            set name $value
-        } elseif {$in_cell && [regexp {^extracted\s*=} $line]} {
-            set has_netlist 1
-        }
-    }
-    return [lsort -unique $found]
+    return [lsort [dict keys [corner::extracted $root $path]]]
 }
 
 # ------------------------------------------------------------------------
