@@ -762,7 +762,7 @@ proc datasheet::group_extra {group folder by_row} {
             append text ".PP\nThe cold start of the behavioural loop at tt, with the logic and the C driver in the loop, is shown below. "
             append text "The control voltage is held at vmid through the bank search, and the phase error is the divider's edge less the reference's at each reference edge.\n"
             append text ".PDFPIC $folder/lock_transient.pdf 5.6i\n"
-            append text ".CAPTION Lock transient from power-up at tt, model fitted to the schematic blocks ([datasheet::troff [datasheet::run_of $path]])\n"
+            append text ".CAPTION Lock transient from power-up at tt, model fitted to the schematic blocks with the extracted divider ([datasheet::troff [datasheet::run_of $path]])\n"
         }
         divider {
             set area {}
