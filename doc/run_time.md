@@ -43,15 +43,15 @@ The last whole run, on a fresh clone of commit a04e82f beside the project (the l
 
 ## 3. Runs outside CI
 
-The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other sessions shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). The other rows come from the earlier runs on the commits they name (fresh clones of commit 93b36c0, make layout on one of 2d7db92 and make crossings on one of 7a4056c). The table below gives each target's wall and CPU time (user plus system, from `time`).
+The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. The table below gives each target's wall and CPU time (user plus system, from `time`).
 
 | Command | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
 | `make corners JOBS=3` | e55f3a6 | 112 minutes | 13,576 s (its own table 13,545 s) | doc/corners.md. scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt, 0.8584 V) and bandwidth_high (model at tt, ss and ff, 1.647, 1.564 and 1.714 MHz). The quad bench's stretch row is missed at ss (1.106 degree, 3 sigma of 30 samples, limit 1), which is not a sign-off row. Figures on the extracted divider, and equal to those of README section 4 |
 | `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors with the extracted divider: ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
-| `make model CORNER=ss` | 93b36c0 | 3.5 minutes | 260 s | lock 17.75 us, jitter estimate 0.49 ps (model) |
-| `make bringup CORNER=tt` (with the model's fit at tt) | 93b36c0 | 4.2 minutes | 307 s | driver CUTLO_OK, locked, 19.05 us (model) |
-| `make budget CORNER=tt` | 93b36c0 | 1.0 minute | 58 s | jitter estimate 0.50 ps (model) |
-| `make quad` (30 samples at three corners, one run at a time) | 93b36c0 | 10.2 minutes | 612 s | rows met, stretch row missed at ss (-1.11 degree, schematic) |
+| `make model CORNER=ss` | b2d6710 | 8.8 minutes | 467 s | exit 0; bands 8 to 12 (search's band 10), phase margin 56.64 deg, bandwidth 0.6395 to 1.5635 MHz, spur -88.66 dBc, lock 17.75 us, jitter estimate 0.477 ps (model fitted to the schematic blocks with the extracted divider) |
+| `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
+| `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
+| `make quad` (30 samples at three corners, one run at a time) | e6255dc | 22.5 minutes | 1,015 s, the divider's layout and extraction included | exit 0; I/Q error -0.84 to 1.11 deg, duty of I 49.31 to 50.77%, of Q 49.43 to 50.50% (3 sigma, extracted divider); the stretch row is missed at ss (1.106 deg) |
 | `make crossings JOBS=3 LOOP_JOBS=1` | 7a4056c | 27.1 minutes | 4,752 s | doc/crossings.md; exits 1 on the crossing misses of the README's section 4.6 (schematic) |
-| `make layout JOBS=2` | 2d7db92 | 21.8 minutes | 2,581 s (`time`, its own table 2,565 s) | exit 0; SIGNOFF PASS for the divider, the quad and loop benches at tt on the schematic and the extracted divider side by side (README section 4.7) |
+| `make layout JOBS=2` | b2d6710 | 34.7 minutes | 3,824 s (`time`, its own table 3,804 s) | exit 0; SIGNOFF PASS for the divider, and the quad and loop benches at tt on the schematic and the extracted divider side by side, with the same figures as README section 4.7 |
