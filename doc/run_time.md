@@ -48,7 +48,7 @@ The make targets that run at one corner or at every corner are run on fresh clon
 | Command | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
 | `make corners JOBS=3` | e55f3a6 | 112 minutes | 13,576 s (its own table 13,545 s) | doc/corners.md. scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt, 0.8584 V) and bandwidth_high (model at tt, ss and ff, 1.647, 1.564 and 1.714 MHz). The quad bench's stretch row is missed at ss (1.106 degree, 3 sigma of 30 samples, limit 1), which is not a sign-off row. Figures on the extracted divider, and equal to those of README section 4 |
-| `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors with the extracted divider: ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
+| `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors, every block on its schematic (make loop took the divider's schematic before commit b2d6710): ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
 | `make model CORNER=ss` | b2d6710 | 8.8 minutes | 467 s | exit 0; bands 8 to 12 (search's band 10), phase margin 56.64 deg, bandwidth 0.6395 to 1.5635 MHz, spur -88.66 dBc, lock 17.75 us, jitter estimate 0.477 ps (model fitted to the schematic blocks with the extracted divider) |
 | `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
 | `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
