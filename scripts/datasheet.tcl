@@ -488,7 +488,7 @@ proc datasheet::limit_text {min max} {
 
 proc datasheet::verdict_text {status} {
     set pending [regsub {/pending$} $status {} status]
-    set words [dict create pass met fail {not met} n/a {not applicable} stretch {stretch goal, gates nothing}]
+    set words [dict create pass met fail {not met} n/a {not applicable} stretch {stretch goal}]
     set text $status
     if {[dict exists $words $status]} {
         set text [dict get $words $status]
@@ -558,6 +558,14 @@ proc datasheet::number {value} {
 # The figures of a row at one corner, from the record's lines of that
 # row. Two figures of one place (the ends of a mismatch spread) are given
 # as a range.
+proc datasheet::short {value} {
+    set value [string map {\\- -} $value]
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.4g $value]
+}
+
 proc datasheet::corner_value {lines corner} {
     set places [dict create]
     foreach line $lines {
@@ -566,8 +574,12 @@ proc datasheet::corner_value {lines corner} {
             dict lappend places $where [datasheet::troff [datasheet::number [dict get $line value]]]
         }
     }
+    # A spread of mismatch samples keeps four digits a figure, to fit the page
     set cells {}
     dict for {where values} $places {
+        if {[llength $values] > 1} {
+            set values [lmap value $values {datasheet::troff [datasheet::short $value]}]
+        }
         lappend cells [join $values " to "]
     }
     return [join $cells ", "]
@@ -673,7 +685,7 @@ proc datasheet::characteristics_intro {header} {
     append text "The basis names the netlist behind each figure: model (the behavioural loop fitted to the blocks), schematic (xschem netlists with junction areas and wire estimates), "
     append text "sch., ext. div. (the schematic with the quadrature divider's extracted layout), extracted (the extracted layout alone), "
     append text "mixed (the behavioural oscillator and divider with the detector, pump, filter and bias as transistors), RTL (simulation of the logic), flow (the logic's OpenROAD flow) and sum (a total of other rows). "
-    append text "The verdict is the row's at every corner where it is held, and pending means the row is on the list of section 8.\n"
+    append text "The verdict is the row's at every corner where it is held, and pending means the row is on the list of section 8. A stretch goal is printed and gates nothing.\n"
     return $text
 }
 

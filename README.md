@@ -1,6 +1,6 @@
 # Cutlo
 
-Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/. The quadrature divider is also drawn, in Magic from one Tcl script in layout/, and the benches simulate its extracted netlist. The control logic is SystemVerilog in rtl/, and the bring-up code is C in sw/.
+Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. It is an integer-N charge-pump PLL that locks an HBT LC oscillator at 3142.4 MHz to a 98.2 MHz reference (N = 32) and gives the down-conversion mixer I and Q at 1571.2 MHz. Every analog block is a transistor-level circuit on the kit's devices: leaf cells are xschem schematics in xschem/, and the levels above them (vco, lo_chain, cutlo) are hand-written SPICE in spice/. The quadrature divider is also drawn, in Magic from one Tcl script in layout/, and the benches simulate its extracted netlist. The control logic is SystemVerilog in rtl/, placed and routed by the kit's stock OpenROAD flow from flow/, and the bring-up code is C in sw/. The datasheet, doc/cutlo_datasheet.pdf, is built by `make datasheet` from the sources and the record of the last sign-off run.
 
 ## 1. Block diagram
 
@@ -23,7 +23,7 @@ The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at s
 
 ## 2. Tools
 
-The project needs these tools, which the machine image provides, and Debian's packages that .ci/run installs (gcc, Python 3 with NumPy and Matplotlib):
+The project needs these tools, which the machine image provides, and Debian's packages that .ci/run installs (gcc, Python 3 with NumPy and Matplotlib, groff, poppler-utils and img2pdf):
 
 | Tool | Use |
 |---|---|
@@ -39,6 +39,8 @@ The project needs these tools, which the machine image provides, and Debian's pa
 | Magic 8.3 | draws the quadrature divider from layout/div2_cml.tcl |
 | KLayout's Python module (`$PYTHON_EXE`) | adds EXTBlock to the divider's GDS and draws its picture |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, symbols, device generators and the npn13G2 layout cell |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | synthesis, place and route, timing and power of the control logic (flow/) |
+| GNU groff 1.23 with gropdf, pdfinfo and img2pdf | the datasheet (ms macros, tbl and pic), with the plots converted to PDF |
 
 ## 3. Set-up and commands
 
@@ -61,13 +63,17 @@ The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs a
 | `make crossings` | the short benches and the loop bench at the four crossings of signoff/crossings.toml (slow-cold, fast-hot at low supply, and ff and ss devices against the other passives), written to doc/crossings.md |
 | `make layout` | draws the quadrature divider in Magic, adds EXTBlock over its rppd resistors, extracts it, draws doc/div2_cml_layout.png, runs `signoff run signoff/div2_cml.toml`, and runs the quad bench (no mismatch) and the loop bench at tt on the extracted divider and on its schematic; it prints their figures side by side with the CPU time of each step, and exits 1 when a run fails or a figure is missing (`JOBS=2` runs the two loop benches side by side, `FROM=signoff` starts at a later step) |
 | `make logic` | the logic's testbench and reset test |
+| `make flow` | the stock OpenROAD flow on the control logic (ihp-sg13g2, sg13g2_stdcell, slow and fast corners with a 5% derate) in build/flow; prints the worse setup and hold slack of the two corners, routing DRC, antenna violations and the power at the typical corner. The sign-off runs it as the bench `flow` |
+| `make datasheet` | builds doc/cutlo_datasheet.pdf with groff from the sources, the record doc/datasheet/results.tsv and the committed plots, in seconds and without simulation |
+| `make record RUN='...'` | copies the figures and verdicts of build/signoff/cutlo/report.json and build/signoff/div2_cml/report.json (with the spec/values.csv beside each) into doc/datasheet/results.tsv, with the working tree's commit and RUN's description of the run |
+| `make datasheet_plots` | redraws doc/tuning_curves.png and doc/lock_transient.png from the tables in doc/datasheet/ |
 | `make signoff` | `signoff run` on both configurations in signoff/ |
 
-CI (.ci/run) builds everything from source (the netlists, the divider's GDS and its extracted netlist among them), runs `make test` and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
+CI (.ci/run) builds everything from source (the netlists, the divider's GDS and its extracted netlist among them), runs `make test` and `make datasheet`, and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
 
 ## 4. Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 2d7db92 with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 25.1 minutes on 8 cores), unless it names another run. A second whole run on commit a04e82f gave the same verdicts and equal figures in 22.5 minutes. In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit b2d6710 beside the project with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 43.3 minutes and 14,383 s of CPU on 8 cores), unless it names another run. Its figures equal those of the earlier whole runs on commits 2d7db92 and a04e82f, and the datasheet's tables are generated from its record (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
@@ -167,7 +173,7 @@ The bias, pump, dividers and quad rows are met at all four crossings, and every 
 
 The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
 
-The table below gives the divider's own configuration (signoff/div2_cml.toml, SIGNOFF PASS, its planted clock-stub fault caught by LVS) and a `make layout JOBS=2` run on a fresh clone of commit 2d7db92 (21.8 minutes and 2,581 s of CPU), which runs the same chain at tt on the schematic and on the extracted divider. The schematic's figure for the divider alone comes from `signoff sim signoff/div2_cml.toml div2 --corner tt --schematic` on commit 129175a.
+The table below gives the divider's own configuration (signoff/div2_cml.toml, SIGNOFF PASS, its planted clock-stub fault caught by LVS) and a `make layout JOBS=2` run on a fresh clone of commit 2d7db92 (21.8 minutes and 2,581 s of CPU, and the same figures again on commit b2d6710), which runs the same chain at tt on the schematic and on the extracted divider. The schematic's figure for the divider alone comes from `signoff sim signoff/div2_cml.toml div2 --corner tt --schematic` on commit 129175a.
 
 | Figure | Row | Schematic | Extracted |
 |---|---|---|---|
@@ -181,9 +187,25 @@ The table below gives the divider's own configuration (signoff/div2_cml.toml, SI
 
 The extraction loads the divider's clock inputs with 13 fF each and 6.6 fF between them, against the schematic's 5 fF estimates, so the tank's fixed capacitor is 15 fF smaller than its first cut (DR-21). The schematic's column runs with that smaller capacitor too.
 
-### 4.8 Not met or not built
+### 4.8 Control logic flow
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). Not built yet: the logic's OpenROAD flow and power, and the datasheet. The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+The bench `flow` runs the stock OpenROAD flow on cutlo_ctrl (ihp-sg13g2, sg13g2_stdcell) with the slow and fast Liberty corners and a 5% derate, and reads the flow's own timing on the routed block's extracted parasitics, the detailed router's DRC count and the final antenna check. The constraints (flow/cutlo_ctrl.sdc) time the logic clock (49.1 MHz, generated from ref_clk by its toggle flip-flop), ref_clk at 98.2 MHz and div_clk at 118.75 MHz, the divider output at the top of the search (3.8 GHz over 32). The crossings between them are bounded by one div_clk period into each synchronizer's first stage, and doc/notes/flow_setup.md gives each exception with its reason. Power is OpenROAD's estimate with the typical Liberty, the data inputs at 10 million transitions a second and the clocks at their own rates. LVS of the routed logic is not run, because the flow's `make lvs` fails as installed. The table below gives the bench's figures in the whole run named above (flow).
+
+| Figure | Row | slow | fast |
+|---|---|---|---|
+| Setup slack (ns) | at least 0 | 3.260 | 3.840 |
+| Hold slack (ns) | at least 0 | 0.360 | 0.120 |
+| Routing DRC violations | 0 | 0 | |
+| Antenna violations | 0 | 0 | |
+| Logic power at tt (mW) | at most 30 | 1.620 | |
+
+The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 of cell area on a 240.9 um square die. With the logic, the total power at tt is 21.649 mW against 30 mW (goal total_power_mw).
+
+### 4.9 Not met or not built
+
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+
+`signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 
 ## 5. Control logic and bring-up
 
@@ -228,11 +250,12 @@ Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `
 | layout/ | Magic drawing script of the quadrature divider |
 | benches/ | ngspice decks of the block benches |
 | rtl/ | control logic, and its tail table generated from spice/tail_codes.spice |
+| flow/ | OpenROAD flow configuration, constraints and run script of the control logic |
 | tb/ | the logic's testbench and reset test |
 | sw/ | C bring-up code |
 | model/ | Verilog-A oscillators, behavioural decks, the fit and the linear loop, the noise budget, the co-simulation wrapper |
 | scripts/ | Tcl measurement and run scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs and planted faults |
-| doc/ | design review, design notes, run times and plots |
+| doc/ | datasheet and its sources (doc/datasheet/), design review, design notes, run times and plots |
 

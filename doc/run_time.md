@@ -39,7 +39,9 @@ A whole run on a fresh clone of commit 1ddd743 beside the project (the set-up of
 
 The last whole run, on a fresh clone of commit 2d7db92 beside the project, after the divider was drawn and the benches took its extracted netlist, took 25.1 minutes (1,509 s) and 8,419 s of CPU (user 8,334 s and system 85 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml (lock, drc, lvs, pex, its row at three corners and its planted fault) and SIGNOFF OPEN for signoff/cutlo.toml, spec 49 of 56 items with every failing item on the pending list, faults 3 of 3. The extracted divider's MOS fingers are merged into one instance each, which keeps the benches at about their schematic cost, and the loop bench's two alignment runs add about 55 s a corner. README's figures come from this run.
 
-The last whole run, on a fresh clone of commit a04e82f beside the project (the loop bench's free and start runs take their initial condition from the same procedure as the closed runs, with equal values), took 22.5 minutes (1,348 s) and 7,199 s of CPU (user 7,122 s and system 77 s), with exit 0 and the same verdicts: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 49 of 56 items and faults 3 of 3. Every row's figure equals that of the run on 2d7db92. The two runs differ by 1,220 s of CPU with no deck changed between them (loop_cpu_s 1,259 to 1,312 s against 1,407 to 1,534 s), which is this machine's spread from day to day.
+A whole run on a fresh clone of commit a04e82f beside the project (the loop bench's free and start runs take their initial condition from the same procedure as the closed runs, with equal values), took 22.5 minutes (1,348 s) and 7,199 s of CPU (user 7,122 s and system 77 s), with exit 0 and the same verdicts: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 49 of 56 items and faults 3 of 3. Every row's figure equals that of the run on 2d7db92. The two runs differ by 1,220 s of CPU with no deck changed between them (loop_cpu_s 1,259 to 1,312 s against 1,407 to 1,534 s), which is this machine's spread from day to day.
+
+The last whole run, on a fresh clone of commit b2d6710 beside the project (the flow bench added, make datasheet after make test), took 43.3 minutes (2,600 s) and 14,383 s of CPU (user 14,251 s and system 132 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 54 of 56 items with the two failing items on the pending list, goals and faults 3 of 3 passed. Every row's figure equals that of the runs on 2d7db92 and a04e82f. The machine ran slower on this day by about half again to twice: the loop bench took 2,648 to 2,773 s (loop_cpu_s) against 1,259 to 1,534 s, the model bench 544 to 587 s against 377 to 407 s, and the pump bench alone at tt took 127 s on the idle machine after the run, against 61 to 89 s in the earlier CI runs. The make layout run of section 3 shared the machine for the run's first 8 minutes. The flow bench itself took about 365 s. The run is over the 10,000 s of CPU that CI's 120 minutes give on a 2-core machine, and the excess is on the pending list (ci_cpu); the loop bench's three corners, about 8,100 s of it, are where a cut must come from.
 
 ## 3. Runs outside CI
 
