@@ -37,7 +37,7 @@ A whole run on a fresh clone of commit 25dd53d, after the loop bench gained its 
 
 A whole run on a fresh clone of commit 1ddd743 beside the project (the set-up of the loop bench shared with its review runs, no change to any deck), took 27.2 minutes (1,634 s) and 9,063 s of CPU (user 8,979 s and system 84 s), with exit 0 and SIGNOFF OPEN for both configurations: lock passed, spec 49 of 56 items for cutlo with every failing item on the pending list, faults 3 of 3. Its figures are equal to those of the run on 25dd53d, and README's figures come from both. The same decks took about a fifth more CPU time than in that run (loop_cpu_s 1,618 to 1,702 s against 1,330 to 1,445 s), with nothing else running on the machine, so the margin to the 10,000 s limit is about 9% on this machine's slower days.
 
-The last whole run, on a fresh clone of commit 2d7db92 beside the project, after the divider was drawn and the benches took its extracted netlist, took 25.1 minutes (1,509 s) and 8,419 s of CPU (user 8,334 s and system 85 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml (lock, drc, lvs, pex, its row at three corners and its planted fault) and SIGNOFF OPEN for signoff/cutlo.toml, spec 49 of 56 items with every failing item on the pending list, faults 3 of 3. The extracted divider's MOS fingers are merged into one instance each, which keeps the benches at about their schematic cost, and the loop bench's two alignment runs add about 55 s a corner. README's figures come from this run.
+A whole run on a fresh clone of commit 2d7db92 beside the project, after the divider was drawn and the benches took its extracted netlist, took 25.1 minutes (1,509 s) and 8,419 s of CPU (user 8,334 s and system 85 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml (lock, drc, lvs, pex, its row at three corners and its planted fault) and SIGNOFF OPEN for signoff/cutlo.toml, spec 49 of 56 items with every failing item on the pending list, faults 3 of 3. The extracted divider's MOS fingers are merged into one instance each, which keeps the benches at about their schematic cost, and the loop bench's two alignment runs add about 55 s a corner. README's figures come from this run.
 
 A whole run on a fresh clone of commit a04e82f beside the project (the loop bench's free and start runs take their initial condition from the same procedure as the closed runs, with equal values), took 22.5 minutes (1,348 s) and 7,199 s of CPU (user 7,122 s and system 77 s), with exit 0 and the same verdicts: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 49 of 56 items and faults 3 of 3. Every row's figure equals that of the run on 2d7db92. The two runs differ by 1,220 s of CPU with no deck changed between them (loop_cpu_s 1,259 to 1,312 s against 1,407 to 1,534 s), which is this machine's spread from day to day.
 
