@@ -5,13 +5,19 @@
 # make targets use exactly the corners that sign-off uses.
 namespace eval corner {}
 
-proc corner::read_all {path} {
+# Whole text of a file, or an error that names the caller
+proc corner::slurp {path caller noun} {
     if {![file readable $path]} {
-        error "corner::read_all: no file $path"
+        error "$caller: no $noun $path"
     }
     set stream [open $path r]
     set text [read $stream]
     close $stream
+    return $text
+}
+
+proc corner::read_all {path} {
+    set text [corner::slurp $path corner::read_all file]
     set corners [dict create]
     foreach block [lrange [split [regsub -all {\[\[corner\]\]} $text "\x01"] "\x01"] 1 end] {
         # a block ends at the next table
@@ -93,12 +99,7 @@ proc corner::spiceinit {folder} {
 # the files it includes, each with that netlist's path under root.
 # signoff sim simulates that netlist in place of the schematic.
 proc corner::extracted {root path} {
-    if {![file readable $path]} {
-        error "corner::extracted: no configuration $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [corner::slurp $path corner::extracted configuration]
 
     set found [dict create]
     if {[regexp -line {^\s*include\s*=\s*(.*)$} $text -> value]} {
