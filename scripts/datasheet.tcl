@@ -558,29 +558,25 @@ proc datasheet::number {value} {
 # The figures of a row at one corner, from the record's lines of that
 # row. Two figures of one place (the ends of a mismatch spread) are given
 # as a range.
-proc datasheet::short {value} {
-    set value [string map {\\- -} $value]
-    if {![string is double -strict $value]} {
-        return $value
-    }
-    return [format %.4g $value]
-}
-
 proc datasheet::corner_value {lines corner} {
     set places [dict create]
     foreach line $lines {
         set where [dict get $line where]
         if {$where eq $corner || [regexp "^$corner\\M" $where]} {
-            dict lappend places $where [datasheet::troff [datasheet::number [dict get $line value]]]
+            dict lappend places $where [dict get $line value]
         }
     }
     # A spread of mismatch samples keeps four digits a figure, to fit the page
     set cells {}
     dict for {where values} $places {
         if {[llength $values] > 1} {
-            set values [lmap value $values {datasheet::troff [datasheet::short $value]}]
+            set values [lmap value $values {
+                expr {[string is double -strict $value] ? [format %.4g $value] : $value}
+            }]
+        } else {
+            set values [lmap value $values {datasheet::number $value}]
         }
-        lappend cells [join $values " to "]
+        lappend cells [join [lmap value $values {datasheet::troff $value}] " to "]
     }
     return [join $cells ", "]
 }
