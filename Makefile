@@ -137,6 +137,7 @@ test: all
 # ------------------------------------------------------------------------
 loop: all
 	tclsh scripts/loop.tcl make $(CORNER)
+	/usr/bin/python3 model/plot_loop.py build/loop/$(CORNER)/lock_transient.tsv --out build/loop/$(CORNER)/lock_transient.png
 
 # The model's fit at the corner, which the cold start and the budget read
 MODEL_PARAMS := build/model/$(CORNER)/model_parameters.json

@@ -26,6 +26,10 @@ namespace eval loop {
     variable start_tune    0.010
     variable start_phase   20.0
     variable trial_cycles  3
+    variable trial_reach   0.015
+    variable tail          1e-9
+    variable settle_band   5.0
+    variable settle_cycles 5
     variable model_template [file join $::root model behavioural_loop.sp]
 }
 
@@ -47,7 +51,7 @@ proc loop::setup {argv} {
                 header  $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
                 folder  $::env(SIGNOFF_DIR)    corner  $::env(SIGNOFF_CORNER) \
                 vdd     $::env(SIGNOFF_VDD)    vdd_osc $::env(SIGNOFF_VDD_OSC) \
-                vdd_cml $::env(SIGNOFF_VDD_CML) cycles 10]
+                vdd_cml $::env(SIGNOFF_VDD_CML) cycles 10 transient 0]
         }
         make - make_model - review {
             if {$corner_name eq ""} {
@@ -63,7 +67,8 @@ proc loop::setup {argv} {
                 header [dict get $prepared header] netlist [dict get $prepared netlist] \
                 folder [dict get $prepared folder] corner $corner_name \
                 vdd [dict get $entry vdd] vdd_osc [dict get $entry params vdd_osc] \
-                vdd_cml [dict get $entry params vdd_cml] cycles [expr {$mode eq "make" ? 40 : 10}]]
+                vdd_cml [dict get $entry params vdd_cml] cycles [expr {$mode eq "make" ? 40 : 10}] \
+                transient [expr {$mode eq "make"}]]
         }
         default {
             error "usage: loop.tcl model | signoff | start | settle_start | make CORNER ?FOLDER? | make_model CORNER ?FOLDER? | review CORNER ?FOLDER?"
@@ -205,14 +210,18 @@ proc loop::top {code hold enable} {
 # Free-running start: the whole netlist from a control voltage, the pump
 # idle (hold low, detector reset). Gives the frequency and the mean vtune
 # from 12 to 20 ns, vtune at each time, and the first divider edge after
-# start-up.
+# start-up. The reference is held low behind the closed runs' 100 ohm, so
+# up to the detector's release this is the deck of a closed run from the
+# same start, and it aligns that run as loop::align_run would.
 proc loop::free_run {code tune} {
     variable max_step
     set name [format "free_%02d" $code]
     set body [join [list \
         [loop::top $code 0 0] \
-        "vref ref_in 0 0" \
+        "vref ref_source 0 0" \
+        "rref ref_source ref_in 100" \
         [loop::start_ic $tune 0] \
+        [loop::solver] \
         [fit::control $name "tran 1p 20n 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(div_out) v(xcutlo.vtune)"]] \n]
     return [list $name $body]
 }
@@ -234,16 +243,18 @@ proc loop::free_read {code} {
 
 # Closed loop from the preset, the reference aligned with the divider's
 # edges and advanced by lead, the detector released 0.5 ns before the
-# first reference edge
+# first reference edge. The run stops one tail after the last divider
+# edge is due.
 proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
     variable reference
     variable max_step
+    variable tail
     set period [expr {1.0 / $reference}]
     if {$cycles eq ""} {
         set cycles [loop::get cycles]
     }
     set delay [expr {$first_edge - $lead}]
-    set stop [expr {$first_edge + ($cycles + 0.5) * $period}]
+    set stop [expr {$first_edge + $cycles * $period + $tail}]
     set release [expr {$delay - 0.5e-9}]
     set body [join [list \
         [loop::top $code 0 "pwl(0 0 $release 0 [expr {$release + 50e-12}] {vdd})"] \
@@ -251,6 +262,7 @@ proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
         "vref ref_source 0 pulse(0 {vdd} [expr {$delay - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
         [loop::start_ic $preset $shift] \
+        [loop::solver] \
         [fit::control $name "tran 1p $stop 0 $max_step" "v(xcutlo.tp) v(xcutlo.tn) v(xcutlo.vtune) v(ref_in) v(div_out) i(vdd) i(vosc) i(vcml) v(xcutlo.xlf.zero) v(xcutlo.cp_out)"]] \n]
     return [list $name $body]
 }
@@ -260,6 +272,13 @@ proc loop::closed_run {name code preset shift first_edge lead {cycles {}}} {
 proc loop::start_ic {preset shift} {
     set tune [expr {$preset - $shift}]
     return ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$preset"
+}
+
+# Matrix solver of the whole-netlist runs. KLU gives the same waveforms
+# as the default solver in less time. Every run that aligns another must
+# use the same solver, because the divider's start depends on round-off.
+proc loop::solver {} {
+    return ".option klu"
 }
 
 # The divider edge that a closed run from this preset will align to. The
@@ -275,6 +294,7 @@ proc loop::align_run {name code preset shift} {
         "vref ref_source 0 0" \
         "rref ref_source ref_in 100" \
         [loop::start_ic $preset $shift] \
+        [loop::solver] \
         [fit::control $name "tran 1p 20n 0 $max_step" "v(div_out)"]] \n]
     return [list $name $body]
 }
@@ -305,6 +325,7 @@ proc loop::closed_read {columns first_edge preset phase name} {
     set divider [loop::edges_of $columns v(div_out)]
     set divider [lrange $divider [expr {[lsearch -real -bisect $divider [expr {$first_edge - 1e-9}]] + 1}] end]
     set errors [phase::pair $edges $divider]
+    loop_measure::check_pairs $errors $edges "transistor run $name"
     set first [lindex $edges 0]
     loop_measure::check_start [wave::average $times $tune [expr {$first - 1e-9}] $first] $preset $start_tune \
         [lindex $errors 1] $phase $start_phase "transistor run $name"
@@ -355,6 +376,8 @@ proc loop::preset {fitted} {
     if {$preset eq ""} {
         error "the band at code $code never reaches the target"
     }
+    set start_tune [wave::average $times $tune [expr {$first_edge - 1e-9}] $first_edge]
+    set start_edge $first_edge
     set first_edge [expr {$first_edge * $held / $target}]
     set shift [expr {[wave::average $times $tune [expr {$first_edge - 1e-9}] $first_edge] - $start}]
     puts [format "band_code = %d" $code]
@@ -366,27 +389,41 @@ proc loop::preset {fitted} {
     puts [format "kvco_mhz_per_v = %.2f" [expr {[fit::band_gain $band $preset] / 1e6}]]
     puts [format "preset_v = %.4f" $preset]
     flush stdout
-    return [dict create code $code band $band preset $preset shift $shift first_edge $first_edge]
+    return [dict create code $code band $band preset $preset shift $shift first_edge $first_edge \
+        start $start start_edge $start_edge start_tune $start_tune]
 }
 
-# Start in lock, from a closed run of a few cycles at the preset with the
-# reference on the divider's edge. Its drift in phase gives the
+# Start in lock, from a closed run of a few cycles near the preset with
+# the reference on the divider's edge. Its drift in phase gives the
 # oscillator's offset at the run's mean vtune, and the preset moves to
 # where that offset is zero. The filter also takes a steady charge of a
 # few femtocoulombs a cycle that the phase error does not account for, so
 # the loop holds the phase error at which the pump takes it back, and the
 # closed runs start at that error. A run from zero error would move vtune
 # until it got there.
+#
+# The trial run starts from the free run's own start where that lies
+# within trial_reach of the preset, so the free run aligns it. Otherwise
+# it starts from the preset after an alignment run of its own.
 proc loop::trial {chosen fitted} {
     variable target
     variable trial_cycles
+    variable trial_reach
     set parameters [dict get $fitted parameters]
     set code [dict get $chosen code]
     set preset [dict get $chosen preset]
-    set first_edge [dict get $chosen first_edge]
-    fit::batch [list [loop::closed_run trial $code $preset [dict get $chosen shift] $first_edge 0 $trial_cycles]]
+    if {abs([dict get $chosen start_tune] - $preset) <= $trial_reach} {
+        set first_edge [dict get $chosen start_edge]
+        set expected [dict get $chosen start_tune]
+        set trial [loop::closed_run trial $code [dict get $chosen start] 0 $first_edge 0 $trial_cycles]
+    } else {
+        set first_edge [loop::aligned_edge align_trial $code $preset [dict get $chosen shift]]
+        set expected $preset
+        set trial [loop::closed_run trial $code $preset [dict get $chosen shift] $first_edge 0 $trial_cycles]
+    }
+    fit::batch [list $trial]
     set columns [fit::data trial]
-    set run [loop::closed_read $columns $first_edge $preset 0.0 trial]
+    set run [loop::closed_read $columns $first_edge $expected 0.0 trial]
     dict with run {}
 
     # preset where the oscillator meets the target
@@ -402,6 +439,7 @@ proc loop::trial {chosen fitted} {
         [list [expr {[dict get $parameters c3] + [dict get $parameters cin]}] $tune]]
     set balance [loop_measure::balance_phase $times $nodes $edges $errors $icp]
 
+    puts [format "trial_start_v = %.4f" [wave::average $times $tune [expr {[lindex $edges 0] - 1e-9}] [lindex $edges 0]]]
     puts [format "trial_drift_ps = %.2f" [loop_measure::phase_drift $errors]]
     puts [format "trial_tune_v = %.4f" $mean]
     puts [format "trim_mv = %.3f" [expr {1000 * ($trimmed - $preset)}]]
@@ -450,9 +488,6 @@ proc loop::prepare {} {
     set fitted [fit::parameters 0]
     set parameters [dict get $fitted parameters]
     set chosen [loop::preset $fitted]
-    dict with chosen {
-        set first_edge [loop::aligned_edge align_trial $code $preset $shift]
-    }
     set chosen [loop::trial $chosen $fitted]
     dict with chosen {
         set first_edge [loop::aligned_edge align_lock $code $preset $shift]
@@ -528,8 +563,10 @@ proc loop::report {plain stepped band first_edge preset lead model_step model_pl
 
     set changes {}
     set drifts {}
+    set runs [dict create]
     foreach columns [list $plain $stepped] name {plain stepped} start [list $lead [expr {$lead + $step}]] {
         set run [loop::closed_read $columns $first_edge $preset [expr {1e12 * $start}] $name]
+        dict set runs $name $run
         lappend changes [loop_measure::tune_change [dict get $run times] [dict get $run tune] [dict get $run edges]]
         lappend drifts [loop_measure::phase_drift [dict get $run errors]]
     }
@@ -553,7 +590,54 @@ proc loop::report {plain stepped band first_edge preset lead model_step model_pl
     puts [format "drift_mv = %.4f" [expr {1000 * $plain_change}]]
     puts [format "power_mw = %.3f" $power]
     puts [format "tank_lock_v = %.4f" $swing]
+    foreach name {plain stepped} {
+        set errors [dict get $runs $name errors]
+        puts [format "%s_phase_first_ps = %.2f" $name [lindex $errors 1]]
+        puts [format "%s_phase_last_ps = %.2f" $name [lindex $errors end]]
+    }
+    if {[loop::get transient]} {
+        loop::transient $runs
+    }
     puts [format "transistor_points = %d" [llength $times]]
+}
+
+# make loop: the stepped run's settling and the lock transient as a table
+# for model/plot_loop.py, one row a reference cycle
+proc loop::transient {runs} {
+    variable settle_band
+    variable settle_cycles
+    set columns {}
+    foreach name {plain stepped} {
+        set run [dict get $runs $name]
+        set phases {}
+        set tunes {}
+        foreach {edge error} [dict get $run errors] {
+            lappend phases $error
+            lappend tunes [expr {1000 * [wave::average [dict get $run times] [dict get $run tune] [expr {$edge - 1e-9}] $edge]}]
+        }
+        lappend columns $phases $tunes
+    }
+    lassign $columns plain_phases plain_tunes stepped_phases stepped_tunes
+    set first [lindex [dict get $runs plain errors] 0]
+    set path [file join [loop::get folder] lock_transient.tsv]
+    set stream [open $path w]
+    puts $stream "# corner [loop::get corner]"
+    puts $stream "# make loop, all transistors; vtune is its mean over the nanosecond before each reference edge"
+    puts $stream [join {cycle time_ns plain_phase_ps stepped_phase_ps plain_tune_mv stepped_tune_mv} \t]
+    set cycle 0
+    foreach {edge error} [dict get $runs plain errors] plain_phase $plain_phases stepped_phase $stepped_phases \
+        plain_tune $plain_tunes stepped_tune $stepped_tunes {
+        puts $stream [join [list $cycle [format %.3f [expr {1e9 * ($edge - $first)}]] \
+            [format %.2f $plain_phase] [format %.2f $stepped_phase] \
+            [format %.3f $plain_tune] [format %.3f $stepped_tune]] \t]
+        incr cycle
+    }
+    close $stream
+    puts "lock_transient = $path"
+
+    lassign [loop_measure::settling [dict get $runs stepped errors] $settle_band $settle_cycles] settled level
+    puts [format "stepped_settle_ns = %.1f" [expr {1e9 * $settled}]]
+    puts [format "stepped_settled_ps = %.2f" $level]
 }
 
 # Differential tank voltage
@@ -612,6 +696,7 @@ proc loop::start {} {
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref_in 100" \
         [loop::start_ic $preset 0] \
+        [loop::solver] \
         [fit::control start "tran 1p [expr {$first + 1e-9}] 0 $max_step" "v(xcutlo.vtune) v(ref_in)"]] \n]
     fit::batch [list [list start $body]]
     set columns [fit::data start]

@@ -123,6 +123,18 @@ proc loop_measure::check_start {tune preset tune_limit phase expected phase_limi
     }
 }
 
+# Every reference edge of a closed run must have its divider edge, or
+# its first or last cycle would silently drop out of the figures
+proc loop_measure::check_pairs {errors reference_edges what} {
+    if {[llength $errors] % 2} {
+        error "loop_measure::check_pairs: odd-length list of edge times and errors ($what)"
+    }
+    set pairs [expr {[llength $errors] / 2}]
+    if {$pairs != [llength $reference_edges]} {
+        error "the run pairs $pairs of its [llength $reference_edges] reference edges with a divider edge ($what)"
+    }
+}
+
 # Change of the phase error (ps) from the first to the last reference
 # cycle of a run, from a flat list of edge time and error pairs
 proc loop_measure::phase_drift {errors} {
@@ -211,4 +223,42 @@ proc loop_measure::balance_phase {times nodes reference_edges errors icp} {
         lappend balances [expr {$error - 1e12 * $added / $icp}]
     }
     return [expr {[tcl::mathop::+ {*}$balances] / [llength $balances]}]
+}
+
+# ------------------------------------------------------------------------
+# Settling after the step
+# ------------------------------------------------------------------------
+# Time (s) from the first reference edge to the edge from which every
+# later phase error stays within band (ps) of the last one, and that last
+# error. The band must hold over at least count cycles, or the run has not
+# settled.
+proc loop_measure::settling {errors band count} {
+    if {[llength $errors] % 2} {
+        error "loop_measure::settling: odd-length list of edge times and errors"
+    }
+    foreach value $errors {
+        if {![string is double -strict $value]} {
+            error "loop_measure::settling: '$value' is not a number"
+        }
+    }
+    if {$band <= 0 || $count < 1} {
+        error "loop_measure::settling: a band of $band ps over $count cycles"
+    }
+    set pairs [expr {[llength $errors] / 2}]
+    if {$pairs <= $count} {
+        error "loop_measure::settling: $pairs phase errors, more than $count needed"
+    }
+    set level [lindex $errors end]
+    set settled [expr {$pairs - 1}]
+    for {set k [expr {$pairs - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $errors [expr {2 * $k + 1}]] - $level) > $band} {
+            break
+        }
+        set settled $k
+    }
+    if {$pairs - 1 - $settled < $count} {
+        error [format "the run stays within %.1f ps of its last phase error for %d cycles, not %d" \
+            $band [expr {$pairs - 1 - $settled}] $count]
+    }
+    return [list [expr {[lindex $errors [expr {2 * $settled}]] - [lindex $errors 0]}] $level]
 }

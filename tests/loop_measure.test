@@ -308,4 +308,74 @@ test balance-9 {a missing pump current fails} -body {
     loop_measure::balance_phase $times $nodes [filter_edges $errors] $errors {}
 } -returnCodes error -match glob -result {*pump current is ''*}
 
+# ------------------------------------------------------------------------
+# Pairs of a closed run
+# ------------------------------------------------------------------------
+test pairs-1 {every reference edge paired passes} -body {
+    loop_measure::check_pairs {0 -30.0 10e-9 -31.0 20e-9 -29.0} {0 10e-9 20e-9} plain
+} -result {}
+
+test pairs-2 {a last edge without its divider edge fails} -body {
+    loop_measure::check_pairs {0 -30.0 10e-9 -31.0} {0 10e-9 20e-9} plain
+} -returnCodes error -match glob -result {*pairs 2 of its 3 reference edges*}
+
+test pairs-3 {a garbled list fails} -body {
+    loop_measure::check_pairs {0 -30.0 10e-9} {0 10e-9} plain
+} -returnCodes error -match glob -result {*odd-length*}
+
+# ------------------------------------------------------------------------
+# Settling after the step
+# ------------------------------------------------------------------------
+# Phase errors at 10 ns reference edges that start at start and approach
+# level as exp(-cycle / tau)
+proc approach {start level tau count} {
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors [expr {$k * 10e-9}] [expr {$level + ($start - $level) * exp(-double($k) / $tau)}]
+    }
+    return $errors
+}
+
+test settling-1 {a decay from +68 ps towards -33 ps settles at cycle 24} -body {
+    lassign [loop_measure::settling [approach 68.0 -33.0 8.0 61] 5.0 5] time level
+    list [format %.1f [expr {1e9 * $time}]] [format %.2f $level]
+} -result {240.0 -32.94}
+
+test settling-2 {the same decay from below settles at the same cycle} -body {
+    lassign [loop_measure::settling [approach -134.0 -33.0 8.0 61] 5.0 5] time level
+    list [format %.1f [expr {1e9 * $time}]] [format %.2f $level]
+} -result {240.0 -33.06}
+
+test settling-3 {twice the band settles earlier} -body {
+    lassign [loop_measure::settling [approach 68.0 -33.0 8.0 61] 10.0 5] time
+    format %.1f [expr {1e9 * $time}]
+} -result 190.0
+
+test settling-4 {an error that leaves the band again counts from its return} -body {
+    set errors [approach 68.0 -33.0 4.0 41]
+    lset errors 61 -20.0
+    lassign [loop_measure::settling $errors 5.0 5] time
+    format %.1f [expr {1e9 * $time}]
+} -result 310.0
+
+test settling-5 {a run still moving at its end fails} -body {
+    set errors {}
+    for {set k 0} {$k <= 40} {incr k} {
+        lappend errors [expr {$k * 10e-9}] [expr {68.0 - 2.0 * $k}]
+    }
+    loop_measure::settling $errors 5.0 5
+} -returnCodes error -match glob -result {*for 2 cycles, not 5*}
+
+test settling-6 {too few errors fail} -body {
+    loop_measure::settling {0 -30.0 10e-9 -31.0} 5.0 5
+} -returnCodes error -match glob -result {*2 phase errors*}
+
+test settling-7 {a garbled error fails} -body {
+    loop_measure::settling {0 -30.0 10e-9 nonsense 20e-9 -31.0} 5.0 1
+} -returnCodes error -match glob -result {*'nonsense' is not a number*}
+
+test settling-8 {an odd-length list fails} -body {
+    loop_measure::settling {0 -30.0 10e-9} 5.0 1
+} -returnCodes error -match glob -result {*odd-length*}
+
 cleanupTests
