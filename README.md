@@ -51,10 +51,11 @@ make loop          # closed loop on transistors at CORNER=tt (default), 40 refer
 make test          # the tests of the project's own measurement code, model, logic and driver
 ```
 
-The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one corner.
+The targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one corner.
 
 | Target | What it does |
 |---|---|
+| `make loop` | the loop bench's runs at the corner with 40 reference cycles in each all-transistor run; prints the loop bench's figures over those cycles, each run's phase error at its first and last reference edge, and the stepped run's settling (the time from the step until its phase error stays within 5 ps of its last value, and that value), and draws the lock transient in build/loop/CORNER/lock_transient.png (doc/loop_lock_tt.png is the plot of the run in doc/run_time.md section 3) |
 | `make model CORNER=ss` | fits the model to short block runs at the corner, runs the linear loop, the cold start and the noise budget, and prints the model's figures |
 | `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
 | `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |
@@ -127,7 +128,7 @@ The greatest bandwidth is missed at every corner, because the oscillator's gain 
 
 ### 4.4 Closed loop
 
-The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from it gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
