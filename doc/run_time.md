@@ -17,7 +17,7 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
 | flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, once | |
 | model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI | 360 s |
-| loop | block fit, free run, two 20 ns alignment runs, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,407 to 1,534 s in CI; trial run 106 to 141 s, each alignment run about 27 s | 1,200 s |
+| loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
