@@ -55,7 +55,7 @@ The targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one 
 
 | Target | What it does |
 |---|---|
-| `make loop` | the loop bench's runs at the corner with 40 reference cycles in each all-transistor run; prints the loop bench's figures over those cycles, each run's phase error at its first and last reference edge, and the stepped run's settling (the time from the step until its phase error stays within 5 ps of its last value, and that value), and draws the lock transient in build/loop/CORNER/lock_transient.png (doc/loop_lock_tt.png is the plot of the run in doc/run_time.md section 3) |
+| `make loop` | the loop bench's runs at the corner with 40 reference cycles in each all-transistor run; prints the loop bench's figures over those cycles, each run's phase error at its first and last reference edge, and the stepped run's settling (the time from the step until its phase error stays within 5 ps of its last value, and that value), and draws the lock transient in build/loop/CORNER/lock_transient.png (doc/loop_lock_tt.png is that plot from the make loop run on commit 15b3b3e given in Run times, section 3) |
 | `make model CORNER=ss` | fits the model to short block runs at the corner, runs the linear loop, the cold start and the noise budget, and prints the model's figures |
 | `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
 | `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |

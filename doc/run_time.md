@@ -45,12 +45,13 @@ The last whole run, on a fresh clone of commit b2d6710 beside the project (the f
 
 ## 3. Runs outside CI
 
-The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. The table below gives each target's wall and CPU time (user plus system, from `time`).
+The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
 
 | Command | Commit | Wall time | CPU time | Result |
 |---|---|---|---|---|
 | `make corners JOBS=3` | e55f3a6 | 112 minutes | 13,576 s (its own table 13,545 s) | doc/corners.md. scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt, 0.8584 V) and bandwidth_high (model at tt, ss and ff, 1.647, 1.564 and 1.714 MHz). The quad bench's stretch row is missed at ss (1.106 degree, 3 sigma of 30 samples, limit 1), which is not a sign-off row. Figures on the extracted divider, and equal to those of README section 4 |
 | `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors, every block on its schematic (make loop took the divider's schematic before commit b2d6710): ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
+| `make loop CORNER=tt` (40 reference cycles) | 15b3b3e | 33.5 minutes | 4,212 s (loop_cpu_s 4,199 s) | exit 0; band 25, the search's band as in the loop bench; all transistors, schematic leaves and the extracted divider: ratio 31.9999, correction -3.80 mV and agreement 8.60% over 40 cycles, drift 14.42 ps and 2.98 mV, power 20.04 mW, tank swing in lock 0.7124 V. Phase error from -35.89 to -21.47 ps in the no-step run and from 64.07 to -32.79 ps in the stepped run, which stays within 5 ps of its last error from 244.4 ns after the step. Model oscillator and divider: settle_ps 0.638 after the step and 0.002 without. Plot doc/loop_lock_tt.png |
 | `make model CORNER=ss` | b2d6710 | 8.8 minutes | 467 s | exit 0; bands 8 to 12 (search's band 10), phase margin 56.64 deg, bandwidth 0.6395 to 1.5635 MHz, spur -88.66 dBc, lock 17.75 us, jitter estimate 0.477 ps (model fitted to the schematic blocks with the extracted divider) |
 | `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
 | `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
