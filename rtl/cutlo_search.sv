@@ -12,7 +12,8 @@ module cutlo_search (
     input  logic [8:0] fall_count,
     input  logic       rise_label,
     input  logic       fall_label,
-    output logic       window,
+    output logic       rise_window,
+    output logic       fall_window,
     output logic [5:0] bank,
     output logic [9:0] count,
     output logic       done,
@@ -27,10 +28,12 @@ module cutlo_search (
     localparam int READ_CYCLES   = 6;    // counts and labels back across the domains
 
     // Both edges over 128 reference cycles give 256 at the target. At code
-    // 0 or 63 a count one step past the tie is beyond the window's reach.
+    // 0 or 63 a count 6 off the target lies beyond the control window's
+    // reach at every corner, after one count of quantization. Nearer misses
+    // are left to the acquisition time-out.
     localparam logic [9:0] TARGET_COUNT = 10'd256;
-    localparam logic [9:0] LOW_LIMIT    = 10'd254;
-    localparam logic [9:0] HIGH_LIMIT   = 10'd258;
+    localparam logic [9:0] LOW_LIMIT    = 10'd250;
+    localparam logic [9:0] HIGH_LIMIT   = 10'd262;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -43,6 +46,7 @@ module cutlo_search (
     logic [6:0] timer;
     logic [2:0] bit_index;
     logic       verify;
+    logic       aligned;
     logic       started;
     logic       rise_label_sync;
     logic       fall_label_sync;
@@ -68,9 +72,10 @@ module cutlo_search (
         .q       (fall_label_sync)
     );
 
-    // A count is used only if both counters took both toggles of the
-    // window. A stopped divider leaves the labels behind and reads as 0.
-    assign fresh = (rise_label_sync == window) && (fall_label_sync == window);
+    // A count is used only if both counters held their window's label
+    // just before it opened and took both of its toggles. A stopped divider
+    // leaves the labels behind and reads as 0.
+    assign fresh = (rise_label_sync == rise_window) && (fall_label_sync == fall_window);
     assign total = (started && fresh) ? 10'(rise_count) + 10'(fall_count) : 10'd0;
 
     // Trial bit kept when the oscillator is at or above the target
@@ -90,16 +95,18 @@ module cutlo_search (
     // --------------------------------------------------------------------
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= IDLE;
-            timer      <= '0;
-            bit_index  <= '0;
-            verify     <= 1'b0;
-            started    <= 1'b0;
-            window     <= 1'b0;
-            bank       <= '0;
-            count      <= '0;
-            done       <= 1'b0;
-            off_target <= 1'b0;
+            state       <= IDLE;
+            timer       <= '0;
+            bit_index   <= '0;
+            verify      <= 1'b0;
+            aligned     <= 1'b0;
+            started     <= 1'b0;
+            rise_window <= 1'b0;
+            fall_window <= 1'b0;
+            bank        <= '0;
+            count       <= '0;
+            done        <= 1'b0;
+            off_target  <= 1'b0;
         end else begin
             done <= 1'b0;
 
@@ -116,6 +123,7 @@ module cutlo_search (
                             bit_index  <= 3'd5;
                             verify     <= 1'b0;
                             off_target <= 1'b0;
+                            label_windows();
                             timer      <= 7'(SETTLE_CYCLES - 1);
                             state      <= SETTLE;
                         end
@@ -123,10 +131,12 @@ module cutlo_search (
 
                     SETTLE: begin
                         if (timer == 0) begin
-                            window  <= ~window;
-                            started <= 1'b0;
-                            timer   <= 7'(COUNT_CYCLES - 1);
-                            state   <= COUNT;
+                            aligned     <= fresh;
+                            started     <= 1'b0;
+                            rise_window <= ~rise_window;
+                            fall_window <= ~fall_window;
+                            timer       <= 7'(COUNT_CYCLES - 1);
+                            state       <= COUNT;
                         end else begin
                             timer <= timer - 1'b1;
                         end
@@ -134,12 +144,13 @@ module cutlo_search (
 
                     COUNT: begin
                         if (timer == 7'(COUNT_CYCLES - READ_CYCLES)) begin
-                            started <= fresh;
+                            started <= aligned && fresh;
                         end
                         if (timer == 0) begin
-                            window <= ~window;
-                            timer  <= 7'(READ_CYCLES - 1);
-                            state  <= READ;
+                            rise_window <= ~rise_window;
+                            fall_window <= ~fall_window;
+                            timer       <= 7'(READ_CYCLES - 1);
+                            state       <= READ;
                         end else begin
                             timer <= timer - 1'b1;
                         end
@@ -157,6 +168,7 @@ module cutlo_search (
                             end else if (bit_index != 0) begin
                                 bank      <= trial;
                                 bit_index <= bit_index - 1'b1;
+                                label_windows();
                                 timer     <= 7'(SETTLE_CYCLES - 1);
                                 state     <= SETTLE;
                             end else begin
@@ -164,6 +176,7 @@ module cutlo_search (
                                 if (kept == 6'd0) begin
                                     // Code 0 was never counted, so count it once
                                     verify <= 1'b1;
+                                    label_windows();
                                     timer  <= 7'(SETTLE_CYCLES - 1);
                                     state  <= SETTLE;
                                 end else begin
@@ -180,5 +193,14 @@ module cutlo_search (
             end
         end
     end
+
+    // Each window takes the label that its counter last showed, a settling
+    // time before it opens. A counter that missed the last toggle while the
+    // divider was stopped then sees no change until the opening toggle, so
+    // no edge from before the window can enter its count.
+    task automatic label_windows();
+        rise_window <= rise_label_sync;
+        fall_window <= fall_label_sync;
+    endtask
 
 endmodule
