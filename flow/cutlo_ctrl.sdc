@@ -35,7 +35,7 @@ set_timing_derate -late  1.05
 # Ports
 # ------------------------------------------------------------------------
 set bus_inputs [get_ports {addr[*] wdata[*] we}]
-set outputs    [get_ports {rdata[*] en_bias en_osc en_div hold en_pfd bank[*] tail[*] icp[*] lock out_of_range}]
+set outputs    [get_ports {rdata[*] en_bias en_osc en_div en_tspc hold en_pfd bank[*] tail[*] icp[*] lock out_of_range}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 [all_outputs]

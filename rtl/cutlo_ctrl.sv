@@ -14,6 +14,7 @@ module cutlo_ctrl (
     output logic       en_bias,
     output logic       en_osc,
     output logic       en_div,
+    output logic       en_tspc,
     output logic       hold,
     output logic       en_pfd,
     output logic [5:0] bank,
@@ -33,7 +34,8 @@ module cutlo_ctrl (
     logic       search_start;
     logic       search_done;
     logic       search_off_target;
-    logic       search_window;
+    logic       search_rise_window;
+    logic       search_fall_window;
     logic [9:0] search_count;
     logic [8:0] search_rise_count;
     logic [8:0] search_fall_count;
@@ -109,6 +111,7 @@ module cutlo_ctrl (
         .en_bias           (en_bias),
         .en_osc            (en_osc),
         .en_div            (en_div),
+        .en_tspc           (en_tspc),
         .hold              (hold),
         .en_pfd            (en_pfd),
         .lock              (lock),
@@ -122,7 +125,7 @@ module cutlo_ctrl (
     cutlo_edge_counter #(.FALLING(1'b0)) u_search_rise (
         .div_clk (div_clk),
         .rst_n   (rst_n),
-        .window  (search_window),
+        .window  (search_rise_window),
         .count   (search_rise_count),
         .label   (search_rise_label)
     );
@@ -130,26 +133,27 @@ module cutlo_ctrl (
     cutlo_edge_counter #(.FALLING(1'b1)) u_search_fall (
         .div_clk (div_clk),
         .rst_n   (rst_n),
-        .window  (search_window),
+        .window  (search_fall_window),
         .count   (search_fall_count),
         .label   (search_fall_label)
     );
 
     cutlo_search u_search (
-        .clk        (clk_logic),
-        .reset_n    (reset_n),
-        .clear      (!en),
-        .preset     (search_preset),
-        .start      (search_start),
-        .rise_count (search_rise_count),
-        .fall_count (search_fall_count),
-        .rise_label (search_rise_label),
-        .fall_label (search_fall_label),
-        .window     (search_window),
-        .bank       (bank),
-        .count      (search_count),
-        .done       (search_done),
-        .off_target (search_off_target)
+        .clk         (clk_logic),
+        .reset_n     (reset_n),
+        .clear       (!en),
+        .preset      (search_preset),
+        .start       (search_start),
+        .rise_count  (search_rise_count),
+        .fall_count  (search_fall_count),
+        .rise_label  (search_rise_label),
+        .fall_label  (search_fall_label),
+        .rise_window (search_rise_window),
+        .fall_window (search_fall_window),
+        .bank        (bank),
+        .count       (search_count),
+        .done        (search_done),
+        .off_target  (search_off_target)
     );
 
     // --------------------------------------------------------------------

@@ -17,6 +17,7 @@ module cutlo_sequencer (
     output logic en_bias,
     output logic en_osc,
     output logic en_div,
+    output logic en_tspc,
     output logic hold,
     output logic en_pfd,
     output logic lock,
@@ -50,6 +51,7 @@ module cutlo_sequencer (
         OSC_START,
         DIV_START,
         SEARCH,
+        ALIGN,
         ACQUIRE,
         LOCKED,
         TRACK,
@@ -79,6 +81,7 @@ module cutlo_sequencer (
             en_bias       <= 1'b0;
             en_osc        <= 1'b0;
             en_div        <= 1'b0;
+            en_tspc       <= 1'b0;
             hold          <= 1'b1;
             en_pfd        <= 1'b0;
             lock          <= 1'b0;
@@ -92,6 +95,7 @@ module cutlo_sequencer (
                 en_bias <= 1'b0;
                 en_osc  <= 1'b0;
                 en_div  <= 1'b0;
+                en_tspc <= 1'b0;
                 hold    <= 1'b1;
                 en_pfd  <= 1'b0;
                 lock    <= 1'b0;
@@ -141,9 +145,10 @@ module cutlo_sequencer (
 
                     OSC_START: begin
                         if (timer == 0) begin
-                            en_div <= 1'b1;
-                            timer  <= 8'(DIV_START_CYCLES - 1);
-                            state  <= DIV_START;
+                            en_div  <= 1'b1;
+                            en_tspc <= 1'b1;
+                            timer   <= 8'(DIV_START_CYCLES - 1);
+                            state   <= DIV_START;
                         end else begin
                             timer <= timer - 1'b1;
                         end
@@ -164,13 +169,23 @@ module cutlo_sequencer (
                                 out_of_range <= 1'b1;
                                 state        <= STOPPED;
                             end else begin
-                                hold    <= 1'b0;
-                                en_pfd  <= 1'b1;
-                                run     <= '0;
-                                windows <= '0;
-                                state   <= ACQUIRE;
+                                en_tspc <= 1'b0;
+                                state   <= ALIGN;
                             end
                         end
+                    end
+
+                    // The TSPC chain comes out of reset on the same logic
+                    // edge, a rising reference edge, that releases the loop.
+                    // Its first edge then falls on the next reference edge
+                    // that the detector compares.
+                    ALIGN: begin
+                        en_tspc <= 1'b1;
+                        hold    <= 1'b0;
+                        en_pfd  <= 1'b1;
+                        run     <= '0;
+                        windows <= '0;
+                        state   <= ACQUIRE;
                     end
 
                     ACQUIRE: begin

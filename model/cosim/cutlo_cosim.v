@@ -7,7 +7,7 @@
 // in the d_cosim instance.
 module cutlo_cosim (
     input  wire [2:0]  in,
-    output wire [21:0] out
+    output wire [22:0] out
 );
     import "DPI-C" function void cutlo_bus_cycle(
         input  byte unsigned rdata,
@@ -22,7 +22,7 @@ module cutlo_cosim (
 
     wire       clk_logic;
     wire [7:0] rdata;
-    wire       en_bias, en_osc, en_div, hold, en_pfd, lock, out_of_range;
+    wire       en_bias, en_osc, en_div, en_tspc, hold, en_pfd, lock, out_of_range;
     wire [5:0] bank;
     wire [4:0] tail;
     wire [1:0] icp;
@@ -46,6 +46,7 @@ module cutlo_cosim (
         .en_bias      (en_bias),
         .en_osc       (en_osc),
         .en_div       (en_div),
+        .en_tspc      (en_tspc),
         .hold         (hold),
         .en_pfd       (en_pfd),
         .bank         (bank),
@@ -81,6 +82,6 @@ module cutlo_cosim (
         end
     end
 
-    assign out = {en_bias, en_osc, en_div, hold, en_pfd, bank, tail, icp,
+    assign out = {en_bias, en_osc, en_div, en_tspc, hold, en_pfd, bank, tail, icp,
                   lock, out_of_range, enable_write, done};
 endmodule
