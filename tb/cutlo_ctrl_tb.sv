@@ -9,6 +9,7 @@ module cutlo_ctrl_tb;
     localparam real        TARGET_MHZ = 3142.4;
     localparam real        REF_PS     = 1.0e12 / FREF;
     localparam real        WINDOW_PS  = 128.0 * REF_PS;
+    localparam real        STEP_PS    = 148.0 * REF_PS;
     localparam real        LOCK_US    = 30.0;
 
     localparam logic [3:0] CTRL   = 4'h0;
@@ -37,6 +38,7 @@ module cutlo_ctrl_tb;
     logic       en_bias;
     logic       en_osc;
     logic       en_div;
+    logic       en_tspc;
     logic       hold;
     logic       en_pfd;
     logic [5:0] bank;
@@ -57,6 +59,7 @@ module cutlo_ctrl_tb;
         .en_bias      (en_bias),
         .en_osc       (en_osc),
         .en_div       (en_div),
+        .en_tspc      (en_tspc),
         .hold         (hold),
         .en_pfd       (en_pfd),
         .bank         (bank),
@@ -71,6 +74,7 @@ module cutlo_ctrl_tb;
         .en_bias (en_bias),
         .en_osc  (en_osc),
         .en_div  (en_div),
+        .en_tspc (en_tspc),
         .hold    (hold),
         .en_pfd  (en_pfd),
         .bank    (bank),
@@ -154,6 +158,7 @@ module cutlo_ctrl_tb;
     real t_bias;
     real t_osc;
     real t_div;
+    real t_tspc;
     real t_trial;
     real t_release;
     real t_hold;
@@ -161,9 +166,57 @@ module cutlo_ctrl_tb;
     always @(posedge en_bias) if (t_bias == 0.0) t_bias = $realtime;
     always @(posedge en_osc) if (t_osc == 0.0) t_osc = $realtime;
     always @(posedge en_div) if (t_div == 0.0) t_div = $realtime;
+    always @(posedge en_tspc) if (t_tspc == 0.0) t_tspc = $realtime;
     always @(posedge en_pfd) if (t_release == 0.0) t_release = $realtime;
     always @(negedge hold) if (t_hold == 0.0) t_hold = $realtime;
     always @(bank) if (t_div > 0.0 && t_trial == 0.0) t_trial = $realtime;
+
+    // Every release: en_tspc low for at least one logic clock, then rising
+    // on the edge that releases hold and raises en_pfd
+    int  releases;
+    int  release_errors;
+    real tspc_fall;
+    real tspc_rise;
+    real hold_fall;
+    real first_div_edge;
+
+    always @(negedge en_tspc) tspc_fall = $realtime;
+    always @(posedge en_tspc) tspc_rise = $realtime;
+    always @(negedge hold) hold_fall = $realtime;
+
+    always @(posedge en_pfd) begin
+        real edge_time;
+        edge_time = $realtime;
+        #(1);
+        releases++;
+        if (tspc_rise != edge_time || hold_fall != edge_time || edge_time - tspc_fall < 2.0 * REF_PS - 1.0) begin
+            release_errors++;
+            $display("release at %.3f us: en_tspc fell %.3f ns before, rose %.3f ns off, hold fell %.3f ns off",
+                     edge_time / 1.0e6, (edge_time - tspc_fall) / 1.0e3, (tspc_rise - edge_time) / 1.0e3,
+                     (hold_fall - edge_time) / 1.0e3);
+        end
+    end
+
+    always @(posedge div_clk) begin
+        if (release_time > 0.0 && first_div_edge == 0.0 && $realtime > release_time) begin
+            first_div_edge = $realtime;
+        end
+    end
+
+    // Each search count against the count of the code under trial, taken
+    // half a logic cycle before the search stores it
+    bit  count_watch;
+    real count_excess;
+
+    always @(negedge clk_logic) begin
+        real expected;
+        if (count_watch && dut.u_search.state == 2'd3 && dut.u_search.timer == 0) begin
+            expected = 8.0 * loop.frequency(bank, loop.vtune) / FREF;
+            if (dut.u_search.total - expected > count_excess) begin
+                count_excess = dut.u_search.total - expected;
+            end
+        end
+    end
 
     // --------------------------------------------------------------------
     // Bus
@@ -204,6 +257,7 @@ module cutlo_ctrl_tb;
         loop.forced_offset = 0.0;
         loop.jitter_ps     = 0.0;
         loop.dead          = 1'b0;
+        loop.stopped       = 1'b0;
         loop.slip_request  = 1'b0;
         loop.start_phase   = 0.0;
         loop.slips         = 0;
@@ -214,9 +268,13 @@ module cutlo_ctrl_tb;
         searches     = 0;
         release_time = 0.0;
         lock_time    = 0.0;
+        first_div_edge = 0.0;
+        count_watch  = 1'b0;
+        count_excess = -1.0e9;
         t_bias       = 0.0;
         t_osc        = 0.0;
         t_div        = 0.0;
+        t_tspc       = 0.0;
         t_trial      = 0.0;
         t_release    = 0.0;
         t_hold       = 0.0;
@@ -282,12 +340,13 @@ module cutlo_ctrl_tb;
 
         power_on();
         use_corner(corner);
-        held = (hold === 1'b1) && (en_bias === 1'b0) && (en_osc === 1'b0) && (en_div === 1'b0) && (en_pfd === 1'b0);
+        held = (hold === 1'b1) && (en_bias === 1'b0) && (en_osc === 1'b0) && (en_div === 1'b0) && (en_tspc === 1'b0)
+               && (en_pfd === 1'b0);
         start = $realtime;
         bus_write(CTRL, EN);
         wait_lock(LOCK_US + 20.0);
-        order = (t_bias > 0.0) && (t_osc > t_bias + 2.3e6) && (t_div > t_osc) && (t_trial > t_div)
-                && (t_release > t_trial) && (t_hold == t_release);
+        order = (t_bias > 0.0) && (t_osc > t_bias + 2.3e6) && (t_div > t_osc) && (t_tspc == t_div)
+                && (t_trial > t_div) && (t_release > t_trial) && (t_hold == t_release);
         lock_code = bank;
         wait_us(10.0 * WINDOW_PS / 1.0e6);
         pass = held && order && lock === 1'b1 && out_of_range === 1'b0
@@ -766,8 +825,8 @@ module cutlo_ctrl_tb;
         #(3333);
         rst_n = 1'b0;
         #(100);
-        known = en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && hold === 1'b1 && en_pfd === 1'b0
-                && bank === 6'd0 && tail === 5'd0 && icp === 2'd1 && lock === 1'b0
+        known = en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && en_tspc === 1'b0 && hold === 1'b1
+                && en_pfd === 1'b0 && bank === 6'd0 && tail === 5'd0 && icp === 2'd1 && lock === 1'b0
                 && out_of_range === 1'b0 && rdata === 8'h00 && clk_logic === 1'b0;
         #(500000);
         rst_n = 1'b1;
@@ -795,9 +854,201 @@ module cutlo_ctrl_tb;
         pass = pass && lock === 1'b1 && searches == 2;
         bus_write(CTRL, 8'h00);
         wait_us(0.2);
-        pass = pass && en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && hold === 1'b1
-               && en_pfd === 1'b0 && lock === 1'b0 && tail === 5'd0;
+        pass = pass && en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && en_tspc === 1'b0
+               && hold === 1'b1 && en_pfd === 1'b0 && lock === 1'b0 && tail === 5'd0;
         report("calibrate_and_disable", pass, $sformatf("searches=%0d", searches));
+    endtask
+
+    // DR-32: the divider held low across the closing toggle of the step
+    // that tries code 28 at tt, timed from the opening of the step before.
+    // Codes 28 and 26 both lie below the target, so a step that reads 0 or
+    // short still clears its bit, and the search must end on the code of an
+    // undisturbed run with the same phase.
+    task automatic case_stopped_divider();
+        real durations [0:2];
+        real lead;
+        real close_time;
+        real start;
+        real worst_lock;
+        real worst_excess;
+        int  reference [0:1];
+        int  runs;
+        int  misses;
+
+        durations[0] = 0.25e6;
+        durations[1] = 0.5e6;
+        durations[2] = 1.5e6;
+        runs = 0;
+        misses = 0;
+        worst_lock = 0.0;
+        worst_excess = -1.0e9;
+
+        for (int phase = 0; phase < 2; phase++) begin
+            power_on();
+            use_corner(1);
+            loop.start_phase = 0.5 * phase;
+            bus_write(CTRL, EN | AUTO_RELOCK);
+            wait_search(20.0);
+            reference[phase] = bank;
+        end
+
+        for (int phase = 0; phase < 2; phase++) begin
+            for (int length = 0; length < 3; length++) begin
+                for (int offset = 0; offset < 5; offset++) begin
+                    power_on();
+                    use_corner(1);
+                    loop.start_phase = 0.5 * phase;
+                    count_watch = 1'b1;
+                    start = $realtime;
+                    bus_write(CTRL, EN | AUTO_RELOCK);
+                    while (!(dut.u_search.state == 2'd2 && bank == 6'd24) && $realtime < start + 20.0e6) begin
+                        @(posedge clk_logic);
+                    end
+                    close_time = $realtime + STEP_PS + WINDOW_PS;
+
+                    // From 20 ns after the stop's start to 20 ns before its end
+                    lead = 20.0e3 + offset * (durations[length] - 40.0e3) / 4.0;
+                    #(close_time - lead - $realtime);
+                    loop.stopped = 1'b1;
+                    #(durations[length]);
+                    loop.stopped = 1'b0;
+
+                    wait_lock(LOCK_US + 20.0);
+                    runs++;
+                    if (lock !== 1'b1 || lock_time - start > LOCK_US * 1.0e6 || bank != reference[phase]
+                        || count_excess > 1.0 || searches != 1) begin
+                        misses++;
+                        $display("stop miss: %.2f us from %.3f us before the close, phase %0d/2: code %0d, lock %0d at %.2f us, count excess %.2f, searches %0d",
+                                 durations[length] / 1.0e6, lead / 1.0e6, phase, bank, lock, (lock_time - start) / 1.0e6,
+                                 count_excess, searches);
+                    end
+                    if (lock === 1'b1 && lock_time - start > worst_lock) begin
+                        worst_lock = lock_time - start;
+                    end
+                    if (count_excess > worst_excess) begin
+                        worst_excess = count_excess;
+                    end
+                end
+            end
+        end
+        report("dr32_stopped_divider", misses == 0 && runs == 30,
+               $sformatf("runs=%0d misses=%0d codes=%0d,%0d worst_lock_us=%.2f most_over_count=%.2f",
+                         runs, misses, reference[0], reference[1], worst_lock / 1.0e6, worst_excess));
+    endtask
+
+    // DR-33: a flat oscillator whose count at the end code is half a count
+    // from the threshold, so the phase gives 5 or 6 counts off the target
+    task automatic case_end_counts(input string name, input int end_code);
+        real        edges;
+        int         off;
+        int         seen_5;
+        int         seen_6;
+        int         errors;
+        logic [7:0] count_byte;
+
+        edges  = (end_code == 63) ? 261.5 : 250.5;
+        seen_5 = 0;
+        seen_6 = 0;
+        errors = 0;
+        for (int phase = 0; phase < 16; phase++) begin
+            power_on();
+            loop.vdd = 1.2;
+            loop.flat_table(TARGET_MHZ * edges / 256.0);
+            loop.start_phase = phase / 16.0;
+            bus_write(CTRL, EN);
+            wait_search(30.0);
+            bus_read(COUNT, count_byte);
+            off = $signed(count_byte);
+            off = (off < 0) ? -off : off;
+            if (off == 5) begin
+                seen_5++;
+            end else if (off == 6) begin
+                seen_6++;
+            end
+            if (bank != 6'(end_code) || out_of_range !== (off >= 6) || en_pfd !== (off < 6)) begin
+                errors++;
+                $display("%s: phase %0d/16 code %0d count %0d flag %0d released %0d",
+                         name, phase, bank, $signed(count_byte), out_of_range, en_pfd);
+            end
+        end
+        report(name, errors == 0 && seen_5 > 0 && seen_6 > 0,
+               $sformatf("5_off=%0d 6_off=%0d of 16 phases, errors=%0d", seen_5, seen_6, errors));
+    endtask
+
+    // DR-33: a target beyond the end code that the control window reaches
+    task automatic case_reach(input string name, input int end_code, input real beyond_mhz);
+        real start;
+        bit  pass;
+
+        power_on();
+        loop.vdd = 1.2;
+        if (end_code == 0) begin
+            loop.linear_table(9.5, 100.0, TARGET_MHZ - beyond_mhz, 0);
+        end else begin
+            loop.linear_table(9.5, 100.0, TARGET_MHZ + beyond_mhz, 63);
+        end
+        start = $realtime;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        pass = lock === 1'b1 && out_of_range === 1'b0 && bank == 6'(end_code) && searches == 1
+               && lock_time - start < LOCK_US * 1.0e6;
+        report(name, pass, $sformatf("code=%0d count=%0d vtune=%.3f lock_us=%.2f flag=%0d",
+                                     bank, dut.u_search.count, loop.vtune, (lock_time - start) / 1.0e6,
+                                     out_of_range));
+    endtask
+
+    // The acquisition time-out: 16 windows read after the release, then
+    // the restart, before the 17th window closes
+    task automatic case_acquisition_timeout();
+        int  windows;
+        real released;
+        real restarted;
+        real stop;
+        bit  pass;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.flat_table(TARGET_MHZ * 258.5 / 256.0);
+        bus_write(CTRL, EN);
+        wait_search(30.0);
+        released = $realtime;
+        windows = 0;
+        stop = $realtime + 20.0 * WINDOW_PS;
+        while (hold !== 1'b1 && $realtime < stop) begin
+            @(negedge clk_logic);
+            if (dut.u_lock_detect.window_done === 1'b1) begin
+                windows++;
+            end
+        end
+        restarted = $realtime;
+        pass = hold === 1'b1 && windows == 16 && lock === 1'b0
+               && restarted - release_time >= 16.0 * WINDOW_PS && restarted - release_time < 17.0 * WINDOW_PS;
+        report("acquisition_timeout", pass,
+               $sformatf("windows=%0d restart_after_windows=%.3f", windows, (restarted - release_time) / WINDOW_PS));
+    endtask
+
+    // DR-35: en_tspc rises with en_div, falls for at least one logic clock
+    // after the search, and rises on the edge that releases the loop, so
+    // the divider's first edge lands on the next reference edge
+    task automatic case_release();
+        real start;
+        real low_ps;
+        real error_ps;
+        bit  pass;
+
+        power_on();
+        use_corner(1);
+        start = $realtime;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        low_ps   = release_time - tspc_fall;
+        error_ps = first_div_edge - (release_time + REF_PS);
+        pass = t_tspc == t_div && en_tspc === 1'b1 && tspc_rise == release_time && hold_fall == release_time
+               && low_ps >= 2.0 * REF_PS - 1.0 && first_div_edge > 0.0 && (error_ps < 100.0 && error_ps > -100.0)
+               && lock === 1'b1 && lock_time - start < LOCK_US * 1.0e6;
+        report("dr35_release", pass,
+               $sformatf("en_tspc_low_ns=%.2f first_edge_error_ps=%.1f lock_us=%.2f", low_ps / 1.0e3, error_ps,
+                         (lock_time - start) / 1.0e6));
     endtask
 
     // --------------------------------------------------------------------
@@ -812,6 +1063,8 @@ module cutlo_ctrl_tb;
         tail_checks = 0;
         tail_errors = 0;
         searches    = 0;
+        releases    = 0;
+        release_errors = 0;
         corner_name[0] = "ss";
         corner_name[1] = "tt";
         corner_name[2] = "ff";
@@ -855,6 +1108,17 @@ module cutlo_ctrl_tb;
         case_calibrate();
         case_search_grid();
         case_corner_phases();
+        case_stopped_divider();
+        case_end_counts("dr33_code0_counts", 0);
+        case_end_counts("dr33_code63_counts", 63);
+        case_reach("dr33_code0_reach_15mhz", 0, 15.0);
+        case_reach("dr33_code0_reach_25mhz", 0, 25.0);
+        case_reach("dr33_code63_reach_15mhz", 63, 15.0);
+        case_reach("dr33_code63_reach_25mhz", 63, 25.0);
+        case_acquisition_timeout();
+        case_release();
+        report("dr35_every_release", release_errors == 0 && releases > 100,
+               $sformatf("releases=%0d errors=%0d", releases, release_errors));
         report("r3_tail_code", tail_errors == 0 && tail_checks > 1000,
                $sformatf("checks=%0d errors=%0d", tail_checks, tail_errors));
 

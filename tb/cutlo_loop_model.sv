@@ -8,6 +8,7 @@ module cutlo_loop_model (
     input  logic       en_bias,
     input  logic       en_osc,
     input  logic       en_div,
+    input  logic       en_tspc,
     input  logic       hold,
     input  logic       en_pfd,
     input  logic [5:0] bank,
@@ -39,8 +40,9 @@ module cutlo_loop_model (
     real         f_low  [0:63];   // MHz at vtune = MARGIN
     real         f_high [0:63];   // MHz at vtune = vdd - MARGIN
     real         vdd;
-    real         start_phase;     // first divider edge, in divider periods
+    real         start_phase;     // start-up of the CML divider, in divider periods
     bit          dead;            // oscillator never starts
+    bit          stopped;         // divider output held low
     bit          forced;          // divider edges forced onto the reference
     real         forced_offset;   // oscillator offset in forced mode (Hz)
     real         jitter_ps;       // rms edge jitter in forced mode
@@ -60,15 +62,17 @@ module cutlo_loop_model (
     real         seg_current;
     logic        div_osc;
     logic        div_forced;
+    bit          chain_reset;
     int          slips;
     real         slip_time [0:15];
 
-    assign div_clk = (forced && en_pfd) ? div_forced : div_osc;
+    assign div_clk = stopped ? 1'b0 : (forced && en_pfd) ? div_forced : div_osc;
 
     initial begin
         vdd           = 1.2;
         start_phase   = 0.0;
         dead          = 1'b0;
+        stopped       = 1'b0;
         forced        = 1'b0;
         forced_offset = 0.0;
         jitter_ps     = 0.0;
@@ -270,14 +274,37 @@ module cutlo_loop_model (
     // --------------------------------------------------------------------
     // Oscillator and divider
     // --------------------------------------------------------------------
+    function automatic bit running();
+        return en_osc && en_div && !dead;
+    endfunction
+
+    // While en_tspc is low the TSPC chain is held in reset with its output
+    // low, and its first rising edge comes one output period (16 periods
+    // of its input) after the reset ends. After power-up the CML divider's
+    // own start-up, start_phase of a period, comes before that.
     always begin
         div_osc = 1'b0;
         wait (en_osc && en_div && !dead);
         advance();
         #(start_phase * 1.0e12 * RATIO / frequency(bank, vtune));
-        while (en_osc && en_div && !dead) begin
+        chain_reset = 1'b1;
+        while (running()) begin
+            if (!en_tspc) begin
+                div_osc = 1'b0;
+                wait (en_tspc || !(en_osc && en_div && !dead));
+                chain_reset = 1'b1;
+                continue;
+            end
             advance();
+            if (chain_reset) begin
+                chain_reset = 1'b0;
+                #(0.5e12 * RATIO / frequency(bank, vtune));
+                continue;
+            end
             #(0.5e12 * RATIO / frequency(bank, vtune));
+            if (!en_tspc) begin
+                continue;
+            end
             if (!div_osc && slip_request && !(forced && en_pfd)) begin
                 slip_request = 1'b0;
                 advance();

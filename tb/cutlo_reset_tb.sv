@@ -7,7 +7,7 @@ module cutlo_reset_tb;
 
     localparam real REF_PS = 1.0e12 / 98.2e6;
     localparam real DIV_PS = 1.0e12 / 98.0e6;
-    localparam int  WIDTH  = 29;
+    localparam int  WIDTH  = 30;
 
     logic       ref_clk;
     logic       div_clk;
@@ -20,6 +20,7 @@ module cutlo_reset_tb;
     logic       en_bias;
     logic       en_osc;
     logic       en_div;
+    logic       en_tspc;
     logic       hold;
     logic       en_pfd;
     logic [5:0] bank;
@@ -40,6 +41,7 @@ module cutlo_reset_tb;
         .en_bias      (en_bias),
         .en_osc       (en_osc),
         .en_div       (en_div),
+        .en_tspc      (en_tspc),
         .hold         (hold),
         .en_pfd       (en_pfd),
         .bank         (bank),
@@ -55,7 +57,7 @@ module cutlo_reset_tb;
     bit               checking;
     bit               div_running;
 
-    assign outputs = {rdata, clk_logic, en_bias, en_osc, en_div, hold, en_pfd, bank, tail, icp,
+    assign outputs = {rdata, clk_logic, en_bias, en_osc, en_div, en_tspc, hold, en_pfd, bank, tail, icp,
                       lock, out_of_range};
 
     // --------------------------------------------------------------------
@@ -72,13 +74,13 @@ module cutlo_reset_tb;
         end
     end
 
-    // The divider runs only once the oscillator and divider are enabled
+    // The divider runs only once the oscillator and both dividers are enabled
     initial begin
         div_clk     = 1'bx;
         div_running = 1'b0;
         wait (rst_n === 1'b1);
         div_clk = 1'b0;
-        wait (en_osc === 1'b1 && en_div === 1'b1);
+        wait (en_osc === 1'b1 && en_div === 1'b1 && en_tspc === 1'b1);
         div_running = 1'b1;
         forever begin
             #(DIV_PS / 2.0);
