@@ -5,11 +5,13 @@
 #include "cutlo_regs.h"
 
 static unsigned last_polls;
+static uint8_t  last_status;
 
 static uint8_t poll_status(unsigned *polls)
 {
     ++*polls;
-    return cutlo_read(CUTLO_REG_STATUS);
+    last_status = cutlo_read(CUTLO_REG_STATUS);
+    return last_status;
 }
 
 /* ------------------------------------------------------------------------
@@ -79,9 +81,13 @@ int cutlo_enable(int auto_relock, unsigned timeout)
     return wait_search(timeout);
 }
 
+/* A block stopped out of range ignores cal_start and never shows busy,
+ * so the flag is read before the write and again when no search starts. */
 int cutlo_calibrate(unsigned timeout)
 {
     uint8_t control = cutlo_read(CUTLO_REG_CTRL);
+    unsigned polls = 0;
+    int result;
 
     if (timeout == 0) {
         return CUTLO_ERR_ARGUMENT;
@@ -89,8 +95,16 @@ int cutlo_calibrate(unsigned timeout)
     if (!(control & CUTLO_CTRL_EN)) {
         return CUTLO_ERR_NOT_ENABLED;
     }
+    if (poll_status(&polls) & CUTLO_STATUS_OUT_OF_RANGE) {
+        last_polls = polls;
+        return CUTLO_ERR_RANGE;
+    }
     cutlo_write(CUTLO_REG_CTRL, (uint8_t)(control | CUTLO_CTRL_CAL_START));
-    return wait_search(timeout);
+    result = wait_search(timeout);
+    if (result == CUTLO_ERR_NO_START && (last_status & CUTLO_STATUS_OUT_OF_RANGE)) {
+        return CUTLO_ERR_RANGE;
+    }
+    return result;
 }
 
 int cutlo_wait_lock(unsigned timeout)
@@ -100,6 +114,10 @@ int cutlo_wait_lock(unsigned timeout)
 
     if (timeout == 0) {
         return CUTLO_ERR_ARGUMENT;
+    }
+    if (!(cutlo_read(CUTLO_REG_CTRL) & CUTLO_CTRL_EN)) {
+        last_polls = 0;
+        return CUTLO_ERR_NOT_ENABLED;
     }
     for (;;) {
         status = poll_status(&polls);

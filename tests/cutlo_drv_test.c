@@ -130,25 +130,46 @@ int main(void)
     expect("enable refuses no time-out", cutlo_enable(0, 0), CUTLO_ERR_ARGUMENT);
 
     /* Calibration */
-    reset_block((const uint8_t[]){BUSY, LOCK}, 2);
+    reset_block((const uint8_t[]){LOCK, BUSY, LOCK}, 3);
     expect("calibration needs en", cutlo_calibrate(100), CUTLO_ERR_NOT_ENABLED);
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN | CUTLO_CTRL_AUTO_RELOCK;
     expect("calibration ends at lock", cutlo_calibrate(100), CUTLO_OK);
     expect("calibration keeps en and auto_relock", writes[0][1],
            CUTLO_CTRL_EN | CUTLO_CTRL_CAL_START | CUTLO_CTRL_AUTO_RELOCK);
-    reset_block((const uint8_t[]){BUSY, BUSY, RANGE}, 3);
+    reset_block((const uint8_t[]){0, BUSY, BUSY, RANGE}, 4);
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("calibration out of range", cutlo_calibrate(100), CUTLO_ERR_RANGE);
 
+    /* DR-34: a block stopped out of range ignores cal_start */
+    reset_block((const uint8_t[]){RANGE}, 1);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("calibration of a stopped block", cutlo_calibrate(100), CUTLO_ERR_RANGE);
+    expect("no cal_start written to a stopped block", (int)write_count, 0);
+    expect("stopped block polls", (int)cutlo_polls(), 1);
+    reset_block((const uint8_t[]){0, RANGE}, 2);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("block stopped as cal_start is written", cutlo_calibrate(100), CUTLO_ERR_RANGE);
+    expect("its start polls", (int)cutlo_polls(), (int)CUTLO_START_POLLS);
+    reset_block((const uint8_t[]){0}, 1);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("calibration that never starts", cutlo_calibrate(100), CUTLO_ERR_NO_START);
+
     /* Lock */
     reset_block((const uint8_t[]){BUSY, BUSY, LOCK}, 3);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("lock", cutlo_wait_lock(10), CUTLO_OK);
     expect("lock polls", (int)cutlo_polls(), 3);
     reset_block((const uint8_t[]){BUSY, RANGE}, 2);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("lock out of range", cutlo_wait_lock(10), CUTLO_ERR_RANGE);
     reset_block((const uint8_t[]){BUSY}, 1);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("lock times out", cutlo_wait_lock(10), CUTLO_ERR_TIMEOUT);
     expect("lock time-out polls", (int)cutlo_polls(), 10);
+    reset_block((const uint8_t[]){BUSY}, 1);
+    expect("lock on a disabled block", cutlo_wait_lock(10), CUTLO_ERR_NOT_ENABLED);
+    expect("disabled block polls", (int)cutlo_polls(), 0);
+    expect("disabled block status reads", (int)status_reads, 0);
 
     /* State */
     reset_block((const uint8_t[]){LOCK}, 1);
