@@ -123,7 +123,7 @@ The model bench fits the behavioural loop to short block runs at each corner (os
 | Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 19.05 |
 | Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.494 | 0.477 | 0.688 |
 
-The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage (166 to 173 MHz/V) is about 1.7 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The least bandwidth holds at ss by 6.6%, where the top band locks at 0.719 V, and it depends on where the band plan sits within one band step (doc/notes/tank_trim_extracted.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
+The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage (166 to 173 MHz/V) is about 1.7 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The least bandwidth holds at ss by 6.6%, where the top band locks at 0.719 V, and it depends on where the band plan sits within one band step (doc/notes/tank_trim_extracted.md). The logic's own testbench and reset test pass (Icarus, `signoff sim signoff/cutlo.toml logic` on commit 8ef4db0): failures 0, cases 32, unknown outputs 0.
 
 ### 4.4 Closed loop
 
@@ -201,9 +201,11 @@ The bench `flow` runs the stock OpenROAD flow on cutlo_ctrl (ihp-sg13g2, sg13g2_
 
 The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 of cell area on a 240.9 um square die. With the logic, the total power at tt is 21.649 mW against 30 mW (goal total_power_mw).
 
+After the logic gained en_tspc and its labelled search windows, the bench was run once alone (`signoff sim signoff/cutlo.toml flow` on commit 8ef4db0, 6.8 minutes of CPU). Its setup slack is 3.100 ns at the slow corner and 3.740 ns at the fast one, its hold slack 0.310 and 0.100 ns, with no routing DRC or antenna violation, and the logic power at tt is 1.590 mW (flow).
+
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). Of the review of the closed corners and the drawn divider, the faults of the logic and the driver are mended (DR-32 to DR-34, and the lesser findings on the acquisition time-out and cutlo_wait_lock), and the logic's part of the phase-aligned release (DR-35) is built (5.2). Its other findings, DR-23 to DR-31, the rest of DR-35 and the other lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the model pump's output compliance and the TSPC chain's reset for the cold start's release, the LO buffers' forward base-collector bias and amplitude calibration. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 
@@ -226,7 +228,21 @@ The register block is a synchronous bus in the logic clock domain (addr[3:0], wd
 
 ### 5.2 Sequence
 
-Writing en starts the logic's own order: bias, pump in hold, oscillator with its tail code, dividers, bank search with vtune held at vmid, then release of hold and of the detector. Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the search when auto_relock is set. Lock must come within 16 windows of the release, or the search restarts, and the fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
+Writing en starts the logic's own order, given in the table below in logic cycles of 20.37 ns. en_div enables the CML divider, the LO buffers and the converters, and en_tspc the two TSPC dividers.
+
+| Step | Outputs | Length |
+|---|---|---|
+| Bias | en_bias | 12 cycles |
+| Pump in hold | hold stays high, vtune settles to vmid | 128 cycles |
+| Oscillator | en_osc, with the tail code of the bank group | 16 cycles |
+| Dividers | en_div and en_tspc | 4 cycles |
+| Bank search | six trials of 74 cycles, hold high | 444 cycles |
+| Divider reset | en_tspc low | 1 cycle |
+| Release | en_tspc high, hold low and en_pfd high on one edge | until lock |
+
+Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Each count window is labelled before it opens, and a count is taken only from a window whose opening and closing toggles both counters saw, so a step during which the divider stops reads 0. A search that ends at code 0 or 63 sets out_of_range only when its last count is 6 or more off 256, beyond the control window's reach. Every rising edge of the logic clock is a rising reference edge, and the TSPC chain's first output edge comes 16 input periods (10.18 ns) after en_tspc rises, so it falls on the next reference edge that the released detector compares. Restarts and cal_start end their searches the same way.
+
+Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the search when auto_relock is set. Lock must come within 16 windows of the release, or the search restarts, and the fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
 
 The C driver (sw/cutlo_drv.h) wraps that sequence. Its register layer is a volatile byte access at CUTLO_BASE on the chip and a DPI call in the model, so the same source serves both. Time-outs are counted in status polls.
 
@@ -235,8 +251,8 @@ The C driver (sw/cutlo_drv.h) wraps that sequence. Its register layer is a volat
 | `cutlo_probe()` | reads ID and expects 0x4C | OK, ERR_ID |
 | `cutlo_set_pump(code)` | writes ICP and reads it back | OK, ERR_ARGUMENT, ERR_READBACK |
 | `cutlo_enable(auto_relock, timeout)` | writes en and waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| `cutlo_calibrate(timeout)` | writes cal_start on an enabled block and waits | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| `cutlo_wait_lock(timeout)` | polls STATUS until lock | OK, ERR_ARGUMENT, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_calibrate(timeout)` | writes cal_start on an enabled block that has not stopped out of range, and waits | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_wait_lock(timeout)` | polls STATUS until lock on an enabled block | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_RANGE, ERR_TIMEOUT |
 | `cutlo_disable()`, `cutlo_read_state()` | turn the block off, read its registers | |
 
 Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `cutlo_wait_lock(8192)`, then reads the state. In the model the Verilator model of cutlo_ctrl runs this code through DPI, and ngspice co-simulates it with the behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the fitted pump and filter).

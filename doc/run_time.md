@@ -14,12 +14,14 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | bias | power-up of the bias cell | 4 s | 60 s |
 | div2 (signoff/div2_cml.toml) | the extracted divider alone at 3142.4 MHz | 8 to 11 s | |
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
-| logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
-| flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, once | |
+| logic | 32 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0, once | |
+| flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once | |
 | model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI | 360 s |
 | loop | block fit, free run, two 20 ns alignment runs, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,407 to 1,534 s in CI; trial run 106 to 141 s, each alignment run about 27 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
+
+The logic bench's ten added cases cost little CPU time. On one day `tclsh scripts/logic.tcl` alone took 27.5 s with the 22 cases of commit 91e7d27 and 28.1 s with the 32 cases of commit 8ef4db0, while `signoff sim signoff/cutlo.toml logic` took 40.2 s on the latter.
 
 The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 

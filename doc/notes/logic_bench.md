@@ -4,23 +4,23 @@
 
 The logic bench (`tclsh scripts/logic.tcl`, bench `logic` of the sign-off) builds the control logic with Icarus Verilog and runs two testbenches. tb/cutlo_ctrl_tb.sv closes the search and lock loops around tb/cutlo_loop_model.sv, a behavioural oscillator, divider, detector, pump and filter. tb/cutlo_reset_tb.sv is the reset test. The bench prints one line a case with PASS or FAIL, then the figures failures, cases and unknown_outputs. It exits non-zero when a build or a run fails, or when a log lacks its totals.
 
-The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
+The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. While en_tspc is low the output is held low, as in the TSPC chain's reset, and its first rising edge comes 32 oscillator periods (16 periods of the TSPC input, one output period) after en_tspc rises. After power-up the divider's start-up (start_phase, a fraction of a period) comes first, which the cases use to vary the divider's phase against the logic. A case can also hold the output low for a given time while the chain runs on. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
 
 The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has written it. Until then they use tests/cases/vco_table_nominal.txt, a table from the plan's figures (not a simulation), shifted by 0.93 at ss and 1.07 at ff as the plan's corner shift of the bank range. Cases that need a working oscillator but no particular corner use the tt table. The bench also checks that rtl/cutlo_tail_table.sv equals a fresh generation from spice/tail_codes.spice, and the testbench checks TAIL against that SPICE table at every logic clock.
 
 ## 2. Results
 
-The table below gives the cases of one run of `tclsh scripts/logic.tcl` on a clean copy of commit 1d8d3bb, with the vco bench's tables at ss, tt and ff (schematic sweeps at commit 5207578) in the behavioural loop of the testbench. The run took 13.6 s of CPU time (user plus system), both builds included.
+The table below gives the cases of one run of `signoff sim signoff/cutlo.toml logic` on commit 8ef4db0, with the vco bench's tables at ss, tt and ff (schematic sweeps at commit 5207578) in the behavioural loop of the testbench. The run took 40.2 s of CPU time (user plus system), both builds included.
 
 | Case | Checks | Result |
 |---|---|---|
 | registers | reset values, ID 0x4C, ICP write and read-back, read-only registers, STATUS busy and lock | PASS |
-| power_up_ss, power_up_tt, power_up_ff | order of the enables, hold from reset, lock within 30 us, vtune in the window, still locked 10 windows later | PASS, lock 17.78 us after enable, codes 9, 25 and 43 |
-| out_of_range_above, out_of_range_below | target beyond code 0 or 63: out_of_range, sequencer stopped, flag kept through a calibration and cleared by the next enable | PASS |
+| power_up_ss, power_up_tt, power_up_ff | order of the enables, en_tspc with en_div, hold from reset, lock within 30 us, vtune in the window, still locked 10 windows later | PASS, lock 17.80 us after enable, codes 9, 25 and 44 |
+| out_of_range_above, out_of_range_below | target 400 MHz beyond code 0 or 63: out_of_range, sequencer stopped, flag kept through a calibration and cleared by the next enable | PASS |
 | dr7_jitter_lock | divider edges on the reference edges with 2 ps rms jitter | PASS, lock 4.13 windows after release |
 | dr7_offset_3mhz, dr7_offset_0p2mhz | lock falls within two windows of every cycle slip | PASS, 3 and 1 slips |
 | dr7_slip_restart | a dropped divider edge after lock restarts the search | PASS |
-| r1_single_slip | one slip in the closed loop with auto_relock relocks with no flag, on a code that holds the target in the window | PASS, codes 25 then 24 |
+| r1_single_slip | one slip in the closed loop with auto_relock relocks with no flag, on a code that holds the target in the window | PASS, code 25 both times |
 | r1_repeated_failures | target in a gap between codes: four acquisitions time out, then out_of_range | PASS, flag after 131.6 us |
 | r1_failure_count | a calibration clears the count, the fourth failure after it sets the flag | PASS |
 | r1_spaced_slips | six slips 18 locked windows apart set no flag | PASS |
@@ -29,8 +29,14 @@ The table below gives the cases of one run of `tclsh scripts/logic.tcl` on a cle
 | reset_in_search | reset values during a reset in the search, then a clean start and lock | PASS |
 | calibrate_and_disable | calibration from lock searches again and locks, en = 0 turns everything off | PASS |
 | dr1_search_grid | ss values, 9 targets over one code in 1 MHz steps, 16 divider phases | PASS, 144 points, least margin 0.113 V |
-| dr1_corner_tables | each corner's table over 16 divider phases | PASS, 48 points, least margin 0.181 V (ss, code 10) |
-| r3_tail_code | TAIL against spice/tail_codes.spice at every logic clock | PASS, 186,668 checks |
+| dr1_corner_tables | each corner's table over 16 divider phases | PASS, 48 points, least margin 0.177 V (ss, code 10) |
+| dr32_stopped_divider | divider held low 0.25, 0.5 and 1.5 us across the closing toggle of the step at code 28, five start times, two phases: lock within 30 us on the undisturbed code, no step over its code's count | PASS, 30 runs on code 25, lock 17.80 us, at most 0.53 edges over |
+| dr33_code0_counts, dr33_code63_counts | flat oscillator half a count from the out-of-range limit, 16 phases: 5 counts off releases, 6 off flags | PASS, 8 and 8 phases at each end |
+| dr33_code0_reach_15mhz, _25mhz, dr33_code63_reach_15mhz, _25mhz | target 15 and 25 MHz beyond the end code at 100 MHz/V must lock | PASS, vtune 0.750, 0.850, 0.450 and 0.350 V |
+| acquisition_timeout | no lock possible: exactly 16 windows returned, then the restart within the 17th | PASS, 16 windows, restart 16.13 windows after release |
+| dr35_release | en_tspc low at least one logic cycle, then high with hold low and en_pfd high, first divider edge on the next reference edge | PASS, 20.37 ns low, first edge 7.4 ps late |
+| dr35_every_release | the same release rule at every release of the run | PASS, 282 releases |
+| r3_tail_code | TAIL against spice/tail_codes.spice at every logic clock | PASS, 241,261 checks |
 | tail_table_current | generated table equals a fresh generation | PASS |
 
 The reset test drives every input unknown, asserts reset with the bus still unknown, then enables the logic and runs start-up and the search. It found no unknown output in 3,578 checks at both reference edges from the first logic clock after reset.
@@ -45,4 +51,5 @@ The grid was also run once with both search counters on the rising edge, which m
 - r1_failure_count failed in its first form. The testbench waited for lock straight after writing cal_start, while lock was still high, and dropped an edge during the hold wait. It now waits 0.2 us after the write.
 - r1_single_slip failed on the vco bench's tt table, because it required the search after the slip to end on the first code. The target lies near the tie between codes 24 and 25 there, so the count at code 25 reads 255 or 256 with the divider's phase, and either code holds the target inside the window. The case now requires lock with no flag on a code that holds the target inside the window.
 - Icarus 13 crashed at the start of the simulation when an element of an unpacked array was passed as a task output. The bus read now returns into a plain variable.
+- dr32_stopped_divider ran without end in its first form. It timed each stop from the opening of the step at code 28, and a 1.5 us stop that begins more than one window before the closing toggle then needed a negative delay, which Icarus takes as a very long one. The case now times the stops from the opening of the step before.
 - A first check with reset held low from time zero left every flop unknown, because an asynchronous reset needs a falling edge in simulation. The testbenches drive rst_n unknown first and then low, as the reset test requires.

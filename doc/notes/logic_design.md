@@ -9,8 +9,8 @@ The modules are listed in the table below.
 | Module | Function |
 |---|---|
 | cutlo_ctrl | Top: logic clock, reset synchronizers, instances, tail code output |
-| cutlo_sequencer | Start-up order, search start, release, lock, restarts and out_of_range |
-| cutlo_search | Binary search of the bank code, count read-out, off-target check |
+| cutlo_sequencer | Start-up order, search start, phase-aligned release, lock, restarts and out_of_range |
+| cutlo_search | Binary search of the bank code, labelled count windows, count read-out, off-target check |
 | cutlo_lock_detect | Lock windows of 128 reference cycles, launched on the falling reference edge |
 | cutlo_edge_counter | Divider edges between two toggles of a window, behind its own synchronizer |
 | cutlo_regs | Register block on the logic clock, COUNT saturation |
@@ -46,25 +46,28 @@ Reset leaves every enable low, hold high and icp at 1. Writing en = 1 starts the
 | Bias | en_bias | 12 cycles (0.24 us) |
 | Pump in hold | hold stays high, bank preset to 32 | 128 cycles (2.61 us), HOLD_SETTLE_CYCLES |
 | Oscillator | en_osc with the tail code of bank[5:3] | 16 cycles (0.33 us) |
-| Dividers | en_div | 4 cycles (0.08 us) |
+| Dividers | en_div and en_tspc | 4 cycles (0.08 us) |
 | Search | six trials with hold high | 74 cycles a trial (9.04 us) |
-| Release | hold low and en_pfd high on the same edge | lock after 4 exact windows |
+| Divider reset | en_tspc low | 1 cycle |
+| Release | en_tspc high, hold low and en_pfd high on the same edge | lock after 4 exact windows |
 
-The hold wait covers the 2.3 us that vtune needs in hold at tt to reach vmid from a discharged filter, which exceeds the 1.5 us that the plan allows for bias, hold and start-up. The release therefore comes 12.4 us after the write of en. While en_osc is high, TAIL follows bank[5:3] through the table at every code change, the search included, and it is 0 otherwise.
+The hold wait covers the 2.3 us that vtune needs in hold at tt to reach vmid from a discharged filter, which exceeds the 1.5 us that the plan allows for bias, hold and start-up. The release therefore comes 12.4 us after the write of en.
+
+en_div enables the CML divider, the LO buffers and the converters, and en_tspc the two TSPC dividers, which the search needs as well. A search that ends in range drops en_tspc for one logic cycle, which resets the TSPC chain to the state whose first output edge comes 16 input periods (10.18 ns) after its release. The next logic edge raises en_tspc, releases hold and raises en_pfd together. A logic edge is a rising reference edge, so the chain's first edge falls on the next reference edge that the released detector compares, off by the logic's clock-to-output delay and the chain's own delay. Restarts and calibrations end their searches the same way. While en_osc is high, TAIL follows bank[5:3] through the table at every code change, the search included, and it is 0 otherwise.
 
 ## 4. Bank search
 
 Each trial sets one bit, waits 4 cycles (8 reference cycles) and counts both divider edges over 64 cycles (128 reference cycles). The count is read 6 cycles after the window closes. The rising and falling counters each take the window through their own synchronizer on their own edge, so the sum resolves one edge in 256 (12.3 MHz at the oscillator). A count of 256 or more keeps the trial bit, because more capacitance lowers the frequency. The code left therefore lies between 12.3 MHz below the target and one step above it.
 
-A count is used only when both counters have followed both toggles of the window, as seen through the returned labels. A stopped divider therefore reads as a count of 0, never as an old count.
+Each counter has its own window. When a trial applies its code, each window is set to the label that its counter last returned, and the window opens 4 cycles later. A count is used only when both labels still equalled their windows at the opening and then followed the opening and the closing toggle. A counter that missed a toggle while the divider was stopped thus sees no change before the opening, and a stopped divider reads as a count of 0, never as an old count or as part of one (design note: Divider stopped during a search step).
 
-A search that ends at code 63 with a count of 258 or more, or at code 0 with a count of 254 or less, is off target. Code 0 is never counted by the trials, so it gets one more count of 74 cycles when the search ends there. The limits lie one count beyond the tie, so that only a target more than 12.3 MHz beyond the bank's reach is flagged at once. A target nearer the edge fails by the acquisition time-out.
+A search that ends at code 63 with a count of 262 or more, or at code 0 with a count of 250 or less, is off target. Code 0 is never counted by the trials, so it gets one more count of 74 cycles when the search ends there. A count 6 off the target lies beyond the control window's reach at every corner after one count of quantization, so a target that the window can still reach releases the loop (design note: Out of range within reach of the control window). A target beyond the reach but nearer than 6 counts fails by the acquisition time-out and the restart count.
 
 ## 5. Lock detection and restarts
 
 The lock window toggles every 64 logic cycles and is retimed on the falling reference edge, so it spans exactly 128 reference cycles. In lock the rising divider edges sit on the rising reference edges, a quarter period or more from any window boundary, and the count is exactly 128. The count of the first window after release is dropped, because it began before release.
 
-Lock is declared after 4 consecutive windows of exactly 128. Any later window of another count, or one whose count was not returned, is a loss of lock. With auto_relock set, the loss restarts the search (hold high, en_pfd low, the hold wait, then the search). With auto_relock clear, the loop stays closed and lock is declared again after 4 exact windows. Lock must come within 16 windows of release, or the search restarts (acquisition time-out).
+Lock is declared after 4 consecutive windows of exactly 128. Any later window of another count, or one whose count was not returned, is a loss of lock. With auto_relock set, the loss restarts the search (hold high, en_pfd low, the hold wait, then the search). With auto_relock clear, the loop stays closed and lock is declared again after 4 exact windows. Lock must come within 16 windows of release, or the search restarts (acquisition time-out). The restart comes at the return of the 16th window's count, about 16.1 windows after the release (design note: Acquisition time-out).
 
 Each loss of lock with auto_relock and each time-out is a failed restart. The count of failed restarts is cleared after 16 locked windows, on each enable and on each calibration. The fourth failure sets out_of_range, as does an off-target search. out_of_range stops the sequencer with hold high and en_pfd low, and only the next enable clears it. A calibration write is ignored while stopped.
 
