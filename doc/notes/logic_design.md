@@ -53,7 +53,7 @@ Reset leaves every enable low, hold high and icp at 1. Writing en = 1 starts the
 
 The hold wait covers the 2.3 us that vtune needs in hold at tt to reach vmid from a discharged filter, which exceeds the 1.5 us that the plan allows for bias, hold and start-up. The release therefore comes 12.4 us after the write of en.
 
-en_div enables the CML divider, the LO buffers and the converters, and en_tspc the two TSPC dividers, which the search needs as well. A search that ends in range drops en_tspc for one logic cycle, which resets the TSPC chain to the state whose first output edge comes 16 input periods (10.18 ns) after its release. The next logic edge raises en_tspc, releases hold and raises en_pfd together. A logic edge is a rising reference edge, so the chain's first edge falls on the next reference edge that the released detector compares, off by the logic's clock-to-output delay and the chain's own delay. Restarts and calibrations end their searches the same way. While en_osc is high, TAIL follows bank[5:3] through the table at every code change, the search included, and it is 0 otherwise.
+en_div enables the CML divider, the LO buffers and the converters, and en_tspc the two TSPC dividers, which the search needs as well. A search that ends in range drops en_tspc for one logic cycle, which resets the TSPC chain to the state whose first output edge comes 16 input periods (10.18 ns) after its release. The next logic edge raises en_tspc, releases hold and raises en_pfd together. A logic edge is a rising reference edge, so the chain's first edge falls on the next reference edge that the released detector compares, off by the logic's clock-to-output delay and the chain's own delay. Restarts and calibrations end their searches the same way. On the routed block of the flow run on commit 8ef4db0 (OpenSTA with the flow's constraints and extracted parasitics), en_tspc reaches its port 0.66 to 0.73 ns after the rising edge at ref_clk with the fast Liberty, 0.97 to 1.09 ns with the typical one and 1.52 to 1.70 ns with the slow one, within 0.05 ns of hold and en_pfd. The spread of about 1 ns over the corners is more than the plan's 0.7 ns for the whole error of the first comparison, before the TSPC chain's own delay from en_tspc is added. While en_osc is high, TAIL follows bank[5:3] through the table at every code change, the search included, and it is 0 otherwise.
 
 ## 4. Bank search
 
