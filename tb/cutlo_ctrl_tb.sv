@@ -265,19 +265,19 @@ module cutlo_ctrl_tb;
         loop.discharge();
         rst_n = 1'b1;
         repeat (4) @(posedge clk_logic);
-        searches     = 0;
-        release_time = 0.0;
-        lock_time    = 0.0;
+        searches       = 0;
+        release_time   = 0.0;
+        lock_time      = 0.0;
         first_div_edge = 0.0;
-        count_watch  = 1'b0;
-        count_excess = -1.0e9;
-        t_bias       = 0.0;
-        t_osc        = 0.0;
-        t_div        = 0.0;
-        t_tspc       = 0.0;
-        t_trial      = 0.0;
-        t_release    = 0.0;
-        t_hold       = 0.0;
+        count_watch    = 1'b0;
+        count_excess   = -1.0e9;
+        t_bias         = 0.0;
+        t_osc          = 0.0;
+        t_div          = 0.0;
+        t_tspc         = 0.0;
+        t_trial        = 0.0;
+        t_release      = 0.0;
+        t_hold         = 0.0;
     endtask
 
     task automatic use_corner(input int corner);
@@ -918,9 +918,9 @@ module cutlo_ctrl_tb;
                     if (lock !== 1'b1 || lock_time - start > LOCK_US * 1.0e6 || bank != reference[phase]
                         || count_excess > 1.0 || searches != 1) begin
                         misses++;
-                        $display("stop miss: %.2f us from %.3f us before the close, phase %0d/2: code %0d, lock %0d at %.2f us, count excess %.2f, searches %0d",
+                        $display("stop miss: %.2f us from %.3f us before the close, phase %0d/2: code %0d, lock %0d at %.2f us, %s %.2f, searches %0d",
                                  durations[length] / 1.0e6, lead / 1.0e6, phase, bank, lock, (lock_time - start) / 1.0e6,
-                                 count_excess, searches);
+                                 "count over its code's", count_excess, searches);
                     end
                     if (lock === 1'b1 && lock_time - start > worst_lock) begin
                         worst_lock = lock_time - start;
@@ -1058,12 +1058,12 @@ module cutlo_ctrl_tb;
         string scale_text;
         string path_text;
         int    code;
-        failures    = 0;
-        cases       = 0;
-        tail_checks = 0;
-        tail_errors = 0;
-        searches    = 0;
-        releases    = 0;
+        failures       = 0;
+        cases          = 0;
+        tail_checks    = 0;
+        tail_errors    = 0;
+        searches       = 0;
+        releases       = 0;
         release_errors = 0;
         corner_name[0] = "ss";
         corner_name[1] = "tt";
