@@ -62,7 +62,6 @@ module cutlo_loop_model (
     real         seg_current;
     logic        div_osc;
     logic        div_forced;
-    bit          chain_reset;
     int          slips;
     real         slip_time [0:15];
 
@@ -279,28 +278,22 @@ module cutlo_loop_model (
     endfunction
 
     // While en_tspc is low the TSPC chain is held in reset with its output
-    // low, and its first rising edge comes one output period (16 periods
-    // of its input) after the reset ends. After power-up the CML divider's
-    // own start-up, start_phase of a period, comes before that.
+    // high, as the cells hold it, so the output falls half an output period
+    // after the reset ends and first rises one output period (16 periods of
+    // its input) after it. After power-up the CML divider's own start-up,
+    // start_phase of a period, comes before that.
     always begin
         div_osc = 1'b0;
         wait (en_osc && en_div && !dead);
         advance();
         #(start_phase * 1.0e12 * RATIO / frequency(bank, vtune));
-        chain_reset = 1'b1;
         while (running()) begin
             if (!en_tspc) begin
-                div_osc = 1'b0;
+                div_osc = 1'b1;
                 wait (en_tspc || !(en_osc && en_div && !dead));
-                chain_reset = 1'b1;
                 continue;
             end
             advance();
-            if (chain_reset) begin
-                chain_reset = 1'b0;
-                #(0.5e12 * RATIO / frequency(bank, vtune));
-                continue;
-            end
             #(0.5e12 * RATIO / frequency(bank, vtune));
             if (!en_tspc) begin
                 continue;
