@@ -62,10 +62,10 @@ xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 * As in lo_chain, the Q converter's divider is held disabled, and the I
 * converter's is enabled at 0.2 ns. An enabled TSPC cell on the
 * converter's mid-rail bias is a three-stage ring at the operating point.
-vendiv   en_div   0  pwl(0 0 0.2n 0 0.25n {vdd})
+ventspc  en_tspc  0  pwl(0 0 0.2n 0 0.25n {vdd})
 xcvi     vdd 0 i_p i_n div_clk ib_cvi en                   cml2cmos
 xcvq     vdd 0 q_p q_n dummy_clk ib_cvq en                 cml2cmos
-xtspci   vdd 0 div_clk div_out en_div                      tspc_div2
+xtspci   vdd 0 div_clk div_out en_tspc                     tspc_div2
 xtspcq   vdd 0 dummy_clk dummy_out 0                       tspc_div2
 xwclki   div_clk    0  cparasitic  c=3f
 xwclkq   dummy_clk  0  cparasitic  c=3f

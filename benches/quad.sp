@@ -66,8 +66,8 @@ xlqn     lo_qn  0  cap_cmim  w=11.5e-6 l=11.5e-6 m=1
 
 * Feedback divider, enabled at 0.2 ns. An enabled TSPC cell on the
 * converter's mid-rail bias is a three-stage ring at the operating point.
-vendiv   en_div   0  pwl(0 0 0.2n 0 0.25n {vdd})
-xtspc    vdd 0 div_clk div_out en_div  tspc_div2
+ventspc  en_tspc  0  pwl(0 0 0.2n 0 0.25n {vdd})
+xtspc    vdd 0 div_clk div_out en_tspc tspc_div2
 xwdiv    div_out  0  cparasitic  c=3f
 
 * No initial condition is set on the divider. An .ic on its outputs stops

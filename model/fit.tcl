@@ -808,9 +808,9 @@ proc fit::divider_run {} {
         "rclk clk_source div_clk 100" \
         "xclock div_clk 0 cparasitic C=5f" \
         "* dividers enabled after the operating point, as the sequencer does" \
-        "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "xdiv2 vdd 0 div_clk div_half en_div tspc_div2" \
-        "xdiv8 vdd 0 div_half div_out en_div tspc_div8" \
+        "ven_tspc en_tspc 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "xdiv2 vdd 0 div_clk div_half en_tspc tspc_div2" \
+        "xdiv8 vdd 0 div_half div_out en_tspc tspc_div8" \
         "xwire_div div_out 0 cparasitic C=10f" \
         "vref ref 0 0" \
         "ven en_pfd 0 0" \

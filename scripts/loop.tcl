@@ -185,12 +185,13 @@ proc loop::top {code hold enable} {
         [fit::includes] \
         [fit::supplies] \
         "xcutlo vdd vdd_osc vdd_cml 0 ref_in lo_ip lo_in lo_qp lo_qn div_out" \
-        "+ en_bias en_osc en_div hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5" \
+        "+ en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5" \
         "+ tail0 tail1 tail2 tail3 tail4 icp0 icp1 cutlo" \
         "ven_bias en_bias 0 {vdd}" \
         "ven_osc  en_osc  0 {vdd}" \
         "* dividers enabled after the operating point, as the sequencer does" \
         "ven_div  en_div  0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "ven_tspc en_tspc 0 pwl(0 0 1n 0 1.1n {vdd})" \
         "vhold    hold    0 [expr {$hold ? "{vdd}" : "0"}]" \
         "* detector held reset until it is released" \
         "ven_pfd  en_pfd_source 0 $enable" \

@@ -5,7 +5,7 @@
 * spice/lo_chain.spice, included by the deck.
 
 .subckt cutlo vdd vdd_osc vdd_cml vss ref_in lo_ip lo_in lo_qp lo_qn div_out
-+ en_bias en_osc en_div hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5
++ en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5
 + tail0 tail1 tail2 tail3 tail4 icp0 icp1
 
 * bias and references
@@ -22,8 +22,10 @@ xlo     vdd_cml vdd vss tp tn lo_ip lo_in lo_qp lo_qn div_clk
 +       ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div  lo_chain
 
 * feedback dividers
-xdiv2   vdd vss div_clk div_half en_div  tspc_div2
-xdiv8   vdd vss div_half div_out en_div  tspc_div8
+* While en_tspc is low the chain holds every output high, div_out included,
+* and its first rising edge comes on the 16th div_clk edge after release.
+xdiv2   vdd vss div_clk div_half en_tspc  tspc_div2
+xdiv8   vdd vss div_half div_out en_tspc  tspc_div8
 
 * detector, pump and filter
 xpfd    vdd vss ref_in div_out en_pfd up upb dn dnb  pfd

@@ -15,6 +15,10 @@ C {ipin.sym} 0 -340 0 0 {name=p_en lab=en}
 T {Junction areas (as, ad, ps, pd) are left at 0, so the kit MOS model
 computes them from w and ng. Capacitors labelled wire estimate stand
 for routing until the cell is drawn.} 400 -560 0 0 0.2 0.2 {}
+T {While en is low the gate holds ck low and M16 holds qb low,
+so out sits high. Behind it, tspc_div8 holds its own outputs
+high, and from that all-ones state the first rising edge of
+div_out comes on the 16th clk edge after en rises.} 1600 -560 0 0 0.2 0.2 {}
 T {clock gate} 280 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -220 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -250 0 1 {name=l1 lab=vdd}
@@ -86,23 +90,28 @@ C {lab_pin.sym} 1240 -250 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1200 -220 0 0 {name=l52 lab=b}
 C {lab_pin.sym} 1240 -190 0 1 {name=l53 lab=qb}
 C {lab_pin.sym} 1240 -220 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -60 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -60 0 0 {name=M14 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -90 0 1 {name=l55 lab=qb}
 C {lab_pin.sym} 1200 -60 0 0 {name=l56 lab=b}
 C {lab_pin.sym} 1240 -30 0 1 {name=l57 lab=sq}
 C {lab_pin.sym} 1240 -60 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=M15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 70 0 1 {name=l59 lab=sq}
 C {lab_pin.sym} 1200 100 0 0 {name=l60 lab=ck}
 C {lab_pin.sym} 1240 130 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1240 100 0 1 {name=l62 lab=vss}
-T {hold qb high while en is low} 1400 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -220 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 -250 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1400 -220 0 0 {name=l64 lab=en}
-C {lab_pin.sym} 1440 -190 0 1 {name=l65 lab=qb}
-C {lab_pin.sym} 1440 -220 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -220 0 0 {name=M17 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset: qb low, out high} 1400 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -60 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 -90 0 1 {name=l63 lab=qb}
+C {lab_pin.sym} 1400 -60 0 0 {name=l64 lab=enb}
+C {lab_pin.sym} 1440 -30 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1440 -60 0 1 {name=l66 lab=vss}
+T {Minimum width: with ck held low nothing
+else drives qb, so M16 only outlasts
+leakage, and its drain adds least load
+on qb. If en rises while clk is high,
+M16 briefly fights M13 until enb falls.} 1400 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -220 0 0 {name=M17 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -250 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1600 -220 0 0 {name=l68 lab=qb}
 C {lab_pin.sym} 1640 -190 0 1 {name=l69 lab=out}
@@ -128,3 +137,21 @@ C {sg13g2_pr/cap_cpara.sym} 1500 260 0 0 {name=C5 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 1500 230 0 1 {name=l81 lab=out}
 C {lab_pin.sym} 1500 290 0 1 {name=l82 lab=vss}
 T {wire estimate} 1520 250 0 0 0.2 0.2 {}
+T {enable inverter} 1800 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -220 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -250 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1800 -220 0 0 {name=l84 lab=en}
+C {lab_pin.sym} 1840 -190 0 1 {name=l85 lab=enb}
+C {lab_pin.sym} 1840 -220 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -60 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -90 0 1 {name=l87 lab=enb}
+C {lab_pin.sym} 1800 -60 0 0 {name=l88 lab=en}
+C {lab_pin.sym} 1840 -30 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1840 -60 0 1 {name=l90 lab=vss}
+T {Small: enb drives one minimum gate, and
+must fall before the first ck edge, two
+gates behind en.} 1800 20 0 0 0.2 0.2 {}
+T {M14 and M15 at 1.6 um pull qb low on the edge that
+ripples on to div_out, and set the first edge after
+release: at 0.6 um it came 0.3 ns later at ss.} 1260 150 0 0 0.2 0.2 {}
+T {M17 at 2.4 um drives the next clock's 4.8 um of gate.} 1660 -300 0 0 0.2 0.2 {}
