@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup quad corners crossings swap layout signoff record datasheet datasheet_plots clean
+.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup quad corners crossings swap clock_offset layout signoff record datasheet datasheet_plots clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -163,6 +163,16 @@ budget: all $(BUDGET_PARAMS)
 
 swap: all
 	tclsh scripts/swap.tcl
+
+# DC offset of the divider's master clock pair with one device at area 1.1,
+# against its hand estimate; the deck's copy of the pair must match the
+# netlist, and ngspice exits 1 unless the offset is within 20%
+clock_offset: netlist extracted
+	diff <(grep -E '^XQMC[TH][1-4] ' build/netlist/div2_cml.spice) <(grep -E '^XQMC[TH][1-4] ' benches/clock_offset.sp) \
+	    || { echo "the clock pair of benches/clock_offset.sp differs from div2_cml's netlist"; exit 1; }
+	echo 'source scripts/corner.tcl; corner::prepare [pwd] tt build/clock_offset' | tclsh
+	cd build/clock_offset && SPICE_USERINIT_DIR=$$PWD ngspice -b $(CURDIR)/benches/clock_offset.sp >run.log 2>&1; \
+	    status=$$?; grep -E '^(offset_mv|estimate_mv|offset_ratio) =|^clock_offset:' run.log; exit $$status
 
 # ------------------------------------------------------------------------
 # Runs at every corner
