@@ -105,8 +105,10 @@ figure.
        device's area at 1.1 moved the I/Q error by 0.0011 degrees against
        0.036 by hand, because the kit's area factor also scales the
        device's capacitance and base resistance. An explicit 0.638 mV
-       offset on the same pair gave 0.038 degrees. The 20% check stays
-       pending (dr_6).
+       offset on the same pair gave 0.038 degrees. A DC run of the clock
+       pair with that device at area 1.1 (make clock_offset, commit
+       274ebf7) gives 0.723 mV of offset against 0.639 mV by hand, 13%
+       above, which meets the 20% check.
    * - DR-7
      - A lock count of both edges sits on the window boundaries, so four
        exact windows take about 39 us.

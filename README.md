@@ -59,6 +59,7 @@ The other targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs a
 | `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
 | `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |
 | `make quad` | the fixed-seed mismatch bench at the three corners |
+| `make clock_offset` | the DC offset of the divider's master clock pair with one device at area 1.1 against its hand estimate, at tt; exits 1 unless it is within 20% |
 | `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset, `JOBS=N` runs N benches side by side) |
 | `make crossings` | the short benches and the loop bench at the four crossings of signoff/crossings.toml (slow-cold, fast-hot at low supply, and ff and ss devices against the other passives), written to doc/crossings.md |
 | `make layout` | draws the quadrature divider in Magic, adds EXTBlock over its rppd resistors, extracts it, draws doc/div2_cml_layout.png, runs `signoff run signoff/div2_cml.toml`, and runs the quad bench (no mismatch) and the loop bench at tt on the extracted divider and on its schematic; it prints their figures side by side with the CPU time of each step, and exits 1 when a run fails or a figure is missing (`JOBS=2` runs the two loop benches side by side, `FROM=signoff` starts at a later step) |
@@ -108,6 +109,8 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 | Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.7 |
 | Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.93 | 92.25 | 96.43 |
 | Slope near zero over the wide slope | 0.8 to 1.25 | 1.019 | 1.072 | 1.009 |
+
+While en_tspc is low the feedback dividers hold every output high, so their first rising edge after release comes on the 16th div_clk edge. On the dividers bench's own release (`signoff sim` at each corner on commit 77c07f6, schematic TSPC cells, not yet in a whole run) the first edge comes -0.029, 0.152 and -0.146 ns from 16 periods of 1571.2 MHz at tt, ss and ff, against the row's -0.22 to 0.24 ns (design note: first edge after release came late at ss). With one master clock device of the quadrature divider at area 1.1, a DC run of the clock pair gives 0.723 mV of offset against 0.639 mV by hand, within the 20% of DR-6 (`make clock_offset` on commit 274ebf7, kit devices).
 
 ### 4.3 Model
 
@@ -203,7 +206,7 @@ The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 o
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Three findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

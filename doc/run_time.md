@@ -10,7 +10,8 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | vco_start | codes 0 and 63 from rest | 14 to 19 s | |
 | quad | one mismatch sample, 6 ns at a 5 ps step | about 6 to 10 s a sample, 30 samples | 10 s a sample |
 | pump | window ends, lock, phase sweep and hold settling | 61 to 89 s | 60 s |
-| dividers | one output period at 2.6 and 3.8 GHz | 42 to 53 s | 60 s |
+| dividers | one output period at 2.6 and 3.8 GHz, and the release of a second divider pair on a 1571.2 MHz clock in the first run | 42 to 53 s in CI before the release was added; at tt 43.8 s of ngspice analysis time against 35.3 s for the deck before, run side by side by hand (design note: the release chain's CPU time) | 60 s |
+| clock_offset (make clock_offset, outside CI) | DC sweeps of the divider's clock pair, every area at 1 and one device at 1.1 | under 1 s, once | |
 | bias | power-up of the bias cell | 4 s | 60 s |
 | div2 (signoff/div2_cml.toml) | the extracted divider alone at 3142.4 MHz | 8 to 11 s | |
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
