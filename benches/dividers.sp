@@ -28,10 +28,10 @@ vdd      vdd      0  {vdd}
 vcml     vdd_cml  0  {vdd_cml}
 ven      en       0  {vdd}
 
-* The feedback dividers are enabled after the converter runs, as in the
-* start-up order. With a mid-rail clock each enabled TSPC flip-flop is a
-* three-stage ring, and with both cells enabled at t = 0 the operating
-* point did not converge.
+* The detector and the feedback dividers are enabled after the converter
+* runs, as in the start-up order. With a mid-rail clock each enabled TSPC
+* flip-flop is a three-stage ring, and with both cells enabled at t = 0
+* the operating point did not converge.
 vendiv   en_div   0  pwl(0 0 2n 0 2.05n {vdd})
 ventspc  en_tspc  0  pwl(0 0 2n 0 2.05n {vdd})
 

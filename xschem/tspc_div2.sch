@@ -154,4 +154,4 @@ gates behind en.} 1800 20 0 0 0.2 0.2 {}
 T {M14 and M15 at 1.6 um pull qb low on the edge that
 ripples on to div_out, and set the first edge after
 release: at 0.6 um it came 0.3 ns later at ss.} 1260 150 0 0 0.2 0.2 {}
-T {M17 at 2.4 um drives the next clock's 4.8 um of gate.} 1660 -300 0 0 0.2 0.2 {}
+T {M17 at 2.4 um drives the next clock's 4.2 um of gate.} 1660 -300 0 0 0.2 0.2 {}

@@ -21,7 +21,9 @@ its clock high: b pulled high and a pulled low, so that the stage drives
 qb low itself and its output high. Every output high is the state whose
 first rising edge of out comes on the 16th edge of tspc_div2's clock.
 Gating clk by en would toggle the first stage as en rises on a high clk,
-and the clock is taken without a buffer, which shortens the first edge.} 1600 -560 0 0 0.2 0.2 {}
+and the clock is taken without a buffer, which shortens the first edge.
+A clk that goes low while en is low makes the pmos pair M7 and M8
+fight M43, so the cell must not be enabled apart from its tspc_div2.} 1600 -560 0 0 0.2 0.2 {}
 T {TSPC flip-flop, D from qb} 800 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -220 0 0 {name=M7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -250 0 1 {name=l27 lab=vdd}
