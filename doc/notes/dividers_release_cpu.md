@@ -11,3 +11,7 @@ The second detector holds 54 MOS devices, more than the two dividers, and serves
 ## 3. Fix
 
 The release chain is loaded with the detector's input inverter alone (60.5 s, run alone). Its clock stops after 22 pulses, two after the first output edge, and the second transient moves the release past its own end with `alterparam release_start=100n`, so the chain stays in reset there (50.2 s against 41.3 s for the old deck in the same pair of runs). On the final cells the deck takes 43.8 s against 35.3 s for the deck before the change, run side by side at tt, 8.5 s more a run. CI runs the bench four times (tt, ss, ff and the slow-cold crossing), about 34 s more in all.
+
+## 4. Other benches
+
+The reset adds ten small devices to the two cells. The divider fit run that the loop and model benches make at every corner took 24.6 s of analysis time at tt against 27.1 s for the same deck on the cells before the change, run by hand side by side. The loop bench's free run at tt, run by hand from the deck of the last CI run with en_tspc added, took 78.1 s against 80.5 s in that CI run, and its first divider edge after 12 ns came at 15.78 ns against 16.06 ns, inside the 20 ns run that the bench reads it from.
