@@ -14,4 +14,4 @@ The release chain is loaded with the detector's input inverter alone (60.5 s, ru
 
 ## 4. Other benches
 
-The reset adds ten small devices to the two cells. The divider fit run that the loop and model benches make at every corner took 24.6 s of analysis time at tt against 27.1 s for the same deck on the cells before the change, run by hand side by side. The loop bench's free run at tt, run by hand from the deck of the last CI run with en_tspc added, took 78.1 s against 80.5 s in that CI run, and its first divider edge after 12 ns came at 15.78 ns against 16.06 ns, inside the 20 ns run that the bench reads it from.
+The two cells hold 61 MOS devices against 60 before, with the clock buffer of tspc_div8 gone and the reset and enable inverters added. The divider fit run that the loop and model benches make at every corner took 24.6 s of analysis time at tt against 27.1 s for the same deck on the cells before the change, run by hand side by side. The loop bench's free run at tt, run by hand from the deck of the last CI run with en_tspc added, took 78.1 s against 80.5 s in that CI run, and its first divider edge after 12 ns came at 15.78 ns against 16.06 ns, inside the 20 ns run that the bench reads it from.
