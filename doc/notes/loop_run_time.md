@@ -58,3 +58,35 @@ The loop bench's rows at tt before and after are given below (schematic leaves, 
 | settle_quiet_ps | 0.0072 | 0.0020 |
 
 The trial run now starts at 0.5208 V, 5.1 mV above the free run's preset, and drifts by -5.36 ps over its three cycles against -2.27 ps. Its trimmed preset is 0.5160 V against 0.5166 V and its start phase -34.66 ps against -32.91 ps, so the no-step run drifts by 9.20 ps against 5.94 ps (limit 20 ps), and correction and agreement move by the same start. The settling decks are unchanged but for the band's f0, which moved by 0.8 Hz with the free run's round-off under KLU. settle_ps and settle_quiet_ps move by that much because they are set by where the behavioural edges fall on the time steps.
+
+## 5. Result at ss and ff
+
+The loop bench was also run alone at ss (LOOP_JOBS=1) and ff (LOOP_JOBS=2) side by side on commit 0a3abda, which has the code of 71a89a3. Every row of the bench is met at both corners. The table below gives the rows before (whole sign-off run on b2d6710) and after.
+
+| Figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| ratio | 32.0000 | 31.9999 | 31.9999 | 31.9999 |
+| correction_mv | 11.0855 | 11.1151 | 10.6119 | 10.7315 |
+| agreement_pct | 9.22 | 9.21 | 13.86 | 12.75 |
+| drift_ps | 2.03 | -3.28 | 5.29 | -1.56 |
+| drift_mv | -0.3648 | -1.0398 | -1.3545 | -2.4442 |
+| power_mw | 16.865 | 16.865 | 23.044 | 23.044 |
+| tank_lock_v | 0.6069 | 0.6070 | 0.6334 | 0.6336 |
+| settle_ps | 0.6196 | 0.6164 | 0.8871 | 0.8848 |
+| settle_quiet_ps | 0.0813 | 0.0753 | 0.0165 | 0.0199 |
+| trimmed preset (V) | 0.5054 | 0.5068 | 0.6049 | 0.6069 |
+| balance_ps | -56.01 | -56.62 | -16.27 | -16.55 |
+
+The trial run started 8.2 mV below the free run's preset at ss (0.4995 V) and 6.6 mV below it at ff (0.5990 V), drifted by 6.10 and 8.00 ps over its three cycles, and its trimmed preset moved by 1.4 mV at ss and 2.0 mV at ff. The no-step run's control voltage now falls by 1.04 mV at ss and 2.44 mV at ff over its ten cycles (limit 5 mV), so the start in lock is about 1 mV less exact than with a trial run at the preset.
+
+The table below gives the whole-netlist runs' analysis time. The earlier run's times come from a slow day, and those of these runs from a day with load 7 to 11 on 8 cores, so only the time points and iterations compare exactly.
+
+| Run | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| free | 73.8 s | 56.9 s | 85.4 s | 100.2 s |
+| align_trial | 67.8 s | none | 80.3 s | none |
+| trial | 214.6 s | 174.2 s | 248.2 s | 191.0 s |
+| align_lock | 80.0 s | 60.9 s | 103.2 s | 88.5 s |
+| plain | 541.0 s | 410.6 s | 615.7 s | 447.0 s |
+| stepped | 530.2 s | 409.6 s | 605.0 s | 449.9 s |
+| all six | 1,507.4 s | 1,112.2 s | 1,737.8 s | 1,276.6 s |
