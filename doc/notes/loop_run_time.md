@@ -59,6 +59,8 @@ The loop bench's rows at tt before and after are given below (schematic leaves, 
 
 The trial run now starts at 0.5208 V, 5.1 mV above the free run's preset, and drifts by -5.36 ps over its three cycles against -2.27 ps. Its trimmed preset is 0.5160 V against 0.5166 V and its start phase -34.66 ps against -32.91 ps, so the no-step run drifts by 9.20 ps against 5.94 ps (limit 20 ps), and correction and agreement move by the same start. The settling decks are unchanged but for the band's f0, which moved by 0.8 Hz with the free run's round-off under KLU. settle_ps and settle_quiet_ps move by that much because they are set by where the behavioural edges fall on the time steps.
 
+After the feedback dividers gained their reset (en_tspc), the bench at tt on commit bae4d65 met every row, with ratio 31.9998, correction 11.0926 mV, agreement 1.39%, drift 7.96 ps and -1.5115 mV, power 20.037 mW, tank swing 0.7130 V, settle_ps 0.6677 and settle_quiet_ps 0.0038. The reset changes the start-up, so the start shift is 5.43 mV and the start phase -23.38 ps there. Its whole-netlist runs took 40.7, 111.6, 91.8, 498.0 and 483.7 s on a machine whose load varied during the run (2.9 to 6.6 ms of matrix load a Newton iteration).
+
 ## 5. Result at ss and ff
 
 The loop bench was also run alone at ss (LOOP_JOBS=1) and ff (LOOP_JOBS=2) side by side on commit 0a3abda, which has the code of 71a89a3. Every row of the bench is met at both corners. The table below gives the rows before (whole sign-off run on b2d6710) and after.
