@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup quad corners crossings swap layout signoff record datasheet datasheet_plots clean
+.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup release quad corners crossings swap layout signoff record datasheet datasheet_plots clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -154,6 +154,11 @@ BUDGET_PARAMS  ?= $(MODEL_PARAMS)
 
 bringup: all $(BRINGUP_PARAMS)
 	tclsh model/coldstart.tcl $(BRINGUP_PARAMS) build/bringup/$(CORNER)
+
+# The model's release on the settling deck (transistor detector, pump and
+# filter), against the model bench's search cold start at the corner
+release: all $(MODEL_PARAMS)
+	tclsh scripts/release.tcl $(CORNER)
 
 budget: all $(BUDGET_PARAMS)
 	echo 'source scripts/corner.tcl; corner::prepare [pwd] $(CORNER) build/budget/$(CORNER)' | tclsh

@@ -10,28 +10,30 @@ Cutlo cold start with the control logic and the bring-up code
 .param vmid    = @VMID@
 .param fref    = @FREF@
 .param fnom    = {@N@ * fref}
-.param fmax    = @FMAX@
-.param a       = @A@
-.param b       = @B@
-.param icp_up  = @ICP_UP@
-.param icp_dn  = @ICP_DN@
 .param r1      = @R1@
 .param c1      = @C1@
 .param c2      = @C2@
 .param r3      = @R3@
 .param c3      = @C3@
 .param cin     = @CIN@
+.param cout    = @COUT@
 .param td_div  = @TD_DIV@
 
 * ------------------------------------------------------------------------
 * Run parameters
 * ------------------------------------------------------------------------
+* phase0 sets the oscillator's phase at time zero, and so the phase of
+* div_clk against the reference when the divider chain is released.
+* vshift moves the pump's hold level from the fitted one, which moves the
+* band that the search ends on.
 .param tmax    = @TMAX@
+.param phase0  = @PHASE0@
+.param vshift  = @VSHIFT@
+.param scale   = @SCALE@
 .param tedge   = 50p
 .param tclock  = 200p
 .param rsrc    = 300
 .param tpor    = 20n
-.param ghold   = 1m
 
 * ------------------------------------------------------------------------
 * Reference and power-on reset
@@ -52,15 +54,15 @@ Ain     [por ref div] [rst_n ref_d div_d] in_adc
 * ------------------------------------------------------------------------
 * The outputs leave the model tclock after the edge that set them.
 Alogic  [rst_n div_d ref_d]
-+       [en_bias_d en_osc_d en_div_d hold_d en_pfd_d
++       [en_bias_d en_osc_d en_div_d en_tspc_d hold_d en_pfd_d
 +        bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d
 +        tail4_d tail3_d tail2_d tail1_d tail0_d icp1_d icp0_d
 +        lock_d out_of_range_d enable_write_d done_d] logic
 .model logic d_cosim(simulation="@COSIM@" delay={tclock})
 
-Actl    [en_bias_d en_osc_d en_div_d hold_d en_pfd_d icp1_d icp0_d
+Actl    [en_bias_d en_osc_d en_div_d en_tspc_d hold_d en_pfd_d icp1_d icp0_d
 +        lock_d out_of_range_d enable_write_d done_d]
-+       [en_bias en_osc en_div_a hold en_pfd_a icp1 icp0
++       [en_bias en_osc en_div en_tspc hold en_pfd_a icp1 icp0
 +        lock out_of_range enable_write done] ctl_dac
 Abank   [bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d]
 +       [bank5 bank4 bank3 bank2 bank1 bank0] ctl_dac
@@ -68,12 +70,14 @@ Abank   [bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d]
 + input_load=1p t_rise={tedge} t_fall={tedge})
 
 * Observed outputs end on the next stage's gate load
-Cen_div en_div_a     0  2f
-Cen_pfd en_pfd_a     0  2f
-Clock   lock         0  2f
-Crange  out_of_range 0  2f
-Cwrite  enable_write 0  2f
-Cdone   done         0  2f
+Cen_osc  en_osc       0  2f
+Cen_div  en_div       0  2f
+Cen_tspc en_tspc      0  2f
+Cen_pfd  en_pfd_a     0  2f
+Clock    lock         0  2f
+Crange   out_of_range 0  2f
+Cwrite   enable_write 0  2f
+Cdone    done         0  2f
 
 * ------------------------------------------------------------------------
 * Bank code
@@ -89,29 +93,33 @@ Rbank0  bank0  code  32k
 Ccode   code   0     2f
 
 * ------------------------------------------------------------------------
-* Oscillator
+* Oscillator frequency
 * ------------------------------------------------------------------------
-Nvco    vtune code en_osc osc_p osc_n vco_model
-.model vco_model cutlo_vco fmax={fmax} a={a} b={b} vmid={vmid} vcode={vdd}
-+ ven={vdd} fnom={fnom} phase0=-0.25 cin={cin} amp=0.5 gain=30 hmax={tmax}
+* Each band's measured curve at its own code, the whole-bank form at the
+* others, as a ratio to fnom. The code node is read to the nearest code.
+Bratio  ratio  0  V = {scale} / {fnom} * (
+@RATIO@
++ )
 
 * ------------------------------------------------------------------------
-* Divide-by-32
+* Oscillator and divider chain
 * ------------------------------------------------------------------------
-* The threshold sits at the middle of the oscillator's steep edge. The
-* chain's own delay is put on the counter's output.
-Aosc    [osc_p en_div_a] [clk_d en_div_d2] osc_adc
-.model osc_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-Agate   [clk_d en_div_d2] clk_g div_gate
-.model div_gate d_and(rise_delay=1p fall_delay=1p input_load=1p)
-Adiv    clk_g div_q div_count
-.model div_count d_fdiv(div_factor=32 high_cycles=16 i_count=0
-+ rise_delay={td_div} fall_delay={td_div} freq_in_load=1p)
-Adac    [div_q] [div_src] div_dac
+* The model runs the divide-by-two on en_div and holds the divide-by-16
+* reset while en_tspc is low. Its output is the chain's output, with the
+* fitted delay.
+Nvco    ratio en_osc en_div en_tspc div_p div_n vco_model
+.model vco_model cutlo_vco fnom={fnom} ven={vdd} phase0={phase0}
++ delay={td_div} first=16 amp=0.5 gain=30 hmax={tmax}
+
+* The threshold sits at the middle of the output's steep edge.
+Achain  [div_p] [div_q] chain_adc
+.model chain_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+* The divider drives the detector without the reference's source
+* resistance, because an RC there costs a cluster of short time steps at
+* every edge, and adc_bridge draws no current, so neither delays its edge.
+Adac    [div_q] [div] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
 + input_load=1p t_rise={tedge} t_fall={tedge})
-Rdiv    div_src  div {rsrc}
-Cdiv    div      0   2f
 
 * ------------------------------------------------------------------------
 * Detector
@@ -142,17 +150,20 @@ Cdn     dn  0  2f
 * ------------------------------------------------------------------------
 * Pump
 * ------------------------------------------------------------------------
-* Switched currents scaled by the ICP code (50 uA steps, code 1 is the
-* fitted value) and gated by the bias. In hold the pump pulls cpout to
-* vmid with at most its own current. The leak gives cpout a DC path.
+* Each current follows the transistor pump's output characteristic at
+* code 1, scaled by the ICP code in 50 uA steps and gated by the bias.
+* In hold the pump pulls cpout towards its hold level, moved by vshift.
 .param ion = {1 / vdd}
-Bup     0      cpout  I = {icp_up} * (1 + v(icp0) * {ion} + 2 * v(icp1) * {ion}) / 2
-+       * min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(up) * {ion}, 0), 1)
-Bdn     cpout  0      I = {icp_dn} * (1 + v(icp0) * {ion} + 2 * v(icp1) * {ion}) / 2
-+       * min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(dn) * {ion}, 0), 1)
-Bhold   0      cpout  I = min(max(v(en_bias) * {ion}, 0), 1) * min(max(v(hold) * {ion}, 0), 1)
-+       * min(max({ghold} * ({vmid} - v(cpout)), -{icp_dn}), {icp_up})
+Bscale  scale_i 0     V = (1 + v(icp0) * ion + 2 * v(icp1) * ion) / 2
++       * min(max(v(en_bias) * ion, 0), 1)
+Bup     0      cpout  I = v(scale_i) * min(max(v(up) * ion, 0), 1)
++       * pwl(v(cpout), @PUMP_UP@)
+Bdn     cpout  0      I = v(scale_i) * min(max(v(dn) * ion, 0), 1)
++       * pwl(v(cpout), @PUMP_DN@)
+Bhold   0      cpout  I = min(max(v(en_bias) * ion, 0), 1) * min(max(v(hold) * ion, 0), 1)
++       * pwl(v(cpout) - vshift, @PUMP_HOLD@)
 Rleak   cpout  0      1e9
+Cout    cpout  0      {cout}
 
 * ------------------------------------------------------------------------
 * Filter
@@ -162,6 +173,7 @@ R1      cpout  zero   {r1}
 C1      zero   0      {c1}
 R3      cpout  vtune  {r3}
 C3      vtune  0      {c3}
+Cin     vtune  0      {cin}
 
 * ------------------------------------------------------------------------
 * Discharged filter at power-up
@@ -172,12 +184,23 @@ C3      vtune  0      {c3}
 set num_threads=1
 pre_osdi @OSDI@
 option method=trap reltol=1e-4
+* A run to lock stops AFTER seconds after the lock flag first rises.
+* The stop is a control breakpoint, so the deck runs on to TSTOP when the
+* flag never rises.
+@STOP_LOCK@
 tran 1p @TSTOP@ 0 @TMAX@
+let t_end = time[length(time) - 1]
+if t_end < 0.999 * @TSTOP@
+  let t_after = t_end + @AFTER@
+  delete all
+  stop when time > $&t_after
+  resume
+end
 rusage all
 meas tran enable_s  when v(enable_write)=@HALF@ rise=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata @WAVE@ v(ref) v(div) v(lock) v(vtune)
+wrdata @WAVE@ v(ref) v(div) v(lock) v(vtune) v(en_pfd_a)
 .endc
 .end

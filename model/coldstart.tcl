@@ -6,10 +6,13 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace eval coldstart {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root model coldstart.sp]
-    variable keys     {vdd vmid fref n fmax a b icp_up icp_dn r1 c1 c2 r3 c3 cin td_div}
+    variable keys     {vdd vmid fref n fmax a b r1 c1 c2 r3 c3 cin cout td_div}
     variable band_ps  10.0
     variable final    16
     variable after    32
+    variable phases   {0.6667 1.3333}
+    variable margins  {0.5 0.25 0.05}
+    variable pump_file coldstart_pump.tsv
 }
 
 # ------------------------------------------------------------------------
@@ -25,7 +28,10 @@ proc coldstart::load {path} {
     close $stream
     if {[string match *.json $path]} {
         package require json
-        return [json::json2dict $text]
+        if {[catch {json::json2dict $text} result]} {
+            error "coldstart::load: $path is not JSON ($result)"
+        }
+        return $result
     }
     set result {}
     foreach line [split $text "\n"] {
@@ -37,6 +43,17 @@ proc coldstart::load {path} {
         error "coldstart::load: $path is not a dict of parameters"
     }
     return $result
+}
+
+# The model bench's parameter file leaves the pump out, and the pump's
+# characteristic is read from its own table in the same folder
+proc coldstart::load_model {path} {
+    variable pump_file
+    set params [coldstart::load $path]
+    if {![catch {dict size $params}] && ![dict exists $params pump]} {
+        dict set params pump [coldstart::pump_read [file join [file dirname $path] $pump_file]]
+    }
+    return $params
 }
 
 proc coldstart::check {params} {
@@ -52,11 +69,301 @@ proc coldstart::check {params} {
             error "coldstart::check: $key is '[dict get $params $key]', not a number"
         }
     }
-    foreach key {vdd fref n fmax icp_up icp_dn r1 c1 c2 r3 c3} {
+    foreach key {vdd fref n fmax r1 c1 c2 r3 c3} {
         if {[dict get $params $key] <= 0} {
             error "coldstart::check: $key is [dict get $params $key], not positive"
         }
     }
+    coldstart::bands $params
+    foreach key {band_least search_band} {
+        if {![dict exists $params $key]} {
+            error "coldstart::check: no $key among the parameters"
+        }
+        coldstart::band_of $params [dict get $params $key]
+    }
+    if {![dict exists $params pump]} {
+        error "coldstart::check: no pump characteristic among the parameters"
+    }
+    coldstart::pump_check [dict get $params pump] [dict get $params vdd]
+}
+
+# Bands in code order, each checked: code, v_lock and gain are numbers and
+# the curve is a list of {vtune frequency} in ascending vtune from 0 V to
+# vdd
+proc coldstart::bands {params} {
+    if {![dict exists $params bands] || [llength [dict get $params bands]] == 0} {
+        error "coldstart::bands: no bands among the parameters"
+    }
+    set vdd [dict get $params vdd]
+    set last -1
+    foreach band [dict get $params bands] {
+        if {[catch {dict size $band}]} {
+            error "coldstart::bands: a band is not a dict"
+        }
+        foreach key {code v_lock gain curve} {
+            if {![dict exists $band $key]} {
+                error "coldstart::bands: a band has no $key"
+            }
+        }
+        set code [dict get $band code]
+        if {![string is integer -strict $code] || $code < 0 || $code > 63 || $code <= $last} {
+            error "coldstart::bands: band code '$code' is not a bank code in ascending order"
+        }
+        set last $code
+        foreach key {v_lock gain} {
+            if {![string is double -strict [dict get $band $key]]} {
+                error "coldstart::bands: band $code has $key '[dict get $band $key]', not a number"
+            }
+        }
+        set curve [dict get $band curve]
+        if {[llength $curve] < 2} {
+            error "coldstart::bands: band $code has fewer than two curve points"
+        }
+        set previous {}
+        foreach point $curve {
+            if {[llength $point] != 2
+                || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+                error "coldstart::bands: band $code has the curve point '$point'"
+            }
+            if {$previous ne "" && [lindex $point 0] <= $previous} {
+                error "coldstart::bands: band $code's curve is not in ascending vtune"
+            }
+            set previous [lindex $point 0]
+        }
+        if {[lindex $curve 0 0] > 0.01 || [lindex $curve end 0] < $vdd - 0.01} {
+            error "coldstart::bands: band $code's curve spans [lindex $curve 0 0] to [lindex $curve end 0] V, not 0 V to $vdd V"
+        }
+    }
+    return [dict get $params bands]
+}
+
+proc coldstart::band_of {params code} {
+    foreach band [dict get $params bands] {
+        if {[dict get $band code] == $code} {
+            return $band
+        }
+    }
+    error "coldstart::band_of: code '$code' is not among the bands"
+}
+
+# Frequency of a code at a control voltage: the band's curve at a band's
+# code, the whole-bank form elsewhere
+proc coldstart::frequency {params code tune} {
+    foreach band [dict get $params bands] {
+        if {[dict get $band code] == $code} {
+            return [coldstart::interpolate [dict get $band curve] $tune]
+        }
+    }
+    dict with params {
+        return [expr {$fmax / sqrt(max(1.0 + $a * $code + $b * ($tune - $vmid), 1e-3))}]
+    }
+}
+
+# Linear interpolation in {x y} pairs sorted by x, straight on past the ends
+# as ngspice's pwl does
+proc coldstart::interpolate {rows x} {
+    set count [llength $rows]
+    if {$count < 2} {
+        error "coldstart::interpolate: fewer than two points"
+    }
+    for {set index 1} {$index < $count - 1} {incr index} {
+        if {$x <= [lindex $rows $index 0]} {
+            break
+        }
+    }
+    lassign [lindex $rows [expr {$index - 1}]] x0 y0
+    lassign [lindex $rows $index] x1 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Control voltage at which a code reaches a frequency, by bisection over
+# 0 V to vdd, or empty where it does not
+proc coldstart::voltage_at {params code frequency} {
+    set low 0.0
+    set high [dict get $params vdd]
+    set f_low [coldstart::frequency $params $code $low]
+    set f_high [coldstart::frequency $params $code $high]
+    if {($f_low - $frequency) * ($f_high - $frequency) > 0} {
+        return {}
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set f_middle [coldstart::frequency $params $code $middle]
+        if {($f_low - $frequency) * ($f_middle - $frequency) <= 0} {
+            set high $middle
+        } else {
+            set low $middle
+            set f_low $f_middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# ------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------
+# Continuation lines of the B source that gives the frequency
+proc coldstart::ratio_lines {params} {
+    set vdd [dict get $params vdd]
+    set code "nint(63 * v(code) / $vdd)"
+    set lines {}
+    set close ""
+    foreach band [dict get $params bands] {
+        set points [join [lmap point [dict get $band curve] {join $point ", "}] ", "]
+        lappend lines "+ ($code == [dict get $band code]) ? pwl(v(vtune), $points) : ("
+        append close ")"
+    }
+    dict with params {
+        lappend lines "+ $fmax / sqrt(max(1 + $a * $code + $b * (v(vtune) - $vmid), 1e-3))$close"
+    }
+    return [join $lines "\n"]
+}
+
+# ------------------------------------------------------------------------
+# Pump output characteristic
+# ------------------------------------------------------------------------
+# Rows of {vout up dn hold}: the current into cpout with up asserted, the
+# current out of it with dn asserted, and the current into it in hold
+# (A), in ascending vout from 0 V to vdd
+proc coldstart::pump_check {rows vdd} {
+    if {[llength $rows] < 3} {
+        error "coldstart::pump_check: fewer than three points in the pump characteristic"
+    }
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "coldstart::pump_check: the pump row '$row' has not four values"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "coldstart::pump_check: the pump row '$row' holds '$value', not a number"
+            }
+        }
+        if {$previous ne "" && [lindex $row 0] <= $previous} {
+            error "coldstart::pump_check: the pump characteristic is not in ascending vout"
+        }
+        set previous [lindex $row 0]
+    }
+    if {[lindex $rows 0 0] > 0.01 || [lindex $rows end 0] < $vdd - 0.01} {
+        error "coldstart::pump_check: the pump characteristic spans [lindex $rows 0 0] to [lindex $rows end 0] V, not 0 V to $vdd V"
+    }
+    return $rows
+}
+
+# The characteristic as a tab-separated table with a heading line
+proc coldstart::pump_write {rows path} {
+    set stream [open $path w]
+    puts $stream "vout_v\tup_a\tdn_a\thold_a"
+    foreach row $rows {
+        puts $stream [join [lmap value $row {format %.6g $value}] "\t"]
+    }
+    close $stream
+}
+
+proc coldstart::pump_read {path} {
+    if {![file readable $path]} {
+        error "coldstart::pump_read: cannot read $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[lindex $lines 0] ne "vout_v\tup_a\tdn_a\thold_a"} {
+        error "coldstart::pump_read: $path has no heading vout_v up_a dn_a hold_a"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [split $line "\t"]
+        if {[llength $row] != 4} {
+            error "coldstart::pump_read: cannot read '$line' in $path"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "coldstart::pump_read: cannot read '$line' in $path"
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# pwl points of one column (1 up, 2 dn, 3 hold): every row within 0.1 V
+# of either rail, where the currents bend, and rows 0.1 V apart between,
+# because each pwl point costs time at every Newton iteration. The hold
+# column is held flat one vdd past either end, because the deck reads it
+# shifted.
+proc coldstart::pump_points {rows column vdd} {
+    set points {}
+    if {$column == 3} {
+        lappend points [expr {[lindex $rows 0 0] - $vdd}] [lindex $rows 0 $column]
+    }
+    foreach row $rows {
+        set vout [lindex $row 0]
+        if {$vout <= [lindex $rows 0 0] + 0.1 || $vout >= [lindex $rows end 0] - 0.1
+            || abs(10.0 * $vout - round(10.0 * $vout)) < 1e-6} {
+            lappend points $vout [lindex $row $column]
+        }
+    }
+    if {$column == 3} {
+        lappend points [expr {[lindex $rows end 0] + $vdd}] [lindex $rows end $column]
+    }
+    return [join $points ", "]
+}
+
+# Level at which the hold current crosses zero
+proc coldstart::hold_level {rows} {
+    foreach left [lrange $rows 0 end-1] right [lrange $rows 1 end] {
+        set i0 [lindex $left 3]
+        set i1 [lindex $right 3]
+        if {$i0 >= 0 && $i1 < 0} {
+            set v0 [lindex $left 0]
+            set v1 [lindex $right 0]
+            return [expr {$v0 + ($v1 - $v0) * $i0 / ($i0 - $i1)}]
+        }
+    }
+    error "coldstart::hold_level: the hold current never falls through zero"
+}
+
+# Transistor pump at code 1 with up asserted, with dn asserted and in hold,
+# the output swept from 0 V to vdd; each pump has its own bias cell. The
+# deck goes through the fit's runner, with its header and netlist.
+proc coldstart::pump_deck {} {
+    set ports [fit::ports cp]
+    if {$ports ne "vdd vss up upb dn dnb out vmid hold icp0 icp1 iref"} {
+        error "coldstart::pump_deck: the pump's ports are '$ports'"
+    }
+    set lines [list [fit::includes {}] [fit::supplies] "vhigh high 0 {vdd}"]
+    foreach {mode up dn hold} {up high 0 0 dn 0 high 0 hold 0 0 high} {
+        set upb [expr {$up eq "high" ? 0 : "high"}]
+        set dnb [expr {$dn eq "high" ? 0 : "high"}]
+        lappend lines \
+            "xbias_$mode vdd 0 vdd vmid_$mode v0_$mode v1_$mode v2_$mode vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_$mode bias" \
+            "r${mode}_up $up up_$mode 1k" \
+            "r${mode}_upb $upb upb_$mode 1k" \
+            "r${mode}_dn $dn dn_$mode 1k" \
+            "r${mode}_dnb $dnb dnb_$mode 1k" \
+            "r${mode}_hold $hold hold_$mode 1k" \
+            "vsense_$mode out out_$mode 0" \
+            "xcp_$mode vdd 0 up_$mode upb_$mode dn_$mode dnb_$mode out_$mode vmid_$mode hold_$mode icp0 0 ib_$mode cp"
+    }
+    lappend lines \
+        "ricp0 high icp0 1k" \
+        "vout out 0 0.6" \
+        [fit::control pump_output "dc vout 0 [fit::get vdd] 0.02" "i(vsense_up) i(vsense_dn) i(vsense_hold)"]
+    return [list pump_output [join $lines "\n"]]
+}
+
+# Rows from the run's data: up leaves the pump into out, dn and hold as
+# currents into and out of cpout
+proc coldstart::pump_rows {columns} {
+    set rows {}
+    foreach vout [wave::column $columns v-sweep] \
+            up [wave::column $columns i(vsense_up)] \
+            dn [wave::column $columns i(vsense_dn)] \
+            hold [wave::column $columns i(vsense_hold)] {
+        lappend rows [list $vout [expr {-$up}] $dn [expr {-$hold}]]
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------------
@@ -192,13 +499,91 @@ proc coldstart::lock_time {enable flag settle} {
 }
 
 # ------------------------------------------------------------------------
+# Release
+# ------------------------------------------------------------------------
+# Slips after the release: each reference edge at which the detector is
+# enabled gets a window of one period centred on it, which holds exactly
+# one divider edge unless the phase error has wrapped by a period. Returns
+# the count of windows with another number of divider edges.
+proc coldstart::slips {reference_edges divider_edges period} {
+    set slips 0
+    set index 0
+    set count [llength $divider_edges]
+    foreach edge $reference_edges {
+        set low [expr {$edge - 0.5 * $period}]
+        set high [expr {$edge + 0.5 * $period}]
+        while {$index < $count && [lindex $divider_edges $index] <= $low} {
+            incr index
+        }
+        set inside 0
+        for {set next $index} {$next < $count && [lindex $divider_edges $next] <= $high} {incr next} {
+            incr inside
+        }
+        if {$inside != 1} {
+            incr slips
+        }
+    }
+    return $slips
+}
+
+# Release figures: the detector's first enable, the reference edges it
+# compares from then on, the largest and least vtune from the release to
+# the end, and the slips over those edges. A run with no release fails.
+proc coldstart::release {columns level period} {
+    set times [wave::column $columns time]
+    set enables [wave::crossings $times [wave::column $columns v(en_pfd_a)] $level rise]
+    if {[llength $enables] == 0} {
+        error "coldstart::release: the detector is never enabled"
+    }
+    set start [lindex $enables 0]
+    set tune [wave::window $times [wave::column $columns v(vtune)] $start [lindex $times end]]
+    set enable_values [wave::column $columns v(en_pfd_a)]
+    set compared {}
+    foreach edge [wave::crossings $times [wave::column $columns v(ref)] $level rise] {
+        if {$edge > $start && [coldstart::value_at $times $enable_values $edge] > $level} {
+            lappend compared $edge
+        }
+    }
+    if {[llength $compared] == 0} {
+        error "coldstart::release: no reference edge after the release"
+    }
+    set divider_edges [wave::crossings $times [wave::column $columns v(div)] $level rise]
+    set first [coldstart::errors [lrange $compared 0 0] $divider_edges $period]
+    return [dict create \
+        release_s $start \
+        tune_max  [tcl::mathfunc::max {*}[lindex $tune 1]] \
+        tune_min  [tcl::mathfunc::min {*}[lindex $tune 1]] \
+        slips     [coldstart::slips $compared $divider_edges $period] \
+        first_ps  [lindex $first 1]]
+}
+
+proc coldstart::value_at {times values time} {
+    set index [lsearch -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return [lindex $values $index]
+    }
+    set v0 [lindex $values $index]
+    return [expr {$v0 + ([lindex $values [expr {$index + 1}]] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# ------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------
 # Options: -tstop (s, run length), -tmax (s, largest step), -fmax_scale
-# (the model deck's scale on fmax), -cosim and -osdi (built models).
-# Returns a dict with lock_us, flag_us, settle_us, final_ps, status,
-# driver, steps, bank, tail, count, cpu_s, points, enable_us, vtune_end_v.
-# lock_us, flag_us and settle_us are empty when the loop does not lock.
+# (the model deck's scale on every frequency), -phase (the oscillator's
+# phase at time zero, cycles), -vshift (V, the move of the hold level),
+# -finish (0 for a run that stops before the bring-up code ends), -after
+# (s, the run's length past the lock flag's first rise when it finishes),
+# -cosim and -osdi (built models). Returns a dict with lock_us, flag_us,
+# settle_us, final_ps, status, driver, steps, bank, tail, count, cpu_s,
+# points, enable_us, vtune_end_v, release_us, tune_max_v, tune_min_v,
+# slips and first_ps. The lock times are empty when the loop does not
+# lock.
 proc coldstart::run {params folder args} {
     variable root
     variable template
@@ -207,7 +592,7 @@ proc coldstart::run {params folder args} {
     variable final
     variable after
     set options [dict create \
-        -tstop 40e-6 -tmax 160e-12 -fmax_scale 1.0 \
+        -tstop 31e-6 -tmax 1e-9 -fmax_scale 1.0 -phase 0.0 -vshift 0.0 -finish 1 -after 2e-6 \
         -cosim [file join $root build cosim cutlo_cosim.so] \
         -osdi  [file join $root build osdi cutlo_vco.osdi]]
     foreach {name value} $args {
@@ -216,10 +601,15 @@ proc coldstart::run {params folder args} {
         }
         dict set options $name $value
     }
-    foreach name {-tstop -tmax -fmax_scale} {
+    foreach name {-tstop -tmax -fmax_scale -after} {
         set value [dict get $options $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "coldstart::run: $name is '$value', not a positive number"
+        }
+    }
+    foreach name {-phase -vshift} {
+        if {![string is double -strict [dict get $options $name]]} {
+            error "coldstart::run: $name is '[dict get $options $name]', not a number"
         }
     }
     coldstart::check $params
@@ -236,18 +626,25 @@ proc coldstart::run {params folder args} {
     set log [file join $folder coldstart.log]
     set wave [file join $folder coldstart_wave.txt]
     file delete -force $wave $log
+    set vdd [dict get $params vdd]
+    set pump [dict get $params pump]
     set map [list @COSIM@ [file normalize [dict get $options -cosim]] \
                   @OSDI@  [file normalize [dict get $options -osdi]] \
                   @WAVE@  $wave \
                   @TSTOP@ [dict get $options -tstop] \
                   @TMAX@  [dict get $options -tmax] \
-                  @HALF@  [expr {0.5 * [dict get $params vdd]}]]
+                  @PHASE0@ [dict get $options -phase] \
+                  @VSHIFT@ [dict get $options -vshift] \
+                  @SCALE@ [dict get $options -fmax_scale] \
+                  @STOP_LOCK@ [expr {[dict get $options -finish] ? "stop when v(lock) > [expr {0.5 * $vdd}]" : "*"}] \
+                  @AFTER@ [dict get $options -after] \
+                  @RATIO@ [coldstart::ratio_lines $params] \
+                  @PUMP_UP@ [coldstart::pump_points $pump 1 $vdd] \
+                  @PUMP_DN@ [coldstart::pump_points $pump 2 $vdd] \
+                  @PUMP_HOLD@ [coldstart::pump_points $pump 3 $vdd] \
+                  @HALF@  [expr {0.5 * $vdd}]]
     foreach key $keys {
-        set value [dict get $params $key]
-        if {$key eq "fmax"} {
-            set value [expr {$value * [dict get $options -fmax_scale]}]
-        }
-        lappend map @[string toupper $key]@ $value
+        lappend map @[string toupper $key]@ [dict get $params $key]
     }
     set stream [open $template r]
     set text [string map $map [read $stream]]
@@ -288,12 +685,18 @@ proc coldstart::run {params folder args} {
     if {![regexp {Accepted timepoints = (\d+)} $output -> points]} {
         error "coldstart::run: no count of time points in $log"
     }
-    set driver [coldstart::driver $output]
+    # A run stopped soon after the release ends before the bring-up code
+    if {[dict get $options -finish]} {
+        set driver [coldstart::driver $output]
+    } else {
+        set driver [dict create steps {} result unfinished \
+            state [dict create status 2 bank {} tail {} count {}]]
+    }
     set state [dict get $driver state]
 
-    # Lock flag and phase error
-    set vdd [dict get $params vdd]
+    # Lock flag, phase error and release
     set level [expr {0.5 * $vdd}]
+    set period [expr {1.0 / [dict get $params fref]}]
     set columns [wave::read $wave]
     set times [wave::column $columns time]
     set flag [coldstart::flag $times [wave::column $columns v(lock)] $level]
@@ -304,13 +707,17 @@ proc coldstart::run {params folder args} {
     if {$flag ne ""} {
         set reference_edges [wave::crossings $times [wave::column $columns v(ref)] $level rise]
         set divider_edges [wave::crossings $times [wave::column $columns v(div)] $level rise]
-        set errors [coldstart::errors $reference_edges $divider_edges [expr {1.0 / [dict get $params fref]}]]
+        set errors [coldstart::errors $reference_edges $divider_edges $period]
         lassign [coldstart::settled $errors $band_ps $final $after] final_ps settle
         set flag_us [expr {($flag - $enable_s) * 1e6}]
         set settle_us [expr {($settle - $enable_s) * 1e6}]
         set lock_us [coldstart::lock_time $enable_s $flag $settle]
     }
-    return [dict create \
+    set release {}
+    if {[dict get $driver result] ne "CUTLO_ERR_RANGE"} {
+        set release [coldstart::release $columns $level $period]
+    }
+    set result [dict create \
         lock_us     $lock_us \
         flag_us     $flag_us \
         settle_us   $settle_us \
@@ -324,7 +731,134 @@ proc coldstart::run {params folder args} {
         cpu_s       $cpu \
         points      $points \
         enable_us   [expr {$enable_s * 1e6}] \
-        vtune_end_v [lindex [wave::column $columns v(vtune)] end]]
+        vtune_end_v [lindex [wave::column $columns v(vtune)] end] \
+        release_us  {} tune_max_v {} tune_min_v {} slips {} first_ps {}]
+    if {$release ne ""} {
+        dict set result release_us [expr {[dict get $release release_s] * 1e6}]
+        dict set result tune_max_v [dict get $release tune_max]
+        dict set result tune_min_v [dict get $release tune_min]
+        dict set result slips      [dict get $release slips]
+        dict set result first_ps   [dict get $release first_ps]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# Cold starts of the model bench
+# ------------------------------------------------------------------------
+# Hold-level move that lands the search on a code: the search ends on the
+# highest code whose count at the hold level reaches the target, so the
+# level is set where that code runs a fraction of a count above the target
+# and the next code, whose curve lies about one count lower, below it.
+proc coldstart::landing {params code margin} {
+    set target [expr {[dict get $params n] * [dict get $params fref]}]
+    set count_hz [expr {[dict get $params fref] / 8.0}]
+    set level [coldstart::voltage_at $params $code [expr {$target + $margin * $count_hz}]]
+    if {$level eq ""} {
+        error "coldstart::landing: code $code never runs [format %.1f [expr {$margin * $count_hz / 1e6}]] MHz above the target between 0 V and [dict get $params vdd] V"
+    }
+    return [expr {$level - [coldstart::hold_level [dict get $params pump]]}]
+}
+
+# The search's cold start, the cold start on the band of least bandwidth
+# and the search's release from more phases of the divider chain. Each
+# phase run stops 2 us after the search's release. Returns a dict of
+# figures (name, value, format) and cpu_s. Every cold start must lock, and
+# the second on band_least.
+proc coldstart::model_bench {params folder args} {
+    variable phases
+    variable margins
+    set cpu 0.0
+    set runs {}
+
+    # Search's band
+    set search [coldstart::run $params [file join $folder search] {*}$args]
+    set cpu [expr {$cpu + [dict get $search cpu_s]}]
+    coldstart::expect_lock $search search
+    lappend runs search $search
+
+    # Band of least bandwidth
+    set least_code [dict get $params band_least]
+    foreach margin $margins {
+        set shift [coldstart::landing $params $least_code $margin]
+        set least [coldstart::run $params [file join $folder least] -vshift $shift {*}$args]
+        set cpu [expr {$cpu + [dict get $least cpu_s]}]
+        if {[dict get $least bank] == $least_code} {
+            break
+        }
+    }
+    if {[dict get $least bank] != $least_code} {
+        error "coldstart::model_bench: the cold start meant for band $least_code ended on band [dict get $least bank]"
+    }
+    coldstart::expect_lock $least least
+    lappend runs least $least
+
+    # Release phases
+    set stop [expr {([dict get $search release_us] + 2.0) * 1e-6}]
+    foreach phase $phases {
+        set name phase_[string map {. p} $phase]
+        set run [coldstart::run $params [file join $folder $name] -phase $phase -tstop $stop -finish 0 {*}$args]
+        set cpu [expr {$cpu + [dict get $run cpu_s]}]
+        if {[dict get $run release_us] eq ""} {
+            error "coldstart::model_bench: the run $name has no release"
+        }
+        lappend runs $name $run
+    }
+
+    # Worst release
+    set worst [coldstart::worst $runs]
+    set vdd [dict get $params vdd]
+    set figures [list \
+        lock_us_search       [dict get $search lock_us] %.3f \
+        lock_band_search     [dict get $search bank]    %d \
+        lock_us_least        [dict get $least lock_us]  %.3f \
+        lock_band_least      [dict get $least bank]     %d \
+        hold_shift_least_mv  [expr {1e3 * $shift}]      %.1f \
+        lock_us              [dict get $worst lock_us] %.3f \
+        release_us           [dict get $search release_us] %.3f \
+        release_first_ps     [dict get $search first_ps] %.1f \
+        release_vtune_max_v  [dict get $worst high]    %.4f \
+        release_vtune_min_v  [dict get $worst low]     %.4f \
+        release_vtune_room_v [expr {$vdd - [dict get $worst high]}] %.4f \
+        release_slips        [dict get $worst slips]   %d \
+        release_runs         [dict size $runs]         %d]
+    return [dict create figures $figures cpu_s $cpu runs $runs worst $worst]
+}
+
+# Worst of the runs, a dict of run names to run results: the longer lock
+# time of those that ran to lock, the largest and least vtune after the
+# release and the most slips, each with the run it came from
+proc coldstart::worst {runs} {
+    set worst [dict create lock_us {} lock_us_run {} high {} high_run {} low {} low_run {} slips {} slips_run {}]
+    dict for {name run} $runs {
+        foreach {key field better} {lock_us lock_us > high tune_max_v > low tune_min_v < slips slips >} {
+            set value [dict get $run $field]
+            if {$value eq ""} {
+                if {$key eq "lock_us"} {
+                    continue
+                }
+                error "coldstart::worst: the run $name has no $field"
+            }
+            set held [dict get $worst $key]
+            if {$held eq "" || ($better eq ">" ? $value > $held : $value < $held)} {
+                dict set worst $key $value
+                dict set worst ${key}_run $name
+            }
+        }
+    }
+    if {[dict get $worst high] eq ""} {
+        error "coldstart::worst: no runs"
+    }
+    if {[dict get $worst lock_us] eq ""} {
+        error "coldstart::worst: no run locked"
+    }
+    return $worst
+}
+
+proc coldstart::expect_lock {run name} {
+    if {[dict get $run status] ne "locked" || [dict get $run lock_us] eq ""} {
+        error "coldstart::model_bench: the $name cold start ended [dict get $run status] with driver [dict get $run driver]"
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -343,33 +877,33 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         dict unset options -expect
     }
     if {[catch {
-        set params [coldstart::load [lindex $argv 0]]
+        set params [coldstart::load_model [lindex $argv 0]]
         coldstart::run $params [lindex $argv 1] {*}$options
     } result]} {
         puts stderr $result
         exit 1
     }
-    puts "params    = [lindex $argv 0]"
+    puts "params     = [lindex $argv 0]"
     foreach step [dict get $result steps] {
         lassign $step name value polls
         puts [format "driver %-9s %-21s polls %s" $name $value $polls]
     }
-    puts "driver    = [dict get $result driver]"
-    puts "status    = [dict get $result status]"
-    puts "bank      = [dict get $result bank]"
-    puts "tail      = [dict get $result tail]"
-    puts "count     = [dict get $result count]"
-    foreach name {lock_us flag_us settle_us final_ps} {
+    puts "driver     = [dict get $result driver]"
+    puts "status     = [dict get $result status]"
+    puts "bank       = [dict get $result bank]"
+    puts "tail       = [dict get $result tail]"
+    puts "count      = [dict get $result count]"
+    foreach name {lock_us flag_us settle_us final_ps release_us tune_max_v tune_min_v slips} {
         set value [dict get $result $name]
         if {$value eq ""} {
             set value none
-        } else {
+        } elseif {$name ne "slips"} {
             set value [format %.3f $value]
         }
-        puts "[format %-9s $name] = $value"
+        puts "[format %-10s $name] = $value"
     }
-    puts "cpu_s     = [dict get $result cpu_s]"
-    puts "points    = [dict get $result points]"
+    puts "cpu_s      = [dict get $result cpu_s]"
+    puts "points     = [dict get $result points]"
     set good [expr {$expect eq "locked"
                     ? [dict get $result driver] eq "CUTLO_OK" && [dict get $result lock_us] ne ""
                     : [dict get $result driver] eq "CUTLO_ERR_RANGE"}]

@@ -1,71 +1,88 @@
 // ------------------------------------------------------------------------
-// cutlo_vco.va   Bank-coded behavioural oscillator with steep output
+// cutlo_vco.va   Oscillator and divider chain for the cold start
 // ------------------------------------------------------------------------
 `include "constants.vams"
 `include "disciplines.vams"
 
-module cutlo_vco(vtune, code, en, outp, outn);
-    input vtune, code, en;
+module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
+    input ratio, en_osc, en_div, en_tspc;
     output outp, outn;
-    electrical vtune, code, en, outp, outn;
-    electrical excess;
+    electrical ratio, en_osc, en_div, en_tspc, outp, outn;
+    electrical excess, cycles;
 
     // --------------------------------------------------------------------
     // Parameters
     // --------------------------------------------------------------------
-    parameter real fmax   = 3.43e9     from (0:inf);
-    parameter real a      = 6.6e-3;
-    parameter real b      = -0.076;
-    parameter real vmid   = 0.6;
-    parameter real vcode  = 1.2        from (0:inf);
-    parameter real ven    = 1.2        from (0:inf);
     parameter real fnom   = 3.1424e9   from (0:inf);
-    parameter real phase0 = -0.25;
+    parameter real ven    = 1.2        from (0:inf);
+    parameter real phase0 = 0.0;
+    parameter real delay  = 0.0        from [0:inf);
+    parameter real first  = 16.0       from [1:inf);
     parameter real amp    = 0.5        from (0:inf);
     parameter real gain   = 30         from [1:inf);
-    parameter real cin    = 0.5e-12    from [0:inf);
     parameter real tland  = 50e-15     from (0:inf);
-    parameter real hmax   = 160e-12    from (0:inf);
+    parameter real hmax   = 1e-9       from (0:inf);
+    parameter real treset = 1e-9       from (0:inf);
 
-    real bank, enable, argument, freq, phase, wave, half, remaining;
+    real freq, phase, clock, count, running, next, remaining, wave;
 
     analog begin
-        // Bank code and enable
-        // The code arrives as a voltage from 0 to vcode for codes 0 to 63.
-        bank = 63.0 * min(max(V(code) / vcode, 0.0), 1.0);
-        enable = min(max(V(en) / ven, 0.0), 1.0);
-
-        argument = max(1.0 + a * bank + b * (V(vtune) - vmid), 1e-3);
-        freq = fmax / sqrt(argument);
-
-        // Varactor load on vtune
-        I(vtune) <+ ddt(cin * V(vtune));
+        // Oscillator frequency
+        // ratio carries the frequency over fnom, so the node stays near 1.
+        freq = fnom * max(V(ratio), 0.1);
 
         // Excess phase
-        // The node holds the cycles beyond fnom * t and is pinned to zero
-        // at time zero, as in the single-band model, because analysis()
-        // is never true in the operating point of a transient here.
+        // The node holds the oscillator cycles beyond fnom * t and is
+        // pinned to zero at time zero, because analysis() is never true in
+        // the operating point of a transient here.
         if ($abstime <= 0)
             I(excess) <+ V(excess);
         else
             I(excess) <+ 1e-9 * (ddt(V(excess)) - (freq - fnom));
 
         phase = fnom * $abstime + V(excess) + phase0;
-        wave = tanh(gain * sin(`M_TWO_PI * phase));
+        clock = 0.5 * phase;
+
+        // Divide-by-16 reset
+        // The cycles node counts div_clk cycles while every enable is high
+        // and decays to zero within a few nanoseconds while any is low, so
+        // clock less cycles is div_clk's phase at the release. A node that
+        // tracked the phase and froze would step in charge at each switch,
+        // which stops the time step control.
+        running = (V(en_osc) > 0.5 * ven && V(en_div) > 0.5 * ven
+                   && V(en_tspc) > 0.5 * ven) ? 1.0 : 0.0;
+        if ($abstime <= 0)
+            I(cycles) <+ V(cycles);
+        else
+            I(cycles) <+ 1e-9 * (ddt(V(cycles)) - running * 0.5 * freq
+                                 + (1.0 - running) * V(cycles) / treset);
+
+        // div_clk rising edges since the release, less the chain's delay
+        count = clock - floor(clock - V(cycles)) - 0.5 * delay * freq;
+
+        // The wave joins the low level a quarter period before the first
+        // edge, where it is flat, because a step in an output that depends
+        // on the phase stops the Newton iteration at that edge.
+        if (running > 0.5 && count >= first - 4.0)
+            wave = tanh(gain * sin(`M_TWO_PI * (count - first) / 16.0));
+        else
+            wave = -1.0;
 
         // Edge landing
-        // A time point is put just past every zero crossing, because a
+        // A time point is put just past every output edge, because a
         // bridge on this output posts its edge at the first accepted time
-        // point. The rest of the half cycle is cut into equal steps no
-        // longer than hmax. A disabled oscillator sets no bound.
-        if (enable > 0.5) begin
-            half = floor(2.0 * phase) + 1.0;
-            remaining = (0.5 * half - phase) / max(freq, 0.1 * fnom) + tland;
+        // point. The rest of the half period is cut into equal steps no
+        // longer than hmax. A held chain sets no bound.
+        if (running > 0.5) begin
+            if (count < first)
+                next = first;
+            else
+                next = first + 8.0 * (floor((count - first) / 8.0) + 1.0);
+            remaining = (next - count) / (0.5 * freq) + tland;
             $bound_step(remaining / -floor(-remaining / hmax));
         end
 
-        // A disabled oscillator rests at its low level
-        V(outp) <+ amp * (enable * wave + enable - 1.0);
-        V(outn) <+ -amp * (enable * wave + enable - 1.0);
+        V(outp) <+ amp * wave;
+        V(outn) <+ -amp * wave;
     end
 endmodule

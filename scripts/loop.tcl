@@ -150,11 +150,15 @@ proc loop::model {} {
     set coldstart [file join $root model coldstart.tcl]
     if {[file exists $coldstart]} {
         namespace eval :: [list source $coldstart]
-        set started [coldstart::run $parameters [file join [loop::get folder] coldstart]]
-        if {[dict get $started status] ne "locked"} {
-            error "the cold start ended as [dict get $started status]"
+        set before $fit::cpu
+        fit::batch [list [coldstart::pump_deck]]
+        set cpu [expr {$cpu + $fit::cpu - $before}]
+        set pump [coldstart::pump_rows [wave::read [file join [loop::get folder] pump_output.txt] v-sweep]]
+        coldstart::pump_write $pump [file join [loop::get folder] $coldstart::pump_file]
+        set started [coldstart::model_bench [coldstart::load_model $json] [file join [loop::get folder] coldstart]]
+        foreach {name value form} [dict get $started figures] {
+            puts "$name = [format $form $value]"
         }
-        puts [format "lock_us = %.3f" [dict get $started lock_us]]
         set cpu [expr {$cpu + [dict get $started cpu_s]}]
     }
 

@@ -5,6 +5,12 @@ package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model coldstart.tcl]
+set argv0 none
+source [file join $here .. scripts release.tcl]
+
+# Each test process has its own folder, because make test can run twice
+# at once in one checkout.
+set folder [file normalize [file join $here .. build sim bringup test [pid]]]
 
 proc case {name} {
     return [file join $::here cases $name]
@@ -179,34 +185,300 @@ test coldstart-status-1 {status words} -body {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
+proc nominal {} {
+    return [coldstart::load [case coldstart_bands_tt.json]]
+}
+
 test coldstart-params-1 {the nominal file holds every key} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
+    set params [nominal]
     coldstart::check $params
-    list [dict get $params corner] [dict get $params fmax] [dict get $params td_div]
-} -result {tt 3.4206e9 100e-12}
+    list [dict get $params corner] [dict get $params fmax] [dict get $params td_div] \
+        [llength [dict get $params bands]] [dict get $params band_least] [llength [dict get $params pump]]
+} -result {tt 3420600000.0 1e-10 7 31 9}
 
 test coldstart-params-2 {a missing key fails by name} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
-    dict unset params fmax
+    set params [nominal]
+    dict unset params cout
     coldstart::check $params
-} -returnCodes error -result {coldstart::check: no fmax among the parameters}
+} -returnCodes error -result {coldstart::check: no cout among the parameters}
 
 test coldstart-params-3 {a key that is not a number fails} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
-    dict set params icp_up 100u
+    set params [nominal]
+    dict set params c2 1p
     coldstart::check $params
-} -returnCodes error -result {coldstart::check: icp_up is '100u', not a number}
+} -returnCodes error -result {coldstart::check: c2 is '1p', not a number}
 
 test coldstart-params-4 {a missing file fails} -body {
-    coldstart::load [case coldstart_none.tcl]
+    coldstart::load [case coldstart_none.json]
 } -returnCodes error -match glob -result {*cannot read*}
+
+test coldstart-params-5 {a file that is not JSON fails} -body {
+    coldstart::load [case coldstart_bands_garbled.json]
+} -returnCodes error -match glob -result {*is not JSON*}
+
+test coldstart-params-6 {a band_least that is not a band fails} -body {
+    set params [nominal]
+    dict set params band_least 40
+    coldstart::check $params
+} -returnCodes error -result {coldstart::band_of: code '40' is not among the bands}
+
+test coldstart-params-7 {the model bench's file takes the pump table beside it} -body {
+    file mkdir $folder
+    set params [nominal]
+    set pump [dict get $params pump]
+    dict unset params pump
+    set stream [open [file join $folder model_parameters.json] w]
+    puts $stream "{\"vdd\": 1.2, \"n\": 32}"
+    close $stream
+    coldstart::pump_write $pump [file join $folder coldstart_pump.tsv]
+    set loaded [coldstart::load_model [file join $folder model_parameters.json]]
+    list [dict get $loaded n] [llength [dict get $loaded pump]] [format %.1f [expr {1e6 * [lindex [dict get $loaded pump] 0 3]}]]
+} -result {32 9 100.0}
+
+test coldstart-params-8 {the model bench's file with no pump table beside it fails} -body {
+    file mkdir [file join $folder nopump]
+    set stream [open [file join $folder nopump model_parameters.json] w]
+    puts $stream "{\"vdd\": 1.2}"
+    close $stream
+    coldstart::load_model [file join $folder nopump model_parameters.json]
+} -returnCodes error -match glob -result {*cannot read*coldstart_pump.tsv}
+
+# ------------------------------------------------------------------------
+# Bands
+# ------------------------------------------------------------------------
+# A two-band set with curves unlike the whole-bank form, so a lookup that
+# takes the wrong one is seen
+proc two_bands {} {
+    set params [nominal]
+    dict set params bands [list \
+        [dict create code 10 v_lock 0.5 gain 2e8 curve {{0 3.0e9} {0.6 3.2e9} {1.2 3.26e9}}] \
+        [dict create code 11 v_lock 0.8 gain 1e8 curve {{0 2.9e9} {0.6 3.1e9} {1.2 3.16e9}}]]
+    dict set params band_least 11
+    dict set params search_band 10
+    return $params
+}
+
+test coldstart-bands-1 {a band's code reads its curve, another code the whole bank} -body {
+    set params [two_bands]
+    list [format %.4e [coldstart::frequency $params 10 0.3]] \
+        [format %.4e [coldstart::frequency $params 11 0.9]] \
+        [format %.4e [coldstart::frequency $params 27 0.6]]
+} -result {3.1000e+09 3.1300e+09 3.1501e+09}
+
+test coldstart-bands-2 {a curve is read straight on past its ends} -body {
+    format %.4e [coldstart::interpolate {{0 1.0} {1 3.0}} 1.5]
+} -result {4.0000e+00}
+
+test coldstart-bands-3 {the voltage at which a code reaches a frequency} -body {
+    set params [two_bands]
+    list [format %.4f [coldstart::voltage_at $params 10 3.1424e9]] \
+        [format %.4f [coldstart::voltage_at $params 11 3.1424e9]] \
+        [coldstart::voltage_at $params 11 3.5e9]
+} -result {0.4272 1.0240 {}}
+
+test coldstart-bands-4 {the frequency source names each band and ends on the whole bank} -body {
+    set lines [split [coldstart::ratio_lines [two_bands]] "\n"]
+    list [llength $lines] [regexp {== 10\) \? pwl\(v\(vtune\), 0, 3.0e9, } [lindex $lines 0]] \
+        [regexp {== 11\) } [lindex $lines 1]] [regexp {sqrt.*\)\)$} [lindex $lines 2]]
+} -result {3 1 1 1}
+
+test coldstart-bands-5 {a curve that stops short of vdd fails} -body {
+    set params [two_bands]
+    dict set params bands [list [dict create code 10 v_lock 0.5 gain 2e8 curve {{0 3.0e9} {0.9 3.2e9}}]]
+    coldstart::bands $params
+} -returnCodes error -match glob -result {*spans 0 to 0.9 V, not 0 V to 1.2 V}
+
+test coldstart-bands-6 {a curve out of order fails} -body {
+    set params [two_bands]
+    dict set params bands [list [dict create code 10 v_lock 0.5 gain 2e8 curve {{0 3.0e9} {0.9 3.2e9} {0.6 3.1e9} {1.2 3.3e9}}]]
+    coldstart::bands $params
+} -returnCodes error -match glob -result {*not in ascending vtune}
+
+test coldstart-bands-7 {a garbled curve point fails} -body {
+    set params [two_bands]
+    dict set params bands [list [dict create code 10 v_lock 0.5 gain 2e8 curve {{0 3.0e9} {0.6 x} {1.2 3.3e9}}]]
+    coldstart::bands $params
+} -returnCodes error -match glob -result {*curve point '0.6 x'}
+
+test coldstart-bands-8 {bands out of code order fail} -body {
+    set params [two_bands]
+    dict set params bands [lreverse [dict get $params bands]]
+    coldstart::bands $params
+} -returnCodes error -match glob -result {*band code '10' is not a bank code in ascending order}
+
+# ------------------------------------------------------------------------
+# Pump characteristic
+# ------------------------------------------------------------------------
+test coldstart-pump-1 {a table written is read back} -body {
+    file mkdir $folder
+    set rows [dict get [nominal] pump]
+    coldstart::pump_write $rows [file join $folder pump.tsv]
+    set back [coldstart::pump_read [file join $folder pump.tsv]]
+    list [llength $back] [lindex $back 0] [lindex $back end]
+} -result {9 {0 0.0001 0 0.0001} {1.2 0 0.0001 -0.0001}}
+
+test coldstart-pump-2 {a garbled row fails} -body {
+    coldstart::pump_read [case coldstart_pump_garbled.tsv]
+} -returnCodes error -match glob -result {*cannot read '0.3*}
+
+test coldstart-pump-3 {a missing table fails} -body {
+    coldstart::pump_read [case coldstart_pump_none.tsv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test coldstart-pump-4 {the hold level where the hold current falls through zero} -body {
+    format %.4f [coldstart::hold_level {{0 0 0 2e-4} {0.5 0 0 1e-4} {0.7 0 0 -3e-4} {1.2 0 0 -4e-4}}]
+} -result 0.5500
+
+test coldstart-pump-5 {a hold current that never falls through zero fails} -body {
+    coldstart::hold_level {{0 0 0 2e-4} {1.2 0 0 1e-4}}
+} -returnCodes error -match glob -result {*never falls through zero}
+
+test coldstart-pump-6 {the deck keeps the rows near the rails and every 0.1 V, and widens hold} -body {
+    set rows {}
+    foreach vout {0 0.02 0.04 0.1 0.12 0.2 0.22 1.0 1.1 1.14 1.18 1.2} {
+        lappend rows [list $vout 1e-4 2e-4 [expr {1e-4 * (0.6 - $vout)}]]
+    }
+    list [coldstart::pump_points $rows 2 1.2] [lrange [split [coldstart::pump_points $rows 3 1.2] ","] 0 1]
+} -result {{0, 2e-4, 0.02, 2e-4, 0.04, 2e-4, 0.1, 2e-4, 0.2, 2e-4, 1.0, 2e-4, 1.1, 2e-4, 1.14, 2e-4, 1.18, 2e-4, 1.2, 2e-4} {-1.2 { 6e-5}}}
+
+test coldstart-pump-7 {the sweep's sense currents become currents into and out of cpout} -body {
+    set rows [coldstart::pump_rows [dict create v-sweep {0.6} i(vsense_up) {-1.0e-4} i(vsense_dn) {0.98e-4} i(vsense_hold) {2e-6}]]
+    lmap value [lindex $rows 0] {format %.3g $value}
+} -result {0.6 0.0001 9.8e-05 -2e-06}
+
+test coldstart-pump-8 {a table that stops short of vdd fails} -body {
+    coldstart::pump_check {{0 1 1 1} {0.6 1 1 0} {1.0 1 1 -1}} 1.2
+} -returnCodes error -match glob -result {*spans 0 to 1.0 V*}
+
+# ------------------------------------------------------------------------
+# Landing on a band
+# ------------------------------------------------------------------------
+test coldstart-landing-1 {the hold level puts the band a fraction of a count above the target} -body {
+    set params [two_bands]
+    dict set params pump {{0 1 1 1e-4} {0.6 1 1 0} {1.2 1 1 -1e-4}}
+    set shift [coldstart::landing $params 11 0.5]
+    set level [expr {0.6 + $shift}]
+    list [format %.4f $level] [format %.3f [expr {([coldstart::frequency $params 11 $level] - 3.1424e9) / (98.2e6 / 8)}]]
+} -result {1.0854 0.500}
+
+test coldstart-landing-2 {a band that never reaches the target fails} -body {
+    set params [two_bands]
+    dict set params pump {{0 1 1 1e-4} {0.6 1 1 0} {1.2 1 1 -1e-4}}
+    dict set params bands [list [dict create code 11 v_lock 0.8 gain 1e8 curve {{0 2.9e9} {1.2 3.0e9}}]]
+    coldstart::landing $params 11 0.5
+} -returnCodes error -match glob -result {*never runs 6.1 MHz above the target*}
+
+# ------------------------------------------------------------------------
+# Release
+# ------------------------------------------------------------------------
+test coldstart-slips-1 {one divider edge in every window is no slip} -body {
+    coldstart::slips [reference_edges 5] [divider_edges {300 -200 4000 -4000 0}] $period
+} -result 0
+
+test coldstart-slips-2 {a divider that gains a period slips once} -body {
+    coldstart::slips [reference_edges 5] [lsort -real [concat [divider_edges {300 300 300 300 300}] 25e-9]] $period
+} -result 1
+
+test coldstart-slips-3 {a divider that loses a period slips once} -body {
+    coldstart::slips [reference_edges 5] [lreplace [divider_edges {300 300 300 300 300}] 2 2] $period
+} -result 1
+
+# Columns of a cold start: en_pfd rises at 20 ns, the reference rises every
+# 10 ns from 2 ns, the divider 0.5 ns after it, vtune swings after release
+proc release_columns {tune} {
+    set columns [dict create time {} v(en_pfd_a) {} v(ref) {} v(div) {} v(vtune) {}]
+    set index 0
+    foreach value $tune {
+        foreach offset {0 1 2.5 3 7.5 8} level_ref {0 1.2 1.2 1.2 0 0} level_div {0 0 1.2 1.2 0 0} {
+            set time [expr {($index * 10 + $offset) * 1e-9}]
+            dict lappend columns time $time
+            dict lappend columns v(en_pfd_a) [expr {$time > 20.5e-9 ? 1.2 : 0.0}]
+            dict lappend columns v(ref) $level_ref
+            dict lappend columns v(div) $level_div
+            dict lappend columns v(vtune) $value
+        }
+        incr index
+    }
+    return $columns
+}
+
+test coldstart-release-1 {the release's vtune range, first error and slips} -body {
+    set result [coldstart::release [release_columns {0.9 0.9 0.6 0.75 0.4 0.62 0.6 0.6}] 0.6 $period]
+    list [format %.1f [expr {1e9 * [dict get $result release_s]}]] [dict get $result tune_max] \
+        [dict get $result tune_min] [dict get $result slips] [format %.1f [dict get $result first_ps]]
+} -result {20.5 0.75 0.4 0 1250.0}
+
+test coldstart-release-2 {a run whose detector is never enabled fails} -body {
+    set columns [release_columns {0.6 0.6 0.6}]
+    dict set columns v(en_pfd_a) [lrepeat [llength [dict get $columns time]] 0.0]
+    coldstart::release $columns 0.6 $period
+} -returnCodes error -match glob -result {*never enabled}
+
+test coldstart-release-3 {a run without vtune fails} -body {
+    set columns [release_columns {0.6 0.6 0.6}]
+    dict unset columns v(vtune)
+    coldstart::release $columns 0.6 $period
+} -returnCodes error -match glob -result {*no column v(vtune)*}
+
+# ------------------------------------------------------------------------
+# Worst of the cold starts
+# ------------------------------------------------------------------------
+proc run_of {lock high low slips} {
+    return [dict create lock_us $lock tune_max_v $high tune_min_v $low slips $slips]
+}
+
+test coldstart-worst-1 {each worst comes from its own run} -body {
+    set worst [coldstart::worst [dict create \
+        search [run_of 18.0 0.70 0.50 0] least [run_of 21.5 0.92 0.55 0] phase [run_of {} 0.71 0.31 1]]]
+    dict values $worst
+} -result {21.5 least 0.92 least 0.31 phase 1 phase}
+
+test coldstart-worst-2 {the same runs in the other order give the same worst} -body {
+    set worst [coldstart::worst [dict create \
+        phase [run_of {} 0.71 0.31 1] least [run_of 21.5 0.92 0.55 0] search [run_of 18.0 0.70 0.50 0]]]
+    dict values $worst
+} -result {21.5 least 0.92 least 0.31 phase 1 phase}
+
+test coldstart-worst-3 {the search's lock time when it is the longer} -body {
+    dict get [coldstart::worst [dict create search [run_of 23.0 0.7 0.5 0] least [run_of 21.5 0.7 0.5 0]]] lock_us_run
+} -result search
+
+test coldstart-worst-4 {a run with no release figure fails} -body {
+    coldstart::worst [dict create search [run_of 18.0 {} 0.5 0]]
+} -returnCodes error -match glob -result {*has no tune_max_v}
+
+# ------------------------------------------------------------------------
+# Settling deck's comparison
+# ------------------------------------------------------------------------
+test coldstart-excursion-1 {the larger departure from the start value} -body {
+    set result [release::excursion {0 1 2 3 4} {0.6 0.6 0.7 0.45 0.6} 1 3]
+    list [dict get $result start_v] [dict get $result max_v] [dict get $result min_v] \
+        [format %.3f [dict get $result excursion_v]]
+} -result {0.6 0.7 0.45 0.150}
+
+test coldstart-excursion-2 {a window past the samples fails} -body {
+    release::excursion {0 1 2} {0.6 0.6 0.6} 1 3
+} -returnCodes error -match glob -result {*outside the samples}
+
+test coldstart-excursion-3 {agreement in both directions} -body {
+    list [format %.1f [release::agreement_pct 0.100 0.120]] [format %.1f [release::agreement_pct 0.120 0.100]]
+} -result {20.0 16.7}
+
+test coldstart-excursion-4 {no model excursion fails} -body {
+    release::agreement_pct 0 0.01
+} -returnCodes error -match glob -result {*not positive}
+
+test coldstart-quadratic-1 {the settling deck's quadratic passes through the band's curve} -body {
+    set params [two_bands]
+    set fitted [release::quadratic $params 10 0.55 0.45]
+    dict with fitted {}
+    list [format %.4f $v0] [format %.4e $f0] [format %.5e [expr {$f0 - $k1 * 0.15 + $k2 * 0.0225}]] \
+        [format %.5e [expr {$f0 + $k1 * 0.15 + $k2 * 0.0225}]]
+} -result {0.5000 3.1667e+09 3.11667e+09 3.20500e+09}
 
 # ------------------------------------------------------------------------
 # Driver against a scripted register block
 # ------------------------------------------------------------------------
-# Each test process has its own folder, because make test can run twice
-# at once in one checkout.
-set folder [file normalize [file join $here .. build sim bringup test [pid]]]
 
 test coldstart-driver-c-1 {every driver result from scripted status reads} -body {
     file mkdir $folder
@@ -222,21 +494,21 @@ test coldstart-driver-c-1 {every driver result from scripted status reads} -body
 # Both runs need the models that make all builds, and fail without them.
 
 test coldstart-run-0 {a missing logic model fails before the run} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
-    coldstart::run $params [file join $folder none] -cosim [file join $folder none.so]
+    coldstart::run [nominal] [file join $folder none] -cosim [file join $folder none.so]
 } -returnCodes error -match glob -result {*cannot read*none.so}
 
-test coldstart-run-1 {the nominal loop locks with the driver reporting success} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
-    set result [coldstart::run $params [file join $folder tt] -tstop 30e-6]
-    list [dict get $result driver] [dict get $result status] [dict get $result bank] \
+test coldstart-run-1 {the nominal loop locks, with a release inside the rails} -body {
+    set result [coldstart::run [nominal] [file join $folder tt] -tstop 24e-6]
+    list [dict get $result driver] [dict get $result status] \
+        [expr {[dict get $result bank] in {27 28}}] \
         [expr {[dict get $result lock_us] > 15.0 && [dict get $result lock_us] < 23.0}] \
-        [expr {abs([dict get $result final_ps]) < 10.0}]
-} -result {CUTLO_OK locked 28 1 1}
+        [expr {abs([dict get $result final_ps]) < 10.0}] \
+        [expr {[dict get $result tune_min_v] > 0.3 && [dict get $result tune_max_v] < 0.9}] \
+        [dict get $result slips] [expr {abs([dict get $result first_ps]) < 700}]
+} -result {CUTLO_OK locked 1 1 1 1 0 1}
 
 test coldstart-run-2 {a bank range moved up by 15 percent ends out of range} -body {
-    set params [coldstart::load [case coldstart_nominal_tt.tcl]]
-    set result [coldstart::run $params [file join $folder range] -tstop 16e-6 -fmax_scale 1.15]
+    set result [coldstart::run [nominal] [file join $folder range] -tstop 16e-6 -fmax_scale 1.15]
     list [dict get $result driver] [dict get $result status] [dict get $result bank] [dict get $result lock_us]
 } -result {CUTLO_ERR_RANGE out_of_range 63 {}}
 
