@@ -6,7 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 namespace eval coldstart {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root model coldstart.sp]
-    variable keys     {vdd vmid fref n fmax a b r1 c1 c2 r3 c3 cin cout td_div}
+    variable keys     {vdd vmid fref n fmax a b icp_up icp_dn r1 c1 c2 r3 c3 cin td_div}
     variable band_ps  10.0
     variable final    16
     variable after    32
@@ -62,18 +62,21 @@ proc coldstart::check {params} {
         error "coldstart::check: the parameters are not a dict"
     }
     foreach key $keys {
-        if {![dict exists $params $key]} {
-            error "coldstart::check: no $key among the parameters"
-        }
-        if {![string is double -strict [dict get $params $key]]} {
-            error "coldstart::check: $key is '[dict get $params $key]', not a number"
-        }
+        coldstart::number $params $key
     }
     foreach key {vdd fref n fmax r1 c1 c2 r3 c3} {
         if {[dict get $params $key] <= 0} {
             error "coldstart::check: $key is [dict get $params $key], not positive"
         }
     }
+}
+
+# What a run needs besides the whole-bank parameters: the pump's output
+# capacitance, the bands, the codes of the search and of least bandwidth,
+# and the pump characteristic
+proc coldstart::check_run {params} {
+    coldstart::check $params
+    coldstart::number $params cout
     coldstart::bands $params
     foreach key {band_least search_band} {
         if {![dict exists $params $key]} {
@@ -85,6 +88,15 @@ proc coldstart::check {params} {
         error "coldstart::check: no pump characteristic among the parameters"
     }
     coldstart::pump_check [dict get $params pump] [dict get $params vdd]
+}
+
+proc coldstart::number {params key} {
+    if {![dict exists $params $key]} {
+        error "coldstart::check: no $key among the parameters"
+    }
+    if {![string is double -strict [dict get $params $key]]} {
+        error "coldstart::check: $key is '[dict get $params $key]', not a number"
+    }
 }
 
 # Bands in code order, each checked: code, v_lock and gain are numbers and
@@ -612,7 +624,7 @@ proc coldstart::run {params folder args} {
             error "coldstart::run: $name is '[dict get $options $name]', not a number"
         }
     }
-    coldstart::check $params
+    coldstart::check_run $params
     foreach path [list $template [dict get $options -cosim] [dict get $options -osdi]] {
         if {![file readable $path]} {
             error "coldstart::run: cannot read $path"

@@ -104,7 +104,7 @@ proc release::main {argv} {
 
     # Model's release
     set params [coldstart::load_model [file join $model_folder model_parameters.json]]
-    coldstart::check $params
+    coldstart::check_run $params
     set wave [file join $model_folder coldstart search coldstart_wave.txt]
     set columns [wave::read $wave]
     set level [expr {0.5 * [dict get $params vdd]}]

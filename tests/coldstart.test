@@ -185,13 +185,16 @@ test coldstart-status-1 {status words} -body {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
+# The plan's nominal loop values at tt, not a fit: seven bands whose
+# curves follow the whole-bank form, and a pump of 100 uA that falls to
+# zero within 150 mV of either rail with a 1 mS hold towards 0.6 V
 proc nominal {} {
     return [coldstart::load [case coldstart_bands_tt.json]]
 }
 
 test coldstart-params-1 {the nominal file holds every key} -body {
     set params [nominal]
-    coldstart::check $params
+    coldstart::check_run $params
     list [dict get $params corner] [dict get $params fmax] [dict get $params td_div] \
         [llength [dict get $params bands]] [dict get $params band_least] [llength [dict get $params pump]]
 } -result {tt 3420600000.0 1e-10 7 31 9}
@@ -199,7 +202,7 @@ test coldstart-params-1 {the nominal file holds every key} -body {
 test coldstart-params-2 {a missing key fails by name} -body {
     set params [nominal]
     dict unset params cout
-    coldstart::check $params
+    coldstart::check_run $params
 } -returnCodes error -result {coldstart::check: no cout among the parameters}
 
 test coldstart-params-3 {a key that is not a number fails} -body {
@@ -219,7 +222,7 @@ test coldstart-params-5 {a file that is not JSON fails} -body {
 test coldstart-params-6 {a band_least that is not a band fails} -body {
     set params [nominal]
     dict set params band_least 40
-    coldstart::check $params
+    coldstart::check_run $params
 } -returnCodes error -result {coldstart::band_of: code '40' is not among the bands}
 
 test coldstart-params-7 {the model bench's file takes the pump table beside it} -body {
