@@ -138,13 +138,18 @@ test: all
 loop: all
 	tclsh scripts/loop.tcl make $(CORNER)
 
-# The model's fit at the corner, which the cold start and the budget read
-MODEL_PARAMS := build/model/$(CORNER)/model_parameters.json
+# The model's fit at the corner, which the cold start and the budget read.
+# It is made again when any netlist, deck source or script of the fit is
+# newer, so make budget and make bringup never read an older fit.
+MODEL_PARAMS  := build/model/$(CORNER)/model_parameters.json
+MODEL_SOURCES := $(CELLS:%=build/netlist/%.spice) build/extracted/div2_cml_merged.spice \
+                 $(wildcard spice/*.spice) model/fit.tcl model/linear.tcl scripts/loop.tcl \
+                 scripts/wave.tcl scripts/vco_post.tcl scripts/corner.tcl signoff/cutlo.limits.toml
 
 model: all
 	tclsh scripts/loop.tcl make_model $(CORNER)
 
-$(MODEL_PARAMS): | all
+$(MODEL_PARAMS): $(MODEL_SOURCES) | all
 	tclsh scripts/loop.tcl make_model $(CORNER)
 
 # BRINGUP_PARAMS and BUDGET_PARAMS may name another parameter file, such

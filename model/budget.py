@@ -55,12 +55,15 @@ def read_params(path):
     except (OSError, ValueError) as error:
         raise BudgetError("cannot read parameters from %s: %s" % (path, error))
     for key in ["vdd", "vmid", "fref", "n", "bands", "icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3",
-                "cin", "lock_code", "tail_code"]:
+                "cin", "cout", "td_div", "lock_code", "tail_code"]:
         if key not in params:
             raise BudgetError("%s has no %s" % (path, key))
     for key in ["vdd", "fref", "n", "icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3"]:
         if not isinstance(params[key], (int, float)) or params[key] <= 0:
             raise BudgetError("%s: %s must be a positive number" % (path, key))
+    for key in ["cin", "cout", "td_div"]:
+        if not isinstance(params[key], (int, float)) or params[key] < 0:
+            raise BudgetError("%s: %s must be a number, zero or more" % (path, key))
     return params
 
 
@@ -75,16 +78,15 @@ def target_frequency(params):
     return params["n"] * params["fref"]
 
 
-# Control voltage where the band's fit meets the target, and the gain there
-def lock_point(band, target):
-    f0, k1, k2, v0 = (float(band[key]) for key in ("f0", "k1", "k2", "v0"))
-    x = 0.0
-    for _ in range(30):
-        slope = k1 + 2 * k2 * x
-        if slope == 0:
-            raise BudgetError("the band's fitted gain is zero")
-        x -= (f0 + k1 * x + k2 * x * x - target) / slope
-    return v0 + x, k1 + 2 * k2 * x
+# The band's own lock voltage and its gain there, both measured by the fit
+def lock_point(band):
+    try:
+        tune, gain = float(band["v_lock"]), float(band["gain"])
+    except (KeyError, TypeError, ValueError):
+        raise BudgetError("band %s has no numeric v_lock and gain" % band.get("code"))
+    if gain <= 0:
+        raise BudgetError("band %s has a gain of %g Hz/V" % (band.get("code"), gain))
+    return tune, gain
 
 
 # ------------------------------------------------------------------------
@@ -92,15 +94,25 @@ def lock_point(band, target):
 # ------------------------------------------------------------------------
 # Transimpedance from the pump's current to vtune
 def filter_impedance(params, s):
+    c2 = params["c2"] + params["cout"]
     c3 = params["c3"] + params["cin"]
-    admittance = s * params["c2"] + 1 / (params["r1"] + 1 / (s * params["c1"])) + 1 / (params["r3"] + 1 / (s * c3))
+    admittance = s * c2 + 1 / (params["r1"] + 1 / (s * params["c1"])) + 1 / (params["r3"] + 1 / (s * c3))
     return 1 / admittance / (1 + s * params["r3"] * c3)
 
 
 def open_loop(params, gain_hz, frequency):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     pump = (params["icp_up"] + params["icp_dn"]) / 2
-    return pump / (2 * np.pi) * filter_impedance(params, s) * 2 * np.pi * gain_hz / s / params["n"]
+    delay = np.exp(-s * params["td_div"])
+    return pump * filter_impedance(params, s) * gain_hz * delay / s / params["n"]
+
+
+def phase_margin(params, gain_hz):
+    crossing = unity_gain(params, gain_hz)
+    phase = math.degrees(np.angle(open_loop(dict(params, td_div=0.0), gain_hz, crossing)))
+    if phase > 0:
+        phase -= 360
+    return 180 + phase - 360 * crossing * params["td_div"]
 
 
 # Squared magnitudes from each injection point to the oscillator's phase:
@@ -639,7 +651,7 @@ def stage_part(runner):
 def budget(runner, params):
     target = target_frequency(params)
     band = lock_band(params)
-    tune, gain = lock_point(band, target)
+    tune, gain = lock_point(band)
     if not 0 < tune < params["vdd"]:
         raise BudgetError("the lock band meets the target at %.3f V, outside the supply" % tune)
 

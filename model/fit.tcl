@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts wave.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts vco_post.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model linear.tcl]
 
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -286,7 +287,7 @@ proc fit::tank_frequency {columns plus minus start stop what} {
     }
     lassign [wave::window $times $tank $start $stop] late_times late_tank
     set edges [wave::crossings $late_times $late_tank 0 rise]
-    if {[llength $edges] < 4} {
+    if {[llength $edges] < 3} {
         error "the oscillator ($what) gave [llength $edges] edges from $start to $stop s"
     }
     set amplitude [expr {[wave::peak_to_peak $late_tank] / 2}]
@@ -313,18 +314,85 @@ proc fit::oscillator_points {points} {
 }
 
 # ------------------------------------------------------------------------
+# Short oscillator runs
+# ------------------------------------------------------------------------
+# The deck of oscillator_run for 1.55 ns, with vtune driven through 100 ohm
+# in place of R3, and the frequency read from 0.55 ns on. Each point starts
+# from its own operating point: a vtune step inside a run leaves the
+# varactor gates about 8 ns to settle through their 80 um bias resistors,
+# and reads a 50 mV step some 18% short. The frequency read early sits
+# about 1.5 MHz under its value after 10 ns at every voltage, so a
+# band's gain from two such runs is within about 4% of the settled one.
+namespace eval fit {
+    variable run_time   1.55e-9
+    variable read_start 0.55e-9
+}
+
+proc fit::short_run {code tune} {
+    variable max_step
+    variable run_time
+    if {![string is double -strict $tune] || $tune < 0 || $tune > [fit::get vdd]} {
+        error "fit::short_run: vtune '$tune' lies outside 0 to vdd"
+    }
+    set name [format "osc_%02d_%04.0f" $code [expr {1000 * $tune}]]
+    set body [join [list \
+        [fit::includes {vco lo_chain}] \
+        [fit::supplies] \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp bias" \
+        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
+        "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
+        [fit::bits bank $code 6] \
+        [fit::bits tail [fit::tail $code] 5] \
+        "* dividers enabled after the operating point, as the sequencer does" \
+        "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "vtune tune_source 0 $tune" \
+        "rtune tune_source vtune 100" \
+        "xc3 vtune 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1" \
+        "xwire_tp tp 0 cparasitic C=15f" \
+        "xwire_tn tn 0 cparasitic C=15f" \
+        [fit::loads] \
+        "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
+        "* start kick: 4 mA across the tank for 100 ps" \
+        "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
+        [fit::control $name "tran 1p $run_time 0 $max_step" "v(tp) v(tn)"]] \n]
+    return [list $name $body]
+}
+
+# Frequencies of a list of {code tune} points, in the same order. Points
+# measured once are kept and not run again.
+proc fit::short_points {points} {
+    variable measured
+    variable run_time
+    variable read_start
+    set runs {}
+    set names {}
+    foreach point $points {
+        lassign $point code tune
+        set key [format "%d %.4f" $code $tune]
+        if {![info exists measured($key)] && [lsearch -exact $names $key] < 0} {
+            lappend runs [fit::short_run $code $tune]
+            lappend names $key
+        }
+    }
+    if {[llength $runs] > 0} {
+        fit::batch $runs
+    }
+    foreach run $runs key $names {
+        set measured($key) [fit::tank_frequency [fit::data [lindex $run 0]] v(tp) v(tn) \
+            $read_start $run_time "code [lindex $key 0] at [lindex $key 1] V"]
+    }
+    return [lmap point $points {set measured([format "%d %.4f" {*}$point])}]
+}
+
+proc fit::forget_points {} {
+    variable measured
+    array unset measured
+}
+
+# ------------------------------------------------------------------------
 # Whole-bank fit
 # ------------------------------------------------------------------------
-# Codes 0, 31 and 56 at mid-supply and code 31 at both ends of the window.
-# Code 63 is left out, because its tank swings under 0.3 V at ss and
-# -40 C within the run.
-proc fit::bank_points {} {
-    variable margin
-    set vdd [fit::get vdd]
-    set middle [expr {$vdd / 2}]
-    return [list [list 0 $middle] [list 31 $middle] [list 56 $middle] \
-        [list 31 $margin] [list 31 [expr {$vdd - $margin}]]]
-}
+
 
 # f(code, v) = fmax / sqrt(1 + a code + b (v - vmid)), so 1/f^2 is linear
 # in code and v: least squares of 1/f^2 = c0 + c1 code + c2 (v - vmid).
@@ -471,72 +539,313 @@ proc fit::band_gain {band tune} {
 # ------------------------------------------------------------------------
 # Bands
 # ------------------------------------------------------------------------
-# Whole-bank fit from the runs given, then three-point fits of the
-# extreme bands and the search's band. A predicted extreme band that does not
-# hold the target inside the window when measured gives way to its
-# neighbour inside, up to twice.
-proc fit::bands {vmid rows} {
+namespace eval fit {
+    variable half_span 0.025
+    variable centred   0.010
+}
+
+# Prior of the bank from code 0 at vmid and code 31 at vmid and both ends
+# of the window: 1/f^2 at code 31 as a quadratic in v, moved by a constant
+# step a code. rows is a list of {code tune frequency}.
+proc fit::prior {rows vmid} {
+    set middle {}
+    set shape {}
+    foreach row $rows {
+        lassign $row code tune frequency
+        set inverse [expr {1.0 / ($frequency * $frequency)}]
+        if {$code == 31} {
+            lappend shape [list 1.0 [expr {$tune - $vmid}] [expr {($tune - $vmid) ** 2}]] $inverse
+        }
+        if {abs($tune - $vmid) < 1e-6} {
+            dict set middle $code $inverse
+        }
+    }
+    if {[llength $shape] != 6 || ![dict exists $middle 0] || ![dict exists $middle 31]} {
+        error "fit::prior: needs code 0 at vmid and code 31 at three voltages"
+    }
+    set matrix {}
+    set values {}
+    foreach {line value} $shape {
+        lappend matrix $line
+        lappend values $value
+    }
+    lassign [fit::least_squares $matrix $values] q0 q1 q2
+    set step [expr {([dict get $middle 31] - [dict get $middle 0]) / 31.0}]
+    if {$step <= 0} {
+        error "fit::prior: code 31 is not below code 0 in frequency"
+    }
+    return [dict create q0 $q0 q1 $q1 q2 $q2 step $step vmid $vmid]
+}
+
+proc fit::prior_frequency {prior code tune} {
+    dict with prior {}
+    set x [expr {$tune - $vmid}]
+    set inverse [expr {$q0 + $q1 * $x + $q2 * $x * $x + $step * ($code - 31)}]
+    if {$inverse <= 0} {
+        error "fit::prior_frequency: no frequency at code $code and $tune V"
+    }
+    return [expr {1.0 / sqrt($inverse)}]
+}
+
+# Control voltage where the prior puts a code on the target, by bisection
+# between low and high; empty where the target lies outside
+proc fit::prior_voltage {prior code low high} {
+    variable target
+    set f_low [expr {[fit::prior_frequency $prior $code $low] - $target}]
+    set f_high [expr {[fit::prior_frequency $prior $code $high] - $target}]
+    if {$f_low * $f_high > 0} {
+        return {}
+    }
+    for {set k 0} {$k < 40} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set f_middle [expr {[fit::prior_frequency $prior $code $middle] - $target}]
+        if {$f_middle * $f_low > 0} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# A band from the two points at centre minus and plus half_span and one
+# more point of the same code: f0 + k1 (v - v0) + k2 (v - v0)^2 with v0 the
+# centre, so k1 is the slope between the pair. The lock voltage is where
+# the line through the pair meets the target, and the gain is that slope.
+proc fit::pair_band {code centre below above third} {
+    variable half_span
+    variable target
+    lassign $third v3 f3
+    set k1 [expr {($above - $below) / (2 * $half_span)}]
+    set mean [expr {0.5 * ($above + $below)}]
+    set d [expr {$v3 - $centre}]
+    if {abs($d) <= 1.5 * $half_span} {
+        error "fit::pair_band: code $code's third point at $v3 V lies inside its pair"
+    }
+    set k2 [expr {($f3 - $mean - $k1 * $d) / ($d * $d - $half_span * $half_span)}]
+    if {$k1 <= 0} {
+        error "fit::pair_band: code $code falls from [format %.4f [expr {$centre - $half_span}]] V to [format %.4f [expr {$centre + $half_span}]] V"
+    }
+    set band [dict create code $code f0 [expr {$mean - $k2 * $half_span * $half_span}] k1 $k1 k2 $k2 v0 $centre]
+    set tune [expr {$centre + ($target - $mean) / $k1}]
+    return [dict merge $band [dict create v_lock $tune gain $k1]]
+}
+
+# Every band of the bank. measure is a command that takes a list of
+# {code tune} points and returns their frequencies. Each code beyond the
+# first and last that the prior predicts is tried at the one window end
+# that decides it, and the range widens while the codes hold the target.
+# Every band is then measured at 0 V, both window ends and vdd, and at
+# its lock voltage less and plus half_span, which are moved and measured
+# again while the lock voltage lies more than centred from their centre.
+# Returns a dict of bands (each a pair_band dict with its curve), search,
+# least and most.
+proc fit::survey {measure prior} {
     variable target
     variable margin
+    variable half_span
+    variable centred
     set vdd [fit::get vdd]
     set low $margin
     set high [expr {$vdd - $margin}]
-    set middle [expr {$vdd / 2}]
-    set bank [fit::whole_bank $rows $vmid]
-    lassign [fit::predicted_bands $bank $vmid $low $high] predicted search
+    set vmid [dict get $prior vmid]
 
-    set fits [dict create]
-    set first [lindex $predicted 0]
-    set last [lindex $predicted end]
-    for {set tries 0} {$tries < 3} {incr tries} {
+    # frequency rises with vtune: a code holds the target when it lies
+    # between its frequencies at the window's ends
+    set guesses [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        set tune [fit::prior_voltage $prior $code $low $high]
+        if {$tune ne ""} {
+            dict set guesses $code $tune
+        }
+    }
+    if {[dict size $guesses] == 0} {
+        error "fit::survey: the prior puts no code on [expr {$target / 1e6}] MHz inside the window"
+    }
+    set codes [lsort -integer [dict keys $guesses]]
+    set first [lindex $codes 0]
+    set last [lindex $codes end]
+
+    # window ends, widened outwards
+    set ends [dict create]
+    set points {}
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend points [list $code $low] [list $code $high]
+    }
+    if {$first > 0} {
+        lappend points [list [expr {$first - 1}] $low]
+    }
+    if {$last < 63} {
+        lappend points [list [expr {$last + 1}] $high]
+    }
+    while {[llength $points] > 0} {
+        foreach point $points frequency [fit::measured $measure $points] {
+            dict set ends [lindex $point 0] [lindex $point 1] $frequency
+        }
         set points {}
-        foreach code [lsort -unique -integer [list $first $last $search]] {
-            if {![dict exists $fits $code]} {
-                foreach tune [list $low $middle $high] {
+        set held [fit::held $ends $low $high]
+        if {[llength $held] == 0} {
+            error "fit::survey: no measured code holds [expr {$target / 1e6}] MHz inside the window"
+        }
+        set first [lindex $held 0]
+        set last [lindex $held end]
+        foreach code [list $first $last] {
+            foreach tune [list $low $high] {
+                if {![dict exists $ends $code $tune]} {
                     lappend points [list $code $tune]
                 }
             }
         }
-        if {[llength $points] > 0} {
-            set measured [fit::oscillator_points $points]
-            foreach code [lsort -unique -integer [lmap point $points {lindex $point 0}]] {
-                dict set fits $code [fit::band [lsearch -all -inline -index 0 $measured $code] $vmid]
+        if {$first > 0 && ![dict exists $ends [expr {$first - 1}]]} {
+            lappend points [list [expr {$first - 1}] $low]
+        }
+        if {$last < 63 && ![dict exists $ends [expr {$last + 1}]]} {
+            lappend points [list [expr {$last + 1}] $high]
+        }
+    }
+    for {set code $first} {$code <= $last} {incr code} {
+        if {[lsearch -exact -integer $held $code] < 0} {
+            error "fit::survey: code $code does not hold the target between bands $first and $last"
+        }
+    }
+
+    # rails and the pair about each lock voltage
+    set centres [dict create]
+    set points {}
+    for {set code $first} {$code <= $last} {incr code} {
+        if {[dict exists $guesses $code]} {
+            set centre [dict get $guesses $code]
+        } else {
+            set centre [fit::end_crossing [dict get $ends $code] $low $high]
+        }
+        dict set centres $code [fit::pair_centre $centre $vdd]
+        lappend points [list $code 0.0] [list $code $vdd]
+    }
+    set results [dict create]
+    for {set tries 0} {1} {incr tries} {
+        set pairs {}
+        dict for {code centre} $centres {
+            lappend pairs [list $code [expr {$centre - $half_span}]] [list $code [expr {$centre + $half_span}]]
+        }
+        set values [fit::measured $measure [concat $points $pairs]]
+        foreach point $points frequency [lrange $values 0 [llength $points]-1] {
+            dict set results [lindex $point 0] curve [lindex $point 1] $frequency
+        }
+        set points {}
+        set moved [dict create]
+        set index [expr {[llength $values] - [llength $pairs]}]
+        foreach {below_point above_point} $pairs {
+            set code [lindex $below_point 0]
+            set below [lindex $values $index]
+            set above [lindex $values [expr {$index + 1}]]
+            incr index 2
+            set centre [dict get $centres $code]
+            dict set results $code curve [lindex $below_point 1] $below
+            dict set results $code curve [lindex $above_point 1] $above
+            set third [fit::third_point [dict get $ends $code] $centre]
+            set band [fit::pair_band $code $centre $below $above $third]
+            dict set results $code band $band
+            set tune [dict get $band v_lock]
+            if {abs($tune - $centre) > $centred} {
+                if {($below - $target) * ($above - $target) > 0} {
+                    set tune [fit::curve_crossing [dict merge [dict get $ends $code] [dict get $results $code curve]]]
+                }
+                dict set moved $code [fit::pair_centre $tune $vdd]
             }
         }
-        set moved 0
-        if {![fit::holds [dict get $fits $first] $low $high]} {
-            incr first
-            set moved 1
+        if {[dict size $moved] == 0} break
+        if {$tries == 3} {
+            error "fit::survey: the lock voltage of codes [dict keys $moved] moved again after three measurements"
         }
-        if {![fit::holds [dict get $fits $last] $low $high]} {
-            incr last -1
-            set moved 1
-        }
-        if {[fit::band_frequency [dict get $fits $search] $vmid] < $target && $search > 0} {
-            incr search -1
-            set moved 1
-        }
-        if {!$moved} break
-        if {$first > $last} {
-            error "fit::bands: no measured code holds [expr {$target / 1e6}] MHz inside the window"
-        }
+        set centres $moved
     }
-    if {$moved} {
-        error "fit::bands: the measured bands did not agree with the whole-bank fit after three tries"
-    }
+
+    # bands in code order with their curves
     set bands {}
     for {set code $first} {$code <= $last} {incr code} {
-        lappend bands $code
+        set curve [dict merge [dict get $ends $code] [dict get $results $code curve]]
+        set pairs [lsort -real -index 0 [lmap tune [dict keys $curve] {list $tune [dict get $curve $tune]}]]
+        lappend bands [dict merge [dict get $results $code band] [dict create curve $pairs]]
     }
-    return [dict create bank $bank bands $bands search $search \
-        measured [lmap code [lsort -unique -integer [list $first $search $last]] {dict get $fits $code}] \
-        whole_rows $rows]
+    set search {}
+    foreach band $bands {
+        if {[dict get $band v_lock] <= $vmid} {
+            set search [dict get $band code]
+        }
+    }
+    if {$search eq ""} {
+        error "fit::survey: no band reaches the target at vmid ([format %.4f $vmid] V) or below"
+    }
+    return [dict create bands $bands search $search first $first last $last]
 }
 
-proc fit::holds {band low high} {
+# A measure command's answer, checked
+proc fit::measured {measure points} {
+    set values [{*}$measure $points]
+    if {[llength $values] != [llength $points]} {
+        error "fit::measured: [llength $values] frequencies for [llength $points] points"
+    }
+    foreach value $values point $points {
+        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+            error "fit::measured: code [lindex $point 0] at [lindex $point 1] V gave '$value'"
+        }
+    }
+    return $values
+}
+
+# Codes whose window ends bracket the target, from a dict code -> tune ->
+# frequency. A code measured at one end only holds when that end alone
+# cannot rule it out, so it is measured at the other before it counts.
+proc fit::held {ends low high} {
     variable target
-    set tune [fit::band_voltage $band $target]
-    return [expr {$tune ne "" && $tune >= $low && $tune <= $high}]
+    set held {}
+    foreach code [lsort -integer [dict keys $ends]] {
+        set values [dict get $ends $code]
+        if {[dict exists $values $low] && [dict get $values $low] > $target} continue
+        if {[dict exists $values $high] && [dict get $values $high] < $target} continue
+        lappend held $code
+    }
+    return $held
+}
+
+# Where the line through the window's ends meets the target
+proc fit::end_crossing {values low high} {
+    variable target
+    set f_low [dict get $values $low]
+    set f_high [dict get $values $high]
+    if {$f_high <= $f_low} {
+        error "fit::end_crossing: the frequency does not rise across the window"
+    }
+    return [expr {$low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low)}]
+}
+
+# Where the line between the two measured points that bracket the target
+# meets it, from a dict tune -> frequency
+proc fit::curve_crossing {values} {
+    variable target
+    set points [lsort -real -index 0 [lmap tune [dict keys $values] {list $tune [dict get $values $tune]}]]
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left v0 f0
+        lassign $right v1 f1
+        if {($f0 - $target) * ($f1 - $target) <= 0 && $f0 != $f1} {
+            return [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        }
+    }
+    error "fit::curve_crossing: no two points bracket [expr {$target / 1e6}] MHz"
+}
+
+# A pair's centre, kept so that both points lie between 0 and vdd
+proc fit::pair_centre {tune vdd} {
+    variable half_span
+    return [expr {min(max($tune, $half_span), $vdd - $half_span)}]
+}
+
+# The window end farther from the centre, as {tune frequency}
+proc fit::third_point {values centre} {
+    set tunes [lsort -real [dict keys $values]]
+    set farther [expr {abs([lindex $tunes 0] - $centre) > abs([lindex $tunes end] - $centre) ? [lindex $tunes 0] : [lindex $tunes end]}]
+    return [list $farther [dict get $values $farther]]
 }
 
 # ------------------------------------------------------------------------
@@ -665,7 +974,7 @@ proc fit::top_wires {} {
 # held on, and an AC run of the varactors at each band's lock voltage and
 # of every filter element. The reader returns a dict with up and dn (lists
 # of {volts amps}), cin (list of farads, one a voltage) and filter.
-proc fit::static_run {voltages} {
+proc fit::static_run {voltages {cout_tune ""}} {
     variable elements
     variable margin
     set name static
@@ -693,6 +1002,14 @@ proc fit::static_run {voltages} {
         "vout out 0 0.6" \
         "vsense_up out out_up 0" \
         "vsense_dn out out_dn 0" \
+        "* a third pump with both directions off, for its output capacitance" \
+        "xbias_off vdd 0 vdd vmid_off o0 o1 o2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_off bias" \
+        "roff_u 0 up_o 1k" \
+        "roff_ub high upb_o 1k" \
+        "roff_d 0 dn_o 1k" \
+        "roff_db high dnb_o 1k" \
+        "xcp_off vdd 0 up_o upb_o dn_o dnb_o out_off vmid_off 0 icp0 icp1 ib_off cp" \
+        "vcout out_off 0 dc [expr {$cout_tune eq "" ? [lindex $voltages 0] : $cout_tune}] ac 1" \
         "* varactors with the tank at its DC level" \
         "vtank tank 0 {vdd_osc}"]
     set index 0
@@ -704,7 +1021,7 @@ proc fit::static_run {voltages} {
     lappend lines [fit::filter_lines $elements]
     set low $margin
     set high [expr {[fit::get vdd] - $margin}]
-    set prints {}
+    set prints [list "let cout = abs(imag(i(vcout))) / (2 * pi * 1e5)" "print cout"]
     for {set k 0} {$k < [llength $voltages]} {incr k} {
         lappend prints "let cin$k = abs(imag(i(vtk$k))) / (2 * pi * 1e5)" "print cin$k"
     }
@@ -762,7 +1079,7 @@ proc fit::static_read {count} {
     set wires [fit::top_wires]
     dict set filter c2 [expr {[dict get $filter c2] + [dict get $wires c2]}]
     dict set filter c3 [expr {[dict get $filter c3] + [dict get $wires c3]}]
-    return [dict create up $up dn $dn cin $cin filter $filter]
+    return [dict create up $up dn $dn cin $cin filter $filter cout [fit::printed $text cout]]
 }
 
 # A value printed by ngspice as "name = value"
@@ -867,19 +1184,19 @@ proc fit::stage_delay {inputs edge} {
 # phase, each through 100 ohm with 50 ps edges, started at the lock
 # voltage with the detector held reset until 1 ns before the first edge.
 # The varactors load vtune with the tank at its DC level.
-proc fit::ripple_run {tune} {
+proc fit::ripple_run {tune {offset 0.0}} {
     variable reference
     set name ripple
     set period [expr {1.0 / $reference}]
     set first 3e-9
-    set cycles 8
+    set cycles 6
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
         "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias" \
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref 100" \
-        "vdiv div_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        "vdiv div_source 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rdiv div_source div 100" \
         "xwire_ref ref 0 cparasitic C=10f" \
         "xwire_div div 0 cparasitic C=10f" \
@@ -895,6 +1212,101 @@ proc fit::ripple_run {tune} {
         ".ic v(cp_out)=$tune v(xlf.zero)=$tune v(vtune)=$tune" \
         [fit::control $name "tran 1p [expr {$first + $cycles * $period}] 0 10p" "v(vtune) v(ref)"]]
     return [list $name [join $lines \n] $first $cycles]
+}
+
+# ------------------------------------------------------------------------
+# Static phase offset
+# ------------------------------------------------------------------------
+# Two detectors and pumps, each with its own bias cell, the pump output
+# held at the lock voltage, the divider edge offsets[k] after the
+# reference's. The net charge of each pump is read over two whole cycles
+# around the second and third comparisons.
+namespace eval fit {
+    variable balance_offsets {-80e-12 0.0}
+}
+
+proc fit::balance_run {tune} {
+    variable reference
+    variable balance_offsets
+    set name balance
+    set period [expr {1.0 / $reference}]
+    set first 3e-9
+    set lines [list \
+        [fit::includes {}] \
+        [fit::supplies] \
+        "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        "ven en_source 0 pwl(0 0 [expr {$first - 1e-9}] 0 [expr {$first - 0.95e-9}] {vdd})"]
+    set vectors {}
+    foreach offset $balance_offsets k {0 1} {
+        lappend lines \
+            "xbias$k vdd 0 vdd vmid$k a${k}0 a${k}1 a${k}2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib$k bias" \
+            "rref$k ref_source ref$k 100" \
+            "vdiv$k div_source$k 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+            "rdiv$k div_source$k div$k 100" \
+            "xwire_ref$k ref$k 0 cparasitic C=10f" \
+            "xwire_div$k div$k 0 cparasitic C=10f" \
+            "ren$k en_source en$k 1k" \
+            [fit::detector xpfd$k ref$k div$k en$k] \
+            "xcp$k vdd 0 xpfd${k}_up xpfd${k}_upb xpfd${k}_dn xpfd${k}_dnb out$k vmid$k 0 vdd 0 ib$k cp" \
+            "xwire_cp$k out$k 0 cparasitic C=5f" \
+            "vhold$k out$k 0 $tune"
+        lappend vectors i(vhold$k)
+    }
+    lappend lines [fit::control $name "tran 1p [expr {$first + 2.6 * $period}] 0 10p" [join $vectors]]
+    return [list $name [join $lines \n] $first]
+}
+
+# Net charge into the held output per cycle, over two cycles from half a
+# period after the first comparison; current out of the pump is positive
+proc fit::net_charge {times currents first period} {
+    set start [expr {$first + 0.5 * $period}]
+    set stop [expr {$start + 2 * $period}]
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "fit::net_charge: the run does not cover two cycles from [format %.3g $start] s"
+    }
+    set charge 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        set left [expr {max($t0, $start)}]
+        set right [expr {min($t1, $stop)}]
+        if {$right <= $left} continue
+        set slope [expr {($i1 - $i0) / ($t1 - $t0)}]
+        set a [expr {$i0 + $slope * ($left - $t0)}]
+        set b [expr {$i0 + $slope * ($right - $t0)}]
+        set charge [expr {$charge + 0.5 * ($a + $b) * ($right - $left)}]
+    }
+    return [expr {$charge / 2}]
+}
+
+# Offset of zero net charge, on the line through two offsets' charges.
+# The slope must lie within half and twice the pump current.
+proc fit::balance_offset {offsets charges icp} {
+    lassign $offsets x0 x1
+    lassign $charges q0 q1
+    foreach value [concat $offsets $charges [list $icp]] {
+        if {![string is double -strict $value]} {
+            error "fit::balance_offset: '$value' is not a number"
+        }
+    }
+    set slope [expr {($q1 - $q0) / ($x1 - $x0)}]
+    if {$slope < 0.5 * $icp || $slope > 2.0 * $icp} {
+        error "fit::balance_offset: the charge moves [format %.3g $slope] C/s with the offset, against [format %.3g $icp] A of pump current"
+    }
+    return [expr {$x0 - $q0 / $slope}]
+}
+
+proc fit::balance {tune icp} {
+    variable reference
+    variable balance_offsets
+    set run [fit::balance_run $tune]
+    fit::batch [list [lrange $run 0 1]]
+    set columns [fit::data balance]
+    set times [wave::column $columns time]
+    set charges {}
+    foreach k {0 1} {
+        set into [wave::column $columns i(vhold$k)]
+        lappend charges [fit::net_charge $times $into [lindex $run 2] [expr {1.0 / $reference}]]
+    }
+    return [fit::balance_offset $balance_offsets $charges $icp]
 }
 
 # Amplitude of the component at fref of a wave over whole cycles from
@@ -968,82 +1380,174 @@ proc fit::log_text {name} {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
-# Every block run at the corner, side by side where they do not depend on
-# each other. Returns the model parameter dict, with the search's band,
-# the measured bands' lock voltages, gains and pump currents, and the
-# ripple beside it (empty when with_ripple is 0).
-proc fit::parameters {{with_ripple 1}} {
+# Hold voltage, the prior runs and, for the whole fit, the divider chain
+proc fit::first_runs {with_divider} {
+    variable margin
+    set vdd [fit::get vdd]
+    set runs [list [fit::vmid_run]]
+    if {$with_divider} {
+        lappend runs [fit::divider_run]
+    }
+    fit::batch $runs
+    set vmid [fit::printed [fit::log_text vmid] vmid_v]
+    set points [list [list 0 $vmid] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
+    set rows [lmap point $points frequency [fit::short_points $points] {list {*}$point $frequency}]
+    set delay [expr {$with_divider ? [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]] : ""}]
+    return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
+}
+
+# Pump currents, varactor load, the filter and the pump's output
+# capacitance at each band's lock voltage, and the parameter dict
+proc fit::assemble {first bands search delay cout_tune} {
     variable target
     variable reference
     variable ratio
     variable margin
-    variable cpu
-    set cpu 0.0
     set vdd [fit::get vdd]
-    set middle [expr {$vdd / 2}]
-    set low $margin
-    set high [expr {$vdd - $margin}]
-
-    # whole bank, hold voltage and divider chain
-    set points [fit::bank_points]
-    set runs [lmap point $points {fit::oscillator_run {*}$point}]
-    lappend runs [fit::vmid_run] [fit::divider_run]
-    fit::batch $runs
-    set rows {}
-    foreach point $points run [lrange $runs 0 end-2] {
-        lassign $point code tune
-        lappend rows [list $code $tune [fit::oscillator_frequency [lindex $run 0] "code $code at $tune V"]]
-    }
-    set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    set delay [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]]
-
-    # bands
-    set found [fit::bands $vmid $rows]
-    set measured [dict get $found measured]
-    set search [dict get $found search]
-    set voltages {}
-    foreach band $measured {
-        lappend voltages [fit::band_voltage $band $target]
-    }
-    set search_band [lsearch -inline -index 1 $measured $search]
-    set search_tune [fit::band_voltage $search_band $target]
-
-    # pump, varactors, filter and ripple at lock
-    set runs [list [fit::static_run $voltages]]
-    if {$with_ripple} {
-        set ripple [fit::ripple_run $search_tune]
-        lappend runs [lrange $ripple 0 1]
-    }
-    fit::batch $runs
+    set vmid [dict get $first vmid]
+    set voltages [lmap band $bands {dict get $band v_lock}]
+    fit::batch [list [fit::static_run $voltages $cout_tune]]
     set static [fit::static_read [llength $voltages]]
-    set amplitude [expr {$with_ripple ? [fit::ripple_read {*}[lrange $ripple 2 3]] : ""}]
 
+    set measured {}
     set details {}
-    foreach band $measured tune $voltages cin [dict get $static cin] {
-        lappend details [dict create code [dict get $band code] tune $tune \
-            kvco [fit::band_gain $band $tune] \
-            icp_up [fit::interpolate [dict get $static up] $tune] \
-            icp_dn [fit::interpolate [dict get $static dn] $tune] cin $cin]
+    foreach band $bands tune $voltages cin [dict get $static cin] {
+        set icp_up [fit::interpolate [dict get $static up] $tune]
+        set icp_dn [fit::interpolate [dict get $static dn] $tune]
         foreach key {icp_up icp_dn} {
-            if {[dict get [lindex $details end] $key] <= 0} {
-                error "fit::parameters: the pump gives no $key current at [format %.3f $tune] V"
+            if {[set $key] <= 0} {
+                error "fit::assemble: the pump gives no $key current at [format %.3f $tune] V"
+            }
+        }
+        lappend measured [dict merge $band [dict create icp_up $icp_up icp_dn $icp_dn cin $cin]]
+        lappend details [dict create code [dict get $band code] tune $tune kvco [dict get $band gain] \
+            icp_up $icp_up icp_dn $icp_dn cin $cin]
+    }
+
+    # whole bank from every point inside the window
+    set rows [dict get $first rows]
+    foreach band $bands {
+        foreach pair [dict get $band curve] {
+            lassign $pair tune frequency
+            if {$tune >= $margin && $tune <= $vdd - $margin} {
+                lappend rows [list [dict get $band code] $tune $frequency]
             }
         }
     }
+    set bank [fit::whole_bank $rows $vmid]
+
     set lock [lsearch -inline -index 1 $details $search]
     set filter [dict get $static filter]
-    set bank [dict get $found bank]
     set parameters [dict create \
-        corner [fit::get corner] vdd $vdd vmid $vmid window_low $low window_high $high \
+        corner [fit::get corner] vdd $vdd vmid $vmid window_low $margin window_high [expr {$vdd - $margin}] \
         fref $reference n $ratio \
         bands $measured \
         fmax [dict get $bank fmax] a [dict get $bank a] b [dict get $bank b] \
         icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn] \
         r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
         r3 [dict get $filter r3] c3 [dict get $filter c3] cin [dict get $lock cin] \
-        td_div $delay lock_code $search tail_code [fit::tail $search]]
-    return [dict create parameters $parameters search $search bands [dict get $found bands] \
-        details $details ripple $amplitude cpu $cpu]
+        cout [dict get $static cout] td_div $delay lock_code $search tail_code [fit::tail $search] \
+        search_band $search]
+    return [dict create parameters $parameters details $details]
+}
+
+# The whole fit of the model bench: every band, the divider chain, the
+# detector's balance and the ripple there. Returns a dict of parameters,
+# search, bands (codes), details, ripple and cpu.
+proc fit::parameters {} {
+    variable cpu
+    set cpu 0.0
+    fit::forget_points
+    set first [fit::first_runs 1]
+    set found [fit::survey fit::short_points [dict get $first prior]]
+    set bands [dict get $found bands]
+    set search [dict get $found search]
+    set search_tune [dict get [lsearch -inline -index 1 $bands $search] v_lock]
+
+    set assembled [fit::assemble $first $bands $search [dict get $first td_div] $search_tune]
+    set parameters [dict get $assembled parameters]
+    set details [dict get $assembled details]
+    set lock [lsearch -inline -index 1 $details $search]
+    set balance [fit::balance $search_tune [expr {0.5 * ([dict get $lock icp_up] + [dict get $lock icp_dn])}]]
+    set ripple [fit::ripple_run $search_tune $balance]
+    fit::batch [list [lrange $ripple 0 1]]
+    set amplitude [fit::ripple_read {*}[lrange $ripple 2 3]]
+
+    lassign [fit::extreme_bands $parameters $details] least most
+    dict set parameters band_least $least
+    dict set parameters band_most $most
+    dict set parameters balance_ps [expr {1e12 * $balance}]
+    return [dict create parameters $parameters search $search \
+        bands [lmap band $bands {dict get $band code}] details $details ripple $amplitude cpu $cpu]
+}
+
+# The loop bench's fit: the search's band alone, with its pair, vmid as
+# the third point and the static run at its lock voltage
+proc fit::search_parameters {} {
+    variable cpu
+    variable half_span
+    variable centred
+    set cpu 0.0
+    fit::forget_points
+    set first [fit::first_runs 0]
+    set prior [dict get $first prior]
+    set vmid [dict get $first vmid]
+    set vdd [fit::get vdd]
+
+    # highest code at or above the target at vmid, by the prior, moved
+    # down while it measures below
+    set code 63
+    while {$code > 0 && [fit::prior_frequency $prior $code $vmid] < $fit::target} {
+        incr code -1
+    }
+    for {set tries 0} {1} {incr tries} {
+        set at_vmid [lindex [fit::short_points [list [list $code $vmid]]] 0]
+        if {$at_vmid >= $fit::target || $code == 0} break
+        if {$tries == 3} {
+            error "fit::search_parameters: code $code stays below the target at vmid"
+        }
+        incr code -1
+    }
+    set centre [fit::pair_centre [fit::prior_voltage $prior $code 0.0 $vdd] $vdd]
+    for {set tries 0} {1} {incr tries} {
+        lassign [fit::short_points [list [list $code [expr {$centre - $half_span}]] [list $code [expr {$centre + $half_span}]]]] below above
+        set band [fit::pair_band $code $centre $below $above [list $vmid $at_vmid]]
+        if {abs([dict get $band v_lock] - $centre) <= $centred} break
+        if {$tries == 2} {
+            error "fit::search_parameters: the lock voltage of code $code moved again after two measurements"
+        }
+        set centre [fit::pair_centre [dict get $band v_lock] $vdd]
+    }
+    set curve {}
+    foreach tune [list [expr {$centre - $half_span}] $vmid [expr {$centre + $half_span}]] value [list $below $at_vmid $above] {
+        lappend curve [list $tune $value]
+    }
+    dict set band curve [lsort -real -index 0 $curve]
+    set assembled [fit::assemble $first [list $band] $code "" [dict get $band v_lock]]
+    return [dict create parameters [dict get $assembled parameters] search $code bands [list $code] \
+        details [dict get $assembled details] ripple "" cpu $cpu]
+}
+
+# Codes of the least and the most bandwidth, from the linear loop at each
+# band
+proc fit::extreme_bands {parameters details} {
+    set widths {}
+    foreach band $details {
+        lappend widths [list [dict get $band code] [linear::bandwidth [fit::loop_values $parameters $band]]]
+    }
+    set sorted [lsort -real -index 1 $widths]
+    return [list [lindex $sorted 0 0] [lindex $sorted end 0]]
+}
+
+# The linear loop's values at one band
+proc fit::loop_values {parameters band} {
+    set values [dict create \
+        icp [expr {0.5 * ([dict get $band icp_up] + [dict get $band icp_dn])}] \
+        kvco [dict get $band kvco] n [dict get $parameters n] cin [dict get $band cin]]
+    foreach key {r1 c1 c2 r3 c3 cout td_div} {
+        dict set values $key [dict get $parameters $key]
+    }
+    return $values
 }
 
 # The parameter dict as JSON, for programs outside Tcl
@@ -1054,12 +1558,14 @@ proc fit::json {parameters} {
             set items {}
             foreach band $value {
                 set pairs {}
-                foreach name {code f0 k1 k2 v0} {
+                foreach name {code v_lock gain icp_up icp_dn cin f0 k1 k2 v0} {
                     lappend pairs "\"$name\": [fit::json_value [dict get $band $name]]"
                 }
-                lappend items "{[join $pairs {, }]}"
+                set points [lmap point [dict get $band curve] {format {[%s, %s]} {*}$point}]
+                lappend pairs "\"curve\": \[[join $points {, }]\]"
+                lappend items "    {[join $pairs {, }]}"
             }
-            lappend fields "  \"bands\": \[[join $items {, }]\]"
+            lappend fields "  \"bands\": \[\n[join $items ",\n"]\n  \]"
         } else {
             lappend fields "  \"$key\": [fit::json_value $value]"
         }
@@ -1070,6 +1576,9 @@ proc fit::json {parameters} {
 proc fit::json_value {value} {
     if {[string is double -strict $value]} {
         return $value
+    }
+    if {$value eq ""} {
+        return null
     }
     return "\"[string map {\\ \\\\ \" \\\"} $value]\""
 }

@@ -38,10 +38,11 @@ proc linear::angle {x} {
 # ------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------
-# loop is a dict: icp (A), kvco (Hz/V), n, r1 c1 c2 r3 c3 (ohm, F) and cin
-# (F, the varactors' load, in parallel with c3).
+# loop is a dict: icp (A), kvco (Hz/V), n, r1 c1 c2 r3 c3 (ohm, F), cin
+# (F, the varactors' load, in parallel with c3), cout (F, the pump's
+# output, in parallel with c2) and td_div (s, the divider chain's delay).
 proc linear::check {loop} {
-    foreach key {icp kvco n r1 c1 c2 r3 c3 cin} {
+    foreach key {icp kvco n r1 c1 c2 r3 c3 cin cout td_div} {
         if {![dict exists $loop $key]} {
             error "linear: no $key among the loop values"
         }
@@ -49,21 +50,25 @@ proc linear::check {loop} {
         if {![string is double -strict $value]} {
             error "linear: $key is '$value', not a number"
         }
-        if {$key ne "cin" && $value <= 0} {
+        if {$key in {cin cout td_div}} {
+            if {$value < 0} {
+                error "linear: $key is $value, not zero or positive"
+            }
+        } elseif {$value <= 0} {
             error "linear: $key is $value, not positive"
         }
     }
 }
 
 # Transimpedance from the pump current to vtune:
-#   Zin = 1 / (s C2 + 1 / (R1 + 1 / (s C1)) + 1 / (R3 + 1 / (s C3')))
-#   Z   = Zin / (1 + s R3 C3'),  C3' = C3 + cin
+#   Zin = 1 / (s C2' + 1 / (R1 + 1 / (s C1)) + 1 / (R3 + 1 / (s C3')))
+#   Z   = Zin / (1 + s R3 C3'),  C2' = C2 + cout,  C3' = C3 + cin
 proc linear::impedance {loop frequency} {
     variable pi
     dict with loop {}
     set s [list 0.0 [expr {2 * $pi * $frequency}]]
     set c3_total [expr {$c3 + $cin}]
-    set shunt [linear::multiply $s [list $c2 0.0]]
+    set shunt [linear::multiply $s [list [expr {$c2 + $cout}] 0.0]]
     set zero_branch [linear::add [list $r1 0.0] [linear::inverse [linear::multiply $s [list $c1 0.0]]]]
     set tune_branch [linear::add [list $r3 0.0] [linear::inverse [linear::multiply $s [list $c3_total 0.0]]]]
     set admittance [linear::add $shunt [linear::add [linear::inverse $zero_branch] [linear::inverse $tune_branch]]]
@@ -71,14 +76,17 @@ proc linear::impedance {loop frequency} {
     return [linear::multiply [linear::inverse $admittance] [linear::inverse $pole]]
 }
 
-# Open-loop gain G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / (s N) = Icp Kvco Z(s) / (s N)
+# Open-loop gain G(s) = Icp Kvco Z(s) exp(-s td_div) / (s N)
 proc linear::open_loop {loop frequency} {
     variable pi
     linear::check $loop
     dict with loop {}
-    set s [list 0.0 [expr {2 * $pi * $frequency}]]
+    set omega [expr {2 * $pi * $frequency}]
+    set s [list 0.0 $omega]
     set scale [list [expr {$icp * $kvco / $n}] 0.0]
-    return [linear::multiply [linear::multiply $scale [linear::impedance $loop $frequency]] [linear::inverse $s]]
+    set delay [list [expr {cos($omega * $td_div)}] [expr {-sin($omega * $td_div)}]]
+    set gain [linear::multiply $scale [linear::impedance $loop $frequency]]
+    return [linear::multiply [linear::multiply $gain $delay] [linear::inverse $s]]
 }
 
 # Unity-gain frequency, by bisection on a log scale between 1 kHz and
@@ -104,13 +112,15 @@ proc linear::bandwidth {loop} {
 # Phase margin (degrees) at the unity-gain frequency
 proc linear::phase_margin {loop} {
     variable pi
-    set gain [linear::open_loop $loop [linear::bandwidth $loop]]
+    set crossing [linear::bandwidth $loop]
+    set gain [linear::open_loop [dict replace $loop td_div 0.0] $crossing]
     set phase [expr {[linear::angle $gain] * 180.0 / $pi}]
     # the integrator and the two poles put the phase between -180 and -270
     if {$phase > 0} {
         set phase [expr {$phase - 360.0}]
     }
-    return [expr {180.0 + $phase}]
+    # the delay's lag is added apart, as atan2 would wrap it
+    return [expr {180.0 + $phase - 360.0 * $crossing * [dict get $loop td_div]}]
 }
 
 # ------------------------------------------------------------------------

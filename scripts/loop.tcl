@@ -81,33 +81,27 @@ proc loop::get {key} {
 # ------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------
-# Linear loop at each measured band, with the mean of the up and down
-# currents there, and the spur from the ripple at the search's band with
-# the largest gain of the bands
+# Linear loop at every band, with the mean of the up and down currents
+# there, the pump's output capacitance and the divider's delay, and the
+# spur of each band from the ripple at the detector's balance
 proc loop::model_figures {fitted} {
     set parameters [dict get $fitted parameters]
-    set margins {}
-    set widths {}
-    set gains {}
     set bands [dict get $fitted bands]
+    set ripple [dict get $fitted ripple]
+    puts "band_count = [llength $bands]"
     puts "band_first = [lindex $bands 0]"
     puts "band_last = [lindex $bands end]"
-    puts "band_count = [llength $bands]"
     puts "search_band = [dict get $fitted search]"
+    set rows {}
     foreach band [dict get $fitted details] {
         set code [dict get $band code]
-        set values [dict create \
-            icp [expr {0.5 * ([dict get $band icp_up] + [dict get $band icp_dn])}] \
-            kvco [dict get $band kvco] n [dict get $parameters n] cin [dict get $band cin]]
-        foreach key {r1 c1 c2 r3 c3} {
-            dict set values $key [dict get $parameters $key]
-        }
+        set values [fit::loop_values $parameters $band]
         set width [linear::bandwidth $values]
         set margin [linear::phase_margin $values]
-        lappend widths $width
-        lappend margins $margin
-        lappend gains [dict get $band kvco]
-        puts [format "band_%02d_tune_v = %.4f" $code [dict get $band tune]]
+        set spur [linear::spur_dbc [dict get $band kvco] $ripple [dict get $parameters fref]]
+        lappend rows [list $code $width $margin $spur]
+        puts [format "band_%02d_code = %d" $code $code]
+        puts [format "band_%02d_v_lock_v = %.4f" $code [dict get $band tune]]
         puts [format "band_%02d_kvco_mhz_per_v = %.2f" $code [expr {[dict get $band kvco] / 1e6}]]
         puts [format "band_%02d_icp_up_ua = %.2f" $code [expr {1e6 * [dict get $band icp_up]}]]
         puts [format "band_%02d_icp_dn_ua = %.2f" $code [expr {1e6 * [dict get $band icp_dn]}]]
@@ -122,15 +116,24 @@ proc loop::model_figures {fitted} {
     foreach {key scale unit} {r1 1e-3 kohm c1 1e12 pf c2 1e12 pf r3 1e-3 kohm c3 1e12 pf} {
         puts [format "%s_%s = %.4f" $key $unit [expr {[dict get $parameters $key] * $scale}]]
     }
+    puts [format "cout_ff = %.1f" [expr {1e15 * [dict get $parameters cout]}]]
     puts [format "td_div_ps = %.1f" [expr {1e12 * [dict get $parameters td_div]}]]
-    set ripple [dict get $fitted ripple]
-    set gain [tcl::mathfunc::max {*}$gains]
-    set spur [linear::spur_dbc $gain $ripple [dict get $parameters fref]]
+    puts [format "balance_ps = %.2f" [dict get $parameters balance_ps]]
     puts [format "ripple_uv = %.3f" [expr {1e6 * $ripple}]]
-    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
-    puts [format "bw_min_mhz = %.4f" [expr {[tcl::mathfunc::min {*}$widths] / 1e6}]]
-    puts [format "bw_max_mhz = %.4f" [expr {[tcl::mathfunc::max {*}$widths] / 1e6}]]
-    puts [format "spur_dbc = %.2f" $spur]
+
+    # worst of every band, each with its band
+    set least_margin [lindex [lsort -real -index 2 $rows] 0]
+    set least_width [lindex [lsort -real -index 1 $rows] 0]
+    set most_width [lindex [lsort -real -index 1 $rows] end]
+    set worst_spur [lindex [lsort -real -index 3 $rows] end]
+    puts [format "pm_deg = %.2f" [lindex $least_margin 2]]
+    puts [format "pm_band = %d" [lindex $least_margin 0]]
+    puts [format "bw_min_mhz = %.4f" [expr {[lindex $least_width 1] / 1e6}]]
+    puts [format "bw_min_band = %d" [lindex $least_width 0]]
+    puts [format "bw_max_mhz = %.4f" [expr {[lindex $most_width 1] / 1e6}]]
+    puts [format "bw_max_band = %d" [lindex $most_width 0]]
+    puts [format "spur_dbc = %.2f" [lindex $worst_spur 3]]
+    puts [format "spur_band = %d" [lindex $worst_spur 0]]
     flush stdout
 }
 
@@ -167,7 +170,9 @@ proc loop::model {} {
         if {![regexp -line {^jitter_ps\s*=\s*([0-9.eE+-]+)\s*$} $text -> jitter]} {
             error "the noise budget printed no jitter_ps"
         }
+        puts "jitter: estimate from .noise and the oscillator's impulse sensitivity, not a noise transient"
         puts "jitter_ps = $jitter"
+        puts "jitter_band = [dict get $parameters lock_code]"
         if {![regexp -line {^budget_cpu_s\s*=\s*([0-9.eE+-]+)\s*$} $text -> seconds]} {
             error "the noise budget printed no budget_cpu_s"
         }
@@ -447,7 +452,7 @@ proc loop::behavioural {name band step length {model {}} {maxstep 160e-12}} {
 # behavioural runs
 proc loop::prepare {} {
     variable reference
-    set fitted [fit::parameters 0]
+    set fitted [fit::search_parameters]
     set parameters [dict get $fitted parameters]
     set chosen [loop::preset $fitted]
     dict with chosen {

@@ -77,6 +77,131 @@ test bank-3 {a bank that never reaches the target fails} -body {
 } -returnCodes error -match glob -result {*no code holds*}
 
 # ------------------------------------------------------------------------
+# Every band
+# ------------------------------------------------------------------------
+# A bank of 8 fF a code on 1 nH, with a varactor of 60 fF whose C-V step
+# (tanh, 0.15 V wide) is centred mid-window at 0.6 V. Codes 17 to 23 hold
+# 3142.4 MHz inside 0.3 to 0.9 V. By hand their lock voltages are 0.4327
+# 0.5095 0.5581 0.5991 0.6400 0.6880 0.7624 V, and their gains between
+# the lock voltage less and plus 25 mV are 43.32 86.79 112.60 121.38
+# 113.32 88.27 45.62 MHz/V.
+fit::configure {header none netlist none folder none corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5}
+
+proc bank_frequency {code tune} {
+    set capacitance [expr {2.375e-12 + 8e-15 * $code + 60e-15 - 30e-15 * (1 + tanh(($tune - 0.6) / 0.15))}]
+    expr {1.0 / (2 * 3.14159265358979 * sqrt(1e-9 * $capacitance))}
+}
+
+set asked {}
+proc bank_measure {points} {
+    lappend ::asked {*}$points
+    lmap point $points {bank_frequency {*}$point}
+}
+
+proc bank_prior {} {
+    set rows {}
+    foreach point {{0 0.6} {31 0.3} {31 0.6} {31 0.9}} {
+        lappend rows [list {*}$point [bank_frequency {*}$point]]
+    }
+    fit::prior $rows 0.6
+}
+
+test survey-1 {the C-V step mid-window: seven bands, the search's at or below vmid} -body {
+    set found [fit::survey bank_measure [bank_prior]]
+    list [lmap band [dict get $found bands] {dict get $band code}] [dict get $found search]
+} -result {{17 18 19 20 21 22 23} 20}
+
+test survey-2 {each band's lock voltage within 5 mV and gain within 4% of the hand values} -body {
+    set found [fit::survey bank_measure [bank_prior]]
+    set misses {}
+    foreach band [dict get $found bands] tune {0.4327 0.5095 0.5581 0.5991 0.6400 0.6880 0.7624} \
+            gain {43.32 86.79 112.60 121.38 113.32 88.27 45.62} {
+        if {abs([dict get $band v_lock] - $tune) > 0.005 || abs([dict get $band gain] / 1e6 / $gain - 1) > 0.04} {
+            lappend misses [dict get $band code]
+        }
+    }
+    list [llength [dict get $found bands]] $misses
+} -result {7 {}}
+
+test survey-3 {each band's curve spans 0 V to vdd in ascending vtune} -body {
+    set found [fit::survey bank_measure [bank_prior]]
+    set spans {}
+    foreach band [dict get $found bands] {
+        set curve [dict get $band curve]
+        set tunes [lmap pair $curve {lindex $pair 0}]
+        lappend spans [expr {[lindex $tunes 0] == 0 && [lindex $tunes end] == 1.2 && $tunes eq [lsort -real $tunes]
+                             && [llength $tunes] >= 6}]
+    }
+    lsort -unique $spans
+} -result 1
+
+test survey-4 {the codes beyond the bands are tried, at the deciding end only} -body {
+    set ::asked {}
+    fit::survey bank_measure [bank_prior]
+    lmap code {16 24} {lmap point [lsearch -inline -all -index 0 $::asked $code] {format "%d %.3f" {*}$point}}
+} -result {{{16 0.300}} {{24 0.900}}}
+
+test survey-5 {a garbled frequency fails} -body {
+    fit::survey {apply {{points} {lmap point $points {string cat nan}}}} [bank_prior]
+} -returnCodes error -match glob -result {*gave 'nan'*}
+
+test survey-6 {a short answer fails} -body {
+    fit::survey {apply {{points} {lrange [lmap point $points {bank_frequency {*}$point}] 1 end}}} [bank_prior]
+} -returnCodes error -match glob -result {*frequencies for*points*}
+
+test survey-7 {a bank above the target everywhere fails} -body {
+    fit::survey {apply {{points} {lmap point $points {expr {4e9}}}}} [bank_prior]
+} -returnCodes error -match glob -result {*no measured code holds*}
+
+test prior-1 {code 0 missing from the prior fails} -body {
+    fit::prior {{31 0.3 3.1e9} {31 0.6 3.15e9} {31 0.9 3.2e9}} 0.6
+} -returnCodes error -match glob -result {*needs code 0*}
+
+# f = 3.1 GHz + 100 MHz/V x + 20 MHz/V^2 x^2 about 0.6 V
+test pair-1 {a quadratic through the pair and a window end} -body {
+    set band [fit::pair_band 5 0.6 [curve 0.575] [curve 0.625] [list 0.3 [curve 0.3]]]
+    list [format %.1f [expr {[dict get $band k1] / 1e6}]] [format %.1f [expr {[dict get $band k2] / 1e6}]] \
+        [format %.4f [dict get $band v_lock]] [format %.2f [expr {[dict get $band gain] / 1e6}]]
+} -result {100.0 20.0 1.0239 100.00}
+
+test pair-2 {a third point inside the pair fails} -body {
+    fit::pair_band 5 0.6 [curve 0.575] [curve 0.625] [list 0.6 [curve 0.6]]
+} -returnCodes error -match glob -result {*inside its pair*}
+
+# ------------------------------------------------------------------------
+# Static phase offset
+# ------------------------------------------------------------------------
+# 100 uA for 300 ps at every cycle of 10 ns: 30 fC a cycle
+test charge-1 {a pulse train's charge a cycle} -body {
+    set times {}
+    set currents {}
+    for {set k 0} {$k < 5} {incr k} {
+        set edge [expr {$k * 10e-9 + 1e-9}]
+        lappend times [expr {$edge - 1e-12}] $edge [expr {$edge + 300e-12}] [expr {$edge + 301e-12}]
+        lappend currents 0 100e-6 100e-6 0
+    }
+    format %.2f [expr {1e15 * [fit::net_charge $times $currents 1e-9 10e-9]}]
+} -result 30.10
+
+test charge-2 {a run shorter than two cycles fails} -body {
+    fit::net_charge {0 1e-9 2e-9} {0 0 0} 1e-9 10e-9
+} -returnCodes error -match glob -result {*does not cover*}
+
+# 100 uA of pump current: zero charge 33 ps before the reference edge
+test balance-1 {the offset of zero net charge} -body {
+    set charges [lmap offset {-80e-12 0.0} {expr {100e-6 * ($offset + 33e-12)}}]
+    format %.2f [expr {1e12 * [fit::balance_offset {-80e-12 0.0} $charges 100e-6]}]
+} -result -33.00
+
+test balance-2 {a charge that falls as the divider lags fails} -body {
+    fit::balance_offset {-80e-12 0.0} {3.3e-15 -4.7e-15} 100e-6
+} -returnCodes error -match glob -result {*against*pump current*}
+
+test balance-3 {a garbled charge fails} -body {
+    fit::balance_offset {-80e-12 0.0} {x 3.3e-15} 100e-6
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------
 # Filter
 # ------------------------------------------------------------------------
 proc elements {args} {

@@ -7,7 +7,8 @@ source [file join [file dirname [file normalize [info script]]] .. model linear.
 
 # Nominal loop of the architecture, section 3.2: about 1 pF on vtune
 proc nominal {args} {
-    set loop [dict create icp 100e-6 kvco 100e6 n 32 r1 22e3 c1 45e-12 c2 1.0e-12 r3 6e3 c3 1.0e-12 cin 0]
+    set loop [dict create icp 100e-6 kvco 100e6 n 32 r1 22e3 c1 45e-12 c2 1.0e-12 r3 6e3 c3 1.0e-12 cin 0 \
+        cout 0 td_div 0]
     return [dict merge $loop $args]
 }
 
@@ -51,6 +52,29 @@ test linear-8 {the open-loop phase lies between -180 and -90 degrees at 1 MHz} -
 } -result 1
 
 # ------------------------------------------------------------------------
+# Pump output and divider delay
+# ------------------------------------------------------------------------
+test linear-13 {cout adds to C2} -body {
+    expr {[linear::phase_margin [nominal c2 1.17e-12]] == [linear::phase_margin [nominal cout 0.17e-12]]}
+} -result 1
+
+test linear-14 {170 fF on the pump output costs phase} -body {
+    set lost [expr {[linear::phase_margin [nominal]] - [linear::phase_margin [nominal cout 0.17e-12]]}]
+    expr {$lost > 0.5 && $lost < 3}
+} -result 1
+
+# 1 ns at 1.02 MHz lags 0.37 degrees and leaves the gain as it was
+test linear-15 {the divider delay lags by 360 f td} -body {
+    set loop [nominal td_div 1e-9]
+    list [expr {[linear::bandwidth $loop] == [linear::bandwidth [nominal]]}] \
+        [format %.3f [expr {[linear::phase_margin [nominal]] - [linear::phase_margin $loop]}]]
+} -result {1 0.367}
+
+test linear-16 {a negative delay fails} -body {
+    linear::phase_margin [nominal td_div -1e-9]
+} -returnCodes error -match glob -result {*td_div*not zero or positive*}
+
+# ------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------
 test linear-9 {a missing value fails} -body {
@@ -88,5 +112,65 @@ test spur-3 {no ripple fails} -body {
 test spur-4 {a garbled gain fails} -body {
     linear::spur_dbc x 1e-3 98.2e6
 } -returnCodes error -match glob -result {*kvco*}
+
+# ------------------------------------------------------------------------
+# The noise budget's loop
+# ------------------------------------------------------------------------
+# model/budget.py shapes every noise source by its own copy of the loop.
+# Both are held here to the same bandwidth and phase margin at every band
+# of a fit of the model bench at tt.
+package require json
+set here [file dirname [file normalize [info script]]]
+set fitted [file join $here cases model_parameters_tt.json]
+
+proc budget_loop {path} {
+    set script {
+import json, sys
+sys.path.insert(0, sys.argv[1])
+import budget
+params = budget.read_params(sys.argv[2])
+for band in params["bands"]:
+    local = dict(params, icp_up=band["icp_up"], icp_dn=band["icp_dn"], cin=band["cin"])
+    print(band["code"], budget.unity_gain(local, band["gain"]), budget.phase_margin(local, band["gain"]))
+}
+    exec /usr/bin/python3 -c $script [file join $::here .. model] $path
+}
+
+proc tcl_loop {path} {
+    set stream [open $path r]
+    set parameters [json::json2dict [read $stream]]
+    close $stream
+    set rows {}
+    foreach band [dict get $parameters bands] {
+        set loop [dict create icp [expr {0.5 * ([dict get $band icp_up] + [dict get $band icp_dn])}] \
+            kvco [dict get $band gain] n [dict get $parameters n] cin [dict get $band cin]]
+        foreach key {r1 c1 c2 r3 c3 cout td_div} {
+            dict set loop $key [dict get $parameters $key]
+        }
+        lappend rows [list [dict get $band code] [linear::bandwidth $loop] [linear::phase_margin $loop]]
+    }
+    return $rows
+}
+
+test agreement-1 {the budget's loop and linear.tcl agree within 0.1% and 0.05 degrees at every band} -body {
+    set misses {}
+    set count 0
+    foreach line [split [string trim [budget_loop $fitted]] \n] row [tcl_loop $fitted] {
+        lassign $line code width margin
+        lassign $row tcl_code tcl_width tcl_margin
+        incr count
+        if {$code != $tcl_code || abs($width / $tcl_width - 1) > 1e-3 || abs($margin - $tcl_margin) > 0.05} {
+            lappend misses $code
+        }
+    }
+    list [expr {$count > 3}] $misses
+} -result {1 {}}
+
+test agreement-2 {the fitted delay and pump capacitance reach both} -body {
+    set stream [open $fitted r]
+    set parameters [json::json2dict [read $stream]]
+    close $stream
+    list [expr {[dict get $parameters td_div] > 100e-12}] [expr {[dict get $parameters cout] > 50e-15}]
+} -result {1 1}
 
 cleanupTests

@@ -67,13 +67,23 @@ class Parameters(unittest.TestCase):
         with self.assertRaises(budget.BudgetError):
             budget.lock_band(params)
 
-    # f = 3.1e9 + 100e6 x + 50e6 x^2 meets 3142.4 MHz at x = 0.3798 V
-    def test_lock_point_of_a_curved_fit(self):
-        band = {"code": 1, "f0": 3.1e9, "k1": 100e6, "k2": 50e6, "v0": 0.5}
-        tune, gain = budget.lock_point(band, 3142.4e6)
-        x = (-100e6 + math.sqrt(100e6 ** 2 + 4 * 50e6 * 42.4e6)) / (2 * 50e6)
-        self.assertAlmostEqual(tune, 0.5 + x, places=9)
-        self.assertAlmostEqual(gain, 100e6 + 2 * 50e6 * x, delta=1)
+    def test_lock_point_is_the_band_own(self):
+        tune, gain = budget.lock_point({"code": 22, "v_lock": 0.325, "gain": 183e6})
+        self.assertEqual((tune, gain), (0.325, 183e6))
+
+    def test_band_without_gain_fails(self):
+        with self.assertRaises(budget.BudgetError):
+            budget.lock_point({"code": 22, "v_lock": 0.325})
+
+    def test_band_with_garbled_gain_fails(self):
+        with self.assertRaises(budget.BudgetError):
+            budget.lock_point({"code": 22, "v_lock": 0.325, "gain": "fast"})
+
+    def test_missing_cout_fails(self):
+        params = nominal()
+        del params["cout"]
+        with self.assertRaises(budget.BudgetError):
+            budget.read_params(written(params))
 
 
 # ------------------------------------------------------------------------
@@ -87,6 +97,20 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(bandwidth / 1e6, 1.02, delta=0.02)
         margin = 180 + math.degrees(np.angle(budget.open_loop(params, 100e6, bandwidth)))
         self.assertAlmostEqual(margin, 64, delta=1.5)
+        self.assertAlmostEqual(budget.phase_margin(params, 100e6), margin, places=6)
+
+    # 1 ns at 1.02 MHz lags 0.37 degrees and leaves the gain as it was
+    def test_divider_delay_lags(self):
+        params = nominal()
+        delayed = dict(params, td_div=1e-9)
+        self.assertEqual(budget.unity_gain(delayed, 100e6), budget.unity_gain(params, 100e6))
+        lost = budget.phase_margin(params, 100e6) - budget.phase_margin(delayed, 100e6)
+        self.assertAlmostEqual(lost, 0.367, delta=0.002)
+
+    def test_pump_output_adds_to_c2(self):
+        params = nominal()
+        self.assertAlmostEqual(budget.phase_margin(dict(params, cout=0.17e-12), 100e6),
+                               budget.phase_margin(dict(params, c2=1.17e-12), 100e6), places=9)
 
     def test_bandwidth_follows_the_pump_current(self):
         params = nominal()
