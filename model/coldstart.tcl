@@ -655,7 +655,7 @@ proc coldstart::run {params folder args} {
                   @PUMP_DN@ [coldstart::pump_points $pump 2 $vdd] \
                   @PUMP_HOLD@ [coldstart::pump_points $pump 3 $vdd] \
                   @HALF@  [expr {0.5 * $vdd}]]
-    foreach key $keys {
+    foreach key [concat $keys cout] {
         lappend map @[string toupper $key]@ [dict get $params $key]
     }
     set stream [open $template r]

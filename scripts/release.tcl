@@ -8,7 +8,7 @@ source [file join $root scripts settle.tcl]
 source [file join $root model coldstart.tcl]
 
 namespace eval release {
-    variable length    2e-6
+    variable length    1e-6
     variable tolerance 20.0
     variable start_tune 0.005
 }

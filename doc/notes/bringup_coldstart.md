@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The cold start runs the bring-up code from power-up against the control logic and a behavioural loop in one ngspice transient. The deck model/coldstart.sp is filled in by model/coldstart.tcl from a model parameter dict. The loop starts with a discharged filter and every block disabled, and the run ends at a fixed stop time.
+The cold start runs the bring-up code from power-up against the control logic and a behavioural loop in one ngspice transient. The deck model/coldstart.sp is filled in by model/coldstart.tcl from the model bench's parameter file (model_parameters.json) and the pump's output characteristic (coldstart_pump.tsv), both in the bench's folder. The loop starts with a discharged filter and every block disabled. A run to lock stops 2 us after the lock flag first rises, or at 31 us when it never rises.
 
 The table below lists the parts of the deck.
 
@@ -10,17 +10,20 @@ The table below lists the parts of the deck.
 |---|---|
 | Reference | 98.2 MHz pulse with 50 ps edges through 300 ohm |
 | Power-on reset | Step at 20 ns through 300 ohm, into an adc_bridge |
-| Control logic and bring-up code | d_cosim instance of the Verilator model, one input vector (rst_n, div_clk, ref_clk) and one output vector, outputs 200 ps after the edge that set them |
+| Control logic and bring-up code | d_cosim instance of the Verilator model, one input vector (rst_n, div_clk, ref_clk) and one output vector of 23 bits, outputs 200 ps after the edge that set them |
 | Control outputs | dac_bridges with 50 ps edges, each observed output loaded with 2 fF |
-| Bank code | Binary-weighted resistors from the six bank bits to one node at vdd × code / 63 |
-| Oscillator | model/cutlo_vco.va, f = fmax / sqrt(1 + a × code + b × (vtune - vmid)), enabled by en_osc |
-| Divider chain | adc_bridge at the wave's zero, AND gate with en_div, d_fdiv by 32 with td_div on its output, dac_bridge through 300 ohm |
+| Bank code | Binary-weighted resistors from the six bank bits to one node at vdd × code / 63, read to the nearest code |
+| Oscillator frequency | At each band's code the band's measured curve (vtune against frequency, 0 V to vdd, linear between points), at every other code fmax / sqrt(1 + a × code + b × (vtune - vmid)) |
+| Oscillator and divider chain | model/cutlo_vco.va: the oscillator's phase, the divide-by-two on en_div, and the divide-by-16 held reset while en_tspc is low, with its first rising edge 16 div_clk periods after en_tspc rises and td_div on every edge |
+| Divider output | adc_bridge at the model's output zero, dac_bridge with 50 ps edges |
 | Detector | Two d_dff with a 180 ps reset AND gate, held reset while en_pfd is low |
-| Pump | Currents icp_up and icp_dn scaled by the ICP code ((code + 1) × 50 uA at the fitted value for code 1) and gated by en_bias |
-| Hold | 1 mS towards vmid, limited to the pump currents, while hold and en_bias are high |
-| Filter | C2 on the pump output, R1 and C1 to ground, R3 to vtune, C3 and the varactor load cin on vtune |
+| Pump | The transistor pump's output current against output voltage at code 1, with up and with dn asserted, scaled by the ICP code ((code + 1) × 50 uA at code 1) and gated by en_bias |
+| Hold | The same pump's current in hold against output voltage, gated by hold and en_bias |
+| Filter | C2 and cout on the pump output, R1 and C1 to ground, R3 to vtune, C3 and the varactor load cin on vtune |
 
-Every XSPICE bridge and gate has its delays and loads set explicitly. The oscillator keeps the steep limited wave (gain 30) and the edge landing of the single-band model: it puts a time point 50 fs past each zero crossing and cuts the rest of the half cycle into steps of at most tmax. The tail code is carried to the result but does not change the oscillator, whose amplitude is fixed.
+Every XSPICE bridge and gate has its delays and loads set explicitly. The model's output is the divider chain's output, so the oscillator itself sets no time step. A time point is put 50 fs past each edge of that output, and the rest of its half period is cut into steps of at most 1 ns. The tail code is carried to the result but does not change the oscillator, whose amplitude is fixed.
+
+The pump's characteristic comes from one DC run of the transistor pump at the corner (xschem/cp.sch as netlisted, with its own bias cell for each of the three cases), its output swept from 0 V to vdd in 20 mV steps with up asserted, with dn asserted and in hold. The run goes through the fit's runner with the bench's header and netlist. The deck takes every point within 0.1 V of either rail and one point every 0.1 V between, because each point of a B source's pwl costs time at every Newton iteration.
 
 ## 2. Logic and bring-up code
 
@@ -28,38 +31,39 @@ model/cosim/cutlo_cosim.v holds cutlo_ctrl and a bus master. On each falling edg
 
 `make cosim` compiles the C sources with gcc, builds the Verilator model with ngspice's vlnggen script, and links the shared library again with the bring-up code (Bring-up model failures, section 3).
 
-## 3. Lock time
+## 3. Figures
 
-Lock time runs from the write of en, the first rise of enable_write, to the later of two times. The first is the last rise of the lock flag, which must be high at the end of the run. The second is the reference edge from which the phase error stays within 10 ps of its final value for every later reference cycle. The phase error is the divider's rising crossing less the reference's, both interpolated at vdd/2 on the analog nodes after their source resistors. The final value is the mean of the last 16 cycles. A missing divider edge counts as outside the band, and at least 32 cycles must follow the settling edge.
+Lock time runs from the write of en, the first rise of enable_write, to the later of two times. The first is the last rise of the lock flag, which must be high at the end of the run. The second is the reference edge from which the phase error stays within 10 ps of its final value for every later reference cycle. The phase error is the divider's rising crossing less the reference's, both interpolated at vdd/2. The final value is the mean of the last 16 cycles. A missing divider edge counts as outside the band, and at least 32 cycles must follow the settling edge.
 
-## 4. Results
+The release is the detector's first enable. From there to the end of the run the largest and least vtune are taken, and each later reference edge at which the detector is enabled gets a window of one reference period centred on it. A window that holds other than one divider rising edge is a cycle slip, a phase error that has wrapped by a period. The first phase error after the release is printed as well.
 
-The runs below used the plan's nominal values at tt (tests/cases/coldstart_nominal_tt.tcl, not a fit), the Verilator model of rtl/ at commit fe3fa58, a largest step of 160 ps, and one ngspice thread. The CPU time is ngspice's own analysis time.
+## 4. Cold starts of the model bench
 
-| Run | fmax scale | Stop | Driver | Status | Bank | Lock flag | Settled | Lock time | Time points | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|
-| make bringup CORNER=tt | 1 | 40 us | CUTLO_OK | locked | 28 | 19.05 us | 16.66 us | 19.05 us | 653,599 | 36 s |
-| tests/coldstart.test | 1 | 30 us | CUTLO_OK | locked | 28 | 19.05 us | 16.64 us | 19.05 us | 487,736 | 27 s |
-| by hand, largest step 80 ps | 1 | 30 us | CUTLO_OK | locked | 28 | 19.05 us | 16.68 us | 19.05 us | 615,871 | 40 s |
-| by hand, recalibration after lock | 1 | 50 us | CUTLO_OK | locked | 27 | 36.22 us | 36.80 us | 36.80 us (to the relock) | 828,846 | 49 s |
-| tests/coldstart.test | 1.15 | 16 us | CUTLO_ERR_RANGE | out_of_range | 63 | none | none | none | 236,261 | 15 s |
-| by hand | 0.85 | 18 us | CUTLO_ERR_RANGE | out_of_range | 0 | none | none | none | 286,327 | 16 s |
+The model bench makes four cold starts at each corner, one after another. The table below gives the runs.
 
-One more run used fitted parameters at tt from a fit.tcl run of the block benches on the schematic (fmax 3.391 GHz, a 0.006842, b -0.08172, vmid 0.596 V, icp_up 100.9 uA, icp_dn 101.0 uA, td_div 709 ps), a file that is not in the repository. The table below gives its results.
+| Run | Deck parameters | Stop |
+|---|---|---|
+| search | as fitted | 2 us after the lock flag |
+| least | hold level moved so that the search ends on band_least | 2 us after the lock flag |
+| two phases | oscillator phase at time zero of 2/3 and 4/3 cycles, so div_clk's phase at the release moves by a third of its period each | 2 us after the search run's release |
 
-| Run | fmax scale | Stop | Driver | Status | Bank | COUNT | Lock flag | Settled | Lock time | Time points | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| by hand, fitted tt parameters | 1 | 40 us | CUTLO_OK | locked | 25 | 0 | 17.75 us | 15.70 us | 17.75 us | 648,311 | 31 s |
-| by hand, fitted tt parameters | 1.15 | 16 us | CUTLO_ERR_RANGE | out_of_range | 63 | +10 | none | none | none | 230,823 | 12 s |
+The bench prints the figures in the table below.
 
-In the runs on nominal values the enable write comes at 0.44 us, and the driver's enable call returned after 936 polls. The final phase error at tt is 0.36 ps, and vtune ends at 0.611 V. Runs from the same inputs give identical waveforms. Halving the largest step leaves the lock time unchanged to 1 ns, moves the settling edge by 0.04 us and the final phase error from +0.36 ps to -0.37 ps, a shift of the size expected from the bridges, which post the reference and divider edges to the detector at accepted time points. The recalibration run used a model built with CUTLO_BUS_RECALIBRATE=1, so that the code calls cutlo_calibrate (840 polls) and cutlo_wait_lock again after the first lock. Its search ended at code 27 with COUNT +1, where the first ended at code 28 with COUNT -1, because the target lies within a count of the tie between the two codes. In that run the phase error settled 0.58 us after the lock flag rose, so the lock time is the settling time. The corners ss and ff were not run, because no whole-bank fit (fmax, a, b) exists for them yet.
+| Figure | Meaning |
+|---|---|
+| lock_us_search, lock_band_search | lock time and band of the search run |
+| lock_us_least, lock_band_least | the same of the least run |
+| hold_shift_least_mv | the hold level's move in the least run |
+| lock_us | the worse of the two lock times |
+| release_us, release_first_ps | the search run's release and its first phase error |
+| release_vtune_max_v, release_vtune_min_v, release_vtune_room_v | largest and least vtune after the release over all four runs, and vdd less the largest |
+| release_slips | most slips of any run |
+| release_runs | runs that the release figures cover |
 
-Each COUNT read by the driver agrees within one edge with the count that the fitted curve gives at vmid, 2 × f(code, vmid) / 32 × 128 / fref - 256. On nominal values code 28 gives -0.09 (read -1), code 27 gives +0.63 (read +1), code 63 at a scale of 1.15 gives +13.1 (read +13) and code 0 at 0.85 gives -19.1 (read -19). The edges therefore reach the logic's counters through d_cosim once each, with no edge lost or repeated at rejected time points.
-
-The out-of-range case moves the oscillator's whole range with a scale on fmax, a parameter of the model deck only. At 1.15 the slowest code runs 160 MHz above the target, the search ends at code 63 with COUNT +13, and the driver's enable call returns CUTLO_ERR_RANGE after 608 polls. At 0.85 the search ends at code 0 with COUNT -19.
+The search ends on the highest code whose count at the hold level reaches 256 (the target), and one count is fref / 8, 12.3 MHz, about one band step. A scale on every frequency would land the search on the band of least bandwidth only by moving that band's lock voltage near vmid, where its gain differs. The least run therefore moves the pump's hold level instead, a parameter of the model deck alone, to where band_least runs half a count above the target. The next code then runs about half a count below it, and the loop acquires from that level down the band's own curve. The count of the next code can still round up, so a run that ends on another band is made again with the band a quarter count and then a twentieth of a count above the target, and the bench stops with an error when none lands. The least run starts from its moved hold level, which the release figures include.
 
 ## 5. Use
 
-`make bringup CORNER=tt` builds the models and runs `tclsh model/coldstart.tcl PARAMS FOLDER`, which prints the driver's results, the final state and the lock time and exits non-zero unless the driver reports CUTLO_OK with a lock time. The parameter file is tests/cases/coldstart_nominal_$(CORNER).tcl unless BRINGUP_PARAMS names another, either a Tcl dict or the model bench's JSON. With `-expect out_of_range` the command exits non-zero unless the driver reports CUTLO_ERR_RANGE.
+`make bringup CORNER=tt` runs `tclsh model/coldstart.tcl PARAMS FOLDER` on the model bench's fit at the corner, which prints the driver's results, the final state, the lock time and the release figures, and exits non-zero unless the driver reports CUTLO_OK with a lock time. The pump's table is read from coldstart_pump.tsv beside the parameter file, unless the file holds its own (key pump, rows of vout, up, dn and hold). With `-expect out_of_range` the command exits non-zero unless the driver reports CUTLO_ERR_RANGE.
 
-A script calls `coldstart::run PARAMS FOLDER ?-tstop s? ?-tmax s? ?-fmax_scale x?`, which returns a dict with lock_us, flag_us, settle_us, final_ps, status, driver, steps, bank, tail, count, cpu_s, points, enable_us and vtune_end_v. The lock times are empty when the loop does not lock.
+A script calls `coldstart::run PARAMS FOLDER ?option value ...?` with the options -tstop, -tmax, -fmax_scale, -phase, -vshift, -finish and -after, and `coldstart::model_bench PARAMS FOLDER` for the model bench's four runs.
