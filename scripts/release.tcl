@@ -131,7 +131,7 @@ proc release::main {argv} {
         set step [expr {$step + $period}]
     }
     set run [release::settle_run $prepared $oscillator $step $preset \
-        [file join $folder settle] [expr {$length + 2e-9}]]
+        [file join $folder settle] [expr {$length + 20e-9}]]
     if {abs([dict get $run start_tune] - $preset) > $start_tune} {
         error [format "the settling deck starts with vtune at %.4f V, not at %.4f V" [dict get $run start_tune] $preset]
     }
