@@ -215,7 +215,9 @@ proc coldstart::voltage_at {params code frequency} {
 # ------------------------------------------------------------------------
 # Deck text
 # ------------------------------------------------------------------------
-# Continuation lines of the B source that gives the frequency
+# Continuation lines of the B source that gives the frequency. A band is
+# picked by the code's distance from its own, because ngspice's nint of
+# 63 * 15 / 63 compares unequal to 15.
 proc coldstart::ratio_lines {params} {
     set vdd [dict get $params vdd]
     set code "nint(63 * v(code) / $vdd)"
@@ -223,7 +225,7 @@ proc coldstart::ratio_lines {params} {
     set close ""
     foreach band [dict get $params bands] {
         set points [join [lmap point [dict get $band curve] {join $point ", "}] ", "]
-        lappend lines "+ ($code == [dict get $band code]) ? pwl(v(vtune), $points) : ("
+        lappend lines "+ (abs(63 * v(code) / $vdd - [dict get $band code]) < 0.5) ? pwl(v(vtune), $points) : ("
         append close ")"
     }
     dict with params {
@@ -299,22 +301,35 @@ proc coldstart::pump_read {path} {
     return $rows
 }
 
-# pwl points of one column (1 up, 2 dn, 3 hold): every row within 0.1 V
-# of either rail, where the currents bend, and rows 0.1 V apart between,
-# because each pwl point costs time at every Newton iteration. The hold
-# column is held flat one vdd past either end, because the deck reads it
-# shifted.
+# Rows that the deck takes: every row within 0.1 V of either rail, where
+# the currents bend, and of the hold level, where the hold current turns,
+# and rows 0.1 V apart between, because each pwl point costs time at every
+# Newton iteration
+proc coldstart::pump_subset {rows} {
+    set level [coldstart::hold_level $rows]
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    set kept {}
+    foreach row $rows {
+        set vout [lindex $row 0]
+        if {$vout <= $low + 0.1 || $vout >= $high - 0.1 || abs($vout - $level) <= 0.1
+            || abs(10.0 * $vout - round(10.0 * $vout)) < 1e-6} {
+            lappend kept $row
+        }
+    }
+    return $kept
+}
+
+# pwl points of one column (1 up, 2 dn, 3 hold) of the deck's rows. The
+# hold column is held flat one vdd past either end, because the deck reads
+# it shifted.
 proc coldstart::pump_points {rows column vdd} {
     set points {}
     if {$column == 3} {
         lappend points [expr {[lindex $rows 0 0] - $vdd}] [lindex $rows 0 $column]
     }
     foreach row $rows {
-        set vout [lindex $row 0]
-        if {$vout <= [lindex $rows 0 0] + 0.1 || $vout >= [lindex $rows end 0] - 0.1
-            || abs(10.0 * $vout - round(10.0 * $vout)) < 1e-6} {
-            lappend points $vout [lindex $row $column]
-        }
+        lappend points [lindex $row 0] [lindex $row $column]
     }
     if {$column == 3} {
         lappend points [expr {[lindex $rows end 0] + $vdd}] [lindex $rows end $column]
@@ -639,7 +654,7 @@ proc coldstart::run {params folder args} {
     set wave [file join $folder coldstart_wave.txt]
     file delete -force $wave $log
     set vdd [dict get $params vdd]
-    set pump [dict get $params pump]
+    set pump [coldstart::pump_subset [dict get $params pump]]
     set map [list @COSIM@ [file normalize [dict get $options -cosim]] \
                   @OSDI@  [file normalize [dict get $options -osdi]] \
                   @WAVE@  $wave \
@@ -769,7 +784,7 @@ proc coldstart::landing {params code margin} {
     if {$level eq ""} {
         error "coldstart::landing: code $code never runs [format %.1f [expr {$margin * $count_hz / 1e6}]] MHz above the target between 0 V and [dict get $params vdd] V"
     }
-    return [expr {$level - [coldstart::hold_level [dict get $params pump]]}]
+    return [expr {$level - [coldstart::hold_level [coldstart::pump_subset [dict get $params pump]]]}]
 }
 
 # The search's cold start, the cold start on the band of least bandwidth
@@ -790,14 +805,22 @@ proc coldstart::model_bench {params folder args} {
     lappend runs search $search
 
     # Band of least bandwidth
+    # A band whose curve tops out near the target skips the larger margins.
     set least_code [dict get $params band_least]
+    set least {}
     foreach margin $margins {
-        set shift [coldstart::landing $params $least_code $margin]
+        if {[catch {coldstart::landing $params $least_code $margin} shift]} {
+            set reason $shift
+            continue
+        }
         set least [coldstart::run $params [file join $folder least] -vshift $shift {*}$args]
         set cpu [expr {$cpu + [dict get $least cpu_s]}]
         if {[dict get $least bank] == $least_code} {
             break
         }
+    }
+    if {$least eq ""} {
+        error "coldstart::model_bench: $reason"
     }
     if {[dict get $least bank] != $least_code} {
         error "coldstart::model_bench: the cold start meant for band $least_code ended on band [dict get $least bank]"

@@ -281,9 +281,44 @@ test coldstart-bands-3 {the voltage at which a code reaches a frequency} -body {
 
 test coldstart-bands-4 {the frequency source names each band and ends on the whole bank} -body {
     set lines [split [coldstart::ratio_lines [two_bands]] "\n"]
-    list [llength $lines] [regexp {== 10\) \? pwl\(v\(vtune\), 0, 3.0e9, } [lindex $lines 0]] \
-        [regexp {== 11\) } [lindex $lines 1]] [regexp {sqrt.*\)\)$} [lindex $lines 2]]
+    list [llength $lines] [regexp {/ 1.2 - 10\) < 0.5\) \? pwl\(v\(vtune\), 0, 3.0e9, } [lindex $lines 0]] \
+        [regexp {/ 1.2 - 11\) < 0.5\) } [lindex $lines 1]] [regexp {sqrt.*\)\)$} [lindex $lines 2]]
 } -result {3 1 1 1}
+
+test coldstart-bands-9 {ngspice's frequency source gives each band's curve and the whole bank} -body {
+    file mkdir $folder
+    set params [two_bands]
+    dict set params vdd 1.14
+    dict set params bands [lmap band [dict get $params bands] {
+        dict set band code [expr {[dict get $band code] + 4}]
+        dict set band curve [lreplace [dict get $band curve] end end [list 1.14 [lindex [dict get $band curve] end 1]]]
+    }]
+    set deck [file join $folder ratio.sp]
+    set stream [open $deck w]
+    puts $stream "frequency source"
+    puts $stream "vtune vtune 0 0.45"
+    puts $stream "vcode code 0 0"
+    puts $stream "bratio ratio 0 V = 1 / 3.1424e9 * ("
+    puts $stream [coldstart::ratio_lines $params]
+    puts $stream "+ )"
+    puts $stream ".control"
+    puts $stream "set num_threads=1"
+    foreach code {13 14 15 16} {
+        puts $stream "alter vcode dc = [expr {1.14 * $code / 63.0}]"
+        puts $stream "op"
+        puts $stream "print v(ratio)"
+    }
+    puts $stream ".endc"
+    puts $stream ".end"
+    close $stream
+    set log [exec ngspice -b $deck 2>@1]
+    set read [lmap {-> value} [regexp -all -inline -line {^v\(ratio\)\s*=\s*(\S+)} $log] {set value}]
+    set result {}
+    foreach code {13 14 15 16} value $read {
+        lappend result [format %.2f [expr {abs($value * 3.1424e9 - [coldstart::frequency $params $code 0.45]) / 1e6}]]
+    }
+    set result
+} -result {0.00 0.00 0.00 0.00}
 
 test coldstart-bands-5 {a curve that stops short of vdd fails} -body {
     set params [two_bands]
@@ -336,15 +371,20 @@ test coldstart-pump-5 {a hold current that never falls through zero fails} -body
     coldstart::hold_level {{0 0 0 2e-4} {1.2 0 0 1e-4}}
 } -returnCodes error -match glob -result {*never falls through zero}
 
-test coldstart-pump-6 {the deck keeps the rows near the rails and every 0.1 V, and widens hold} -body {
+test coldstart-pump-6 {the deck keeps the rows near the rails and the hold level, and every 0.1 V} -body {
     set rows {}
-    foreach vout {0 0.02 0.04 0.1 0.12 0.2 0.22 1.0 1.1 1.14 1.18 1.2} {
-        lappend rows [list $vout 1e-4 2e-4 [expr {1e-4 * (0.6 - $vout)}]]
+    foreach vout {0 0.02 0.04 0.12 0.14 0.2 0.22 0.4 0.44 0.5 0.52 0.54 0.6 0.66 0.7 0.72 1.0 1.08 1.1 1.14} {
+        lappend rows [list $vout 1e-4 2e-4 [expr {1e-3 * (0.52 - $vout)}]]
     }
-    list [coldstart::pump_points $rows 2 1.2] [lrange [split [coldstart::pump_points $rows 3 1.2] ","] 0 1]
-} -result {{0, 2e-4, 0.02, 2e-4, 0.04, 2e-4, 0.1, 2e-4, 0.2, 2e-4, 1.0, 2e-4, 1.1, 2e-4, 1.14, 2e-4, 1.18, 2e-4, 1.2, 2e-4} {-1.2 { 6e-5}}}
+    lmap row [coldstart::pump_subset $rows] {lindex $row 0}
+} -result {0 0.02 0.04 0.2 0.4 0.44 0.5 0.52 0.54 0.6 0.7 1.0 1.08 1.1 1.14}
 
-test coldstart-pump-7 {the sweep's sense currents become currents into and out of cpout} -body {
+test coldstart-pump-7 {the hold column is held flat one vdd past either end} -body {
+    list [coldstart::pump_points {{0 1e-4 0 2e-4} {1.2 0 1e-4 -2e-4}} 2 1.2] \
+        [coldstart::pump_points {{0 1e-4 0 2e-4} {1.2 0 1e-4 -2e-4}} 3 1.2]
+} -result {{0, 0, 1.2, 1e-4} {-1.2, 2e-4, 0, 2e-4, 1.2, -2e-4, 2.4, -2e-4}}
+
+test coldstart-pump-9 {the sweep's sense currents become currents into and out of cpout} -body {
     set rows [coldstart::pump_rows [dict create v-sweep {0.6} i(vsense_up) {-1.0e-4} i(vsense_dn) {0.98e-4} i(vsense_hold) {2e-6}]]
     lmap value [lindex $rows 0] {format %.3g $value}
 } -result {0.6 0.0001 9.8e-05 -2e-06}
