@@ -974,7 +974,7 @@ proc fit::top_wires {} {
 # held on, and an AC run of the varactors at each band's lock voltage and
 # of every filter element. The reader returns a dict with up and dn (lists
 # of {volts amps}), cin (list of farads, one a voltage) and filter.
-proc fit::static_run {voltages {cout_tune ""}} {
+proc fit::static_run {voltages} {
     variable elements
     variable margin
     set name static
@@ -1002,14 +1002,6 @@ proc fit::static_run {voltages {cout_tune ""}} {
         "vout out 0 0.6" \
         "vsense_up out out_up 0" \
         "vsense_dn out out_dn 0" \
-        "* a third pump with both directions off, for its output capacitance" \
-        "xbias_off vdd 0 vdd vmid_off o0 o1 o2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_off bias" \
-        "roff_u 0 up_o 1k" \
-        "roff_ub high upb_o 1k" \
-        "roff_d 0 dn_o 1k" \
-        "roff_db high dnb_o 1k" \
-        "xcp_off vdd 0 up_o upb_o dn_o dnb_o out_off vmid_off 0 icp0 icp1 ib_off cp" \
-        "vcout out_off 0 dc [expr {$cout_tune eq "" ? [lindex $voltages 0] : $cout_tune}] ac 1" \
         "* varactors with the tank at its DC level" \
         "vtank tank 0 {vdd_osc}"]
     set index 0
@@ -1021,7 +1013,7 @@ proc fit::static_run {voltages {cout_tune ""}} {
     lappend lines [fit::filter_lines $elements]
     set low $margin
     set high [expr {[fit::get vdd] - $margin}]
-    set prints [list "let cout = abs(imag(i(vcout))) / (2 * pi * 1e5)" "print cout"]
+    set prints {}
     for {set k 0} {$k < [llength $voltages]} {incr k} {
         lappend prints "let cin$k = abs(imag(i(vtk$k))) / (2 * pi * 1e5)" "print cin$k"
     }
@@ -1079,7 +1071,7 @@ proc fit::static_read {count} {
     set wires [fit::top_wires]
     dict set filter c2 [expr {[dict get $filter c2] + [dict get $wires c2]}]
     dict set filter c3 [expr {[dict get $filter c3] + [dict get $wires c3]}]
-    return [dict create up $up dn $dn cin $cin filter $filter cout [fit::printed $text cout]]
+    return [dict create up $up dn $dn cin $cin filter $filter]
 }
 
 # A value printed by ngspice as "name = value"
@@ -1189,7 +1181,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
     set name ripple
     set period [expr {1.0 / $reference}]
     set first 3e-9
-    set cycles 6
+    set cycles 4
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
@@ -1210,7 +1202,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
         "vtank tank 0 {vdd_osc}" \
         "xvar 0 tank tank vtune vvar0 vvar1 vvar2 varactor" \
         ".ic v(cp_out)=$tune v(xlf.zero)=$tune v(vtune)=$tune" \
-        [fit::control $name "tran 1p [expr {$first + $cycles * $period}] 0 10p" "v(vtune) v(ref)"]]
+        [fit::control $name "tran 1p [expr {$first + $cycles * $period}] 0 20p" "v(vtune) v(ref)"]]
     return [list $name [join $lines \n] $first $cycles]
 }
 
@@ -1219,8 +1211,10 @@ proc fit::ripple_run {tune {offset 0.0}} {
 # ------------------------------------------------------------------------
 # Two detectors and pumps, each with its own bias cell, the pump output
 # held at the lock voltage, the divider edge offsets[k] after the
-# reference's. The net charge of each pump is read over two whole cycles
-# around the second and third comparisons.
+# reference's. The net charge of each pump is read over the cycle around
+# the second comparison. An AC run at the operating point, where the
+# detectors are reset and both pumps off, gives the pump's output
+# capacitance.
 namespace eval fit {
     variable balance_offsets {-80e-12 0.0}
 }
@@ -1230,7 +1224,7 @@ proc fit::balance_run {tune} {
     variable balance_offsets
     set name balance
     set period [expr {1.0 / $reference}]
-    set first 3e-9
+    set first 2e-9
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
@@ -1248,21 +1242,33 @@ proc fit::balance_run {tune} {
             "ren$k en_source en$k 1k" \
             [fit::detector xpfd$k ref$k div$k en$k] \
             "xcp$k vdd 0 xpfd${k}_up xpfd${k}_upb xpfd${k}_dn xpfd${k}_dnb out$k vmid$k 0 vdd 0 ib$k cp" \
-            "xwire_cp$k out$k 0 cparasitic C=5f" \
-            "vhold$k out$k 0 $tune"
+            "vhold$k out$k 0 dc $tune ac [expr {$k == 0 ? 1 : 0}]"
         lappend vectors i(vhold$k)
     }
-    lappend lines [fit::control $name "tran 1p [expr {$first + 2.6 * $period}] 0 10p" [join $vectors]]
+    lappend lines [join [list \
+        ".control" \
+        "set num_threads=1" \
+        "tran 1p [expr {$first + 1.6 * $period}] 0 20p" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "set numdgt=12" \
+        "wrdata $name.txt [join $vectors]" \
+        "ac lin 1 1e5 1e5" \
+        "let cout = abs(imag(i(vhold0))) / (2 * pi * 1e5)" \
+        "print cout" \
+        "rusage all" \
+        "quit" \
+        ".endc"] \n]
     return [list $name [join $lines \n] $first]
 }
 
-# Net charge into the held output per cycle, over two cycles from half a
-# period after the first comparison; current out of the pump is positive
+# Net charge into the held output in the cycle from half a period after
+# the first comparison; current out of the pump is positive
 proc fit::net_charge {times currents first period} {
     set start [expr {$first + 0.5 * $period}]
-    set stop [expr {$start + 2 * $period}]
+    set stop [expr {$start + $period}]
     if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
-        error "fit::net_charge: the run does not cover two cycles from [format %.3g $start] s"
+        error "fit::net_charge: the run does not cover the cycle from [format %.3g $start] s"
     }
     set charge 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
@@ -1274,7 +1280,7 @@ proc fit::net_charge {times currents first period} {
         set b [expr {$i0 + $slope * ($right - $t0)}]
         set charge [expr {$charge + 0.5 * ($a + $b) * ($right - $left)}]
     }
-    return [expr {$charge / 2}]
+    return $charge
 }
 
 # Offset of zero net charge, on the line through two offsets' charges.
@@ -1294,6 +1300,7 @@ proc fit::balance_offset {offsets charges icp} {
     return [expr {$x0 - $q0 / $slope}]
 }
 
+# The balance offset and the pump's output capacitance
 proc fit::balance {tune icp} {
     variable reference
     variable balance_offsets
@@ -1306,7 +1313,8 @@ proc fit::balance {tune icp} {
         set into [wave::column $columns i(vhold$k)]
         lappend charges [fit::net_charge $times $into [lindex $run 2] [expr {1.0 / $reference}]]
     }
-    return [fit::balance_offset $balance_offsets $charges $icp]
+    set cout [fit::printed [fit::log_text balance] cout]
+    return [list [fit::balance_offset $balance_offsets $charges $icp] $cout]
 }
 
 # Amplitude of the component at fref of a wave over whole cycles from
@@ -1396,9 +1404,9 @@ proc fit::first_runs {with_divider} {
     return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
 }
 
-# Pump currents, varactor load, the filter and the pump's output
-# capacitance at each band's lock voltage, and the parameter dict
-proc fit::assemble {first bands search delay cout_tune} {
+# Pump currents, varactor load and the filter at each band's lock
+# voltage, and the parameter dict
+proc fit::assemble {first bands search delay} {
     variable target
     variable reference
     variable ratio
@@ -1406,7 +1414,7 @@ proc fit::assemble {first bands search delay cout_tune} {
     set vdd [fit::get vdd]
     set vmid [dict get $first vmid]
     set voltages [lmap band $bands {dict get $band v_lock}]
-    fit::batch [list [fit::static_run $voltages $cout_tune]]
+    fit::batch [list [fit::static_run $voltages]]
     set static [fit::static_read [llength $voltages]]
 
     set measured {}
@@ -1446,7 +1454,7 @@ proc fit::assemble {first bands search delay cout_tune} {
         icp_up [dict get $lock icp_up] icp_dn [dict get $lock icp_dn] \
         r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
         r3 [dict get $filter r3] c3 [dict get $filter c3] cin [dict get $lock cin] \
-        cout [dict get $static cout] td_div $delay lock_code $search tail_code [fit::tail $search] \
+        td_div $delay lock_code $search tail_code [fit::tail $search] \
         search_band $search]
     return [dict create parameters $parameters details $details]
 }
@@ -1464,11 +1472,12 @@ proc fit::parameters {} {
     set search [dict get $found search]
     set search_tune [dict get [lsearch -inline -index 1 $bands $search] v_lock]
 
-    set assembled [fit::assemble $first $bands $search [dict get $first td_div] $search_tune]
+    set assembled [fit::assemble $first $bands $search [dict get $first td_div]]
     set parameters [dict get $assembled parameters]
     set details [dict get $assembled details]
     set lock [lsearch -inline -index 1 $details $search]
-    set balance [fit::balance $search_tune [expr {0.5 * ([dict get $lock icp_up] + [dict get $lock icp_dn])}]]
+    lassign [fit::balance $search_tune [expr {0.5 * ([dict get $lock icp_up] + [dict get $lock icp_dn])}]] balance cout
+    dict set parameters cout $cout
     set ripple [fit::ripple_run $search_tune $balance]
     fit::batch [list [lrange $ripple 0 1]]
     set amplitude [fit::ripple_read {*}[lrange $ripple 2 3]]
@@ -1481,8 +1490,8 @@ proc fit::parameters {} {
         bands [lmap band $bands {dict get $band code}] details $details ripple $amplitude cpu $cpu]
 }
 
-# The loop bench's fit: the search's band alone, with its pair, vmid as
-# the third point and the static run at its lock voltage
+# The loop bench's fit: the search's band alone, with its pair, a third
+# point and the static run at its lock voltage
 proc fit::search_parameters {} {
     variable cpu
     variable half_span
@@ -1511,19 +1520,24 @@ proc fit::search_parameters {} {
     set centre [fit::pair_centre [fit::prior_voltage $prior $code 0.0 $vdd] $vdd]
     for {set tries 0} {1} {incr tries} {
         lassign [fit::short_points [list [list $code [expr {$centre - $half_span}]] [list $code [expr {$centre + $half_span}]]]] below above
-        set band [fit::pair_band $code $centre $below $above [list $vmid $at_vmid]]
+
+        # vmid as the third point, or the farther window end where vmid
+        # lies too near the pair
+        set third [list $vmid $at_vmid]
+        if {abs($vmid - $centre) <= 1.5 * $half_span} {
+            set end [expr {$centre < 0.5 * $vdd ? $vdd - $fit::margin : $fit::margin}]
+            set third [list $end [lindex [fit::short_points [list [list $code $end]]] 0]]
+        }
+        set band [fit::pair_band $code $centre $below $above $third]
         if {abs([dict get $band v_lock] - $centre) <= $centred} break
         if {$tries == 2} {
             error "fit::search_parameters: the lock voltage of code $code moved again after two measurements"
         }
         set centre [fit::pair_centre [dict get $band v_lock] $vdd]
     }
-    set curve {}
-    foreach tune [list [expr {$centre - $half_span}] $vmid [expr {$centre + $half_span}]] value [list $below $at_vmid $above] {
-        lappend curve [list $tune $value]
-    }
-    dict set band curve [lsort -real -index 0 $curve]
-    set assembled [fit::assemble $first [list $band] $code "" [dict get $band v_lock]]
+    set curve [list [list $vmid $at_vmid] $third [list [expr {$centre - $half_span}] $below] [list [expr {$centre + $half_span}] $above]]
+    dict set band curve [lsort -real -unique -index 0 $curve]
+    set assembled [fit::assemble $first [list $band] $code ""]
     return [dict create parameters [dict get $assembled parameters] search $code bands [list $code] \
         details [dict get $assembled details] ripple "" cpu $cpu]
 }

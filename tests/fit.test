@@ -183,7 +183,7 @@ test charge-1 {a pulse train's charge a cycle} -body {
     format %.2f [expr {1e15 * [fit::net_charge $times $currents 1e-9 10e-9]}]
 } -result 30.10
 
-test charge-2 {a run shorter than two cycles fails} -body {
+test charge-2 {a run shorter than the cycle fails} -body {
     fit::net_charge {0 1e-9 2e-9} {0 0 0} 1e-9 10e-9
 } -returnCodes error -match glob -result {*does not cover*}
 
