@@ -639,6 +639,8 @@ proc fit::pair_band {code centre below above third} {
 # Every band is then measured at 0 V, both window ends and vdd, and at
 # its lock voltage less and plus half_span, which are moved and measured
 # again while the lock voltage lies more than centred from their centre.
+# The pairs go in waves from the middle band outwards, so that each
+# centre is predicted from its measured neighbours.
 # Returns a dict of bands (each a pair_band dict with its curve), search,
 # least and most.
 proc fit::survey {measure prior} {
@@ -710,31 +712,39 @@ proc fit::survey {measure prior} {
         }
     }
 
-    # rails and the pair about each lock voltage
-    set centres [dict create]
-    set points {}
-    for {set code $first} {$code <= $last} {incr code} {
-        if {[dict exists $guesses $code]} {
-            set centre [dict get $guesses $code]
-        } else {
-            set centre [fit::end_crossing [dict get $ends $code] $low $high]
-        }
-        dict set centres $code [fit::pair_centre $centre $vdd]
-        lappend points [list $code 0.0] [list $code $vdd]
-    }
+    # rails, then the pair about each lock voltage in waves outward from
+    # the middle band, each centre predicted from the codes measured before
+    set middle [expr {($first + $last) / 2}]
     set results [dict create]
-    for {set tries 0} {1} {incr tries} {
+    set open [dict create]
+    set rails {}
+    for {set code $first} {$code <= $last} {incr code} {
+        dict set results $code curve [dict get $ends $code]
+        dict set open $code 0
+        lappend rails [list $code 0.0] [list $code $vdd]
+    }
+    set wave [list $middle]
+    while {[dict size $open] > 0} {
         set pairs {}
-        dict for {code centre} $centres {
+        set centres [dict create]
+        foreach code $wave {
+            if {[dict size [dict filter $results script {key value} {dict exists $value band}]] > 0} {
+                set centre [fit::shared_lock $code $middle $results $low $high]
+            } elseif {[dict exists $guesses $code]} {
+                set centre [dict get $guesses $code]
+            } else {
+                set centre [fit::end_crossing [dict get $ends $code] $low $high]
+            }
+            set centre [fit::pair_centre $centre $vdd]
+            dict set centres $code $centre
             lappend pairs [list $code [expr {$centre - $half_span}]] [list $code [expr {$centre + $half_span}]]
         }
-        set values [fit::measured $measure [concat $points $pairs]]
-        foreach point $points frequency [lrange $values 0 [llength $points]-1] {
+        set values [fit::measured $measure [concat $rails $pairs]]
+        foreach point $rails frequency [lrange $values 0 [llength $rails]-1] {
             dict set results [lindex $point 0] curve [lindex $point 1] $frequency
         }
-        set points {}
-        set moved [dict create]
-        set index [expr {[llength $values] - [llength $pairs]}]
+        set index [llength $rails]
+        set rails {}
         foreach {below_point above_point} $pairs {
             set code [lindex $below_point 0]
             set below [lindex $values $index]
@@ -743,22 +753,25 @@ proc fit::survey {measure prior} {
             set centre [dict get $centres $code]
             dict set results $code curve [lindex $below_point 1] $below
             dict set results $code curve [lindex $above_point 1] $above
-            set third [fit::third_point [dict get $ends $code] $centre]
-            set band [fit::pair_band $code $centre $below $above $third]
+            set band [fit::pair_band $code $centre $below $above [fit::third_point [dict get $ends $code] $centre]]
             dict set results $code band $band
-            set tune [dict get $band v_lock]
-            if {abs($tune - $centre) > $centred} {
-                if {($below - $target) * ($above - $target) > 0} {
-                    set tune [fit::curve_crossing [dict merge [dict get $ends $code] [dict get $results $code curve]]]
-                }
-                dict set moved $code [fit::pair_centre $tune $vdd]
+            if {abs([dict get $band v_lock] - $centre) <= $centred} {
+                dict unset open $code
+            } elseif {[dict incr open $code] == 4} {
+                error "fit::survey: the lock voltage of code $code moved again after four measurements"
             }
         }
-        if {[dict size $moved] == 0} break
-        if {$tries == 3} {
-            error "fit::survey: the lock voltage of codes [dict keys $moved] moved again after three measurements"
+
+        # the open codes already measured or beside a measured one
+        set wave {}
+        foreach code [dict keys $open] {
+            foreach near [list $code [expr {$code - 1}] [expr {$code + 1}]] {
+                if {[dict exists $results $near band]} {
+                    lappend wave $code
+                    break
+                }
+            }
         }
-        set centres $moved
     }
 
     # bands in code order with their curves
@@ -820,19 +833,56 @@ proc fit::end_crossing {values low high} {
     return [expr {$low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low)}]
 }
 
-# Where the line between the two measured points that bracket the target
-# meets it, from a dict tune -> frequency
-proc fit::curve_crossing {values} {
+# Lock voltage of a code predicted from every code measured so far. The
+# bank adds capacitance, so 1/f^2 = A(code) + G(v) with G shared by every
+# code; A comes from each code's window ends against the reference code's.
+# Every measured point gives a sample of G, and the code's target on G is
+# read off the line through the two samples nearest a first estimate.
+# results is a dict code -> {curve {tune frequency ...} ?band ...?}.
+proc fit::shared_lock {code reference results low high} {
     variable target
-    set points [lsort -real -index 0 [lmap tune [dict keys $values] {list $tune [dict get $values $tune]}]]
-    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
-        lassign $left v0 f0
-        lassign $right v1 f1
-        if {($f0 - $target) * ($f1 - $target) <= 0 && $f0 != $f1} {
-            return [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+    set offsets [dict create]
+    dict for {other entry} $results {
+        set curve [dict get $entry curve]
+        set base [dict get $results $reference curve]
+        set offset 0.0
+        foreach end [list $low $high] {
+            set offset [expr {$offset + 0.5 * (1.0 / [dict get $curve $end] ** 2 - 1.0 / [dict get $base $end] ** 2)}]
+        }
+        dict set offsets $other $offset
+    }
+    set samples {}
+    dict for {other entry} $results {
+        if {$other != $code && ![dict exists $entry band]} continue
+        dict for {tune frequency} [dict get $entry curve] {
+            lappend samples [list $tune [expr {1.0 / $frequency ** 2 - [dict get $offsets $other]}]]
         }
     }
-    error "fit::curve_crossing: no two points bracket [expr {$target / 1e6}] MHz"
+    set samples [lsort -real -index 0 $samples]
+    set goal [expr {1.0 / $target ** 2 - [dict get $offsets $code]}]
+
+    # first estimate inside the bracket, then the nearest two samples
+    set estimate {}
+    foreach left [lrange $samples 0 end-1] right [lrange $samples 1 end] {
+        lassign $left v0 g0
+        lassign $right v1 g1
+        if {$v1 - $v0 > 1e-4 && ($g0 - $goal) * ($g1 - $goal) <= 0} {
+            set estimate [expr {$v0 + ($goal - $g0) * ($v1 - $v0) / ($g1 - $g0)}]
+            break
+        }
+    }
+    if {$estimate eq ""} {
+        error "fit::shared_lock: no measured samples bracket code $code's target"
+    }
+    set nearest [lsort -real -index 2 [lmap sample $samples {list {*}$sample [expr {abs([lindex $sample 0] - $estimate)}]}]]
+    lassign [lindex $nearest 0] v0 g0
+    foreach sample [lrange $nearest 1 end] {
+        lassign $sample v1 g1
+        if {abs($v1 - $v0) > 1e-4 && $g1 != $g0} {
+            return [expr {$v0 + ($goal - $g0) * ($v1 - $v0) / ($g1 - $g0)}]
+        }
+    }
+    return $estimate
 }
 
 # A pair's centre, kept so that both points lie between 0 and vdd
