@@ -153,6 +153,40 @@ test survey-7 {a bank above the target everywhere fails} -body {
     fit::survey {apply {{points} {lmap point $points {expr {4e9}}}}} [bank_prior]
 } -returnCodes error -match glob -result {*no measured code holds*}
 
+# codes 19 and 21 measured about their lock voltages, code 20 between them
+proc bank_results {codes} {
+    set results [dict create]
+    foreach code $codes {
+        set curve [dict create]
+        foreach tune {0.3 0.9} {
+            dict set curve $tune [bank_frequency $code $tune]
+        }
+        dict set results $code curve $curve
+    }
+    foreach {code tune} {19 0.5581 21 0.6400} {
+        foreach point [list [expr {$tune - 0.025}] [expr {$tune + 0.025}]] {
+            dict set results $code curve $point [bank_frequency $code $point]
+        }
+        dict set results $code band measured
+    }
+    return $results
+}
+
+test shared-1 {a code's lock voltage from its measured neighbours} -body {
+    format %.3f [fit::shared_lock 20 19 [bank_results {19 20 21}] 0.3 0.9]
+} -result 0.599
+
+test shared-2 {beyond the measured codes the neighbour's pair extrapolates} -body {
+    set results [bank_results {18 19 20 21}]
+    expr {abs([fit::shared_lock 18 19 $results 0.3 0.9] - 0.5095) < 0.01}
+} -result 1
+
+test shared-3 {a target that no samples bracket fails} -body {
+    set results [bank_results {19 20 21}]
+    dict set results 20 curve [dict create 0.3 4e9 0.9 4.1e9]
+    fit::shared_lock 20 19 $results 0.3 0.9
+} -returnCodes error -match glob -result {*no measured samples bracket*}
+
 test prior-1 {code 0 missing from the prior fails} -body {
     fit::prior {{31 0.3 3.1e9} {31 0.6 3.15e9} {31 0.9 3.2e9}} 0.6
 } -returnCodes error -match glob -result {*needs code 0*}
