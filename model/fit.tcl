@@ -728,7 +728,9 @@ proc fit::survey {measure prior} {
         set pairs {}
         set centres [dict create]
         foreach code $wave {
-            if {[dict size [dict filter $results script {key value} {dict exists $value band}]] > 0} {
+            if {[dict exists $results $code band] && [fit::bracketed [dict get $results $code curve] [dict get $results $code band]]} {
+                set centre [dict get $results $code band v_lock]
+            } elseif {[dict size [dict filter $results script {key value} {dict exists $value band}]] > 0} {
                 set centre [fit::shared_lock $code $middle $results $low $high]
             } elseif {[dict exists $guesses $code]} {
                 set centre [dict get $guesses $code]
@@ -833,7 +835,18 @@ proc fit::end_crossing {values low high} {
     return [expr {$low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low)}]
 }
 
-# Lock voltage of a code predicted from every code measured so far. The
+# Whether a band's own pair brackets the target
+proc fit::bracketed {curve band} {
+    variable target
+    variable half_span
+    set centre [dict get $band v0]
+    set below [dict get $curve [expr {$centre - $half_span}]]
+    set above [dict get $curve [expr {$centre + $half_span}]]
+    return [expr {($below - $target) * ($above - $target) <= 0}]
+}
+
+# Lock voltage of a code predicted from the codes measured so far within
+# two of it. The
 # bank adds capacitance, so 1/f^2 = A(code) + G(v) with G shared by every
 # code; A comes from each code's window ends against the reference code's.
 # Every measured point gives a sample of G, and the code's target on G is
@@ -853,7 +866,7 @@ proc fit::shared_lock {code reference results low high} {
     }
     set samples {}
     dict for {other entry} $results {
-        if {$other != $code && ![dict exists $entry band]} continue
+        if {$other != $code && (![dict exists $entry band] || abs($other - $code) > 2)} continue
         dict for {tune frequency} [dict get $entry curve] {
             lappend samples [list $tune [expr {1.0 / $frequency ** 2 - [dict get $offsets $other]}]]
         }
