@@ -31,6 +31,7 @@ Cutlo cold start with the control logic and the bring-up code
 .param vshift  = @VSHIFT@
 .param scale   = @SCALE@
 .param tedge   = 50p
+.param tsharp  = 1p
 .param tclock  = 200p
 .param rsrc    = 300
 .param tpor    = 20n
@@ -38,7 +39,10 @@ Cutlo cold start with the control logic and the bring-up code
 * ------------------------------------------------------------------------
 * Reference and power-on reset
 * ------------------------------------------------------------------------
-Vref    ref_src  0   pulse(0 {vdd} 1n {tedge} {tedge} {0.5 / fref - tedge} {1 / fref})
+* The reference and the divider output switch in tsharp, because the
+* input bridges post an edge at the first time point past their threshold,
+* and the time points here can lie 25 ps apart on a 50 ps edge.
+Vref    ref_src  0   pulse(0 {vdd} 1n {tsharp} {tsharp} {0.5 / fref - tsharp} {1 / fref})
 Rref    ref_src  ref {rsrc}
 Vpor    por_src  0   pwl(0 0 {tpor} 0 {tpor + tedge} {vdd})
 Rpor    por_src  por {rsrc}
@@ -119,7 +123,7 @@ Achain  [div_p] [div_q] chain_adc
 * every edge, and adc_bridge draws no current, so neither delays its edge.
 Adac    [div_q] [div] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+ input_load=1p t_rise={tedge} t_fall={tedge})
++ input_load=1p t_rise={tsharp} t_fall={tsharp})
 
 * ------------------------------------------------------------------------
 * Detector

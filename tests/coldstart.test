@@ -540,14 +540,12 @@ test coldstart-run-0 {a missing logic model fails before the run} -body {
     coldstart::run [nominal] [file join $folder none] -cosim [file join $folder none.so]
 } -returnCodes error -match glob -result {*cannot read*none.so}
 
-# The nominal loop settles at -11 ps, where the fitted ones settle within
-# 5 ps, so the final error is held to 20 ps here.
 test coldstart-run-1 {the nominal loop locks, with a release inside the rails} -body {
     set result [coldstart::run [nominal] [file join $folder tt] -tstop 24e-6]
     list [dict get $result driver] [dict get $result status] \
         [expr {[dict get $result bank] in {27 28}}] \
         [expr {[dict get $result lock_us] > 15.0 && [dict get $result lock_us] < 23.0}] \
-        [expr {abs([dict get $result final_ps]) < 20.0}] \
+        [expr {abs([dict get $result final_ps]) < 10.0}] \
         [expr {[dict get $result tune_min_v] > 0.3 && [dict get $result tune_max_v] < 0.9}] \
         [dict get $result slips] [expr {abs([dict get $result first_ps]) < 700}]
 } -result {CUTLO_OK locked 1 1 1 1 0 1}
