@@ -49,8 +49,12 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // clock less cycles is div_clk's phase at the release. A node that
         // tracked the phase and froze would step in charge at each switch,
         // which stops the time step control.
-        running = (V(en_osc) > 0.5 * ven && V(en_div) > 0.5 * ven
-                   && V(en_tspc) > 0.5 * ven) ? 1.0 : 0.0;
+        // The enables act smoothly between a quarter and three quarters
+        // of ven, because a switch at one level on a ramp draws the time
+        // steps towards it until they vanish.
+        running = min(max(2.0 * V(en_osc) / ven - 0.5, 0.0), 1.0)
+                  * min(max(2.0 * V(en_div) / ven - 0.5, 0.0), 1.0)
+                  * min(max(2.0 * V(en_tspc) / ven - 0.5, 0.0), 1.0);
         if ($abstime <= 0)
             I(cycles) <+ V(cycles);
         else
