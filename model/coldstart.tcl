@@ -11,7 +11,7 @@ namespace eval coldstart {
     variable final    16
     variable after    32
     variable phases   {0.6667 1.3333}
-    variable margins  {0.5 0.25 0.05}
+    variable margins  {0.05 0.02 0.25}
     variable pump_file coldstart_pump.tsv
 }
 
@@ -775,8 +775,9 @@ proc coldstart::run {params folder args} {
 # ------------------------------------------------------------------------
 # Hold-level move that lands the search on a code: the search ends on the
 # highest code whose count at the hold level reaches the target, so the
-# level is set where that code runs a fraction of a count above the target
-# and the next code, whose curve lies about one count lower, below it.
+# level is set where that code runs a fraction of a count above the target.
+# The next code runs less than a count lower, so its count can still round
+# up to the target, and the smallest fraction gives it the least chance.
 proc coldstart::landing {params code margin} {
     set target [expr {[dict get $params n] * [dict get $params fref]}]
     set count_hz [expr {[dict get $params fref] / 8.0}]
@@ -808,6 +809,7 @@ proc coldstart::model_bench {params folder args} {
     # A band whose curve tops out near the target skips the larger margins.
     set least_code [dict get $params band_least]
     set least {}
+    set attempts 0
     foreach margin $margins {
         if {[catch {coldstart::landing $params $least_code $margin} shift]} {
             set reason $shift
@@ -815,6 +817,7 @@ proc coldstart::model_bench {params folder args} {
         }
         set least [coldstart::run $params [file join $folder least] -vshift $shift {*}$args]
         set cpu [expr {$cpu + [dict get $least cpu_s]}]
+        incr attempts
         if {[dict get $least bank] == $least_code} {
             break
         }
@@ -849,6 +852,7 @@ proc coldstart::model_bench {params folder args} {
         lock_us_least        [dict get $least lock_us]  %.3f \
         lock_band_least      [dict get $least bank]     %d \
         hold_shift_least_mv  [expr {1e3 * $shift}]      %.1f \
+        least_attempts       $attempts                  %d \
         lock_us              [dict get $worst lock_us] %.3f \
         release_us           [dict get $search release_us] %.3f \
         release_first_ps     [dict get $search first_ps] %.1f \

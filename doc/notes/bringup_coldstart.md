@@ -53,14 +53,14 @@ The bench prints the figures in the table below.
 |---|---|
 | lock_us_search, lock_band_search | lock time and band of the search run |
 | lock_us_least, lock_band_least | the same of the least run |
-| hold_shift_least_mv | the hold level's move in the least run |
+| hold_shift_least_mv, least_attempts | the hold level's move in the least run, and the runs made to land it |
 | lock_us | the worse of the two lock times |
 | release_us, release_first_ps | the search run's release and its first phase error |
 | release_vtune_max_v, release_vtune_min_v, release_vtune_room_v | largest and least vtune after the release over all four runs, and vdd less the largest |
 | release_slips | most slips of any run |
 | release_runs | runs that the release figures cover |
 
-The search ends on the highest code whose count at the hold level reaches 256 (the target), and one count is fref / 8, 12.3 MHz, about one band step. A scale on every frequency would land the search on the band of least bandwidth only by moving that band's lock voltage near vmid, where its gain differs. The least run therefore moves the pump's hold level instead, a parameter of the model deck alone, to where band_least runs half a count above the target. The next code then runs about half a count below it, and the loop acquires from that level down the band's own curve. The count of the next code can still round up, so a run that ends on another band is made again with the band a quarter count and then a twentieth of a count above the target, and the bench stops with an error when none lands. The least run starts from its moved hold level, which the release figures include.
+The search ends on the highest code whose count at the hold level reaches 256 (the target), and one count is fref / 8, 12.3 MHz, about one band step. A scale on every frequency would land the search on the band of least bandwidth only by moving that band's lock voltage near vmid, where its gain differs. The least run therefore moves the pump's hold level instead, a parameter of the model deck alone, to where band_least runs a twentieth of a count above the target, so the loop locks on that band's own curve near its own lock voltage. The next code runs less than a count lower, so its count can still round up to 256 and the search then ends one code higher. A run that ends on another band is made again with the band a fiftieth and then a quarter of a count above the target, the bench prints the number of runs made (least_attempts), and it stops with an error when none lands. A margin that the band's curve cannot reach below vdd is skipped. The least run starts from its moved hold level, which the release figures include.
 
 ## 5. Use
 
