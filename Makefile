@@ -144,7 +144,8 @@ loop: all
 MODEL_PARAMS  := build/model/$(CORNER)/model_parameters.json
 MODEL_SOURCES := $(CELLS:%=build/netlist/%.spice) build/extracted/div2_cml_merged.spice \
                  $(wildcard spice/*.spice) model/fit.tcl model/linear.tcl scripts/loop.tcl \
-                 scripts/wave.tcl scripts/vco_post.tcl scripts/corner.tcl signoff/cutlo.limits.toml
+                 scripts/wave.tcl scripts/vco_post.tcl scripts/corner.tcl signoff/cutlo.limits.toml \
+                 model/coldstart.tcl model/coldstart.sp model/cutlo_vco.va
 
 model: all
 	tclsh scripts/loop.tcl make_model $(CORNER)
@@ -161,7 +162,7 @@ bringup: all $(BRINGUP_PARAMS)
 	tclsh model/coldstart.tcl $(BRINGUP_PARAMS) build/bringup/$(CORNER)
 
 # The model's release on the settling deck (transistor detector, pump and
-# filter), against the model bench's search cold start at the corner
+# filter), against the search's cold start of the model bench's run above
 release: all $(MODEL_PARAMS)
 	tclsh scripts/release.tcl $(CORNER)
 

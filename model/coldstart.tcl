@@ -4,14 +4,14 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts wave.tcl]
 
 namespace eval coldstart {
-    variable root     [file dirname [file dirname [file normalize [info script]]]]
-    variable template [file join $root model coldstart.sp]
-    variable keys     {vdd vmid fref n fmax a b icp_up icp_dn r1 c1 c2 r3 c3 cin td_div}
-    variable band_ps  10.0
-    variable final    16
-    variable after    32
-    variable phases   {0.6667 1.3333}
-    variable margins  {0.05 0.02 0.25}
+    variable root      [file dirname [file dirname [file normalize [info script]]]]
+    variable template  [file join $root model coldstart.sp]
+    variable keys      {vdd vmid fref n fmax a b icp_up icp_dn r1 c1 c2 r3 c3 cin td_div}
+    variable band_ps   10.0
+    variable final     16
+    variable after     32
+    variable phases    {0.6667 1.3333}
+    variable margins   {0.05 0.02 0.25}
     variable pump_file coldstart_pump.tsv
 }
 
