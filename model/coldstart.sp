@@ -31,7 +31,6 @@ Cutlo cold start with the control logic and the bring-up code
 .param vshift  = @VSHIFT@
 .param scale   = @SCALE@
 .param tedge   = 50p
-.param tsharp  = 1p
 .param tclock  = 200p
 .param rsrc    = 300
 .param tpor    = 20n
@@ -39,10 +38,15 @@ Cutlo cold start with the control logic and the bring-up code
 * ------------------------------------------------------------------------
 * Reference and power-on reset
 * ------------------------------------------------------------------------
-* The reference and the divider output switch in tsharp, because the
-* input bridges post an edge at the first time point past their threshold,
-* and the time points here can lie 25 ps apart on a 50 ps edge.
-Vref    ref_src  0   pulse(0 {vdd} 1n {tsharp} {tsharp} {0.5 / fref - tsharp} {1 / fref})
+* The reference's edges carry a corner at half of vdd, where the input
+* bridge reads them, because a bridge posts an edge at the first time
+* point past its threshold and the time points here can lie 25 ps apart
+* on a 50 ps ramp.
+.param tref0   = 1n
+.param tperiod = {1 / fref}
+Vref    ref_src  0   pwl(0 0 {tref0} 0 {tref0 + tedge / 2} {vdd / 2} {tref0 + tedge} {vdd}
++ {tref0 + tperiod / 2} {vdd} {tref0 + tperiod / 2 + tedge / 2} {vdd / 2}
++ {tref0 + tperiod / 2 + tedge} 0 {tref0 + tperiod} 0) r={tref0}
 Rref    ref_src  ref {rsrc}
 Vpor    por_src  0   pwl(0 0 {tpor} 0 {tpor + tedge} {vdd})
 Rpor    por_src  por {rsrc}
@@ -50,7 +54,7 @@ Rpor    por_src  por {rsrc}
 * ------------------------------------------------------------------------
 * Input bridges
 * ------------------------------------------------------------------------
-Ain     [por ref div] [rst_n ref_d div_d] in_adc
+Ain     [por ref] [rst_n ref_d] in_adc
 .model in_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 
 * ------------------------------------------------------------------------
@@ -118,12 +122,16 @@ Nvco    ratio en_osc en_div en_tspc div_p div_n vco_model
 * The threshold sits at the middle of the output's steep edge.
 Achain  [div_p] [div_q] chain_adc
 .model chain_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-* The divider drives the detector without the reference's source
-* resistance, because an RC there costs a cluster of short time steps at
-* every edge, and adc_bridge draws no current, so neither delays its edge.
+* The detector and the logic take the chain's own edge, delayed by half
+* the analog edge and the reference bridge's 1 ps, so that they see the
+* phase error that the analog nodes show. The analog divider output has
+* no source resistance, because an RC there costs a cluster of short time
+* steps at every edge.
 Adac    [div_q] [div] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+ input_load=1p t_rise={tsharp} t_fall={tsharp})
++ input_load=1p t_rise={tedge} t_fall={tedge})
+Adiv    div_q div_d div_buffer
+.model div_buffer d_buffer(rise_delay={tedge / 2 + 1p} fall_delay={tedge / 2 + 1p} input_load=1p)
 
 * ------------------------------------------------------------------------
 * Detector
