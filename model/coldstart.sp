@@ -54,7 +54,7 @@ Rpor    por_src  por {rsrc}
 * ------------------------------------------------------------------------
 * Input bridges
 * ------------------------------------------------------------------------
-Ain     [por ref] [rst_n ref_d] in_adc
+Ain     [por ref div] [rst_n ref_d div_d] in_adc
 .model in_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 
 * ------------------------------------------------------------------------
@@ -117,21 +117,18 @@ Bratio  ratio  0  V = {scale} / {fnom} * (
 * fitted delay.
 Nvco    ratio en_osc en_div en_tspc div_p div_n vco_model
 .model vco_model cutlo_vco fnom={fnom} ven={vdd} phase0={phase0}
-+ delay={td_div} first=16 amp=0.5 gain=30 hmax={tmax}
++ delay={td_div} first=16 amp=0.5 gain=30 hmax={tmax} tsettle={1p + tedge / 2}
 
 * The threshold sits at the middle of the output's steep edge.
 Achain  [div_p] [div_q] chain_adc
 .model chain_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-* The detector and the logic take the chain's own edge, delayed by half
-* the analog edge and the reference bridge's 1 ps, so that they see the
-* phase error that the analog nodes show. The analog divider output has
-* no source resistance, because an RC there costs a cluster of short time
-* steps at every edge.
+* The divider drives the detector without the reference's source
+* resistance, because an RC there costs a cluster of short time steps at
+* every edge. The model puts a time point just past the middle of each
+* edge, where the input bridge reads it.
 Adac    [div_q] [div] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
 + input_load=1p t_rise={tedge} t_fall={tedge})
-Adiv    div_q div_d div_buffer
-.model div_buffer d_buffer(rise_delay={tedge / 2 + 1p} fall_delay={tedge / 2 + 1p} input_load=1p)
 
 * ------------------------------------------------------------------------
 * Detector

@@ -23,8 +23,9 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
     parameter real tland  = 50e-15     from (0:inf);
     parameter real hmax   = 1e-9       from (0:inf);
     parameter real treset = 1e-9       from (0:inf);
+    parameter real tsettle = 26e-12    from [0:inf);
 
-    real freq, phase, clock, count, running, next, remaining, wave;
+    real freq, phase, clock, count, running, next, remaining, since, wave;
 
     analog begin
         // Oscillator frequency
@@ -77,12 +78,20 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // bridge on this output posts its edge at the first accepted time
         // point. The rest of the half period is cut into equal steps no
         // longer than hmax. A held chain sets no bound.
+        // A second point is put tsettle past each edge, where the
+        // divider's analog output crosses its middle, because the input
+        // bridge there posts the edge at the first point past it.
         if (running > 0.5) begin
             if (count < first)
                 next = first;
             else
                 next = first + 8.0 * (floor((count - first) / 8.0) + 1.0);
             remaining = (next - count) / (0.5 * freq) + tland;
+            if (count >= first) begin
+                since = (count - first - 8.0 * floor((count - first) / 8.0)) / (0.5 * freq);
+                if (since < tsettle)
+                    remaining = min(remaining, tsettle - since + tland);
+            end
             $bound_step(remaining / -floor(-remaining / hmax));
         end
 

@@ -8,14 +8,14 @@ The table below lists the parts of the deck.
 
 | Part | Model |
 |---|---|
-| Reference | 98.2 MHz pulse with 50 ps edges through 300 ohm |
+| Reference | 98.2 MHz repeating PWL source with 50 ps edges, each with a corner at vdd/2, through 300 ohm |
 | Power-on reset | Step at 20 ns through 300 ohm, into an adc_bridge |
 | Control logic and bring-up code | d_cosim instance of the Verilator model, one input vector (rst_n, div_clk, ref_clk) and one output vector of 23 bits, outputs 200 ps after the edge that set them |
 | Control outputs | dac_bridges with 50 ps edges, each observed output loaded with 2 fF |
 | Bank code | Binary-weighted resistors from the six bank bits to one node at vdd × code / 63, read to the nearest code |
 | Oscillator frequency | At each band's code the band's measured curve (vtune against frequency, 0 V to vdd, linear between points), at every other code fmax / sqrt(1 + a × code + b × (vtune - vmid)) |
 | Oscillator and divider chain | model/cutlo_vco.va: the oscillator's phase, the divide-by-two on en_div, and the divide-by-16 held reset while en_tspc is low, with its first rising edge 16 div_clk periods after en_tspc rises and td_div on every edge |
-| Divider output | adc_bridge at the model's output zero, dac_bridge with 50 ps edges |
+| Divider output | adc_bridge at the model's output zero; to the detector and the logic through a 26 ps buffer, and to the analog node div through a dac_bridge with 50 ps edges |
 | Detector | Two d_dff with a 180 ps reset AND gate, held reset while en_pfd is low |
 | Pump | The transistor pump's output current against output voltage at code 1, with up and with dn asserted, scaled by the ICP code ((code + 1) × 50 uA at code 1) and gated by en_bias |
 | Hold | The same pump's current in hold against output voltage, gated by hold and en_bias |

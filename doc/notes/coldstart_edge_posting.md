@@ -10,4 +10,4 @@ The detector and the logic take the reference and the divider output from adc_br
 
 ## 3. Fix
 
-The reference and the divider output now switch in 1 ps (tsharp in model/coldstart.sp), so the breakpoints at both ends of each edge lie within 1 ps of the threshold. The nominal run then settles at -0.21 ps. It takes 14% more time points (143,448 against 126,025 for about 20 us).
+The reference is now a repeating PWL source whose edges carry a corner at half of vdd, so the bridge's threshold falls on a breakpoint and the edge is posted there. The oscillator model puts a second time point 26 ps past each edge of its output, just past the middle of the divider's analog edge (the chain's bridge delay of 1 ps plus half of the 50 ps edge), so the divider's bridge posts its edge there too. The nominal run then settles at -0.05 ps with 190,136 time points for about 20 us. Two other fixes failed. Edges of 1 ps settled at -0.21 ps but stalled at ff (design note: Cold start: crowded time steps at lock). Feeding the detector and the logic from the chain's digital edge through a 26 ps buffer settled at +0.05 ps, but the search's cold start at ss stopped advancing at 19.33 us, in lock, after 6 minutes of CPU.
