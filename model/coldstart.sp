@@ -25,7 +25,7 @@ Cutlo cold start with the control logic and the bring-up code
 * phase0 sets the oscillator's phase at time zero, and so the phase of
 * div_clk against the reference when the divider chain is released.
 * vshift moves the pump's hold level from the fitted one, which moves the
-* band that the search ends on.
+* band that the search ends on. scale multiplies every frequency.
 .param tmax    = @TMAX@
 .param phase0  = @PHASE0@
 .param vshift  = @VSHIFT@

@@ -203,7 +203,7 @@ The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 o
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Three findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), and the oscillator's swing at the crossings (4.6). vtune's settling in hold from an empty filter, 2.07 us at the slow-cold crossing (pump bench, schematic), lies inside the 3 us that the plan gives to bias, hold and start-up, and the model bench's row lock_time_slow_cold holds the lock time there (17.77 us in `signoff sim signoff/cutlo.toml model --corner ss` on commit 217f130, model). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Three findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), and the oscillator's swing at the crossings (4.6). vtune's settling in hold from an empty filter, 2.07 us at the slow-cold crossing (pump bench, schematic), lies inside the 3 us that the plan gives to bias, hold and start-up, and the model bench's row lock_time_slow_cold holds the lock time there (17.77 us, model, from `signoff sim signoff/cutlo.toml model --corner ss` on commit 67a3024 and again from the cold starts of commit dc6e330 on that run's fit). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

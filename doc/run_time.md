@@ -16,7 +16,7 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 22 testbench cases and the reset test in Icarus | 14 s, once | |
 | flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, once | |
-| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 395.8 s at tt in make release on commit ff12543, the four cold starts and the pump's DC run 37.1 s of it | 360 s |
+| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it | 360 s |
 | loop | block fit, free run, two 20 ns alignment runs, a three-cycle closed trial run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,407 to 1,534 s in CI; trial run 106 to 141 s, each alignment run about 27 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
@@ -52,7 +52,7 @@ The make targets that run at one corner or at every corner are run on fresh clon
 | `make corners JOBS=3` | e55f3a6 | 112 minutes | 13,576 s (its own table 13,545 s) | doc/corners.md. scripts/corners.tcl exits 1, as it must, on the pending rows amplitude_ceiling (vco at tt, 0.8584 V) and bandwidth_high (model at tt, ss and ff, 1.647, 1.564 and 1.714 MHz). The quad bench's stretch row is missed at ss (1.106 degree, 3 sigma of 30 samples, limit 1), which is not a sign-off row. Figures on the extracted divider, and equal to those of README section 4 |
 | `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors, every block on its schematic (make loop took the divider's schematic before commit b2d6710): ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
 | `make model CORNER=ss` | b2d6710 | 8.8 minutes | 467 s | exit 0; bands 8 to 12 (search's band 10), phase margin 56.64 deg, bandwidth 0.6395 to 1.5635 MHz, spur -88.66 dBc, lock 17.75 us, jitter estimate 0.477 ps (model fitted to the schematic blocks with the extracted divider) |
-| `LOOP_JOBS=1 make release CORNER=tt` (in a working clone, not a fresh one) | ff12543 | 13.2 minutes | 779 s (model_cpu_s 395.8 s, settling deck 314.1 s) | exit 0; the release's vtune excursion 151.39 mV in the model and 124.96 mV on the settling deck, agreement 17.5% (design note: Cold start: release on the settling deck) |
+| `LOOP_JOBS=1 make release CORNER=tt` (in a working clone, not a fresh one) | dc6e330 | 14.9 minutes | 892 s (model_cpu_s 482.6 s, settling deck 334.2 s) | exit 0; the release's vtune excursion 152.66 mV in the model and 126.33 mV on the settling deck, agreement 17.2% (design note: Cold start: release on the settling deck) |
 | `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
 | `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
 | `make quad` (30 samples at three corners, one run at a time) | e6255dc | 22.5 minutes | 1,015 s, the divider's layout and extraction included | exit 0; I/Q error -0.84 to 1.11 deg, duty of I 49.31 to 50.77%, of Q 49.43 to 50.50% (3 sigma, extracted divider); the stretch row is missed at ss (1.106 deg) |

@@ -62,7 +62,23 @@ The bench prints the figures in the table below.
 
 The search ends on the highest code whose count at the hold level reaches 256 (the target), and one count is fref / 8, 12.3 MHz, about one band step. A scale on every frequency would land the search on the band of least bandwidth only by moving that band's lock voltage near vmid, where its gain differs. The least run therefore moves the pump's hold level instead, a parameter of the model deck alone, to where band_least runs a twentieth of a count above the target, so the loop locks on that band's own curve near its own lock voltage. The next code runs less than a count lower, so its count can still round up to 256 and the search then ends one code higher. A run that ends on another band is made again with the band a fiftieth and then a quarter of a count above the target, the bench prints the number of runs made (least_attempts), and it stops with an error when none lands. A margin that the band's curve cannot reach below vdd is skipped. The least run starts from its moved hold level, which the release figures include.
 
-## 5. Use
+## 5. Results
+
+The table below gives the model bench's cold starts of commit dc6e330 at each corner, on the control logic whose en_tspc holds the TSPC dividers reset from the end of the search to the release, built into the co-simulation model from that logic's own sources. The fits are the model bench's own on the schematic blocks with the extracted divider: at ss and at the slow-cold crossing from `signoff sim signoff/cutlo.toml model --corner ss` on commit 67a3024, at ff from `make model CORNER=ff` on commit 67a3024, and at tt from `make release CORNER=tt` on commit dc6e330 (design note: Cold start: release on the settling deck). The cold starts at ss, ff and the crossing were run by hand on those fits with coldstart::model_bench, one ngspice thread a run with other work on the machine. CPU is ngspice's own analysis time of the four cold starts, without the pump's DC run of about 4 to 6 s.
+
+| Figure | tt | ss | ff | slow-cold |
+|---|---|---|---|---|
+| Search's band, lock time (us) | 26, 17.770 | 11, 17.770 | 45, 17.770 | 15, 17.770 |
+| Band of least bandwidth, lock time (us) | 28, 17.770 | 12, 17.770 | 47, 17.770 | 15, 17.770 |
+| Hold level's move, runs to land (mV, count) | 172.2, 1 | 160.3, 1 | 145.3, 1 | -17.3, 1 |
+| First phase error of the search's release (ps) | 891.2 | 846.0 | 568.9 | 793.0 |
+| Least and largest vtune after the release (V) | 0.5831, 0.8911 | 0.5536, 0.8657 | 0.5914, 0.9083 | 0.5257, 0.7694 |
+| Slips | 0 | 0 | 0 | 0 |
+| CPU of the four cold starts (s) | 50.0 | 56.6 | 65.6 | 55.1 |
+
+Every lock time is the lock flag's, 4.94 us after the release, because the phase error settles within 10 ps of its final value earlier (13.0 to 16.9 us from the enable write at ss, ff and the crossing). The largest vtune comes from the run on the band of least bandwidth at tt, ss and ff, which starts from its moved hold level. The first phase errors after the release, 0.14 to 1.27 ns over every run at ss, ff and the crossing, are the chain's fitted delay (516 ps at ff, 1,012 ps at ss, 1,023 ps at the crossing) plus the release's phase against div_clk, up to one 636 ps period less. The CI run on commit b2d6710, on a slow day for this machine, took 41.4 s (tt), 51.7 s (ss) and 43.3 s (ff) for its one cold start.
+
+## 6. Use
 
 `make bringup CORNER=tt` runs `tclsh model/coldstart.tcl PARAMS FOLDER` on the model bench's fit at the corner, which prints the driver's results, the final state, the lock time and the release figures, and exits non-zero unless the driver reports CUTLO_OK with a lock time. The pump's table is read from coldstart_pump.tsv beside the parameter file, unless the file holds its own (key pump, rows of vout, up, dn and hold). With `-expect out_of_range` the command exits non-zero unless the driver reports CUTLO_ERR_RANGE.
 
