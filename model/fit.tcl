@@ -1451,7 +1451,9 @@ proc fit::log_text {name} {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
-# Hold voltage, the prior runs and, for the whole fit, the divider chain
+# Hold voltage, the prior and whole-bank runs (codes 0 and 56 at vmid,
+# code 31 at vmid and both window ends) and, for the whole fit, the
+# divider chain
 proc fit::first_runs {with_divider} {
     variable margin
     set vdd [fit::get vdd]
@@ -1461,7 +1463,7 @@ proc fit::first_runs {with_divider} {
     }
     fit::batch $runs
     set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    set points [list [list 0 $vmid] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
+    set points [list [list 0 $vmid] [list 56 $vmid] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
     set rows [lmap point $points frequency [fit::short_points $points] {list {*}$point $frequency}]
     set delay [expr {$with_divider ? [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]] : ""}]
     return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
@@ -1495,17 +1497,11 @@ proc fit::assemble {first bands search delay} {
             icp_up $icp_up icp_dn $icp_dn cin $cin]
     }
 
-    # whole bank from every point inside the window
-    set rows [dict get $first rows]
-    foreach band $bands {
-        foreach pair [dict get $band curve] {
-            lassign $pair tune frequency
-            if {$tune >= $margin && $tune <= $vdd - $margin} {
-                lappend rows [list [dict get $band code] $tune $frequency]
-            }
-        }
-    }
-    set bank [fit::whole_bank $rows $vmid]
+    # The whole bank comes from the five first points alone. Fitted to the
+    # band points as well, its slope in vtune moved by about 6% at ss, and the
+    # cold start, which runs on this form, then took over 7 minutes of CPU
+    # there against about a minute.
+    set bank [fit::whole_bank [dict get $first rows] $vmid]
 
     set lock [lsearch -inline -index 1 $details $search]
     set filter [dict get $static filter]

@@ -21,7 +21,7 @@ Each oscillator point starts from its own operating point. A step of vtune insid
 
 A band is a bank code that holds 3142.4 MHz inside the control window, 0.3 V to vdd - 0.3 V. The prior comes from code 0 at vmid and code 31 at 0.3 V, vmid and vdd - 0.3 V: 1/f^2 at code 31 is a quadratic in vtune, moved by a constant step a code. The codes that the prior puts on the target are measured at both window ends, and the code below the first and above the last are measured at the one end that decides them (the frequency rises with vtune, so a lower code holds only if it is at or under the target at 0.3 V). The range widens while those codes hold, and every code from the first band to the last must hold.
 
-Each band is then measured at 0 V and vdd, and at its lock voltage less and plus 25 mV. The gain is the slope between that pair, and the lock voltage is where the line through the pair meets the target. A pair whose centre lies more than 10 mV from the lock voltage is measured again about the new one, up to three times. The pairs are measured in waves from the middle band outward. The middle band's first centre comes from the prior, and every later centre is predicted from the codes already measured: 1/f^2 is taken as a constant of the code plus a function of vtune that every code shares (the bank adds capacitance), each code's constant comes from its window ends, and every measured point is a sample of the shared function. Each band's curve holds every point measured at its code, in ascending vtune from 0 V to vdd. The search's band is the highest band that locks at or below vmid, since the search leaves the highest code at or above the target at vmid. The whole-bank form fmax / sqrt(1 + a code + b (v - vmid)), which the cold start uses, is fitted by least squares to every point inside the window.
+Each band is then measured at 0 V and vdd, and at its lock voltage less and plus 25 mV. The gain is the slope between that pair, and the lock voltage is where the line through the pair meets the target. A pair whose centre lies more than 10 mV from the lock voltage is measured again about the new one, up to three times. The pairs are measured in waves from the middle band outward. The middle band's first centre comes from the prior, and every later centre is predicted from the codes already measured: 1/f^2 is taken as a constant of the code plus a function of vtune that every code shares (the bank adds capacitance), each code's constant comes from its window ends, and every measured point is a sample of the shared function. Each band's curve holds every point measured at its code, in ascending vtune from 0 V to vdd. The search's band is the highest band that locks at or below vmid, since the search leaves the highest code at or above the target at vmid. The whole-bank form fmax / sqrt(1 + a code + b (v - vmid)), which the cold start uses, is fitted by least squares to codes 0 and 56 at vmid and code 31 at vmid and both window ends, as before. Fitted to the band points as well, its slope b moved by about 6% at ss, and the cold start there then took over 7 minutes of CPU against about a minute, so the band points are left out of it.
 
 The loop bench takes a reduced fit (fit::search_parameters): the prior, the search's code at vmid (one code lower while it reads below the target), its pair and the static run at its lock voltage. It needs neither the divider chain nor the ripple.
 
