@@ -328,9 +328,12 @@ namespace eval fit {
     variable read_start 0.55e-9
 }
 
-proc fit::short_run {code tune} {
+proc fit::short_run {code tune {length ""}} {
     variable max_step
     variable run_time
+    if {$length eq ""} {
+        set length $run_time
+    }
     if {![string is double -strict $tune] || $tune < 0 || $tune > [fit::get vdd]} {
         error "fit::short_run: vtune '$tune' lies outside 0 to vdd"
     }
@@ -354,34 +357,39 @@ proc fit::short_run {code tune} {
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         "* start kick: 4 mA across the tank for 100 ps" \
         "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
-        [fit::control $name "tran 1p $run_time 0 $max_step" "v(tp) v(tn)"]] \n]
+        [fit::control $name "tran 1p $length 0 $max_step" "v(tp) v(tn)"]] \n]
     return [list $name $body]
 }
 
-# Frequencies of a list of {code tune} points, in the same order. Points
-# measured once are kept and not run again.
+# Frequencies of a list of {code tune ?length?} points, in the same order.
+# Points measured once are kept and not run again.
 proc fit::short_points {points} {
     variable measured
     variable run_time
     variable read_start
     set runs {}
     set names {}
+    set lengths {}
     foreach point $points {
-        lassign $point code tune
+        lassign $point code tune length
+        if {$length eq ""} {
+            set length $run_time
+        }
         set key [format "%d %.4f" $code $tune]
         if {![info exists measured($key)] && [lsearch -exact $names $key] < 0} {
-            lappend runs [fit::short_run $code $tune]
+            lappend runs [fit::short_run $code $tune $length]
             lappend names $key
+            lappend lengths $length
         }
     }
     if {[llength $runs] > 0} {
         fit::batch $runs
     }
-    foreach run $runs key $names {
+    foreach run $runs key $names length $lengths {
         set measured($key) [fit::tank_frequency [fit::data [lindex $run 0]] v(tp) v(tn) \
-            $read_start $run_time "code [lindex $key 0] at [lindex $key 1] V"]
+            $read_start $length "code [lindex $key 0] at [lindex $key 1] V"]
     }
-    return [lmap point $points {set measured([format "%d %.4f" {*}$point])}]
+    return [lmap point $points {set measured([format "%d %.4f" {*}[lrange $point 0 1]])}]
 }
 
 proc fit::forget_points {} {
@@ -1463,8 +1471,10 @@ proc fit::first_runs {with_divider} {
     }
     fit::batch $runs
     set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    set points [list [list 0 $vmid] [list 56 $vmid] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
-    set rows [lmap point $points frequency [fit::short_points $points] {list {*}$point $frequency}]
+    # code 56 runs near 2.7 GHz at ss, so its read window is longer to
+    # hold three rising crossings
+    set points [list [list 0 $vmid] [list 56 $vmid 2.1e-9] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
+    set rows [lmap point $points frequency [fit::short_points $points] {list {*}[lrange $point 0 1] $frequency}]
     set delay [expr {$with_divider ? [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]] : ""}]
     return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
 }
