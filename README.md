@@ -111,19 +111,19 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 
 ### 4.3 Model
 
-The model bench fits the behavioural loop to short block runs at each corner (oscillator frequency and gain at each band, pump up and down currents at the lock voltage, divider delay, the filter's devices) and evaluates the linear loop at every band, the reference spur from the vtune ripple of the transistor detector, pump and filter, the cold start with the logic and the C driver, and the noise budget. The table below gives its figures (model).
+The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs the cold start with the logic and the C driver, and the noise budget. The table below gives its figures (model) from single runs of `signoff sim signoff/cutlo.toml model` at each corner on commit b1ea52a, with every block on its schematic, which take the place of the whole run's for this bench. Each worst figure is given with its band.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Bands (search's band) | | 23 to 28 (25) | 8 to 12 (10) | 40 to 47 (44) |
-| Least phase margin (deg) | at least 50 | 58.50 | 56.64 | 60.25 |
-| Least bandwidth (MHz) | at least 0.6 | 0.7892 | 0.6395 | 0.7409 |
-| Greatest bandwidth (MHz) | at most 1.5 | 1.647 | 1.564 | 1.714 |
-| Reference spur at the LO (dBc) | at most -45 | -91.16 | -88.66 | -91.72 |
-| Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 19.05 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.494 | 0.477 | 0.688 |
+| Bands (search's band) | | 22 to 28 (26) | 8 to 12 (10) | 39 to 47 (44) |
+| Least phase margin (deg) | at least 50 | 57.16 (23) | 56.14 (8) | 57.85 (41) |
+| Least bandwidth (MHz) | at least 0.6 | 0.8155 (28) | 0.5792 (12) | 1.0910 (47) |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.5828 (23) | 1.4253 (8) | 1.8810 (42) |
+| Reference spur at the LO (dBc) | at most -45 | -87.95 (23) | -89.64 (8) | -88.85 (42) |
+| Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 17.75 |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.429 (26) | 0.493 (10) | 0.593 (44) |
 
-The greatest bandwidth is missed at every corner, because the oscillator's gain at the lowest band's lock voltage (166 to 173 MHz/V) is about 1.7 times the plan's 100 MHz/V (doc/notes/model_bandwidth_spread.md and doc/notes/varactor_gain.md). The least bandwidth holds at ss by 6.6%, where the top band locks at 0.719 V, and it depends on where the band plan sits within one band step (doc/notes/tank_trim_extracted.md). The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
+The greatest bandwidth is missed at tt and ff and the least bandwidth at ss, because the oscillator's gain at the bands' lock voltages spans 57 to 185 MHz/V against the plan's 75 to 125 MHz/V (design notes: Model: every band at its own lock voltage, and Varactor gain across the control window). The earlier fit, which read each gain off a quadratic through three points and evaluated three bands, gave 0.6395 to 1.714 MHz in the whole run named above. The logic's own testbench (22 cases, Icarus) and reset test pass: failures 0, cases 22, unknown outputs 0.
 
 ### 4.4 Closed loop
 
@@ -154,7 +154,7 @@ The noise budget (`make budget`, model/budget.py) estimates the phase noise at t
 | 1 MHz | -113.2 | -107.2 | -112 |
 | 10 MHz | -137.1 | -131.1 | |
 
-Pump and bias noise lead in band and the oscillator above the loop bandwidth. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.50 ps rms in that run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit.
+Pump and bias noise lead in band and the oscillator above the loop bandwidth. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.50 ps rms in that run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit. The table above predates the fit of every band: on commit b1ea52a the model bench's budget at tt runs on band 26, the search's band there (0.5878 V, 138.7 MHz/V, 1.39 MHz), and gives 0.429 ps (model, schematic).
 
 ### 4.6 Crossings
 
@@ -203,7 +203,7 @@ The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 o
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts, and the least bandwidth at ss (4.3), which the fit of every band found and which has no attempt yet. Four findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value), the one-device area run against the hand estimate (DR-6), vtune's settling in hold from an empty filter, which takes 2.07 us at the slow-cold crossing against the 1.5 us of the lock-time budget (1.23 us at ss; pump bench, schematic), so the logic waits 2.61 us, and the oscillator's swing at the crossings (4.6). The findings DR-23 to DR-35 of the review of the closed corners and the drawn divider, and its lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the model's evaluation of every band, the cold start's release, the LO buffers' forward base-collector bias, amplitude calibration, and three faults of the logic and the driver. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

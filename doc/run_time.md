@@ -21,6 +21,17 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
+The model bench's fit of every band (commit b1ea52a) runs each oscillator point as its own 1.55 ns run. The table below compares it with the earlier fit on one day, beside other work on the machine (ngspice's analysis time). The same deck took up to twice as long in one run as in another that day, so the figures compare within about that spread.
+
+| Run | Fit | Oscillator runs | model_cpu_s |
+|---|---|---|---|
+| `make model CORNER=tt`, earlier fit (commit 91e7d27) | 393 s | 17 runs, 305 s | 563.8 s |
+| `signoff sim ... model --corner tt`, LOOP_JOBS=1 | 309 s | 55 runs, 238 s | 431.1 s |
+| `signoff sim ... model --corner ss`, LOOP_JOBS=2 | 400 s | 47 runs, 314 s | 585.0 s |
+| `signoff sim ... model --corner ff`, LOOP_JOBS=1 | 322 s | 63 runs, 273 s | 405.3 s |
+
+The loop bench's own fit (the search's band alone, before code 56 joined the first runs) took 61 s at tt on the same day, against the 338 s of the earlier fit's runs that it used (17 oscillator runs, divider, static).
+
 The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
 ## 2. Whole CI run

@@ -10,7 +10,7 @@ The whole-bank form gives every code the same gain at the target, and the old ed
 
 ## 3. Fix
 
-The fit now widens the band range outward while the next code holds the target, measures each band's gain between its lock voltage less and plus 25 mV, and evaluates every band (design note: Model: fit, linear loop and reference spur). The table below gives the model bench at each corner with the new fit, from single runs of `signoff sim signoff/cutlo.toml model --corner CORNER` on the schematic cells, on commit 1a9fb97.
+The fit now widens the band range outward while the next code holds the target, measures each band's gain between its lock voltage less and plus 25 mV, and evaluates every band (design note: Model: fit, linear loop and reference spur). The table below gives the model bench at each corner with the new fit, from single runs of `signoff sim signoff/cutlo.toml model --corner CORNER` on the schematic cells, on commit b1ea52a.
 
 | Corner | Bands (search's) | Least phase margin (deg, band) | Bandwidth (MHz, bands) | balance_ps | cout (fF) | Spur (dBc, band) |
 |---|---|---|---|---|---|---|

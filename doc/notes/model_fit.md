@@ -8,7 +8,7 @@ The table below lists the block runs. The independent runs go side by side, at m
 
 | Run | Blocks | Length | Gives |
 |---|---|---|---|
-| Oscillator, one point a run | bias, vco, LO chain and its loads, C3 on vtune behind 100 ohm | 1.55 ns from a start kick, counted from 0.55 ns | every point of the prior, the bands and their curves |
+| Oscillator, one point a run | bias, vco, LO chain and its loads, C3 on vtune behind 100 ohm | 1.55 ns from a start kick (2.1 ns for code 56), counted from 0.55 ns | the prior, the whole-bank form, the bands and their curves |
 | Hold voltage | bias | operating point | vmid |
 | Divider chain | tspc_div2, tspc_div8, the detector as load, clock behind 100 ohm | 28 ns | td_div |
 | Pump, varactors, filter | two pumps with their bias cells, varactors at each band's lock voltage, each filter device | DC sweep and one AC point | Icp up and down across the window, cin, R1, C1, C2, R3, C3 |
@@ -19,7 +19,7 @@ Each oscillator point starts from its own operating point. A step of vtune insid
 
 ## 2. Bands
 
-A band is a bank code that holds 3142.4 MHz inside the control window, 0.3 V to vdd - 0.3 V. The prior comes from code 0 at vmid and code 31 at 0.3 V, vmid and vdd - 0.3 V: 1/f^2 at code 31 is a quadratic in vtune, moved by a constant step a code. The codes that the prior puts on the target are measured at both window ends, and the code below the first and above the last are measured at the one end that decides them (the frequency rises with vtune, so a lower code holds only if it is at or under the target at 0.3 V). The range widens while those codes hold, and every code from the first band to the last must hold.
+A band is a bank code that holds 3142.4 MHz inside the control window, 0.3 V to vdd - 0.3 V. The prior comes from code 0 at vmid and code 31 at 0.3 V, vmid and vdd - 0.3 V (code 56 at vmid is run beside them for the whole-bank form): 1/f^2 at code 31 is a quadratic in vtune, moved by a constant step a code. The codes that the prior puts on the target are measured at both window ends, and the code below the first and above the last are measured at the one end that decides them (the frequency rises with vtune, so a lower code holds only if it is at or under the target at 0.3 V). The range widens while those codes hold, and every code from the first band to the last must hold.
 
 Each band is then measured at 0 V and vdd, and at its lock voltage less and plus 25 mV. The gain is the slope between that pair, and the lock voltage is where the line through the pair meets the target. A pair whose centre lies more than 10 mV from the lock voltage is measured again about the new one, up to three times. The pairs are measured in waves from the middle band outward. The middle band's first centre comes from the prior, and every later centre is predicted from the codes already measured: 1/f^2 is taken as a constant of the code plus a function of vtune that every code shares (the bank adds capacitance), each code's constant comes from its window ends, and every measured point is a sample of the shared function. Each band's curve holds every point measured at its code, in ascending vtune from 0 V to vdd. The search's band is the highest band that locks at or below vmid, since the search leaves the highest code at or above the target at vmid. The whole-bank form fmax / sqrt(1 + a code + b (v - vmid)), which the cold start uses, is fitted by least squares to codes 0 and 56 at vmid and code 31 at vmid and both window ends, as before. Fitted to the band points as well, its slope b moved by about 6% at ss, and the cold start there then took over 7 minutes of CPU against about a minute, so the band points are left out of it.
 
