@@ -24,6 +24,17 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 
 The logic bench's ten added cases cost little CPU time. On one day `tclsh scripts/logic.tcl` alone took 27.5 s with the 22 cases of commit 91e7d27 and 28.1 s with the 32 cases of commit 8ef4db0, while `signoff sim signoff/cutlo.toml logic` took 40.2 s on the latter.
 
+The model bench's fit of every band (commit b1ea52a) runs each oscillator point as its own 1.55 ns run. The table below compares it with the earlier fit on one day, beside other work on the machine (ngspice's analysis time). The same deck took up to twice as long in one run as in another that day, so the figures compare within about that spread.
+
+| Run | Fit | Oscillator runs | model_cpu_s |
+|---|---|---|---|
+| `make model CORNER=tt`, earlier fit (commit 91e7d27) | 393 s | 17 runs, 305 s | 563.8 s |
+| `signoff sim ... model --corner tt`, LOOP_JOBS=1 | 309 s | 55 runs, 238 s | 431.1 s |
+| `signoff sim ... model --corner ss`, LOOP_JOBS=2 | 400 s | 47 runs, 314 s | 585.0 s |
+| `signoff sim ... model --corner ff`, LOOP_JOBS=1 | 322 s | 63 runs, 273 s | 405.3 s |
+
+The loop bench's own fit (the search's band alone, before code 56 joined the first runs) took 61 s at tt on the same day, against the 338 s of the earlier fit's runs that it used (17 oscillator runs, divider, static).
+
 The model bench's four cold starts replace its one cold start of 41.4 s (tt), 51.7 s (ss) and 43.3 s (ff) in the CI run on b2d6710. The pump's characteristic is one DC run of about 5 s, two cold starts run to 2 us past the lock flag, and two stop 2 us after the release. The row lock_time_slow_cold runs the whole model bench once more in CI, at ss at the slow-cold crossing, which adds about one more model bench (377 to 587 s in the CI runs so far). The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
 ## 2. Whole CI run
