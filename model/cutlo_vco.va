@@ -24,8 +24,9 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
     parameter real hmax   = 1e-9       from (0:inf);
     parameter real treset = 1e-9       from (0:inf);
     parameter real tsettle = 26e-12    from [0:inf);
+    parameter real skew   = 0.1        from [0:4);
 
-    real freq, phase, clock, count, running, next, remaining, since, wave;
+    real freq, phase, clock, count, running, next, remaining, since, wave, offset, cycle;
 
     analog begin
         // Oscillator frequency
@@ -68,8 +69,14 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // The wave joins the low level a quarter period before the first
         // edge, where it is flat, because a step in an output that depends
         // on the phase stops the Newton iteration at that edge.
+        // The falling edge comes skew div_clk cycles late, because in lock
+        // a falling edge that meets the reference's crowds the time steps.
+        // Only rising edges are compared, and the search counts edges.
+        offset = count - first - 16.0 * floor((count - first) / 16.0);
+        if (offset >= 4.0 && offset < 12.0)
+            offset = offset - skew;
         if (running > 0.5 && count >= first - 4.0)
-            wave = tanh(gain * sin(`M_TWO_PI * (count - first) / 16.0));
+            wave = tanh(gain * sin(`M_TWO_PI * offset / 16.0));
         else
             wave = -1.0;
 
@@ -82,13 +89,19 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // divider's analog output crosses its middle, because the input
         // bridge there posts the edge at the first point past it.
         if (running > 0.5) begin
+            cycle = first + 16.0 * floor((count - first) / 16.0);
             if (count < first)
                 next = first;
+            else if (count < cycle + 8.0 + skew)
+                next = cycle + 8.0 + skew;
             else
-                next = first + 8.0 * (floor((count - first) / 8.0) + 1.0);
+                next = cycle + 16.0;
             remaining = (next - count) / (0.5 * freq) + tland;
             if (count >= first) begin
-                since = (count - first - 8.0 * floor((count - first) / 8.0)) / (0.5 * freq);
+                if (count < cycle + 8.0 + skew)
+                    since = (count - cycle) / (0.5 * freq);
+                else
+                    since = (count - cycle - 8.0 - skew) / (0.5 * freq);
                 if (since < tsettle)
                     remaining = min(remaining, tsettle - since + tland);
             end

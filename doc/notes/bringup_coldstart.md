@@ -78,7 +78,7 @@ The table below gives the model bench's cold starts of commit dc6e330 at each co
 
 Every lock time is the lock flag's, 4.94 us after the release, because the phase error settles within 10 ps of its final value earlier (13.0 to 16.9 us from the enable write at ss, ff and the crossing). The largest vtune comes from the run on the band of least bandwidth at tt, ss and ff, which starts from its moved hold level. The first phase errors after the release, 0.14 to 1.27 ns over every run at ss, ff and the crossing, are the chain's fitted delay (516 ps at ff, 1,012 ps at ss, 1,023 ps at the crossing) plus the release's phase against div_clk, up to one 636 ps period less. The CI run on commit b2d6710, on a slow day for this machine, took 41.4 s (tt), 51.7 s (ss) and 43.3 s (ff) for its one cold start.
 
-After the merge of the logic's labelled search windows and the fit's whole-bank form from five points, `LOOP_JOBS=1 make model CORNER=tt` on commit c7bf83a locked on bands 27 and 28 at 17.77 us, with a first phase error of 453.3 ps, vtune from 0.5164 to 0.8390 V after the release and no slip (model_cpu_s 556.7). Its four cold starts took 165.6 s, 134.1 s of it in the run on band 28 (design note: Cold start: coincident falling edges at lock).
+After the merge of the logic's labelled search windows and the fit's whole-bank form from five points, `LOOP_JOBS=1 make model CORNER=tt` on commit c7bf83a locked on bands 27 and 28 at 17.77 us, with a first phase error of 453.3 ps, vtune from 0.5164 to 0.8390 V after the release and no slip (model_cpu_s 556.7). Its four cold starts took 165.6 s, 134.1 s of it in the run on band 28, where the reference's and the divider's falling edges met. With the divider's falling edge 64 ps late they took 36.8 s on the same fit with the same figures (design note: Cold start: coincident falling edges at lock).
 
 ## 6. Use
 

@@ -8,6 +8,6 @@
 
 At 17.643 us the reference's falling edge and the divider output's falling edge ran within about a femtosecond of each other over their whole 50 ps ramps. In lock the divider's rising edge sits on the reference's, and the model's output is high for exactly half of its period, so its falling edge can meet the reference's as well. Two sets of breakpoints a femtosecond apart make ngspice start each step at a tenth of that gap. The run passed through the coincidence once, as the phase error settled through zero, and it cost two minutes there.
 
-## 3. Not mended yet
+## 3. Fix
 
-The detector and the lock windows use rising edges only, and the search counts edges, so the output's falling edge can be moved a tenth of a div_clk period later without changing any figure. That change is not made or run yet, and the model bench's CPU time can grow by about two minutes a cold start that meets the coincidence.
+The detector and the lock windows use rising edges only, and the search counts edges, so the model's output now falls a tenth of a div_clk period (64 ps) late (skew in model/cutlo_vco.va), with its edge landing moved to match. The four cold starts on the same fit then took 36.8 s (band 28's 9.8 s) with the same figures: bands 27 and 28 at 17.77 us, first phase error 453.2 ps, vtune from 0.5165 to 0.8390 V after the release and no slip (run by hand with coldstart::model_bench on that run's fit).
