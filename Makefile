@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup quad corners crossings swap clock_offset layout signoff record datasheet datasheet_plots clean
+.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup release quad corners crossings swap clock_offset layout signoff record datasheet datasheet_plots clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -139,13 +139,19 @@ loop: all
 	tclsh scripts/loop.tcl make $(CORNER)
 	/usr/bin/python3 model/plot_loop.py build/loop/$(CORNER)/lock_transient.tsv --out build/loop/$(CORNER)/lock_transient.png
 
-# The model's fit at the corner, which the cold start and the budget read
-MODEL_PARAMS := build/model/$(CORNER)/model_parameters.json
+# The model's fit at the corner, which the cold start and the budget read.
+# It is made again when any netlist, deck source or script of the fit is
+# newer, so make budget and make bringup never read an older fit.
+MODEL_PARAMS  := build/model/$(CORNER)/model_parameters.json
+MODEL_SOURCES := $(CELLS:%=build/netlist/%.spice) build/extracted/div2_cml_merged.spice \
+                 $(wildcard spice/*.spice) model/fit.tcl model/linear.tcl scripts/loop.tcl \
+                 scripts/wave.tcl scripts/vco_post.tcl scripts/corner.tcl signoff/cutlo.limits.toml \
+                 model/coldstart.tcl model/coldstart.sp model/cutlo_vco.va
 
 model: all
 	tclsh scripts/loop.tcl make_model $(CORNER)
 
-$(MODEL_PARAMS): | all
+$(MODEL_PARAMS): $(MODEL_SOURCES) | all
 	tclsh scripts/loop.tcl make_model $(CORNER)
 
 # BRINGUP_PARAMS and BUDGET_PARAMS may name another parameter file, such
@@ -155,6 +161,11 @@ BUDGET_PARAMS  ?= $(MODEL_PARAMS)
 
 bringup: all $(BRINGUP_PARAMS)
 	tclsh model/coldstart.tcl $(BRINGUP_PARAMS) build/bringup/$(CORNER)
+
+# The model's release on the settling deck (transistor detector, pump and
+# filter), against the search's cold start of the model bench's run above
+release: all $(MODEL_PARAMS)
+	tclsh scripts/release.tcl $(CORNER)
 
 budget: all $(BUDGET_PARAMS)
 	echo 'source scripts/corner.tcl; corner::prepare [pwd] $(CORNER) build/budget/$(CORNER)' | tclsh

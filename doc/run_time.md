@@ -17,14 +17,25 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 32 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0, once | |
 | flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once | |
-| model | block fit, linear loop, spur, cold start with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI | 360 s |
+| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it | 360 s |
 | loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
 The logic bench's ten added cases cost little CPU time. On one day `tclsh scripts/logic.tcl` alone took 27.5 s with the 22 cases of commit 91e7d27 and 28.1 s with the 32 cases of commit 8ef4db0, while `signoff sim signoff/cutlo.toml logic` took 40.2 s on the latter.
 
-The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
+The model bench's fit of every band (commit b1ea52a) runs each oscillator point as its own 1.55 ns run. The table below compares it with the earlier fit on one day, beside other work on the machine (ngspice's analysis time). The same deck took up to twice as long in one run as in another that day, so the figures compare within about that spread.
+
+| Run | Fit | Oscillator runs | model_cpu_s |
+|---|---|---|---|
+| `make model CORNER=tt`, earlier fit (commit 91e7d27) | 393 s | 17 runs, 305 s | 563.8 s |
+| `signoff sim ... model --corner tt`, LOOP_JOBS=1 | 309 s | 55 runs, 238 s | 431.1 s |
+| `signoff sim ... model --corner ss`, LOOP_JOBS=2 | 400 s | 47 runs, 314 s | 585.0 s |
+| `signoff sim ... model --corner ff`, LOOP_JOBS=1 | 322 s | 63 runs, 273 s | 405.3 s |
+
+The loop bench's own fit (the search's band alone, before code 56 joined the first runs) took 61 s at tt on the same day, against the 338 s of the earlier fit's runs that it used (17 oscillator runs, divider, static).
+
+The model bench's four cold starts replace its one cold start of 41.4 s (tt), 51.7 s (ss) and 43.3 s (ff) in the CI run on b2d6710. The pump's characteristic is one DC run of about 5 s, two cold starts run to 2 us past the lock flag, and two stop 2 us after the release. The row lock_time_slow_cold runs the whole model bench once more in CI, at ss at the slow-cold crossing, which adds about one more model bench (377 to 587 s in the CI runs so far). The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
 ## 2. Whole CI run
 
@@ -56,6 +67,7 @@ The make targets that run at one corner or at every corner are run on fresh clon
 | `make loop CORNER=tt` (40 reference cycles) | e55f3a6 | 33.7 minutes | 4,298 s (loop_cpu_s 4,246 s) | exit 0; all transistors, every block on its schematic (make loop took the divider's schematic before commit b2d6710): ratio 31.9999, correction -3.50 mV, agreement 1.27%, drift 10.69 ps and 2.55 mV, power 20.04 mW, tank swing in lock 0.7075 V; model oscillator and divider: settle_ps 0.770 after the step and 0.018 without |
 | `make loop CORNER=tt` (40 reference cycles) | 15b3b3e | 33.5 minutes | 4,212 s (loop_cpu_s 4,199 s) | exit 0; band 25, the search's band as in the loop bench; all transistors, schematic leaves and the extracted divider: ratio 31.9999, correction -3.80 mV and agreement 8.60% over 40 cycles, drift 14.42 ps and 2.98 mV, power 20.04 mW, tank swing in lock 0.7124 V. Phase error from -35.89 to -21.47 ps in the no-step run and from 64.07 to -32.79 ps in the stepped run, which stays within 5 ps of its last error from 244.4 ns after the step. Model oscillator and divider: settle_ps 0.638 after the step and 0.002 without. Plot doc/loop_lock_tt.png |
 | `make model CORNER=ss` | b2d6710 | 8.8 minutes | 467 s | exit 0; bands 8 to 12 (search's band 10), phase margin 56.64 deg, bandwidth 0.6395 to 1.5635 MHz, spur -88.66 dBc, lock 17.75 us, jitter estimate 0.477 ps (model fitted to the schematic blocks with the extracted divider) |
+| `LOOP_JOBS=1 make release CORNER=tt` (in a working clone, not a fresh one) | dc6e330 | 14.9 minutes | 892 s (model_cpu_s 482.6 s, settling deck 334.2 s) | exit 0; the release's vtune excursion 152.66 mV in the model and 126.33 mV on the settling deck, agreement 17.2% (design note: Cold start: release on the settling deck) |
 | `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
 | `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
 | `make quad` (30 samples at three corners, one run at a time) | e6255dc | 22.5 minutes | 1,015 s, the divider's layout and extraction included | exit 0; I/Q error -0.84 to 1.11 deg, duty of I 49.31 to 50.77%, of Q 49.43 to 50.50% (3 sigma, extracted divider); the stretch row is missed at ss (1.106 deg) |
