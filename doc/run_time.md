@@ -30,7 +30,7 @@ The model bench's fit of every band (commit b1ea52a) runs each oscillator point 
 | `signoff sim ... model --corner ss`, LOOP_JOBS=2 | 400 s | 47 runs, 314 s | 585.0 s |
 | `signoff sim ... model --corner ff`, LOOP_JOBS=1 | 322 s | 63 runs, 273 s | 405.3 s |
 
-The loop bench's own fit (the search's band alone, before code 56 joined the first runs) took 61 s at tt on the same day, against the 338 s of the earlier fit's runs that it used (17 oscillator runs, divider, static).
+The loop bench's own fit (the search's band alone) took 59 s at tt in `signoff sim signoff/cutlo.toml loop --corner tt` on commit 40c1522 with LOOP_JOBS=2 (11 oscillator runs, hold voltage, static), against 306 s for the earlier fit's runs in the CI run of section 2 (17 oscillator runs, divider, static). That loop bench took loop_cpu_s 2,318 s and met every row at tt on band 26, the search's band by the new fit (schematic).
 
 The vco, pump and loop benches are over the plan's budget and inside their own time limits in signoff/cutlo.toml. The planted faults rerun the start-up bench (half_tail), the logic bench (logic_window_edge) and the model bench (pump_resistor) at every corner where their rows are held.
 
