@@ -66,19 +66,21 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // div_clk rising edges since the release, less the chain's delay
         count = clock - floor(clock - V(cycles)) - 0.5 * delay * freq;
 
-        // The wave joins the low level a quarter period before the first
-        // edge, where it is flat, because a step in an output that depends
-        // on the phase stops the Newton iteration at that edge.
+        // A held chain sits high, as the TSPC cells hold it, so the output
+        // falls half a period before its first rising edge. The wave leaves
+        // the high level a quarter period before that fall, where it is
+        // flat, because a step in an output that depends on the phase stops
+        // the Newton iteration at that edge.
         // The falling edge comes skew div_clk cycles late, because in lock
         // a falling edge that meets the reference's crowds the time steps.
         // Only rising edges are compared, and the search counts edges.
         offset = count - first - 16.0 * floor((count - first) / 16.0);
         if (offset >= 4.0 && offset < 12.0)
             offset = offset - skew;
-        if (running > 0.5 && count >= first - 4.0)
+        if (running > 0.5 && count >= first - 12.0)
             wave = tanh(gain * sin(`M_TWO_PI * offset / 16.0));
         else
-            wave = -1.0;
+            wave = 1.0;
 
         // Edge landing
         // A time point is put just past every output edge, because a
@@ -90,7 +92,9 @@ module cutlo_vco(ratio, en_osc, en_div, en_tspc, outp, outn);
         // bridge there posts the edge at the first point past it.
         if (running > 0.5) begin
             cycle = first + 16.0 * floor((count - first) / 16.0);
-            if (count < first)
+            if (count < first - 8.0 + skew)
+                next = first - 8.0 + skew;
+            else if (count < first)
                 next = first;
             else if (count < cycle + 8.0 + skew)
                 next = cycle + 8.0 + skew;
