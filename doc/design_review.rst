@@ -11,11 +11,14 @@ Design review findings
 The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
 cases R-1 to R-3, a review of the first loop on transistors added DR-11
-to DR-19, and a review of the divider's layout added DR-20 to DR-22. The
-table below gives each fault with its failing case, its severity, the fix
-and the test or run that covers it. Figures up to DR-19 come from the
+to DR-19, a review of the divider's layout added DR-20 to DR-22, and a
+review of the closed corners added DR-24, DR-25 and DR-32 to DR-35 below.
+The table below gives each fault with its failing case, its severity, the
+fix and the test or run that covers it. Figures up to DR-19 come from the
 schematics and those of DR-20 to DR-22 from the extracted divider, unless
-they say model. A finding marked pending stands in signoff/pending with its
+they say model. The other findings of the last review (DR-23 and DR-26 to
+DR-31, on the oscillator's gain spread, the LO buffers' bias and
+amplitude calibration) stand in signoff/pending as not mended. A finding marked pending stands in signoff/pending with its
 figure.
 
 .. list-table::
@@ -332,3 +335,86 @@ figure.
      - The loop bench checks every transistor run's first phase error
        against its set start. It meets every row at tt and ss on the
        extracted divider, and at every corner in CI.
+   * - DR-24
+     - The model evaluated only the bands that the whole-bank fit
+       predicted (23 to 28 at tt), while code 22 also holds 3142.4 MHz
+       inside the window, and read each band's gain off a quadratic
+       through three points, 10% low to 20% high against measured steps.
+     - major
+     - The fit tries the code beyond each predicted edge band and widens
+       the range while codes hold the target. Each band is measured on
+       transistors at 0 V, both window ends, vdd and its own lock voltage
+       less and plus 25 mV, each point a 1.55 ns run of its own, and its
+       gain is the slope of that pair. The phase margin takes the
+       divider's fitted delay and the pump's output capacitance (174 to
+       192 fF), and the spur's ripple comes from the transistor detector
+       and pump at their own static phase offset (balance_ps). The noise
+       budget's loop is held to linear.tcl's.
+     - Model bench: band_count and each band's gain, bandwidth and phase
+       margin, and each worst figure with its band (22 to 28, 8 to 12 and
+       39 to 47 at tt, ss and ff, model). fit.test survey-1 to survey-7
+       (a C-V step mid-window, seven bands, garbled and short answers),
+       balance-1 to balance-3, linear.test agreement-1. The fit of every
+       band finds bandwidth_low missed at ss (0.579 MHz at band 12) and
+       bandwidth_high at tt and ff, both pending.
+   * - DR-25
+     - The cold start's oscillator took the whole-bank gain for every
+       code, and the lock time was never measured at the band of least
+       bandwidth.
+     - major
+     - The cold start's oscillator follows each band's measured curve at
+       its code and the whole-bank form elsewhere. A second cold start at
+       each corner lands on the band of least bandwidth through the model
+       deck's hold level, and lock_time is the worse of the two.
+     - Model bench rows lock_time at every corner and lock_time_slow_cold
+       at the slow-cold crossing. coldstart.test coldstart-bands-1 to
+       coldstart-bands-9, coldstart-landing-1 and -2, coldstart-worst-1
+       to -4.
+   * - DR-32
+     - A divider that stopped across a search step's closing toggle made
+       the next step count twice (508 edges in 128 reference cycles), and
+       the search ended two codes off.
+     - major
+     - Each counter's window is labelled before it opens, and a count is
+       taken only from a window whose opening toggle both counters saw, so
+       a stopped divider reads 0.
+     - Logic bench case dr32_stopped_divider: stops of 0.25, 0.5 and
+       1.5 us at five start times and two phases, 30 runs, each locked
+       within 30 us.
+   * - DR-33
+     - A search that ended at code 0 or 63 set out_of_range with the
+       target 15 to 25 MHz beyond, inside the control window's reach.
+     - major
+     - The flag is set only when the last count is at least 6 counts off
+       target. Nearer misses go to the acquisition time-out and the
+       restart count.
+     - Logic bench cases dr33_code0_counts and dr33_code63_counts (5 and 6
+       counts off at 16 phases), dr33_code0_reach_15mhz to
+       dr33_code63_reach_25mhz (each must lock).
+   * - DR-34
+     - cutlo_calibrate on a block stopped out of range returned
+       CUTLO_ERR_NO_START.
+     - minor
+     - cutlo_calibrate reads STATUS first and returns CUTLO_ERR_RANGE when
+       out_of_range is set. cutlo_wait_lock on a disabled block returns
+       CUTLO_ERR_NOT_ENABLED.
+     - The driver's scripted test (tests/cutlo_drv_test.c), with the
+       stopped block and the disabled block.
+   * - DR-35
+     - The cold start's release drove vtune to -0.666 V at tt and -1.007 V
+       at ff with a cycle slip, because the model's pump had no output
+       compliance and the divider chain started at any phase.
+     - critical
+     - The model's pump carries its output current against output voltage
+       from a DC run of the transistor pump at the corner. The TSPC
+       chain holds every output high while en_tspc is low, so its first
+       rising edge comes on the 16th div_clk edge after release, and the
+       logic raises en_tspc on the clock edge that releases hold. The
+       model's divider takes the same reset.
+     - Dividers bench row release_first_edge at every corner. Model bench
+       rows release_vtune_low, release_vtune_high and release_slips at
+       every corner, from three divider phases at the release. Logic bench
+       cases dr35_release and dr35_every_release. make release compares
+       the settling deck's release with the model's (17.2% at tt). The
+       first comparison's error, 0.14 to 1.27 ns, is over the plan's
+       0.7 ns and stands in the pending list.

@@ -1586,7 +1586,14 @@ proc fit::search_parameters {} {
         }
         incr code -1
     }
-    set centre [fit::pair_centre [fit::prior_voltage $prior $code 0.0 $vdd] $vdd]
+    # The prior's quadratic can miss the target over the whole range at a
+    # crossing (ss at -40 C and low supply), so the pair then starts at
+    # vmid and moves to the measured lock voltage below.
+    set guess [fit::prior_voltage $prior $code 0.0 $vdd]
+    if {$guess eq ""} {
+        set guess $vmid
+    }
+    set centre [fit::pair_centre $guess $vdd]
     for {set tries 0} {1} {incr tries} {
         lassign [fit::short_points [list [list $code [expr {$centre - $half_span}]] [list $code [expr {$centre + $half_span}]]]] below above
 

@@ -662,33 +662,20 @@ proc loop::difference {columns plus minus} {
 # ------------------------------------------------------------------------
 # Short crossing benches
 # ------------------------------------------------------------------------
-# Preset of a short bench: the search's code from the whole-bank fit and
-# a three-point fit of that code alone
+# Preset of a short bench: the loop bench's own fit of the search's band
 proc loop::short_preset {} {
     variable target
-    set vdd [loop::get vdd]
-    set middle [expr {$vdd / 2}]
-    set low $fit::margin
-    set high [expr {$vdd - $fit::margin}]
-    set points [fit::bank_points]
-    set runs [lmap point $points {fit::oscillator_run {*}$point}]
-    lappend runs [fit::vmid_run]
-    fit::batch $runs
-    set rows {}
-    foreach point $points run [lrange $runs 0 end-1] {
-        lassign $point code tune
-        lappend rows [list $code $tune [fit::oscillator_frequency [lindex $run 0] "code $code at $tune V"]]
-    }
-    set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    lassign [fit::predicted_bands [fit::whole_bank $rows $vmid] $vmid $low $high] bands code
-    set band [fit::band [fit::oscillator_points [list [list $code $low] [list $code $middle] [list $code $high]]] $vmid]
+    set fitted [fit::search_parameters]
+    set code [dict get $fitted search]
+    set parameters [dict get $fitted parameters]
+    set band [lsearch -inline -index 1 [dict get $parameters bands] $code]
     set preset [fit::band_voltage $band $target]
     if {$preset eq ""} {
         error "the band at code $code never reaches the target"
     }
     puts [format "band_code = %d" $code]
     puts [format "preset_v = %.4f" $preset]
-    return [list $code $band $preset $vmid]
+    return [list $code $band $preset [dict get $parameters vmid]]
 }
 
 # The whole netlist from its preset, the detector released 0.5 ns before

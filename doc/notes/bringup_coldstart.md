@@ -14,7 +14,7 @@ The table below lists the parts of the deck.
 | Control outputs | dac_bridges with 50 ps edges, each observed output loaded with 2 fF |
 | Bank code | Binary-weighted resistors from the six bank bits to one node at vdd × code / 63, read to the nearest code |
 | Oscillator frequency | At each band's code the band's measured curve (vtune against frequency, 0 V to vdd, linear between points), at every other code fmax / sqrt(1 + a × code + b × (vtune - vmid)) |
-| Oscillator and divider chain | model/cutlo_vco.va: the oscillator's phase, the divide-by-two on en_div, and the divide-by-16 held reset while en_tspc is low, with its first rising edge 16 div_clk periods after en_tspc rises, td_div on every edge, and each falling edge a tenth of a div_clk period late |
+| Oscillator and divider chain | model/cutlo_vco.va: the oscillator's phase, the divide-by-two on en_div, and the divide-by-16 held reset and high while en_tspc is low, as the cells hold it, falling 8 and first rising 16 div_clk periods after en_tspc rises, td_div on every edge, and each falling edge a tenth of a div_clk period late |
 | Divider output | adc_bridge at the model's output zero; to the detector and the logic through a 26 ps buffer, and to the analog node div through a dac_bridge with 50 ps edges |
 | Detector | Two d_dff with a 180 ps reset AND gate, held reset while en_pfd is low |
 | Pump | The transistor pump's output current against output voltage at code 1, with up and with dn asserted, scaled by the ICP code ((code + 1) × 50 uA at code 1) and gated by en_bias |

@@ -4,7 +4,7 @@
 
 The logic bench (`tclsh scripts/logic.tcl`, bench `logic` of the sign-off) builds the control logic with Icarus Verilog and runs two testbenches. tb/cutlo_ctrl_tb.sv closes the search and lock loops around tb/cutlo_loop_model.sv, a behavioural oscillator, divider, detector, pump and filter. tb/cutlo_reset_tb.sv is the reset test. The bench prints one line a case with PASS or FAIL, then the figures failures, cases and unknown_outputs. It exits non-zero when a build or a run fails, or when a log lacks its totals.
 
-The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. While en_tspc is low the output is held low, as in the TSPC chain's reset, and its first rising edge comes 32 oscillator periods (16 periods of the TSPC input, one output period) after en_tspc rises. After power-up the divider's start-up (start_phase, a fraction of a period) comes first, which the cases use to vary the divider's phase against the logic. A case can also hold the output low for a given time while the chain runs on. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
+The oscillator takes its frequency at each bank code from a table of the frequencies at vtune 0.3 V and vdd - 0.3 V, interpolated linearly inside the window and held flat outside it. The divider output toggles every 16 oscillator periods at the frequency of the moment. While en_tspc is low the output is held high, as the TSPC chain's reset holds it, so it falls 16 oscillator periods after en_tspc rises and first rises 32 oscillator periods (16 periods of the TSPC input, one output period) after en_tspc rises. After power-up the divider's start-up (start_phase, a fraction of a period) comes first, which the cases use to vary the divider's phase against the logic. A case can also hold the output low for a given time while the chain runs on. The detector is a three-state PFD with a 100 ps reset, held reset while en_pfd is low. The pump gives 50 uA times (icp + 1) into R1 = 22 kOhm, C1 = 45 pF and C2 = 1 pF, with C3 = 1 pF lumped with C2 for the charge and vtune lagging through R3 C3. The filter is updated exactly at every detector and divider event, so the bench needs no time step. Hold pulls every filter node to vmid with a 0.5 us time constant, about the 2.3 us to settle that the pump shows at tt. In some cases the divider edges are forced onto the rising reference edges instead, with fixed-seed jitter, a frequency offset or a dropped edge. Every run is deterministic.
 
 The power-up cases use tests/cases/vco_table_CORNER.txt when the vco bench has written it. Until then they use tests/cases/vco_table_nominal.txt, a table from the plan's figures (not a simulation), shifted by 0.93 at ss and 1.07 at ff as the plan's corner shift of the bank range. Cases that need a working oscillator but no particular corner use the tt table. The bench also checks that rtl/cutlo_tail_table.sv equals a fresh generation from spice/tail_codes.spice, and the testbench checks TAIL against that SPICE table at every logic clock.
 
