@@ -245,9 +245,16 @@ proc fit::detector {name ref div enable} {
 # through the filter's R3 and C3 and the tank carries its wires, as in the
 # whole netlist.
 proc fit::oscillator_run {code tune} {
-    variable max_step
     set name [format "osc_%02d_%04.0f" $code [expr {1000 * $tune}]]
-    set body [join [list \
+    return [list $name [fit::oscillator_deck $name $code $tune \
+        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" 6n]]
+}
+
+# Oscillator deck at a bank code, vtune fed from a source through the
+# given network, run for the given length
+proc fit::oscillator_deck {name code tune network length} {
+    variable max_step
+    return [join [list \
         [fit::includes {vco lo_chain}] \
         [fit::supplies] \
         "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp bias" \
@@ -258,7 +265,7 @@ proc fit::oscillator_run {code tune} {
         "* dividers enabled after the operating point, as the sequencer does" \
         "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
         "vtune tune_source 0 $tune" \
-        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" \
+        $network \
         "xc3 vtune 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1" \
         "xwire_tp tp 0 cparasitic C=15f" \
         "xwire_tn tn 0 cparasitic C=15f" \
@@ -266,8 +273,7 @@ proc fit::oscillator_run {code tune} {
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         "* start kick: 4 mA across the tank for 100 ps" \
         "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
-        [fit::control $name "tran 1p 6n 0 $max_step" "v(tp) v(tn)"]] \n]
-    return [list $name $body]
+        [fit::control $name "tran 1p $length 0 $max_step" "v(tp) v(tn)"]] \n]
 }
 
 # Frequency of an oscillator run from 3 to 6 ns
@@ -329,7 +335,6 @@ namespace eval fit {
 }
 
 proc fit::short_run {code tune {length ""}} {
-    variable max_step
     variable run_time
     if {$length eq ""} {
         set length $run_time
@@ -338,27 +343,7 @@ proc fit::short_run {code tune {length ""}} {
         error "fit::short_run: vtune '$tune' lies outside 0 to vdd"
     }
     set name [format "osc_%02d_%04.0f" $code [expr {1000 * $tune}]]
-    set body [join [list \
-        [fit::includes {vco lo_chain}] \
-        [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp bias" \
-        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
-        "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
-        [fit::bits bank $code 6] \
-        [fit::bits tail [fit::tail $code] 5] \
-        "* dividers enabled after the operating point, as the sequencer does" \
-        "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "vtune tune_source 0 $tune" \
-        "rtune tune_source vtune 100" \
-        "xc3 vtune 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1" \
-        "xwire_tp tp 0 cparasitic C=15f" \
-        "xwire_tn tn 0 cparasitic C=15f" \
-        [fit::loads] \
-        "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
-        "* start kick: 4 mA across the tank for 100 ps" \
-        "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
-        [fit::control $name "tran 1p $length 0 $max_step" "v(tp) v(tn)"]] \n]
-    return [list $name $body]
+    return [list $name [fit::oscillator_deck $name $code $tune "rtune tune_source vtune 100" $length]]
 }
 
 # Frequencies of a list of {code tune ?length?} points, in the same order.

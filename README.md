@@ -244,7 +244,7 @@ Writing en starts the logic's own order, given in the table below in logic cycle
 | Divider reset | en_tspc low | 1 cycle |
 | Release | en_tspc high, hold low and en_pfd high on one edge | until lock |
 
-Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Each count window is labelled before it opens, and a count is taken only from a window whose opening and closing toggles both counters saw, so a step during which the divider stops reads 0. A search that ends at code 0 or 63 sets out_of_range only when its last count is 6 or more off 256, beyond the control window's reach. Every rising edge of the logic clock is a rising reference edge, and the TSPC chain's first output edge comes 16 input periods (10.18 ns) after en_tspc rises, so it falls on the next reference edge that the released detector compares. Restarts and cal_start end their searches the same way.
+Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Each count window is labelled before it opens, and a count is taken only from a window whose opening and closing toggles both counters saw, so a step during which the divider stops reads 0. A search that ends at code 0 or 63 sets out_of_range only when its last count is 6 or more off 256, beyond the control window's reach. Every rising edge of the logic clock is a rising reference edge, and the TSPC chain's first output edge comes 16 input periods (10.18 ns) after en_tspc rises, so it falls on the next reference edge that the released detector compares. The logic's clock-to-output delay (0.66 to 1.70 ns on the routed block), the chain's own delay and the phase of div_clk at the release put that first edge 0.14 to 1.27 ns late in the model's cold starts, over the plan's 0.7 ns, and the release still keeps vtune inside the rails with no cycle slip (4.3). Restarts and cal_start end their searches the same way.
 
 Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the search when auto_relock is set. Lock must come within 16 windows of the release, or the search restarts, and the fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
 
