@@ -111,39 +111,42 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 | Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.93 | 92.25 | 96.43 |
 | Slope near zero over the wide slope | 0.8 to 1.25 | 1.019 | 1.072 | 1.009 |
 
-While en_tspc is low the feedback dividers hold every output high, so their first rising edge after release comes on the 16th div_clk edge. On the dividers bench's own release (`signoff sim` at each corner on commit 77c07f6, schematic TSPC cells, not yet in a whole run) the first edge comes -0.029, 0.152 and -0.146 ns from 16 periods of 1571.2 MHz at tt, ss and ff, against the row's -0.22 to 0.24 ns (design note: first edge after release came late at ss). With one master clock device of the quadrature divider at area 1.1, a DC run of the clock pair gives 0.723 mV of offset against 0.639 mV by hand, within the 20% of DR-6 (`make clock_offset` on commit 274ebf7, kit devices).
+While en_tspc is low the feedback dividers hold every output high, so their first rising edge after release comes on the 16th div_clk edge. On the dividers bench's own release (whole CI run on commit 077d4db, schematic TSPC cells) the first edge comes -0.029, 0.152 and -0.146 ns from 16 periods of 1571.2 MHz at tt, ss and ff, and 0.179 ns at ss and -40 C, against the row's -0.22 to 0.24 ns (design note: first edge after release came late at ss). With one master clock device of the quadrature divider at area 1.1, a DC run of the clock pair gives 0.723 mV of offset against 0.639 mV by hand, within the 20% of DR-6 (`make clock_offset` on commit 274ebf7, kit devices).
 
 ### 4.3 Model
 
-The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs the cold start with the logic and the C driver, and the noise budget. The table below gives its figures (model) from single runs of `signoff sim signoff/cutlo.toml model` at each corner on commit b1ea52a, with every block on its schematic, which take the place of the whole run's for this bench. Each worst figure is given with its band.
+The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run on commit 077d4db, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
 
-| Figure | Row | tt | ss | ff |
-|---|---|---|---|---|
-| Bands (search's band) | | 22 to 28 (26) | 8 to 12 (10) | 39 to 47 (44) |
-| Least phase margin (deg) | at least 50 | 57.16 (23) | 56.14 (8) | 57.85 (41) |
-| Least bandwidth (MHz) | at least 0.6 | 0.8155 (28) | 0.5792 (12) | 1.0910 (47) |
-| Greatest bandwidth (MHz) | at most 1.5 | 1.5828 (23) | 1.4253 (8) | 1.8810 (42) |
-| Reference spur at the LO (dBc) | at most -45 | -87.95 (23) | -89.64 (8) | -88.85 (42) |
-| Lock time from enable, bank search included (us) | at most 30 | 19.05 | 17.75 | 17.75 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.429 (26) | 0.493 (10) | 0.593 (44) |
+| Figure | Row | tt | ss | ff | ss, -40 C, supplies 5% low |
+|---|---|---|---|---|---|
+| Bands (search's band) | | 22 to 28 (26) | 8 to 12 (10) | 39 to 47 (44) | 11 to 15 (15) |
+| Least phase margin (deg) | at least 50 | 57.32 (23) | 56.34 (8) | 57.97 (41) | 53.31 (12) |
+| Least bandwidth (MHz) | at least 0.6 | 0.8155 (28) | 0.5792 (12) | 1.0910 (47) | 1.3267 (15) |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.5828 (23) | 1.4253 (8) | 1.8811 (42) | 1.7431 (12) |
+| Reference spur at the LO (dBc) | at most -45 | -87.95 (23) | -89.64 (8) | -88.85 (42) | -87.39 (12) |
+| Lock time from enable, bank search included (us), cold start and band | at most 30 | 17.77 (27 and 28) | 17.77 (10 and 12) | 17.77 (44 and 47) | 17.77 (15) |
+| vtune after the release, least and largest (V) | within 0 V and vdd | 0.516, 0.839 | 0.492, 0.754 | 0.590, 0.773 | 0.528, 0.706 |
+| Cycle slips after the release | none | 0 | 0 | 0 | 0 |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.429 (26) | 0.492 (10) | 0.592 (44) | 0.490 (15) |
 
-The greatest bandwidth is missed at tt and ff and the least bandwidth at ss, because the oscillator's gain at the bands' lock voltages spans 57 to 185 MHz/V against the plan's 75 to 125 MHz/V (design notes: Model: every band at its own lock voltage, and Varactor gain across the control window). The earlier fit, which read each gain off a quadratic through three points and evaluated three bands, gave 0.6395 to 1.714 MHz in the whole run named above. The logic's own testbench and reset test pass (Icarus, `signoff sim signoff/cutlo.toml logic` on commit 8ef4db0): failures 0, cases 32, unknown outputs 0.
+The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. The greatest bandwidth is missed at tt and ff and the least bandwidth at ss, because the oscillator's gain at the bands' lock voltages spans 57 to 185 MHz/V against the plan's 75 to 125 MHz/V (design notes: Model: every band at its own lock voltage, and Varactor gain across the control window). The earlier fit, which read each gain off a quadratic through three points and evaluated three bands, gave 0.6395 to 1.714 MHz in the whole run on commit b2d6710. The pump's output capacitance is 174 to 198 fF and the divider chain's fitted delay 323 to 643 ps. The search's cold start meets its first reference edge after the release 453, 603 and 526 ps late at tt, ss and ff (879 ps at the crossing) with the logic's outputs 200 ps after its clock edge, and `make release CORNER=tt` runs that release once more on the settling deck (transistor detector, pump and filter), whose vtune excursion comes within 17.2% of the model's (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
 
 ### 4.4 Closed loop
 
-The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures.
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. The block fit of this bench measures the search's band alone. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures from the whole CI run on commit 077d4db (schematic leaves, extracted divider).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6612 | 0.6196 | 0.8871 |
-| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0072 | 0.0813 | 0.0165 |
-| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9998 | 32.0000 | 31.9999 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.11 | 11.09 | 10.61 |
-| Agreement, model against transistors (%) | at most 20 | 1.18 | 9.22 | 13.86 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 5.94, -0.252 | 2.03, -0.365 | 5.29, -1.355 |
-| Least tank swing in lock (V) | at least 0.6 | 0.7131 | 0.6069 | 0.6334 |
-| Power of the analog blocks (mW) | at most 30 at tt | 20.03 | 16.87 | 23.04 |
-| Start phase error in lock, balance_ps (ps, all transistors) | | -32.91 | -56.01 | -16.27 |
+| Band (the search's) | | 26 | 10 | 44 |
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6819 | 0.5389 | 0.5242 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0144 | 0.0185 | 0.0110 |
+| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9997 | 32.0000 | 31.9999 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.09 | 11.07 | 10.60 |
+| Agreement, model against transistors (%) | at most 20 | 1.17 | 5.44 | 11.63 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 4.86, -2.008 | 2.83, -0.374 | 7.98, -0.315 |
+| Least tank swing in lock (V) | at least 0.6 | 0.7171 | 0.6068 | 0.6333 |
+| Power of the analog blocks (mW) | at most 30 at tt | 20.04 | 16.87 | 23.06 |
+| Start phase error in lock, balance_ps (ps, all transistors) | | -20.13 | -40.01 | -9.49 |
 
 The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.42 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 
@@ -203,13 +206,13 @@ The bench `flow` runs the stock OpenROAD flow on cutlo_ctrl (ihp-sg13g2, sg13g2_
 | Antenna violations | 0 | 0 | |
 | Logic power at tt (mW) | at most 30 | 1.620 | |
 
-The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 of cell area on a 240.9 um square die. With the logic, the total power at tt is 21.649 mW against 30 mW (goal total_power_mw).
+The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 of cell area on a 240.9 um square die. With the logic, the total power at tt is 21.628 mW against 30 mW (goal total_power_mw, whole CI run on commit 077d4db).
 
-After the logic gained en_tspc and its labelled search windows, the bench was run once alone (`signoff sim signoff/cutlo.toml flow` on commit 8ef4db0, 6.8 minutes of CPU). Its setup slack is 3.100 ns at the slow corner and 3.740 ns at the fast one, its hold slack 0.310 and 0.100 ns, with no routing DRC or antenna violation, and the logic power at tt is 1.590 mW (flow).
+After the logic gained en_tspc and its labelled search windows, the bench gives a setup slack of 3.100 ns at the slow corner and 3.740 ns at the fast one, a hold slack of 0.310 and 0.100 ns, no routing DRC or antenna violation, and a logic power at tt of 1.590 mW (flow; `signoff sim signoff/cutlo.toml flow` alone on commit 8ef4db0, 6.8 minutes of CPU, and the same figures in the whole CI run on commit 077d4db, where the total power at tt is 21.628 mW).
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts, and the least bandwidth at ss (4.3), which the fit of every band found and which has no attempt yet. Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value) and the oscillator's swing at the crossings (4.6). vtune's settling in hold from an empty filter, 2.07 us at the slow-cold crossing (pump bench, schematic), lies inside the 3 us that the plan gives to bias, hold and start-up, and the model bench's row lock_time_slow_cold holds the lock time there (17.77 us, model, from `signoff sim signoff/cutlo.toml model --corner ss` on commit 67a3024 and again from the cold starts of commit dc6e330 on that run's fit). Of the review of the closed corners and the drawn divider, the faults of the logic and the driver are mended (DR-32 to DR-34, and the lesser findings on the acquisition time-out and cutlo_wait_lock), the model evaluates every band at its own lock voltage (DR-24), the cold start takes every band's curve and runs again on the band of least bandwidth (DR-25), and the phase-aligned release (DR-35) is built in the logic (5.2), the feedback dividers and the model, whose pump now carries the transistor pump's output characteristic (design note: Behavioural cold start). Its other findings, DR-23 and DR-26 to DR-31, the release's spread of first phase error in DR-35 and the other lesser findings, are not mended yet, and each stands in the pending list with its failing case: among them the LO buffers' forward base-collector bias and amplitude calibration. The last whole CI run took 14,383 s of CPU on a day when every bench ran half again to twice as long as before, which is over the 10,000 s budget of a 2-core machine, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts, and the least bandwidth at ss (0.5792 MHz at band 12, 4.3), which the fit of every band found and which has no attempt yet. Both bandwidth rows follow from the varactors' gain spread of DR-23, which the oscillator's redesign is to mend. Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value) and the oscillator's swing at the crossings (4.6). vtune's settling in hold from an empty filter, 2.07 us at the slow-cold crossing (pump bench, schematic), lies inside the 3 us that the plan gives to bias, hold and start-up, and the model bench's row lock_time_slow_cold holds the lock time there (17.77 us, 4.3). Of the review of the closed corners and the drawn divider, the faults of the logic and the driver are mended (DR-32 to DR-34, and the lesser findings on the acquisition time-out and cutlo_wait_lock), the model evaluates every band at its own lock voltage with the divider delay and the pump's output capacitance in its phase margin and the spur at the detector's static phase offset (DR-24), the cold start takes every band's curve and runs again on the band of least bandwidth (DR-25), and the release is phase aligned in the logic (5.2), the feedback dividers and the model, whose pump carries the transistor pump's output characteristic (DR-35). The search's cold start meets its first reference edge after the release 0.45 to 0.60 ns late at the three corners and 0.88 ns late at the slow-cold crossing, the runs from other divider phases on commit dc6e330 up to 1.27 ns, and the routed logic's own delay (0.66 to 1.70 ns against the model's 0.2 ns) would add to that. That is over the plan's 0.7 ns, so that part of DR-35 stays in the pending list. DR-23, DR-26 to DR-31 and the other lesser findings are not mended yet, each with its failing case in the pending list: among them the LO buffers' forward base-collector bias and amplitude calibration. The planted fault pump_resistor is caught by icp_r1 on the pump bench, since bandwidth_low, which caught it before, is missed at ss without it (design note: Planted fault pump_resistor). The last whole CI run took 13,037 s of CPU and 38.5 minutes on a day when the machine ran slow (the pump bench alone took 122 s against 61 to 89 s on other days), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

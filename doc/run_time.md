@@ -17,8 +17,8 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 32 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0, once | |
 | flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once | |
-| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it | 360 s |
-| loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s | 1,200 s |
+| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it; 529 to 603 s at each of its four runs in the CI run on 077d4db, on a slow day | 360 s |
+| loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s; 2,225 to 2,242 s in the CI run on 077d4db, with its own fit of the search's band, on a slow day | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once | |
 
@@ -56,6 +56,8 @@ A whole run on a fresh clone of commit 2d7db92 beside the project, after the div
 A whole run on a fresh clone of commit a04e82f beside the project (the loop bench's free and start runs take their initial condition from the same procedure as the closed runs, with equal values), took 22.5 minutes (1,348 s) and 7,199 s of CPU (user 7,122 s and system 77 s), with exit 0 and the same verdicts: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 49 of 56 items and faults 3 of 3. Every row's figure equals that of the run on 2d7db92. The two runs differ by 1,220 s of CPU with no deck changed between them (loop_cpu_s 1,259 to 1,312 s against 1,407 to 1,534 s), which is this machine's spread from day to day.
 
 The last whole run, on a fresh clone of commit b2d6710 beside the project (the flow bench added, make datasheet after make test), took 43.3 minutes (2,600 s) and 14,383 s of CPU (user 14,251 s and system 132 s), with exit 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 54 of 56 items with the two failing items on the pending list, goals and faults 3 of 3 passed. Every row's figure equals that of the runs on 2d7db92 and a04e82f. The machine ran slower on this day by about half again to twice: the loop bench took 2,648 to 2,773 s (loop_cpu_s) against 1,259 to 1,534 s, the model bench 544 to 587 s against 377 to 407 s, and the pump bench alone at tt took 127 s on the idle machine after the run, against 61 to 89 s in the earlier CI runs. The make layout run of section 3 shared the machine for the run's first 8 minutes. The flow bench itself took about 365 s. The run is over the 10,000 s of CPU that CI's 120 minutes give on a 2-core machine, and the excess is on the pending list (ci_cpu); the loop bench's three corners, about 8,100 s of it, are where a cut must come from.
+
+Two whole runs followed on fresh clones beside the project, with the fit of every band, the four cold starts and the slow-cold run of the model bench, the release on the dividers bench, the loop bench's own fit of the search's band and its shorter runs, and the logic's new cases. The first, on commit bd86795, took 37.3 minutes and 12,967 s of CPU (user 12,833 s and system 134 s) and exited 1, because the planted fault pump_resistor aimed at bandwidth_low, which is now missed at ss without it (design note: Planted fault pump_resistor). The last, on commit 077d4db with the fault caught by icp_r1 on the pump bench, took 38.5 minutes (2,311 s) and 13,037 s of CPU (user 12,918 s and system 120 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 58 of 61 items with the three failing items (bandwidth_low, bandwidth_high, amplitude_ceiling) on the pending list, goals and faults 3 of 3 passed. The loop bench took 2,225 to 2,242 s a corner (loop_cpu_s), the model bench 529 to 603 s at each of its four runs, the spec stage 1,622 s and the faults stage 598 s of wall time. The machine ran slow on that day, as on the day of the run on b2d6710 (the pump bench alone at tt took 122 s of CPU against 61 to 89 s before). The run is over the 10,000 s of CPU and the 30 minutes on 8 cores, and the excess stays in the pending list (ci_cpu). README's figures come from this run.
 
 ## 3. Runs outside CI
 
