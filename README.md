@@ -152,16 +152,16 @@ The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times 
 
 ### 4.5 Noise budget
 
-The noise budget (`make budget`, model/budget.py) estimates the phase noise at the LO by source. It takes .noise of the schematic's devices at their operating points and the oscillator's impulse sensitivity from charge kicks in one transient at the lock code, and shapes each source by the fitted loop from its own injection point. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate. The table below gives the estimate at tt from `make bringup CORNER=tt` followed by `make budget CORNER=tt` in a clone of commit 6df009a (the model's fit at tt, lock code 25, 130 MHz/V, loop bandwidth 1.32 MHz), beside the figures measured in the reference paper (A Low Power Dissipation Wide-Band CMOS Frequency Synthesizer for a Dual-Band GPS Receiver, section 3, Table 1), which are given at its 3.142 GHz oscillator.
+The noise budget (`make budget`, model/budget.py) estimates the phase noise at the LO by source. It takes .noise of the schematic's devices at their operating points and the oscillator's impulse sensitivity from charge kicks in one transient at the lock code, and shapes each source by the fitted loop from its own injection point. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate. The table below gives the estimate at tt from `make budget CORNER=tt` on a fresh clone of commit 41bf5e0, which refitted the model first (the fit of every band at tt, the search's band 26 at 0.588 V, 138.7 MHz/V, loop bandwidth 1.39 MHz, 6.8 minutes and 551 s of CPU in all), beside the figures measured in the reference paper (A Low Power Dissipation Wide-Band CMOS Frequency Synthesizer for a Dual-Band GPS Receiver, section 3, Table 1), which are given at its 3.142 GHz oscillator.
 
 | Offset | Estimate at the LO (1571.2 MHz, dBc/Hz) | Estimate at the oscillator (dBc/Hz) | Reference paper, measured at 3.142 GHz (dBc/Hz) |
 |---|---|---|---|
-| 10 kHz | -113.3 | -107.3 | below -82 in band |
-| 100 kHz | -111.2 | -105.2 | below -82 in band |
-| 1 MHz | -113.2 | -107.2 | -112 |
-| 10 MHz | -137.1 | -131.1 | |
+| 10 kHz | -113.8 | -107.8 | below -82 in band |
+| 100 kHz | -114.7 | -108.7 | below -82 in band |
+| 1 MHz | -114.4 | -108.4 | -112 |
+| 10 MHz | -136.7 | -130.7 | |
 
-Pump and bias noise lead in band and the oscillator above the loop bandwidth. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.50 ps rms in that run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit. The table above predates the fit of every band: on commit b1ea52a the model bench's budget at tt runs on band 26, the search's band there (0.5878 V, 138.7 MHz/V, 1.39 MHz), and gives 0.429 ps (model, schematic).
+Pump and bias noise lead in band, the filter's resistors and the oscillator near the loop bandwidth, and the oscillator above it. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.429 ps rms in that run, the same figure as the model bench's at tt in the whole CI run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit, at the search's band.
 
 ### 4.6 Crossings
 

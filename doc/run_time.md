@@ -72,6 +72,7 @@ The make targets that run at one corner or at every corner are run on fresh clon
 | `LOOP_JOBS=1 make release CORNER=tt` (in a working clone, not a fresh one) | dc6e330 | 14.9 minutes | 892 s (model_cpu_s 482.6 s, settling deck 334.2 s) | exit 0; the release's vtune excursion 152.66 mV in the model and 126.33 mV on the settling deck, agreement 17.2% (design note: Cold start: release on the settling deck) |
 | `make bringup CORNER=tt` (with the model's fit at tt) | b2d6710 | 9.0 minutes | 481 s, the fit included | exit 0; driver CUTLO_OK, locked on bank 26 with tail code 19 at 19.05 us (model) |
 | `make budget CORNER=tt` (on the fit of the bring-up run) | b2d6710 | 1.2 minutes | 72 s | exit 0; jitter estimate 0.494 ps at the LO (model) |
+| `make budget CORNER=tt` (fresh clone, the fit made first) | 41bf5e0 | 6.8 minutes | 551 s, the fit of every band included (model_cpu_s 382.6 s, budget_cpu_s 70.6 s) | exit 0; jitter estimate 0.429 ps at the LO at the search's band 26 (model), doc/phase_noise.png |
 | `make quad` (30 samples at three corners, one run at a time) | e6255dc | 22.5 minutes | 1,015 s, the divider's layout and extraction included | exit 0; I/Q error -0.84 to 1.11 deg, duty of I 49.31 to 50.77%, of Q 49.43 to 50.50% (3 sigma, extracted divider); the stretch row is missed at ss (1.106 deg) |
 | `make crossings JOBS=3 LOOP_JOBS=1` | 7a4056c | 27.1 minutes | 4,752 s | doc/crossings.md; exits 1 on the crossing misses of the README's section 4.6 (schematic) |
 | `make layout JOBS=2` | b2d6710 | 34.7 minutes | 3,824 s (`time`, its own table 3,804 s) | exit 0; SIGNOFF PASS for the divider, and the quad and loop benches at tt on the schematic and the extracted divider side by side, with the same figures as README section 4.7 |
