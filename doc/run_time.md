@@ -59,6 +59,8 @@ The last whole run, on a fresh clone of commit b2d6710 beside the project (the f
 
 Two whole runs followed on fresh clones beside the project, with the fit of every band, the four cold starts and the slow-cold run of the model bench, the release on the dividers bench, the loop bench's own fit of the search's band and its shorter runs, and the logic's new cases. The first, on commit bd86795, took 37.3 minutes and 12,967 s of CPU (user 12,833 s and system 134 s) and exited 1, because the planted fault pump_resistor aimed at bandwidth_low, which is now missed at ss without it (design note: Planted fault pump_resistor). The last, on commit 077d4db with the fault caught by icp_r1 on the pump bench, took 38.5 minutes (2,311 s) and 13,037 s of CPU (user 12,918 s and system 120 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 58 of 61 items with the three failing items (bandwidth_low, bandwidth_high, amplitude_ceiling) on the pending list, goals and faults 3 of 3 passed. The loop bench took 2,225 to 2,242 s a corner (loop_cpu_s), the model bench 529 to 603 s at each of its four runs, the spec stage 1,622 s and the faults stage 598 s of wall time. The machine ran slow on that day, as on the day of the run on b2d6710 (the pump bench alone at tt took 122 s of CPU against 61 to 89 s before). The run is over the 10,000 s of CPU and the 30 minutes on 8 cores, and the excess stays in the pending list (ci_cpu). README's figures come from this run.
 
+A whole run on a fresh clone of the following commit 5d537b5 (README, run times, the datasheet's text and record, the noise budget's plot, and one oscillator deck procedure in the fit whose decks are equal as text) took 39.9 minutes and 13,499 s of CPU (user 13,371 s and system 128 s), with exit 0 and the same verdicts and figures: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 58 of 61 items, goals and faults 3 of 3 passed.
+
 ## 3. Runs outside CI
 
 The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
