@@ -70,16 +70,8 @@ proc release::quadratic {params code low high} {
 # curve's lock voltage. The start is checked here against that preset.
 proc release::settle_run {prepared oscillator step preset folder length} {
     set fill [list @VPRE@ [format %.9f $preset]]
-    set deck [settle::prepare [dict get $prepared header] [dict get $prepared netlist] \
-        $oscillator $step $folder $length 160e-12 $fill]
-    set here [pwd]
-    cd [dict get $deck folder]
-    set failed [catch {exec ngspice -b [dict get $deck deck] >[dict get $deck log] 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "release::settle_run: ngspice failed ($message), see [dict get $deck log]"
-    }
-    return [settle::collect $deck 0]
+    return [settle::run [dict get $prepared header] [dict get $prepared netlist] \
+        $oscillator $step $folder $length 160e-12 $fill 0]
 }
 
 # The model's search cold start from the model bench's folder gives the

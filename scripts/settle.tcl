@@ -66,7 +66,7 @@ proc settle::supply {header} {
 # with settle_ps (empty for a run shorter than its window), cpu_s, points
 # (accepted time points), vpre_v, vtune_end_v, wave (the wrdata file),
 # errors (edge time and phase error pairs), times, tune and reference.
-proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 160e-12} {fill {}}} {
+proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 160e-12} {fill {}} {check 1}} {
     set prepared [settle::prepare $header $netlist $oscillator $step $folder $length $maxstep $fill]
     set here [pwd]
     cd [dict get $prepared folder]
@@ -75,7 +75,7 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
     if {$status} {
         error "settle::run: ngspice failed ($message), see [dict get $prepared log]"
     }
-    return [settle::collect $prepared]
+    return [settle::collect $prepared $check]
 }
 
 # Writes the deck. Returns a dict with folder, deck, log, wave, vpre and
