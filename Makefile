@@ -65,7 +65,7 @@ build/extracted/div2_cml_merged.spice: build/extracted/div2_cml.spice scripts/me
 # ------------------------------------------------------------------------
 # Behavioural oscillators
 # ------------------------------------------------------------------------
-osdi: build/osdi/cutlo_osc.osdi build/osdi/cutlo_vco.osdi
+osdi: build/osdi/cutlo_osc.osdi build/osdi/cutlo_vco.osdi build/osdi/cutlo_edges.osdi
 
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi

@@ -186,12 +186,23 @@ proc fit::supplies {} {
         "vcml    vdd_cml 0 {vdd_cml}"] \n]
 }
 
-# Static control bits, each a level source
-proc fit::bits {prefix value count} {
+# Static control bits, each a level source, behind a resistance when one
+# is given
+proc fit::bits {prefix value count {resistance {}}} {
+    if {$resistance ne ""
+        && !([regexp -nocase {^([0-9.]+(e[-+]?[0-9]+)?)(k|meg|g)?$} $resistance -> mantissa]
+             && [string is double -strict $mantissa] && $mantissa > 0)} {
+        error "fit::bits: source resistance '$resistance' is not a positive number"
+    }
     set lines {}
     for {set bit 0} {$bit < $count} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "v$prefix$bit $prefix$bit 0 $level"
+        if {$resistance eq ""} {
+            lappend lines "v$prefix$bit $prefix$bit 0 $level"
+        } else {
+            lappend lines "v$prefix$bit ${prefix}${bit}_source 0 $level"
+            lappend lines "r$prefix$bit ${prefix}${bit}_source $prefix$bit $resistance"
+        }
     }
     return [join $lines \n]
 }

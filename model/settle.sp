@@ -24,10 +24,9 @@ Cutlo settling run with behavioural oscillator and dividers
 * their input delays cancel in the phase error.
 .param rsrc   = 300
 
-* The oscillator starts at the trough of its wave and the divider count at
-* 28, so the first divider edge comes on the fifth oscillator edge, 4.25
-* cycles in. The reference is set 2 ps later to cover the bridge and
-* divider delays.
+* The oscillator starts at the trough of its wave, and the first divider
+* edge comes on its fifth rising edge, 4.25 cycles in. The reference is set
+* 2 ps later to cover the bridge delay.
 .param cycles0 = 4.25
 .param tref0   = {cycles0 / fnom + 2p + step}
 
@@ -37,10 +36,16 @@ Cutlo settling run with behavioural oscillator and dividers
 Vdd     vdd      0   {vdd}
 Vosc    vdd_osc  0   {vdd_osc}
 Vcml    vdd_cml  0   {vdd_cml}
-Ven     en       0   {vdd}
-Vhold   hold     0   0
-Vicp0   icp0     0   {vdd}
-Vicp1   icp1     0   0
+
+* Control bits behind 1 kohm, as on the vco bench
+Ven     en_src   0   {vdd}
+Ren     en_src   en  1k
+Vhold   hold_src 0   0
+Rhold   hold_src hold 1k
+Vicp0   icp0_src 0   {vdd}
+Ricp0   icp0_src icp0 1k
+Vicp1   icp1_src 0   0
+Ricp1   icp1_src icp1 1k
 
 * The detector is held reset through the operating point and released
 * 0.5 ns before the first reference edge.
@@ -63,21 +68,17 @@ Xcp     vdd 0 up upb dn dnb cpout vmid hold icp0 icp1 ib_cp cp
 Xlf     0 cpout vtune loop_filter
 
 * ------------------------------------------------------------------------
-* Behavioural oscillator
+* Behavioural oscillator and divide-by-32
 * ------------------------------------------------------------------------
+* The block's output is the divider's wave, so the run steps from one
+* divider edge to the next rather than through every oscillator cycle.
+* The bridge's 2 ps are the bridge and counter delays of the separate
+* divider that this block replaces.
 Nosc    vtune osc_p osc_n osc_model
-.model osc_model cutlo_osc f0={f0} k1={k1} k2={k2} v0={v0} fnom={fnom}
-+ phase0=-0.25 cin={cin} amp=0.5 gain=30 hmax={tmax}
-
-* ------------------------------------------------------------------------
-* Behavioural divide-by-32
-* ------------------------------------------------------------------------
-* The threshold sits at the middle of the oscillator's steep edge.
-Aosc    [osc_p] [clk_d] osc_adc
-.model osc_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-Adiv    clk_d div_d div_count
-.model div_count d_fdiv(div_factor=32 high_cycles=16 i_count=28
-+ rise_delay=1p fall_delay=1p freq_in_load=1p)
+.model osc_model cutlo_edges f0={f0} k1={k1} k2={k2} v0={v0} fnom={fnom}
++ phase0=-0.25 ratio=32 first=4 cin={cin} amp=0.5 gain=30 hmax={tmax}
+Aosc    [osc_p] [div_d] osc_adc
+.model osc_adc adc_bridge(in_low=0 in_high=0 rise_delay=2p fall_delay=2p)
 Adac    [div_d] [div_src] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
 + input_load=1p t_rise={tedge} t_fall={tedge})
@@ -91,7 +92,7 @@ Rdiv    div_src  div {rsrc}
 
 .control
 set num_threads=1
-pre_osdi @OSDI@
+pre_osdi @OSDI_EDGES@
 option method=trap reltol=1e-4
 tran 1p @TSTOP@ 0 @TMAX@
 rusage all

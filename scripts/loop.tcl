@@ -21,8 +21,8 @@ namespace eval loop {
     variable reference     98.2e6
     variable step          100e-12
     variable max_step      6e-12
-    variable settle_length 1.6e-6
-    variable quiet_length  0.8e-6
+    variable settle_length 1.2e-6
+    variable quiet_length  0.6e-6
     variable start_tune    0.010
     variable start_phase   20.0
     variable trial_cycles  3
@@ -201,18 +201,24 @@ proc loop::top {code hold enable} {
         "xcutlo vdd vdd_osc vdd_cml 0 ref_in lo_ip lo_in lo_qp lo_qn div_out" \
         "+ en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5" \
         "+ tail0 tail1 tail2 tail3 tail4 icp0 icp1 cutlo" \
-        "ven_bias en_bias 0 {vdd}" \
-        "ven_osc  en_osc  0 {vdd}" \
+        "* control bits behind 1 kohm, as on the vco bench" \
+        "ven_bias en_bias_source 0 {vdd}" \
+        "ren_bias en_bias_source en_bias 1k" \
+        "ven_osc  en_osc_source  0 {vdd}" \
+        "ren_osc  en_osc_source  en_osc  1k" \
         "* dividers enabled after the operating point, as the sequencer does" \
-        "ven_div  en_div  0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "ven_tspc en_tspc 0 pwl(0 0 1n 0 1.1n {vdd})" \
-        "vhold    hold    0 [expr {$hold ? "{vdd}" : "0"}]" \
+        "ven_div  en_div_source  0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "ren_div  en_div_source  en_div  1k" \
+        "ven_tspc en_tspc_source 0 pwl(0 0 1n 0 1.1n {vdd})" \
+        "ren_tspc en_tspc_source en_tspc 1k" \
+        "vhold    hold_source    0 [expr {$hold ? "{vdd}" : "0"}]" \
+        "rhold    hold_source    hold    1k" \
         "* detector held reset until it is released" \
-        "ven_pfd  en_pfd_source 0 $enable" \
-        "ren_pfd  en_pfd_source en_pfd 1k" \
-        [fit::bits bank $code 6] \
-        [fit::bits tail [fit::tail $code] 5] \
-        [fit::bits icp 1 2] \
+        "ven_pfd  en_pfd_source  0 $enable" \
+        "ren_pfd  en_pfd_source  en_pfd  1k" \
+        [fit::bits bank $code 6 1k] \
+        [fit::bits tail [fit::tail $code] 5 1k] \
+        [fit::bits icp 1 2 1k] \
         [fit::loads] \
         "xcount  div_out 0 cparasitic C=8f"] \n]
 }
@@ -465,8 +471,11 @@ proc loop::trial {chosen fitted} {
 # Settling deck (behavioural oscillator and divider, transistor detector,
 # pump and bias) or the model's own loop (fitted pump and filter,
 # behavioural detector), written for a batch
-proc loop::behavioural {name band step length {model {}} {maxstep 160e-12}} {
+proc loop::behavioural {name band step length {model {}} {maxstep {}}} {
     variable model_template
+    if {$maxstep eq ""} {
+        set maxstep $settle::max_step
+    }
     set folder [file join [loop::get folder] $name]
     if {$model eq ""} {
         set prepared [settle::prepare [loop::get header] [loop::get netlist] $band $step $folder $length $maxstep]
@@ -520,9 +529,11 @@ proc loop::bench {} {
     # every later run side by side
     set behavioural [dict create \
         settle       [loop::behavioural settle $loaded_band $step $settle_length] \
-        settle_quiet [loop::behavioural settle_quiet $loaded_band 0 $quiet_length] \
         model_step   [loop::behavioural model_step $loaded_band [expr {-$step}] $model_length $model] \
         model_plain  [loop::behavioural model_plain $loaded_band 0 $model_length $model]]
+    if {[loop::quiet_run [loop::get corner]]} {
+        dict set behavioural settle_quiet [loop::behavioural settle_quiet $loaded_band 0 $quiet_length]
+    }
     set runs [list \
         [loop::closed_run plain $code $preset $shift $first_edge $lead] \
         [loop::closed_run stepped $code $preset $shift $first_edge [expr {$lead + $step}]]]
@@ -541,8 +552,12 @@ proc loop::bench {} {
 
     puts [format "settle_ps = %.4f" [dict get $results settle settle_ps]]
     puts [format "settle_cpu_s = %.1f" [dict get $results settle cpu_s]]
-    puts [format "settle_quiet_ps = %.4f" [dict get $results settle_quiet settle_ps]]
-    puts [format "settle_quiet_cpu_s = %.1f" [dict get $results settle_quiet cpu_s]]
+    if {[dict exists $results settle_quiet]} {
+        puts [format "settle_quiet_ps = %.4f" [dict get $results settle_quiet settle_ps]]
+        puts [format "settle_quiet_cpu_s = %.1f" [dict get $results settle_quiet cpu_s]]
+    } else {
+        puts "settle_quiet: not run at [loop::get corner], since its row holds the typical corner alone"
+    }
 
     # model's change of vtune after the step, over the same ten cycles
     set changes {}
@@ -558,6 +573,15 @@ proc loop::bench {} {
     loop::report $plain $stepped $band $first_edge $preset $lead $model_step $model_plain
     puts [format "transistor_cpu_s = %.1f" $transistor_cpu]
     puts [format "loop_cpu_s = %.1f" [expr {$fit::cpu + $behavioural_cpu}]]
+}
+
+# The settling run with no step checks the behavioural edges' time step,
+# and its row holds the typical corner alone.
+proc loop::quiet_run {corner} {
+    if {$corner eq ""} {
+        error "loop::quiet_run: no corner name"
+    }
+    return [expr {$corner eq "tt"}]
 }
 
 # Figures of the two transistor runs, after each is checked to start from
@@ -747,7 +771,7 @@ proc loop::review {} {
 
     set behavioural [dict create \
         settle      [loop::behavioural settle $loaded_band $step $settle_length] \
-        settle_half [loop::behavioural settle_half $loaded_band $step $settle_length {} 80e-12] \
+        settle_half [loop::behavioural settle_half $loaded_band $step $settle_length {} [expr {$settle::max_step / 2}]] \
         model_step  [loop::behavioural model_step $loaded_band [expr {-$step}] $model_length $model] \
         model_plain [loop::behavioural model_plain $loaded_band 0 $model_length $model] \
         model_back  [loop::behavioural model_back $loaded_band $step $model_length $model]]

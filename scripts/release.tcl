@@ -71,7 +71,7 @@ proc release::quadratic {params code low high} {
 proc release::settle_run {prepared oscillator step preset folder length} {
     set fill [list @VPRE@ [format %.9f $preset]]
     return [settle::run [dict get $prepared header] [dict get $prepared netlist] \
-        $oscillator $step $folder $length 160e-12 $fill 0]
+        $oscillator $step $folder $length $settle::max_step $fill 0]
 }
 
 # The model's search cold start from the model bench's folder gives the

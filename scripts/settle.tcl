@@ -8,9 +8,14 @@ namespace eval settle {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root model settle.sp]
     variable osdi [file join $root build osdi cutlo_osc.osdi]
+    variable edges [file join $root build osdi cutlo_edges.osdi]
     variable fnom [expr {32 * 98.2e6}]
     variable start_tune  0.005
     variable start_phase 20.0
+
+    # Largest step of the settling deck. The oscillator block lands a point
+    # on every divider edge, so the transistor blocks set the steps between.
+    variable max_step    640e-12
 }
 
 # ------------------------------------------------------------------------
@@ -83,7 +88,8 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
 proc settle::prepare {header netlist oscillator step folder length maxstep {fill {}}} {
     variable template
     variable osdi
-    foreach path [list $header $netlist $template $osdi] {
+    variable edges
+    foreach path [list $header $netlist $template $osdi $edges] {
         if {![file readable $path]} {
             error "settle::run: cannot read $path"
         }
@@ -110,17 +116,18 @@ proc settle::prepare {header netlist oscillator step folder length maxstep {fill
     set text [string map [concat $fill [list \
         @HEADER@  [file normalize $header] \
         @NETLIST@ [file normalize $netlist] \
-        @OSDI@    $osdi \
-        @WAVE@    $wave \
-        @F0@      [dict get $oscillator f0] \
-        @K1@      [dict get $oscillator k1] \
-        @K2@      [dict get $oscillator k2] \
-        @V0@      [dict get $oscillator v0] \
-        @CIN@     $cin \
-        @VPRE@    [format %.9f $vpre] \
-        @STEP@    $step \
-        @TSTOP@   $length \
-        @TMAX@    $maxstep]] $text]
+        @OSDI@       $osdi \
+        @OSDI_EDGES@ $edges \
+        @WAVE@       $wave \
+        @F0@         [dict get $oscillator f0] \
+        @K1@         [dict get $oscillator k1] \
+        @K2@         [dict get $oscillator k2] \
+        @V0@         [dict get $oscillator v0] \
+        @CIN@        $cin \
+        @VPRE@       [format %.9f $vpre] \
+        @STEP@       $step \
+        @TSTOP@      $length \
+        @TMAX@       $maxstep]] $text]
     if {[regexp {@[A-Z0-9_]+@} $text missing]} {
         error "settle::run: $missing left unfilled in the deck"
     }

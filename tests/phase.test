@@ -139,4 +139,79 @@ test supply-2 {a header without vdd fails} -setup {
     removeFile header_bad.spice
 } -returnCodes error -match glob -result {*no .param vdd*}
 
+# ------------------------------------------------------------------------
+# Settling deck
+# ------------------------------------------------------------------------
+set oscillator {f0 3132.4e6 k1 100e6 k2 0 v0 0.6 cin 0.2e-12}
+
+proc deck_of {prepared} {
+    set stream [open [dict get $prepared deck] r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+test deck-1 {the oscillator block gives the divider's edges, so no counter is left} -setup {
+    set header [makeFile ".param vdd=1.2\n" header_tt.spice]
+    set netlist [makeFile "* cells\n" cells_tt.spice]
+} -body {
+    set text [deck_of [settle::prepare $header $netlist $oscillator 100e-12 [file join [temporaryDirectory] deck1] 1.2e-6 $settle::max_step]]
+    list [regexp -line {^\.model osc_model cutlo_edges .*$} $text] [regexp {d_fdiv} $text] \
+        [regexp -line "^pre_osdi [string map {. \\.} $settle::edges]$" $text] \
+        [regexp -line {^\.param tmax\s+= 640e-12$} $text] [regexp -line {^\.param tref0\s+= \{cycles0 / fnom \+ 2p \+ step\}$} $text]
+} -cleanup {
+    removeFile header_tt.spice
+    removeFile cells_tt.spice
+    file delete -force [file join [temporaryDirectory] deck1]
+} -result {1 0 1 1 1}
+
+test deck-2 {the preset is the line's crossing of 3142.4 MHz} -setup {
+    set header [makeFile ".param vdd=1.2\n" header_tt.spice]
+    set netlist [makeFile "* cells\n" cells_tt.spice]
+} -body {
+    set prepared [settle::prepare $header $netlist $oscillator 0 [file join [temporaryDirectory] deck2] 0.6e-6 $settle::max_step]
+    list [format %.6f [dict get $prepared vpre]] [regexp -line {^\.param vpre\s+= 0\.700000000$} [deck_of $prepared]]
+} -cleanup {
+    removeFile header_tt.spice
+    removeFile cells_tt.spice
+    file delete -force [file join [temporaryDirectory] deck2]
+} -result {0.700000 1}
+
+test deck-3 {en, hold and the pump code are driven through 1 kohm} -setup {
+    set header [makeFile ".param vdd=1.2\n" header_tt.spice]
+    set netlist [makeFile "* cells\n" cells_tt.spice]
+} -body {
+    set text [deck_of [settle::prepare $header $netlist $oscillator 0 [file join [temporaryDirectory] deck3] 0.6e-6 $settle::max_step]]
+    lmap net {en hold icp0 icp1} {
+        regexp -line "^R\\S+\\s+${net}_src\\s+$net\\s+1k$" $text
+    }
+} -cleanup {
+    removeFile header_tt.spice
+    removeFile cells_tt.spice
+    file delete -force [file join [temporaryDirectory] deck3]
+} -result {1 1 1 1}
+
+test deck-4 {a missing oscillator block fails} -setup {
+    set header [makeFile ".param vdd=1.2\n" header_tt.spice]
+    set netlist [makeFile "* cells\n" cells_tt.spice]
+    set saved $settle::edges
+    set settle::edges [file join [temporaryDirectory] no_such.osdi]
+} -body {
+    settle::prepare $header $netlist $oscillator 0 [file join [temporaryDirectory] deck4] 0.6e-6 $settle::max_step
+} -cleanup {
+    set settle::edges $saved
+    removeFile header_tt.spice
+    removeFile cells_tt.spice
+} -returnCodes error -match glob -result {*cannot read*no_such.osdi*}
+
+test deck-5 {a step that is not a number fails} -setup {
+    set header [makeFile ".param vdd=1.2\n" header_tt.spice]
+    set netlist [makeFile "* cells\n" cells_tt.spice]
+} -body {
+    settle::prepare $header $netlist $oscillator 100ps [file join [temporaryDirectory] deck5] 0.6e-6 $settle::max_step
+} -cleanup {
+    removeFile header_tt.spice
+    removeFile cells_tt.spice
+} -returnCodes error -match glob -result {*step is '100ps'*}
+
 cleanupTests
