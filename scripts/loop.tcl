@@ -556,7 +556,7 @@ proc loop::bench {} {
         puts [format "settle_quiet_ps = %.4f" [dict get $results settle_quiet settle_ps]]
         puts [format "settle_quiet_cpu_s = %.1f" [dict get $results settle_quiet cpu_s]]
     } else {
-        puts "settle_quiet: not run at [loop::get corner], since its row holds the typical corner alone"
+        puts "settle_quiet: not run at [loop::get corner], where no row holds it"
     }
 
     # model's change of vtune after the step, over the same ten cycles
@@ -575,13 +575,15 @@ proc loop::bench {} {
     puts [format "loop_cpu_s = %.1f" [expr {$fit::cpu + $behavioural_cpu}]]
 }
 
-# The settling run with no step checks the behavioural edges' time step,
-# and its row holds the typical corner alone.
+# The settling run with no step checks the behavioural edges' time step.
+# Its row holds the typical corner alone, so the run is left out at ss
+# and ff. A crossing run of make crossings judges the row at its own
+# corner, so it keeps the run.
 proc loop::quiet_run {corner} {
     if {$corner eq ""} {
         error "loop::quiet_run: no corner name"
     }
-    return [expr {$corner eq "tt"}]
+    return [expr {$corner ni {ss ff}}]
 }
 
 # Figures of the two transistor runs, after each is checked to start from

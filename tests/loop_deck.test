@@ -85,7 +85,11 @@ test quiet-2 {and not at ss or ff} -body {
     list [loop::quiet_run ss] [loop::quiet_run ff]
 } -result {0 0}
 
-test quiet-3 {a missing corner fails} -body {
+test quiet-3 {a crossing keeps the run, since --corner judges the row there} -body {
+    list [loop::quiet_run slow_cold] [loop::quiet_run fast_hot_low]
+} -result {1 1}
+
+test quiet-4 {a missing corner fails} -body {
     loop::quiet_run {}
 } -returnCodes error -match glob -result {*no corner*}
 
