@@ -519,6 +519,22 @@ test coldstart-quadratic-1 {the settling deck's quadratic passes through the ban
         [format %.5e [expr {$f0 + $k1 * 0.15 + $k2 * 0.0225}]]
 } -result {0.5000 3.1667e+09 3.11667e+09 3.20500e+09}
 
+test coldstart-release-deck-1 {the release runs the settling deck at its own largest step, from the given preset, unchecked} -setup {
+    rename settle::run saved_settle_run
+    proc settle::run {header netlist oscillator step folder length maxstep fill check} {
+        return [list $maxstep $fill $check $length]
+    }
+} -body {
+    release::settle_run {header h.spice netlist n.spice} {f0 3.1424e9} 0 0.6123456789 [pwd] 1e-6
+} -cleanup {
+    rename settle::run {}
+    rename saved_settle_run settle::run
+} -result [list $settle::max_step {@VPRE@ 0.612345679} 0 1e-6]
+
+test coldstart-release-deck-2 {the settling deck's largest step is 640 ps} -body {
+    set settle::max_step
+} -result 640e-12
+
 # ------------------------------------------------------------------------
 # Driver against a scripted register block
 # ------------------------------------------------------------------------
