@@ -134,9 +134,11 @@ set plot_cout = $curplot
 * Lock and phase sweep
 * ------------------------------------------------------------------------
 * The charge per cycle is a small difference of two 100 uA pulses, so the
-* transient runs need the tighter tolerance.
+* transient runs need the tighter tolerance. The pulses' own steps are set
+* by that tolerance, and a 50 ps largest step moves the charges less than
+* halving the 20 ps step does (design note: Pump bench run time).
 option reltol=1e-4
-tran 10p 191n 0 20p
+tran 10p 191n 0 50p
 set plot_ripple = $curplot
 
 * ------------------------------------------------------------------------
