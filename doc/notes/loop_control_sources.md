@@ -30,3 +30,5 @@ The table below compares the loop bench at tt in the whole CI run on commit 077d
 The transistor figures move by under 0.1 mV and 0.1 ps. The agreement moved by 1.1 points because the model's own step run moved by 0.126 mV, not the transistors. The free run's frequency moved the band's curve by 1.65 kHz and the preset by 12 uV, and the model's deck run by hand with the earlier f0 and preset gave 11.0930 mV again, and with the new ones 10.9670 mV. The model run is that sensitive to its preset, so the agreement figure carries about a point of numerical spread of its own.
 
 The loop_start bench at the fast-hot crossing at low supply read start_worst_mv 22.432 against 22.381 mV, and loop_settle_start at the slow-cold crossing start_error_mv 0.000 and start_phase_ps 0.05, as before.
+
+At ss (`signoff sim` on commit 78f0bc7 against the CI run on 077d4db) the correction moved from 11.0737 to 11.0836 mV, drift_ps from 2.83 to 2.82 ps, and ratio, power and tank swing were equal. The agreement moved from 5.44% to 6.87%, again through the model's step run (11.6552 against 11.8234 mV), with the trimmed preset at 0.5060 against 0.5059 V after the free run's frequency moved by 15 kHz.
