@@ -32,3 +32,18 @@ The transistor figures move by under 0.1 mV and 0.1 ps. The agreement moved by 1
 The loop_start bench at the fast-hot crossing at low supply read start_worst_mv 22.432 against 22.381 mV, and loop_settle_start at the slow-cold crossing start_error_mv 0.000 and start_phase_ps 0.05, as before.
 
 At ss (`signoff sim` on commit 78f0bc7 against the CI run on 077d4db) the correction moved from 11.0737 to 11.0836 mV, drift_ps from 2.83 to 2.82 ps, and ratio, power and tank swing were equal. The agreement moved from 5.44% to 6.87%, again through the model's step run (11.6552 against 11.8234 mV), with the trimmed preset at 0.5060 against 0.5059 V after the free run's frequency moved by 15 kHz.
+
+## 3. Review runs
+
+The review runs (`tclsh scripts/loop.tcl review tt` on commit 78f0bc7) gave the figures of the table below, against those of commit b3088c3 with ideal sources.
+
+| Figure | Ideal sources (b3088c3) | 1 kohm (78f0bc7) |
+|---|---|---|
+| correction at the preset | 11.10 mV | 11.1047 mV |
+| correction at the preset plus 10 mV | 11.31 mV | 11.3001 mV |
+| agreement at the preset | 6.44% | 0.06% |
+| agreement at the preset plus 10 mV | 4.46% | 1.79% |
+| transistors after a -100 ps step | -11.15 mV | -11.2493 mV |
+| model after a -100 ps step | -11.84 mV | -11.0535 mV |
+
+Moving the preset by 10 mV moves the correction by 1.8% and the agreement by 1.7 points. Both the transistors and the model change sign with the step.
