@@ -93,11 +93,37 @@ let i_cml_ma = -1e3 * i_cml_avg
 let i_vdd_ma = -1e3 * i_vdd_avg
 print i_cml_ma i_vdd_ma
 
-* LO waveforms for quad_post.tcl
+* LO waveforms and junctions for quad_post.tcl
 let lo_i = v(lo_ip) - v(lo_in)
 let lo_q = v(lo_qp) - v(lo_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata quad_lo.txt lo_i lo_q
+
+* Base less collector of each group of divider HBTs, the hold pairs as
+* the forward side of the two
+let vbc_div_master_track_p = v(xchain.q_n) - v(xchain.i_n)
+let vbc_div_master_track_n = v(xchain.q_p) - v(xchain.i_p)
+let vbc_div_master_hold    = abs(v(xchain.i_p) - v(xchain.i_n))
+let vbc_div_master_clock_t = v(xchain.xdiv.clkp) - v(xchain.xdiv.m_track)
+let vbc_div_master_clock_h = v(xchain.xdiv.clkn) - v(xchain.xdiv.m_hold)
+let vbc_div_slave_track_p  = v(xchain.i_p) - v(xchain.q_n)
+let vbc_div_slave_track_n  = v(xchain.i_n) - v(xchain.q_p)
+let vbc_div_slave_hold     = abs(v(xchain.q_p) - v(xchain.q_n))
+let vbc_div_slave_clock_t  = v(xchain.xdiv.clkn) - v(xchain.xdiv.s_track)
+let vbc_div_slave_clock_h  = v(xchain.xdiv.clkp) - v(xchain.xdiv.s_hold)
+
+* Base less collector of each side of both LO buffers
+let vbc_buf_i_p = v(xchain.xbufi.base_p) - v(lo_in)
+let vbc_buf_i_n = v(xchain.xbufi.base_n) - v(lo_ip)
+let vbc_buf_q_p = v(xchain.xbufq.base_p) - v(lo_qn)
+let vbc_buf_q_n = v(xchain.xbufq.base_n) - v(lo_qp)
+
+wrdata quad_junctions.txt
++ vbc_div_master_track_p vbc_div_master_track_n vbc_div_master_hold
++ vbc_div_master_clock_t vbc_div_master_clock_h
++ vbc_div_slave_track_p vbc_div_slave_track_n vbc_div_slave_hold
++ vbc_div_slave_clock_t vbc_div_slave_clock_h
++ vbc_buf_i_p vbc_buf_i_n vbc_buf_q_p vbc_buf_q_n
 .endc
 .end

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# quad_post.tcl   I/Q phase error, duty and swing at the LO port
+# quad_post.tcl   I/Q error, duty, swing and HBT junctions of the LO chain
 # ------------------------------------------------------------------------
 # iq_error_deg is the lag of Q behind I less 90 degrees, positive when Q
 # lags by more than a quarter period. Each phase is placed at the middle
@@ -103,6 +103,7 @@ proc quad::measure {columns {count ""}} {
     lassign [wave::window $times $q_values $start $stop] -> q_window
 
     return [dict create \
+        window       [list $start $stop] \
         iq_error_deg [expr {[wave::mean $lags] - 90.0}] \
         duty_i_pct   [quad::duty $i_rise $i_fall $count lo_i] \
         duty_q_pct   [quad::duty $q_rise $q_fall $count lo_q] \
@@ -111,33 +112,71 @@ proc quad::measure {columns {count ""}} {
         lo_freq_mhz  [expr {1e-6 / $mean_period}]]
 }
 
+# Largest forward base-collector voltage of the divider's HBTs and of the
+# buffers' over [start, stop]. Each column vbc_div_* or vbc_buf_* holds
+# base less collector of one group of devices.
+proc quad::junctions {columns start stop} {
+    set times [wave::column $columns time]
+    set figures [dict create]
+    foreach group {div buf} {
+        set names [lsearch -all -inline -glob [dict keys $columns] vbc_${group}_*]
+        if {[llength $names] == 0} {
+            error "quad: no vbc_${group}_ column in the junction file"
+        }
+        set worst ""
+        foreach name $names {
+            lassign [wave::window $times [dict get $columns $name] $start $stop] -> inside
+            set peak [tcl::mathfunc::max {*}$inside]
+            if {$worst eq "" || $peak > $worst} {
+                set worst $peak
+            }
+        }
+        dict set figures vbc_${group}_v $worst
+    }
+    return $figures
+}
+
 proc quad::report {figures} {
-    foreach name {iq_error_deg duty_i_pct duty_q_pct swing_i_mv swing_q_mv lo_freq_mhz} {
-        puts [format "%-13s = %.4f" $name [dict get $figures $name]]
+    foreach name {iq_error_deg duty_i_pct duty_q_pct swing_i_mv swing_q_mv lo_freq_mhz vbc_div_v vbc_buf_v} {
+        if {[dict exists $figures $name]} {
+            puts [format "%-13s = %.4f" $name [dict get $figures $name]]
+        }
     }
 }
 
 # ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
+# With no file named, the quad bench's LO and junction files are read from
+# the run folder. A single file is an LO file alone (the div2 bench).
 proc quad::main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: tclsh quad_post.tcl ?WAVEFILE?"
+    if {[llength $arguments] > 2} {
+        error "usage: tclsh quad_post.tcl ?WAVEFILE ?JUNCTIONFILE??"
     }
-    set path quad_lo.txt
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
+    set paths $arguments
+    if {[llength $arguments] == 0} {
+        set paths {quad_lo.txt quad_junctions.txt}
     }
 
     # A relative name is the run folder's file under signoff
-    if {[file pathtype $path] eq "relative"} {
-        if {[info exists ::env(SIGNOFF_DIR)]} {
-            set path [file join $::env(SIGNOFF_DIR) $path]
-        } elseif {[llength $arguments] == 0} {
-            error "quad: no wave file given and SIGNOFF_DIR is not set"
+    set resolved {}
+    foreach path $paths {
+        if {[file pathtype $path] eq "relative"} {
+            if {[info exists ::env(SIGNOFF_DIR)]} {
+                set path [file join $::env(SIGNOFF_DIR) $path]
+            } elseif {[llength $arguments] == 0} {
+                error "quad: no wave file given and SIGNOFF_DIR is not set"
+            }
         }
+        lappend resolved $path
     }
-    quad::report [quad::measure [wave::read $path]]
+
+    set figures [quad::measure [wave::read [lindex $resolved 0]]]
+    if {[llength $resolved] == 2} {
+        lassign [dict get $figures window] start stop
+        set figures [dict merge $figures [quad::junctions [wave::read [lindex $resolved 1]] $start $stop]]
+    }
+    quad::report $figures
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -23,42 +23,42 @@ C {lab_pin.sym} 120 -490 0 1 {name=l3 lab=vdd_cml}
 C {lab_pin.sym} 120 -430 0 1 {name=l4 lab=outn}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=outn}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=base_p}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 -300 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 -330 0 1 {name=l9 lab=outp}
-C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=base_n}
 C {lab_pin.sym} 620 -270 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 120 -300 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 140 -330 0 1 {name=l13 lab=outn}
-C {lab_pin.sym} 100 -300 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} 100 -300 0 0 {name=l14 lab=base_p}
 C {lab_pin.sym} 140 -270 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 140 -300 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 720 -300 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 -330 0 1 {name=l17 lab=outp}
-C {lab_pin.sym} 700 -300 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 700 -300 0 0 {name=l18 lab=base_n}
 C {lab_pin.sym} 740 -270 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 740 -300 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 240 -300 0 0 {name=QP3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 260 -330 0 1 {name=l21 lab=outn}
-C {lab_pin.sym} 220 -300 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 220 -300 0 0 {name=l22 lab=base_p}
 C {lab_pin.sym} 260 -270 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 260 -300 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 840 -300 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 -330 0 1 {name=l25 lab=outp}
-C {lab_pin.sym} 820 -300 0 0 {name=l26 lab=inn}
+C {lab_pin.sym} 820 -300 0 0 {name=l26 lab=base_n}
 C {lab_pin.sym} 860 -270 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 860 -300 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=QP4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 380 -330 0 1 {name=l29 lab=outn}
-C {lab_pin.sym} 340 -300 0 0 {name=l30 lab=inp}
+C {lab_pin.sym} 340 -300 0 0 {name=l30 lab=base_p}
 C {lab_pin.sym} 380 -270 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 380 -300 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 960 -300 0 0 {name=QN4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 980 -330 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} 940 -300 0 0 {name=l34 lab=inn}
+C {lab_pin.sym} 940 -300 0 0 {name=l34 lab=base_n}
 C {lab_pin.sym} 980 -270 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 980 -300 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=MT l=1u w=10u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
@@ -105,13 +105,76 @@ C {lab_pin.sym} 1020 170 0 1 {name=l67 lab=off}
 C {lab_pin.sym} 980 200 0 0 {name=l68 lab=en}
 C {lab_pin.sym} 1020 230 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 -460 0 0 {name=CSP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -490 0 1 {name=l71 lab=inp}
+C {lab_pin.sym} 1200 -430 0 1 {name=l72 lab=base_p}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RSP w=1e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -330 0 1 {name=l73 lab=inp}
+C {lab_pin.sym} 1200 -270 0 1 {name=l74 lab=base_p}
+C {sg13g2_pr/cap_cmim.sym} 1320 -460 0 0 {name=CSN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -490 0 1 {name=l75 lab=inn}
+C {lab_pin.sym} 1320 -430 0 1 {name=l76 lab=base_n}
+C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=RSN w=1e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 -330 0 1 {name=l77 lab=inn}
+C {lab_pin.sym} 1320 -270 0 1 {name=l78 lab=base_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MSP1 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l79 lab=base_p}
+C {lab_pin.sym} 1180 400 0 0 {name=l80 lab=nbias}
+C {lab_pin.sym} 1220 430 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1220 400 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MSP2 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l83 lab=base_p}
+C {lab_pin.sym} 1380 400 0 0 {name=l84 lab=nbias}
+C {lab_pin.sym} 1420 430 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1420 400 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MSP3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l87 lab=base_p}
+C {lab_pin.sym} 1580 400 0 0 {name=l88 lab=nbias}
+C {lab_pin.sym} 1620 430 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MSP4 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l91 lab=base_p}
+C {lab_pin.sym} 1780 400 0 0 {name=l92 lab=nbias}
+C {lab_pin.sym} 1820 430 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1820 400 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=MSN1 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 1 {name=l95 lab=base_n}
+C {lab_pin.sym} 1180 560 0 0 {name=l96 lab=nbias}
+C {lab_pin.sym} 1220 590 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1220 560 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 560 0 0 {name=MSN2 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 1 {name=l99 lab=base_n}
+C {lab_pin.sym} 1380 560 0 0 {name=l100 lab=nbias}
+C {lab_pin.sym} 1420 590 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1420 560 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 560 0 0 {name=MSN3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 530 0 1 {name=l103 lab=base_n}
+C {lab_pin.sym} 1580 560 0 0 {name=l104 lab=nbias}
+C {lab_pin.sym} 1620 590 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1620 560 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 560 0 0 {name=MSN4 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 530 0 1 {name=l107 lab=base_n}
+C {lab_pin.sym} 1780 560 0 0 {name=l108 lab=nbias}
+C {lab_pin.sym} 1820 590 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1820 560 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=CWBP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 500 -150 0 1 {name=l111 lab=base_p}
+C {lab_pin.sym} 500 -90 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -120 0 0 {name=CWBN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 -150 0 1 {name=l113 lab=base_n}
+C {lab_pin.sym} 600 -90 0 1 {name=l114 lab=vss}
 T {output pair} -40 -560 0 0 0.4 0.4 {}
 T {wire estimates} 200 -60 0 0 0.2 0.2 {}
-T {The inputs come straight from the divider loads with no emitter followers, because a
-follower shift would put 1.8 V across an off pair transistor at the fast corner} 0 -20 0 0 0.2 0.2 {}
+
 T {tail reference and enable} -40 100 0 0 0.4 0.4 {}
 T {MPE and MNE lift the 1.2 V enable to the 2.5 V domain, so MNK can clamp nbias} 600 280 0 0 0.2 0.2 {}
 T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd from w and ng} 0 360 0 0 0.2 0.2 {}
 T {rppd loads near 250 ohm: 1.6 mA gives about 0.4 V a side into 200 fF} 240 -490 0 0 0.2 0.2 {}
 T {four Nx=1 instances a side, so the per-instance area spread averages} 0 -370 0 0 0.2 0.2 {}
 T {1.6 mA tail, m=16 of the 100 uA reference} 40 -100 0 0 0.2 0.2 {}
+T {level shift} 1160 -560 0 0 0.4 0.4 {}
+T {The divider's high output sits at vdd_cml, so each base is shifted down by one reference
+current (four sinks MS) across RS, about 0.2 V, to keep the conducting device's base-collector
+junction well under 0.4 V forward. CS carries the edges past RS. An emitter follower would
+shift a whole Vbe and put 1.8 V across an off pair transistor at the fast corner.} 1160 -220 0 0 0.2 0.2 {}
+T {level-shift sinks: four instances a side, 25 uA each} 1160 320 0 0 0.2 0.2 {}
