@@ -27,8 +27,9 @@ Xdut vdd_cell 0 en vmid vvar0 vvar1 vvar2 s_vco s_div s_bufi s_bufq s_cvi s_cvq 
 * ------------------------------------------------------------------------
 * Receiving mirrors
 * ------------------------------------------------------------------------
-* Each sink feeds a diode-connected PMOS on its receiving block's supply:
-* hv on 1.5 V and 2.5 V, lv on the 1.2 V blocks (cml2cmos and cp).
+* Each sink feeds the input device of its receiving block's mirror, sized
+* exactly as drawn there: vco_core MP1, div2_cml MP0, lo_buffer MP0,
+* cml2cmos MPR and cp MB1.
 Vm_vco   s_vco   d_vco   0
 Vm_div   s_div   d_div   0
 Vm_bufi  s_bufi  d_bufi  0
@@ -36,10 +37,10 @@ Vm_bufq  s_bufq  d_bufq  0
 Vm_cvi   s_cvi   d_cvi   0
 Vm_cvq   s_cvq   d_cvq   0
 Vm_cp    s_cp    d_cp    0
-XP_vco   d_vco   d_vco   vdd_osc  vdd_osc  sg13_hv_pmos  w=20u  l=0.5u  ng=2  m=1
-XP_div   d_div   d_div   vdd_cml  vdd_cml  sg13_hv_pmos  w=20u  l=0.5u  ng=2  m=1
-XP_bufi  d_bufi  d_bufi  vdd_cml  vdd_cml  sg13_hv_pmos  w=20u  l=0.5u  ng=2  m=1
-XP_bufq  d_bufq  d_bufq  vdd_cml  vdd_cml  sg13_hv_pmos  w=20u  l=0.5u  ng=2  m=1
+XP_vco   d_vco   d_vco   vdd_osc  vdd_osc  sg13_hv_pmos  w=40u  l=0.5u  ng=8  m=1
+XP_div   d_div   d_div   vdd_cml  vdd_cml  sg13_hv_pmos  w=10u  l=1u    ng=2  m=1
+XP_bufi  d_bufi  d_bufi  vdd_cml  vdd_cml  sg13_hv_pmos  w=10u  l=1u    ng=2  m=1
+XP_bufq  d_bufq  d_bufq  vdd_cml  vdd_cml  sg13_hv_pmos  w=10u  l=1u    ng=2  m=1
 XP_cvi   d_cvi   d_cvi   vdd      vdd      sg13_lv_pmos  w=20u  l=1u    ng=2  m=1
 XP_cvq   d_cvq   d_cvq   vdd      vdd      sg13_lv_pmos  w=20u  l=1u    ng=2  m=1
 XP_cp    d_cp    d_cp    vdd      vdd      sg13_lv_pmos  w=20u  l=1u    ng=2  m=1

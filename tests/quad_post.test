@@ -96,6 +96,73 @@ test quad-folder-1 {a relative wave file is read from the run folder} -body {
 } -result {0 1}
 
 # ------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------
+# Two columns for each group, with the larger peak in column a or b as
+# asked. The first and last samples lie outside the window and hold the
+# largest values.
+proc junction_columns {div_a div_b buf_a buf_b} {
+    dict create \
+        time      {0.0   1e-9  2e-9  3e-9  4e-9} \
+        vbc_div_a [list 0.9 0.1 $div_a 0.2 0.9] \
+        vbc_div_b [list 0.9 0.2 $div_b 0.1 0.9] \
+        vbc_buf_a [list 0.9 $buf_a 0.05 0.0 0.9] \
+        vbc_buf_b [list 0.9 0.0 0.05 $buf_b 0.9]
+}
+
+proc junction_figures {figures} {
+    list [format %.3f [dict get $figures vbc_div_v]] [format %.3f [dict get $figures vbc_buf_v]]
+}
+
+test quad-junction-1 {stored case: largest forward voltage inside the LO window} -body {
+    set window [dict get [quad::measure [wave::read [file join $cases quad_known.txt]]] window]
+    junction_figures [quad::junctions [wave::read [file join $cases quad_junctions_known.txt]] {*}$window]
+} -result {0.330 0.140}
+
+test quad-junction-2 {worst divider group in the first column} -body {
+    junction_figures [quad::junctions [junction_columns 0.31 0.27 0.12 0.08] 0.5e-9 3.5e-9]
+} -result {0.310 0.120}
+
+test quad-junction-3 {worst divider group in the second column} -body {
+    junction_figures [quad::junctions [junction_columns 0.27 0.31 0.08 0.12] 0.5e-9 3.5e-9]
+} -result {0.310 0.120}
+
+test quad-junction-4 {junctions reverse biased throughout read negative} -body {
+    set columns [dict create \
+        time      {0.0   1e-9  2e-9  3e-9  4e-9} \
+        vbc_div_a {-0.5  -0.4  -0.3  -0.4  -0.5} \
+        vbc_div_b {-0.5  -0.4  -0.35 -0.4  -0.5} \
+        vbc_buf_a {-0.5  -0.1  -0.4  -0.4  -0.5} \
+        vbc_buf_b {-0.5  -0.4  -0.4  -0.2  -0.5}]
+    junction_figures [quad::junctions $columns 0.5e-9 3.5e-9]
+} -result {-0.300 -0.100}
+
+test quad-junction-5 {the run folder's LO and junction files, no file named} -setup {
+    set folder [makeDirectory quad_run]
+    file copy -force [file join $cases quad_known.txt] [file join $folder quad_lo.txt]
+    file copy -force [file join $cases quad_junctions_known.txt] [file join $folder quad_junctions.txt]
+} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] $script} output]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $code [regexp {vbc_div_v     = 0\.3300} $output] [regexp {vbc_buf_v     = 0\.1400} $output] \
+        [regexp {iq_error_deg  = 1\.50} $output]
+} -cleanup {
+    removeDirectory quad_run
+} -result {0 1 1 1}
+
+test quad-junction-6 {an LO file alone reports no junctions} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $cases
+    set code [catch {exec [info nameofexecutable] $script quad_known.txt} output]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $code [string match *vbc_* $output]
+} -result {0 0}
+
+# ------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------
 test quad-fail-1 {missing file} -body {
@@ -146,6 +213,37 @@ test quad-fail-9 {a relative name missing from the run folder} -body {
     array set ::env $saved
     list $code [string match {*no file*quad_lo.txt*} $message]
 } -result {1 1}
+
+test quad-fail-10 {the run folder without its junction file} -setup {
+    set folder [makeDirectory quad_run_lo]
+    file copy -force [file join $cases quad_known.txt] [file join $folder quad_lo.txt]
+} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {quad::main {}} message]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $code [string match {*no file*quad_junctions.txt*} $message]
+} -cleanup {
+    removeDirectory quad_run_lo
+} -result {1 1}
+
+test quad-fail-11 {garbled number in the junction file} -body {
+    quad::main [list [file join $cases quad_known.txt] [file join $cases quad_junctions_garbled.txt]]
+} -returnCodes error -match glob -result {*line 7 holds*}
+
+test quad-fail-12 {no buffer column in the junction file} -body {
+    quad::main [list [file join $cases quad_known.txt] [file join $cases quad_junctions_no_buf.txt]]
+} -returnCodes error -match glob -result {*no vbc_buf_ column*}
+
+test quad-fail-13 {a junction file that ends before the LO window} -body {
+    set columns [junction_columns 0.3 0.3 0.1 0.1]
+    quad::junctions $columns 5e-9 6e-9
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test quad-fail-14 {three files named} -body {
+    quad::main {a.txt b.txt c.txt}
+} -returnCodes error -match glob -result {usage:*}
 
 test quad-fail-8 {the command exits non-zero on a bad input} -body {
     catch {exec [info nameofexecutable] $script [file join $cases quad_garbled.txt]} message options

@@ -127,6 +127,11 @@ C {lab_pin.sym} 620 520 0 1 {name=l83 lab=enb}
 C {lab_pin.sym} 580 550 0 0 {name=l84 lab=en}
 C {lab_pin.sym} 620 580 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 620 550 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 550 0 0 {name=MPR l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 580 0 1 {name=l87 lab=iref}
+C {lab_pin.sym} 780 550 0 0 {name=l88 lab=iref}
+C {lab_pin.sym} 820 520 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 820 550 0 1 {name=l90 lab=vdd}
 T {positive input} -40 -420 0 0 0.4 0.4 {}
 T {negative input} -40 -120 0 0 0.4 0.4 {}
 T {The negative side matches the positive side up to its second inverter, so both
@@ -136,7 +141,9 @@ T {bias and enable} -40 450 0 0 0.4 0.4 {}
 T {Each front inverter biases itself at its trip point through RF, and the second inverter has
 the same ratio, so its trip point matches. The second inverter is as wide as the front one's
 transistors: at half its width the chain gave 0.27 V at the output at ss, -40 C and 1.9 GHz. With en low the headers MHP and MHN open,
-MCP and MCN pull y to vss and out settles low. iref is not used by this converter.} 0 630 0 0 0.2 0.2 {}
+MCP and MCN pull y to vss and out settles low.} 0 630 0 0 0.2 0.2 {}
+T {MPR is the mirror input that takes the bias cell's converter sink, sized as the pump's MB1.
+The inverters are self-biased and mirror no current from it.} 700 650 0 0 0.2 0.2 {}
 T {The inputs sit at about 2.3 V and are AC coupled (CCP, CCN), so no sg13_lv device
 sees the 2.5 V domain.} 0 730 0 0 0.2 0.2 {}
 T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd from w and ng} 0 790 0 0 0.2 0.2 {}

@@ -105,64 +105,35 @@ C {lab_pin.sym} 1020 170 0 1 {name=l67 lab=off}
 C {lab_pin.sym} 980 200 0 0 {name=l68 lab=en}
 C {lab_pin.sym} 1020 230 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 -460 0 0 {name=CSP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -460 0 0 {name=CCP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -490 0 1 {name=l71 lab=inp}
 C {lab_pin.sym} 1200 -430 0 1 {name=l72 lab=base_p}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RSP w=1e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -330 0 1 {name=l73 lab=inp}
-C {lab_pin.sym} 1200 -270 0 1 {name=l74 lab=base_p}
-C {sg13g2_pr/cap_cmim.sym} 1320 -460 0 0 {name=CSN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 -490 0 1 {name=l75 lab=inn}
-C {lab_pin.sym} 1320 -430 0 1 {name=l76 lab=base_n}
-C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=RSN w=1e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 -330 0 1 {name=l77 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 1320 -460 0 0 {name=CCN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -490 0 1 {name=l73 lab=inn}
+C {lab_pin.sym} 1320 -430 0 1 {name=l74 lab=base_n}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RBP w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -330 0 1 {name=l75 lab=vbase}
+C {lab_pin.sym} 1200 -270 0 1 {name=l76 lab=base_p}
+C {sg13g2_pr/rppd.sym} 1320 -300 0 0 {name=RBN w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 -330 0 1 {name=l77 lab=vbase}
 C {lab_pin.sym} 1320 -270 0 1 {name=l78 lab=base_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MSP1 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l79 lab=base_p}
-C {lab_pin.sym} 1180 400 0 0 {name=l80 lab=nbias}
-C {lab_pin.sym} 1220 430 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 1220 400 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MSP2 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=l83 lab=base_p}
-C {lab_pin.sym} 1380 400 0 0 {name=l84 lab=nbias}
-C {lab_pin.sym} 1420 430 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 1420 400 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MSP3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l87 lab=base_p}
-C {lab_pin.sym} 1580 400 0 0 {name=l88 lab=nbias}
-C {lab_pin.sym} 1620 430 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1620 400 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MSP4 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l91 lab=base_p}
-C {lab_pin.sym} 1780 400 0 0 {name=l92 lab=nbias}
-C {lab_pin.sym} 1820 430 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 1820 400 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=MSN1 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l95 lab=base_n}
-C {lab_pin.sym} 1180 560 0 0 {name=l96 lab=nbias}
-C {lab_pin.sym} 1220 590 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 1220 560 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 560 0 0 {name=MSN2 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 530 0 1 {name=l99 lab=base_n}
-C {lab_pin.sym} 1380 560 0 0 {name=l100 lab=nbias}
-C {lab_pin.sym} 1420 590 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 1420 560 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 560 0 0 {name=MSN3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 530 0 1 {name=l103 lab=base_n}
-C {lab_pin.sym} 1580 560 0 0 {name=l104 lab=nbias}
-C {lab_pin.sym} 1620 590 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 1620 560 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 560 0 0 {name=MSN4 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 1 {name=l107 lab=base_n}
-C {lab_pin.sym} 1780 560 0 0 {name=l108 lab=nbias}
-C {lab_pin.sym} 1820 590 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 1820 560 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/rppd.sym} 1440 -300 0 0 {name=RS w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 -330 0 1 {name=l79 lab=vdd_cml}
+C {lab_pin.sym} 1440 -270 0 1 {name=l80 lab=vbase}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MNS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l81 lab=vbase}
+C {lab_pin.sym} 1180 200 0 0 {name=l82 lab=nbias}
+C {lab_pin.sym} 1220 230 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1220 200 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 200 0 0 {name=CD model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 170 0 1 {name=l85 lab=vbase}
+C {lab_pin.sym} 1440 230 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=CWBP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 -150 0 1 {name=l111 lab=base_p}
-C {lab_pin.sym} 500 -90 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 500 -150 0 1 {name=l87 lab=base_p}
+C {lab_pin.sym} 500 -90 0 1 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 -120 0 0 {name=CWBN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 -150 0 1 {name=l113 lab=base_n}
-C {lab_pin.sym} 600 -90 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 600 -150 0 1 {name=l89 lab=base_n}
+C {lab_pin.sym} 600 -90 0 1 {name=l90 lab=vss}
 T {output pair} -40 -560 0 0 0.4 0.4 {}
 T {wire estimates} 200 -60 0 0 0.2 0.2 {}
 
@@ -172,9 +143,12 @@ T {MOS junction areas are left at 0, so the kit model computes as, ad, ps and pd
 T {rppd loads near 250 ohm: 1.6 mA gives about 0.4 V a side into 200 fF} 240 -490 0 0 0.2 0.2 {}
 T {four Nx=1 instances a side, so the per-instance area spread averages} 0 -370 0 0 0.2 0.2 {}
 T {1.6 mA tail, m=16 of the 100 uA reference} 40 -100 0 0 0.2 0.2 {}
-T {level shift} 1160 -560 0 0 0.4 0.4 {}
-T {The divider's high output sits at vdd_cml, so each base is shifted down by one reference
-current (four sinks MS) across RS, about 0.2 V, to keep the conducting device's base-collector
-junction well under 0.4 V forward. CS carries the edges past RS. An emitter follower would
-shift a whole Vbe and put 1.8 V across an off pair transistor at the fast corner.} 1160 -220 0 0 0.2 0.2 {}
-T {level-shift sinks: four instances a side, 25 uA each} 1160 320 0 0 0.2 0.2 {}
+T {input coupling and base bias} 1160 -560 0 0 0.4 0.4 {}
+T {The divider's high output sits at vdd_cml, so the inputs are AC coupled (CC) onto bases
+held at vbase, about 0.3 V below vdd_cml, and the conducting device keeps its base-collector
+junction well under 0.4 V forward. An emitter follower would shift a whole Vbe and put
+1.8 V across an off pair transistor at the fast corner. A DC level shift through a resistor
+and a current sink on each base was tried and gave twice the duty spread, from the
+sinks' and resistors' mismatch.} 1160 -220 0 0 0.2 0.2 {}
+T {RB and CC give about 0.6 ns, so the coupling settles within the divider's start-up} 1160 -620 0 0 0.2 0.2 {}
+T {vbase: half a reference current across RS} 1160 280 0 0 0.2 0.2 {}
