@@ -32,6 +32,15 @@ The table below gives the quad bench after the fix, from `signoff sim signoff/cu
 | ff | 0.300 | 0.219 | 0.211 to 0.231 |
 | fast-hot crossing, low supply | | 0.185 | |
 
+The four crossings of signoff/crossings.toml, run the same way without mismatch (`signoff sim signoff/crossings.toml quad --corner X --samples 0` on commit 447bfa7), give the figures in the table below.
+
+| Crossing | Divider (V) | Buffers (V) |
+|---|---|---|
+| slow_cold | 0.258 | 0.182 |
+| fast_hot_low | 0.268 | 0.185 |
+| ff_wcs | 0.281 | 0.212 |
+| ss_bcs | 0.268 | 0.185 |
+
 The mismatch rows stay met. The table below gives the mean and 3 sigma of the 30 fixed-seed samples from the same runs, beside the record of the whole CI run on commit 077d4db.
 
 | Row | tt before | tt after | ss before | ss after | ff before | ff after |
