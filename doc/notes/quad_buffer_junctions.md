@@ -49,7 +49,7 @@ The mismatch rows stay met. The table below gives the mean and 3 sigma of the 30
 | Duty cycle of I (%) | 49.52 to 50.49 | 49.52 to 50.56 | 49.31 to 50.77 | 49.24 to 50.93 | 49.68 to 50.32 | 49.73 to 50.31 |
 | Duty cycle of Q (%) | 49.61 to 50.34 | 49.56 to 50.39 | 49.43 to 50.50 | 49.29 to 50.63 | 49.73 to 50.23 | 49.76 to 50.22 |
 
-Each buffer draws 1.919 mA from vdd_cml against 1.879 mA before (hand runs of the tt decks of the runs above with a 0 V source in each block's supply), 0.04 mA for vbase. The two buffers take 3.84 mA, inside the plan's 4.0 mA.
+Each buffer draws 1.919 mA from vdd_cml against 1.879 mA before (hand runs of the tt decks of the runs above with a 0 V source in each block's supply), 0.04 mA for vbase. The two buffers take 3.84 mA, inside the plan's 4.0 mA. The loop bench at tt gives 20.47 mW for the analog blocks, with every loop row met, against 20.04 mW in the record of the CI run on commit 077d4db (`signoff sim signoff/cutlo.toml loop --corner tt` on commit d90e96c, 1,698 s of CPU). About 0.24 mW of the rise is the converters' bias input (design note: Converter bias port left open).
 
 ## 4. Start-up of the coupling
 
