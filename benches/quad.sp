@@ -1,6 +1,6 @@
 Cutlo quadrature chain at 3142.4 MHz with LO loads
 * ------------------------------------------------------------------------
-* quad.sp   Quadrature chain bench for I/Q error and duty
+* quad.sp   Quadrature chain bench for I/Q error, duty and junctions
 * ------------------------------------------------------------------------
 .param vdd=1.2 vdd_osc=1.5 vdd_cml=2.5
 .param fosc=3.1424g
