@@ -31,7 +31,7 @@ The transistor figures move by under 0.1 mV and 0.1 ps. The agreement moved by 1
 
 The loop_start bench at the fast-hot crossing at low supply read start_worst_mv 22.432 against 22.381 mV, and loop_settle_start at the slow-cold crossing start_error_mv 0.000 and start_phase_ps 0.05, as before.
 
-At ss (`signoff sim` on commit 78f0bc7 against the CI run on 077d4db) the correction moved from 11.0737 to 11.0836 mV, drift_ps from 2.83 to 2.82 ps, and ratio, power and tank swing were equal. The agreement moved from 5.44% to 6.87%, again through the model's step run (11.6552 against 11.8234 mV), with the trimmed preset at 0.5060 against 0.5059 V after the free run's frequency moved by 15 kHz.
+At ss (`signoff sim` on commit 78f0bc7 against the CI run on 077d4db) the correction moved from 11.0737 to 11.0836 mV, drift_ps from 2.83 to 2.82 ps, and ratio, power and tank swing were equal. The agreement moved from 5.44% to 6.87%, again through the model's step run (11.6552 against 11.8234 mV), with the trimmed preset at 0.5060 against 0.5059 V after the free run's frequency moved by 15 kHz. At ff the correction moved from 10.5963 to 10.6090 mV, drift_ps from 7.98 to 7.94 ps, ratio, power and tank swing were equal, and the agreement moved from 11.63% to 10.53% through the model's step run (9.1857 against 9.3133 mV).
 
 ## 3. Review runs
 

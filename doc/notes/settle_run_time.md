@@ -31,6 +31,6 @@ The run without a step serves only settle_quiet_tt, a row at tt alone, so the lo
 
 `signoff sim signoff/cutlo.toml loop --corner tt` with LOOP_JOBS=2 on commit 05f4c0c met every row. The settling run took 125,546 Newton iterations against 221,753 in the CI run on 077d4db, and the run without the step 67,093 against 105,075, so at that run's speed they would take about 346 s and 102 s against 611.5 s and 160.5 s. The settle_ps figure moved from 0.6819 to 0.9237 ps, which is the shorter run's last 20 cycles, and settle_quiet_ps from 0.0144 to 0.0816 ps, the same for the shorter run without a step.
 
-`signoff sim signoff/cutlo.toml loop --corner ss` on commit 78f0bc7 also met every row that the whole run holds at ss. Its settling run took 120,294 iterations against 221,133 in the CI run on 077d4db, and settle_ps moved from 0.5389 to 0.7387 ps. That run judges every row at ss, so settle_quiet_tt shows as not measured there, as the run without a step is left out at ss. The whole run holds that row at tt alone.
+`signoff sim signoff/cutlo.toml loop` at ss and ff on commit 78f0bc7 also met every row that the whole run holds there. The settling run took 120,294 and 126,606 iterations against 221,133 and 208,223 in the CI run on 077d4db, and settle_ps moved from 0.5389 to 0.7387 ps at ss and from 0.5242 to 0.9051 ps at ff. loop_cpu_s was 1,240.9 and 1,402.7 s against 2,242.4 and 2,239.1 s, on a faster day. Those runs judge every row at their corner, so settle_quiet_tt shows as not measured there, as the run without a step is left out at ss and ff. The whole run holds that row at tt alone.
 
 The review runs (`tclsh scripts/loop.tcl review tt` on commit 78f0bc7, LOOP_JOBS=2) repeat the settling run at half the largest step. At 640 ps it read 0.9237 ps in 29,467 time points and at 320 ps 0.9326 ps in 30,016, a move of 0.009 ps, against 0.017 ps between 160 and 80 ps for the earlier deck.
