@@ -192,7 +192,9 @@ Cin     vtune  0      {cin}
 .control
 set num_threads=1
 pre_osdi @OSDI@
-option method=trap reltol=1e-4
+* Gear in place of trap: at ff the run on the band of least bandwidth
+* stalled at 18.0051 us with trap, its time step collapsing after lock.
+option method=gear reltol=1e-4
 * A run to lock stops AFTER seconds after the lock flag first rises.
 * The stop is a control breakpoint, so the deck runs on to TSTOP when the
 * flag never rises.

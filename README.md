@@ -30,7 +30,7 @@ The project needs these tools, which the machine image provides, and Debian's pa
 | `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI, XSPICE and d_cosim | every simulation |
 | xschem | netlists of the leaf cells |
-| OpenVAF | the behavioural oscillators (model/cutlo_osc.va, model/cutlo_vco.va) |
+| OpenVAF | the behavioural oscillators (model/cutlo_osc.va, model/cutlo_vco.va, model/cutlo_edges.va) |
 | Verilator | lint of the logic, and its co-simulation model with the C code through DPI |
 | Icarus Verilog | the logic's testbench and reset test |
 | gcc | the bring-up code |
