@@ -1455,7 +1455,7 @@ proc fit::log_text {name} {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
-# Hold voltage, the prior and whole-bank runs (codes 0 and 56 at vmid,
+# Hold voltage, the prior and whole-bank runs (codes 0 and 48 at vmid,
 # code 31 at vmid and both window ends) and, for the whole fit, the
 # divider chain
 proc fit::first_runs {with_divider} {
@@ -1467,9 +1467,11 @@ proc fit::first_runs {with_divider} {
     }
     fit::batch $runs
     set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    # code 56 runs near 2.7 GHz at ss, so its read window is longer to
-    # hold three rising crossings
-    set points [list [list 0 $vmid] [list 56 $vmid 2.1e-9] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
+    # Code 48 lies above every band at every corner and crossing.
+    # Code 56 swung 0.297 V at the slow-cold crossing on the fixed tail
+    # table, under the 0.3 V that a running tank must show. Its run near
+    # 2.8 GHz at ss is longer to hold three rising crossings.
+    set points [list [list 0 $vmid] [list 48 $vmid 2.1e-9] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
     set rows [lmap point $points frequency [fit::short_points $points] {list {*}[lrange $point 0 1] $frequency}]
     set delay [expr {$with_divider ? [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]] : ""}]
     return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
