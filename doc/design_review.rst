@@ -370,6 +370,24 @@ figure.
        at the slow-cold crossing. coldstart.test coldstart-bands-1 to
        coldstart-bands-9, coldstart-landing-1 and -2, coldstart-worst-1
        to -4.
+   * - DR-26
+     - The divider's high output sat at vdd_cml and drove the LO buffers'
+       bases directly, while the conducting collector sat one buffer swing
+       below, so the buffers' HBTs were 0.429, 0.394 and 0.464 V forward
+       base to collector at tt, ss and ff and 0.412 V at the fast-hot
+       crossing at low supply (quad bench, no mismatch).
+     - major
+     - Each buffer input is AC coupled (10 um by 10 um cap_cmim) onto a
+       base held about 0.3 V below vdd_cml through 3.2 kOhm of rppd from a
+       node that half the buffer's reference current sets across 22 um of
+       rppd. The output pair, loads and tail are unchanged, so the LO port
+       still drives 200 fF a side. The divider's own junctions were
+       within the limit (0.266 to 0.320 V) and it stays as drawn.
+     - Quad bench rows vbc_divider and vbc_buffer at every corner and
+       vbc_buffer_fast_hot_low at the crossing (buffers 0.190, 0.154 and
+       0.219 V at tt, ss and ff, 0.185 V at the crossing, divider 0.272,
+       0.252 and 0.300 V; signoff sim, schematic leaves with the
+       extracted divider). quad_post.test junction cases.
    * - DR-32
      - A divider that stopped across a search step's closing toggle made
        the next step count twice (508 edges in 128 reference cycles), and

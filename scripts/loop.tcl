@@ -290,11 +290,13 @@ proc loop::start_ic {preset shift} {
     return ".ic v(xcutlo.tp)={vdd_osc+0.05} v(xcutlo.tn)={vdd_osc-0.05} v(xcutlo.vtune)=$tune v(xcutlo.cp_out)=$tune v(xcutlo.xlf.zero)=$preset"
 }
 
-# Matrix solver of the whole-netlist runs. KLU gives the same waveforms
-# as the default solver in less time. Every run that aligns another must
-# use the same solver, because the divider's start depends on round-off.
+# Matrix solver and integration of the whole-netlist runs. KLU gives the
+# same waveforms as the default solver in less time. Every run that aligns
+# another must use the same options, because the divider's start depends on
+# round-off. Gear, because with trap the alignment run at tt stopped at
+# 0.33 ps with the time step too small in an isolation well's edge diode.
 proc loop::solver {} {
-    return ".option klu"
+    return ".option klu method=gear"
 }
 
 # The divider edge that a closed run from this preset will align to. The
