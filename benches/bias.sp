@@ -22,7 +22,7 @@ Vosc    vdd_osc  0         {vdd_osc}
 Vcml    vdd_cml  0         {vdd_cml}
 Ren     vdd      en        1k
 
-Xdut vdd_cell 0 en vmid vvar0 vvar1 vvar2 s_vco s_div s_bufi s_bufq s_cvi s_cvq s_cp bias
+Xdut vdd_cell 0 en vmid vvar0 vvar1 vvar2 s_vco s_div s_bufi s_bufq s_cvi s_cvq s_cp viso bias
 
 * ------------------------------------------------------------------------
 * Receiving mirrors
@@ -48,7 +48,7 @@ XP_cp    d_cp    d_cp    vdd      vdd      sg13_lv_pmos  w=20u  l=1u    ng=2  m=
 * Disabled copy
 * ------------------------------------------------------------------------
 * A second bias cell with en low feeds all seven sinks into one mirror.
-Xoff vdd 0 0 off_mid off0 off1 off2 s_off s_off s_off s_off s_off s_off s_off bias
+Xoff vdd 0 0 off_mid off0 off1 off2 s_off s_off s_off s_off s_off s_off s_off off_iso bias
 Vm_off   s_off   d_off   0
 XP_off   d_off   d_off   vdd_cml  vdd_cml  sg13_hv_pmos  w=20u  l=0.5u  ng=2  m=1
 

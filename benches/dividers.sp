@@ -35,7 +35,7 @@ ven      en       0  {vdd}
 vendiv   en_div   0  pwl(0 0 2n 0 2.05n {vdd})
 ventspc  en_tspc  0  pwl(0 0 2n 0 2.05n {vdd})
 
-xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
+xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 
 * ------------------------------------------------------------------------
 * Oscillator stand-in

@@ -109,10 +109,10 @@ rt4   t4_src  tail4 1k
 * Blocks, connected as in the whole netlist
 * ------------------------------------------------------------------------
 xbias vdd 0 en_bias vmid vvar0 vvar1 vvar2
-+     ib_vco ib_div vdd vdd vdd vdd ib_cp  bias
++     ib_vco ib_div vdd vdd vdd vdd ib_cp viso  bias
 xcp   vdd 0 up upb dn dnb cp_out vmid hold icp0 icp1 ib_cp  cp
 xlf   0 cp_out vtune  loop_filter
-xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
+xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +     bank0 bank1 bank2 bank3 bank4 bank5
 +     tail0 tail1 tail2 tail3 tail4 ib_vco en_osc  vco
 xdiv  vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en_div  div2_cml

@@ -23,7 +23,7 @@ Vdd  vdd  0  {vdd}
 * ------------------------------------------------------------------------
 * up or dn is held on from sources behind 1 kohm (icp = 01) while out is
 * swept over the window: sweep 0 gives 0.3 V and 1 gives vdd - 0.3 V.
-Xbias_s  vdd 0 vdd vmid_s s0 s1 s2 n1 n2 n3 n4 n5 n6 iref_s bias
+Xbias_s  vdd 0 vdd vmid_s s0 s1 s2 n1 n2 n3 n4 n5 n6 iref_s viso_s bias
 
 Vup_on   up_on   0     1
 Vdn_on   dn_on   0     0
@@ -66,7 +66,7 @@ Vr1_m    r1_m    0     {vdd/2 - 0.05}
 Vbias_l  vdd     vdd_bl  0
 Vcp_l    vdd     vdd_cl  0
 Vpfd_l   vdd_pl  0       {vdd}
-Xbias_l  vdd_bl 0 vdd vmid_l t0 t1 t2 m1 m2 m3 m4 m5 m6 iref_l bias
+Xbias_l  vdd_bl 0 vdd vmid_l t0 t1 t2 m1 m2 m3 m4 m5 m6 iref_l t_iso bias
 
 Vref     ref_d   0  pulse(0 {vdd} {2*tref} 50p 50p {tref/2 - 50p} {tref})
 Vdiv     div_d   0  pwl(0 0
@@ -101,7 +101,7 @@ Xlf      0 in vtune loop_filter
 
 * The varactors load vtune, with the tank held at its DC level.
 Vtank    tank    0  {vdd_osc}
-Xvar     0 tank tank vtune t0 t1 t2 varactor
+Xvar     0 tank tank vtune t0 t1 t2 t_iso varactor
 
 .control
 set num_threads=1

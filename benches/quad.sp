@@ -25,7 +25,7 @@ vdd      vdd      0  {vdd}
 vcml     vdd_cml  0  {vdd_cml}
 ven      en       0  {vdd}
 
-xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
+xbias    vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 
 * ------------------------------------------------------------------------
 * Clock source (stands in for the tank)

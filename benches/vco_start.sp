@@ -81,7 +81,7 @@ rt4   t4_src  tail4 1k
 * and the divider, as in the whole netlist. Its other sinks, which feed
 * the LO buffers, converters and pump there, are returned to vdd.
 xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
-+     vdd vdd vdd vdd vdd  bias
++     vdd vdd vdd vdd vdd viso  bias
 
 * ------------------------------------------------------------------------
 * Loop filter output
@@ -94,7 +94,7 @@ xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
 * ------------------------------------------------------------------------
 * Oscillator and its load
 * ------------------------------------------------------------------------
-xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
+xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco en vco
 
 * The tank's load, as in the whole netlist: 15 fF of wire a side and the

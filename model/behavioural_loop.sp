@@ -106,13 +106,13 @@ Rdiode  vdd    ib_cp  6k
 * ------------------------------------------------------------------------
 * The sinks of blocks not simulated here end on their own supplies.
 .if (bias_cell == 1)
-Xbias   vdd 0 en vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias
+Xbias   vdd 0 en vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias
 .else
 * Varactor taps at the ratios of the bias ladder
 Vmid    vmid     0   {vdd / 2}
-Vvar0   vvar0    0   {0.5 * vdd}
-Vvar1   vvar1    0   {0.7083 * vdd}
-Vvar2   vvar2    0   {0.9167 * vdd}
+Vvar0   vvar0    0   {0.4167 * vdd}
+Vvar1   vvar1    0   {0.6 * vdd}
+Vvar2   vvar2    0   {0.875 * vdd}
 Iref    ib_cp    0   {isink}
 .endif
 

@@ -364,7 +364,7 @@ proc coldstart::pump_deck {} {
         set upb [expr {$up eq "high" ? 0 : "high"}]
         set dnb [expr {$dn eq "high" ? 0 : "high"}]
         lappend lines \
-            "xbias_$mode vdd 0 vdd vmid_$mode v0_$mode v1_$mode v2_$mode vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_$mode bias" \
+            "xbias_$mode vdd 0 vdd vmid_$mode v0_$mode v1_$mode v2_$mode vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_$mode viso_$mode bias" \
             "r${mode}_up $up up_$mode 1k" \
             "r${mode}_upb $upb upb_$mode 1k" \
             "r${mode}_dn $dn dn_$mode 1k" \

@@ -257,8 +257,8 @@ proc fit::oscillator_deck {name code tune network length} {
     return [join [list \
         [fit::includes {vco lo_chain}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp bias" \
-        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso bias" \
+        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
         "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
         [fit::bits bank $code 6] \
         [fit::bits tail [fit::tail $code] 5] \
@@ -1039,8 +1039,8 @@ proc fit::static_run {voltages} {
         [fit::includes {}] \
         [fit::supplies] \
         "* one bias cell for each pump, so each pump gets its own reference" \
-        "xbias_up vdd 0 vdd vmid_up vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_up bias" \
-        "xbias_dn vdd 0 vdd vmid_dn t0 t1 t2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_dn bias" \
+        "xbias_up vdd 0 vdd vmid_up vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_up viso bias" \
+        "xbias_dn vdd 0 vdd vmid_dn t0 t1 t2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_dn viso_dn bias" \
         "* detector outputs from sources behind 1 kohm, icp code 1" \
         "vhigh high 0 {vdd}" \
         "rup_u high up_u 1k" \
@@ -1063,7 +1063,7 @@ proc fit::static_run {voltages} {
     set index 0
     foreach voltage $voltages {
         lappend lines "vtk$index tune$index 0 dc $voltage ac 1"
-        lappend lines "xvar$index 0 tank tank tune$index vvar0 vvar1 vvar2 varactor"
+        lappend lines "xvar$index 0 tank tank tune$index vvar0 vvar1 vvar2 viso varactor"
         incr index
     }
     lappend lines [fit::filter_lines $elements]
@@ -1241,7 +1241,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref 100" \
         "vdiv div_source 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
@@ -1256,7 +1256,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
         "xwire_tune vtune 0 cparasitic C=10f" \
         "xwire_cp cp_out 0 cparasitic C=5f" \
         "vtank tank 0 {vdd_osc}" \
-        "xvar 0 tank tank vtune vvar0 vvar1 vvar2 varactor" \
+        "xvar 0 tank tank vtune vvar0 vvar1 vvar2 viso varactor" \
         ".ic v(cp_out)=$tune v(xlf.zero)=$tune v(vtune)=$tune" \
         [fit::control $name "tran 1p [expr {$first + $cycles * $period}] 0 20p" "v(vtune) v(ref)"]]
     return [list $name [join $lines \n] $first $cycles]
@@ -1289,7 +1289,7 @@ proc fit::balance_run {tune} {
     set vectors {}
     foreach offset $balance_offsets k {0 1} {
         lappend lines \
-            "xbias$k vdd 0 vdd vmid$k a${k}0 a${k}1 a${k}2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib$k bias" \
+            "xbias$k vdd 0 vdd vmid$k a${k}0 a${k}1 a${k}2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib$k viso$k bias" \
             "rref$k ref_source ref$k 100" \
             "vdiv$k div_source$k 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
             "rdiv$k div_source$k div$k 100" \
@@ -1421,7 +1421,7 @@ proc fit::vmid_run {} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         ".control" \
         "set num_threads=1" \

@@ -9,7 +9,7 @@ Cutlo noise on the oscillator's tuning inputs
 
 vosc  vdd_osc 0 {vdd_osc}
 vlog  vdd     0 {vdd}
-xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
+xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 xsink1 ib_vco  vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xsink2 ib_div  vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xsink3 ib_bufi vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
@@ -28,7 +28,7 @@ xwire vtune 0 cparasitic C=10f
 * the tank at its centre tap
 vtp   tp 0 {vdd_osc}
 vtn   tn 0 {vdd_osc}
-xvar  0 tp tn vtune vvar0 vvar1 vvar2  varactor
+xvar  0 tp tn vtune vvar0 vvar1 vvar2 viso  varactor
 
 * frequency deviation (Hz) from vtune and the six varactor gates
 efm   fm 0 poly(7) vtune 0 xvar.gp0 0 xvar.gn0 0 xvar.gp1 0 xvar.gn1 0 xvar.gp2 0 xvar.gn2 0

@@ -14,7 +14,7 @@ Cutlo varactor sensitivity to its gate biases
 
 vosc  vdd_osc 0 {vdd_osc}
 vlog  vdd     0 {vdd}
-xbias vdd 0 vdd vmid bias0 bias1 bias2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
+xbias vdd 0 vdd vmid bias0 bias1 bias2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 xsink1 ib_vco  vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xsink2 ib_div  vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xsink3 ib_bufi vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
@@ -32,7 +32,7 @@ vtune  vtune 0 {@VTUNE@ + step_tune}
 * one side of the tank driven, the other held at the centre tap
 vtp   tp 0 dc {vdd_osc} ac 1
 vtn   tn 0 dc {vdd_osc}
-xvar  0 tp tn vtune vvar0 vvar1 vvar2  varactor
+xvar  0 tp tn vtune vvar0 vvar1 vvar2 viso  varactor
 
 .control
 set num_threads=1

@@ -57,7 +57,7 @@ Rref    ref_src  ref {rsrc}
 * Transistor blocks
 * ------------------------------------------------------------------------
 * The sinks of blocks not simulated here end on their own supplies.
-Xbias   vdd 0 en vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp bias
+Xbias   vdd 0 en vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias
 Xpfd    vdd 0 ref div en_pfd up upb dn dnb pfd
 Xcp     vdd 0 up upb dn dnb cpout vmid hold icp0 icp1 ib_cp cp
 Xlf     0 cpout vtune loop_filter

@@ -10,10 +10,10 @@
 
 * bias and references
 xbias   vdd vss en_bias vmid vvar0 vvar1 vvar2
-+       ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp  bias
++       ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 
 * oscillator
-xvco    vdd_osc vdd vss tp tn vtune vvar0 vvar1 vvar2
+xvco    vdd_osc vdd vss tp tn vtune vvar0 vvar1 vvar2 viso
 +       bank0 bank1 bank2 bank3 bank4 bank5
 +       tail0 tail1 tail2 tail3 tail4 ib_vco en_osc  vco
 

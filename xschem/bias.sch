@@ -18,6 +18,7 @@ C {opin.sym} -200 -260 0 0 {name=p11 lab=ib_bufq}
 C {opin.sym} -200 -220 0 0 {name=p12 lab=ib_cvi}
 C {opin.sym} -200 -180 0 0 {name=p13 lab=ib_cvq}
 C {opin.sym} -200 -140 0 0 {name=p14 lab=ib_cp}
+C {opin.sym} -200 -100 0 0 {name=p15 lab=viso}
 T {------------------------------------------------------------
 bias.sch   Beta-multiplier bias, vmid and 100 uA sinks
 ------------------------------------------------------------} -220 -820 0 0 0.4 0.4 {}
@@ -185,26 +186,26 @@ C {lab_pin.sym} 740 1230 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 700 1200 0 0 {name=l121 lab=nh}
 C {lab_pin.sym} 740 1200 0 1 {name=l122 lab=vss}
 T {vmid and varactor ladder} 130 1310 0 0 0.4 0.4 {}
-T {taps at 1/2, 2/3 and 3/4 of vdd: vmid, vmid + 0.2 V and vmid + 0.3 V at 1.2 V, where the varactor pairs step} 130 1470 0 0 0.2 0.2 {}
+T {taps at 5/12, 3/5 and 7/8 of vdd (0.50, 0.72 and 1.05 V at 1.2 V), and vmid filtered from the 1/2 node} 130 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=ML1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 220 1430 0 1 {name=l124 lab=ltop}
 C {lab_pin.sym} 180 1400 0 0 {name=l125 lab=enb}
 C {lab_pin.sym} 220 1400 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=RL1 w=1e-6 l=46.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 1400 0 0 {name=RL1 w=1e-6 l=23.22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 1370 0 1 {name=l127 lab=ltop}
 C {lab_pin.sym} 460 1430 0 1 {name=l128 lab=vvar2}
-C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL2 w=1e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL2 w=1e-6 l=51.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1370 0 1 {name=l129 lab=vvar2}
 C {lab_pin.sym} 720 1430 0 1 {name=l130 lab=vvar1}
-C {sg13g2_pr/rppd.sym} 980 1400 0 0 {name=RL3 w=1e-6 l=30.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 1400 0 0 {name=RL3 w=1e-6 l=18.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 1370 0 1 {name=l131 lab=vvar1}
-C {lab_pin.sym} 980 1430 0 1 {name=l132 lab=vvar0}
-C {sg13g2_pr/rppd.sym} 1240 1400 0 0 {name=RL4 w=1e-6 l=92.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 1430 0 1 {name=l132 lab=half}
+C {sg13g2_pr/rppd.sym} 1240 1400 0 0 {name=RL4 w=1e-6 l=77.40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 1370 0 1 {name=l133 lab=vvar0}
 C {lab_pin.sym} 1240 1430 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=RF1 w=1e-6 l=77.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1370 0 1 {name=l135 lab=vvar0}
+C {lab_pin.sym} 1500 1370 0 1 {name=l135 lab=half}
 C {lab_pin.sym} 1500 1430 0 1 {name=l136 lab=vmid}
 T {vmid filter, no DC load} 1570 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1760 1400 0 0 {name=CL1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
@@ -298,3 +299,19 @@ C {sg13g2_pr/cap_cpara.sym} 1240 2600 0 0 {name=W14 model=cparasitic C=15f spice
 C {lab_pin.sym} 1240 2570 0 1 {name=l185 lab=nvco}
 C {lab_pin.sym} 1240 2630 0 1 {name=l186 lab=vss}
 T {wire estimate} 1310 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 1400 0 0 {name=RL5 w=1e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 1370 0 1 {name=l200 lab=half}
+C {lab_pin.sym} 2020 1430 0 1 {name=l201 lab=vvar0}
+T {varactor wells} 130 2210 0 0 0.4 0.4 {}
+T {viso holds the isolation n-wells of the varactor's p-wells at vdd, above vtune and vss, so both junctions stay reverse biased.} 130 2370 0 0 0.2 0.2 {}
+T {The wells draw only junction leakage. The RC (about 42 kohm and 1 pF) keeps supply noise above about 4 MHz off the wells, which couple to vtune.} 130 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2300 0 0 {name=RW1 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2270 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 200 2330 0 1 {name=l203 lab=viso}
+C {sg13g2_pr/cap_cmim.sym} 460 2300 0 0 {name=CW1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 2270 0 1 {name=l204 lab=viso}
+C {lab_pin.sym} 460 2330 0 1 {name=l205 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 2300 0 0 {name=W30 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 720 2270 0 1 {name=l206 lab=viso}
+C {lab_pin.sym} 720 2330 0 1 {name=l207 lab=vss}
+T {wire estimate} 790 2250 0 0 0.2 0.2 {}
