@@ -140,11 +140,10 @@ foreach code 32 8
   reset
   tran 10p 440n 0 10p
 
-  * largest voltage between any two terminals of the varactor devices
-  let oxide = abs(v(vtune))
-  foreach gate gp0 gn0 gp1 gn1 gp2 gn2
-    let across = abs(v(xvco.xvar.$gate))
-    let oxide = 0.5*(oxide + across + abs(oxide - across))
+  * largest gate voltage of the varactor devices against their source,
+  * drain and isolated p-well, all on vtune
+  let oxide = abs(v(xvco.xvar.gp0) - v(vtune))
+  foreach gate gn0 gp1 gn1 gp2 gn2
     let across = abs(v(xvco.xvar.$gate) - v(vtune))
     let oxide = 0.5*(oxide + across + abs(oxide - across))
   end

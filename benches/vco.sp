@@ -17,6 +17,7 @@ Cutlo oscillator bench: bank sweep over the control window
 .include ../build/netlist/vco_core.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/div2_cml.spice
+.include ../build/netlist/loop_filter.spice
 .include ../spice/vco.spice
 .include ../spice/tail_codes.spice
 
@@ -90,10 +91,10 @@ xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
 * ------------------------------------------------------------------------
 * Loop filter output
 * ------------------------------------------------------------------------
-* R3 (6 kohm) and C3 (0.5 pF) of the filter
+* The filter cell itself, its input held by the source, so vtune sees R3,
+* C3 and the wire of the whole netlist
 vtune_src vtune_drive 0 {vtune_set}
-xr3       vtune_drive vtune 0 rppd w=1u l=22.9u m=1 b=0
-xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
+xfilter   0 vtune_drive vtune  loop_filter
 
 * ------------------------------------------------------------------------
 * Oscillator and its load
@@ -125,8 +126,11 @@ ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tp tn vtune vosc#branch xdut.xcore.bp xdut.xcore.bn
+save tp tn vtune viso vosc#branch xdut.xcore.bp xdut.xcore.bn
 +    xdut.xvar.gp0 xdut.xvar.gn0 xdut.xvar.gp1 xdut.xvar.gn1 xdut.xvar.gp2 xdut.xvar.gn2
++    xdut.xbank.top0 xdut.xbank.gate0 xdut.xbank.bot0 xdut.xbank.top1 xdut.xbank.gate1 xdut.xbank.bot1
++    xdut.xbank.top2 xdut.xbank.gate2 xdut.xbank.bot2 xdut.xbank.top3 xdut.xbank.gate3 xdut.xbank.bot3
++    xdut.xbank.top4 xdut.xbank.gate4 xdut.xbank.bot4 xdut.xbank.top5 xdut.xbank.gate5 xdut.xbank.bot5
 
 * Bank sweep at both ends of the control window
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -139,15 +143,46 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let control = v(vtune)
     let supply = -i(vosc)
 
-    * Varactor stress: largest voltage between any two terminals of the
-    * six devices (gate, vtune on source and drain, vss on the bulk).
+    * Varactor oxide: largest gate voltage against the device's own
+    * source, drain and p-well, all three on vtune.
     * max(a, b) is written as (a + b + |a - b|) / 2.
-    let oxide = abs(v(vtune))
-    foreach gate gp0 gn0 gp1 gn1 gp2 gn2
-      let across = abs(v(xdut.xvar.$gate))
-      let oxide = 0.5*(oxide + across + abs(oxide - across))
+    let oxide = abs(v(xdut.xvar.gp0) - v(vtune))
+    foreach gate gn0 gp1 gn1 gp2 gn2
       let across = abs(v(xdut.xvar.$gate) - v(vtune))
       let oxide = 0.5*(oxide + across + abs(oxide - across))
+    end
+
+    * Isolation junctions, forward bias: p-well (vtune) to n-well (viso)
+    * and substrate (vss) to n-well
+    let well_top = v(vtune) - v(viso)
+    let well_bottom = -v(viso)
+    let well = 0.5*(well_top + well_bottom + abs(well_top - well_bottom))
+
+    * Bank switches: largest voltage between two of drain, gate, source
+    * and bulk (vss), and the forward bias of the drain and source
+    * junctions to the bulk
+    let switch = abs(v(xdut.xbank.top0) - v(xdut.xbank.gate0))
+    let junction = -v(xdut.xbank.top0)
+    foreach bit 0 1 2 3 4 5
+      let sw_d = v(xdut.xbank.top{$bit})
+      let sw_g = v(xdut.xbank.gate{$bit})
+      let sw_s = v(xdut.xbank.bot{$bit})
+      let across = abs(sw_d - sw_g)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = abs(sw_d - sw_s)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = abs(sw_g - sw_s)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = abs(sw_d)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = abs(sw_g)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = abs(sw_s)
+      let switch = 0.5*(switch + across + abs(switch - across))
+      let across = -sw_d
+      let junction = 0.5*(junction + across + abs(junction - across))
+      let across = -sw_s
+      let junction = 0.5*(junction + across + abs(junction - across))
     end
 
     * Largest forward base-collector voltage of the core
@@ -156,7 +191,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let vbc = 0.5*(forward_p + forward_n + abs(forward_p - forward_n))
 
     set file = vco_c{$code}_v{$point}.txt
-    wrdata $file vdiff control supply oxide vbc
+    wrdata $file vdiff control supply oxide vbc well switch junction
     destroy all
   end
 end

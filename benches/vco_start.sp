@@ -17,6 +17,7 @@ Cutlo oscillator start-up bench: runs from rest at both ends of the bank
 .include ../build/netlist/vco_core.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/div2_cml.spice
+.include ../build/netlist/loop_filter.spice
 .include ../spice/vco.spice
 .include ../spice/tail_codes.spice
 
@@ -86,10 +87,10 @@ xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
 * ------------------------------------------------------------------------
 * Loop filter output
 * ------------------------------------------------------------------------
-* R3 (6 kohm) and C3 (0.5 pF) of the filter
+* The filter cell itself, its input held by the source, so vtune sees R3,
+* C3 and the wire of the whole netlist
 vtune_src vtune_drive 0 {vtune_set}
-xr3       vtune_drive vtune 0 rppd w=1u l=22.9u m=1 b=0
-xc3       vtune 0 cap_cmim w=18.3u l=18.3u m=1
+xfilter   0 vtune_drive vtune  loop_filter
 
 * ------------------------------------------------------------------------
 * Oscillator and its load
@@ -119,7 +120,7 @@ ikick tp tn pulse(0 10u 10p 10p 10p 100p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tp tn vtune vosc#branch xdut.xcore.bp xdut.xcore.bn
+save tp tn vtune viso vosc#branch xdut.xcore.bp xdut.xcore.bn
 +    xdut.xvar.gp0 xdut.xvar.gn0 xdut.xvar.gp1 xdut.xvar.gn1 xdut.xvar.gp2 xdut.xvar.gn2
 
 * Start-up at both ends of the bank
@@ -131,20 +132,22 @@ foreach code 0 63
   let control = v(vtune)
   let supply = -i(vosc)
 
-  * Varactor stress and forward base-collector voltage, as in vco.sp
-  let oxide = abs(v(vtune))
-  foreach gate gp0 gn0 gp1 gn1 gp2 gn2
-    let across = abs(v(xdut.xvar.$gate))
-    let oxide = 0.5*(oxide + across + abs(oxide - across))
+  * Varactor oxide, isolation junctions and forward base-collector
+  * voltage, as in vco.sp
+  let oxide = abs(v(xdut.xvar.gp0) - v(vtune))
+  foreach gate gn0 gp1 gn1 gp2 gn2
     let across = abs(v(xdut.xvar.$gate) - v(vtune))
     let oxide = 0.5*(oxide + across + abs(oxide - across))
   end
+  let well_top = v(vtune) - v(viso)
+  let well_bottom = -v(viso)
+  let well = 0.5*(well_top + well_bottom + abs(well_top - well_bottom))
   let forward_p = v(xdut.xcore.bp) - v(tp)
   let forward_n = v(xdut.xcore.bn) - v(tn)
   let vbc = 0.5*(forward_p + forward_n + abs(forward_p - forward_n))
 
   set file = vco_start_c{$code}.txt
-  wrdata $file vdiff control supply oxide vbc
+  wrdata $file vdiff control supply oxide vbc well
   destroy all
 end
 .endc

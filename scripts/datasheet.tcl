@@ -374,7 +374,7 @@ proc datasheet::tuning {folder corner run output} {
         set row [list $code]
         foreach point {0 1} {
             set path [file join $folder vco_c${code}_v${point}.txt]
-            set result [vco_post::point $path $vco_post::count_start]
+            set result [vco_post::point $path $vco_post::count_start {}]
             set reason [vco_post::rejection $result]
             if {$reason ne ""} {
                 error "datasheet: code $code, window end $point in $folder: $reason"

@@ -12,6 +12,8 @@ namespace eval vco_post {
     variable start_window 4e-9
     variable start_swing  0.1
     variable min_cycles   6
+    variable sweep_stress {oxide vbc well switch junction}
+    variable start_stress {oxide vbc well}
     variable root         [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -56,9 +58,15 @@ proc vco_post::measure {times values start stop} {
 }
 
 # Reads one run file and measures it over the counting interval. The
-# stress columns (varactor terminal voltage, forward base-collector
-# voltage) are taken as their largest value there.
-proc vco_post::point {path start} {
+# stress columns (varactor oxide, forward base-collector voltage,
+# isolation junction bias, bank switch terminal voltage and junction
+# bias) are taken as their largest value there.
+# stress is the list of stress columns to read, by default the sweep's.
+proc vco_post::point {path start {stress sweep}} {
+    variable sweep_stress
+    if {$stress eq "sweep"} {
+        set stress $sweep_stress
+    }
     set columns [wave::read $path]
     set times [wave::column $columns time]
     set stop [lindex $times end]
@@ -68,7 +76,7 @@ proc vco_post::point {path start} {
     set result [vco_post::measure $times [wave::column $columns vdiff] $start $stop]
     dict set result control [wave::average $times [wave::column $columns control] $start $stop]
     dict set result supply  [wave::average $times [wave::column $columns supply] $start $stop]
-    foreach name {oxide vbc} {
+    foreach name $stress {
         set inside [lindex [wave::window $times [wave::column $columns $name] $start $stop] 1]
         dict set result $name [tcl::mathfunc::max {*}$inside]
     }
@@ -250,16 +258,16 @@ proc vco_post::report {folder table_path} {
     lappend lines [format "amplitude_max_v = %.4f" [tcl::mathfunc::max {*}$swings]]
 
     # device stress over every point of the sweep
-    set oxide {}
-    set forward {}
-    dict for {code pair} $points {
-        foreach result $pair {
-            lappend oxide   [dict get $result oxide]
-            lappend forward [dict get $result vbc]
+    foreach {name label} {oxide oxide_search_v vbc vbc_search_v well well_forward_v
+            switch switch_terminal_v junction switch_forward_v} {
+        set values {}
+        dict for {code pair} $points {
+            foreach result $pair {
+                lappend values [dict get $result $name]
+            }
         }
+        lappend lines [format "%s = %.4f" $label [tcl::mathfunc::max {*}$values]]
     }
-    lappend lines [format "oxide_search_v = %.4f" [tcl::mathfunc::max {*}$oxide]]
-    lappend lines [format "vbc_search_v = %.4f" [tcl::mathfunc::max {*}$forward]]
 
     if {[llength $reasons] > 0} {
         foreach reason $reasons {
@@ -307,16 +315,18 @@ proc vco_post::report {folder table_path} {
 proc vco_post::start_report {folder} {
     variable codes
     variable start_window
+    variable start_stress
     set lines {}
     set started 1
     set swings {}
     set oxide {}
     set forward {}
+    set well {}
     foreach code [list 0 [expr {$codes - 1}]] {
         set path [file join $folder vco_start_c${code}.txt]
         set columns [wave::read $path]
         set stop [lindex [wave::column $columns time] end]
-        set result [vco_post::point $path [expr {$stop - $start_window}]]
+        set result [vco_post::point $path [expr {$stop - $start_window}] $start_stress]
         set reason [vco_post::start_failure $result]
         if {$reason ne ""} {
             set started 0
@@ -325,12 +335,14 @@ proc vco_post::start_report {folder} {
         lappend swings  [dict get $result swing]
         lappend oxide   [dict get $result oxide]
         lappend forward [dict get $result vbc]
+        lappend well    [dict get $result well]
     }
     lappend lines "start_ok = $started"
     lappend lines [format "start_amplitude_v = %.4f" [tcl::mathfunc::min {*}$swings]]
     lappend lines [format "start_amplitude_code0_v = %.4f" [lindex $swings 0]]
     lappend lines [format "start_oxide_v = %.4f" [tcl::mathfunc::max {*}$oxide]]
     lappend lines [format "start_vbc_v = %.4f" [tcl::mathfunc::max {*}$forward]]
+    lappend lines [format "start_well_forward_v = %.4f" [tcl::mathfunc::max {*}$well]]
     return $lines
 }
 

@@ -15,17 +15,20 @@ set table [file join $here .. spice tail_codes.spice]
 # Writes a run file in the wrdata layout of the benches: a sine of the
 # given frequency and differential peak, whose envelope is multiplied by
 # exp(-t/decay), with a constant control voltage and supply current. The
-# stress columns follow the sine: oxide is 1.0 V plus half of it and vbc
-# is -0.4 V plus half of it, so their largest values are known.
+# stress columns follow the sine: oxide is 1.0 V plus half of it, vbc
+# -0.4 V plus half of it, well -0.3 V plus a tenth, switch 1.2 V plus a
+# fifth and junction -0.1 V plus a quarter, so their largest values are
+# known.
 proc write_tank {path frequency swing {control 0.6} {decay Inf} {stop 4.5e-9} {step 5e-12}} {
     set stream [open $path w]
-    puts $stream " time            vdiff           control         supply          oxide           vbc             "
+    puts $stream " time            vdiff           control         supply          oxide           vbc             well            switch          junction        "
     set count [expr {int(round($stop / $step))}]
     for {set index 0} {$index <= $count} {incr index} {
         set time [expr {$index * $step}]
         set value [expr {$swing * exp(-$time / $decay) * sin(6.283185307179586 * $frequency * $time + 0.3)}]
-        puts $stream [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e " $time $value $control 2.5e-3 \
-            [expr {1.0 + 0.5 * $value}] [expr {-0.4 + 0.5 * $value}]]
+        puts $stream [format " %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e  %.8e " $time $value $control 2.5e-3 \
+            [expr {1.0 + 0.5 * $value}] [expr {-0.4 + 0.5 * $value}] [expr {-0.3 + 0.1 * $value}] \
+            [expr {1.2 + 0.2 * $value}] [expr {-0.1 + 0.25 * $value}]]
     }
     close $stream
 }
@@ -137,18 +140,41 @@ test vco-file-4 {a file without the stress columns fails} -body {
     vco_post::point [file join $cases vco_no_stress.txt] 0
 } -returnCodes error -match glob -result {*no column oxide*}
 
+test vco-file-7 {an empty stress list reads frequency and control alone} -body {
+    set result [vco_post::point [file join $cases vco_no_stress.txt] 0 {}]
+    list [format %.3f [dict get $result control]] [dict exists $result oxide]
+} -result {0.600 0}
+
+test vco-file-5 {a sweep point without the bank switch column fails} -body {
+    vco_post::point [file join $cases vco_no_switch.txt] 0
+} -returnCodes error -match glob -result {*no column switch*}
+
+test vco-file-6 {a start-up point needs no bank switch column} -body {
+    set result [vco_post::point [file join $cases vco_no_switch.txt] 0 $vco_post::start_stress]
+    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result well]] [dict exists $result switch]
+} -result {1.150 -0.270 0}
+
 # ------------------------------------------------------------------------
 # Device stress
 # ------------------------------------------------------------------------
 test vco-stress-1 {stress columns give their largest value} -body {
     set result [tank 3.1e9 0.6]
-    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]]
-} -result {1.300 -0.100}
+    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]] \
+        [format %.3f [dict get $result well]] [format %.3f [dict get $result switch]] \
+        [format %.3f [dict get $result junction]]
+} -result {1.300 -0.100 -0.240 1.320 0.050}
 
 test vco-stress-2 {a larger swing gives a larger stress} -body {
     set result [tank 3.1e9 1.0]
-    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]]
-} -result {1.500 0.100}
+    list [format %.3f [dict get $result oxide]] [format %.3f [dict get $result vbc]] \
+        [format %.3f [dict get $result well]] [format %.3f [dict get $result switch]] \
+        [format %.3f [dict get $result junction]]
+} -result {1.500 0.100 -0.200 1.400 0.150}
+
+test vco-stress-3 {a stopped tank keeps the sign of its junction bias} -body {
+    set result [tank 3.1e9 0.0]
+    list [format %.3f [dict get $result well]] [format %.3f [dict get $result junction]]
+} -result {-0.300 -0.100}
 
 # ------------------------------------------------------------------------
 # Worst of the sweep
@@ -236,11 +262,12 @@ test vco-report-1 {figures of a clean sweep} -setup {
     list [figure $lines f_low_ghz] [figure $lines f_high_ghz] [format %.1f [figure $lines overlap_mhz]] \
         [figure $lines lock_code] [figure $lines lock_vtune_v] [figure $lines kvco_lock_mhz_per_v] \
         [format %.2f [figure $lines amplitude_min_v]] [format %.2f [figure $lines amplitude_max_v]] \
-        [figure $lines oxide_search_v] [figure $lines vbc_lock_v]
+        [figure $lines oxide_search_v] [figure $lines vbc_lock_v] [figure $lines well_forward_v] \
+        [figure $lines switch_terminal_v] [figure $lines switch_forward_v]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_clean
-} -result {3.10000 3.31000 10.0 3 0.7240 100.00 0.62 0.66 1.3300 -0.0700}
+} -result {3.10000 3.31000 10.0 3 0.7240 100.00 0.62 0.66 1.3300 -0.0700 -0.2340 1.3320 0.0650}
 
 test vco-report-5 {search stress is the largest of the sweep, lock stress that of the lock code} -setup {
     set saved $vco_post::codes
@@ -257,6 +284,22 @@ test vco-report-5 {search stress is the largest of the sweep, lock stress that o
     removeDirectory sweep_loud_first
     removeDirectory sweep_loud_last
 } -result {1.3500 1.3300 -0.0500 1.3500 1.3500 -0.0500}
+
+test vco-report-6 {junction and switch figures are the largest of the sweep, in either order} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    write_sweep [makeDirectory sweep_hot_first] {} 0
+    write_sweep [makeDirectory sweep_hot_last] {} 3
+} -body {
+    set first [vco_post::report [file join [temporaryDirectory] sweep_hot_first] $table]
+    set last  [vco_post::report [file join [temporaryDirectory] sweep_hot_last] $table]
+    list [figure $first well_forward_v] [figure $first switch_terminal_v] [figure $first switch_forward_v] \
+        [figure $last well_forward_v] [figure $last switch_terminal_v] [figure $last switch_forward_v]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_hot_first
+    removeDirectory sweep_hot_last
+} -result {-0.2300 1.3400 0.0750 -0.2300 1.3400 0.0750}
 
 test vco-report-2 {a decaying point gives a reason and no frequency figure} -setup {
     set saved $vco_post::codes
@@ -283,11 +326,11 @@ test vco-start-report-1 {two steady runs from rest} -setup {
     set lines [vco_post::start_report [file join [temporaryDirectory] start_clean]]
     list [figure $lines start_ok] [format %.2f [figure $lines start_amplitude_v]] \
         [figure $lines start_oxide_v] [figure $lines start_vbc_v] \
-        [format %.2f [figure $lines start_amplitude_code0_v]]
+        [format %.2f [figure $lines start_amplitude_code0_v]] [figure $lines start_well_forward_v]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory start_clean
-} -result {1 0.30 1.2250 -0.1750 0.45}
+} -result {1 0.30 1.2250 -0.1750 0.45 -0.2550}
 
 test vco-start-report-2 {the least swing is found at either end of the bank} -setup {
     set saved $vco_post::codes
