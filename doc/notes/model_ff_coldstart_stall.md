@@ -1,0 +1,13 @@
+# Model bench at ff: cold start stalls at 18 us
+
+## 1. Failure
+
+With the varactor in isolated p-wells, the model bench at ff (`signoff sim signoff/cutlo.toml model --corner ff` with LOOP_JOBS=2, commit 672b4d2, schematic cells with the extracted divider) reached its 15-minute limit in the cold starts, after the fit, the linear loop and the spur had printed their figures, so no row of the bench was taken at ff. The same bench's run at the slow-cold crossing finished.
+
+## 2. Cause
+
+The cold start that lands on the band of least bandwidth (band 40 at ff, which is also the search's band) stops advancing. Its deck, run by hand from the bench's own folder, printed 18.0051 us as its time point for over two minutes, about 0.2 us after lock, with no error, and was stopped there. The search's own cold start took 17 s. Each band's curve in the deck is monotonic (pwl of the fitted points). The cause was not found.
+
+## 3. Result
+
+Not mended. The fit's figures at ff printed before the limit are given in the note on the varactor in isolated p-wells, and are model figures from a run that did not finish.
