@@ -305,11 +305,15 @@ C {lab_pin.sym} 2020 1430 0 1 {name=l201 lab=vvar0}
 T {varactor wells} 130 2210 0 0 0.4 0.4 {}
 T {viso holds the isolation n-wells of the varactor's p-wells at vdd, above vtune and vss, so both junctions stay reverse biased.} 130 2370 0 0 0.2 0.2 {}
 T {MW1 is always on. An rppd in its place (2 um or 80 um) made the operating point fail at -40 C in the model's oscillator and ripple decks.} 130 2395 0 0 0.2 0.2 {}
+T {CW1 (1 pF) holds viso against the well capacitance. Without it the pump bench stopped at its first time step at tt.} 130 2420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2300 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2270 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 220 2330 0 1 {name=l203 lab=viso}
 C {lab_pin.sym} 180 2300 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 220 2300 0 1 {name=l205 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 460 2300 0 0 {name=CW1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 2270 0 1 {name=l208 lab=viso}
+C {lab_pin.sym} 460 2330 0 1 {name=l209 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 720 2300 0 0 {name=W30 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 720 2270 0 1 {name=l206 lab=viso}
 C {lab_pin.sym} 720 2330 0 1 {name=l207 lab=vss}
