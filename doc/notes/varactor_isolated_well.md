@@ -6,7 +6,7 @@ With its bulk on vss the varactor gave 56 to 197 MHz/V at the bands' lock voltag
 
 ## 2. Design
 
-Each varactor pair now sits in its own isolated p-well (the kit's isolbox device). The p-well is the pair's bulk and is tied to vtune, as are the devices' source and drain, so the oxide sees only the gate-to-vtune voltage. The isolation n-well is held at viso, a new output of the bias cell that follows vdd through a short rppd, so the p-well to n-well junction is reverse biased by vdd less vtune and the n-well to substrate junction by vdd. The taps come from the bias cell's ladder, whose total length is unchanged, and vmid is filtered from its own node at 1/2 of vdd.
+Each varactor pair now sits in its own isolated p-well (the kit's isolbox device). The p-well is the pair's bulk and is tied to vtune, as are the devices' source and drain, so the oxide sees only the gate-to-vtune voltage. The isolation n-well is held at viso, a new output of the bias cell that follows vdd through an always-on pmos and is decoupled by 1 pF, so the p-well to n-well junction is reverse biased by vdd less vtune and the n-well to substrate junction by vdd. The taps come from the bias cell's ladder, whose total length is unchanged, and vmid is filtered from its own node at 1/2 of vdd.
 
 The table below gives the pairs. Each coupling capacitor keeps 8.34 um2 of cap_cmim per um of device width, as before.
 
@@ -65,7 +65,7 @@ Candidate G2 is the varactor of section 2. The model bench ran on it at each cor
 | ff | 44 | 0.852 | 98.49 | 1.0669 | 63.11 |
 | ff | 45 | 0.923 | 87.93 | 0.9638 | 63.78 |
 
-Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included.
+Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included. A second run at ss on commit 1aed618 (the same varactor, with the pmos tie and other blocks' later changes) gave 0.8116 to 0.9586 MHz and 59.97 degrees and stopped at the same crossing.
 
 The vco bench ran at tt and ff on commit 672b4d2 and at ss on commit b6011fe (`signoff sim signoff/cutlo.toml vco --corner CORNER`, schematic cells with the extracted divider), and the start-up bench at every corner on commit 672b4d2. In the ss run viso came through an 80 um rppd, and it sat at vdd there too, since the wells draw only leakage (the junction figure is the window's top less vdd). The table below gives their figures (schematic).
 

@@ -11,3 +11,5 @@ Hand runs of the failing ripple deck and oscillator deck from the bench's own fi
 ## 3. Fix
 
 viso comes from vdd through an always-on sg13_lv_pmos (MW1, 1 um by 0.13 um, gate on vss). Both failing decks converge with it (hand runs at -40 C, tt and ff).
+
+With MW1 alone the pump bench at tt (`signoff sim signoff/cutlo.toml pump --corner tt`, commit 1aed618) stopped at its first time step of the tighter-tolerance transient, with the timestep too small at 0.1 ps. The bench's own deck run by hand converged without the isolboxes, with either of their two diodes alone, with the pump bench's varactor well on vdd itself, and with 1 pF of cap_cmim from viso to vss. CW1 (1 pF) is now in the bias cell, and the pump bench meets every row at tt, ss and ff with it (commit 665ccc1). The wells remain a sensitive point for ngspice, so a deck that holds them can stop again at its operating point or its first step without any fault in the circuit.
