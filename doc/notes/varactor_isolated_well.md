@@ -84,7 +84,9 @@ The vco bench ran at tt and ff on commit 672b4d2 and at ss on commit b6011fe (`s
 | Forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2381, 0.3329 | 0.1603, 0.1603 | 0.1911, 0.2573 |
 | Swing from rest at code 0 (V) | at least 0.4 | 0.6989 | 0.5701 | 0.6005 |
 
-The bank moved down by 10 to 30 MHz against the varactor on vss (2.817 to 3.443 GHz at tt), and every range and overlap row keeps its margin, so CF was not trimmed again. The swing fell by 3 to 8% at the lock code, from the added varactor width and its channel loss, and the largest swing at tt is now 1.6 mV over the plan's ceiling. The bank switches exceed 1.32 V at ff: an on switch has its gate at vdd (1.26 V) while the tank pulls its drain and source about 0.1 V below vss.
+A third vco run at tt on commit 665ccc1, with viso decoupled by CW1, gave 2.8068 to 3.4135 GHz, 37.77 MHz of overlap, 0.6767 V at lock code 23 (0.580 V, 103.06 MHz/V), 0.5581 to 0.7983 V over the sweep, 0.9796 V of varactor oxide, -0.2807 V on the isolation junctions, 1.3015 V and 0.1092 V on the bank switches and 0.3305 V of forward base-collector voltage, every row met.
+
+The bank moved down by 10 to 30 MHz against the varactor on vss (2.817 to 3.443 GHz at tt), and every range and overlap row keeps its margin, so CF was not trimmed again. The swing fell by 3 to 8% at the lock code, from the added varactor width and its channel loss, and the largest swing at tt is 0.8013 V on commit 672b4d2 and 0.7983 V on commit 665ccc1, against the plan's 0.8 V. The bank switches exceed 1.32 V at ff: an on switch has its gate at vdd (1.26 V) while the tank pulls its drain and source about 0.1 V below vss.
 
 ## 5. Result
 
