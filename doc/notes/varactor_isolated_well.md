@@ -65,7 +65,7 @@ Candidate G2 is the varactor of section 2. The model bench ran on it at each cor
 | ff | 44 | 0.852 | 98.49 | 1.0669 | 63.11 |
 | ff | 45 | 0.923 | 87.93 | 0.9638 | 63.78 |
 
-Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included. A second run at ss on commit 1aed618 (the same varactor, with the pmos tie and other blocks' later changes) gave 0.8116 to 0.9586 MHz and 59.97 degrees and stopped at the same crossing.
+Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included. A second run at tt on commit 665ccc1 (viso decoupled, LOOP_JOBS=1) gave 0.8172 to 1.0801 MHz and 59.93 degrees, its crossing included. A second run at ss on commit 1aed618 (the same varactor, with the pmos tie and other blocks' later changes) gave 0.8116 to 0.9586 MHz and 59.97 degrees and stopped at the same crossing.
 
 The vco bench ran at tt and ff on commit 672b4d2 and at ss on commit b6011fe (`signoff sim signoff/cutlo.toml vco --corner CORNER`, schematic cells with the extracted divider), and the start-up bench at every corner on commit 672b4d2. In the ss run viso came through an 80 um rppd, and it sat at vdd there too, since the wells draw only leakage (the junction figure is the window's top less vdd). The table below gives their figures (schematic).
 
