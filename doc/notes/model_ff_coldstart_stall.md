@@ -10,4 +10,4 @@ The cold start that lands on the band of least bandwidth (band 40 at ff, which i
 
 ## 3. Result
 
-Not mended. The fit's figures at ff printed before the limit are given in the note on the varactor in isolated p-wells, and are model figures from a run that did not finish.
+Not mended, and not seen again. The run at ff on commit 665ccc1, whose fit differs slightly (viso decoupled, other blocks' later changes), finished every cold start in 13.7 minutes with LOOP_JOBS=2, close to the bench's 15-minute limit.

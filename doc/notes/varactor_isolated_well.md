@@ -65,7 +65,7 @@ Candidate G2 is the varactor of section 2. The model bench ran on it at each cor
 | ff | 44 | 0.852 | 98.49 | 1.0669 | 63.11 |
 | ff | 45 | 0.923 | 87.93 | 0.9638 | 63.78 |
 
-Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included. A second run at tt on commit 665ccc1 (viso decoupled, LOOP_JOBS=1) gave 0.8172 to 1.0801 MHz and 59.93 degrees, its crossing included. A second run at ss on commit 1aed618 (the same varactor, with the pmos tie and other blocks' later changes) gave 0.8116 to 0.9586 MHz and 59.97 degrees and stopped at the same crossing.
+Every band at every corner lies within 75 to 125 MHz/V, and the bandwidth within 0.812 to 1.237 MHz. The run at ff reached the bench's 15-minute limit in a cold start after these figures were printed, so its rows were not taken (see the note on the cold start at ff). The run at ss stopped in its slow-cold crossing (see the note on the slow-cold fit), and the run at tt finished, its crossing included. A second run at ff on commit 665ccc1 (viso decoupled, other blocks' later changes, LOOP_JOBS=2) finished in 13.7 minutes with every row met: bands 37 to 45, 87.78 to 118.53 MHz/V, 0.9621 to 1.2525 MHz, at least 60.02 degrees, lock time 17.77 us. A second run at tt on commit 665ccc1 (viso decoupled, LOOP_JOBS=1) gave 0.8172 to 1.0801 MHz and 59.93 degrees, its crossing included. A second run at ss on commit 1aed618 (the same varactor, with the pmos tie and other blocks' later changes) gave 0.8116 to 0.9586 MHz and 59.97 degrees and stopped at the same crossing.
 
 The vco bench ran at tt and ff on commit 672b4d2 and at ss on commit b6011fe (`signoff sim signoff/cutlo.toml vco --corner CORNER`, schematic cells with the extracted divider), and the start-up bench at every corner on commit 672b4d2. In the ss run viso came through an 80 um rppd, and it sat at vdd there too, since the wells draw only leakage (the junction figure is the window's top less vdd). The table below gives their figures (schematic).
 
@@ -90,4 +90,4 @@ The bank moved down by 10 to 30 MHz against the varactor on vss (2.817 to 3.443 
 
 ## 5. Result
 
-The gain holds 78 to 118 MHz/V at the lock voltage of every band at tt, ss and ff, and the bandwidth 0.81 to 1.24 MHz with at least 59.96 degrees of phase margin (model). The varactor oxide reads at most 1.00 V against 1.32 V, and both isolation junctions stay at least 0.29 V reverse biased over the vco bench's points. Still open: the ff model run within its time limit, the slow-cold crossing's fit, and the bank switches' terminal voltage at ff.
+The gain holds 78 to 118 MHz/V at the lock voltage of every band at tt, ss and ff, and the bandwidth 0.81 to 1.24 MHz with at least 59.96 degrees of phase margin (model). The varactor oxide reads at most 1.00 V against 1.32 V, and both isolation junctions stay at least 0.29 V reverse biased over the vco bench's points. Still open: the slow-cold crossing's fit at ss, the bank switches' terminal voltage at ff, and the margin of the model bench at ff to its 15-minute limit.
