@@ -109,10 +109,10 @@ rt4   t4_src  tail4 1k
 * Blocks, connected as in the whole netlist
 * ------------------------------------------------------------------------
 xbias vdd 0 en_bias vmid vvar0 vvar1 vvar2
-+     ib_vco ib_div vdd vdd vdd vdd ib_cp  bias
++     ib_vco ib_div vdd vdd vdd vdd ib_cp viso  bias
 xcp   vdd 0 up upb dn dnb cp_out vmid hold icp0 icp1 ib_cp  cp
 xlf   0 cp_out vtune  loop_filter
-xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2
+xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +     bank0 bank1 bank2 bank3 bank4 bank5
 +     tail0 tail1 tail2 tail3 tail4 ib_vco en_osc  vco
 xdiv  vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en_div  div2_cml
@@ -140,11 +140,10 @@ foreach code 32 8
   reset
   tran 10p 440n 0 10p
 
-  * largest voltage between any two terminals of the varactor devices
-  let oxide = abs(v(vtune))
-  foreach gate gp0 gn0 gp1 gn1 gp2 gn2
-    let across = abs(v(xvco.xvar.$gate))
-    let oxide = 0.5*(oxide + across + abs(oxide - across))
+  * largest gate voltage of the varactor devices against their source,
+  * drain and isolated p-well, all on vtune
+  let oxide = abs(v(xvco.xvar.gp0) - v(vtune))
+  foreach gate gn0 gp1 gn1 gp2 gn2
     let across = abs(v(xvco.xvar.$gate) - v(vtune))
     let oxide = 0.5*(oxide + across + abs(oxide - across))
   end
