@@ -1467,7 +1467,7 @@ proc fit::first_runs {with_divider} {
     }
     fit::batch $runs
     set vmid [fit::printed [fit::log_text vmid] vmid_v]
-    # Code 48 lies above every band at every corner and crossing.
+    # Code 48 lies above every band at the corners (7 to 45).
     # Code 56 swung 0.297 V at the slow-cold crossing on the fixed tail
     # table, under the 0.3 V that a running tank must show. Its run near
     # 2.8 GHz at ss is longer to hold three rising crossings.

@@ -21,6 +21,8 @@ Hand runs at the same point (scratch decks, not committed):
 
 At ss code 8 and 0.565 V, devices of 0.35 um length in place of 0.5 um raised the swing from 0.613 V to 0.640 V, so the channel resistance is the larger part of the loss.
 
-## 4. Result
+## 4. Fix
 
-Not mended. A trim of CF to 19.0 um would clear the fit's floor by about 3 mV only, and 0.35 um devices move every pair's step down (candidate H of the note on the varactor in isolated p-wells). The row stays open with the crossing's swing.
+Code 56 served only as the low point of the whole-bank fit. The bands lie between codes 7 and 45 at the three corners (model bench), so the search tries code 56 only where a band lies above 48. The fit's low point is now code 48, the 1/f^2 form being linear in code either way. Hand runs of the bench's own deck at the slow-cold crossing (commit 5a4a2ad's folder, 2.1 ns, read from 1.05 ns) give 0.297 V at code 56, 0.311 V at code 48 and 0.328 V at code 40. The fit's 0.3 V floor, which tells a running tank from a stopped one, is unchanged. `signoff sim signoff/cutlo.toml model --corner ss` on the varactor in isolated p-wells with this fit met lock_time_slow_cold with 17.77 us at the crossing, and every row of the bench at ss (bandwidth 0.8128 to 0.9543 MHz, phase margin 60.03 deg). loop_settle_start, whose fit also ran code 56 at the crossing, met both its rows there (0 mV, 0.05 ps).
+
+The swing itself stays under the plan's 0.4 V at the slow-cold crossing on the fixed tail table, which is the finding on the crossings that amplitude calibration answers.
