@@ -12,13 +12,13 @@ The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
 cases R-1 to R-3, a review of the first loop on transistors added DR-11
 to DR-19, a review of the divider's layout added DR-20 to DR-22, and a
-review of the closed corners added DR-24, DR-25 and DR-32 to DR-35 below.
-The table below gives each fault with its failing case, its severity, the
-fix and the test or run that covers it. Figures up to DR-19 come from the
-schematics and those of DR-20 to DR-22 from the extracted divider, unless
-they say model. The other findings of the last review (DR-23 and DR-26 to
-DR-31, on the oscillator's gain spread, the LO buffers' bias and
-amplitude calibration) stand in signoff/pending as not mended. A finding marked pending stands in signoff/pending with its
+review of the closed corners added DR-23 to DR-26 and DR-32 to DR-35
+below. The table below gives each fault with its failing case, its
+severity, the fix and the test or run that covers it. Figures up to DR-19
+come from the schematics and those of DR-20 to DR-22 from the extracted
+divider, unless they say model. The other findings of the last review
+(DR-27 to DR-31, on amplitude calibration) stand in signoff/pending as not
+mended. A finding marked pending stands in signoff/pending with its
 figure.
 
 .. list-table::
@@ -54,8 +54,7 @@ figure.
        R3 6 kOhm.
      - The pump bench prints icp_r1_v at every corner, held by the row
        icp_r1 to 8% of typical (2.224, 2.118 and 2.329 V at tt, ss and
-       ff). The model's bandwidth rows hold the loop, and bandwidth_high is
-       pending on the oscillator's gain (DR-15 and the varactor note).
+       ff). The model's bandwidth rows hold the loop at every band (DR-23).
    * - DR-3
      - Behavioural divider edges fall on the time step, so settle_ps reads
        6 to 14 ps on a settled loop.
@@ -335,6 +334,29 @@ figure.
      - The loop bench checks every transistor run's first phase error
        against its set start. It meets every row at tt and ss on the
        extracted divider, and at every corner in CI.
+   * - DR-23
+     - The varactor pairs had their bulk on vss, so the top gate could not
+       be biased high enough to step near the top of the window without
+       passing 1.32 V gate to bulk at ff. The gain at the bands' lock
+       voltages spanned 56 to 197 MHz/V and the bandwidth 0.58 to
+       1.88 MHz (model bench, every corner).
+     - critical
+     - Each pair sits in its own isolated p-well (the kit's isolbox), with
+       source, drain and p-well on vtune, so the oxide sees the gate to
+       vtune voltage alone. The pairs are 12, 12 and 20 um at 5/12, 3/5
+       and 7/8 of vdd. The isolation n-wells sit on viso, which the bias
+       cell takes from vdd through an always-on pmos with 1 pF, so both
+       isolation junctions stay reverse biased. The cold start and the
+       loop bench's whole-netlist runs run in Gear, because trap stalled
+       or stopped at the wells' edge diodes.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin at
+       every corner (gain 78 to 119 MHz/V at the lock voltages, bandwidth
+       0.81 to 1.25 MHz, phase margin at least 59.9 deg in the signoff sim
+       runs of the design note on the varactor in isolated p-wells). vco
+       bench rows varactor_oxide_lock and varactor_oxide_search on each
+       device's own terminals, varactor_well_bias on both isolation
+       junctions (-0.28 to -0.29 V), bank_switch_junction, and
+       bank_switch_terminal, which is missed at ff (1.3636 V) and pending.
    * - DR-24
      - The model evaluated only the bands that the whole-bank fit
        predicted (23 to 28 at tt), while code 22 also holds 3142.4 MHz
