@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] loop_measure.tcl]
 namespace eval settle {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root model settle.sp]
+    variable osdi [file join $root build osdi cutlo_osc.osdi]
     variable edges [file join $root build osdi cutlo_edges.osdi]
     variable fnom [expr {32 * 98.2e6}]
     variable start_tune  0.005
@@ -86,8 +87,9 @@ proc settle::run {header netlist oscillator step folder {length 3e-6} {maxstep 1
 # level, for settle::collect once ngspice has run the deck in the folder.
 proc settle::prepare {header netlist oscillator step folder length maxstep {fill {}}} {
     variable template
+    variable osdi
     variable edges
-    foreach path [list $header $netlist $template $edges] {
+    foreach path [list $header $netlist $template $osdi $edges] {
         if {![file readable $path]} {
             error "settle::run: cannot read $path"
         }
@@ -114,6 +116,7 @@ proc settle::prepare {header netlist oscillator step folder length maxstep {fill
     set text [string map [concat $fill [list \
         @HEADER@  [file normalize $header] \
         @NETLIST@ [file normalize $netlist] \
+        @OSDI@       $osdi \
         @OSDI_EDGES@ $edges \
         @WAVE@       $wave \
         @F0@         [dict get $oscillator f0] \
