@@ -6,13 +6,13 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 
 | Bench | What runs | CPU time a corner | Plan's budget |
 |---|---|---|---|
-| vco | 128 points of 4.2 ns at a 7 ps step, the extracted quadrature divider as load | 348 to 395 s on the schematic, 331 s alone at tt on the extracted divider with merged fingers (452 s unmerged) | 300 s |
-| vco_start | codes 0 and 63 from rest | 14 to 19 s | |
-| quad | one mismatch sample, 6 ns at a 5 ps step | about 6 to 10 s a sample, 30 samples | 10 s a sample |
+| vco | 128 points of 4.2 ns at a 7 ps step, the extracted quadrature divider as load | 348 to 395 s on the schematic, 331 s alone at tt on the extracted divider with merged fingers (452 s unmerged); 586 to 759 s beside other work with the varactor in isolated p-wells, its loop_filter cell and 18 more saved vectors for the stress rows (commits b6011fe to 665ccc1) | 300 s |
+| vco_start | codes 0 and 63 from rest | 14 to 19 s; 33 to 34 s beside other work with the varactor in isolated p-wells (commit 672b4d2) | |
+| quad | one mismatch sample, 6 ns at a 5 ps step, and one run without mismatch a corner for the junction rows, one more at the fast-hot crossing | about 6 to 10 s a sample, 30 samples; 10 to 12.5 s a sample with the LO buffers' coupled inputs and their junction waveforms (327 to 398 s a corner with two jobs, commit 447bfa7), the crossing run about 12 s | 10 s a sample |
 | pump | window ends, lock, phase sweep and hold settling | 61 to 89 s; 106.4 s alone at tt on commit dd336e6 with a 50 ps largest step in the lock run, against 121.4 s for the 20 ps deck on the same day (design note: Pump bench run time) | 60 s |
 | dividers | one output period at 2.6 and 3.8 GHz, and the release of a second divider pair on a 1571.2 MHz clock in the first run | 42 to 53 s in CI before the release was added; at tt 43.8 s of ngspice analysis time against 35.3 s for the deck before, run side by side by hand (design note: the release chain's CPU time) | 60 s |
 | clock_offset (make clock_offset, outside CI) | DC sweeps of the divider's clock pair, every area at 1 and one device at 1.1 | under 1 s, once | |
-| bias | power-up of the bias cell | 4 s | 60 s |
+| bias | power-up of the bias cell, each sink into its block's own mirror input | 4 s; 6 to 9 s on commits 447bfa7 and 1aed618 | 60 s |
 | div2 (signoff/div2_cml.toml) | the extracted divider alone at 3142.4 MHz | 8 to 11 s | |
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 32 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0, once | |
