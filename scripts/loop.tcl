@@ -21,7 +21,7 @@ namespace eval loop {
     variable reference     98.2e6
     variable step          100e-12
     variable max_step      6e-12
-    variable settle_length 1.2e-6
+    variable settle_length 1.6e-6
     variable quiet_length  0.6e-6
     variable start_tune    0.010
     variable start_phase   20.0

@@ -23,7 +23,9 @@ At the same largest step the block saves nothing, since the points between the c
 
 ## 3. Run length
 
-The phase error of the run with the step decays in two parts: the loop's own response, within about 0.75 us, and a slow drift of the static offset as C1 takes up its charge, 13 ps at 0.35 us and 4.3 ps at 1.6 us at tt. Peak to peak over the last 20 cycles, the run on commit 077d4db read 1.73 ps at 0.8 us, 0.95 ps at 1.2 us and 0.68 ps at 1.6 us at tt, 1.23, 0.72 and 0.54 ps at ss, and 1.60, 0.91 and 0.52 ps at ff. It first stays under the row's 2 ps at 0.755, 0.745 and 0.714 us. The run is now 1.2 us, about 0.45 us past that point at every corner. The run without a step reaches its own offset within 0.35 us, and it is now 0.6 us long.
+The phase error of the run with the step decays in two parts: the loop's own response, within about 0.75 us, and a slow drift of the static offset as C1 takes up its charge, 13 ps at 0.35 us and 4.3 ps at 1.6 us at tt. Peak to peak over the last 20 cycles, the run on commit 077d4db read 1.73 ps at 0.8 us, 0.95 ps at 1.2 us and 0.68 ps at 1.6 us at tt, 1.23, 0.72 and 0.54 ps at ss, and 1.60, 0.91 and 0.52 ps at ff. It first stays under the row's 2 ps at 0.755, 0.745 and 0.714 us. The run was cut to 1.2 us, about 0.45 us past that point at every corner. The run without a step reaches its own offset within 0.35 us, and it is now 0.6 us long.
+
+With the varactor pairs in isolated p-wells the bandwidth at ff fell from 1.09 to 1.88 MHz to 0.96 to 1.25 MHz, and the 1.2 us run at ff gave settle_ps 1.9514 ps against the row's 2 ps (`signoff sim signoff/cutlo.toml loop --corner ff` on commit 6c5e3d5 with Gear in the whole-netlist runs, schematic leaves with the extracted divider; 1.3709 ps at tt and 1.177 ps at ss). The run with the step is 1.6 us long again, which keeps the 640 ps largest step and the edges block and costs about a third more of the settling run's time.
 
 The run without a step serves only settle_quiet_tt, a row at tt alone, so the loop bench leaves it out at ss and ff. It still runs at a crossing, where `signoff sim --corner` judges the row.
 
