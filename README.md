@@ -79,20 +79,24 @@ Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh 
 
 ### 4.1 Oscillator
 
-The table below gives the vco bench (64 bank codes at both ends of the control window, the extracted quadrature divider as the tank's load, the bias cell feeding the oscillator) and the start-up bench (codes 0 and 63 from rest on the least tail code).
+The table below gives the vco bench (64 bank codes at both ends of the control window, the extracted quadrature divider as the tank's load, the bias cell feeding the oscillator and its well bias, loop_filter's R3 and C3 on vtune) and the start-up bench (codes 0 and 63 from rest on the least tail code).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | at most 3.07 | 2.817 | 2.669 | 2.967 |
-| Highest oscillator frequency (GHz) | at least 3.22 | 3.443 | 3.287 | 3.597 |
-| Least overlap of adjacent codes (MHz) | at least 0 | 43.00 | 31.97 | 55.20 |
-| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.7378 | 0.6479 | 0.6473 |
-| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.566 to 0.8584 | 0.4268 to 0.6909 | 0.5175 to 0.7877 |
-| Largest varactor terminal voltage, lock code and search (V) | at most 1.32 | 1.267, 1.289 | 1.142, 1.144 | 1.277, 1.306 |
-| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.3038, 0.3862 | 0.1873, 0.1964 | 0.2217, 0.3268 |
-| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.7301 | 0.5962 | 0.6396 |
+| Lowest oscillator frequency (GHz) | at most 3.07 | 2.807 | 2.660 | 2.956 |
+| Highest oscillator frequency (GHz) | at least 3.22 | 3.414 | 3.265 | 3.569 |
+| Least overlap of adjacent codes (MHz) | at least 0 | 37.77 | 28.69 | 50.09 |
+| Lock code, its vtune (V) and gain (MHz/V) | | 23, 0.580, 103.1 | 8, 0.564, 97.5 | 41, 0.657, 101.2 |
+| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.6767 | 0.6273 | 0.6252 |
+| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.5581 to 0.7983 | 0.4214 to 0.6497 | 0.5074 to 0.7096 |
+| Largest varactor gate-to-vtune voltage, lock code and search (V) | at most 1.32 | 0.965, 0.980 | 0.880, 0.880 | 1.000, 1.000 |
+| Largest forward bias of the varactor's isolation junctions (V) | at most 0 | -0.281 | -0.290 | -0.281 |
+| Largest bank switch terminal voltage (V) | at most 1.32 | 1.3015 | 1.2047 | 1.3631 |
+| Largest forward bias of the bank switches' junctions (V) | at most 0.3 | 0.109 | 0.073 | 0.109 |
+| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2368, 0.3305 | 0.1593, 0.1593 | 0.1912, 0.2527 |
+| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.6953 | 0.5688 | 0.5946 |
 
-The largest swing at tt (bank group 1, which carries tail code 19 so that the ss lock code keeps 0.6 V in the whole netlist) is over the plan's 0.8 V and stands on the pending list.
+The varactor's oxide sees only its gate-to-vtune voltage, since source, drain and isolated p-well all sit on vtune. The bank switches' terminal voltage is missed at ff, where an on switch has its gate at vdd while the tank pulls its drain and source about 0.1 V below vss, and it stands in the pending list. The largest swing at tt now keeps under the plan's 0.8 V, because the varactor's channel loss lowers the swing 3 to 8% at equal tail current.
 
 ### 4.2 LO chain, detector and pump
 
@@ -115,21 +119,22 @@ While en_tspc is low the feedback dividers hold every output high, so their firs
 
 ### 4.3 Model
 
-The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run on commit 077d4db, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
+The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run on commit 990dbec, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
 
 | Figure | Row | tt | ss | ff | ss, -40 C, supplies 5% low |
 |---|---|---|---|---|---|
-| Bands (search's band) | | 22 to 28 (26) | 8 to 12 (10) | 39 to 47 (44) | 11 to 15 (15) |
-| Least phase margin (deg) | at least 50 | 57.32 (23) | 56.34 (8) | 57.97 (41) | 53.31 (12) |
-| Least bandwidth (MHz) | at least 0.6 | 0.8155 (28) | 0.5792 (12) | 1.0910 (47) | 1.3267 (15) |
-| Greatest bandwidth (MHz) | at most 1.5 | 1.5828 (23) | 1.4253 (8) | 1.8811 (42) | 1.7431 (12) |
-| Reference spur at the LO (dBc) | at most -45 | -87.95 (23) | -89.64 (8) | -88.85 (42) | -87.39 (12) |
-| Lock time from enable, bank search included (us), cold start and band | at most 30 | 17.77 (27 and 28) | 17.77 (10 and 12) | 17.77 (44 and 47) | 17.77 (15) |
-| vtune after the release, least and largest (V) | within 0 V and vdd | 0.516, 0.839 | 0.492, 0.754 | 0.590, 0.773 | 0.528, 0.706 |
+| Bands (search's band) | | 20 to 26 (23) | 7 to 10 (8) | 37 to 45 (40) | 10 to 14 (11) |
+| Oscillator gain at the bands' lock voltages (MHz/V) | | 78.3 to 108.9 | 83.3 to 101.1 | 87.8 to 118.5 | 103.6 to 130.0 |
+| Least phase margin (deg) | at least 50 | 59.93 (20) | 60.03 (7) | 60.02 (37) | 58.60 (13) |
+| Least bandwidth (MHz) | at least 0.6 | 0.8172 (26) | 0.8128 (10) | 0.9621 (45) | 0.9759 (11) |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.0801 (20) | 0.9543 (7) | 1.2525 (42) | 1.1992 (13) |
+| Reference spur at the LO (dBc) | at most -45 | -95.06 (20) | -95.45 (7) | -94.55 (42) | -94.29 (13) |
+| Lock time from enable, bank search included (us), both cold starts | at most 30 | 17.77 | 17.77 | 17.77 | 17.77 |
+| vtune after the release, least and largest (V) | within 0 V and vdd | 0.563, 0.931 | 0.554, 0.877 | 0.616, 1.008 | 0.475, 0.671 |
 | Cycle slips after the release | none | 0 | 0 | 0 | 0 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.429 (26) | 0.492 (10) | 0.592 (44) | 0.490 (15) |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.663 (23) | 0.512 (8) | 0.772 (40) | 1.123 (11) |
 
-The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. The greatest bandwidth is missed at tt and ff and the least bandwidth at ss, because the oscillator's gain at the bands' lock voltages spans 57 to 185 MHz/V against the plan's 75 to 125 MHz/V (design notes: Model: every band at its own lock voltage, and Varactor gain across the control window). The earlier fit, which read each gain off a quadratic through three points and evaluated three bands, gave 0.6395 to 1.714 MHz in the whole run on commit b2d6710. The pump's output capacitance is 174 to 198 fF and the divider chain's fitted delay 323 to 643 ps. The search's cold start meets its first reference edge after the release 453, 603 and 526 ps late at tt, ss and ff (879 ps at the crossing) with the logic's outputs 200 ps after its clock edge, and `make release CORNER=tt` runs that release once more on the settling deck (transistor detector, pump and filter), whose vtune excursion comes within 17.2% of the model's (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
+The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. With the varactor pairs in isolated p-wells the gain at the bands' lock voltages spans 78 to 119 MHz/V at the three corners, against 57 to 185 MHz/V before (whole CI run on commit 077d4db), so every band's bandwidth lies within 0.81 to 1.25 MHz (design note: Varactor in isolated p-wells). The jitter estimate rose from 0.43 to 0.59 ps to 0.51 to 0.77 ps at the three corners. The budget by source (4.5) was not run again on this design. The whole-bank fit takes code 48 as its low point, since code 56 swings under the fit's 0.3 V floor at the slow-cold crossing on the fixed tail table (design note: Model fit at the slow-cold crossing), and the cold start runs in Gear, since trap stalled after lock at ff (design note: Model bench at ff, cold start stalls at 18 us). The search's cold start meets its first reference edge after the release late by the figures of the pending list (dr_35), and `make release CORNER=tt` on commit dc6e330 ran that release once more on the settling deck, whose vtune excursion came within 17.2% of the model's, before the varactor's change (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
 
 ### 4.4 Closed loop
 
@@ -161,7 +166,7 @@ The noise budget (`make budget`, model/budget.py) estimates the phase noise at t
 | 1 MHz | -114.4 | -108.4 | -112 |
 | 10 MHz | -136.7 | -130.7 | |
 
-Pump and bias noise lead in band, the filter's resistors and the oscillator near the loop bandwidth, and the oscillator above it. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.429 ps rms in that run, the same figure as the model bench's at tt in the whole CI run. doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit, at the search's band.
+Pump and bias noise lead in band, the filter's resistors and the oscillator near the loop bandwidth, and the oscillator above it. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.429 ps rms in that run, the same figure as the model bench's at tt in the whole CI run on commit 077d4db. That run predates the varactor pairs in isolated p-wells, and the budget by source was not run again on them. The model bench's estimate at tt is now 0.663 ps (4.3). doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit, at the search's band.
 
 ### 4.6 Crossings
 
