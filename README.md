@@ -75,7 +75,7 @@ CI (.ci/run) builds everything from source (the netlists, the divider's GDS and 
 
 ## 4. Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit b2d6710 beside the project with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 43.3 minutes and 14,383 s of CPU on 8 cores), unless it names another run. Its figures equal those of the earlier whole runs on commits 2d7db92 and a04e82f, and the datasheet's tables are generated from its record (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 990dbec beside the project with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 40.2 minutes and 14,259 s of CPU on 8 cores), unless it names another run, and the datasheet's tables are generated from its record (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
@@ -104,16 +104,20 @@ The table below gives the quad bench (30 fixed-seed mismatch samples, mean and 3
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| I/Q error, 30 samples (deg) | within 2 | -0.76 to 0.94 | -0.84 to 1.11 | -0.69 to 0.80 |
-| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.52 to 50.49 | 49.31 to 50.77 | 49.68 to 50.32 |
-| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.61 to 50.34 | 49.43 to 50.50 | 49.73 to 50.23 |
-| I/Q error of the divider alone (deg) | within 0.5 | 0.0815 | 0.1254 | 0.0463 |
-| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 31.99999, 31.99995 | 31.99999, 31.99991 | 31.99999, 31.99999 |
+| I/Q error, 30 samples (deg) | within 2 | -0.59 to 0.78 | -0.66 to 0.99 | -0.49 to 0.58 |
+| Duty cycle of I, 30 samples (%) | 48 to 52 | 49.66 to 50.40 | 49.46 to 50.66 | 49.81 to 50.21 |
+| Duty cycle of Q, 30 samples (%) | 48 to 52 | 49.69 to 50.35 | 49.50 to 50.57 | 49.82 to 50.20 |
+| Largest forward base-collector voltage of the divider, no mismatch (V) | at most 0.4 | 0.2723 | 0.2524 | 0.3001 |
+| Largest forward base-collector voltage of the LO buffers, no mismatch (V) | at most 0.4 | 0.1905 | 0.1540 | 0.2189 |
+| I/Q error of the divider alone (deg) | within 0.5 | 0.0860 | 0.1252 | 0.0503 |
+| Divide ratio at 2.6 and 3.8 GHz | 31.99 to 32.01 | 32.00038, 31.99991 | 32.00114, 31.99988 | 32.00327, 31.99995 |
 | Icp R1 (V) | 2.024 to 2.376 | 2.224 | 2.118 | 2.329 |
-| Up, down and up against down over the window (%) | within 2 | -0.3489, -1.045, -0.9621 | -0.4259, -1.15, 0.9476 | -0.3101, -0.9789, -1.107 |
-| Shortest pulse in lock (ps) | at least 200 | 339.8 | 486.4 | 239.7 |
-| Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.93 | 92.25 | 96.43 |
-| Slope near zero over the wide slope | 0.8 to 1.25 | 1.019 | 1.072 | 1.009 |
+| Up, down and up against down over the window (%) | within 2 | -0.3503, -1.041, 0.9734 | -0.4271, -1.146, 1.199 | -0.3112, -0.9739, 0.8051 |
+| Shortest pulse in lock (ps) | at least 200 | 339.4 | 485.0 | 239.7 |
+| Charge slope from -50 to +50 ps (% of Icp) | 85 to 110 | 94.76 | 91.70 | 96.72 |
+| Slope near zero over the wide slope | 0.8 to 1.25 | 1.005 | 1.076 | 1.005 |
+
+The LO buffers' inputs are AC coupled onto bases held about 0.3 V below vdd_cml, so the divider's high output no longer forward biases the buffers' base-collector junctions (0.43, 0.39 and 0.46 V at tt, ss and ff before, DR-26). At ff, 85 C and every supply 5% low the buffers reach 0.1853 V (row vbc_buffer_fast_hot_low). The I/Q error at ss, 0.99 degree at 3 sigma, now also meets the 1 degree stretch row.
 
 While en_tspc is low the feedback dividers hold every output high, so their first rising edge after release comes on the 16th div_clk edge. On the dividers bench's own release (whole CI run on commit 077d4db, schematic TSPC cells) the first edge comes -0.029, 0.152 and -0.146 ns from 16 periods of 1571.2 MHz at tt, ss and ff, and 0.179 ns at ss and -40 C, against the row's -0.22 to 0.24 ns (design note: first edge after release came late at ss). With one master clock device of the quadrature divider at area 1.1, a DC run of the clock pair gives 0.723 mV of offset against 0.639 mV by hand, within the 20% of DR-6 (`make clock_offset` on commit 274ebf7, kit devices).
 
@@ -138,22 +142,24 @@ The row lock_time_slow_cold holds the last column's lock time, and the other fig
 
 ### 4.4 Closed loop
 
-The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. The block fit of this bench measures the search's band alone. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. The table below gives the loop bench's figures from the whole CI run on commit 077d4db (schematic leaves, extracted divider).
+The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. The block fit of this bench measures the search's band alone. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. Every whole-netlist run uses KLU and Gear (design note: Loop bench, alignment run stopped in an isolation well), and every control bit reaches the netlist through 1 kOhm. The settling runs' oscillator and divide-by-32 are one Verilog-A block that gives the divider's edges (model/cutlo_edges.va), with a 640 ps largest step, 1.6 us with the step and 0.6 us without it at tt alone (design note: Settling run, CPU time). The table below gives the loop bench's figures from the whole CI run named above (schematic leaves, extracted divider).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Band (the search's) | | 26 | 10 | 44 |
-| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.6819 | 0.5389 | 0.5242 |
-| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0144 | 0.0185 | 0.0110 |
-| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9997 | 32.0000 | 31.9999 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 11.09 | 11.07 | 10.60 |
-| Agreement, model against transistors (%) | at most 20 | 1.17 | 5.44 | 11.63 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 4.86, -2.008 | 2.83, -0.374 | 7.98, -0.315 |
-| Least tank swing in lock (V) | at least 0.6 | 0.7171 | 0.6068 | 0.6333 |
-| Power of the analog blocks (mW) | at most 30 at tt | 20.04 | 16.87 | 23.06 |
-| Start phase error in lock, balance_ps (ps, all transistors) | | -20.13 | -40.01 | -9.49 |
+| Band (the search's) and tail code | | 21, 18 | 7, 17 | 39, 19 |
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.8185 | 0.8138 | 1.0299 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0622 | | |
+| Divide ratio (all transistors) | 31.99 to 32.01 | 31.9998 | 31.9999 | 31.9999 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 12.54 | 12.04 | 12.67 |
+| Agreement, model against transistors (%) | at most 20 | 5.70 | 5.97 | 5.73 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 3.44, 0.615 | -2.00, -0.135 | 1.94, 0.429 |
+| Least tank swing in lock (V) | at least 0.6 | 0.6529 | 0.5251 | 0.5816 |
+| Power of the analog blocks (mW) | at most 30 at tt | 20.31 | 16.85 | 23.48 |
+| Start phase error in lock, balance_ps (ps, all transistors) | | -21.97 | -41.72 | -8.07 |
 
-The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 22.42 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
+The swing in lock is missed at ss and ff and stands in the pending list: the varactor's channel loss lowers the swing 3 to 8%, and the fixed tail table cannot raise the low bank groups without passing the 0.8 V ceiling at tt (design note: Loop bench at ss, swing in lock under 0.6 V). With the logic, the total power at tt is 21.899 mW (goal total_power_mw).
+
+The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 5.16 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 
 ### 4.5 Noise budget
 
@@ -217,7 +223,7 @@ After the logic gained en_tspc and its labelled search windows, the bench gives 
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. The rows not met are the greatest bandwidth (4.3) and the plan's 0.8 V swing ceiling at tt (4.1), each after three recorded attempts, and the least bandwidth at ss (0.5792 MHz at band 12, 4.3), which the fit of every band found and which has no attempt yet. Both bandwidth rows follow from the varactors' gain spread of DR-23, which the oscillator's redesign is to mend. Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5: 2.0 points, 31% of its value) and the oscillator's swing at the crossings (4.6). vtune's settling in hold from an empty filter, 2.07 us at the slow-cold crossing (pump bench, schematic), lies inside the 3 us that the plan gives to bias, hold and start-up, and the model bench's row lock_time_slow_cold holds the lock time there (17.77 us, 4.3). Of the review of the closed corners and the drawn divider, the faults of the logic and the driver are mended (DR-32 to DR-34, and the lesser findings on the acquisition time-out and cutlo_wait_lock), the model evaluates every band at its own lock voltage with the divider delay and the pump's output capacitance in its phase margin and the spur at the detector's static phase offset (DR-24), the cold start takes every band's curve and runs again on the band of least bandwidth (DR-25), and the release is phase aligned in the logic (5.2), the feedback dividers and the model, whose pump carries the transistor pump's output characteristic (DR-35). The search's cold start meets its first reference edge after the release 0.45 to 0.60 ns late at the three corners and 0.88 ns late at the slow-cold crossing, the runs from other divider phases on commit dc6e330 up to 1.27 ns, and the routed logic's own delay (0.66 to 1.70 ns against the model's 0.2 ns) would add to that. That is over the plan's 0.7 ns, so that part of DR-35 stays in the pending list. DR-23, DR-26 to DR-31 and the other lesser findings are not mended yet, each with its failing case in the pending list: among them the LO buffers' forward base-collector bias and amplitude calibration. The planted fault pump_resistor is caught by icp_r1 on the pump bench, since bandwidth_low, which caught it before, is missed at ss without it (design note: Planted fault pump_resistor). The last whole CI run took 13,037 s of CPU and 38.5 minutes on a day when the machine ran slow (the pump bench alone took 122 s against 61 to 89 s on other days), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Two rows are not met. The bank switches' terminal voltage reaches 1.3631 V at ff against 1.32 V (4.1), a row added with this design, on which no attempt has been made yet. The tank's swing in lock on the whole netlist is 0.5251 V at ss and 0.5816 V at ff against 0.6 V (4.4), because the varactor in isolated p-wells adds channel loss and the tail table is fixed per bank group. That is the finding on the crossings (DR-27 to DR-29), which amplitude calibration against a peak detector is to mend, and the swing at the crossings (4.6) stays open with it. The bandwidth rows and the 0.8 V swing ceiling, pending before, are met (DR-23, 4.1 and 4.3), and the LO chain's junctions are held by rows (DR-26, 4.2). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The planted fault pump_resistor is caught by icp_r1 on the pump bench (design note: Planted fault pump_resistor). The whole CI run above took 14,259 s of CPU and 40.2 minutes on a day when the machine ran slow (the loop bench's loop_cpu_s 1,994 to 2,241 s a corner, against 1,283 to 1,479 s for the same decks alone on the same day), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

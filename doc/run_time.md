@@ -61,6 +61,8 @@ Two whole runs followed on fresh clones beside the project, with the fit of ever
 
 A whole run on a fresh clone of the following commit 5d537b5 (README, run times, the datasheet's text and record, the noise budget's plot, and one oscillator deck procedure in the fit whose decks are equal as text) took 39.9 minutes and 13,499 s of CPU (user 13,371 s and system 128 s), with exit 0 and the same verdicts and figures: SIGNOFF PASS for signoff/div2_cml.toml, SIGNOFF OPEN for signoff/cutlo.toml with spec 58 of 61 items, goals and faults 3 of 3 passed.
 
+A whole run on a fresh clone of commit 990dbec beside the project, with the varactor pairs in isolated p-wells, the LO buffers' coupled inputs, the settling deck's edges block and the pump bench's 50 ps step, took 40.2 minutes and 14,259 s of CPU (user 14,129 s and system 130 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 65 of 67 items with the two failing items (bank_switch_terminal, amplitude_lock_loop) on the pending list, goals and faults 3 of 3 passed (faults 506 s of wall time). The machine ran slow that day: the loop bench took loop_cpu_s 2,220, 1,994 and 2,241 s at tt, ss and ff against 1,479 and 1,283 s for the same decks at tt and ss alone earlier that day, and the model bench 659, 577, 634 and 439 s at its four runs. An earlier attempt on commit 6387b42 stopped in make datasheet (a generated table too wide for groff), before any bench ran. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores, and the excess stays in the pending list (ci_cpu). README's figures come from this run.
+
 ## 3. Runs outside CI
 
 The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
