@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist gds extracted osdi sw cosim tail_table test logic flow loop model budget bringup release quad corners crossings swap clock_offset layout signoff record datasheet datasheet_plots clean
+.PHONY: all netlist gds extracted osdi sw cosim test logic flow loop model budget bringup release quad corners crossings swap clock_offset layout signoff record datasheet datasheet_plots clean
 
 all: netlist gds extracted osdi sw cosim
 
@@ -74,11 +74,6 @@ build/osdi/%.osdi: model/%.va
 # ------------------------------------------------------------------------
 # Control logic
 # ------------------------------------------------------------------------
-# The generated table is committed, and the logic bench fails when it
-# differs from spice/tail_codes.spice, so run this after changing that file
-tail_table:
-	tclsh scripts/tail_table.tcl
-
 logic:
 	tclsh scripts/logic.tcl
 
@@ -155,12 +150,18 @@ $(MODEL_PARAMS): $(MODEL_SOURCES) | all
 	tclsh scripts/loop.tcl make_model $(CORNER)
 
 # BRINGUP_PARAMS and BUDGET_PARAMS may name another parameter file, such
-# as the plan's nominal values in tests/cases/
+# as the plan's nominal values in tests/cases/. AMP_SCALE multiplies the
+# model's tank swing. A run at another scale is meant to put the swing out
+# of the calibration's reach and must end with the driver's amplitude
+# error, unless BRINGUP_EXPECT says otherwise.
 BRINGUP_PARAMS ?= $(MODEL_PARAMS)
 BUDGET_PARAMS  ?= $(MODEL_PARAMS)
+AMP_SCALE      ?= 1
+BRINGUP_EXPECT ?= $(if $(filter 1 1.0,$(AMP_SCALE)),locked,amplitude)
 
 bringup: all $(BRINGUP_PARAMS)
-	tclsh model/coldstart.tcl $(BRINGUP_PARAMS) build/bringup/$(CORNER)
+	tclsh model/coldstart.tcl $(BRINGUP_PARAMS) build/bringup/$(CORNER)$(if $(filter-out 1 1.0,$(AMP_SCALE)),_amp_$(AMP_SCALE)) \
+	    -amp_scale $(AMP_SCALE) -expect $(BRINGUP_EXPECT)
 
 # The model's release on the settling deck (transistor detector, pump and
 # filter), against the search's cold start of the model bench's run above

@@ -12,8 +12,8 @@ export DESIGN_NICKNAME    = cutlo_ctrl
 export PLATFORM           = ihp-sg13g2
 
 export VERILOG_FILES      = $(addprefix $(FLOW_ROOT)/rtl/, cutlo_ctrl.sv cutlo_regs.sv \
-    cutlo_sequencer.sv cutlo_search.sv cutlo_lock_detect.sv cutlo_edge_counter.sv \
-    cutlo_sync.sv cutlo_reset_sync.sv cutlo_tail_table.sv)
+    cutlo_sequencer.sv cutlo_search.sv cutlo_amplitude.sv cutlo_lock_detect.sv \
+    cutlo_edge_counter.sv cutlo_sync.sv cutlo_reset_sync.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DESIGN)/cutlo_ctrl.sdc
 

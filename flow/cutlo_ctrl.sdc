@@ -35,7 +35,8 @@ set_timing_derate -late  1.05
 # Ports
 # ------------------------------------------------------------------------
 set bus_inputs [get_ports {addr[*] wdata[*] we}]
-set outputs    [get_ports {rdata[*] en_bias en_osc en_div en_tspc hold en_pfd bank[*] tail[*] icp[*] lock out_of_range}]
+set outputs    [get_ports {rdata[*] en_bias en_osc en_div en_tspc hold en_pfd bank[*] tail[*] icp[*] lock
+                           out_of_range amp_error}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 [all_outputs]
@@ -54,6 +55,12 @@ set_output_delay -min 0.0       -clock clk_logic $outputs
 # release on their own clock. Its bound is set with the crossings.
 set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
 
+# amp_high leaves the comparator's latch on ref_in's rising edge, the edge
+# that also raises clk_logic, after a regeneration time that grows as the
+# tank's swing nears the threshold. It reaches only the first stage of its
+# synchronizer (u_amplitude.u_high). Its bound is set with the crossings.
+set_input_delay 0.0 -clock ref_clk [get_ports amp_high]
+
 # ------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------
@@ -65,6 +72,11 @@ set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
 # stage samples a held 0 while the first one settles.
 set_max_delay -ignore_clock_latency $div_period -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# Comparator into the first stage of its clk_logic synchronizer. Its
+# decision can land on any clk_logic edge, so only the path is bounded.
+set_max_delay -ignore_clock_latency $div_period -from [get_ports amp_high]
+set_false_path -hold -from [get_ports amp_high]
 
 # Search and lock windows (clk_logic and the falling ref_clk) into the
 # first stage of each edge counter's window synchronizer (cutlo_sync)

@@ -18,6 +18,7 @@ Cutlo cold start with the control logic and the bring-up code
 .param cin     = @CIN@
 .param cout    = @COUT@
 .param td_div  = @TD_DIV@
+.param amp_threshold = @AMP_THRESHOLD@
 
 * ------------------------------------------------------------------------
 * Run parameters
@@ -25,11 +26,13 @@ Cutlo cold start with the control logic and the bring-up code
 * phase0 sets the oscillator's phase at time zero, and so the phase of
 * div_clk against the reference when the divider chain is released.
 * vshift moves the pump's hold level from the fitted one, which moves the
-* band that the search ends on. scale multiplies every frequency.
+* band that the search ends on. scale multiplies every frequency and
+* amp_scale the tank's swing.
 .param tmax    = @TMAX@
 .param phase0  = @PHASE0@
 .param vshift  = @VSHIFT@
 .param scale   = @SCALE@
+.param amp_scale = @AMP_SCALE@
 .param tedge   = 50p
 .param tclock  = 200p
 .param rsrc    = 300
@@ -61,10 +64,10 @@ Ain     [por ref div] [rst_n ref_d div_d] in_adc
 * Control logic and bring-up code
 * ------------------------------------------------------------------------
 * The outputs leave the model tclock after the edge that set them.
-Alogic  [rst_n div_d ref_d]
+Alogic  [amp_q rst_n div_d ref_d]
 +       [en_bias_d en_osc_d en_div_d en_tspc_d hold_d en_pfd_d
 +        bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d
-+        tail4_d tail3_d tail2_d tail1_d tail0_d icp1_d icp0_d
++        tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d icp1_d icp0_d
 +        lock_d out_of_range_d enable_write_d done_d] logic
 .model logic d_cosim(simulation="@COSIM@" delay={tclock})
 
@@ -74,6 +77,8 @@ Actl    [en_bias_d en_osc_d en_div_d en_tspc_d hold_d en_pfd_d icp1_d icp0_d
 +        lock out_of_range enable_write done] ctl_dac
 Abank   [bank5_d bank4_d bank3_d bank2_d bank1_d bank0_d]
 +       [bank5 bank4 bank3 bank2 bank1 bank0] ctl_dac
+Atail   [tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d]
++       [tail5 tail4 tail3 tail2 tail1 tail0] ctl_dac
 .model ctl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
 + input_load=1p t_rise={tedge} t_fall={tedge})
 
@@ -99,6 +104,29 @@ Rbank2  bank2  code  8k
 Rbank1  bank1  code  16k
 Rbank0  bank0  code  32k
 Ccode   code   0     2f
+
+* ------------------------------------------------------------------------
+* Tail code and amplitude detector
+* ------------------------------------------------------------------------
+* The tail code node is built as the bank's. The swing is the fit's curve
+* against the tail code at bank code 16 times its ratio against the bank
+* code, zero while the oscillator is off. The comparator decides on the
+* reference's rising edge and holds its output until the next one.
+Rtail5  tail5  tcode  1k
+Rtail4  tail4  tcode  2k
+Rtail3  tail3  tcode  4k
+Rtail2  tail2  tcode  8k
+Rtail1  tail1  tcode  16k
+Rtail0  tail0  tcode  32k
+Ctcode  tcode  0      2f
+Bswing  swing  0  V = {amp_scale} * min(max(v(en_osc) / {vdd}, 0), 1)
++       * pwl(63 * v(tcode) / {vdd}, @AMP_TAIL@)
++       * pwl(63 * v(code) / {vdd}, @AMP_BANK@)
+Acmp    [swing] [amp_d] cmp_adc
+.model cmp_adc adc_bridge(in_low={amp_threshold} in_high={amp_threshold} rise_delay=1p fall_delay=1p)
+Aamp    amp_d ref_d NULL NULL amp_q amp_qb amp_flop
+.model amp_flop d_dff(clk_delay=300p set_delay=10p reset_delay=10p ic=0
++ rise_delay=1p fall_delay=1p data_load=1p clk_load=1p set_load=1p reset_load=1p)
 
 * ------------------------------------------------------------------------
 * Oscillator frequency
@@ -212,6 +240,6 @@ meas tran enable_s  when v(enable_write)=@HALF@ rise=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata @WAVE@ v(ref) v(div) v(lock) v(vtune) v(en_pfd_a)
+wrdata @WAVE@ v(ref) v(div) v(lock) v(vtune) v(en_pfd_a) v(en_div) v(tcode)
 .endc
 .end

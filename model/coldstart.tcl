@@ -88,6 +88,94 @@ proc coldstart::check_run {params} {
         error "coldstart::check: no pump characteristic among the parameters"
     }
     coldstart::pump_check [dict get $params pump] [dict get $params vdd]
+    coldstart::amplitude $params
+}
+
+# ------------------------------------------------------------------------
+# Amplitude detector
+# ------------------------------------------------------------------------
+# The comparator's threshold, the swing at bank code 16 against the tail
+# code and the swing's ratio against the bank code. Each table runs from
+# code 0 to code 63 in ascending codes, so the deck's pwl never
+# extrapolates. Returns the two tables as lists of {code value}.
+proc coldstart::amplitude {params} {
+    coldstart::number $params amp_threshold_v
+    if {[dict get $params amp_threshold_v] <= 0} {
+        error "coldstart::amplitude: amp_threshold_v is [dict get $params amp_threshold_v], not positive"
+    }
+    set tables {}
+    foreach {codes values} {amp_tail_codes amp_tail_swing_v amp_bank_codes amp_bank_ratio} {
+        foreach key [list $codes $values] {
+            if {![dict exists $params $key]} {
+                error "coldstart::amplitude: no $key among the parameters"
+            }
+        }
+        set code_list [dict get $params $codes]
+        set value_list [dict get $params $values]
+        if {[llength $code_list] != [llength $value_list] || [llength $code_list] < 2} {
+            error "coldstart::amplitude: $codes and $values hold [llength $code_list] and [llength $value_list] values, not two or more each"
+        }
+        set rows {}
+        set previous {}
+        foreach code $code_list value $value_list {
+            if {![string is double -strict $code] || ![string is double -strict $value] || $value < 0} {
+                error "coldstart::amplitude: '$code' and '$value' in $codes and $values are not a code and a value"
+            }
+            if {$previous ne "" && $code <= $previous} {
+                error "coldstart::amplitude: $codes are not in ascending order"
+            }
+            set previous $code
+            lappend rows [list $code $value]
+        }
+        if {[lindex $rows 0 0] != 0 || [lindex $rows end 0] != 63} {
+            error "coldstart::amplitude: $codes run from [lindex $rows 0 0] to [lindex $rows end 0], not 0 to 63"
+        }
+        lappend tables $rows
+    }
+    return $tables
+}
+
+proc coldstart::swing {params tail bank {scale 1.0}} {
+    lassign [coldstart::amplitude $params] tails banks
+    return [expr {$scale * [coldstart::interpolate $tails $tail] * [coldstart::interpolate $banks $bank]}]
+}
+
+# The code that the logic's binary search ends on at a bank code, and
+# whether that is an amplitude error: a high reading clears the trial bit,
+# and code 0, which no trial reads, gets one reading of its own
+proc coldstart::calibration {params bank {scale 1.0}} {
+    set threshold [dict get $params amp_threshold_v]
+    set code 0
+    for {set index 5} {$index >= 0} {incr index -1} {
+        set code [expr {$code | (1 << $index)}]
+        if {[coldstart::swing $params $code $bank $scale] > $threshold} {
+            set code [expr {$code & ~(1 << $index)}]
+        }
+    }
+    set failed [expr {$code == 63 || ($code == 0 && [coldstart::swing $params 0 $bank $scale] > $threshold)}]
+    return [list $code $failed]
+}
+
+# pwl points of one table (0 tail, 1 bank)
+proc coldstart::amp_points {params table} {
+    set points {}
+    foreach row [lindex [coldstart::amplitude $params] $table] {
+        lappend points {*}$row
+    }
+    return [join $points ", "]
+}
+
+# Tail code on the bus at the first rise of a control signal: the first
+# calibration's code at en_div and the second's at en_pfd. Empty where the
+# signal never rises.
+proc coldstart::code_at {columns signal level} {
+    set times [wave::column $columns time]
+    set rises [wave::crossings $times [wave::column $columns $signal] $level rise]
+    if {[llength $rises] == 0} {
+        return {}
+    }
+    set volts [coldstart::value_at $times [wave::column $columns v(tcode)] [lindex $rises 0]]
+    return [expr {round(63.0 * $volts / (2.0 * $level))}]
 }
 
 proc coldstart::number {params key} {
@@ -406,6 +494,7 @@ proc coldstart::driver {log} {
     set steps {}
     set state {}
     set result {}
+    set amplitude {}
     foreach line [split $log "\n"] {
         if {[regexp {^cutlo: (\S+)\s+(CUTLO_\S+)\s+polls (\d+)\s*$} $line -> step value polls]} {
             lappend steps [list $step $value $polls]
@@ -414,6 +503,8 @@ proc coldstart::driver {log} {
             set state [dict create status [expr {"0x$status" + 0}] bank $bank tail $tail icp $icp count $count]
         } elseif {[regexp {^cutlo: result\s+(CUTLO_\S+)\s*$} $line -> value]} {
             set result $value
+        } elseif {[regexp {^cutlo: amplitude\s+tail (\d+) (below|above) threshold\s*$} $line -> code side]} {
+            set amplitude [list $code $side]
         } elseif {[regexp {^cutlo:} $line]} {
             error "coldstart::driver: unparsed driver line '$line'"
         }
@@ -421,7 +512,10 @@ proc coldstart::driver {log} {
     if {$result eq "" || $state eq ""} {
         error "coldstart::driver: the bring-up code did not finish within the run"
     }
-    return [dict create steps $steps state $state result $result]
+    if {($result eq "CUTLO_ERR_AMPLITUDE") != ($amplitude ne "")} {
+        error "coldstart::driver: result $result with amplitude report '$amplitude'"
+    }
+    return [dict create steps $steps state $state result $result amplitude $amplitude]
 }
 
 # Status word of the final state
@@ -602,15 +696,19 @@ proc coldstart::value_at {times values time} {
 # Run
 # ------------------------------------------------------------------------
 # Options: -tstop (s, run length), -tmax (s, largest step), -fmax_scale
-# (the model deck's scale on every frequency), -phase (the oscillator's
-# phase at time zero, cycles), -vshift (V, the move of the hold level),
-# -finish (0 for a run that stops before the bring-up code ends), -after
-# (s, the run's length past the lock flag's first rise when it finishes),
-# -cosim and -osdi (built models). Returns a dict with lock_us, flag_us,
-# settle_us, final_ps, status, driver, steps, bank, tail, count, cpu_s,
-# points, enable_us, vtune_end_v, release_us, tune_max_v, tune_min_v,
-# slips and first_ps. The lock times are empty when the loop does not
-# lock.
+# (the model deck's scale on every frequency), -amp_scale (its scale on
+# the tank's swing), -phase (the oscillator's phase at time zero, cycles),
+# -vshift (V, the move of the hold level), -finish (0 for a run that stops
+# before the bring-up code ends), -after (s, the run's length past the
+# lock flag's first rise when it finishes), -cosim and -osdi (built
+# models). Returns a dict with lock_us, flag_us, settle_us, final_ps,
+# status, driver, steps, bank, tail, count, cpu_s, points, enable_us,
+# vtune_end_v, amp_error, amplitude (the driver's report), tail_first and
+# tail_second (the calibrated codes on the tail bus at en_div's and
+# en_pfd's first rise), expect_first and expect_second (code and error
+# that the tables give at bank code 16 and at the final bank), release_us,
+# tune_max_v, tune_min_v, slips and first_ps. The lock times are empty
+# when the loop does not lock.
 proc coldstart::run {params folder args} {
     variable root
     variable template
@@ -619,7 +717,7 @@ proc coldstart::run {params folder args} {
     variable final
     variable after
     set options [dict create \
-        -tstop 31e-6 -tmax 1e-9 -fmax_scale 1.0 -phase 0.0 -vshift 0.0 -finish 1 -after 2e-6 \
+        -tstop 31e-6 -tmax 1e-9 -fmax_scale 1.0 -amp_scale 1.0 -phase 0.0 -vshift 0.0 -finish 1 -after 2e-6 \
         -cosim [file join $root build cosim cutlo_cosim.so] \
         -osdi  [file join $root build osdi cutlo_vco.osdi]]
     foreach {name value} $args {
@@ -628,7 +726,7 @@ proc coldstart::run {params folder args} {
         }
         dict set options $name $value
     }
-    foreach name {-tstop -tmax -fmax_scale -after} {
+    foreach name {-tstop -tmax -fmax_scale -amp_scale -after} {
         set value [dict get $options $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "coldstart::run: $name is '$value', not a positive number"
@@ -663,6 +761,10 @@ proc coldstart::run {params folder args} {
                   @PHASE0@ [dict get $options -phase] \
                   @VSHIFT@ [dict get $options -vshift] \
                   @SCALE@ [dict get $options -fmax_scale] \
+                  @AMP_SCALE@ [dict get $options -amp_scale] \
+                  @AMP_THRESHOLD@ [dict get $params amp_threshold_v] \
+                  @AMP_TAIL@ [coldstart::amp_points $params 0] \
+                  @AMP_BANK@ [coldstart::amp_points $params 1] \
                   @STOP_LOCK@ [expr {[dict get $options -finish] ? "stop when v(lock) > [expr {0.5 * $vdd}]" : "*"}] \
                   @AFTER@ [dict get $options -after] \
                   @RATIO@ [coldstart::ratio_lines $params] \
@@ -716,7 +818,7 @@ proc coldstart::run {params folder args} {
     if {[dict get $options -finish]} {
         set driver [coldstart::driver $output]
     } else {
-        set driver [dict create steps {} result unfinished \
+        set driver [dict create steps {} result unfinished amplitude {} \
             state [dict create status 2 bank {} tail {} count {}]]
     }
     set state [dict get $driver state]
@@ -759,7 +861,16 @@ proc coldstart::run {params folder args} {
         points      $points \
         enable_us   [expr {$enable_s * 1e6}] \
         vtune_end_v [lindex [wave::column $columns v(vtune)] end] \
+        amp_error   [expr {([dict get $state status] & 0x8) != 0}] \
+        amplitude   [dict get $driver amplitude] \
+        tail_first  [coldstart::code_at $columns v(en_div) $level] \
+        tail_second [coldstart::code_at $columns v(en_pfd_a) $level] \
+        expect_first  [coldstart::calibration $params 16 [dict get $options -amp_scale]] \
+        expect_second {} \
         release_us  {} tune_max_v {} tune_min_v {} slips {} first_ps {}]
+    if {[string is integer -strict [dict get $state bank]]} {
+        dict set result expect_second [coldstart::calibration $params [dict get $state bank] [dict get $options -amp_scale]]
+    }
     if {$release ne ""} {
         dict set result release_us [expr {[dict get $release release_s] * 1e6}]
         dict set result tune_max_v [dict get $release tune_max]
@@ -903,10 +1014,10 @@ proc coldstart::expect_lock {run name} {
 # ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
-# tclsh model/coldstart.tcl PARAMS FOLDER ?-expect locked|out_of_range? ?options?
+# tclsh model/coldstart.tcl PARAMS FOLDER ?-expect locked|out_of_range|amplitude? ?options?
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2 || [llength $argv] % 2} {
-        puts stderr "usage: tclsh model/coldstart.tcl PARAMS FOLDER ?-expect locked|out_of_range? ?option value ...?"
+        puts stderr "usage: tclsh model/coldstart.tcl PARAMS FOLDER ?-expect locked|out_of_range|amplitude? ?option value ...?"
         exit 2
     }
     set options [lrange $argv 2 end]
@@ -914,6 +1025,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[dict exists $options -expect]} {
         set expect [dict get $options -expect]
         dict unset options -expect
+    }
+    if {$expect ni {locked out_of_range amplitude}} {
+        puts stderr "coldstart: -expect is '$expect', not locked, out_of_range or amplitude"
+        exit 2
     }
     if {[catch {
         set params [coldstart::load_model [lindex $argv 0]]
@@ -932,6 +1047,27 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "bank       = [dict get $result bank]"
     puts "tail       = [dict get $result tail]"
     puts "count      = [dict get $result count]"
+    puts "amp_error  = [dict get $result amp_error]"
+
+    # Calibrated codes on the tail bus against the model's own tables
+    set agree 1
+    foreach name {first second} bank [list 16 [dict get $result bank]] {
+        set code [dict get $result tail_$name]
+        set expected [dict get $result expect_$name]
+        if {$code eq ""} {
+            puts [format "%-10s = none" tail_$name]
+            continue
+        }
+        puts [format "%-10s = %d at bank %s, tables %d%s" tail_$name $code $bank [lindex $expected 0] \
+                  [expr {[lindex $expected 1] ? " (amplitude error)" : ""}]]
+        if {$code != [lindex $expected 0]} {
+            set agree 0
+        }
+    }
+    if {[dict get $result amplitude] ne ""} {
+        lassign [dict get $result amplitude] code side
+        puts "amplitude  = tail $code $side threshold"
+    }
     foreach name {lock_us flag_us settle_us final_ps release_us tune_max_v tune_min_v slips} {
         set value [dict get $result $name]
         if {$value eq ""} {
@@ -943,11 +1079,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "cpu_s      = [dict get $result cpu_s]"
     puts "points     = [dict get $result points]"
-    set good [expr {$expect eq "locked"
-                    ? [dict get $result driver] eq "CUTLO_OK" && [dict get $result lock_us] ne ""
-                    : [dict get $result driver] eq "CUTLO_ERR_RANGE"}]
+    set driver [dict get $result driver]
+    set locked [expr {[dict get $result lock_us] ne ""}]
+    switch -- $expect {
+        locked       { set good [expr {$driver eq "CUTLO_OK" && $locked}] }
+        out_of_range { set good [expr {$driver eq "CUTLO_ERR_RANGE"}] }
+        amplitude    { set good [expr {$driver eq "CUTLO_ERR_AMPLITUDE" && $locked && [dict get $result amp_error]}] }
+    }
     if {!$good} {
         puts stderr "the cold start did not end $expect"
+        exit 1
+    }
+    if {!$agree} {
+        puts stderr "the calibrated tail codes differ from the model's tables"
         exit 1
     }
 }

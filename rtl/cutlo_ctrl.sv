@@ -6,6 +6,7 @@ module cutlo_ctrl (
     input  logic       ref_clk,
     input  logic       div_clk,
     input  logic       rst_n,
+    input  logic       amp_high,
     input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       we,
@@ -18,10 +19,11 @@ module cutlo_ctrl (
     output logic       hold,
     output logic       en_pfd,
     output logic [5:0] bank,
-    output logic [4:0] tail,
+    output logic [5:0] tail,
     output logic [1:0] icp,
     output logic       lock,
-    output logic       out_of_range
+    output logic       out_of_range,
+    output logic       amp_error
 );
 
     logic       ref_reset_n;
@@ -46,7 +48,10 @@ module cutlo_ctrl (
     logic       lock_label;
     logic       window_done;
     logic       window_exact;
-    logic [4:0] table_tail;
+    logic       amp_start;
+    logic       amp_first;
+    logic       amp_done;
+    logic [5:0] amp_code;
 
     // --------------------------------------------------------------------
     // Logic clock, half the reference rate
@@ -83,6 +88,7 @@ module cutlo_ctrl (
         .lock         (lock),
         .busy         (busy),
         .out_of_range (out_of_range),
+        .amp_error    (amp_error),
         .bank         (bank),
         .tail         (tail),
         .count        (search_count),
@@ -104,10 +110,13 @@ module cutlo_ctrl (
         .cal_start         (cal_start),
         .search_done       (search_done),
         .search_off_target (search_off_target),
+        .amp_done          (amp_done),
         .window_done       (window_done),
         .window_exact      (window_exact),
         .search_preset     (search_preset),
         .search_start      (search_start),
+        .amp_start         (amp_start),
+        .amp_first         (amp_first),
         .en_bias           (en_bias),
         .en_osc            (en_osc),
         .en_div            (en_div),
@@ -180,13 +189,20 @@ module cutlo_ctrl (
     );
 
     // --------------------------------------------------------------------
-    // Tail code of the bank group in use
+    // Tail code, calibrated against the amplitude detector
     // --------------------------------------------------------------------
-    cutlo_tail_table u_tail_table (
-        .group (bank[5:3]),
-        .tail  (table_tail)
+    cutlo_amplitude u_amplitude (
+        .clk      (clk_logic),
+        .reset_n  (reset_n),
+        .clear    (!en),
+        .amp_high (amp_high),
+        .start    (amp_start),
+        .first    (amp_first),
+        .code     (amp_code),
+        .done     (amp_done),
+        .error    (amp_error)
     );
 
-    assign tail = en_osc ? table_tail : 5'd0;
+    assign tail = en_osc ? amp_code : 6'd0;
 
 endmodule

@@ -14,8 +14,9 @@ module cutlo_regs (
     input  logic       lock,
     input  logic       busy,
     input  logic       out_of_range,
+    input  logic       amp_error,
     input  logic [5:0] bank,
-    input  logic [4:0] tail,
+    input  logic [5:0] tail,
     input  logic [9:0] count,
     output logic [7:0] rdata,
     output logic       en,
@@ -77,9 +78,9 @@ module cutlo_regs (
         end else begin
             case (addr)
                 ADDR_CTRL:   rdata <= {5'd0, auto_relock, 1'b0, en};
-                ADDR_STATUS: rdata <= {5'd0, out_of_range, busy, lock};
+                ADDR_STATUS: rdata <= {4'd0, amp_error, out_of_range, busy, lock};
                 ADDR_BANK:   rdata <= {2'd0, bank};
-                ADDR_TAIL:   rdata <= {3'd0, tail};
+                ADDR_TAIL:   rdata <= {2'd0, tail};
                 ADDR_ICP:    rdata <= {6'd0, icp};
                 ADDR_COUNT:  rdata <= count_byte;
                 ADDR_ID:     rdata <= ID;

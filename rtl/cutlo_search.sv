@@ -35,6 +35,10 @@ module cutlo_search (
     localparam logic [9:0] LOW_LIMIT    = 10'd250;
     localparam logic [9:0] HIGH_LIMIT   = 10'd262;
 
+    // Bank code of the oscillator's start and of the first amplitude
+    // calibration
+    localparam logic [5:0] PRESET_CODE  = 6'd16;
+
     typedef enum logic [1:0] {
         IDLE,
         SETTLE,
@@ -116,10 +120,11 @@ module cutlo_search (
             end else begin
                 case (state)
                     IDLE: begin
-                        if (preset || start) begin
-                            bank <= 6'b100000;
+                        if (preset) begin
+                            bank <= PRESET_CODE;
                         end
                         if (start) begin
+                            bank       <= 6'b100000;
                             bit_index  <= 3'd5;
                             verify     <= 1'b0;
                             off_target <= 1'b0;

@@ -10,10 +10,13 @@ module cutlo_sequencer (
     input  logic cal_start,
     input  logic search_done,
     input  logic search_off_target,
+    input  logic amp_done,
     input  logic window_done,
     input  logic window_exact,
     output logic search_preset,
     output logic search_start,
+    output logic amp_start,
+    output logic amp_first,
     output logic en_bias,
     output logic en_osc,
     output logic en_div,
@@ -36,6 +39,11 @@ module cutlo_sequencer (
     // filter, so the wait is longer than the bias and start-up budget.
     localparam int HOLD_SETTLE_CYCLES = 128;  // 2.61 us
 
+    // From en_bias to the release: bias, hold and start-up (156 cycles), two
+    // calibrations of 66 cycles each (cutlo_amplitude), the dividers (4),
+    // the search (444, cutlo_search), the divider reset and a cycle at each
+    // hand-over, 743 cycles or 15.1 us
+
     // --------------------------------------------------------------------
     // Lock windows and restarts
     // --------------------------------------------------------------------
@@ -49,8 +57,10 @@ module cutlo_sequencer (
         BIAS,
         HOLD_SETTLE,
         OSC_START,
+        AMP_FIRST,
         DIV_START,
         SEARCH,
+        AMP_SECOND,
         ALIGN,
         ACQUIRE,
         LOCKED,
@@ -78,6 +88,8 @@ module cutlo_sequencer (
             failures      <= '0;
             search_preset <= 1'b0;
             search_start  <= 1'b0;
+            amp_start     <= 1'b0;
+            amp_first     <= 1'b0;
             en_bias       <= 1'b0;
             en_osc        <= 1'b0;
             en_div        <= 1'b0;
@@ -89,6 +101,8 @@ module cutlo_sequencer (
         end else begin
             search_preset <= 1'b0;
             search_start  <= 1'b0;
+            amp_start     <= 1'b0;
+            amp_first     <= 1'b0;
 
             if (!en) begin
                 state   <= OFF;
@@ -138,19 +152,35 @@ module cutlo_sequencer (
                             timer  <= 8'(OSC_START_CYCLES - 1);
                             state  <= OSC_START;
                         end else begin
-                            search_start <= 1'b1;
-                            state        <= SEARCH;
+                            search_preset <= 1'b1;
+                            amp_start     <= 1'b1;
+                            amp_first     <= 1'b1;
+                            state         <= AMP_FIRST;
                         end
                     end
 
                     OSC_START: begin
                         if (timer == 0) begin
-                            en_div  <= 1'b1;
-                            en_tspc <= 1'b1;
-                            timer   <= 8'(DIV_START_CYCLES - 1);
-                            state   <= DIV_START;
+                            amp_start <= 1'b1;
+                            amp_first <= 1'b1;
+                            state     <= AMP_FIRST;
                         end else begin
                             timer <= timer - 1'b1;
+                        end
+                    end
+
+                    // A restart finds the dividers running already
+                    AMP_FIRST: begin
+                        if (amp_done) begin
+                            if (en_div) begin
+                                search_start <= 1'b1;
+                                state        <= SEARCH;
+                            end else begin
+                                en_div  <= 1'b1;
+                                en_tspc <= 1'b1;
+                                timer   <= 8'(DIV_START_CYCLES - 1);
+                                state   <= DIV_START;
+                            end
                         end
                     end
 
@@ -169,9 +199,16 @@ module cutlo_sequencer (
                                 out_of_range <= 1'b1;
                                 state        <= STOPPED;
                             end else begin
-                                en_tspc <= 1'b0;
-                                state   <= ALIGN;
+                                amp_start <= 1'b1;
+                                state     <= AMP_SECOND;
                             end
+                        end
+                    end
+
+                    AMP_SECOND: begin
+                        if (amp_done) begin
+                            en_tspc <= 1'b0;
+                            state   <= ALIGN;
                         end
                     end
 
@@ -244,8 +281,10 @@ module cutlo_sequencer (
         end
     end
 
-    // After a failed acquisition or a loss of lock, search again, or stop
-    // at the limit until the next enable
+    // After a failed acquisition or a loss of lock, calibrate and search
+    // again, or stop at the limit until the next enable. The count of
+    // failures survives the restart's own calibrations and search, or a
+    // target just beyond an end code would never reach the limit.
     task automatic restart();
         hold   <= 1'b1;
         en_pfd <= 1'b0;

@@ -4,8 +4,6 @@
 # tclsh scripts/logic.tcl           builds and runs both, prints the figures
 # tclsh scripts/logic.tcl nominal   writes tests/cases/vco_table_nominal.txt
 
-source [file join [file dirname [file normalize [info script]]] tail_table.tcl]
-
 namespace eval logic {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable corners {ss tt ff}
@@ -16,8 +14,8 @@ namespace eval logic {
 
     variable rtl {
         rtl/cutlo_ctrl.sv rtl/cutlo_regs.sv rtl/cutlo_sequencer.sv rtl/cutlo_search.sv
-        rtl/cutlo_lock_detect.sv rtl/cutlo_edge_counter.sv rtl/cutlo_sync.sv
-        rtl/cutlo_reset_sync.sv rtl/cutlo_tail_table.sv
+        rtl/cutlo_amplitude.sv rtl/cutlo_lock_detect.sv rtl/cutlo_edge_counter.sv
+        rtl/cutlo_sync.sv rtl/cutlo_reset_sync.sv
     }
 }
 
@@ -126,23 +124,7 @@ proc logic::bench {} {
     }
     file mkdir $folder
 
-    # The committed table must match a fresh one from the SPICE table
-    set fresh [tail_table::generate [file join $folder cutlo_tail_table.sv]]
-    set extra_failures 0
-    set extra_lines {}
-    if {[logic::read_log $fresh] ne [logic::read_log rtl/cutlo_tail_table.sv]} {
-        incr extra_failures
-        lappend extra_lines "case tail_table_current FAIL rtl/cutlo_tail_table.sv differs from a fresh generation"
-    } else {
-        lappend extra_lines "case tail_table_current PASS rtl/cutlo_tail_table.sv matches spice/tail_codes.spice"
-    }
-
     set plusargs {}
-    set group 0
-    foreach code [tail_table::read [file join $root spice tail_codes.spice]] {
-        lappend plusargs +tail$group=$code
-        incr group
-    }
     foreach corner $corners {
         set table tests/cases/vco_table_$corner.txt
         set scale 1.0
@@ -165,11 +147,11 @@ proc logic::bench {} {
     logic::run [file join $folder reset.log] vvp -n [file join $folder reset.vvp]
     set unknown [logic::unknown_outputs [logic::read_log [file join $folder reset.log]]]
 
-    foreach line [concat $lines $extra_lines] {
+    foreach line $lines {
         puts $line
     }
-    puts "failures = [expr {$failures + $extra_failures}]"
-    puts "cases = [expr {$count + [llength $extra_lines]}]"
+    puts "failures = $failures"
+    puts "cases = $count"
     puts "unknown_outputs = $unknown"
 }
 

@@ -17,7 +17,7 @@ static int report(const char *step, int result)
 
 /* Returns the first result that is not CUTLO_OK, or CUTLO_OK after lock.
  * With recalibrate set, a locked loop is calibrated again and must lock
- * again. */
+ * again. CUTLO_ERR_AMPLITUDE also comes after lock. */
 int cutlo_bringup(int recalibrate)
 {
     cutlo_state state;
@@ -43,6 +43,12 @@ int cutlo_bringup(int recalibrate)
     cutlo_read_state(&state);
     printf("cutlo: state     status 0x%02x bank %u tail %u icp %u count %d\n",
            state.status, state.bank, state.tail, state.icp, state.count);
+
+    /* The loop locks on the end code, with a swing outside the window */
+    if (result == CUTLO_ERR_AMPLITUDE) {
+        printf("cutlo: amplitude tail %u %s threshold\n", state.tail,
+               state.tail == 0 ? "above" : "below");
+    }
     printf("cutlo: result    %s\n", cutlo_result_name(result));
     fflush(stdout);
     return result;

@@ -17,9 +17,19 @@ static uint8_t poll_status(unsigned *polls)
 /* ------------------------------------------------------------------------
  * Search
  * ------------------------------------------------------------------------ */
+/* out_of_range takes precedence over amp_error */
+static int end_result(uint8_t status)
+{
+    if (status & CUTLO_STATUS_OUT_OF_RANGE) {
+        return CUTLO_ERR_RANGE;
+    }
+    return (status & CUTLO_STATUS_AMP_ERROR) ? CUTLO_ERR_AMPLITUDE : CUTLO_OK;
+}
+
 /* The status read just after the write can still show the state from
  * before it, so busy must be seen once before its fall counts as the end
- * of the search. */
+ * of the search. amp_error keeps the last sequence's value until the first
+ * calibration of the new one starts, so only the final status counts. */
 static int wait_search(unsigned timeout)
 {
     unsigned polls = 0;
@@ -44,7 +54,7 @@ static int wait_search(unsigned timeout)
         status = poll_status(&polls);
     }
     last_polls = polls;
-    return (status & CUTLO_STATUS_OUT_OF_RANGE) ? CUTLO_ERR_RANGE : CUTLO_OK;
+    return end_result(status);
 }
 
 /* ------------------------------------------------------------------------
@@ -121,13 +131,9 @@ int cutlo_wait_lock(unsigned timeout)
     }
     for (;;) {
         status = poll_status(&polls);
-        if (status & CUTLO_STATUS_LOCK) {
+        if (status & (CUTLO_STATUS_LOCK | CUTLO_STATUS_OUT_OF_RANGE)) {
             last_polls = polls;
-            return CUTLO_OK;
-        }
-        if (status & CUTLO_STATUS_OUT_OF_RANGE) {
-            last_polls = polls;
-            return CUTLO_ERR_RANGE;
+            return end_result(status);
         }
         if (polls >= timeout) {
             last_polls = polls;
@@ -166,6 +172,7 @@ const char *cutlo_result_name(int result)
     case CUTLO_ERR_RANGE:       return "CUTLO_ERR_RANGE";
     case CUTLO_ERR_TIMEOUT:     return "CUTLO_ERR_TIMEOUT";
     case CUTLO_ERR_READBACK:    return "CUTLO_ERR_READBACK";
+    case CUTLO_ERR_AMPLITUDE:   return "CUTLO_ERR_AMPLITUDE";
     default:                    return "CUTLO_ERR_UNKNOWN";
     }
 }

@@ -20,7 +20,8 @@ typedef enum {
     CUTLO_ERR_NO_START    = -4,
     CUTLO_ERR_RANGE       = -5,
     CUTLO_ERR_TIMEOUT     = -6,
-    CUTLO_ERR_READBACK    = -7
+    CUTLO_ERR_READBACK    = -7,
+    CUTLO_ERR_AMPLITUDE   = -8
 } cutlo_result;
 
 typedef struct {

@@ -24,9 +24,10 @@
 #define CUTLO_STATUS_LOCK        0x01u
 #define CUTLO_STATUS_BUSY        0x02u
 #define CUTLO_STATUS_OUT_OF_RANGE 0x04u
+#define CUTLO_STATUS_AMP_ERROR   0x08u
 
 #define CUTLO_BANK_MASK          0x3fu
-#define CUTLO_TAIL_MASK          0x1fu
+#define CUTLO_TAIL_MASK          0x3fu
 #define CUTLO_ICP_MASK           0x03u
 #define CUTLO_ID_VALUE           0x4cu
 

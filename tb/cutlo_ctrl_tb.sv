@@ -20,6 +20,9 @@ module cutlo_ctrl_tb;
     localparam logic [3:0] COUNT  = 4'h5;
     localparam logic [3:0] ID     = 4'h6;
 
+    localparam logic [7:0] LOCKED      = 8'h01;
+    localparam logic [7:0] AMP_ERROR   = 8'h08;
+
     localparam logic [7:0] EN          = 8'h01;
     localparam logic [7:0] CAL_START   = 8'h02;
     localparam logic [7:0] AUTO_RELOCK = 8'h04;
@@ -29,6 +32,7 @@ module cutlo_ctrl_tb;
     // --------------------------------------------------------------------
     logic       ref_clk;
     logic       div_clk;
+    logic       amp_high;
     logic       rst_n;
     logic [3:0] addr;
     logic [7:0] wdata;
@@ -42,15 +46,17 @@ module cutlo_ctrl_tb;
     logic       hold;
     logic       en_pfd;
     logic [5:0] bank;
-    logic [4:0] tail;
+    logic [5:0] tail;
     logic [1:0] icp;
     logic       lock;
     logic       out_of_range;
+    logic       amp_error;
 
     cutlo_ctrl dut (
         .ref_clk      (ref_clk),
         .div_clk      (div_clk),
         .rst_n        (rst_n),
+        .amp_high     (amp_high),
         .addr         (addr),
         .wdata        (wdata),
         .we           (we),
@@ -66,20 +72,23 @@ module cutlo_ctrl_tb;
         .tail         (tail),
         .icp          (icp),
         .lock         (lock),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .amp_error    (amp_error)
     );
 
     cutlo_loop_model loop (
-        .ref_clk (ref_clk),
-        .en_bias (en_bias),
-        .en_osc  (en_osc),
-        .en_div  (en_div),
-        .en_tspc (en_tspc),
-        .hold    (hold),
-        .en_pfd  (en_pfd),
-        .bank    (bank),
-        .icp     (icp),
-        .div_clk (div_clk)
+        .ref_clk  (ref_clk),
+        .en_bias  (en_bias),
+        .en_osc   (en_osc),
+        .en_div   (en_div),
+        .en_tspc  (en_tspc),
+        .hold     (hold),
+        .en_pfd   (en_pfd),
+        .bank     (bank),
+        .tail     (tail),
+        .icp      (icp),
+        .div_clk  (div_clk),
+        .amp_high (amp_high)
     );
 
     // --------------------------------------------------------------------
@@ -108,7 +117,6 @@ module cutlo_ctrl_tb;
     // --------------------------------------------------------------------
     int    failures;
     int    cases;
-    int    tail_table [0:7];
     string table_path [0:2];
     real   table_scale [0:2];
     string corner_name [0:2];
@@ -124,16 +132,125 @@ module cutlo_ctrl_tb;
         $display("case %s %s %s", name, pass ? "PASS" : "FAIL", detail);
     endfunction
 
-    // Tail code against the table of bank[5:3], after every logic edge
+    // --------------------------------------------------------------------
+    // Amplitude curves
+    // --------------------------------------------------------------------
+    // Estimates, not fits: swing = slope * code * exp(-0.0056 (bank - 16)),
+    // limited to 1.2 V, with the slope of each corner. Each curve is one
+    // table of the swing at bank code 16 against the tail code and one of
+    // the ratio to it against the bank code, the form of the model fit's
+    // amp_tail_swing_v and amp_bank_ratio, whose curves will replace these.
+    // Curves 0 to 2 go with the frequency tables of the same corner. The
+    // last two are out of the calibration's reach at either end.
+    localparam int AMP_CURVES = 7;
+    localparam int AMP_WEAK   = 5;
+    localparam int AMP_STRONG = 6;
+
+    string amp_name [0:AMP_CURVES-1];
+    real   amp_tail [0:AMP_CURVES*64-1];
+    real   amp_bank [0:AMP_CURVES*64-1];
+
+    task automatic amp_estimate(input int curve, input string name, input real slope);
+        amp_name[curve] = name;
+        for (int code = 0; code < 64; code++) begin
+            amp_tail[curve * 64 + code] = (slope * code > 1.2) ? 1.2 : slope * code;
+            amp_bank[curve * 64 + code] = $exp(-0.0056 * (code - 16));
+        end
+    endtask
+
+    task automatic amp_curves();
+        amp_estimate(0, "ss", 0.024);
+        amp_estimate(1, "tt", 0.027);
+        amp_estimate(2, "ff", 0.030);
+        amp_estimate(3, "slow_cold", 0.020);
+        amp_estimate(4, "fast_hot_low", 0.035);
+        amp_estimate(AMP_WEAK, "weak", 0.008);
+        amp_name[AMP_STRONG] = "strong";
+        for (int code = 0; code < 64; code++) begin
+            amp_tail[AMP_STRONG * 64 + code] = 0.9;
+            amp_bank[AMP_STRONG * 64 + code] = 1.0;
+        end
+    endtask
+
+    task automatic use_amplitude(input int curve);
+        for (int code = 0; code < 64; code++) begin
+            loop.swing_tail[code] = amp_tail[curve * 64 + code];
+            loop.swing_bank[code] = amp_bank[curve * 64 + code];
+        end
+    endtask
+
+    // The code that the calibration's binary search must end on at a bank
+    // code, from the curve in use, and whether that is an amplitude error
+    function automatic int expected_code(input int bank_code);
+        int code;
+        code = 0;
+        for (int index = 5; index >= 0; index--) begin
+            code = code | (1 << index);
+            if (loop.reads_high(code, bank_code)) begin
+                code = code & ~(1 << index);
+            end
+        end
+        return code;
+    endfunction
+
+    function automatic bit expected_error(input int bank_code);
+        int code;
+        code = expected_code(bank_code);
+        return (code == 63) || (code == 0 && loop.reads_high(0, bank_code));
+    endfunction
+
+    // --------------------------------------------------------------------
+    // Tail bus
+    // --------------------------------------------------------------------
+    // Each calibration begins with trial code 32 and moves to 16 or 48 one
+    // step later, which no other change of the bus does. Each calibration's
+    // end is taken from the logic's done pulse, with the bus and the bank.
+    int         calibrations;
+    int         cal_ends;
+    int         cal_code [0:15];
+    int         cal_bank [0:15];
+    real        cal_time [0:15];
+    logic [5:0] tail_before;
+
     always @(posedge clk_logic) begin
         #(1000);
         if (rst_n === 1'b1) begin
             tail_checks++;
-            if (tail !== (en_osc ? 5'(tail_table[bank[5:3]]) : 5'd0)) begin
+            if ($isunknown(tail) || (en_osc !== 1'b1 && tail !== 6'd0)
+                || (en_pfd === 1'b1 && tail !== tail_before)) begin
                 tail_errors++;
             end
+            if (tail_before == 6'd32 && (tail == 6'd16 || tail == 6'd48)) begin
+                calibrations++;
+            end
+            if (dut.u_amplitude.done === 1'b1) begin
+                if (cal_ends < 16) begin
+                    cal_code[cal_ends] = tail;
+                    cal_bank[cal_ends] = bank;
+                    cal_time[cal_ends] = $realtime;
+                end
+                cal_ends++;
+            end
+            tail_before = tail;
         end
     end
+
+    // Calibrations in pairs, the first of each at bank code 16 and the
+    // second at the code the search left, each on the code its curve gives
+    function automatic int calibration_misses(input int pairs);
+        int misses;
+        misses = 0;
+        if (calibrations != 2 * pairs || cal_ends != 2 * pairs) begin
+            return 99;
+        end
+        for (int index = 0; index < 2 * pairs && index < 16; index++) begin
+            if ((index % 2 == 0 && cal_bank[index] != 16)
+                || cal_code[index] != expected_code(cal_bank[index])) begin
+                misses++;
+            end
+        end
+        return misses;
+    endfunction
 
     // Searches started, seen as the first trial code after hold
     int  searches;
@@ -261,6 +378,7 @@ module cutlo_ctrl_tb;
         loop.slip_request  = 1'b0;
         loop.start_phase   = 0.0;
         loop.slips         = 0;
+        use_amplitude(1);
         #(200000);
         loop.discharge();
         rst_n = 1'b1;
@@ -278,11 +396,14 @@ module cutlo_ctrl_tb;
         t_trial        = 0.0;
         t_release      = 0.0;
         t_hold         = 0.0;
+        calibrations   = 0;
+        cal_ends       = 0;
     endtask
 
     task automatic use_corner(input int corner);
         int codes;
         loop.vdd = corner_vdd[corner];
+        use_amplitude(corner);
         codes = loop.load_table(table_path[corner], table_scale[corner]);
         if (codes != 64) begin
             $display("table %s holds %0d codes, not 64", table_path[corner], codes);
@@ -807,7 +928,7 @@ module cutlo_ctrl_tb;
         bus_read(TAIL, data);
         after[TAIL] = data;
         pass = pass && after[STATUS] == 8'h01 && after[BANK] == {2'b00, bank}
-               && after[TAIL] == 8'(tail_table[bank[5:3]]);
+               && after[TAIL] == {2'b00, tail} && tail == 6'(expected_code(bank));
         report("registers", pass, $sformatf("id=%02h icp_reset=%02h status_locked=%02h",
                                            value[ID], value[ICP], after[STATUS]));
     endtask
@@ -826,8 +947,8 @@ module cutlo_ctrl_tb;
         rst_n = 1'b0;
         #(100);
         known = en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && en_tspc === 1'b0 && hold === 1'b1
-                && en_pfd === 1'b0 && bank === 6'd0 && tail === 5'd0 && icp === 2'd1 && lock === 1'b0
-                && out_of_range === 1'b0 && rdata === 8'h00 && clk_logic === 1'b0;
+                && en_pfd === 1'b0 && bank === 6'd0 && tail === 6'd0 && icp === 2'd1 && lock === 1'b0
+                && out_of_range === 1'b0 && amp_error === 1'b0 && rdata === 8'h00 && clk_logic === 1'b0;
         #(500000);
         rst_n = 1'b1;
         wait_us(5.0);
@@ -855,7 +976,7 @@ module cutlo_ctrl_tb;
         bus_write(CTRL, 8'h00);
         wait_us(0.2);
         pass = pass && en_bias === 1'b0 && en_osc === 1'b0 && en_div === 1'b0 && en_tspc === 1'b0
-               && hold === 1'b1 && en_pfd === 1'b0 && lock === 1'b0 && tail === 5'd0;
+               && hold === 1'b1 && en_pfd === 1'b0 && lock === 1'b0 && tail === 6'd0;
         report("calibrate_and_disable", pass, $sformatf("searches=%0d", searches));
     endtask
 
@@ -1052,12 +1173,158 @@ module cutlo_ctrl_tb;
     endtask
 
     // --------------------------------------------------------------------
+    // Amplitude calibration
+    // --------------------------------------------------------------------
+    // Both calibrations on a corner's curve, with the frequency table of
+    // the nearest signed-off corner
+    task automatic case_amp_calibration(input int curve, input int corner);
+        logic [7:0] status;
+        logic [7:0] tail_read;
+        real        start;
+        int         first;
+        int         second;
+        int         misses;
+        bit         order;
+        bit         pass;
+
+        power_on();
+        use_corner(corner);
+        use_amplitude(curve);
+        start = $realtime;
+        bus_write(CTRL, EN);
+        wait_lock(LOCK_US + 20.0);
+        bus_read(STATUS, status);
+        bus_read(TAIL, tail_read);
+        first  = expected_code(16);
+        second = expected_code(bank);
+        misses = calibration_misses(1);
+        order  = cal_time[0] > t_osc && cal_time[0] < t_div && cal_time[1] > t_trial && cal_time[1] < t_release;
+        pass = order && lock === 1'b1 && lock_time - start < LOCK_US * 1.0e6 && status == LOCKED
+               && tail_read == 8'(second) && misses == 0 && !expected_error(16) && !expected_error(bank);
+        report($sformatf("amp_calibration_%s", amp_name[curve]), pass,
+               $sformatf("first=%0d (%.3f V at bank 16, expected %0d) tail=%0d (%.3f V at bank %0d, expected %0d) amp_error=%0d order=%0d lock_us=%.2f",
+                         cal_code[0], loop.swing(cal_code[0], 16), first, tail_read, loop.swing(tail_read, bank), bank,
+                         second, status[3], order, (lock_time - start) / 1.0e6));
+    endtask
+
+    // A curve out of reach: amp_error, the end code, release and lock. The
+    // flag then stays until the first calibration of the next sequence
+    // starts, and a reachable curve clears it.
+    task automatic case_amp_out_of_reach(input string name, input int curve, input int end_code);
+        logic [7:0] status;
+        logic [7:0] tail_read;
+        logic [7:0] after;
+        real        start;
+        bit         kept;
+        bit         pass;
+
+        power_on();
+        use_corner(1);
+        use_amplitude(curve);
+        start = $realtime;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        wait_lock(LOCK_US + 20.0);
+        bus_read(STATUS, status);
+        bus_read(TAIL, tail_read);
+        pass = lock === 1'b1 && lock_time - start < LOCK_US * 1.0e6 && status == (LOCKED | AMP_ERROR)
+               && tail_read == 8'(end_code) && cal_ends == 2 && cal_code[0] == end_code && cal_code[1] == end_code
+               && release_time > 0.0;
+
+        use_amplitude(1);
+        bus_write(CTRL, EN | CAL_START | AUTO_RELOCK);
+        wait_us(1.0);
+        kept = amp_error === 1'b1 && calibrations == 2;
+        wait_lock(LOCK_US + 20.0);
+        bus_read(STATUS, after);
+        pass = pass && kept && after == LOCKED && calibrations == 4 && cal_ends == 4 && cal_bank[2] == 16
+               && cal_code[2] == expected_code(16) && cal_code[3] == expected_code(bank) && cal_bank[3] == bank;
+        report(name, pass, $sformatf("status=%02h tail=%0d released=%0d kept_through_hold=%0d status_after_recalibration=%02h tail_after=%0d",
+                                     status, tail_read, release_time > 0.0, kept, after, tail));
+    endtask
+
+    // An acquisition time-out recalibrates: both calibrations again before
+    // the second search's release
+    task automatic case_amp_restart();
+        int  first_releases;
+        real stop;
+        bit  pass;
+
+        power_on();
+        use_corner(1);
+        loop.flat_table(TARGET_MHZ * 258.5 / 256.0);
+        first_releases = releases;
+        bus_write(CTRL, EN);
+        stop = $realtime + 80.0e6;
+        while (releases < first_releases + 2 && $realtime < stop) begin
+            #(10000);
+        end
+        pass = releases == first_releases + 2 && searches == 2 && lock === 1'b0 && amp_error === 1'b0
+               && calibration_misses(2) == 0 && cal_bank[1] == 63 && cal_bank[3] == 63;
+        report("amp_restart", pass,
+               $sformatf("searches=%0d calibrations=%0d codes=%0d,%0d,%0d,%0d at banks %0d,%0d,%0d,%0d",
+                         searches, calibrations, cal_code[0], cal_code[1], cal_code[2], cal_code[3],
+                         cal_bank[0], cal_bank[1], cal_bank[2], cal_bank[3]));
+    endtask
+
+    // A loss of lock with auto_relock recalibrates before it relocks
+    task automatic case_amp_relock();
+        bit locked;
+        bit pass;
+
+        power_on();
+        use_corner(1);
+        loop.forced = 1'b1;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        slip_after(2, locked);
+        pass = locked && lock === 1'b0;
+        wait_lock(LOCK_US + 20.0);
+        pass = pass && lock === 1'b1 && searches == 2 && out_of_range === 1'b0 && amp_error === 1'b0
+               && calibration_misses(2) == 0 && tail == 6'(expected_code(bank));
+        report("amp_relock", pass,
+               $sformatf("searches=%0d calibrations=%0d codes=%0d,%0d,%0d,%0d at banks %0d,%0d,%0d,%0d relocked=%0d",
+                         searches, calibrations, cal_code[0], cal_code[1], cal_code[2], cal_code[3],
+                         cal_bank[0], cal_bank[1], cal_bank[2], cal_bank[3], lock === 1'b1));
+    endtask
+
+    // DR-30: the target 40 MHz beyond what code 0 gives at vmid, 3 to 4
+    // counts off, under the flag, and 10 MHz beyond the control window's
+    // reach. Every restart runs both calibrations and the search, and the
+    // fourth failure must still set out_of_range.
+    task automatic case_near_miss();
+        real start;
+        real stop;
+        bit  early;
+        bit  pass;
+
+        power_on();
+        loop.vdd = 1.2;
+        loop.linear_table(9.5, 100.0, TARGET_MHZ - 40.0, 0);
+        start = $realtime;
+        bus_write(CTRL, EN | AUTO_RELOCK);
+        early = 1'b0;
+        stop = $realtime + 400.0e6;
+        while ($realtime < stop && out_of_range !== 1'b1) begin
+            #(10000);
+            if (lock === 1'b1) begin
+                early = 1'b1;
+            end
+        end
+        wait_us(1.0);
+        pass = out_of_range === 1'b1 && !early && en_pfd === 1'b0 && searches == 4 && bank == 0
+               && calibrations == 8 && calibration_misses(4) == 0 && dut.u_search.count > 250
+               && dut.u_search.count < 256;
+        report("dr30_near_miss", pass,
+               $sformatf("searches=%0d calibrations=%0d count=%0d flag=%0d flag_us=%.1f",
+                         searches, calibrations, dut.u_search.count, out_of_range,
+                         ($realtime - start) / 1.0e6 - 1.0));
+    endtask
+
+    // --------------------------------------------------------------------
     // Run
     // --------------------------------------------------------------------
     initial begin
         string scale_text;
         string path_text;
-        int    code;
         failures       = 0;
         cases          = 0;
         tail_checks    = 0;
@@ -1081,12 +1348,7 @@ module cutlo_ctrl_tb;
                 table_scale[corner] = scale_text.atoreal();
             end
         end
-        for (int group = 0; group < 8; group++) begin
-            tail_table[group] = -1;
-            if ($value$plusargs($sformatf("tail%0d=%%d", group), code)) begin
-                tail_table[group] = code;
-            end
-        end
+        amp_curves();
 
         case_registers();
         case_power_up(0);
@@ -1117,9 +1379,17 @@ module cutlo_ctrl_tb;
         case_reach("dr33_code63_reach_25mhz", 63, 25.0);
         case_acquisition_timeout();
         case_release();
+        for (int curve = 0; curve < 5; curve++) begin
+            case_amp_calibration(curve, (curve < 3) ? curve : (curve == 3) ? 0 : 2);
+        end
+        case_amp_out_of_reach("amp_out_of_reach_low", AMP_WEAK, 63);
+        case_amp_out_of_reach("amp_out_of_reach_high", AMP_STRONG, 0);
+        case_amp_restart();
+        case_amp_relock();
+        case_near_miss();
         report("dr35_every_release", release_errors == 0 && releases > 100,
                $sformatf("releases=%0d errors=%0d", releases, release_errors));
-        report("r3_tail_code", tail_errors == 0 && tail_checks > 1000,
+        report("tail_bus", tail_errors == 0 && tail_checks > 1000,
                $sformatf("checks=%0d errors=%0d", tail_checks, tail_errors));
 
         $display("bench failures %0d cases %0d", failures, cases);

@@ -12,8 +12,10 @@ module cutlo_loop_model (
     input  logic       hold,
     input  logic       en_pfd,
     input  logic [5:0] bank,
+    input  logic [5:0] tail,
     input  logic [1:0] icp,
-    output logic       div_clk
+    output logic       div_clk,
+    output logic       amp_high
 );
 
     // --------------------------------------------------------------------
@@ -34,6 +36,14 @@ module cutlo_loop_model (
     // settling to 1% in 2.3 us as the pump does at tt from a discharged filter.
     localparam real HOLD_TAU    = 0.5e-6;
 
+    // The tank and the peak detector follow a change of code or enable
+    // after AMP_SETTLE_PS, between 15 and 16 reference cycles, so that a
+    // calibration that reads a decision made before the 16th reference edge
+    // after its code change reads the code before. The comparator's output
+    // moves COMPARE_PS after the reference edge on which it decides.
+    localparam real AMP_SETTLE_PS = 155000.0;
+    localparam real COMPARE_PS    = 300.0;
+
     // --------------------------------------------------------------------
     // Settings, written by the testbench
     // --------------------------------------------------------------------
@@ -48,6 +58,10 @@ module cutlo_loop_model (
     real         jitter_ps;       // rms edge jitter in forced mode
     int unsigned seed;
     bit          slip_request;    // swallow one divider cycle
+    real         swing_tail [0:63];   // V differential peak at bank code 16
+    real         swing_bank [0:63];   // swing at a bank code over the swing at code 16
+    real         swing_limit;         // V, the largest swing
+    real         amp_threshold;       // V
 
     // --------------------------------------------------------------------
     // State
@@ -64,6 +78,9 @@ module cutlo_loop_model (
     logic        div_forced;
     int          slips;
     real         slip_time [0:15];
+    logic [5:0]  tail_settled;
+    logic [5:0]  bank_settled;
+    logic        osc_settled;
 
     assign div_clk = stopped ? 1'b0 : (forced && en_pfd) ? div_forced : div_osc;
 
@@ -80,12 +97,20 @@ module cutlo_loop_model (
         div_osc       = 1'b0;
         div_forced    = 1'b0;
         slips         = 0;
+        swing_limit   = 1.2;
+        amp_threshold = 0.7;
+        amp_high      = 1'b0;
+        tail_settled  = 6'd0;
+        bank_settled  = 6'd0;
+        osc_settled   = 1'b0;
         up            = 1'b0;
         dn            = 1'b0;
         discharge();
         for (int code = 0; code < 64; code++) begin
-            f_low[code]  = 0.0;
-            f_high[code] = 0.0;
+            f_low[code]      = 0.0;
+            f_high[code]     = 0.0;
+            swing_tail[code] = 0.0;
+            swing_bank[code] = 1.0;
         end
     end
 
@@ -268,6 +293,32 @@ module cutlo_loop_model (
         up = 1'b0;
         dn = 1'b0;
         segment();
+    end
+
+    // --------------------------------------------------------------------
+    // Amplitude and its comparator
+    // --------------------------------------------------------------------
+    function automatic real swing(input int tail_code, input int bank_code);
+        real value;
+        value = swing_tail[tail_code] * swing_bank[bank_code];
+        return (value > swing_limit) ? swing_limit : value;
+    endfunction
+
+    // The detector's reading as a binary search sees it, for the testbench
+    function automatic bit reads_high(input int tail_code, input int bank_code);
+        return swing(tail_code, bank_code) > amp_threshold;
+    endfunction
+
+    always @(tail or bank or en_osc) begin
+        tail_settled <= #(AMP_SETTLE_PS) tail;
+        bank_settled <= #(AMP_SETTLE_PS) bank;
+        osc_settled  <= #(AMP_SETTLE_PS) en_osc && !dead;
+    end
+
+    always @(posedge ref_clk) begin
+        bit decision;
+        decision = osc_settled === 1'b1 && reads_high(tail_settled, bank_settled);
+        amp_high <= #(COMPARE_PS) decision;
     end
 
     // --------------------------------------------------------------------

@@ -7,10 +7,12 @@ module cutlo_reset_tb;
 
     localparam real REF_PS = 1.0e12 / 98.2e6;
     localparam real DIV_PS = 1.0e12 / 98.0e6;
-    localparam int  WIDTH  = 30;
+    localparam real AMP_PS = 1.0e12 / 7.3e6;
+    localparam int  WIDTH  = 32;
 
     logic       ref_clk;
     logic       div_clk;
+    logic       amp_high;
     logic       rst_n;
     logic [3:0] addr;
     logic [7:0] wdata;
@@ -24,15 +26,17 @@ module cutlo_reset_tb;
     logic       hold;
     logic       en_pfd;
     logic [5:0] bank;
-    logic [4:0] tail;
+    logic [5:0] tail;
     logic [1:0] icp;
     logic       lock;
     logic       out_of_range;
+    logic       amp_error;
 
     cutlo_ctrl dut (
         .ref_clk      (ref_clk),
         .div_clk      (div_clk),
         .rst_n        (rst_n),
+        .amp_high     (amp_high),
         .addr         (addr),
         .wdata        (wdata),
         .we           (we),
@@ -48,7 +52,8 @@ module cutlo_reset_tb;
         .tail         (tail),
         .icp          (icp),
         .lock         (lock),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .amp_error    (amp_error)
     );
 
     logic [WIDTH-1:0] outputs;
@@ -58,7 +63,7 @@ module cutlo_reset_tb;
     bit               div_running;
 
     assign outputs = {rdata, clk_logic, en_bias, en_osc, en_div, en_tspc, hold, en_pfd, bank, tail, icp,
-                      lock, out_of_range};
+                      lock, out_of_range, amp_error};
 
     // --------------------------------------------------------------------
     // Clocks
@@ -85,6 +90,19 @@ module cutlo_reset_tb;
         forever begin
             #(DIV_PS / 2.0);
             div_clk = ~div_clk;
+        end
+    end
+
+    // The comparator is unknown until the oscillator runs, then toggles at
+    // a rate of its own, so the calibration reads both values
+    initial begin
+        amp_high = 1'bx;
+        wait (en_osc === 1'b1);
+        forever begin
+            amp_high = 1'b0;
+            #(AMP_PS / 2.0);
+            amp_high = 1'b1;
+            #(AMP_PS / 2.0);
         end
     end
 

@@ -178,6 +178,16 @@ test coldstart-driver-4 {a garbled line fails} -body {
     coldstart::driver [text_of coldstart_log_garbled.txt]
 } -returnCodes error -match glob -result {*unparsed driver line*}
 
+test coldstart-driver-5 {an amplitude report after lock} -body {
+    set report [coldstart::driver [text_of coldstart_log_amplitude.txt]]
+    list [dict get $report result] [dict get $report amplitude] [coldstart::status [dict get $report state status]] \
+        [lindex [dict get $report steps] 2]
+} -result {CUTLO_ERR_AMPLITUDE {63 below} locked {enable CUTLO_ERR_AMPLITUDE 1009}}
+
+test coldstart-driver-6 {an amplitude result with no report fails} -body {
+    coldstart::driver [text_of coldstart_log_amplitude_unreported.txt]
+} -returnCodes error -match glob -result {*CUTLO_ERR_AMPLITUDE with amplitude report ''}
+
 test coldstart-status-1 {status words} -body {
     lmap word {0x01 0x02 0x04 0x05 0x00} {coldstart::status $word}
 } -result {locked busy out_of_range out_of_range idle}
@@ -245,6 +255,89 @@ test coldstart-params-8 {the model bench's file with no pump table beside it fai
     close $stream
     coldstart::load_model [file join $folder nopump model_parameters.json]
 } -returnCodes error -match glob -result {*cannot read*coldstart_pump.tsv}
+
+# ------------------------------------------------------------------------
+# Amplitude detector
+# ------------------------------------------------------------------------
+# The nominal file holds the estimate at tt: 0.027 V a tail code at bank
+# code 16, limited to 1.2 V, times exp(-0.0056 (bank - 16)), against 0.7 V
+test coldstart-amp-1 {the swing from both tables} -body {
+    set params [nominal]
+    list [format %.4f [coldstart::swing $params 25 16]] [format %.4f [coldstart::swing $params 27 28]] \
+        [format %.4f [coldstart::swing $params 60 16]] [format %.4f [coldstart::swing $params 25 16 0.3]]
+} -result {0.6750 0.6816 1.2000 0.2025}
+
+test coldstart-amp-2 {the calibration's codes at bank 16 and at a high bank} -body {
+    set params [nominal]
+    list [coldstart::calibration $params 16] [coldstart::calibration $params 28] [coldstart::calibration $params 0]
+} -result {{25 0} {27 0} {23 0}}
+
+test coldstart-amp-3 {a swing out of reach ends at either end code with an error} -body {
+    set params [nominal]
+    set low [coldstart::calibration $params 16 0.3]
+    dict set params amp_tail_swing_v [lrepeat 64 0.9]
+    list $low [coldstart::calibration $params 16]
+} -result {{63 1} {0 1}}
+
+test coldstart-amp-4 {code 0 reading low is no error} -body {
+    set params [nominal]
+    dict set params amp_tail_swing_v [lreplace [lrepeat 64 0.9] 0 0 0.1]
+    coldstart::calibration $params 16
+} -result {0 0}
+
+test coldstart-amp-5 {each missing field fails by name} -body {
+    set names {}
+    foreach key {amp_threshold_v amp_tail_codes amp_tail_swing_v amp_bank_codes amp_bank_ratio} {
+        set params [nominal]
+        dict unset params $key
+        catch {coldstart::check_run $params} message
+        lappend names [string match "*no $key among the parameters" $message]
+    }
+    set names
+} -result {1 1 1 1 1}
+
+test coldstart-amp-6 {tables of unequal length fail} -body {
+    set params [nominal]
+    dict set params amp_bank_ratio [lrange [dict get $params amp_bank_ratio] 1 end]
+    coldstart::amplitude $params
+} -returnCodes error -match glob -result {*amp_bank_codes and amp_bank_ratio hold 64 and 63 values*}
+
+test coldstart-amp-7 {a table that stops short of code 63 fails} -body {
+    set params [nominal]
+    dict set params amp_tail_codes {0 32}
+    dict set params amp_tail_swing_v {0 0.8}
+    coldstart::amplitude $params
+} -returnCodes error -match glob -result {*amp_tail_codes run from 0 to 32, not 0 to 63}
+
+test coldstart-amp-8 {codes out of order and garbled values fail} -body {
+    set params [nominal]
+    dict set params amp_tail_codes {0 40 32 63}
+    dict set params amp_tail_swing_v {0 0.8 0.7 1.2}
+    catch {coldstart::amplitude $params} first
+    dict set params amp_tail_codes {0 32 63}
+    dict set params amp_tail_swing_v {0 high 1.2}
+    catch {coldstart::amplitude $params} second
+    list [string match {*not in ascending order} $first] [string match {*'32' and 'high'*} $second]
+} -result {1 1}
+
+test coldstart-amp-9 {a threshold that is not a number fails} -body {
+    set params [nominal]
+    dict set params amp_threshold_v 0.7V
+    coldstart::amplitude $params
+} -returnCodes error -result {coldstart::check: amp_threshold_v is '0.7V', not a number}
+
+test coldstart-amp-10 {the deck's pwl points of each table} -body {
+    set params [nominal]
+    dict set params amp_tail_codes {0 63}
+    dict set params amp_tail_swing_v {0 1.2}
+    list [coldstart::amp_points $params 0] [lrange [split [coldstart::amp_points $params 1] ,] 32 33]
+} -result {{0, 0, 63, 1.2} {{ 16} { 1.0}}}
+
+test coldstart-amp-11 {the tail code on the bus at a signal's first rise} -body {
+    set columns [dict create time {0 1e-9 2e-9 3e-9 4e-9} v(en_div) {0 0 1.2 1.2 1.2} \
+        v(tcode) {0.0 0.6 0.6 0.3 0.3} v(en_pfd_a) {0 0 0 0 0}]
+    list [coldstart::code_at $columns v(en_div) 0.6] [coldstart::code_at $columns v(en_pfd_a) 0.6]
+} -result {32 {}}
 
 # ------------------------------------------------------------------------
 # Bands
@@ -558,18 +651,27 @@ test coldstart-run-0 {a missing logic model fails before the run} -body {
 
 test coldstart-run-1 {the nominal loop locks, with a release inside the rails} -body {
     set result [coldstart::run [nominal] [file join $folder tt] -tstop 24e-6]
-    list [dict get $result driver] [dict get $result status] \
+    list [dict get $result driver] [dict get $result status] [dict get $result amp_error] \
+        [dict get $result tail_first] [lindex [dict get $result expect_first] 0] \
+        [expr {[dict get $result tail_second] == [lindex [dict get $result expect_second] 0]}] \
         [expr {[dict get $result bank] in {27 28}}] \
         [expr {[dict get $result lock_us] > 15.0 && [dict get $result lock_us] < 23.0}] \
         [expr {abs([dict get $result final_ps]) < 10.0}] \
         [expr {[dict get $result tune_min_v] > 0.3 && [dict get $result tune_max_v] < 0.9}] \
         [dict get $result slips] [expr {abs([dict get $result first_ps]) < 700}]
-} -result {CUTLO_OK locked 1 1 1 1 0 1}
+} -result {CUTLO_OK locked 0 25 25 1 1 1 1 1 0 1}
 
 test coldstart-run-2 {a bank range moved up by 15 percent ends out of range} -body {
     set result [coldstart::run [nominal] [file join $folder range] -tstop 16e-6 -fmax_scale 1.15]
     list [dict get $result driver] [dict get $result status] [dict get $result bank] [dict get $result lock_us]
 } -result {CUTLO_ERR_RANGE out_of_range 63 {}}
+
+test coldstart-run-3 {a swing scaled out of reach locks with the amplitude error} -body {
+    set result [coldstart::run [nominal] [file join $folder amplitude] -tstop 24e-6 -amp_scale 0.3]
+    list [dict get $result driver] [dict get $result status] [dict get $result amp_error] \
+        [dict get $result tail] [dict get $result tail_first] [dict get $result amplitude] \
+        [expr {[dict get $result lock_us] ne ""}]
+} -result {CUTLO_ERR_AMPLITUDE locked 1 63 63 {63 below} 1}
 
 # The waveforms of a passing run are not kept
 if {$tcltest::numTests(Failed) == 0} {

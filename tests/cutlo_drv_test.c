@@ -81,6 +81,7 @@ static void expect(const char *name, int got, int wanted)
 #define BUSY  CUTLO_STATUS_BUSY
 #define LOCK  CUTLO_STATUS_LOCK
 #define RANGE CUTLO_STATUS_OUT_OF_RANGE
+#define AMP   CUTLO_STATUS_AMP_ERROR
 
 int main(void)
 {
@@ -129,6 +130,17 @@ int main(void)
     expect("then set", writes[1][1], CUTLO_CTRL_EN);
     expect("enable refuses no time-out", cutlo_enable(0, 0), CUTLO_ERR_ARGUMENT);
 
+    /* Amplitude: only the status that ends the sequence counts */
+    reset_block((const uint8_t[]){0, BUSY, BUSY | AMP, LOCK | AMP}, 4);
+    expect("enable ends at lock with amp_error", cutlo_enable(1, 100), CUTLO_ERR_AMPLITUDE);
+    expect("its polls", (int)cutlo_polls(), 4);
+    reset_block((const uint8_t[]){AMP, BUSY | AMP, BUSY, LOCK}, 4);
+    expect("stale amp_error before the first calibration", cutlo_enable(1, 100), CUTLO_OK);
+    reset_block((const uint8_t[]){BUSY, BUSY | AMP, RANGE | AMP}, 3);
+    expect("out of range before amp_error", cutlo_enable(1, 100), CUTLO_ERR_RANGE);
+    reset_block((const uint8_t[]){BUSY | AMP}, 1);
+    expect("amp_error while busy is no end", cutlo_enable(1, 50), CUTLO_ERR_TIMEOUT);
+
     /* Calibration */
     reset_block((const uint8_t[]){LOCK, BUSY, LOCK}, 3);
     expect("calibration needs en", cutlo_calibrate(100), CUTLO_ERR_NOT_ENABLED);
@@ -140,8 +152,15 @@ int main(void)
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("calibration out of range", cutlo_calibrate(100), CUTLO_ERR_RANGE);
 
+    reset_block((const uint8_t[]){LOCK, BUSY, LOCK | AMP}, 3);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("calibration ends with amp_error", cutlo_calibrate(100), CUTLO_ERR_AMPLITUDE);
+    reset_block((const uint8_t[]){LOCK | AMP, BUSY | AMP, BUSY, LOCK}, 4);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("calibration clears amp_error", cutlo_calibrate(100), CUTLO_OK);
+
     /* DR-34: a block stopped out of range ignores cal_start */
-    reset_block((const uint8_t[]){RANGE}, 1);
+    reset_block((const uint8_t[]){RANGE | AMP}, 1);
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("calibration of a stopped block", cutlo_calibrate(100), CUTLO_ERR_RANGE);
     expect("no cal_start written to a stopped block", (int)write_count, 0);
@@ -162,6 +181,13 @@ int main(void)
     reset_block((const uint8_t[]){BUSY, RANGE}, 2);
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("lock out of range", cutlo_wait_lock(10), CUTLO_ERR_RANGE);
+    reset_block((const uint8_t[]){BUSY | AMP, BUSY, LOCK | AMP}, 3);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("lock with amp_error", cutlo_wait_lock(10), CUTLO_ERR_AMPLITUDE);
+    expect("lock with amp_error polls", (int)cutlo_polls(), 3);
+    reset_block((const uint8_t[]){BUSY | AMP, RANGE | AMP}, 2);
+    registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
+    expect("lock out of range before amp_error", cutlo_wait_lock(10), CUTLO_ERR_RANGE);
     reset_block((const uint8_t[]){BUSY}, 1);
     registers[CUTLO_REG_CTRL] = CUTLO_CTRL_EN;
     expect("lock times out", cutlo_wait_lock(10), CUTLO_ERR_TIMEOUT);
@@ -174,15 +200,18 @@ int main(void)
     /* State */
     reset_block((const uint8_t[]){LOCK}, 1);
     registers[CUTLO_REG_BANK] = 0xdc;
+    registers[CUTLO_REG_TAIL] = 0xe5;
     registers[CUTLO_REG_COUNT] = 0xfe;
     {
         cutlo_state state;
         cutlo_read_state(&state);
         expect("state bank masked", state.bank, 0x1c);
+        expect("state tail six bits", state.tail, 0x25);
         expect("state count signed", state.count, -2);
         expect("state status", state.status, LOCK);
     }
     expect("result names", strcmp(cutlo_result_name(CUTLO_ERR_RANGE), "CUTLO_ERR_RANGE"), 0);
+    expect("amplitude name", strcmp(cutlo_result_name(CUTLO_ERR_AMPLITUDE), "CUTLO_ERR_AMPLITUDE"), 0);
 
     printf("%d failed\n", failures);
     return failures ? 1 : 0;

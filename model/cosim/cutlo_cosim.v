@@ -4,10 +4,10 @@
 
 // vlnggen reorders the ports of the top, so the top has exactly one input
 // vector and one output vector, each listed from its most significant bit
-// in the d_cosim instance.
+// in the d_cosim instance. The reference stays the last input node.
 module cutlo_cosim (
-    input  wire [2:0]  in,
-    output wire [22:0] out
+    input  wire [3:0]  in,
+    output wire [23:0] out
 );
     import "DPI-C" function void cutlo_bus_cycle(
         input  byte unsigned rdata,
@@ -16,6 +16,7 @@ module cutlo_cosim (
         output byte unsigned write,
         output byte unsigned done);
 
+    wire       amp_high = in[3];
     wire       rst_n   = in[2];
     wire       div_clk = in[1];
     wire       ref_clk = in[0];
@@ -24,7 +25,7 @@ module cutlo_cosim (
     wire [7:0] rdata;
     wire       en_bias, en_osc, en_div, en_tspc, hold, en_pfd, lock, out_of_range;
     wire [5:0] bank;
-    wire [4:0] tail;
+    wire [5:0] tail;
     wire [1:0] icp;
 
     reg  [3:0] addr;
@@ -38,6 +39,7 @@ module cutlo_cosim (
         .ref_clk      (ref_clk),
         .div_clk      (div_clk),
         .rst_n        (rst_n),
+        .amp_high     (amp_high),
         .addr         (addr),
         .wdata        (wdata),
         .we           (we),
@@ -53,7 +55,8 @@ module cutlo_cosim (
         .tail         (tail),
         .icp          (icp),
         .lock         (lock),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .amp_error    ()
     );
 
     // Bus master

@@ -1,10 +1,0 @@
-* Tail codes with group 2 given twice
-.param tail_group0 = 1
-.param tail_group1 = 2
-.param tail_group2 = 3
-.param tail_group2 = 9
-.param tail_group3 = 4
-.param tail_group4 = 5
-.param tail_group5 = 6
-.param tail_group6 = 7
-.param tail_group7 = 8
