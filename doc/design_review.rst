@@ -12,13 +12,14 @@ The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
 cases R-1 to R-3, a review of the first loop on transistors added DR-11
 to DR-19, a review of the divider's layout added DR-20 to DR-22, and a
-review of the closed corners added DR-23 to DR-26 and DR-32 to DR-35
+review of the closed corners added DR-23 to DR-26 and DR-30 to DR-35
 below. The table below gives each fault with its failing case, its
 severity, the fix and the test or run that covers it. Figures up to DR-19
 come from the schematics and those of DR-20 to DR-22 from the extracted
 divider, unless they say model. The other findings of the last review
-(DR-27 to DR-31, on amplitude calibration) stand in signoff/pending as not
-mended. A finding marked pending stands in signoff/pending with its
+(DR-27 to DR-29 and DR-31, on amplitude calibration) stand in
+signoff/pending as not mended, since the tail DAC and the amplitude
+detector they need are not built yet. A finding marked pending stands in signoff/pending with its
 figure.
 
 .. list-table::
@@ -178,14 +179,17 @@ figure.
        band can fall to 0.49 V at ss while the quad bench is driven at
        0.6 V.
      - major
-     - The logic takes TAIL from rtl/cutlo_tail_table.sv, generated from
-       spice/tail_codes.spice by scripts/tail_table.tcl. The switch gates of
-       the bank and the tail sit behind resistors, and the vco bench loads
-       the tank with the quadrature divider itself.
-     - The logic bench checks TAIL against the SPICE table at every logic
-       clock, and fails, as does the test tail_table-committed, when the
-       generated file is stale. The rows amplitude_lock (vco bench) and
-       amplitude_lock_loop (loop bench) hold 0.6 V at the lock code.
+     - The logic calibrates TAIL against the amplitude detector at bank
+       code 16 before the search and at the searched code after it, in
+       place of the first loop's table of a code for each bank group
+       (spice/tail_codes.spice, still read by the benches until the
+       detector is built). The switch gates of the bank and the tail sit
+       behind resistors, and the vco bench loads the tank with the
+       quadrature divider itself.
+     - Logic bench cases amp_calibration_ss to amp_calibration_fast_hot_low
+       on the swing estimates, and tail_bus at every logic clock. The rows
+       amplitude_lock (vco bench) and amplitude_lock_loop (loop bench)
+       hold 0.6 V at the lock code.
    * - DR-11
      - The vco bench fed the oscillator from ideal stand-ins for the bias
        cell (vvar taps, vmid, and a current-controlled source for iref),
@@ -410,6 +414,20 @@ figure.
        0.219 V at tt, ss and ff, 0.185 V at the crossing, divider 0.272,
        0.252 and 0.300 V; signoff sim, schematic leaves with the
        extracted divider). quad_post.test junction cases.
+   * - DR-30
+     - With the amplitude calibrations in every restart, a restart count
+       cleared by each calibration would never reach its limit on a target
+       just beyond an end code, and the driver would report a lock
+       time-out.
+     - major
+     - The restart count clears only on en, on a written cal_start and
+       after 16 locked windows. The sequencer already did so, and the
+       calibrations of a restart leave it alone.
+     - Logic bench case dr30_near_miss: the target 40 MHz beyond code 0
+       (count 253): four sequences of two calibrations and a search, then
+       out_of_range 148.7 us after the enable write (Icarus, commit
+       2d53e66). With the count cleared by each first calibration the case
+       fails with 11 searches and no flag in 400 us.
    * - DR-32
      - A divider that stopped across a search step's closing toggle made
        the next step count twice (508 edges in 128 reference cycles), and

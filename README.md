@@ -4,7 +4,7 @@ Cutlo is a quadrature LO synthesizer IP for the L1 GPS receiver on IHP SG13G2. I
 
 ## 1. Block diagram
 
-The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master and slave outputs are I and Q. Each phase feeds one CML LO buffer into the mixer's 200 fF a side and one CML-to-CMOS converter. The converter on I closes the loop through two TSPC dividers, and the converter on Q is an identical dummy. The control logic, clocked at half the reference rate, enables the blocks in turn, searches the bank, applies the tail code of the bank group, and detects lock and loss of lock.
+The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master and slave outputs are I and Q. Each phase feeds one CML LO buffer into the mixer's 200 fF a side and one CML-to-CMOS converter. The converter on I closes the loop through two TSPC dividers, and the converter on Q is an identical dummy. The control logic, clocked at half the reference rate, enables the blocks in turn, calibrates the oscillator's tail code against an amplitude detector, searches the bank, and detects lock and loss of lock.
 
 ```
              +--------------------------------------------------------+
@@ -58,7 +58,7 @@ The targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one 
 | `make loop` | the loop bench's runs at the corner with 40 reference cycles in each all-transistor run; prints the loop bench's figures over those cycles, each run's phase error at its first and last reference edge, and the stepped run's settling (the time from the step until its phase error stays within 5 ps of its last value, and that value), and draws the lock transient in build/loop/CORNER/lock_transient.png (doc/loop_lock_tt.png is that plot from the make loop run on commit 15b3b3e given in Run times, section 3) |
 | `make model CORNER=ss` | fits the model to short block runs at the corner, runs the linear loop, the cold start and the noise budget, and prints the model's figures |
 | `make budget` | prints the noise budget by source at the corner's fit and draws its plot |
-| `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit |
+| `make bringup` | runs the C bring-up code from power-up against the behavioural loop at the corner's fit; `AMP_SCALE=0.3` scales the model's tank swing out of the calibration's reach, and that run must end with the driver's amplitude error |
 | `make quad` | the fixed-seed mismatch bench at the three corners |
 | `make clock_offset` | the DC offset of the divider's master clock pair with one device at area 1.1 against its hand estimate, at tt; exits 1 unless it is within 20% |
 | `make corners` | the loop and every block bench at every corner, written to doc/corners.md (`BENCHES` names a subset, `JOBS=N` runs N benches side by side) |
@@ -221,9 +221,11 @@ The routed block holds 1,183 cells besides fill (174 flip-flops) in 19,229 um2 o
 
 After the logic gained en_tspc and its labelled search windows, the bench gives a setup slack of 3.100 ns at the slow corner and 3.740 ns at the fast one, a hold slack of 0.310 and 0.100 ns, no routing DRC or antenna violation, and a logic power at tt of 1.590 mW (flow; `signoff sim signoff/cutlo.toml flow` alone on commit 8ef4db0, 6.8 minutes of CPU, and the same figures in the whole CI run on commit 077d4db, where the total power at tt is 21.628 mW).
 
+With the amplitude calibration, `make flow` on commit 2d53e66 gives a setup slack of 3.290 ns at the slow corner and 3.840 ns at the fast one, a hold slack of 0.310 and 0.100 ns, no routing DRC or antenna violation, and a logic power at tt of 2.030 mW, in 1,321 cells besides fill (198 flip-flops) and 21,644 um2 of cell area (150 s of CPU). The constraints bound amp_high, asynchronous into its synchronizer, as the other crossings (doc/notes/flow_setup.md). With the 20.31 mW of the analog blocks at tt (4.4), the total would be 22.34 mW against 30 mW, a sum that no sign-off run has made yet.
+
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Two rows are not met. The bank switches' terminal voltage reaches 1.3631 V at ff against 1.32 V (4.1), a row added with this design, on which no attempt has been made yet. The tank's swing in lock on the whole netlist is 0.5251 V at ss and 0.5816 V at ff against 0.6 V (4.4), because the varactor in isolated p-wells adds channel loss and the tail table is fixed per bank group. That is the finding on the crossings (DR-27 to DR-29), which amplitude calibration against a peak detector is to mend, and the swing at the crossings (4.6) stays open with it. The bandwidth rows and the 0.8 V swing ceiling, pending before, are met (DR-23, 4.1 and 4.3), and the LO chain's junctions are held by rows (DR-26, 4.2). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The planted fault pump_resistor is caught by icp_r1 on the pump bench (design note: Planted fault pump_resistor). The whole CI run above took 14,259 s of CPU and 40.2 minutes on a day when the machine ran slow (the loop bench's loop_cpu_s 1,994 to 2,241 s a corner, against 1,283 to 1,479 s for the same decks alone on the same day), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Two rows are not met. The bank switches' terminal voltage reaches 1.3631 V at ff against 1.32 V (4.1), a row added with this design, on which no attempt has been made yet. The tank's swing in lock on the whole netlist is 0.5251 V at ss and 0.5816 V at ff against 0.6 V (4.4), because the varactor in isolated p-wells adds channel loss and the tail table is fixed per bank group. That is the finding on the crossings (DR-27 to DR-29), which amplitude calibration against a peak detector is to mend, and the swing at the crossings (4.6) stays open with it. The bandwidth rows and the 0.8 V swing ceiling, pending before, are met (DR-23, 4.1 and 4.3), and the LO chain's junctions are held by rows (DR-26, 4.2). The control logic calibrates the tail code against amp_detect (5.2), which is not built yet, so every bench still runs the fixed tail table, and the model bench's cold start stops until the fit writes the amplitude fields it now needs (amp_threshold_v, amp_tail_codes, amp_tail_swing_v, amp_bank_codes and amp_bank_ratio). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The planted fault pump_resistor is caught by icp_r1 on the pump bench (design note: Planted fault pump_resistor). The whole CI run above took 14,259 s of CPU and 40.2 minutes on a day when the machine ran slow (the loop bench's loop_cpu_s 1,994 to 2,241 s a corner, against 1,283 to 1,479 s for the same decks alone on the same day), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 
@@ -235,10 +237,10 @@ The register block is a synchronous bus in the logic clock domain (addr[3:0], wd
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | CTRL | R/W | 0 en, 1 cal_start (a written 1 starts a search, reads 0), 2 auto_relock | 0x00 |
-| 0x1 | STATUS | R | 0 lock, 1 busy, 2 out_of_range | 0x00 |
+| 0x0 | CTRL | R/W | 0 en, 1 cal_start (a written 1 starts a calibration and search, reads 0), 2 auto_relock | 0x00 |
+| 0x1 | STATUS | R | 0 lock, 1 busy, 2 out_of_range, 3 amp_error | 0x00 |
 | 0x2 | BANK | R | 5:0 bank code in use | 0x00 |
-| 0x3 | TAIL | R | 4:0 tail code in use, 0 while the oscillator is off | 0x00 |
+| 0x3 | TAIL | R | 5:0 tail code in use, 0 while the oscillator is off | 0x00 |
 | 0x4 | ICP | R/W | 1:0 pump current code (50 to 200 uA) | 0x01 |
 | 0x5 | COUNT | R | last search count less 256, signed, saturated to -128 to +127 | 0x80 |
 | 0x6 | ID | R | 0x4C | 0x4C |
@@ -250,30 +252,47 @@ Writing en starts the logic's own order, given in the table below in logic cycle
 
 | Step | Outputs | Length |
 |---|---|---|
-| Bias | en_bias | 12 cycles |
+| Bias | en_bias, bank code 16 | 12 cycles |
 | Pump in hold | hold stays high, vtune settles to vmid | 128 cycles |
-| Oscillator | en_osc, with the tail code of the bank group | 16 cycles |
+| Oscillator | en_osc at tail code 32 | 16 cycles |
+| First calibration | tail code searched at bank code 16 | six steps of 11 cycles |
 | Dividers | en_div and en_tspc | 4 cycles |
-| Bank search | six trials of 74 cycles, hold high | 444 cycles |
+| Bank search | six trials of 74 cycles, hold high, the first calibration's tail code | 444 cycles |
+| Second calibration | tail code searched at the searched bank code | six steps of 11 cycles |
 | Divider reset | en_tspc low | 1 cycle |
 | Release | en_tspc high, hold low and en_pfd high on one edge | until lock |
 
+The amplitude detector (amp_detect) compares the tank's differential peak swing with its threshold (0.7 V nominal) on each rising edge of ref_in and holds amp_high until its next decision. amp_high is asynchronous to the logic clock and passes a two-stage synchronizer on it. Each calibration is a binary search of the 6-bit tail code from 32. A step applies the code under trial, waits 8 cycles (16 reference cycles) for the detector to settle and 3 more for that decision to pass the synchronizer, and a high reading clears the bit under trial. A calibration that ends at code 63 still reading low, or at code 0 reading high, sets amp_error, and code 0, which no trial reads, gets a seventh step of its own. The sequencer goes on with that code, since a low swing can still lock. amp_error is cleared when the first calibration of a sequence starts and set when either calibration fails. The code is held from the second calibration on, while the loop is closed.
+
 Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Each count window is labelled before it opens, and a count is taken only from a window whose opening and closing toggles both counters saw, so a step during which the divider stops reads 0. A search that ends at code 0 or 63 sets out_of_range only when its last count is 6 or more off 256, beyond the control window's reach. Every rising edge of the logic clock is a rising reference edge, and the TSPC chain's first output edge comes 16 input periods (10.18 ns) after en_tspc rises, so it falls on the next reference edge that the released detector compares. The logic's clock-to-output delay (0.66 to 1.70 ns on the routed block), the chain's own delay and the phase of div_clk at the release put that first edge 0.14 to 1.27 ns late in the model's cold starts, over the plan's 0.7 ns, and the release still keeps vtune inside the rails with no cycle slip (4.3). Restarts and cal_start end their searches the same way.
 
-Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the search when auto_relock is set. Lock must come within 16 windows of the release, or the search restarts, and the fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
+Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the sequence from the hold when auto_relock is set. Lock must come within 16 windows of the release, or the sequence restarts (acquisition time-out). A restart and a written cal_start run both calibrations and the search again before the release. Consecutive failed restarts are counted, and the count clears only on enable, on a written cal_start and after 16 locked windows, never on a restart's own calibrations and search (DR-30). The fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
 
-The C driver (sw/cutlo_drv.h) wraps that sequence. Its register layer is a volatile byte access at CUTLO_BASE on the chip and a DPI call in the model, so the same source serves both. Time-outs are counted in status polls.
+The logic bench (`signoff sim signoff/cutlo.toml logic` on commit 2d53e66, Icarus on the RTL with the behavioural loop of tb/) runs the calibration on the swing estimates of doc/notes/logic_bench.md. The release comes 743 cycles (15.13 us) after en_bias rises, a cycle of hand-over at each calibration's start and end included. Lock comes 20.57 us after the enable write in its power-up cases, against 17.80 us before the calibrations, and a target 40 MHz beyond code 0, which restarts four times, sets out_of_range 148.7 us after the enable write.
+
+### 5.3 Driver
+
+The C driver (sw/cutlo_drv.h) wraps that sequence. Its register layer is a volatile byte access at CUTLO_BASE on the chip and a DPI call in the model, so the same source serves both. Time-outs are counted in status polls. The table below gives its calls.
 
 | Call | Action | Results |
 |---|---|---|
 | `cutlo_probe()` | reads ID and expects 0x4C | OK, ERR_ID |
 | `cutlo_set_pump(code)` | writes ICP and reads it back | OK, ERR_ARGUMENT, ERR_READBACK |
-| `cutlo_enable(auto_relock, timeout)` | writes en and waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| `cutlo_calibrate(timeout)` | writes cal_start on an enabled block that has not stopped out of range, and waits | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| `cutlo_wait_lock(timeout)` | polls STATUS until lock on an enabled block | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_RANGE, ERR_TIMEOUT |
+| `cutlo_enable(auto_relock, timeout)` | writes en and waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
+| `cutlo_calibrate(timeout)` | writes cal_start on an enabled block that has not stopped out of range, and waits | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
+| `cutlo_wait_lock(timeout)` | polls STATUS until lock on an enabled block | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
 | `cutlo_disable()`, `cutlo_read_state()` | turn the block off, read its registers | |
 
-Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `cutlo_wait_lock(8192)`, then reads the state. In the model the Verilator model of cutlo_ctrl runs this code through DPI, and ngspice co-simulates it with the behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the fitted pump and filter).
+CUTLO_ERR_AMPLITUDE (-8) is returned when the sequence has ended in lock with amp_error set, so the loop runs on a swing outside the detector's window. out_of_range takes precedence. amp_error keeps the previous sequence's value until the first calibration starts, so only the status that ends the sequence counts.
+
+Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `cutlo_wait_lock(8192)`, then reads the state, and it reports an amplitude error with the tail code and the side of the threshold. In the model the Verilator model of cutlo_ctrl runs this code through DPI, and ngspice co-simulates it with the behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the fitted pump and filter). The model's amplitude detector takes the swing from the parameter file's tables against the tail and bank codes (amp_tail_codes, amp_tail_swing_v, amp_bank_codes, amp_bank_ratio) and compares it with amp_threshold_v on the reference's rising edge, and the cold start fails when the file lacks them. The model bench's fit does not write them yet.
+
+The table below gives `make bringup BRINGUP_PARAMS=tests/cases/model_parameters_tt.json` on commit 2d53e66 (model, tt, the fit of that file with the swing estimate at tt in its amplitude fields), with and without `AMP_SCALE=0.3`.
+
+| Run | Driver result | STATUS | Bank | First and second tail codes | Lock (us) |
+|---|---|---|---|---|---|
+| AMP_SCALE=1 | CUTLO_OK | 0x01 | 26 | 25 and 27 | 20.54 |
+| AMP_SCALE=0.3 | CUTLO_ERR_AMPLITUDE, tail 63 below threshold | 0x09 | 26 | 63 and 63 | 20.54 |
 
 ## 6. Repository
 
@@ -283,7 +302,7 @@ Bring-up calls `cutlo_probe`, `cutlo_set_pump(1)`, `cutlo_enable(1, 8192)` and `
 | spice/ | vco, lo_chain and cutlo, and the tail code table |
 | layout/ | Magic drawing script of the quadrature divider |
 | benches/ | ngspice decks of the block benches |
-| rtl/ | control logic, and its tail table generated from spice/tail_codes.spice |
+| rtl/ | control logic |
 | flow/ | OpenROAD flow configuration, constraints and run script of the control logic |
 | tb/ | the logic's testbench and reset test |
 | sw/ | C bring-up code |

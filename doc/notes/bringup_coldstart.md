@@ -10,9 +10,11 @@ The table below lists the parts of the deck.
 |---|---|
 | Reference | 98.2 MHz repeating PWL source with 50 ps edges, each with a corner at vdd/2, through 300 ohm |
 | Power-on reset | Step at 20 ns through 300 ohm, into an adc_bridge |
-| Control logic and bring-up code | d_cosim instance of the Verilator model, one input vector (rst_n, div_clk, ref_clk) and one output vector of 23 bits, outputs 200 ps after the edge that set them |
+| Control logic and bring-up code | d_cosim instance of the Verilator model, one input vector (amp_high, rst_n, div_clk, ref_clk, the reference last) and one output vector of 24 bits, outputs 200 ps after the edge that set them |
 | Control outputs | dac_bridges with 50 ps edges, each observed output loaded with 2 fF |
 | Bank code | Binary-weighted resistors from the six bank bits to one node at vdd × code / 63, read to the nearest code |
+| Tail code | The same from the six tail bits to the node tcode |
+| Amplitude detector | The swing is amp_scale × the parameter file's amp_tail_swing_v against the tail code (at bank code 16) × its amp_bank_ratio against the bank code, both pwl from code 0 to 63, and 0 while en_osc is low. An adc_bridge at amp_threshold_v and a d_dff on the reference's rising edge with a 300 ps clock-to-output delay give amp_high |
 | Oscillator frequency | At each band's code the band's measured curve (vtune against frequency, 0 V to vdd, linear between points), at every other code fmax / sqrt(1 + a × code + b × (vtune - vmid)) |
 | Oscillator and divider chain | model/cutlo_vco.va: the oscillator's phase, the divide-by-two on en_div, and the divide-by-16 held reset and high while en_tspc is low, as the cells hold it, falling 8 and first rising 16 div_clk periods after en_tspc rises, td_div on every edge, and each falling edge a tenth of a div_clk period late |
 | Divider output | adc_bridge at the model's output zero; to the detector and the logic through a 26 ps buffer, and to the analog node div through a dac_bridge with 50 ps edges |
@@ -21,7 +23,7 @@ The table below lists the parts of the deck.
 | Hold | The same pump's current in hold against output voltage, gated by hold and en_bias |
 | Filter | C2 and cout on the pump output, R1 and C1 to ground, R3 to vtune, C3 and the varactor load cin on vtune |
 
-Every XSPICE bridge and gate has its delays and loads set explicitly. The model's output is the divider chain's output, so the oscillator itself sets no time step. A time point is put 50 fs past each edge of that output, and the rest of its half period is cut into steps of at most 1 ns. The tail code is carried to the result but does not change the oscillator, whose amplitude is fixed.
+Every XSPICE bridge and gate has its delays and loads set explicitly. The model's output is the divider chain's output, so the oscillator itself sets no time step. A time point is put 50 fs past each edge of that output, and the rest of its half period is cut into steps of at most 1 ns. The tail code sets the model's swing and so the calibration, but not the oscillator's frequency. The cold start fails when the parameter file lacks any of the five amplitude fields, and a table that does not run from code 0 to code 63 in ascending codes fails too.
 
 The pump's characteristic comes from one DC run of the transistor pump at the corner (xschem/cp.sch as netlisted, with its own bias cell for each of the three cases), its output swept from 0 V to vdd in 20 mV steps with up asserted, with dn asserted and in hold. The run goes through the fit's runner with the bench's header and netlist. The deck takes every point within 0.1 V of either rail and one point every 0.1 V between, because each point of a B source's pwl costs time at every Newton iteration.
 
@@ -82,6 +84,6 @@ After the merge of the logic's labelled search windows and the fit's whole-bank 
 
 ## 6. Use
 
-`make bringup CORNER=tt` runs `tclsh model/coldstart.tcl PARAMS FOLDER` on the model bench's fit at the corner, which prints the driver's results, the final state, the lock time and the release figures, and exits non-zero unless the driver reports CUTLO_OK with a lock time. The pump's table is read from coldstart_pump.tsv beside the parameter file, unless the file holds its own (key pump, rows of vout, up, dn and hold). With `-expect out_of_range` the command exits non-zero unless the driver reports CUTLO_ERR_RANGE.
+`make bringup CORNER=tt` runs `tclsh model/coldstart.tcl PARAMS FOLDER` on the model bench's fit at the corner, which prints the driver's results, the final state with amp_error, the two calibrated tail codes (on the tail bus at en_div's and en_pfd's first rise) beside the codes that the file's tables give at bank code 16 and at the final bank, the lock time and the release figures. It exits non-zero unless the driver reports CUTLO_OK with a lock time, or when a calibrated code differs from its table's. With `AMP_SCALE=0.3` the swing is scaled by 0.3 (`-amp_scale`), and the command must end with CUTLO_ERR_AMPLITUDE, amp_error and a lock time (`-expect amplitude`). The pump's table is read from coldstart_pump.tsv beside the parameter file, unless the file holds its own (key pump, rows of vout, up, dn and hold). With `-expect out_of_range` the command exits non-zero unless the driver reports CUTLO_ERR_RANGE.
 
-A script calls `coldstart::run PARAMS FOLDER ?option value ...?` with the options -tstop, -tmax, -fmax_scale, -phase, -vshift, -finish and -after, and `coldstart::model_bench PARAMS FOLDER` for the model bench's four runs.
+A script calls `coldstart::run PARAMS FOLDER ?option value ...?` with the options -tstop, -tmax, -fmax_scale, -amp_scale, -phase, -vshift, -finish and -after, and `coldstart::model_bench PARAMS FOLDER` for the model bench's four runs.

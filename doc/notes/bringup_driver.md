@@ -14,15 +14,15 @@ The table below lists the driver's calls (cutlo_drv.h).
 |---|---|---|
 | cutlo_probe() | Reads ID and compares it with 0x4C | OK, ERR_ID |
 | cutlo_set_pump(code) | Writes ICP (0 to 3 for 50 to 200 uA) and reads it back | OK, ERR_ARGUMENT, ERR_READBACK |
-| cutlo_enable(auto_relock, timeout) | Clears en if it is set, writes en with auto_relock, then waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| cutlo_calibrate(timeout) | Writes cal_start on an enabled block, then waits as enable does | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_TIMEOUT |
-| cutlo_wait_lock(timeout) | Polls STATUS until lock | OK, ERR_ARGUMENT, ERR_RANGE, ERR_TIMEOUT |
+| cutlo_enable(auto_relock, timeout) | Clears en if it is set, writes en with auto_relock, then waits for the sequence | OK, ERR_ARGUMENT, ERR_NO_START, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
+| cutlo_calibrate(timeout) | Writes cal_start on an enabled block, then waits as enable does | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_NO_START, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
+| cutlo_wait_lock(timeout) | Polls STATUS until lock | OK, ERR_ARGUMENT, ERR_NOT_ENABLED, ERR_RANGE, ERR_AMPLITUDE, ERR_TIMEOUT |
 | cutlo_disable() | Writes CTRL to 0 | none |
 | cutlo_read_state(state) | Reads STATUS, BANK, TAIL, ICP and COUNT (signed) | none |
 | cutlo_polls() | Polls taken by the last wait | count |
 | cutlo_result_name(result) | Name of a result | string |
 
-A wait after enable or calibration first needs busy to be seen set within CUTLO_START_POLLS (16) polls, because the read just after the write can still show the old state. It then polls until busy falls and returns ERR_RANGE if out_of_range is set, either then or while busy. The control logic holds busy from the enable write until lock or a stop, so cutlo_enable returns at lock and cutlo_wait_lock then returns after one poll.
+A wait after enable or calibration first needs busy to be seen set within CUTLO_START_POLLS (16) polls, because the read just after the write can still show the old state. It then polls until busy falls and returns ERR_RANGE if out_of_range is set, either then or while busy, and otherwise ERR_AMPLITUDE if amp_error is set in the status that ended the wait. amp_error keeps the previous sequence's value until the first calibration of the new one starts, so a flag seen while busy is no answer. cutlo_wait_lock returns ERR_AMPLITUDE when it sees lock with amp_error, and ERR_RANGE takes precedence there too. The control logic holds busy from the enable write until lock or a stop, so cutlo_enable returns at lock and cutlo_wait_lock then returns after one poll.
 
 The results are listed below with their values.
 
@@ -36,6 +36,7 @@ The results are listed below with their values.
 | CUTLO_ERR_RANGE | -5 | out_of_range is set (search off target or four failed restarts) |
 | CUTLO_ERR_TIMEOUT | -6 | The poll count ran out |
 | CUTLO_ERR_READBACK | -7 | ICP did not read back as written |
+| CUTLO_ERR_AMPLITUDE | -8 | The sequence ended in lock with amp_error set: a calibration ended at code 63 reading low or at code 0 reading high |
 
 ## 3. Start-up sequence
 
@@ -48,8 +49,9 @@ The bring-up program (cutlo_bringup(0) in cutlo_bringup.c, called by cutlo_main.
 | 3 | cutlo_enable(1, CUTLO_CALIBRATE_POLLS) | 8192 |
 | 4 | cutlo_wait_lock(CUTLO_LOCK_POLLS) | 8192 |
 | 5 | cutlo_read_state() | none |
+| 6 | on ERR_AMPLITUDE, a line with the tail code and whether the swing stayed below or above the threshold | none |
 
-The enable write starts the logic's own order: bias, pump in hold, oscillator with its tail code, dividers, bank search and release of the hold. The limit of 8192 polls (at least 167 us) covers the first search and acquisition (about 19 us in the model at tt) and the four failed restarts of about 33 us each that end in out_of_range. A later recalibration is cutlo_calibrate followed by cutlo_wait_lock, and cutlo_bringup(1) adds these two steps after the first lock.
+The enable write starts the logic's own order: bias, pump in hold, oscillator at bank code 16 with its first amplitude calibration, dividers, bank search, second calibration and release of the hold. The limit of 8192 polls (at least 167 us) covers the first sequence and acquisition (20.54 us in the model at tt, design note: Bring-up on the kept fit) and the four failed restarts that end in out_of_range, which the logic bench's near miss at code 0 flags 148.7 us after the enable write (commit 2d53e66). A later recalibration is cutlo_calibrate followed by cutlo_wait_lock, and cutlo_bringup(1) adds these two steps after the first lock.
 
 ## 4. Build
 

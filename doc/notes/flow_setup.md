@@ -28,7 +28,7 @@ Uncertainty is 0.2 ns for setup and 0.05 ns for hold on every clock. clk_logic i
 
 ## 3. Ports
 
-Inputs are driven by sg13g2_buf_4 and outputs see 10 fF. The bus inputs (addr, wdata, we) have delays of 0 to 4.07 ns (a fifth of the period) against clk_logic, because the bus master runs on the clk_logic this block exports. Every output leaves a clk_logic register (tail through the table and its enable), so the outputs have 0 to 4.07 ns against clk_logic too. rst_n is asynchronous. It carries a 0 ns input delay on ref_clk only as a start for its bound below. wdata[7:3] are read by no register, so the flow leaves them unconnected inside the block.
+Inputs are driven by sg13g2_buf_4 and outputs see 10 fF. The bus inputs (addr, wdata, we) have delays of 0 to 4.07 ns (a fifth of the period) against clk_logic, because the bus master runs on the clk_logic this block exports. Every output leaves a clk_logic register (tail through its enable gate), so the outputs have 0 to 4.07 ns against clk_logic too. rst_n is asynchronous. It carries a 0 ns input delay on ref_clk only as a start for its bound below. amp_high leaves amp_detect's comparator on ref_in's rising edge, which also raises clk_logic, after a regeneration time that grows as the swing nears the threshold, so it is asynchronous as well and carries the same 0 ns on ref_clk. wdata[7:3] are read by no register, so the flow leaves them unconnected inside the block.
 
 ## 4. Exceptions
 
@@ -40,6 +40,7 @@ Each crossing is bounded to one div_clk period (8.421 ns) of data path with `set
 | to the first stage of each edge counter's window synchronizer | search window (clk_logic) and lock window (falling ref_clk) into cutlo_sync on div_clk |
 | to the first stage of the label synchronizers in the search and the lock detector | count labels (div_clk) into cutlo_sync on clk_logic |
 | from the held counts of the three edge counters | a count is read by clk_logic only after its label has passed its synchronizer, at least two logic cycles after the count last changed |
+| from amp_high | comparator decision into the first stage of its clk_logic synchronizer (u_amplitude.u_high), which it may reach on any clock edge |
 
 Paths between ref_clk and clk_logic are timed as synchronous, since clk_logic is generated from ref_clk.
 
@@ -69,6 +70,19 @@ The table below gives the figures of one run of `signoff sim signoff/cutlo.toml 
 | Power at the typical corner (mW) | 1.62 | | at most 30 |
 
 The routed block holds 1,183 cells besides fill (174 flip-flops, 94 clock buffers and inverters, 108 buffers from timing repair) in 19,229 um2 of cell area, on a die of 240.9 um by 240.9 um.
+
+With the amplitude calibration (commit 2d53e66), `make flow` took 1.7 minutes and 150 s of CPU and gave the figures below. The same command on a clone of commit 57aa7af, the logic before the calibration, run beside it on the same day, is the other column.
+
+| Figure | 57aa7af | 2d53e66 | Row |
+|---|---|---|---|
+| Setup slack, slow and fast (ns) | 3.100, 3.740 | 3.290, 3.840 | at least 0 |
+| Hold slack, slow and fast (ns) | 0.310, 0.100 | 0.310, 0.100 | at least 0 |
+| Routing DRC and antenna violations | 0, 0 | 0, 0 | at most 0 |
+| Power at the typical corner (mW) | 1.590 | 2.030 | at most 30 |
+| Cells besides fill, flip-flops among them | 1,206, 177 | 1,321, 198 | |
+| Cell area (um2) | | 21,644 | |
+
+amp_high reaches only the first stage of u_amplitude.u_high, 0.10 ns through its input buffer against the 8.42 ns bound, 8.13 ns of slack at the slow corner (OpenSTA on the final database of commit 2d53e66). Of the 0.44 mW added, cutlo_amplitude itself takes 0.064 mW and the clock tree 0.081 mW (report_power by instance on each final database). The rest is spread over the edge counters, the search and the cells that synthesis left outside any module, whose activity OpenSTA propagates from the inputs at 10 million transitions a second and the clocks, so it moves with the netlist.
 
 ## 8. Not claimed
 
