@@ -15,8 +15,8 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | bias | power-up of the bias cell, each sink into its block's own mirror input | 4 s; 6 to 9 s on commits 447bfa7 and 1aed618 | 60 s |
 | div2 (signoff/div2_cml.toml) | the extracted divider alone at 3142.4 MHz | 8 to 11 s | |
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
-| logic | 32 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0, once | |
-| flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once | |
+| logic | 41 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0 (32 cases); 16.0 s alone on commit 2d53e66 (41 cases), once | |
+| flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once; `make flow` 150 s on commit 2d53e66 and 141 s on 57aa7af on the same day | |
 | model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it; 529 to 603 s at each of its four runs in the CI run on 077d4db, on a slow day | 360 s |
 | loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s; 2,225 to 2,242 s in the CI run on 077d4db, with its own fit of the search's band, on a slow day. Since commit 05f4c0c the settling run has a 640 ps largest step (1.2 us long there, 1.6 us again since the settling at ff came within 2.5% of its row with the flatter gain), and the run without a step is 0.6 us long and left out at ss and ff. Alone at tt with LOOP_JOBS=2, on a faster day, `signoff sim` took 1,462 s of CPU: settling run 246.4 s (125,546 Newton iterations against 221,753), run without a step 129.5 s (67,093 against 105,075), the two ten-cycle runs 360.6 and 362.2 s against 552.6 and 562.7 s, trial run 155.0 s, alignment run 77.0 s, free run 61.1 s (design note: Settling run, CPU time) | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once; start_cpu_s 86.6 s alone on commit 05f4c0c | |

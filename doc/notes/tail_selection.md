@@ -2,7 +2,7 @@
 
 ## 1. Rule
 
-The oscillator tail code is a function of the bank code alone. Each group of eight bank codes, selected by bank[5:3], takes one tail code. The table lives in spice/tail_codes.spice as one `.param tail_groupN` line per group, because ngspice can read only SPICE syntax. The vco and vco_start benches include that file, and scripts/vco_post.tcl parses the same lines, so the table is kept in one place. The control logic must apply the code of the group that holds the bank code under trial, during the search as well as in lock.
+The oscillator tail code is a function of the bank code alone. Each group of eight bank codes, selected by bank[5:3], takes one tail code. The table lives in spice/tail_codes.spice as one `.param tail_groupN` line per group, because ngspice can read only SPICE syntax. The vco and vco_start benches include that file, and scripts/vco_post.tcl parses the same lines, so the table is kept in one place. The control logic applied the code of the group that holds the bank code under trial, during the search as well as in lock, until it gained the amplitude calibration (commit 2d53e66, doc/notes/logic_design.md section 4). The logic no longer reads the table, and the benches read it until the tail DAC and amp_detect are built.
 
 The table below gives the tail code of each group.
 
