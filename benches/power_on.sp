@@ -57,6 +57,7 @@ Cutlo power-on run: bias, pump in hold, filter and oscillator at ff
 .param tail_bit2 = {floor(tail_code/4)  - 2*floor(tail_code/8)}
 .param tail_bit3 = {floor(tail_code/8)  - 2*floor(tail_code/16)}
 .param tail_bit4 = {floor(tail_code/16) - 2*floor(tail_code/32)}
+.param tail_bit5 = {floor(tail_code/32) - 2*floor(tail_code/64)}
 
 * ------------------------------------------------------------------------
 * Supplies and logic
@@ -99,11 +100,13 @@ vt1   t1_src  0 pwl(0 0 {t_ramp} {vdd*tail_bit1})
 vt2   t2_src  0 pwl(0 0 {t_ramp} {vdd*tail_bit2})
 vt3   t3_src  0 pwl(0 0 {t_ramp} {vdd*tail_bit3})
 vt4   t4_src  0 pwl(0 0 {t_ramp} {vdd*tail_bit4})
+vt5   t5_src  0 pwl(0 0 {t_ramp} {vdd*tail_bit5})
 rt0   t0_src  tail0 1k
 rt1   t1_src  tail1 1k
 rt2   t2_src  tail2 1k
 rt3   t3_src  tail3 1k
 rt4   t4_src  tail4 1k
+rt5   t5_src  tail5 1k
 
 * ------------------------------------------------------------------------
 * Blocks, connected as in the whole netlist
@@ -114,7 +117,7 @@ xcp   vdd 0 up upb dn dnb cp_out vmid hold icp0 icp1 ib_cp  cp
 xlf   0 cp_out vtune  loop_filter
 xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +     bank0 bank1 bank2 bank3 bank4 bank5
-+     tail0 tail1 tail2 tail3 tail4 ib_vco en_osc  vco
++     tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en_osc  vco
 xdiv  vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en_div  div2_cml
 
 xwtp   tp      0  cparasitic C=15f

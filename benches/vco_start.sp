@@ -42,6 +42,7 @@ Cutlo oscillator start-up bench: runs from rest at both ends of the bank
 .param tail_bit2 = {floor(tail_code/4)  - 2*floor(tail_code/8)}
 .param tail_bit3 = {floor(tail_code/8)  - 2*floor(tail_code/16)}
 .param tail_bit4 = {floor(tail_code/16) - 2*floor(tail_code/32)}
+.param tail_bit5 = {floor(tail_code/32) - 2*floor(tail_code/64)}
 
 * ------------------------------------------------------------------------
 * Supplies and logic
@@ -69,11 +70,13 @@ vt1   t1_src  0 {vdd*tail_bit1}
 vt2   t2_src  0 {vdd*tail_bit2}
 vt3   t3_src  0 {vdd*tail_bit3}
 vt4   t4_src  0 {vdd*tail_bit4}
+vt5   t5_src  0 {vdd*tail_bit5}
 rt0   t0_src  tail0 1k
 rt1   t1_src  tail1 1k
 rt2   t2_src  tail2 1k
 rt3   t3_src  tail3 1k
 rt4   t4_src  tail4 1k
+rt5   t5_src  tail5 1k
 
 * ------------------------------------------------------------------------
 * Bias
@@ -96,7 +99,7 @@ xfilter   0 vtune_drive vtune  loop_filter
 * Oscillator and its load
 * ------------------------------------------------------------------------
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
-+    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco en vco
++    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en vco
 
 * The tank's load, as in the whole netlist: 15 fF of wire a side and the
 * quadrature divider's AC-coupled clock inputs, the divider biased by the

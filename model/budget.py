@@ -439,7 +439,7 @@ def read_columns(path):
 # ------------------------------------------------------------------------
 def code_bits(params):
     lines = []
-    for prefix, value, width in (("bank", int(params["lock_code"]), 6), ("tail", int(params["tail_code"]), 5)):
+    for prefix, value, width in (("bank", int(params["lock_code"]), 6), ("tail", int(params["tail_code"]), 6)):
         for bit in range(width):
             level = "{vdd}" if (value >> bit) & 1 else "0"
             lines.append("v%s%d %s%d 0 %s" % (prefix, bit, prefix, bit, level))

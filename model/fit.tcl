@@ -269,10 +269,10 @@ proc fit::oscillator_deck {name code tune network length} {
         [fit::includes {vco lo_chain}] \
         [fit::supplies] \
         "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso bias" \
-        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 ib_vco vdd vco" \
+        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco vdd vco" \
         "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
         [fit::bits bank $code 6] \
-        [fit::bits tail [fit::tail $code] 5] \
+        [fit::bits tail [fit::tail $code] 6] \
         "* dividers enabled after the operating point, as the sequencer does" \
         "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
         "vtune tune_source 0 $tune" \

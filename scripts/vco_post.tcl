@@ -206,8 +206,9 @@ proc vco_post::tail_table {path} {
         if {![regexp {^\.param\s+tail_group([0-7])\s*=\s*(\d+)\s*(\$.*)?$} $line -> group code]} {
             error "vco_post::tail_table: cannot read '$line' in $path"
         }
-        if {$code > 31} {
-            error "vco_post::tail_table: tail code $code of group $group exceeds 31"
+        set code [scan $code %d]
+        if {$code > 63} {
+            error "vco_post::tail_table: tail code $code of group $group exceeds 63"
         }
         dict set table $group $code
     }

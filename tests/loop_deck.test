@@ -53,7 +53,7 @@ test top-1 {every control bit is driven through 1 kohm, none by a source alone} 
     set found [drivers $text]
     set wrong {}
     foreach net {en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5
-                 tail0 tail1 tail2 tail3 tail4 icp0 icp1} {
+                 tail0 tail1 tail2 tail3 tail4 tail5 icp0 icp1} {
         set names [expr {[dict exists $found $net] ? [dict get $found $net] : {}}]
         if {[llength $names] != 1 || ![string match r* [lindex $names 0]]
             || ![regexp "\n[lindex $names 0]\\s+\\S+\\s+$net\\s+1k\n" "\n$text\n"]} {
@@ -65,6 +65,20 @@ test top-1 {every control bit is driven through 1 kohm, none by a source alone} 
 
 test top-2 {hold asserted reaches the hold net's source} -body {
     regexp -line {^vhold\s+hold_source\s+0\s+\{vdd\}$} [loop::top 26 1 0]
+} -result 1
+
+test top-4 {the table's tail code reaches all six tail bits} -body {
+    set text [loop::top 26 0 0]
+    set code 0
+    foreach bit {0 1 2 3 4 5} {
+        if {![regexp -line "^vtail$bit tail${bit}_source 0 (\\S+)$" $text -> level]} {
+            error "no source on tail$bit"
+        }
+        if {$level eq "{vdd}"} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    expr {$code == [fit::tail 26]}
 } -result 1
 
 test top-3 {the bank code's bits, code 26} -body {

@@ -276,6 +276,37 @@ class Kicks(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------
+# Control bits
+# ------------------------------------------------------------------------
+class Bits(unittest.TestCase):
+    def levels(self, text, prefix):
+        found = {}
+        for line in text.splitlines():
+            name, node, ground, level = line.split()
+            if name.startswith("v" + prefix):
+                found[int(name[len(prefix) + 1:])] = level == "{vdd}"
+        return [found[bit] for bit in sorted(found)]
+
+    def test_six_tail_bits(self):
+        params = nominal()
+        params["tail_code"] = 45
+        self.assertEqual(self.levels(budget.code_bits(params), "tail"), [True, False, True, True, False, True])
+
+    def test_top_tail_code(self):
+        params = nominal()
+        params["tail_code"] = 63
+        self.assertEqual(self.levels(budget.code_bits(params), "tail"), [True] * 6)
+
+    def test_bank_bits_apart_from_tail(self):
+        params = nominal()
+        params["tail_code"] = 32
+        text = budget.code_bits(params)
+        code = int(params["lock_code"])
+        self.assertEqual(self.levels(text, "bank"), [bool(code >> bit & 1) for bit in range(6)])
+        self.assertEqual(self.levels(text, "tail"), [False] * 5 + [True])
+
+
+# ------------------------------------------------------------------------
 # Noise files
 # ------------------------------------------------------------------------
 class Files(unittest.TestCase):

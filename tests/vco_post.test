@@ -237,7 +237,7 @@ test vco-lock-3 {the code nearest mid-window is taken} -body {
 # ------------------------------------------------------------------------
 test vco-tail-1 {the project table gives eight codes within range} -body {
     set codes [vco_post::tail_table $table]
-    list [llength $codes] [expr {[tcl::mathfunc::max {*}$codes] <= 31 && [tcl::mathfunc::min {*}$codes] >= 1}]
+    list [llength $codes] [expr {[tcl::mathfunc::max {*}$codes] <= 63 && [tcl::mathfunc::min {*}$codes] >= 1}]
 } -result {8 1}
 
 test vco-tail-2 {bank[5:3] selects the group} -body {
@@ -248,6 +248,18 @@ test vco-tail-2 {bank[5:3] selects the group} -body {
 test vco-tail-3 {a garbled table fails} -body {
     vco_post::tail_table [file join $cases vco_tail_garbled.spice]
 } -returnCodes error -match glob -result {*cannot read '.param tail_group1 = twenty'*}
+
+test vco-tail-4 {six-bit codes read in group order, leading zeros as decimal} -body {
+    vco_post::tail_table [file join $cases vco_tail_six_bits.spice]
+} -result {63 32 31 9 40 1 8 47}
+
+test vco-tail-5 {a code over six bits fails} -body {
+    vco_post::tail_table [file join $cases vco_tail_wide.spice]
+} -returnCodes error -match glob -result {*tail code 64 of group 2 exceeds 63*}
+
+test vco-tail-6 {a table without every group fails} -body {
+    vco_post::tail_table [file join $cases vco_tail_short.spice]
+} -returnCodes error -match glob -result {*no tail code for group 7*}
 
 # ------------------------------------------------------------------------
 # Whole run folder

@@ -13,8 +13,9 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=tail1}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=tail2}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=tail3}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=tail4}
-C {iopin.sym} -400 -220 0 0 {name=p10 lab=iref}
-C {ipin.sym} -400 -200 0 0 {name=p11 lab=en}
+C {ipin.sym} -400 -220 0 0 {name=p12 lab=tail5}
+C {iopin.sym} -400 -200 0 0 {name=p10 lab=iref}
+C {ipin.sym} -400 -180 0 0 {name=p11 lab=en}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=tp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=bp}
@@ -88,7 +89,7 @@ C {lab_pin.sym} 370 420 0 1 {name=l51 lab=vdd_osc}
 C {lab_pin.sym} 330 450 0 0 {name=l52 lab=iref}
 C {lab_pin.sym} 370 480 0 1 {name=l53 lab=nbias}
 C {lab_pin.sym} 370 450 0 1 {name=l54 lab=vdd_osc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 450 0 0 {name=MREF l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 450 0 0 {name=MREF l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 420 0 1 {name=l55 lab=nbias}
 C {lab_pin.sym} 630 450 0 0 {name=l56 lab=nbias}
 C {lab_pin.sym} 670 480 0 1 {name=l57 lab=vss}
@@ -116,7 +117,7 @@ C {lab_pin.sym} 220 670 0 1 {name=l71 lab=em}
 C {lab_pin.sym} 180 700 0 0 {name=l72 lab=tgate0}
 C {lab_pin.sym} 220 730 0 1 {name=l73 lab=leg0}
 C {lab_pin.sym} 220 700 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 700 0 0 {name=MT0 l=1u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 700 0 0 {name=MT0 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 670 0 1 {name=l75 lab=leg0}
 C {lab_pin.sym} 330 700 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 370 730 0 1 {name=l77 lab=vss}
@@ -126,7 +127,7 @@ C {lab_pin.sym} 520 670 0 1 {name=l79 lab=em}
 C {lab_pin.sym} 480 700 0 0 {name=l80 lab=tgate1}
 C {lab_pin.sym} 520 730 0 1 {name=l81 lab=leg1}
 C {lab_pin.sym} 520 700 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 700 0 0 {name=MT1 l=1u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 700 0 0 {name=MT1 l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 670 0 1 {name=l83 lab=leg1}
 C {lab_pin.sym} 630 700 0 0 {name=l84 lab=nbias}
 C {lab_pin.sym} 670 730 0 1 {name=l85 lab=vss}
@@ -136,7 +137,7 @@ C {lab_pin.sym} 820 670 0 1 {name=l87 lab=em}
 C {lab_pin.sym} 780 700 0 0 {name=l88 lab=tgate2}
 C {lab_pin.sym} 820 730 0 1 {name=l89 lab=leg2}
 C {lab_pin.sym} 820 700 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 700 0 0 {name=MT2 l=1u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 700 0 0 {name=MT2 l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 670 0 1 {name=l91 lab=leg2}
 C {lab_pin.sym} 930 700 0 0 {name=l92 lab=nbias}
 C {lab_pin.sym} 970 730 0 1 {name=l93 lab=vss}
@@ -146,7 +147,7 @@ C {lab_pin.sym} 1120 670 0 1 {name=l95 lab=em}
 C {lab_pin.sym} 1080 700 0 0 {name=l96 lab=tgate3}
 C {lab_pin.sym} 1120 730 0 1 {name=l97 lab=leg3}
 C {lab_pin.sym} 1120 700 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 700 0 0 {name=MT3 l=1u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 700 0 0 {name=MT3 l=0.5u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 670 0 1 {name=l99 lab=leg3}
 C {lab_pin.sym} 1230 700 0 0 {name=l100 lab=nbias}
 C {lab_pin.sym} 1270 730 0 1 {name=l101 lab=vss}
@@ -156,12 +157,25 @@ C {lab_pin.sym} 1420 670 0 1 {name=l103 lab=em}
 C {lab_pin.sym} 1380 700 0 0 {name=l104 lab=tgate4}
 C {lab_pin.sym} 1420 730 0 1 {name=l105 lab=leg4}
 C {lab_pin.sym} 1420 700 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 700 0 0 {name=MT4 l=1u w=2u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 700 0 0 {name=MT4 l=0.5u w=1u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 670 0 1 {name=l107 lab=leg4}
 C {lab_pin.sym} 1530 700 0 0 {name=l108 lab=nbias}
 C {lab_pin.sym} 1570 730 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1570 700 0 1 {name=l110 lab=vss}
-T {tail DAC, about 0.12 mA per LSB at tt} 200 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MS5 l=0.13u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 670 0 1 {name=l131 lab=em}
+C {lab_pin.sym} 1680 700 0 0 {name=l132 lab=tgate5}
+C {lab_pin.sym} 1720 730 0 1 {name=l133 lab=leg5}
+C {lab_pin.sym} 1720 700 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 700 0 0 {name=MT5 l=0.5u w=1u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1870 670 0 1 {name=l135 lab=leg5}
+C {lab_pin.sym} 1830 700 0 0 {name=l136 lab=nbias}
+C {lab_pin.sym} 1870 730 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1870 700 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RS5 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 820 0 1 {name=l139 lab=tail5}
+C {lab_pin.sym} 1700 880 0 1 {name=l140 lab=tgate5}
+T {tail DAC, about 0.08 mA per LSB at tt} 200 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l111 lab=tp}
 C {lab_pin.sym} 1500 30 0 1 {name=l112 lab=vss}
@@ -202,5 +216,22 @@ C {lab_pin.sym} 1100 880 0 1 {name=l128 lab=tgate3}
 C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=RS4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 820 0 1 {name=l129 lab=tail4}
 C {lab_pin.sym} 1400 880 0 1 {name=l130 lab=tgate4}
-T {RS0 to RS4: 21 kohm in each tail switch gate. The emitter node carries the second harmonic, and a gate held by a source} 200 930 0 0 0.3 0.3 {}
+T {MT0: 4 units, 1 LSB} 330 760 0 0 0.2 0.2 {}
+T {MS0: 1 x 2 um} 180 760 0 0 0.2 0.2 {}
+T {MT1: 8 units, 2 LSB} 630 760 0 0 0.2 0.2 {}
+T {MS1: 2 x 2 um} 480 760 0 0 0.2 0.2 {}
+T {MT2: 16 units, 4 LSB} 930 760 0 0 0.2 0.2 {}
+T {MS2: 4 x 2 um} 780 760 0 0 0.2 0.2 {}
+T {MT3: 32 units, 8 LSB} 1230 760 0 0 0.2 0.2 {}
+T {MS3: 8 x 2 um} 1080 760 0 0 0.2 0.2 {}
+T {MT4: 64 units, 16 LSB} 1530 760 0 0 0.2 0.2 {}
+T {MS4: 16 x 2 um} 1380 760 0 0 0.2 0.2 {}
+T {MT5: 128 units, 32 LSB} 1830 760 0 0 0.2 0.2 {}
+T {MS5: 32 x 2 um} 1680 760 0 0 0.2 0.2 {}
+T {Legs are units of MREF's 1 um by 0.5 um, 4 to an LSB. A leg's drain area reaches the emitter node through its switch, whose} 200 530 0 0 0.3 0.3 {}
+T {second harmonic it loads: 4 um by 1 um units lowered the frequency 25 MHz at tt, 2 um by 1 um 14 MHz, and this size about none.} 200 555 0 0 0.3 0.3 {}
+T {The switches scale with their legs, so each drops about 30 mV (tt, code 63). Above code 32 the emitter node falls to 0.13 V} 200 580 0 0 0.3 0.3 {}
+T {in DC at ss and slow-cold and the top steps shrink, but every step still adds current.} 200 605 0 0 0.3 0.3 {}
+T {MREF: 5 units, about 21 uA each at tt} 700 455 0 0 0.2 0.2 {}
+T {RS0 to RS5: 21 kohm in each tail switch gate. The emitter node carries the second harmonic, and a gate held by a source} 200 930 0 0 0.3 0.3 {}
 T {would let the switch current follow it; the resistor lets the gate follow instead, so the tail current does not depend on the logic driving the pin.} 200 955 0 0 0.3 0.3 {}
