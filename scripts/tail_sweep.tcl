@@ -141,17 +141,25 @@ proc tail_sweep::read_table {path} {
     if {[lindex $lines 0] ne [join $columns \t]} {
         error "tail_sweep::read_table: $path does not begin with the column names"
     }
-    set table [dict create]
+    set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
-        if {[llength $fields] != [llength $columns]} {
+        set good [expr {[llength $fields] == [llength $columns]}]
+        foreach field $fields {
+            set good [expr {$good && [string is double -strict $field]}]
+        }
+        if {!$good} {
             error "tail_sweep::read_table: cannot read '$line' in $path"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "tail_sweep::read_table: cannot read '$line' in $path"
-            }
-        }
+        lappend rows $fields
+    }
+    return [tail_sweep::read_table_rows $rows]
+}
+
+proc tail_sweep::read_table_rows {rows} {
+    variable columns
+    set table [dict create]
+    foreach fields $rows {
         set values [dict create]
         foreach name [lrange $columns 2 end] field [lrange $fields 2 end] {
             dict set values $name $field
@@ -159,7 +167,7 @@ proc tail_sweep::read_table {path} {
         dict set table [expr {int([lindex $fields 0])}] [expr {int([lindex $fields 1])}] $values
     }
     if {[dict size $table] == 0} {
-        error "tail_sweep::read_table: $path holds no row"
+        error "tail_sweep::read_table: no row"
     }
     return $table
 }
@@ -227,16 +235,18 @@ proc tail_sweep::dac_deck {} {
         ".control" "set num_threads=1"]
     for {set code 0} {$code < $codes} {incr code} {
         lappend lines "alterparam tail_code = $code" "reset" "op" \
-            "echo dac $code \$&i(vcoll) \$&v(xcore.em) \$&i(vref)" "destroy all"
+            "echo dac $code \$&i(vcoll) \$&v(xcore.em) \$&i(vref) >> tail_dac.txt" "destroy all"
     }
     lappend lines "rusage all" "quit" ".endc"
     return [join $lines \n]
 }
 
-# Reads the DAC deck's log into a dict code -> {current em reference}
+# Reads the DAC deck's points into a dict code -> {current em reference}.
+# The points go to a file of their own, since ngspice's notes on stderr
+# can land inside a line of its log.
 proc tail_sweep::dac_read {path} {
     if {![file readable $path]} {
-        error "tail_sweep::dac_read: no log $path"
+        error "tail_sweep::dac_read: no file $path"
     }
     set stream [open $path r]
     set text [read $stream]
@@ -395,8 +405,9 @@ proc tail_sweep::bench {banks} {
 
     if {[llength $banks] == 0} {
         # DAC at DC
+        file delete [file join $folder tail_dac.txt]
         fit::batch [list [list tail_dac [tail_sweep::dac_deck]]]
-        set points [tail_sweep::dac_read [file join $folder tail_dac.log]]
+        set points [tail_sweep::dac_read [file join $folder tail_dac.txt]]
         set currents [dict create]
         set lines {}
         dict for {code point} $points {
