@@ -95,10 +95,11 @@ let ib_max_ua       = vecmax(sinks)
 let ib_fixed_min_ua = vecmin(fixed)
 
 * started: the beta multiplier conducts, every fixed sink has 80% of
-* 100 uA and ib_vco has 30 uA. ib_vco is three beta-multiplier copies less
-* two vmid/R copies, which by design runs from about 42 uA (ss, -40 C) to
-* 125 uA (ss, 85 C), so it is held only to a level far above the 2 nA
-* that the disabled copy leaks. Its level is judged by the vco bench.
+* 100 uA and ib_vco has 30 uA. ib_vco is twelve beta-multiplier copies
+* less 0.44 of a vmid/R copy, which rises with temperature and runs from
+* about 67 uA (ss, -40 C) to 156 uA (ff, 85 C), so it is held only to a
+* level far above the 2 nA that the disabled copy leaks. Its level is
+* judged by the vco bench.
 let started     = (beta_ua gt 1) & (ib_fixed_min_ua ge 80) & (ib_vco_ua ge 30)
 print vmid_v vvar0_v vvar1_v vvar2_v
 print ib_vco_ua ib_div_ua ib_bufi_ua ib_bufq_ua ib_cvi_ua ib_cvq_ua ib_cp_ua
