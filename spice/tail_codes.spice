@@ -11,5 +11,5 @@
 .param tail_group3 = 28  $ bank 24 to 31
 .param tail_group4 = 28  $ bank 32 to 39
 .param tail_group5 = 29  $ bank 40 to 47
-.param tail_group6 = 28  $ bank 48 to 55
-.param tail_group7 = 28  $ bank 56 to 63
+.param tail_group6 = 30  $ bank 48 to 55
+.param tail_group7 = 31  $ bank 56 to 63
