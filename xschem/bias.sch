@@ -274,9 +274,9 @@ T {Junction areas: as, ad, ps and pd are left at 0, so the kit's MOS model compu
 T {Each cap_cpara instance is a wire estimate, not a device.} 200 2280 0 0 0.3 0.3 {}
 T {oscillator tail reference} 130 2410 0 0 0.4 0.4 {}
 T {ib_vco is 12 copies of the beta-multiplier current less 0.44 of one vmid/R current, about 106 uA at tt.} 130 2450 0 0 0.2 0.2 {}
-T {A tail code held while the temperature moves needs the reference to rise as the tank's loss does: 0.70 V takes 1.63 to 1.66 times} 130 2475 0 0 0.2 0.2 {}
-T {the tail current at 85 C as at -40 C at every process. The beta copy alone rises 1.41 times (0.28%/K), so the small vmid/R part,} 130 2500 0 0 0.2 0.2 {}
-T {flat in temperature, is taken off to steepen it to 1.63 times. The former 3 copies less 2 rose 3 times and spread 35 to 177 uA.} 130 2525 0 0 0.2 0.2 {}
+T {A tail code held while the temperature moves needs the reference to rise as the tank's loss does. 0.70 V takes 1.6 to 1.7 times} 130 2475 0 0 0.2 0.2 {}
+T {the tail current at 85 C as at -40 C at every process. The beta copy alone rises about 1.45 times, so the small vmid/R part,} 130 2500 0 0 0.2 0.2 {}
+T {flat in temperature, is taken off to steepen it to 1.66 times. The former 3 copies less 2 rose 3 times and spread 35 to 177 uA.} 130 2525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MB5 l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2570 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 220 2630 0 1 {name=l170 lab=nvco}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 480 2630 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 440 2600 0 0 {name=l175 lab=nh}
 C {lab_pin.sym} 480 2600 0 1 {name=l176 lab=vss}
 T {MB5: 12 fingers of MB3's 4 um, so 12 beta copies (150 uA at tt)} 130 2680 0 0 0.2 0.2 {}
-T {MH2: 7 fingers of MH0's 10 um, 0.44 of vmid/R (44 uA); more steepens the reference and widens its spread} 130 2705 0 0 0.2 0.2 {}
+T {MH2: 7 fingers of MH0's 10 um, 0.44 of vmid/R (44 uA). More would steepen the reference and widen its spread.} 130 2705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 2600 0 0 {name=MH3 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2570 0 1 {name=l177 lab=nvco}
 C {lab_pin.sym} 740 2630 0 1 {name=l178 lab=vss}

@@ -232,6 +232,6 @@ T {Legs are units of MREF's 1 um by 0.5 um, 4 to an LSB. A leg's drain area reac
 T {second harmonic it loads: 4 um by 1 um units lowered the frequency 25 MHz at tt, 2 um by 1 um 14 MHz, and this size about none.} 200 555 0 0 0.3 0.3 {}
 T {The switches scale with their legs, so each drops about 30 mV (tt, code 63). Above code 32 the emitter node falls to 0.13 V} 200 580 0 0 0.3 0.3 {}
 T {in DC at ss and slow-cold and the top steps shrink, but every step still adds current.} 200 605 0 0 0.3 0.3 {}
-T {MREF: 5 units, about 21 uA each at tt} 700 455 0 0 0.2 0.2 {}
+T {MREF: 5 units, about 21 uA each at tt} 700 495 0 0 0.2 0.2 {}
 T {RS0 to RS5: 21 kohm in each tail switch gate. The emitter node carries the second harmonic, and a gate held by a source} 200 930 0 0 0.3 0.3 {}
 T {would let the switch current follow it; the resistor lets the gate follow instead, so the tail current does not depend on the logic driving the pin.} 200 955 0 0 0.3 0.3 {}

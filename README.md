@@ -19,7 +19,7 @@ The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master
              +---- div_out <-- tspc_div8 <-- tspc_div2 <--------------------------+
 ```
 
-The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at staggered biases (vvar0 to vvar2, at 5/12, 3/5 and 7/8 of vdd), so their C-V transitions overlap across the control window. Each pair sits in its own isolated p-well (the kit's isolbox) with its source, drain and well on vtune, so its oxide sees the gate-to-vtune voltage alone and the top pair can be biased high in the window. The isolation n-wells sit on viso, which the bias cell takes from vdd. The LO buffers' inputs are AC coupled onto bases held about 0.3 V below vdd_cml, so no HBT of the LO chain is forward biased base to collector by the divider's swing. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. Both pump directions are cascoded. The oscillator's tail reference is three beta-multiplier currents less two vmid/R currents, which follows the coil's Q over the corners, and its tail code is chosen per bank group from the table in spice/tail_codes.spice. The detector is held reset by en_pfd until the logic releases hold.
+The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at staggered biases (vvar0 to vvar2, at 5/12, 3/5 and 7/8 of vdd), so their C-V transitions overlap across the control window. Each pair sits in its own isolated p-well (the kit's isolbox) with its source, drain and well on vtune, so its oxide sees the gate-to-vtune voltage alone and the top pair can be biased high in the window. The isolation n-wells sit on viso, which the bias cell takes from vdd. The LO buffers' inputs are AC coupled onto bases held about 0.3 V below vdd_cml, so no HBT of the LO chain is forward biased base to collector by the divider's swing. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. Both pump directions are cascoded. The oscillator's tail is a 6-bit DAC of about 0.08 mA per LSB at tt on a reference of twelve beta-multiplier currents less a small vmid/R current, which rises with temperature as the tank's loss does, so that a tail code calibrated at one temperature holds the swing over -40 to 85 C (doc/notes/vco_tail_dac.md). Until the benches calibrate it, the tail code is chosen per bank group from the table in spice/tail_codes.spice. The detector is held reset by en_pfd until the logic releases hold.
 
 ## 2. Tools
 
@@ -71,7 +71,7 @@ The targets are listed below. Each takes `CORNER=tt|ss|ff` where it runs at one 
 | `make datasheet_plots` | redraws doc/tuning_curves.png and doc/lock_transient.png from the tables in doc/datasheet/ |
 | `make signoff` | `signoff run` on both configurations in signoff/ |
 
-CI (.ci/run) builds everything from source (the netlists, the divider's GDS and its extracted netlist among them), runs `make test` and `make datasheet`, and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`.
+CI (.ci/run) builds everything from source (the netlists, the divider's GDS and its extracted netlist among them), runs `make test` and `make datasheet`, and then the whole sign-off of signoff/div2_cml.toml and signoff/cutlo.toml. A bench can be run alone at one corner with `signoff sim signoff/cutlo.toml BENCH --corner tt`. The bench tail of signoff/tail.toml is run by hand, never by CI: `LOOP_JOBS=2 signoff sim signoff/tail.toml tail --corner tt` prints the tail DAC's current against code and the calibrated tail code at bank code 16 and at the lock code (doc/notes/vco_tail_dac.md).
 
 ## 4. Results
 

@@ -4,7 +4,7 @@
 
 The oscillator tail code is a function of the bank code alone. Each group of eight bank codes, selected by bank[5:3], takes one tail code. The table lives in spice/tail_codes.spice as one `.param tail_groupN` line per group, because ngspice can read only SPICE syntax. The vco and vco_start benches include that file, and scripts/vco_post.tcl parses the same lines, so the table is kept in one place. The control logic must apply the code of the group that holds the bank code under trial, during the search as well as in lock.
 
-The table below gives the tail code of each group.
+The table below gives the tail code of each group on the 5-bit DAC. The table was rescaled for the 6-bit DAC, and the design note Fixed tail table on a reference that follows temperature gives its codes.
 
 | bank[5:3] | Bank codes | Tail code |
 |---|---|---|
