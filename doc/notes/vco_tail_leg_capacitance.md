@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first 6-bit DAC drawn for the core used legs of 4 um by 1 um units (MREF 5 units, 4 units to an LSB). In hand decks of the vco bench structure at tt (bank code 23, vtune at vmid, bias cell replaced by an ideal 100 uA reference, schematic netlists of commit 57aa7af with the DAC edited, 8 ns runs), the tank ran at 3116.5 MHz with 0.849 V of swing at tail code 32, where the 5-bit core on its table code ran at 3146.5 MHz with 0.675 V. Legs of 2 um by 1 um units ran at 3132.7 MHz with 0.841 V at the same code. The decks were not committed.
+The first 6-bit DAC drawn for the core used legs of 4 um by 1 um units (MREF 5 units, 4 units to an LSB). In hand decks of the vco bench structure at tt (bank code 23, vtune at vmid, bias cell replaced by an ideal 100 uA reference, schematic netlists of commit 57aa7af with the DAC edited, 8 ns runs), the tank ran at 3116.5 MHz with 0.849 V of swing at tail code 32, where the 5-bit core on its table code 18 and the bias cell ran at 3146.5 MHz with 0.675 V. Legs of 2 um by 1 um units ran at 3132.7 MHz with 0.841 V at the same code. The decks were not committed.
 
 ## 2. Cause
 
