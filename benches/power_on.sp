@@ -23,6 +23,7 @@ Cutlo power-on run: bias, pump in hold, filter and oscillator at ff
 .include ../../../../build/netlist/cap_bank.spice
 .include ../../../../build/netlist/varactor.spice
 .include ../../../../build/netlist/vco_core.spice
+.include ../../../../build/netlist/amp_detect.spice
 .include ../../../../build/netlist/div2_cml.spice
 .include ../../../../spice/vco.spice
 .include ../../../../spice/tail_codes.spice
@@ -117,7 +118,13 @@ xcp   vdd 0 up upb dn dnb cp_out vmid hold icp0 icp1 ib_cp  cp
 xlf   0 cp_out vtune  loop_filter
 xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +     bank0 bank1 bank2 bank3 bank4 bank5
-+     tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en_osc  vco
++     tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en_osc clk amp_high  vco
+
+* Detector clock: a reference-rate square wave behind 300 ohm, its first
+* rising edge at 5 ns, and the logic's synchronizer as the output's load
+vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p 5.0417n 10.1833n)
+rclk  clk_src clk 300
+xwamp amp_high 0 cparasitic C=5f
 xdiv  vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en_div  div2_cml
 
 xwtp   tp      0  cparasitic C=15f

@@ -15,6 +15,7 @@ Cutlo oscillator bench: bank sweep over the control window
 .include ../build/netlist/cap_bank.spice
 .include ../build/netlist/varactor.spice
 .include ../build/netlist/vco_core.spice
+.include ../build/netlist/amp_detect.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/div2_cml.spice
 .include ../build/netlist/loop_filter.spice
@@ -103,7 +104,13 @@ xfilter   0 vtune_drive vtune  loop_filter
 * Oscillator and its load
 * ------------------------------------------------------------------------
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
-+    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en vco
++    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en clk amp_high vco
+
+* Detector clock: a reference-rate square wave behind 300 ohm, its first
+* rising edge at 5 ns, and the logic's synchronizer as the output's load
+vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p 5.0417n 10.1833n)
+rclk  clk_src clk 300
+xwamp amp_high 0 cparasitic C=5f
 
 * The tank's load, as in the whole netlist: 15 fF of wire a side and the
 * quadrature divider's AC-coupled clock inputs, the divider biased by the

@@ -269,7 +269,10 @@ proc fit::oscillator_deck {name code tune network length} {
         [fit::includes {vco lo_chain}] \
         [fit::supplies] \
         "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso bias" \
-        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco vdd vco" \
+        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco vdd clk amp_high vco" \
+        "* detector clock held low: its comparator idles between decisions" \
+        "vclk clk 0 0" \
+        "xwamp amp_high 0 cparasitic C=5f" \
         "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
         [fit::bits bank $code 6] \
         [fit::bits tail [fit::tail $code] 6] \

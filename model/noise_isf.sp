@@ -21,7 +21,10 @@ vcml  vdd_cml 0 {vdd_cml}
 * ------------------------------------------------------------------------
 xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 ib_vco ib_div ib_bufi ib_bufq ib_cvi ib_cvq ib_cp viso  bias
 xvco  vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5
-+     tail0 tail1 tail2 tail3 tail4 tail5 ib_vco vdd  vco
++     tail0 tail1 tail2 tail3 tail4 tail5 ib_vco vdd clk amp_high  vco
+* detector clock held low: its comparator idles between decisions
+vclk  clk 0 0
+xwamp amp_high 0 cparasitic C=5f
 xdiv  vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div vdd  div2_cml
 
 * wires and the LO chain's load on the divider

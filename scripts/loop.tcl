@@ -200,7 +200,8 @@ proc loop::top {code hold enable} {
         [fit::supplies] \
         "xcutlo vdd vdd_osc vdd_cml 0 ref_in lo_ip lo_in lo_qp lo_qn div_out" \
         "+ en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5" \
-        "+ tail0 tail1 tail2 tail3 tail4 tail5 icp0 icp1 cutlo" \
+        "+ tail0 tail1 tail2 tail3 tail4 tail5 icp0 icp1 amp_high cutlo" \
+        "xwamp amp_high 0 cparasitic C=5f" \
         "* control bits behind 1 kohm, as on the vco bench" \
         "ven_bias en_bias_source 0 {vdd}" \
         "ren_bias en_bias_source en_bias 1k" \

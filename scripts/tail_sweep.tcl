@@ -278,7 +278,9 @@ proc tail_sweep::oscillator_deck {name bank tails} {
         "vtune_source tune_drive 0 {vdd/2}" \
         "xfilter 0 tune_drive vtune loop_filter" \
         "xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5" \
-        "+ tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en vco" \
+        "+ tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en clk amp_high vco" \
+        "* detector clock held low: its comparator idles between decisions" \
+        "vclk clk 0 0" "xwamp amp_high 0 cparasitic C=5f" \
         "* tank load as on the vco bench" \
         "xwtp tp 0 cparasitic C=15f" "xwtn tn 0 cparasitic C=15f" \
         "xdiv vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en div2_cml" \

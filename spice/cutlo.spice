@@ -6,7 +6,7 @@
 
 .subckt cutlo vdd vdd_osc vdd_cml vss ref_in lo_ip lo_in lo_qp lo_qn div_out
 + en_bias en_osc en_div en_tspc hold en_pfd bank0 bank1 bank2 bank3 bank4 bank5
-+ tail0 tail1 tail2 tail3 tail4 tail5 icp0 icp1
++ tail0 tail1 tail2 tail3 tail4 tail5 icp0 icp1 amp_high
 
 * bias and references
 xbias   vdd vss en_bias vmid vvar0 vvar1 vvar2
@@ -15,7 +15,7 @@ xbias   vdd vss en_bias vmid vvar0 vvar1 vvar2
 * oscillator
 xvco    vdd_osc vdd vss tp tn vtune vvar0 vvar1 vvar2 viso
 +       bank0 bank1 bank2 bank3 bank4 bank5
-+       tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en_osc  vco
++       tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en_osc ref_in amp_high  vco
 
 * quadrature divider, LO buffers and converters
 xlo     vdd_cml vdd vss tp tn lo_ip lo_in lo_qp lo_qn div_clk
