@@ -102,8 +102,8 @@ ac lin 1 3142.4meg 3142.4meg
 let admittance = -i(vac_p)
 let input_c = imag(admittance)/(2*pi*3142.4e6)
 let input_g = real(admittance)
-let cin_ff = input_c[0]*1e15
-let rin_kohm = 1e-3/input_g[0]
+let cin_ff = input_c*1e15
+let rin_kohm = 1e-3/input_g
 set cin = "$&cin_ff"
 set rin = "$&rin_kohm"
 
