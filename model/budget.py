@@ -64,7 +64,48 @@ def read_params(path):
     for key in ["cin", "cout", "td_div"]:
         if not isinstance(params[key], (int, float)) or params[key] < 0:
             raise BudgetError("%s: %s must be a number, zero or more" % (path, key))
+    check_tail(params, path)
     return params
+
+
+# The fit's amplitude tables give the code that the second calibration
+# ends on at the lock code, and the budget must run on that code. A file
+# without the tables (the plan's nominal values) keeps its own tail code.
+AMP_KEYS = ["amp_threshold_v", "amp_tail_codes", "amp_tail_swing_v", "amp_bank_codes", "amp_bank_ratio"]
+
+
+def check_tail(params, path):
+    present = [key for key in AMP_KEYS if key in params]
+    if not present:
+        return
+    if len(present) != len(AMP_KEYS):
+        raise BudgetError("%s has %s but not %s" % (path, ", ".join(present),
+                                                     ", ".join(key for key in AMP_KEYS if key not in present)))
+    code = calibrated_tail(params, int(params["lock_code"]))
+    if int(params["tail_code"]) != code:
+        raise BudgetError("%s: tail_code %s is not the second calibration's code %d at the lock code %s"
+                          % (path, params["tail_code"], code, params["lock_code"]))
+
+
+# The logic's binary search on the fitted swing: a trial whose swing
+# exceeds the threshold clears its bit
+def calibrated_tail(params, bank):
+    try:
+        threshold = float(params["amp_threshold_v"])
+        tail = [np.asarray(params[key], dtype=float) for key in ("amp_tail_codes", "amp_tail_swing_v")]
+        ratio = [np.asarray(params[key], dtype=float) for key in ("amp_bank_codes", "amp_bank_ratio")]
+    except (TypeError, ValueError) as error:
+        raise BudgetError("the amplitude tables are not numbers: %s" % error)
+    for codes, values in (tail, ratio):
+        if codes.shape != values.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+            raise BudgetError("the amplitude tables are not ascending pairs of codes and values")
+    scale = float(np.interp(bank, ratio[0], ratio[1]))
+    code = 0
+    for bit in range(5, -1, -1):
+        code |= 1 << bit
+        if float(np.interp(code, tail[0], tail[1])) * scale > threshold:
+            code &= ~(1 << bit)
+    return code
 
 
 def lock_band(params):

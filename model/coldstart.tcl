@@ -954,6 +954,11 @@ proc coldstart::model_bench {params folder args} {
         lappend runs $name $run
     }
 
+    # Calibrated codes on the tail bus against the tables
+    foreach name {search least} {
+        coldstart::expect_codes [dict get $runs $name] $name
+    }
+
     # Worst release
     set worst [coldstart::worst $runs]
     set vdd [dict get $params vdd]
@@ -971,8 +976,70 @@ proc coldstart::model_bench {params folder args} {
         release_vtune_min_v  [dict get $worst low]     %.4f \
         release_vtune_room_v [expr {$vdd - [dict get $worst high]}] %.4f \
         release_slips        [dict get $worst slips]   %d \
-        release_runs         [dict size $runs]         %d]
+        release_runs         [dict size $runs]         %d \
+        tail_first           [dict get $search tail_first]  %d \
+        tail_second          [dict get $search tail_second] %d \
+        tail_second_least    [dict get $least tail_second]  %d \
+        amp_error            [dict get $search amp_error]   %d \
+        amp_error_least      [dict get $least amp_error]    %d]
     return [dict create figures $figures cpu_s $cpu runs $runs worst $worst]
+}
+
+# The logic's two calibrated codes, read on the tail bus, must be those
+# that the model's tables give at bank code 16 and at the band the run
+# ended on, and amp_error must be set exactly when a table says so
+proc coldstart::expect_codes {run name} {
+    foreach which {first second} {
+        set code [dict get $run tail_$which]
+        set expected [dict get $run expect_$which]
+        if {$code eq "" || $expected eq ""} {
+            error "coldstart::model_bench: the $name cold start has no $which calibration on the tail bus"
+        }
+        if {$code != [lindex $expected 0]} {
+            error "coldstart::model_bench: the $name cold start's $which calibration ended on tail code $code, the tables give [lindex $expected 0]"
+        }
+    }
+    set failed [expr {[lindex [dict get $run expect_first] 1] || [lindex [dict get $run expect_second] 1]}]
+    if {[dict get $run amp_error] != $failed} {
+        error "coldstart::model_bench: the $name cold start ended with amp_error [dict get $run amp_error], the tables give $failed"
+    }
+}
+
+# Bring-up with the swing scaled out of the calibration's reach, stopped
+# shortly after lock: the driver must end with CUTLO_ERR_AMPLITUDE, with
+# amp_error set, both calibrations on the end code the tables give and
+# the loop locked. Returns a dict of figures (name, value, format), the
+# driver's report and cpu_s.
+proc coldstart::amplitude_report {params folder scale args} {
+    set run [coldstart::run $params $folder -amp_scale $scale -after 0.5e-6 {*}$args]
+    set locked [expr {[dict get $run status] eq "locked" && [dict get $run lock_us] ne ""}]
+    set codes [expr {[dict get $run tail_first] ne "" && [dict get $run tail_second] ne ""
+                     && [dict get $run tail_first] == [lindex [dict get $run expect_first] 0]
+                     && [dict get $run tail_second] == [lindex [dict get $run expect_second] 0]}]
+    set good [expr {[dict get $run driver] eq "CUTLO_ERR_AMPLITUDE" && [dict get $run amp_error] && $locked && $codes}]
+    set figures [list \
+        amp_report           $good                              %d \
+        amp_report_scale     $scale                             %.2f \
+        amp_report_tail      [coldstart::or_none [dict get $run tail]]        %s \
+        amp_report_first     [coldstart::or_none [dict get $run tail_first]]  %s \
+        amp_report_second    [coldstart::or_none [dict get $run tail_second]] %s \
+        amp_report_amp_error [dict get $run amp_error]          %d \
+        amp_report_lock_us   [coldstart::or_none [dict get $run lock_us]]     %s]
+    set report "driver [dict get $run driver], status [dict get $run status]"
+    if {[dict get $run amplitude] ne ""} {
+        append report ", tail [join [dict get $run amplitude] { }] threshold"
+    }
+    return [dict create figures $figures report $report cpu_s [dict get $run cpu_s] run $run]
+}
+
+proc coldstart::or_none {value} {
+    if {$value eq ""} {
+        return none
+    }
+    if {[string is integer -strict $value]} {
+        return $value
+    }
+    return [format %.3f $value]
 }
 
 # Worst of the runs, a dict of run names to run results: the longer lock

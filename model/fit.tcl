@@ -15,7 +15,7 @@ namespace eval fit {
     variable jobs      3
     variable cpu       0.0
     variable setting   {}
-    variable tails     {}
+    variable seconds
 }
 
 # setting is a dict with header, netlist, folder, corner, vdd, vdd_osc,
@@ -140,10 +140,11 @@ proc fit::check {name} {
     if {$outcome($name) ne "ok"} {
         error "ngspice run $name exited with an error; see $log"
     }
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text -> time]} {
         error "ngspice run $name printed no analysis time; see $log"
     }
-    set cpu [expr {$cpu + $seconds}]
+    set fit::seconds($name) $time
+    set cpu [expr {$cpu + $time}]
 }
 
 # Control block that runs the analysis, writes the named vectors and
@@ -207,16 +208,6 @@ proc fit::bits {prefix value count {resistance {}}} {
     return [join $lines \n]
 }
 
-# Tail code of a bank code, from the table that the vco bench uses
-proc fit::tail {code} {
-    variable tails
-    variable root
-    if {$tails eq ""} {
-        set tails [vco_post::tail_table [file join $root spice tail_codes.spice]]
-    }
-    return [vco_post::tail_for $tails $code]
-}
-
 # The mixer's 200 fF a side and the feedback divider's input
 proc fit::loads {} {
     return [join [list \
@@ -254,16 +245,20 @@ proc fit::detector {name ref div enable} {
 # The oscillator with its bias and its real load, the LO chain, at one
 # code and control voltage, for 6 ns from a start kick. vtune is held
 # through the filter's R3 and C3 and the tank carries its wires, as in the
-# whole netlist.
-proc fit::oscillator_run {code tune} {
-    set name [format "osc_%02d_%04.0f" $code [expr {1000 * $tune}]]
+# whole netlist. The tail code is the second calibration's at the code
+# unless one is given.
+proc fit::oscillator_run {code tune {tail ""}} {
+    if {$tail eq ""} {
+        set tail [fit::tail $code]
+    }
+    set name [format "osc_%02d_%04.0f_t%02d" $code [expr {1000 * $tune}] $tail]
     return [list $name [fit::oscillator_deck $name $code $tune \
-        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" 6n]]
+        "xr3 tune_source vtune 0 rppd w=1e-6 l=23.08e-6 m=1 b=0" 6n $tail]]
 }
 
-# Oscillator deck at a bank code, vtune fed from a source through the
-# given network, run for the given length
-proc fit::oscillator_deck {name code tune network length} {
+# Oscillator deck at a bank code and tail code, vtune fed from a source
+# through the given network, run for the given length
+proc fit::oscillator_deck {name code tune network length tail} {
     variable max_step
     return [join [list \
         [fit::includes {vco lo_chain}] \
@@ -275,7 +270,7 @@ proc fit::oscillator_deck {name code tune network length} {
         "xwamp amp_high 0 cparasitic C=5f" \
         "xlo vdd_cml vdd 0 tp tn lo_ip lo_in lo_qp lo_qn div_clk ib_div ib_bufi ib_bufq ib_cvi ib_cvq en_div lo_chain" \
         [fit::bits bank $code 6] \
-        [fit::bits tail [fit::tail $code] 6] \
+        [fit::bits tail $tail 6] \
         "* dividers enabled after the operating point, as the sequencer does" \
         "ven_div en_div 0 pwl(0 0 1n 0 1.1n {vdd})" \
         "vtune tune_source 0 $tune" \
@@ -317,9 +312,11 @@ proc fit::tank_frequency {columns plus minus start stop what} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# Runs the oscillator at a list of {code tune} points side by side and
-# returns a list of {code tune frequency}
+# Runs the oscillator at a list of {code tune} points side by side, each
+# on its code's second calibration, and returns a list of {code tune
+# frequency}
 proc fit::oscillator_points {points} {
+    fit::ensure_ratios [lmap point $points {lindex $point 0}]
     set runs {}
     foreach point $points {
         lappend runs [fit::oscillator_run {*}$point]
@@ -348,52 +345,514 @@ namespace eval fit {
     variable read_start 0.55e-9
 }
 
-proc fit::short_run {code tune {length ""}} {
-    variable run_time
-    if {$length eq ""} {
-        set length $run_time
-    }
+proc fit::short_run {code tune length tail} {
     if {![string is double -strict $tune] || $tune < 0 || $tune > [fit::get vdd]} {
         error "fit::short_run: vtune '$tune' lies outside 0 to vdd"
     }
-    set name [format "osc_%02d_%04.0f" $code [expr {1000 * $tune}]]
-    return [list $name [fit::oscillator_deck $name $code $tune "rtune tune_source vtune 100" $length]]
+    set name [format "osc_%02d_%04.0f_t%02d" $code [expr {1000 * $tune}] $tail]
+    return [list $name [fit::oscillator_deck $name $code $tune "rtune tune_source vtune 100" $length $tail]]
 }
 
-# Frequencies of a list of {code tune ?length?} points, in the same order.
+# Frequencies of a list of {code tune ?length? ?tail?} points, in the same
+# order. A point with no tail code runs on its code's second calibration.
 # Points measured once are kept and not run again.
 proc fit::short_points {points} {
     variable measured
     variable run_time
     variable read_start
-    set runs {}
-    set names {}
-    set lengths {}
+    set open {}
     foreach point $points {
-        lassign $point code tune length
+        if {[lindex $point 3] eq ""} {
+            lappend open [lindex $point 0]
+        }
+    }
+    fit::ensure_ratios $open
+    set runs {}
+    set keys {}
+    set lengths {}
+    set wanted {}
+    foreach point $points {
+        lassign $point code tune length tail
         if {$length eq ""} {
             set length $run_time
         }
-        set key [format "%d %.4f" $code $tune]
-        if {![info exists measured($key)] && [lsearch -exact $names $key] < 0} {
-            lappend runs [fit::short_run $code $tune $length]
-            lappend names $key
+        if {$tail eq ""} {
+            set tail [fit::tail $code]
+        }
+        set key [format "%d %.4f %d" $code $tune $tail]
+        lappend wanted $key
+        if {![info exists measured($key)] && [lsearch -exact $keys $key] < 0} {
+            lappend runs [fit::short_run $code $tune $length $tail]
+            lappend keys $key
             lappend lengths $length
         }
     }
     if {[llength $runs] > 0} {
         fit::batch $runs
     }
-    foreach run $runs key $names length $lengths {
+    foreach run $runs key $keys length $lengths {
+        lassign $key code tune tail
         set measured($key) [fit::tank_frequency [fit::data [lindex $run 0]] v(tp) v(tn) \
-            $read_start $length "code [lindex $key 0] at [lindex $key 1] V"]
+            $read_start $length "code $code at $tune V, tail code $tail"]
     }
-    return [lmap point $points {set measured([format "%d %.4f" {*}[lrange $point 0 1]])}]
+    return [lmap key $wanted {set measured($key)}]
 }
 
 proc fit::forget_points {} {
     variable measured
     array unset measured
+}
+
+# ------------------------------------------------------------------------
+# Amplitude
+# ------------------------------------------------------------------------
+# The tank's swing at bank code 16 against the tail code, its ratio
+# against the bank code at one tail code, and the detector's threshold,
+# in the form the cold start's model comparator takes. The detector's
+# input coupling settles for some 20 ns after the tank starts, and lowers
+# the swing as it does: from a 10 ns run to a 40 ns one by 0.06% at tt and
+# 0.7% at ss (tail code 38). Trap at 7 ps also reads the swing 0.5% low,
+# and at 5 ps 0.28% (tt, tail code 28, against the value that runs at 2,
+# 3.5 and 5 ps extrapolate to). Every code that a calibration ends on,
+# with the codes beside it, therefore comes from a 10 ns run at 5 ps,
+# scaled by the ratio of one settled run (30 ns at 3.5 ps) to the 10 ns
+# run at the first calibration's code. That ratio moved by under 0.1%
+# from tail code 38 to 41 and to bank code 9 at ss. The coarse codes,
+# which no calibration near the threshold ends on, and the ratio come from
+# 4.5 ns runs at 7 ps as on the vco bench. In the ratio both errors cancel
+# to within 0.1% at tt and 0.3% at ss.
+namespace eval fit {
+    variable amplitude        {}
+    variable steady_run       {10e-9 7.5e-9 5e-12}
+    variable settled_run      {30e-9 27.5e-9 3.5e-12}
+    variable ratio_run        {4.5e-9 2e-9 7e-12}
+    variable first_bank       16
+    variable coarse_tails     {0 16 32 48 63}
+    variable ratio_banks      {0 16 32 48 63}
+    variable threshold_span   {0.55 0.85}
+    variable threshold_trials 7
+}
+
+# The oscillator as on the vco bench (bias cell, the quadrature divider as
+# the tank's load, the filter's cell on vtune) at vtune = vmid, where the
+# pump holds it during a calibration
+proc fit::swing_deck {name bank tail length step} {
+    return [join [list \
+        [fit::includes vco] \
+        [fit::supplies] \
+        [fit::bits bank $bank 6 1k] \
+        [fit::bits tail $tail 6 1k] \
+        "ven en_source 0 {vdd}" \
+        "ren en_source en 1k" \
+        "xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div vdd vdd vdd vdd vdd viso bias" \
+        "etune tune_drive 0 vmid 0 1" \
+        "xfilter 0 tune_drive vtune loop_filter" \
+        "xvco vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso bank0 bank1 bank2 bank3 bank4 bank5" \
+        "+ tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en clk amp_high vco" \
+        "* detector clock held low: its comparator idles between decisions" \
+        "vclk clk 0 0" \
+        "xwamp amp_high 0 cparasitic C=5f" \
+        "xwire_tp tp 0 cparasitic C=15f" \
+        "xwire_tn tn 0 cparasitic C=15f" \
+        "xdiv vdd_cml 0 tp tn div_ip div_in div_qp div_qn ib_div en div2_cml" \
+        "xwire_ip div_ip 0 cparasitic C=30f" \
+        "xwire_in div_in 0 cparasitic C=30f" \
+        "xwire_qp div_qp 0 cparasitic C=30f" \
+        "xwire_qn div_qn 0 cparasitic C=30f" \
+        "* start kick: 4 mA across the tank for 100 ps" \
+        "ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 1p $length 0 $step" \
+        "let vdiff = v(tp) - v(tn)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "set numdgt=12" \
+        "wrdata $name.txt vdiff" \
+        "rusage all" \
+        "quit" \
+        ".endc"] \n]
+}
+
+# kind is steady or settled (bank code 16 table) or ratio
+proc fit::swing_run {kind bank tail} {
+    set name [format "%s_%02d_%02d" $kind $bank $tail]
+    lassign [fit::swing_timing $kind] length start step
+    return [list $name [fit::swing_deck $name $bank $tail $length $step]]
+}
+
+proc fit::swing_timing {kind} {
+    variable steady_run
+    variable settled_run
+    variable ratio_run
+    switch -- $kind {
+        steady  { return $steady_run }
+        settled { return $settled_run }
+        ratio   { return $ratio_run }
+        default { error "fit::swing_timing: no run kind '$kind'" }
+    }
+}
+
+# Differential peak of a run, the mean of its last two cycles
+proc fit::swing_read {kind bank tail} {
+    set name [format "%s_%02d_%02d" $kind $bank $tail]
+    set columns [fit::data $name]
+    set times [wave::column $columns time]
+    set start [lindex [fit::swing_timing $kind] 1]
+    return [dict get [vco_post::measure $times [wave::column $columns vdiff] $start [lindex $times end]] swing]
+}
+
+# Detector alone, driven by a differential sine at 3142.4 MHz about
+# vdd_osc through 200 ohm a side, clocked at the reference rate. A
+# bisection on the drive reads amp_high after the third decision of each
+# trial, and the threshold is the mean of the swings of the last trials
+# that read high and low.
+proc fit::threshold_run {} {
+    variable reference
+    variable target
+    variable threshold_span
+    variable threshold_trials
+    set ports [fit::ports amp_detect]
+    if {$ports ne "vdd_osc vdd vss tp tn clk en amp_high"} {
+        error "fit::threshold_run: the detector's ports are '$ports'"
+    }
+    set period [expr {1.0 / $reference}]
+    lassign $threshold_span low high
+    set lines [list \
+        [fit::includes {}] \
+        [fit::supplies] \
+        ".param drive = [expr {0.5 * ($low + $high)}]" \
+        ".param start_level = 0.5" \
+        "* The hold node and its filter start at the replica's level, as on the" \
+        "* amp bench, since from the operating point they take some 100 ns to" \
+        "* settle under the drive." \
+        ".ic v(xdet.vdet)={start_level} v(xdet.gdet)={start_level}" \
+        "ven en_source 0 {vdd}" \
+        "ren en_source en 1k" \
+        "vclk clk_source 0 pulse(0 {vdd} 8.4n 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        "rclk clk_source clk 300" \
+        "vdp drive_p 0 sin({vdd_osc} {drive/2} $target)" \
+        "vdn drive_n 0 sin({vdd_osc} {-drive/2} $target)" \
+        "rdp drive_p tp 200" \
+        "rdn drive_n tn 200" \
+        "xdet vdd_osc vdd 0 tp tn clk en amp_high amp_detect" \
+        "* the logic's synchronizer and its route" \
+        "xload amp_high 0 cparasitic C=10f" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let replica = v(xdet.vrep)" \
+        "let held = v(xdet.vdet) + v(xdet.gdet)" \
+        "set start = \"\$&replica\"" \
+        "alterparam start_level = \$start" \
+        "set low = $low" \
+        "set high = $high" \
+        "set swing_low = 0" \
+        "set swing_high = 0" \
+        "set trial = 0" \
+        "while \$trial < $threshold_trials" \
+        "  let middle = (\$low + \$high) / 2" \
+        "  set middle = \"\$&middle\"" \
+        "  alterparam drive = \$middle" \
+        "  reset" \
+        "  tran 10p 34.5n 0 10p" \
+        "  let vdiff = v(tp) - v(tn)" \
+        "  meas tran swing max vdiff from=24.5n to=34.5n" \
+        "  meas tran decision find v(amp_high) at=34.5n" \
+        "  if decision > [expr {0.5 * [fit::get vdd]}]" \
+        "    set high = \"\$middle\"" \
+        "    set swing_high = \"\$&swing\"" \
+        "  else" \
+        "    set low = \"\$middle\"" \
+        "    set swing_low = \"\$&swing\"" \
+        "  end" \
+        "  let next = \$trial + 1" \
+        "  set trial = \"\$&next\"" \
+        "end" \
+        "let threshold_low = \$swing_low" \
+        "let threshold_high = \$swing_high" \
+        "print threshold_low threshold_high" \
+        "rusage all" \
+        "quit" \
+        ".endc"]
+    return [list threshold [join $lines \n]]
+}
+
+# Threshold from the bisection's last swings, and the run's elapsed time.
+# A drive range whose trials all read the same way holds no threshold.
+proc fit::threshold_parse {text} {
+    variable threshold_span
+    set low [fit::printed $text threshold_low]
+    set high [fit::printed $text threshold_high]
+    if {$low == 0 || $high == 0} {
+        error "fit::threshold_parse: every trial of the detector from [join $threshold_span { to }] V read [expr {$low == 0 ? "high" : "low"}]"
+    }
+    if {![regexp {Total elapsed time \(seconds\) = (\S+)} $text -> elapsed] || ![string is double -strict $elapsed]} {
+        error "fit::threshold_parse: the threshold run printed no elapsed time"
+    }
+    return [dict create threshold [expr {0.5 * ($low + $high)}] elapsed $elapsed]
+}
+
+# ngspice's analysis time counts the last of the bisection's transients
+# alone, so the run counts its whole elapsed time
+proc fit::threshold_read {} {
+    variable cpu
+    set parsed [fit::threshold_parse [fit::log_text threshold]]
+    set cpu [expr {$cpu + [dict get $parsed elapsed] - $fit::seconds(threshold)}]
+    set fit::seconds(threshold) [dict get $parsed elapsed]
+    return [dict get $parsed threshold]
+}
+
+# A dict of code to value as rows of {code value} in ascending code
+proc fit::table_rows {table} {
+    return [lsort -real -index 0 [lmap code [dict keys $table] {list $code [dict get $table $code]}]]
+}
+
+# Swing at a tail code and bank code, linear between the measured codes
+proc fit::swing_at {tail bank {scale 1.0}} {
+    variable amplitude
+    set tails [fit::table_rows [dict get $amplitude tails]]
+    set ratios [fit::table_rows [dict get $amplitude ratios]]
+    return [expr {$scale * [fit::interpolate $tails $tail] * [fit::interpolate $ratios $bank]}]
+}
+
+# The logic's calibration on the fitted swing: from the top bit down each
+# trial sets its bit, and a swing above the threshold (amp_high) clears
+# it. Code 0, which no trial reads, is an error when it still reads high,
+# and so is code 63. Returns {code failed}.
+proc fit::calibrate {bank {scale 1.0}} {
+    variable amplitude
+    set threshold [dict get $amplitude threshold]
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set code [expr {$code | (1 << $bit)}]
+        if {[fit::swing_at $code $bank $scale] > $threshold} {
+            set code [expr {$code & ~(1 << $bit)}]
+        }
+    }
+    set failed [expr {$code == 63 || ($code == 0 && [fit::swing_at 0 $bank $scale] > $threshold)}]
+    return [list $code $failed]
+}
+
+# Fractional code at which the swing at bank code 16 first exceeds the
+# threshold, linear between the measured codes; 0 or 63 where it never
+# crosses
+proc fit::crossing {tails threshold} {
+    set rows [fit::table_rows $tails]
+    if {[lindex $rows 0 1] > $threshold} {
+        return 0
+    }
+    foreach left [lrange $rows 0 end-1] right [lrange $rows 1 end] {
+        lassign $left c0 s0
+        lassign $right c1 s1
+        if {$s1 > $threshold} {
+            return [expr {$c0 + ($threshold - $s0) / ($s1 - $s0) * ($c1 - $c0)}]
+        }
+    }
+    return 63
+}
+
+# The first calibration: the threshold and the swing at bank code 16 at
+# the coarse codes, beside the given runs of the same batch, then the four
+# codes about the estimated crossing and the ratio's first bank codes at
+# the code below it. The code the calibration ends on and its neighbours
+# must all be measured, or more are run.
+proc fit::amplitude_runs {others} {
+    variable amplitude
+    variable first_bank
+    variable coarse_tails
+    variable ratio_banks
+    set amplitude [dict create threshold {} tails {} steady {} scale 1.0 ratios {} ratio_tail {} references {} \
+        first {} cpu 0.0]
+    set runs [concat $others [list [fit::threshold_run]]]
+    set names [list threshold]
+    foreach tail $coarse_tails {
+        lappend runs [fit::swing_run ratio $first_bank $tail]
+        lappend names [lindex $runs end 0]
+    }
+    fit::batch $runs
+    dict set amplitude threshold [fit::threshold_read]
+    foreach tail $coarse_tails {
+        dict set amplitude tails $tail [fit::swing_read ratio $first_bank $tail]
+    }
+
+    # four codes about the crossing, and the ratio at the code below it
+    set crossing [fit::crossing [dict get $amplitude tails] [dict get $amplitude threshold]]
+    set below [expr {min(63, max(1, int(floor($crossing))))}]
+    dict set amplitude ratio_tail $below
+    set dense {}
+    for {set tail [expr {$below - 1}]} {$tail <= min(63, $below + 2)} {incr tail} {
+        lappend dense $tail
+    }
+    set runs [lmap tail $dense {fit::swing_run steady $first_bank $tail}]
+    foreach bank $ratio_banks {
+        if {$bank != $first_bank || $below ni $coarse_tails} {
+            lappend runs [fit::swing_run ratio $bank $below]
+        }
+    }
+    lappend names {*}[lmap run $runs {lindex $run 0}]
+    fit::batch $runs
+    fit::steady_store $dense
+    fit::ratio_store $ratio_banks
+    fit::amplitude_cpu $names
+    fit::cover [list $first_bank]
+
+    # settled run at the first calibration's code
+    set code [lindex [fit::calibrate $first_bank] 0]
+    set run [fit::swing_run settled $first_bank $code]
+    fit::batch [list $run]
+    fit::amplitude_cpu [list [lindex $run 0]]
+    set steady [fit::swing_read steady $first_bank $code]
+    if {$steady <= 0} {
+        error "fit::amplitude_runs: the tank at bank code $first_bank, tail code $code does not swing"
+    }
+    dict set amplitude settled [list $code [fit::swing_read settled $first_bank $code] $steady]
+    fit::settle_scale [expr {[fit::swing_read settled $first_bank $code] / $steady}]
+    fit::cover [list $first_bank]
+    dict set amplitude first [lindex [fit::calibrate $first_bank] 0]
+}
+
+# Swings of steady runs at bank code 16, scaled to the settled run, in
+# place of any quicker reading
+proc fit::steady_store {tails} {
+    variable amplitude
+    variable first_bank
+    foreach tail $tails {
+        dict set amplitude tails $tail [expr {[dict get $amplitude scale] * [fit::swing_read steady $first_bank $tail]}]
+        dict lappend amplitude steady $tail
+    }
+}
+
+# Scales every steady swing by the settled run's ratio to its steady run
+proc fit::settle_scale {scale} {
+    variable amplitude
+    set old [dict get $amplitude scale]
+    foreach tail [dict get $amplitude steady] {
+        dict set amplitude tails $tail [expr {[dict get $amplitude tails $tail] * $scale / $old}]
+    }
+    dict set amplitude scale $scale
+}
+
+# Every code that a calibration at one of the bank codes ends on must have
+# a steady run at bank code 16, and so must the code above it (and at bank
+# code 16 itself the codes beside those), so that the ending lies between
+# steady points. Runs what is missing until nothing is.
+proc fit::cover {banks} {
+    variable amplitude
+    variable first_bank
+    for {set round 0} {1} {incr round} {
+        set missing {}
+        foreach bank $banks {
+            set code [lindex [fit::calibrate $bank] 0]
+            set wanted [list $code [expr {$code + 1}]]
+            if {$bank == $first_bank} {
+                lappend wanted [expr {$code - 1}] [expr {$code + 2}]
+            }
+            foreach tail $wanted {
+                if {$tail >= 0 && $tail <= 63 && $tail ni [dict get $amplitude steady] && $tail ni $missing} {
+                    lappend missing $tail
+                }
+            }
+        }
+        if {[llength $missing] == 0} {
+            return
+        }
+        if {$round == 3} {
+            error "fit::cover: the calibrations still end beside unmeasured codes [join $missing {, }]"
+        }
+        set runs [lmap tail $missing {fit::swing_run steady $first_bank $tail}]
+        fit::batch $runs
+        fit::steady_store $missing
+        fit::amplitude_cpu [lmap run $runs {lindex $run 0}]
+    }
+}
+
+proc fit::amplitude_cpu {names} {
+    variable amplitude
+    set total [dict get $amplitude cpu]
+    foreach name $names {
+        set total [expr {$total + $fit::seconds($name)}]
+    }
+    dict set amplitude cpu $total
+}
+
+# Ratios of the ratio runs at the given bank codes to the run at bank
+# code 16
+proc fit::ratio_store {banks} {
+    variable amplitude
+    variable first_bank
+    set tail [dict get $amplitude ratio_tail]
+    if {![dict exists $amplitude references $first_bank]} {
+        dict set amplitude references $first_bank [fit::swing_read ratio $first_bank $tail]
+    }
+    set reference [dict get $amplitude references $first_bank]
+    if {$reference <= 0} {
+        error "fit::ratio_store: the tank at bank code $first_bank, tail code $tail does not swing"
+    }
+    foreach bank $banks {
+        set swing [fit::swing_read ratio $bank $tail]
+        dict set amplitude references $bank $swing
+        dict set amplitude ratios $bank [expr {$swing / $reference}]
+    }
+}
+
+# Measures the ratio at every bank code of the list that has none yet
+proc fit::ensure_ratios {banks} {
+    variable amplitude
+    if {$amplitude eq ""} {
+        error "fit::ensure_ratios: no amplitude fit"
+    }
+    set missing {}
+    foreach bank [lsort -integer -unique $banks] {
+        if {![dict exists $amplitude ratios $bank]} {
+            lappend missing $bank
+        }
+    }
+    if {[llength $missing] == 0} {
+        return
+    }
+    set runs [lmap bank $missing {fit::swing_run ratio $bank [dict get $amplitude ratio_tail]}]
+    fit::batch $runs
+    fit::ratio_store $missing
+    fit::amplitude_cpu [lmap run $runs {lindex $run 0}]
+    fit::cover $missing
+}
+
+# The first calibration's code, at bank code 16
+proc fit::tail_first {} {
+    variable amplitude
+    if {$amplitude eq "" || [dict get $amplitude first] eq ""} {
+        error "fit::tail_first: no amplitude fit"
+    }
+    return [dict get $amplitude first]
+}
+
+# The second calibration's code at a bank code, which must have a
+# measured ratio
+proc fit::tail {code} {
+    variable amplitude
+    if {$amplitude eq ""} {
+        error "fit::tail: no amplitude fit"
+    }
+    if {![dict exists $amplitude ratios $code]} {
+        error "fit::tail: no swing ratio at bank code $code"
+    }
+    return [lindex [fit::calibrate $code] 0]
+}
+
+# The fit as parameter file fields
+proc fit::amplitude_fields {} {
+    variable amplitude
+    set fields [dict create amp_threshold_v [dict get $amplitude threshold]]
+    foreach {table codes values} {tails amp_tail_codes amp_tail_swing_v ratios amp_bank_codes amp_bank_ratio} {
+        set rows [fit::table_rows [dict get $amplitude $table]]
+        dict set fields $codes [lmap row $rows {lindex $row 0}]
+        dict set fields $values [lmap row $rows {lindex $row 1}]
+    }
+    dict set fields amp_ratio_tail [dict get $amplitude ratio_tail]
+    dict set fields amp_settle_scale [dict get $amplitude scale]
+    dict set fields tail_first [dict get $amplitude first]
+    return $fields
 }
 
 # ------------------------------------------------------------------------
@@ -1458,9 +1917,11 @@ proc fit::log_text {name} {
 # ------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------
-# Hold voltage, the prior and whole-bank runs (codes 0 and 48 at vmid,
-# code 31 at vmid and both window ends) and, for the whole fit, the
-# divider chain
+# Hold voltage, the amplitude fit's first calibration, the prior and
+# whole-bank runs (codes 0 and 48 at vmid, code 31 at vmid and both window
+# ends) and, for the whole fit, the divider chain. The prior and
+# whole-bank runs stand for the bank search, so they run on the first
+# calibration's tail code.
 proc fit::first_runs {with_divider} {
     variable margin
     set vdd [fit::get vdd]
@@ -1468,13 +1929,17 @@ proc fit::first_runs {with_divider} {
     if {$with_divider} {
         lappend runs [fit::divider_run]
     }
-    fit::batch $runs
+    fit::amplitude_runs $runs
     set vmid [fit::printed [fit::log_text vmid] vmid_v]
+    set first [fit::tail_first]
     # Code 48 lies above every band at the corners (7 to 45).
     # Code 56 swung 0.297 V at the slow-cold crossing on the fixed tail
-    # table, under the 0.3 V that a running tank must show. Its run near
-    # 2.8 GHz at ss is longer to hold three rising crossings.
-    set points [list [list 0 $vmid] [list 48 $vmid 2.1e-9] [list 31 $margin] [list 31 $vmid] [list 31 [expr {$vdd - $margin}]]]
+    # table, under the 0.3 V that a running tank must show. Codes 31 and
+    # 48 run near 2.9 and 2.8 GHz at ss, so their runs are longer to hold
+    # three rising crossings.
+    set points [list [list 0 $vmid] [list 48 $vmid 2.1e-9] [list 31 $margin 2.1e-9] [list 31 $vmid 2.1e-9] \
+        [list 31 [expr {$vdd - $margin}] 2.1e-9]]
+    set points [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point 2] $first}]
     set rows [lmap point $points frequency [fit::short_points $points] {list {*}[lrange $point 0 1] $frequency}]
     set delay [expr {$with_divider ? [fit::divider_delay [fit::data divider] [expr {$vdd / 2}]] : ""}]
     return [dict create vmid $vmid rows $rows prior [fit::prior $rows $vmid] td_div $delay]
@@ -1505,7 +1970,7 @@ proc fit::assemble {first bands search delay} {
         }
         lappend measured [dict merge $band [dict create icp_up $icp_up icp_dn $icp_dn cin $cin]]
         lappend details [dict create code [dict get $band code] tune $tune kvco [dict get $band gain] \
-            icp_up $icp_up icp_dn $icp_dn cin $cin]
+            icp_up $icp_up icp_dn $icp_dn cin $cin tail [fit::tail [dict get $band code]]]
     }
 
     # The whole bank comes from the five first points alone. Fitted to the
@@ -1526,6 +1991,7 @@ proc fit::assemble {first bands search delay} {
         r3 [dict get $filter r3] c3 [dict get $filter c3] cin [dict get $lock cin] \
         td_div $delay lock_code $search tail_code [fit::tail $search] \
         search_band $search]
+    set parameters [dict merge $parameters [fit::amplitude_fields]]
     return [dict create parameters $parameters details $details]
 }
 
@@ -1574,19 +2040,23 @@ proc fit::search_parameters {} {
     set vdd [fit::get vdd]
 
     # highest code at or above the target at vmid, by the prior, moved
-    # down while it measures below
+    # down while it measures below on the first calibration's code, as the
+    # search counts it
     set code 63
     while {$code > 0 && [fit::prior_frequency $prior $code $vmid] < $fit::target} {
         incr code -1
     }
     for {set tries 0} {1} {incr tries} {
-        set at_vmid [lindex [fit::short_points [list [list $code $vmid]]] 0]
-        if {$at_vmid >= $fit::target || $code == 0} break
+        set searched [lindex [fit::short_points [list [list $code $vmid "" [fit::tail_first]]]] 0]
+        if {$searched >= $fit::target || $code == 0} break
         if {$tries == 3} {
             error "fit::search_parameters: code $code stays below the target at vmid"
         }
         incr code -1
     }
+
+    # the band itself on its second calibration's code
+    set at_vmid [lindex [fit::short_points [list [list $code $vmid]]] 0]
     # The prior's quadratic can miss the target over the whole range at a
     # crossing (ss at -40 C and low supply), so the pair then starts at
     # vmid and moves to the measured lock voltage below.
@@ -1657,6 +2127,8 @@ proc fit::json {parameters} {
                 lappend items "    {[join $pairs {, }]}"
             }
             lappend fields "  \"bands\": \[\n[join $items ",\n"]\n  \]"
+        } elseif {$key in {amp_tail_codes amp_tail_swing_v amp_bank_codes amp_bank_ratio}} {
+            lappend fields "  \"$key\": \[[join [lmap item $value {fit::json_value $item}] {, }]\]"
         } else {
             lappend fields "  \"$key\": [fit::json_value $value]"
         }

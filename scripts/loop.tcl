@@ -31,6 +31,7 @@ namespace eval loop {
     variable settle_band   5.0
     variable settle_cycles 5
     variable model_template [file join $::root model behavioural_loop.sp]
+    variable amp_scale     0.3
 }
 
 # ------------------------------------------------------------------------
@@ -139,7 +140,38 @@ proc loop::model_figures {fitted} {
     puts [format "bw_max_band = %d" [lindex $most_width 0]]
     puts [format "spur_dbc = %.2f" [lindex $worst_spur 3]]
     puts [format "spur_band = %d" [lindex $worst_spur 0]]
+    loop::amplitude_figures $fitted
     flush stdout
+}
+
+# The amplitude fit's tables and the calibrated codes it predicts: the
+# first calibration's at bank code 16 and the second's at each band
+proc loop::amplitude_figures {fitted} {
+    set parameters [dict get $fitted parameters]
+    puts [format "amp_threshold_v = %.4f" [dict get $parameters amp_threshold_v]]
+    foreach code [dict get $parameters amp_tail_codes] swing [dict get $parameters amp_tail_swing_v] {
+        puts [format "amp_swing16_t%02d_v = %.4f" $code $swing]
+    }
+    puts [format "amp_settle_scale = %.4f" [dict get $parameters amp_settle_scale]]
+    puts [format "amp_ratio_tail = %d" [dict get $parameters amp_ratio_tail]]
+    foreach code [dict get $parameters amp_bank_codes] ratio [dict get $parameters amp_bank_ratio] {
+        puts [format "amp_ratio_b%02d = %.4f" $code $ratio]
+    }
+    lassign [fit::calibrate 16] first first_failed
+    puts [format "tail_first_fit = %d" $first]
+    puts [format "tail_first_fit_swing_v = %.4f" [fit::swing_at $first 16]]
+    foreach band [dict get $fitted details] {
+        set code [dict get $band code]
+        lassign [fit::calibrate $code] tail failed
+        puts [format "band_%02d_tail_fit = %d" $code $tail]
+        puts [format "band_%02d_tail_fit_swing_v = %.4f" $code [fit::swing_at $tail $code]]
+    }
+    set search [dict get $fitted search]
+    lassign [fit::calibrate $search] second second_failed
+    puts [format "tail_second_fit = %d" $second]
+    puts [format "tail_second_fit_band = %d" $search]
+    puts [format "amp_error_fit = %d" [expr {$first_failed || $second_failed}]]
+    puts [format "amp_fit_cpu_s = %.1f" [dict get $fit::amplitude cpu]]
 }
 
 # Model bench: the fit, the linear loop, the cold start and the noise
@@ -163,11 +195,20 @@ proc loop::model {} {
         set cpu [expr {$cpu + $fit::cpu - $before}]
         set pump [coldstart::pump_rows [wave::read [file join [loop::get folder] pump_output.txt] v-sweep]]
         coldstart::pump_write $pump [file join [loop::get folder] $coldstart::pump_file]
-        set started [coldstart::model_bench [coldstart::load_model $json] [file join [loop::get folder] coldstart]]
-        foreach {name value form} [dict get $started figures] {
-            puts "$name = [format $form $value]"
-        }
+        set params [coldstart::load_model $json]
+        set started [coldstart::model_bench $params [file join [loop::get folder] coldstart]]
+        loop::print_figures [dict get $started figures]
         set cpu [expr {$cpu + [dict get $started cpu_s]}]
+
+        # bring-up with the swing out of the calibration's reach, held by a
+        # row at tt alone
+        if {[loop::get corner] eq "tt"} {
+            set reported [coldstart::amplitude_report $params [file join [loop::get folder] amp_report] $loop::amp_scale]
+            puts "amp_report: [dict get $reported report]"
+            loop::print_figures [dict get $reported figures]
+            puts [format "amp_report_cpu_s = %.1f" [dict get $reported cpu_s]]
+            set cpu [expr {$cpu + [dict get $reported cpu_s]}]
+        }
     }
 
     set budget [file join $root model budget.py]
@@ -189,6 +230,19 @@ proc loop::model {} {
     }
     puts [format "model_cpu_s = %.1f" $cpu]
     return $fitted
+}
+
+# Lines "name = value" of a list of name, value and format; a value that
+# is not a number is printed as "name: value"
+proc loop::print_figures {figures} {
+    foreach {name value form} $figures {
+        if {[string is double -strict $value]} {
+            puts "$name = [format $form $value]"
+        } else {
+            puts "$name: $value"
+        }
+    }
+    flush stdout
 }
 
 # ------------------------------------------------------------------------
@@ -400,7 +454,10 @@ proc loop::preset {fitted} {
     set first_edge [expr {$first_edge * $held / $target}]
     set shift [expr {[wave::average $times $tune [expr {$first_edge - 1e-9}] $first_edge] - $start}]
     puts [format "band_code = %d" $code]
-    puts [format "tail_code = %d" [fit::tail $code]]
+    puts [format "tail_first_fit = %d" [fit::tail_first]]
+    puts [format "tail_second_fit = %d" [fit::tail $code]]
+    puts [format "amp_threshold_v = %.4f" [dict get $fit::amplitude threshold]]
+    puts [format "amp_fit_cpu_s = %.1f" [dict get $fit::amplitude cpu]]
     puts [format "free_frequency_mhz = %.3f" [expr {$held / 1e6}]]
     puts [format "free_tune_v = %.4f" $mean]
     puts [format "vmid_frequency_mhz = %.3f" [expr {[fit::band_frequency $band $vmid] / 1e6}]]
@@ -703,6 +760,8 @@ proc loop::short_preset {} {
         error "the band at code $code never reaches the target"
     }
     puts [format "band_code = %d" $code]
+    puts [format "tail_first_fit = %d" [fit::tail_first]]
+    puts [format "tail_second_fit = %d" [fit::tail $code]]
     puts [format "preset_v = %.4f" $preset]
     return [list $code $band $preset [dict get $parameters vmid]]
 }

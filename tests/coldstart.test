@@ -339,6 +339,26 @@ test coldstart-amp-11 {the tail code on the bus at a signal's first rise} -body 
     list [coldstart::code_at $columns v(en_div) 0.6] [coldstart::code_at $columns v(en_pfd_a) 0.6]
 } -result {32 {}}
 
+test coldstart-amp-12 {codes on the bus equal to the tables pass} -body {
+    coldstart::expect_codes {tail_first 25 tail_second 27 expect_first {25 0} expect_second {27 0} amp_error 0} search
+} -result {}
+
+test coldstart-amp-13 {a second code off the tables fails, in either direction} -body {
+    catch {coldstart::expect_codes {tail_first 25 tail_second 28 expect_first {25 0} expect_second {27 0} amp_error 0} search} above
+    catch {coldstart::expect_codes {tail_first 24 tail_second 27 expect_first {25 0} expect_second {27 0} amp_error 0} least} below
+    list $above $below
+} -result {{coldstart::model_bench: the search cold start's second calibration ended on tail code 28, the tables give 27} {coldstart::model_bench: the least cold start's first calibration ended on tail code 24, the tables give 25}}
+
+test coldstart-amp-14 {amp_error that the tables do not give fails, and so does one missing} -body {
+    catch {coldstart::expect_codes {tail_first 25 tail_second 27 expect_first {25 0} expect_second {27 0} amp_error 1} search} set
+    catch {coldstart::expect_codes {tail_first 63 tail_second 63 expect_first {63 1} expect_second {63 1} amp_error 0} search} cleared
+    list [string match {*amp_error 1, the tables give 0} $set] [string match {*amp_error 0, the tables give 1} $cleared]
+} -result {1 1}
+
+test coldstart-amp-15 {a run with no calibration on the bus fails} -body {
+    coldstart::expect_codes {tail_first {} tail_second 27 expect_first {25 0} expect_second {27 0} amp_error 0} search
+} -returnCodes error -result {coldstart::model_bench: the search cold start has no first calibration on the tail bus}
+
 # ------------------------------------------------------------------------
 # Bands
 # ------------------------------------------------------------------------

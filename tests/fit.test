@@ -339,4 +339,179 @@ test printed-3 {a garbled value fails} -body {
     fit::printed "cin0 = nan\n" cin0
 } -returnCodes error -match glob -result {*no value of cin0*}
 
+# ------------------------------------------------------------------------
+# Amplitude
+# ------------------------------------------------------------------------
+# A swing of 25 mV a tail code at bank code 16 against a 0.7 V threshold:
+# 28 is the largest code at or under it. Bank code 40 swings half as much,
+# so its code is 56, and bank code 8 swings 1.2 times, so 23.
+proc amplitude {args} {
+    set fit::amplitude [dict create threshold 0.71 tails {0 0.0 63 1.575} \
+        steady {} scale 1.0 ratios {0 1.2 8 1.2 16 1.0 40 0.5 63 0.5} ratio_tail 28 references {} first 28 cpu 0.0]
+    foreach {key value} $args {
+        dict set fit::amplitude $key $value
+    }
+}
+
+test amp-calibrate-1 {the binary search ends on the largest code at or under the threshold} -setup amplitude -body {
+    list [fit::calibrate 16] [fit::calibrate 40] [fit::calibrate 8]
+} -result {{28 0} {56 0} {23 0}}
+
+test amp-calibrate-2 {a swing above the threshold clears the bit: the code falls as the swing rises} -setup amplitude -body {
+    set low [lindex [fit::calibrate 16 0.5] 0]
+    set high [lindex [fit::calibrate 16 2.0] 0]
+    list $low $high
+} -result {56 14}
+
+test amp-calibrate-3 {out of reach at either end is an error} -setup amplitude -body {
+    set low [fit::calibrate 16 0.3]
+    amplitude tails {0 0.9 63 1.575}
+    list $low [fit::calibrate 16]
+} -result {{63 1} {0 1}}
+
+test amp-calibrate-4 {code 0 reading low is no error} -body {
+    amplitude tails {0 0.0 1 0.9 63 0.9}
+    fit::calibrate 16
+} -result {0 0}
+
+test amp-tail-1 {the second calibration's code at a measured bank code, the first at bank code 16} -setup amplitude -body {
+    list [fit::tail 40] [fit::tail 16] [fit::tail_first]
+} -result {56 28 28}
+
+test amp-tail-2 {a bank code with no measured ratio fails} -setup amplitude -body {
+    fit::tail 41
+} -returnCodes error -result {fit::tail: no swing ratio at bank code 41}
+
+test amp-tail-3 {no amplitude fit fails} -body {
+    set fit::amplitude {}
+    fit::tail 16
+} -returnCodes error -result {fit::tail: no amplitude fit}
+
+test amp-crossing-1 {the crossing between measured codes, and at the ends} -body {
+    list [format %.2f [fit::crossing {0 0.0 16 0.4 32 0.8} 0.7]] [fit::crossing {0 0.0 63 0.6} 0.7] \
+        [fit::crossing {0 0.8 63 1.6} 0.7]
+} -result {28.00 63 0}
+
+# A batch that records the runs and a swing read of 25 mV a code, or of
+# a swing that rises with every round
+proc stub_runs {slope} {
+    set ::ran {}
+    set ::slope $slope
+    rename fit::batch saved_batch
+    rename fit::swing_read saved_swing_read
+    proc fit::batch {runs} {
+        foreach run $runs {
+            lappend ::ran [lindex $run 0]
+            set fit::seconds([lindex $run 0]) 1.0
+        }
+    }
+    proc fit::swing_read {kind bank tail} {
+        if {$::slope eq "rising"} {
+            return [expr {0.025 * $tail * (1.0 + 0.05 * [llength $::ran])}]
+        }
+        return [expr {$::slope * $tail}]
+    }
+}
+
+proc unstub_runs {} {
+    rename fit::batch {}
+    rename fit::swing_read {}
+    rename saved_batch fit::batch
+    rename saved_swing_read fit::swing_read
+}
+
+test amp-cover-1 {the first calibration's code and its neighbours at bank code 16, the ending and the code above at bank code 40} -setup {
+    fit::configure {header none netlist none folder none corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5}
+    amplitude tails {0 0.0 16 0.4 32 0.8 63 1.575}
+    stub_runs 0.025
+} -body {
+    fit::cover {16 40}
+    list $::ran [fit::calibrate 16] [fit::calibrate 40]
+} -cleanup unstub_runs -result {{steady_16_28 steady_16_29 steady_16_27 steady_16_30 steady_16_56 steady_16_57} {28 0} {56 0}}
+
+test amp-cover-2 {an ending that keeps moving fails} -setup {
+    fit::configure {header none netlist none folder none corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5}
+    amplitude tails {0 0.0 63 1.575}
+    stub_runs rising
+} -body {
+    fit::cover {16}
+} -cleanup unstub_runs -returnCodes error -match glob -result {fit::cover: the calibrations still end beside unmeasured codes*}
+
+test amp-settle-1 {the settled ratio scales the steady codes alone, and the steady codes read after it} -setup {
+    amplitude tails {0 0.0 27 0.68 28 0.70 63 1.575} steady {27 28}
+    stub_runs 0.025
+} -body {
+    fit::settle_scale 0.99
+    fit::settle_scale 0.98
+    fit::steady_store {29}
+    lmap code {0 27 28 29 63} {format %.4f [dict get $fit::amplitude tails $code]}
+} -cleanup unstub_runs -result {0.0000 0.6664 0.6860 0.7105 1.5750}
+
+test amp-fields-1 {the tables in ascending code} -body {
+    amplitude tails {63 1.575 0 0.0 28 0.7}
+    set fields [fit::amplitude_fields]
+    list [dict get $fields amp_threshold_v] [dict get $fields amp_tail_codes] [dict get $fields amp_tail_swing_v] \
+        [dict get $fields amp_bank_codes] [dict get $fields tail_first]
+} -result {0.71 {0 28 63} {0.0 0.7 1.575} {0 8 16 40 63} 28}
+
+test amp-json-1 {the tables as JSON arrays} -body {
+    fit::json [dict create amp_tail_codes {0 28 63} amp_threshold_v 0.7]
+} -result "{\n  \"amp_tail_codes\": \[0, 28, 63\],\n  \"amp_threshold_v\": 0.7\n}\n"
+
+test amp-threshold-1 {the mean of the last swings that read low and high, and the elapsed time} -body {
+    set stream [open [file join $cases fit_threshold_tt.log] r]
+    set parsed [fit::threshold_parse [read $stream]]
+    close $stream
+    list [format %.6f [dict get $parsed threshold]] [dict get $parsed elapsed]
+} -result {0.719216 24.936}
+
+test amp-threshold-2 {no trial reading low fails} -body {
+    set stream [open [file join $cases fit_threshold_high.log] r]
+    set text [read $stream]
+    close $stream
+    fit::threshold_parse $text
+} -returnCodes error -match glob -result {*read high}
+
+test amp-threshold-3 {a log without the high swing fails} -body {
+    set stream [open [file join $cases fit_threshold_cut.log] r]
+    set text [read $stream]
+    close $stream
+    fit::threshold_parse $text
+} -returnCodes error -match glob -result {*no value of threshold_high*}
+
+# A differential sine sampled every 10 ps at 3.125 GHz, its peaks on samples
+proc sine_file {folder name peak} {
+    set stream [open [file join $folder $name.txt] w]
+    puts $stream "time vdiff"
+    for {set k 0} {$k <= 1000} {incr k} {
+        set time [expr {$k * 10e-12}]
+        puts $stream [format "%.6e %.9e" $time [expr {$peak * sin(2 * 3.14159265358979 * 3.125e9 * $time)}]]
+    }
+    close $stream
+}
+
+test amp-swing-1 {the swing of a steady sine, and twice that at twice the peak} -setup {
+    set folder [makeDirectory fit_swing]
+    fit::configure [dict create header none netlist none folder $folder corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5]
+    sine_file $folder steady_16_28 0.35
+    sine_file $folder steady_16_29 0.70
+} -body {
+    list [format %.3f [fit::swing_read steady 16 28]] [format %.3f [fit::swing_read steady 16 29]]
+} -cleanup {
+    removeDirectory fit_swing
+} -result {0.350 0.700}
+
+test amp-swing-2 {a missing run file fails} -setup {
+    set folder [makeDirectory fit_swing]
+    fit::configure [dict create header none netlist none folder $folder corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5]
+} -body {
+    fit::swing_read ratio 0 28
+} -cleanup {
+    removeDirectory fit_swing
+} -returnCodes error -match glob -result {*ratio_00_28.txt*}
+
+test amp-swing-3 {an unknown run kind fails} -body {
+    fit::swing_timing quick
+} -returnCodes error -result {fit::swing_timing: no run kind 'quick'}
+
 cleanupTests

@@ -36,6 +36,27 @@ test bits-4 {a zero resistance fails} -body {
 # ------------------------------------------------------------------------
 # Whole-netlist deck
 # ------------------------------------------------------------------------
+# A swing of 25 mV a tail code at bank code 16, 0.9 times that at bank
+# code 26, against 0.71 V: the second calibration ends on 31 at code 26
+# (0.6975 V), against 28 at bank code 16
+proc amplitude {} {
+    set fit::amplitude [dict create threshold 0.71 tails {0 0.0 63 1.575} \
+        steady {} scale 1.0 ratios {0 1.0 16 1.0 26 0.9 63 0.9} ratio_tail 28 references {} first 28 cpu 0.0]
+}
+
+proc tail_bits {text} {
+    set code 0
+    foreach bit {0 1 2 3 4 5} {
+        if {![regexp -line "^vtail$bit tail${bit}_source 0 (\\S+)$" $text -> level]} {
+            error "no source on tail$bit"
+        }
+        if {$level eq "{vdd}"} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
 # Every control net of the IP, each with the source that drives it
 proc drivers {text} {
     set found [dict create]
@@ -48,7 +69,7 @@ proc drivers {text} {
     return $found
 }
 
-test top-1 {every control bit is driven through 1 kohm, none by a source alone} -body {
+test top-1 {every control bit is driven through 1 kohm, none by a source alone} -setup amplitude -body {
     set text [loop::top 26 0 0]
     set found [drivers $text]
     set wrong {}
@@ -63,25 +84,19 @@ test top-1 {every control bit is driven through 1 kohm, none by a source alone} 
     set wrong
 } -result {}
 
-test top-2 {hold asserted reaches the hold net's source} -body {
+test top-2 {hold asserted reaches the hold net's source} -setup amplitude -body {
     regexp -line {^vhold\s+hold_source\s+0\s+\{vdd\}$} [loop::top 26 1 0]
 } -result 1
 
-test top-4 {the table's tail code reaches all six tail bits} -body {
-    set text [loop::top 26 0 0]
-    set code 0
-    foreach bit {0 1 2 3 4 5} {
-        if {![regexp -line "^vtail$bit tail${bit}_source 0 (\\S+)$" $text -> level]} {
-            error "no source on tail$bit"
-        }
-        if {$level eq "{vdd}"} {
-            incr code [expr {1 << $bit}]
-        }
-    }
-    expr {$code == [fit::tail 26]}
-} -result 1
+test top-4 {the band's second calibration reaches all six tail bits} -setup amplitude -body {
+    list [tail_bits [loop::top 26 0 0]] [fit::tail_first]
+} -result {31 28}
 
-test top-3 {the bank code's bits, code 26} -body {
+test top-5 {a band with no measured ratio fails} -setup amplitude -body {
+    loop::top 25 0 0
+} -returnCodes error -result {fit::tail: no swing ratio at bank code 25}
+
+test top-3 {the bank code's bits, code 26} -setup amplitude -body {
     set text [loop::top 26 0 0]
     lmap bit {0 1 2 3 4 5} {
         regexp -line -inline "^vbank$bit bank${bit}_source 0 (\\S+)$" $text

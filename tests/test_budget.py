@@ -57,6 +57,33 @@ class Parameters(unittest.TestCase):
         with self.assertRaises(budget.BudgetError):
             budget.read_params(stream.name)
 
+    def amplitude(self, params, tail_code):
+        params.update({"amp_threshold_v": 0.71, "amp_tail_codes": [0, 63], "amp_tail_swing_v": [0.0, 1.575],
+                       "amp_bank_codes": [0, params["lock_code"], 63], "amp_bank_ratio": [1.0, 0.9, 0.9],
+                       "tail_code": tail_code})
+        return params
+
+    # 25 mV a code at 0.9 of bank code 16 against 0.71 V: code 31
+    def test_calibrated_tail_reads(self):
+        params = budget.read_params(written(self.amplitude(nominal(), 31)))
+        self.assertEqual(params["tail_code"], 31)
+
+    def test_calibrated_tail_follows_the_ratio(self):
+        params = self.amplitude(nominal(), 31)
+        params["amp_bank_ratio"] = [1.0, 1.8, 1.8]
+        self.assertEqual(budget.calibrated_tail(params, params["lock_code"]), 15)
+
+    def test_other_tail_code_fails(self):
+        for code in (30, 32):
+            with self.assertRaises(budget.BudgetError):
+                budget.read_params(written(self.amplitude(nominal(), code)))
+
+    def test_partial_tables_fail(self):
+        params = self.amplitude(nominal(), 31)
+        del params["amp_bank_ratio"]
+        with self.assertRaises(budget.BudgetError):
+            budget.read_params(written(params))
+
     def test_missing_file_fails(self):
         with self.assertRaises(budget.BudgetError):
             budget.read_params(os.path.join(HERE, "cases", "no_such_params.json"))
