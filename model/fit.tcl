@@ -411,26 +411,27 @@ proc fit::forget_points {} {
 # in the form the cold start's model comparator takes. The detector's
 # input coupling settles for some 20 ns after the tank starts, and lowers
 # the swing as it does: from a 10 ns run to a 40 ns one by 0.06% at tt and
-# 0.7% at ss (tail code 38). Trap at 7 ps also reads the swing 0.5% low,
-# and at 5 ps 0.28% (tt, tail code 28, against the value that runs at 2,
-# 3.5 and 5 ps extrapolate to). Every code that a calibration ends on,
-# with the codes beside it, therefore comes from a 10 ns run at 5 ps,
-# scaled by the ratio of one settled run (30 ns at 3.5 ps) to the 10 ns
-# run at the first calibration's code. That ratio moved by under 0.1%
-# from tail code 38 to 41 and to bank code 9 at ss. The coarse codes,
+# 0.7% at ss (tail code 38). Trap at 7 ps also reads the swing 0.5% low
+# (tt, tail code 28, against the value that runs at 2, 3.5 and 5 ps
+# extrapolate to). Every code that a calibration ends on, with the codes
+# beside it, therefore comes from a 10 ns run at 7 ps, scaled by the
+# ratio of one settled run (25 ns at 3.5 ps) to the 10 ns run at the first
+# calibration's code. The settling's part of that ratio moved by under
+# 0.1% from tail code 38 to 41 and to bank code 9 at ss. The coarse codes,
 # which no calibration near the threshold ends on, and the ratio come from
 # 4.5 ns runs at 7 ps as on the vco bench. In the ratio both errors cancel
 # to within 0.1% at tt and 0.3% at ss.
 namespace eval fit {
     variable amplitude        {}
-    variable steady_run       {10e-9 7.5e-9 5e-12}
-    variable settled_run      {30e-9 27.5e-9 3.5e-12}
+    variable steady_run       {10e-9 7.5e-9 7e-12}
+    variable settled_run      {25e-9 22.5e-9 3.5e-12}
     variable ratio_run        {4.5e-9 2e-9 7e-12}
     variable first_bank       16
     variable coarse_tails     {0 16 32 48 63}
     variable ratio_banks      {0 16 32 48 63}
     variable threshold_span   {0.55 0.85}
     variable threshold_trials 7
+    variable threshold_step   10e-12
 }
 
 # The oscillator as on the vco bench (bias cell, the quadrature divider as
@@ -512,6 +513,7 @@ proc fit::threshold_run {} {
     variable target
     variable threshold_span
     variable threshold_trials
+    variable threshold_step
     set ports [fit::ports amp_detect]
     if {$ports ne "vdd_osc vdd vss tp tn clk en amp_high"} {
         error "fit::threshold_run: the detector's ports are '$ports'"
@@ -555,7 +557,7 @@ proc fit::threshold_run {} {
         "  set middle = \"\$&middle\"" \
         "  alterparam drive = \$middle" \
         "  reset" \
-        "  tran 10p 34.5n 0 10p" \
+        "  tran 10p 34.5n 0 $threshold_step" \
         "  let vdiff = v(tp) - v(tn)" \
         "  meas tran swing max vdiff from=24.5n to=34.5n" \
         "  meas tran decision find v(amp_high) at=34.5n" \
