@@ -8,6 +8,10 @@ Cutlo oscillator impulse sensitivity: charge kicks in one transient
 .include @NETLIST@
 .include @ROOT@/spice/vco.spice
 
+* 10 Gohm from every node to ground: without it the operating point
+* failed at ss, -40 C and every supply 5% low
+.option rshunt=1e10
+
 * ------------------------------------------------------------------------
 * Supplies and codes
 * ------------------------------------------------------------------------
