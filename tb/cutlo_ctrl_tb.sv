@@ -135,41 +135,118 @@ module cutlo_ctrl_tb;
     // --------------------------------------------------------------------
     // Amplitude curves
     // --------------------------------------------------------------------
-    // Estimates, not fits: swing = slope * code * exp(-0.0056 (bank - 16)),
-    // limited to 1.2 V, with the slope of each corner. Each curve is one
-    // table of the swing at bank code 16 against the tail code and one of
-    // the ratio to it against the bank code, the form of the model fit's
-    // amp_tail_swing_v and amp_bank_ratio, whose curves will replace these.
-    // Curves 0 to 2 go with the frequency tables of the same corner. The
-    // last two are out of the calibration's reach at either end.
+    // Curves 0 to 4 are the model fit's: the swing at bank code 16 against
+    // the tail code (amp_tail_swing_v) and its ratio against the bank code
+    // (amp_bank_ratio), each linear between the fitted codes, with the
+    // fitted threshold of the same run. Curves 0 to 2 go with the frequency
+    // tables of the same corner. The last two are out of the calibration's
+    // reach at either end.
     localparam int AMP_CURVES = 7;
     localparam int AMP_WEAK   = 5;
     localparam int AMP_STRONG = 6;
 
     string amp_name [0:AMP_CURVES-1];
+    real   amp_limit [0:AMP_CURVES-1];
     real   amp_tail [0:AMP_CURVES*64-1];
     real   amp_bank [0:AMP_CURVES*64-1];
+    bit    amp_known [0:AMP_CURVES*64-1];
 
-    task automatic amp_estimate(input int curve, input string name, input real slope);
-        amp_name[curve] = name;
-        for (int code = 0; code < 64; code++) begin
-            amp_tail[curve * 64 + code] = (slope * code > 1.2) ? 1.2 : slope * code;
-            amp_bank[curve * 64 + code] = $exp(-0.0056 * (code - 16));
+    // Pairs of code and value in text, filled in between the given codes
+    task automatic amp_table(input int curve, input bit bank, input string text);
+        string word;
+        int    code;
+        int    last;
+        bit    have_code;
+        for (int index = curve * 64; index < curve * 64 + 64; index++) begin
+            amp_known[index] = 1'b0;
+        end
+        have_code = 1'b0;
+        word = "";
+        for (int position = 0; position <= text.len(); position++) begin
+            if (position == text.len() || text.substr(position, position) == " ") begin
+                if (word.len() > 0) begin
+                    if (!have_code) begin
+                        code = word.atoi();
+                    end else if (bank) begin
+                        amp_bank[curve * 64 + code] = word.atoreal();
+                        amp_known[curve * 64 + code] = 1'b1;
+                    end else begin
+                        amp_tail[curve * 64 + code] = word.atoreal();
+                        amp_known[curve * 64 + code] = 1'b1;
+                    end
+                    have_code = !have_code;
+                    word = "";
+                end
+            end else begin
+                word = {word, text.substr(position, position)};
+            end
+        end
+        if (!amp_known[curve * 64] || !amp_known[curve * 64 + 63] || have_code) begin
+            $display("amplitude table of %s is not pairs from code 0 to 63", amp_name[curve]);
+            $finish;
+        end
+        last = 0;
+        for (int next = 1; next < 64; next++) begin
+            if (amp_known[curve * 64 + next]) begin
+                for (int between = last + 1; between < next; between++) begin
+                    if (bank) begin
+                        amp_bank[curve * 64 + between] = amp_bank[curve * 64 + last]
+                            + (amp_bank[curve * 64 + next] - amp_bank[curve * 64 + last]) * (between - last) / (next - last);
+                    end else begin
+                        amp_tail[curve * 64 + between] = amp_tail[curve * 64 + last]
+                            + (amp_tail[curve * 64 + next] - amp_tail[curve * 64 + last]) * (between - last) / (next - last);
+                    end
+                end
+                last = next;
+            end
         end
     endtask
 
-    task automatic amp_curves();
-        amp_estimate(0, "ss", 0.024);
-        amp_estimate(1, "tt", 0.027);
-        amp_estimate(2, "ff", 0.030);
-        amp_estimate(3, "slow_cold", 0.020);
-        amp_estimate(4, "fast_hot_low", 0.035);
-        amp_estimate(AMP_WEAK, "weak", 0.008);
-        amp_name[AMP_STRONG] = "strong";
+    task automatic amp_fit(input int curve, input string name, input real threshold,
+                           input string tails, input string banks);
+        amp_name[curve]  = name;
+        amp_limit[curve] = threshold;
+        amp_table(curve, 1'b0, tails);
+        amp_table(curve, 1'b1, banks);
+    endtask
+
+    // Synthetic curves against 0.7 V: 8 mV a code at every bank code, and
+    // 0.9 V at every code
+    task automatic amp_synthetic(input int curve, input string name, input real slope, input real floor);
+        amp_name[curve]  = name;
+        amp_limit[curve] = 0.7;
         for (int code = 0; code < 64; code++) begin
-            amp_tail[AMP_STRONG * 64 + code] = 0.9;
-            amp_bank[AMP_STRONG * 64 + code] = 1.0;
+            amp_tail[curve * 64 + code] = floor + slope * code;
+            amp_bank[curve * 64 + code] = 1.0;
         end
+    endtask
+
+    // Fitted curves: amp_* of model_parameters.json from the model bench,
+    // signoff sim signoff/cutlo.toml model (schematic cells, extracted
+    // divider) with --corner tt and ss on commit 2183009, and --corner ff,
+    // --corner ss --at temp=-40 and --corner ff --at temp=85 on commit
+    // de212f0, both crossings with vdd=1.14, vdd_osc=1.425 and vdd_cml=2.375
+    task automatic amp_fits();
+        amp_fit(0, "ss", 0.7169,
+                "0 0.0008 16 0.2750 32 0.5881 37 0.6579 38 0.6756 39 0.6940 40 0.7108 41 0.7284 42 0.7457 48 0.9072 63 1.1984",
+                "0 1.1061 4 1.0828 5 1.0789 6 1.0716 7 1.0677 8 1.0543 9 1.0507 10 1.0443 16 1.0000 32 0.9013 48 0.8112 63 0.7437");
+        amp_fit(1, "tt", 0.7192,
+                "0 0.0033 16 0.3866 27 0.6775 28 0.7040 29 0.7303 30 0.7563 32 0.8241 48 1.2560 63 1.5254",
+                "0 1.0610 16 1.0000 18 0.9949 19 0.9934 20 0.9860 21 0.9843 22 0.9798 23 0.9776 24 0.9665 25 0.9651 26 0.9592 32 0.9219 48 0.8356 63 0.7697");
+        amp_fit(2, "ff", 0.7190,
+                "0 0.0072 16 0.5159 20 0.6622 21 0.6977 22 0.7336 23 0.7698 24 0.8049 25 0.8399 32 1.0966 48 1.5466 63 1.8440",
+                "0 1.0271 16 1.0000 32 0.9398 35 0.9320 36 0.9237 37 0.9221 38 0.9172 39 0.9147 40 0.9028 41 0.9008 42 0.8953 43 0.8926 44 0.8854 48 0.8589 63 0.7903");
+        amp_fit(3, "slow_cold", 0.7191,
+                "0 0.0070 16 0.2922 32 0.6342 34 0.6666 35 0.6877 36 0.7085 37 0.7290 38 0.7498 48 1.0049 63 1.3291",
+                "0 1.0554 7 1.0437 8 1.0333 9 1.0333 10 1.0301 11 1.0296 12 1.0229 13 1.0203 16 1.0000 32 0.9018 48 0.8050 63 0.7295");
+        amp_fit(4, "fast_hot_low", 0.7099,
+                "0 0.0014 16 0.4666 22 0.6542 23 0.6861 24 0.7176 25 0.7491 26 0.7809 27 0.8129 32 0.9954 48 1.4082 63 1.6503",
+                "0 1.0782 16 1.0000 32 0.9271 33 0.9245 34 0.9204 35 0.9182 36 0.9112 37 0.9086 38 0.9047 39 0.9024 40 0.8931 48 0.8552 63 0.7970");
+    endtask
+    task automatic amp_curves();
+        amp_fits();
+        amp_synthetic(AMP_WEAK, "weak", 0.008, 0.0);
+        amp_synthetic(AMP_STRONG, "strong", 0.0, 0.9);
     endtask
 
     task automatic use_amplitude(input int curve);
@@ -177,6 +254,7 @@ module cutlo_ctrl_tb;
             loop.swing_tail[code] = amp_tail[curve * 64 + code];
             loop.swing_bank[code] = amp_bank[curve * 64 + code];
         end
+        loop.amp_threshold = amp_limit[curve];
     endtask
 
     // The code that the calibration's binary search must end on at a bank
