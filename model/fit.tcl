@@ -1501,10 +1501,14 @@ proc fit::top_wires {} {
 # ------------------------------------------------------------------------
 # Pump, varactor load and filter
 # ------------------------------------------------------------------------
-# One deck: a DC sweep of the pump output across the window with up or dn
-# held on, and an AC run of the varactors at each band's lock voltage and
-# of every filter element. The reader returns a dict with up and dn (lists
-# of {volts amps}), cin (list of farads, one a voltage) and filter.
+# Two decks run side by side: a DC sweep of the pump output across the
+# window with up or dn held on and an AC run of every filter element, and
+# an AC run of the varactors at each band's lock voltage. The varactors
+# have a deck of their own because with them beside the pumps the sweep's
+# first operating point (0.3 V) failed in a varactor's well diode at tt
+# for some lock voltages, while either half alone converged at once. The
+# reader returns a dict with up and dn (lists of {volts amps}), cin (list
+# of farads, one a voltage) and filter.
 proc fit::static_run {voltages} {
     variable elements
     variable margin
@@ -1532,22 +1536,11 @@ proc fit::static_run {voltages} {
         "xcp_dn vdd 0 up_d upb_d dn_d dnb_d out_dn vmid_dn 0 icp0 icp1 ib_dn cp" \
         "vout out 0 0.6" \
         "vsense_up out out_up 0" \
-        "vsense_dn out out_dn 0" \
-        "* varactors with the tank at its DC level" \
-        "vtank tank 0 {vdd_osc}"]
-    set index 0
-    foreach voltage $voltages {
-        lappend lines "vtk$index tune$index 0 dc $voltage ac 1"
-        lappend lines "xvar$index 0 tank tank tune$index vvar0 vvar1 vvar2 viso varactor"
-        incr index
-    }
+        "vsense_dn out out_dn 0"]
     lappend lines [fit::filter_lines $elements]
     set low $margin
     set high [expr {[fit::get vdd] - $margin}]
     set prints {}
-    for {set k 0} {$k < [llength $voltages]} {incr k} {
-        lappend prints "let cin$k = abs(imag(i(vtk$k))) / (2 * pi * 1e5)" "print cin$k"
-    }
     foreach element $elements {
         set element_name [lindex $element 0]
         if {[lindex $element 1] eq "r"} {
@@ -1570,7 +1563,32 @@ proc fit::static_run {voltages} {
         "rusage all" \
         "quit" \
         ".endc"] \n]
-    return [list $name [join $lines \n]]
+
+    # varactors with the tank at its DC level
+    set loads [list \
+        [fit::includes {}] \
+        [fit::supplies] \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml viso bias" \
+        "vtank tank 0 {vdd_osc}"]
+    set index 0
+    foreach voltage $voltages {
+        lappend loads "vtk$index tune$index 0 dc $voltage ac 1"
+        lappend loads "xvar$index 0 tank tank tune$index vvar0 vvar1 vvar2 viso varactor"
+        incr index
+    }
+    set prints {}
+    for {set k 0} {$k < [llength $voltages]} {incr k} {
+        lappend prints "let cin$k = abs(imag(i(vtk$k))) / (2 * pi * 1e5)" "print cin$k"
+    }
+    lappend loads [join [list \
+        ".control" \
+        "set num_threads=1" \
+        "ac lin 1 1e5 1e5" \
+        {*}$prints \
+        "rusage all" \
+        "quit" \
+        ".endc"] \n]
+    return [list [list $name [join $lines \n]] [list ${name}_var [join $loads \n]]]
 }
 
 proc fit::static_read {count} {
@@ -1587,13 +1605,12 @@ proc fit::static_read {count} {
         lappend dn [list $volts $into_dn]
     }
 
-    set stream [open [file join [fit::get folder] $name.log] r]
-    set text [read $stream]
-    close $stream
     set cin {}
+    set text [fit::log_text ${name}_var]
     for {set k 0} {$k < $count} {incr k} {
         lappend cin [fit::printed $text cin$k]
     }
+    set text [fit::log_text $name]
     set values [dict create]
     foreach element $elements {
         dict set values [lindex $element 0] [fit::printed $text value_[lindex $element 0]]
@@ -1716,7 +1733,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml viso bias" \
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref 100" \
         "vdiv div_source 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
@@ -1896,7 +1913,7 @@ proc fit::vmid_run {} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml viso bias" \
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         ".control" \
         "set num_threads=1" \
@@ -1957,7 +1974,7 @@ proc fit::assemble {first bands search delay} {
     set vdd [fit::get vdd]
     set vmid [dict get $first vmid]
     set voltages [lmap band $bands {dict get $band v_lock}]
-    fit::batch [list [fit::static_run $voltages]]
+    fit::batch [fit::static_run $voltages]
     set static [fit::static_read [llength $voltages]]
 
     set measured {}
@@ -2150,6 +2167,6 @@ proc fit::json_value {value} {
 
 # Varactor load on vtune at one control voltage
 proc fit::static_cin {tune} {
-    fit::batch [list [fit::static_run [list $tune]]]
+    fit::batch [fit::static_run [list $tune]]
     return [lindex [dict get [fit::static_read 1] cin] 0]
 }
