@@ -140,6 +140,8 @@ The model bench fits the behavioural loop to short block runs at each corner and
 
 The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. With the varactor pairs in isolated p-wells the gain at the bands' lock voltages spans 78 to 119 MHz/V at the three corners, against 57 to 185 MHz/V before (whole CI run on commit 077d4db), so every band's bandwidth lies within 0.81 to 1.25 MHz (design note: Varactor in isolated p-wells). The jitter estimate rose from 0.43 to 0.59 ps to 0.51 to 0.77 ps at the three corners. The budget by source (4.5) was not run again on this design. The whole-bank fit takes code 48 as its low point, since code 56 swings under the fit's 0.3 V floor at the slow-cold crossing on the fixed tail table (design note: Model fit at the slow-cold crossing), and the cold start runs in Gear, since trap stalled after lock at ff (design note: Model bench at ff, cold start stalls at 18 us). The search's cold start meets its first reference edge after the release late by the figures of the pending list (dr_35), and `make release CORNER=tt` on commit dc6e330 ran that release once more on the settling deck, whose vtune excursion came within 17.2% of the model's, before the varactor's change (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
 
+The model no longer reads the fixed tail table spice/tail_codes.spice. It fits the tank's swing against tail code and bank code and the detector's threshold at the corner, and every run that stands for the bank search takes the first calibration's code at bank code 16, while each band's runs, the loop bench's whole-netlist runs and the noise budget take the second calibration's code at their band (design note: Model: amplitude fit and calibrated tail codes). The cold starts run both calibrations on the same tables, so lock_time includes them, and at tt a bring-up with the swing scaled by 0.3 must end with the driver's amplitude error and still lock (row amp_error_report). The table above predates the fit. On the fit, the model bench met every row at tt, ss, ff and the slow-cold crossing, with thresholds of 0.717 to 0.719 V, first and second codes of 28 and 29 at tt, 40 and 37 at ss, 21 and 23 at ff and 36 and 35 at slow-cold, and 20.54 us of lock time at each (runs named in that note, model).
+
 ### 4.4 Closed loop
 
 The settling runs use the behavioural oscillator and divider fitted at the corner, with the detector, pump, filter and bias as transistors. Ratio, correction, drift, power and the tank swing in lock come from two all-transistor runs of ten reference cycles, started in lock, with the detector reset until 0.5 ns before the first reference edge. A free-running start of the same netlist gives a first preset, and a three-cycle closed run from the same start gives the final preset (from its drift in phase) and the start phase (the phase error at which the pump's charge per cycle balances what the filter takes otherwise, balance_ps). Each closed run's reference is placed on the first divider edge after 12 ns of a 20 ns run with the same netlist and start, the reference held low and the detector reset, because the divider's first toggle can move by a whole LO period with a millivolt of starting vtune (DR-22). For the three-cycle run that is the free run itself. The block fit of this bench measures the search's band alone. Agreement compares the control-voltage change over those ten cycles after a 100 ps step, model against transistors. Every whole-netlist run uses KLU and Gear (design note: Loop bench, alignment run stopped in an isolation well), and every control bit reaches the netlist through 1 kOhm. The settling runs' oscillator and divide-by-32 are one Verilog-A block that gives the divider's edges (model/cutlo_edges.va), with a 640 ps largest step, 1.6 us with the step and 0.6 us without it at tt alone (design note: Settling run, CPU time). The table below gives the loop bench's figures from the whole CI run named above (schematic leaves, extracted divider).
