@@ -514,4 +514,67 @@ test amp-swing-3 {an unknown run kind fails} -body {
     fit::swing_timing quick
 } -returnCodes error -result {fit::swing_timing: no run kind 'quick'}
 
+# ------------------------------------------------------------------------
+# Pump and varactor decks
+# ------------------------------------------------------------------------
+set static_folder [file join [tcltest::temporaryDirectory] static_decks]
+
+proc static_setup {} {
+    global static_folder
+    file delete -force $static_folder
+    file mkdir $static_folder
+    set netlist [file join $static_folder cells.spice]
+    set stream [open $netlist w]
+    puts $stream ".subckt loop_filter vss in vtune\nxr1 in zero vss rppd w=1e-6 l=10e-6 m=1 b=0\nxc1 zero vss cap_cmim w=10e-6 l=10e-6 m=1\nxc2 in vss cap_cmim w=1e-6 l=1e-6 m=1\nxr3 in vtune vss rppd w=1e-6 l=5e-6 m=1 b=0\nxc3 vtune vss cap_cmim w=1e-6 l=1e-6 m=1\n.ends"
+    close $stream
+    fit::configure [dict create header none netlist $netlist folder $static_folder corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5]
+}
+
+# The sweep written as ngspice does, and each deck's printed values
+proc static_logs {var_log} {
+    global static_folder
+    set stream [open [file join $static_folder static.txt] w]
+    puts $stream " v-sweep i(vsense_up) i(vsense_dn)\n 0.3 -1.0e-4 0.99e-4\n 0.6 -1.01e-4 1.0e-4\n 0.9 -1.02e-4 1.01e-4"
+    close $stream
+    set stream [open [file join $static_folder static.log] w]
+    puts $stream "value_xr1 = 22000\nvalue_xc1 = 4.5e-11\nvalue_xc2 = 1e-12\nvalue_xr3 = 6000\nvalue_xc3 = 5e-13"
+    close $stream
+    if {$var_log ne ""} {
+        set stream [open [file join $static_folder static_var.log] w]
+        puts $stream $var_log
+        close $stream
+    }
+}
+
+test static-1 {the varactors run in a deck of their own, the pumps and filter in the other} -setup static_setup -body {
+    set runs [fit::static_run {0.4 0.7}]
+    lassign $runs pump load
+    list [lindex $pump 0] [lindex $load 0] \
+        [regexp {xvar|vtk|cin} [lindex $pump 1]] [regexp {xcp_|vout|value_} [lindex $load 1]] \
+        [regexp -all -line {^vtk\d tune\d 0 dc \S+ ac 1$} [lindex $load 1]] [regexp -all {print cin\d} [lindex $load 1]] \
+        [regexp {dc vout 0.3 0.(9|899+\d*) 0.005} [lindex $pump 1]]
+} -result {static static_var 0 0 2 2 1}
+
+test static-2 {each band's load from the varactor deck, in order} -setup static_setup -body {
+    fit::static_run {0.4 0.7}
+    static_logs "cin0 = 6.7e-13\ncin1 = 5.1e-13"
+    set read [fit::static_read 2]
+    list [dict get $read cin] [lindex [dict get $read up] 0] [format %.4g [dict get $read filter r1]]
+} -result {{6.7e-13 5.1e-13} {0.3 0.0001} 2.2e+04}
+
+test static-3 {a varactor deck with one load short fails} -setup static_setup -body {
+    fit::static_run {0.4 0.7}
+    static_logs "cin0 = 6.7e-13"
+    fit::static_read 2
+} -returnCodes error -match glob -result {fit::printed: no value of cin1*}
+
+test static-4 {a missing varactor log fails} -setup static_setup -body {
+    fit::static_run {0.4 0.7}
+    static_logs ""
+    file delete -force [file join $static_folder static_var.log]
+    fit::static_read 2
+} -returnCodes error -match glob -result {*static_var.log*}
+
+file delete -force $static_folder
+
 cleanupTests
