@@ -161,6 +161,8 @@ The settling runs use the behavioural oscillator and divider fitted at the corne
 
 The swing in lock is missed at ss and ff and stands in the pending list: the varactor's channel loss lowers the swing 3 to 8%, and the fixed tail table cannot raise the low bank groups without passing the 0.8 V ceiling at tt (design note: Loop bench at ss, swing in lock under 0.6 V). With the logic, the total power at tt is 21.899 mW (goal total_power_mw).
 
+The whole-netlist runs now take the second calibration's code at their band from the model's amplitude fit in place of the fixed table. On it the loop bench met every row at tt (band 20, tail code 28, drift 5.34 ps and 0.500 mV, swing in lock 0.6759 V) and at ff (band 37, tail code 23, drift 3.02 ps and -0.363 mV, swing in lock 0.6951 V), and was not run at ss (design note: Model: amplitude fit and calibrated tail codes, schematic leaves with the extracted divider).
+
 The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 5.16 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 
 ### 4.5 Noise budget
