@@ -1733,7 +1733,7 @@ proc fit::ripple_run {tune {offset 0.0}} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml viso bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
         "vref ref_source 0 pulse(0 {vdd} [expr {$first - 25e-12}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
         "rref ref_source ref 100" \
         "vdiv div_source 0 pulse(0 {vdd} [expr {$first - 25e-12 + $offset}] 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
@@ -1913,7 +1913,7 @@ proc fit::vmid_run {} {
     set lines [list \
         [fit::includes {}] \
         [fit::supplies] \
-        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml viso bias" \
+        "xbias vdd 0 vdd vmid vvar0 vvar1 vvar2 vdd_osc vdd_cml vdd_cml vdd_cml vdd_cml vdd_cml ib_cp viso bias" \
         "xsink_c ib_cp vdd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1" \
         ".control" \
         "set num_threads=1" \
