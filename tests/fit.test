@@ -525,7 +525,7 @@ proc static_setup {} {
     file mkdir $static_folder
     set netlist [file join $static_folder cells.spice]
     set stream [open $netlist w]
-    puts $stream ".subckt loop_filter vss in vtune\nxr1 in zero vss rppd w=1e-6 l=10e-6 m=1 b=0\nxc1 zero vss cap_cmim w=10e-6 l=10e-6 m=1\nxc2 in vss cap_cmim w=1e-6 l=1e-6 m=1\nxr3 in vtune vss rppd w=1e-6 l=5e-6 m=1 b=0\nxc3 vtune vss cap_cmim w=1e-6 l=1e-6 m=1\n.ends"
+    puts $stream ".subckt loop_filter vss in vtune\nxr1 in zero vss rppd w=1e-6 l=10e-6 m=1 b=0\nxc1 zero vss cap_cmim w=10e-6 l=10e-6 m=1\nxc2 in vss cap_cmim w=1e-6 l=1e-6 m=1\nxr3 in vtune vss rppd w=1e-6 l=5e-6 m=1 b=0\nxc3 vtune vss cap_cmim w=1e-6 l=1e-6 m=1\n.ends\n.subckt pfd vdd vss ref div en up upb dn dnb\n.ends"
     close $stream
     fit::configure [dict create header none netlist $netlist folder $static_folder corner tt vdd 1.2 vdd_osc 1.5 vdd_cml 2.5]
 }
@@ -574,6 +574,24 @@ test static-4 {a missing varactor log fails} -setup static_setup -body {
     file delete -force [file join $static_folder static_var.log]
     fit::static_read 2
 } -returnCodes error -match glob -result {*static_var.log*}
+
+# The bias cell's pump reference (its 14th port) must feed a pump or a
+# load in the same deck, or go to a supply
+proc pump_reference {deck} {
+    set lines [split $deck \n]
+    set bias [lsearch -inline -regexp $lines {^xbias\S* }]
+    set node [lindex [regexp -all -inline {\S+} $bias] 14]
+    if {$node in {vdd vdd_osc vdd_cml 0}} {
+        return supply
+    }
+    set users [lsearch -all -regexp $lines "^\[^*\].*\\s${node}(\\s|\$)"]
+    return [expr {[llength $users] > 1 ? "fed" : "open"}]
+}
+
+test static-5 {the pump reference feeds the pump in the ripple deck and a load in the hold-voltage deck, and a supply in the varactor deck} -setup static_setup -body {
+    list [pump_reference [lindex [fit::ripple_run 0.6] 1]] [pump_reference [lindex [fit::vmid_run] 1]] \
+        [pump_reference [lindex [fit::static_run {0.5}] 1 1]]
+} -result {fed fed supply}
 
 file delete -force $static_folder
 
