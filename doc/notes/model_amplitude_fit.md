@@ -57,7 +57,7 @@ The table below gives the model bench's rows at each corner from the runs above 
 | release_slips | none | 0 | 0 | 0 | 0 |
 | amp_error_report | 1 | 1 | | | |
 
-The loop bench at ff, `LOOP_JOBS=1 signoff sim -j 1 signoff/cutlo.toml loop --corner ff` on commit 2183009, with two of the detector's nodes added to the closed runs' written vectors and nothing else changed (schematic leaves, extracted divider), ran band 37 on tail code 23 and met every row held at ff: loop_drift_phase 3.02 ps, loop_drift_tune -0.363 mV, ratio 31.9999, correction 12.91 mV, settle_ps 0.960, agreement 2.26%, power 24.08 mW and the swing in lock 0.6951 V. The loop bench at tt, the same command with `--corner tt` on commit a599e9a, ran band 20 on tail code 28 and met every row held at tt: loop_drift_phase 5.34 ps, loop_drift_tune 0.500 mV, ratio 31.9998, correction 12.04 mV, settle_ps 0.953, settle_quiet_ps 0.0067, agreement 9.35%, power 20.42 mW and the swing in lock 0.6759 V. loop_cpu_s was 1,087.7 s at ff and 1,171.3 s at tt, of which the amplitude runs took 134.1 s and 160.1 s. The last whole CI run of main, on the fixed table, read 24.95 ps of drift at ff, and the run that README section 4.4 names (fixed table, tail code 19 at band 39) held 0.5816 V of swing in lock there. The loop bench was not run again on the fixed table, so the cause of that drift was not separated from the lower swing.
+The loop bench at ff, `LOOP_JOBS=1 signoff sim -j 1 signoff/cutlo.toml loop --corner ff` on commit 2183009, with two of the detector's nodes added to the closed runs' written vectors and nothing else changed (schematic leaves, extracted divider), ran band 37 on tail code 23 and met every row held at ff: loop_drift_phase 3.02 ps, loop_drift_tune -0.363 mV, ratio 31.9999, correction 12.91 mV, settle_ps 0.960, agreement 2.26%, power 24.08 mW and the swing in lock 0.6951 V. The loop bench at tt, the same command with `--corner tt` on commit a599e9a, ran band 20 on tail code 28 and met every row held at tt: loop_drift_phase 5.34 ps, loop_drift_tune 0.500 mV, ratio 31.9998, correction 12.04 mV, settle_ps 0.953, settle_quiet_ps 0.0067, agreement 9.35%, power 20.42 mW and the swing in lock 0.6759 V. loop_cpu_s was 1,087.7 s at ff and 1,171.3 s at tt, of which the amplitude runs took 134.1 s and 160.1 s. The short benches that run the same block fit met their rows at their crossings on commit 69fc4b9 (schematic): loop_start at fast-hot low supply gave 4.721 mV (start_fast_hot_low, at most 50 mV) on band 35 with tail codes 23 and 25, and loop_settle_start at slow-cold gave 0 mV and 0.05 ps (settle_start_slow_cold and settle_start_phase_slow_cold). In that commit the hold-voltage deck's pump reference went to vdd_cml in place of its load, which the model bench at tt on commit 211cdca gave the same vmid with, and neither bench runs the ripple deck that the same fault spoiled (design note: Model fit: pump sweep stopped in a varactor's well diode). The last whole CI run of main, on the fixed table, read 24.95 ps of drift at ff, and the run that README section 4.4 names (fixed table, tail code 19 at band 39) held 0.5816 V of swing in lock there. The loop bench was not run again on the fixed table, so the cause of that drift was not separated from the lower swing.
 
 ## 5. Not run
 

@@ -20,3 +20,5 @@ The varactors are not connected to the pump output, so the failure is a converge
 ## 3. Fix
 
 The varactors now have a deck of their own with one bias cell, run beside the pump and filter deck in the same batch. On the failing deck's voltages the pump deck swept the whole window in 3.2 s and the varactor deck ran in 0.8 s. At the lock voltages of the passing tt run, the varactor deck gives the same loads as the combined deck to within 1 part in 10^5 (0.66918 pF at 0.354 V).
+
+The varactor deck's bias cell sends its pump reference to vdd_cml, as the other outputs that no block takes. The first form of the change also did so in the ripple and hold-voltage decks by mistake, which starved the ripple deck's pump. The model bench at tt on that form (commit 211cdca) then read 4.48 mV of ripple, -58.38 dBc of spur and 28.9 ps of jitter, against 56 uV, -96.37 dBc and 0.455 ps before, with every other figure within 0.02%. Both decks take ib_cp again, and a test now holds the pump reference of every deck with a bias cell.
