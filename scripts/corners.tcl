@@ -8,7 +8,7 @@ namespace eval corners {
     variable output   doc/corners.md
     variable runs     build/corners
     variable crossing_config  signoff/crossings.toml
-    variable crossing_benches {bias vco_start pump dividers quad loop}
+    variable crossing_benches {bias vco vco_start amp pump dividers quad loop}
     variable crossing_output  doc/crossings.md
     variable crossing_runs    build/crossings
     variable crossing_samples 5
