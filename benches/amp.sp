@@ -42,7 +42,7 @@ Cutlo amplitude bench: amp_detect threshold and the tail calibration
 * Oscillator: tail_volts is the swing per tail code of the last trial.
 * The kick gives the tank 0.95 of the swing it predicts for tail_code, so
 * a trial starts just under its steady swing. rest = 1 starts from rest
-* (en rising at 0.2 ns, no kick). clk_first is the first rising clock
+* (tail bits rising at 0.2 ns, no kick). clk_first is the first rising clock
 * edge, the only decision of a calibration trial. The hold node starts at
 * the replica's level (detector_start) for the same reason as above.
 .param bank_code      = 16
@@ -114,10 +114,10 @@ xload amp_high vss  cparasitic C=10f
 vosc  vdd_osc 0 {vdd_osc}
 vlog  vdd     0 {vdd}
 
-* Static control bits through a 1 kohm driver impedance. The bias cell
-* stays enabled, and the oscillator's en rises at 0.2 ns from rest.
-vbias_en bias_en 0 {vdd}
-ven   en_src  0 pwl(0 {vdd*(1 - rest)} 0.2n {vdd*(1 - rest)} 0.3n {vdd})
+* Static control bits through a 1 kohm driver impedance. From rest the
+* tail code is 0 at the operating point and its bits rise at 0.2 ns,
+* because with en low the detector has no operating point at -40 C.
+ven   en_src  0 {vdd}
 ren   en_src  en 1k
 vb0   b0_src  0 {vdd*bank_bit0}
 vb1   b1_src  0 {vdd*bank_bit1}
@@ -131,12 +131,12 @@ rb2   b2_src  bank2 1k
 rb3   b3_src  bank3 1k
 rb4   b4_src  bank4 1k
 rb5   b5_src  bank5 1k
-vt0   t0_src  0 {vdd*tail_bit0}
-vt1   t1_src  0 {vdd*tail_bit1}
-vt2   t2_src  0 {vdd*tail_bit2}
-vt3   t3_src  0 {vdd*tail_bit3}
-vt4   t4_src  0 {vdd*tail_bit4}
-vt5   t5_src  0 {vdd*tail_bit5}
+vt0   t0_src  0 pwl(0 {vdd*tail_bit0*(1 - rest)} 0.2n {vdd*tail_bit0*(1 - rest)} 0.3n {vdd*tail_bit0})
+vt1   t1_src  0 pwl(0 {vdd*tail_bit1*(1 - rest)} 0.2n {vdd*tail_bit1*(1 - rest)} 0.3n {vdd*tail_bit1})
+vt2   t2_src  0 pwl(0 {vdd*tail_bit2*(1 - rest)} 0.2n {vdd*tail_bit2*(1 - rest)} 0.3n {vdd*tail_bit2})
+vt3   t3_src  0 pwl(0 {vdd*tail_bit3*(1 - rest)} 0.2n {vdd*tail_bit3*(1 - rest)} 0.3n {vdd*tail_bit3})
+vt4   t4_src  0 pwl(0 {vdd*tail_bit4*(1 - rest)} 0.2n {vdd*tail_bit4*(1 - rest)} 0.3n {vdd*tail_bit4})
+vt5   t5_src  0 pwl(0 {vdd*tail_bit5*(1 - rest)} 0.2n {vdd*tail_bit5*(1 - rest)} 0.3n {vdd*tail_bit5})
 rt0   t0_src  tail0 1k
 rt1   t1_src  tail1 1k
 rt2   t2_src  tail2 1k
@@ -150,7 +150,7 @@ rt5   t5_src  tail5 1k
 * The bias cell as on the vco bench, its unused sinks returned to vdd.
 * vtune is held at the cell's vmid through the loop filter's R3 and C3,
 * as in the search.
-xbias vdd 0 bias_en vmid vvar0 vvar1 vvar2 ib_vco ib_div
+xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
 +     vdd vdd vdd vdd vdd viso  bias
 evtune    vtune_drive 0 vmid 0 1
 xfilter   0 vtune_drive vtune  loop_filter
@@ -359,13 +359,13 @@ save tp tn amp_high vdd vdd_osc vosc#branch xdut.xcore.bp xdut.xcore.bn
 +    xdut.xcoil.mid_p l.xdut.xcoil.l1#branch xdut.xamp.vrep
 
 * Trial length: the clock's first rising edge decides at cal_first, and
-* amp_high is read 2 ns later, since the output latch takes 1.6 ns to
-* follow a decision
+* amp_high is read 3 ns later, since the output latch follows a decision
+* 1.6 ns after the edge at tt and 2.3 ns after it at ss
 set cal_step = 7p
 set cal_first = 9n
-set cal_stop = 11n
+set cal_stop = 12n
 set cal_from = 7n
-set cal_read = 10.99n
+set cal_read = 11.99n
 alterparam clk_first = $cal_first
 
 * ------------------------------------------------------------------------
