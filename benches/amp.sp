@@ -148,11 +148,12 @@ rt5   t5_src  tail5 1k
 * Bias and vtune
 * ------------------------------------------------------------------------
 * The bias cell as on the vco bench, its unused sinks returned to vdd.
-* vtune is held at the cell's vmid through the loop filter's R3 and C3,
-* as in the search.
+* vtune is held at vdd/2 through the loop filter's R3 and C3, as in the
+* search. Taken from the cell's vmid instead, the operating point failed
+* at the slow-cold crossing.
 xbias vdd 0 en vmid vvar0 vvar1 vvar2 ib_vco ib_div
 +     vdd vdd vdd vdd vdd viso  bias
-evtune    vtune_drive 0 vmid 0 1
+vtune_src vtune_drive 0 {vdd/2}
 xfilter   0 vtune_drive vtune  loop_filter
 
 * ------------------------------------------------------------------------
@@ -471,19 +472,21 @@ set walk_trials = ( )
 foreach end -40 85
   let other = ($end lt 0)*(1 - $cold) + ($end gt 0)*(1 - $hot)
   if other > 0
-    * The replica's level moves with temperature, about 1.3 mV/K
+    * The hold node starts at the replica's level at this temperature
     reset
     option temp=$end
     op
     let start = v(xdut.xamp.vrep)
     set start = "$&start"
     alterparam detector_start = $start
+    echo walk_start $end $start
     destroy all
 
     set walk_code = $second_code
     set walk_way = 0
     set walk_done = 0
-    while $walk_done = 0
+    set walk_left = 8
+    while $walk_left > 0
       alterparam tail_code = $walk_code
       reset
       option temp=$end
@@ -522,6 +525,8 @@ foreach end -40 85
           end
         end
       end
+      let next = $walk_left - 1 - 8*$walk_done
+      set walk_left = "$&next"
       destroy all
     end
     if $end = -40
