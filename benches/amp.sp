@@ -459,7 +459,7 @@ destroy all
 * temperature is the second one. The other end's calibration walks one
 * code at a time from the second one's code to the largest code that
 * reads low, the code that the search finds, since the reading rises
-* with the code. It takes two or three runs where the search takes six.
+* with the code. It takes one run more than the code moves, at most 16.
 let cold = abs($corner_temp + 40) lt 1
 let hot = abs($corner_temp - 85) lt 1
 set cold = "$&cold"
@@ -472,20 +472,29 @@ set walk_trials = ( )
 foreach end -40 85
   let other = ($end lt 0)*(1 - $cold) + ($end gt 0)*(1 - $hot)
   if other > 0
-    * The hold node starts at the replica's level at this temperature
+    * The hold node starts at the replica's level at this temperature.
+    * The tail current at code 32 shows the temperature in the devices.
+    alterparam tail_code = 0
     reset
     option temp=$end
     op
+    let supply = -i(vosc)
+    set supply_low = "$&supply"
+    alterparam tail_code = 32
+    reset
+    option temp=$end
+    op
+    let tail = (-i(vosc) - $supply_low)*1e6
     let start = v(xdut.xamp.vrep)
     set start = "$&start"
     alterparam detector_start = $start
-    echo walk_start $end $start
+    echo walk_start $end $start tail_32_ua $&tail
     destroy all
 
     set walk_code = $second_code
     set walk_way = 0
     set walk_done = 0
-    set walk_left = 8
+    set walk_left = 16
     while $walk_left > 0
       alterparam tail_code = $walk_code
       reset
