@@ -556,6 +556,15 @@ foreach run 1 2
     alterparam tail_code = $hot_code
     set cal_temp = -40
   end
+  * The hold node starts at the replica's level at this temperature, since
+  * from the other end's level the operating point failed at slow-cold
+  reset
+  option temp=$cal_temp
+  op
+  let start = v(xdut.xamp.vrep)
+  set start = "$&start"
+  alterparam detector_start = $start
+  destroy all
   reset
   option temp=$cal_temp
   tran $cal_step $cal_stop 0 $cal_step
