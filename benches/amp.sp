@@ -532,7 +532,7 @@ foreach end -40 85
           end
         end
       end
-      let next = $walk_left - 1 - 8*$walk_done
+      let next = $walk_left - 1 - 16*$walk_done
       set walk_left = "$&next"
       destroy all
     end

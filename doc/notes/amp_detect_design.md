@@ -114,7 +114,7 @@ The forward base-collector voltage is the largest over every run of the bench, t
 
 ## 6. Bench
 
-One run of the bench takes 50.4, 53.3 and 52.1 s of CPU at tt, ss and ff (`signoff sim signoff/cutlo.toml amp --corner C --samples 0 -j 1`, commit bbf8d8b). It starts each trial with the hold node at the replica's level (design note: Amplitude detector bench, trials started from the operating point), and trials of 75.5 ns read the same threshold within 0.01 mV. The clock's edges fall on the same phase of the drive in every trial, since 3142.4 MHz is 32 times 98.2 MHz. A later part of the same deck is to calibrate the oscillator itself.
+One run of the bench takes 50.4, 53.3 and 52.1 s of CPU at tt, ss and ff (`signoff sim signoff/cutlo.toml amp --corner C --samples 0 -j 1`, commit bbf8d8b). It starts each trial with the hold node at the replica's level (design note: Amplitude detector bench, trials started from the operating point), and trials of 75.5 ns read the same threshold within 0.01 mV. The clock's edges fall on the same phase of the drive in every trial, since 3142.4 MHz is 32 times 98.2 MHz. The deck's second part calibrates the oscillator itself against this cell (design note: Amp calibration bench).
 
 ## 7. Planted fault
 
