@@ -471,14 +471,15 @@ foreach end -40 85
   let other = ($end lt 0)*(1 - $cold) + ($end gt 0)*(1 - $hot)
   if other > 0
     * The hold node starts at the replica's level at this temperature.
-    * The tail current at code 32 shows the temperature in the devices.
-    alterparam tail_code = 0
+    * The tail current of 32 codes (33 less 1) shows the temperature in
+    * the devices. Code 0 has no operating point at ss_bcs and -40 C.
+    alterparam tail_code = 1
     reset
     option temp=$end
     op
     let supply = -i(vosc)
     set supply_low = "$&supply"
-    alterparam tail_code = 32
+    alterparam tail_code = 33
     reset
     option temp=$end
     op
