@@ -361,11 +361,13 @@ save tp tn amp_high vdd vdd_osc vosc#branch xdut.xcore.bp xdut.xcore.bn
 
 * Trial length: the clock's first rising edge decides at cal_first, and
 * amp_high is read 3 ns later, since the output latch follows a decision
-* 1.6 ns after the edge at tt and 2.3 ns after it at ss
+* 1.6 ns after the edge at tt and 2.3 ns after it at ss. The kick leaves
+* the swing up to 2% over its steady value at 7 ns, so the swing is read
+* over the last 2 ns, and a held run, which decides nothing, runs 20 ns.
 set cal_step = 7p
 set cal_first = 9n
 set cal_stop = 12n
-set cal_from = 7n
+set cal_from = 10n
 set cal_read = 11.99n
 alterparam clk_first = $cal_first
 
@@ -568,9 +570,9 @@ foreach run 1 2
   destroy all
   reset
   option temp=$cal_temp
-  tran $cal_step $cal_stop 0 $cal_step
+  tran $cal_step 20n 0 $cal_step
   let vdiff = v(tp) - v(tn)
-  meas tran held max vdiff from=$cal_from to=$cal_stop
+  meas tran held max vdiff from=15n to=20n
   let measured = coil_temp(v(vdd_osc)[0], v(xdut.xcoil.mid_p)[0], i(l.xdut.xcoil.l1)[0])
   set held_swings = ( $held_swings "$&held" )
   set held_temps = ( $held_temps "$&measured" )
