@@ -474,19 +474,21 @@ foreach end -40 85
   if other > 0
     * The hold node starts at the replica's level at this temperature.
     * The tail current of 32 codes (33 less 1) shows the temperature in
-    * the devices. Code 0 has no operating point at ss_bcs and -40 C.
+    * the devices. Both come from the first point of a short transient,
+    * because a plain operating point failed at ss_bcs and -40 C where the
+    * one of a transient, with its .ic, converged.
     alterparam tail_code = 1
     reset
     option temp=$end
-    op
-    let supply = -i(vosc)
+    tran 1p 2p
+    let supply = -i(vosc)[0]
     set supply_low = "$&supply"
     alterparam tail_code = 33
     reset
     option temp=$end
-    op
-    let tail = (-i(vosc) - $supply_low)*1e6
-    let start = v(xdut.xamp.vrep)
+    tran 1p 2p
+    let tail = (-i(vosc)[0] - $supply_low)*1e6
+    let start = v(xdut.xamp.vrep)[0]
     set start = "$&start"
     alterparam detector_start = $start
     echo walk_start $end $start tail_32_ua $&tail
@@ -563,8 +565,8 @@ foreach run 1 2
   * from the other end's level the operating point failed at slow-cold
   reset
   option temp=$cal_temp
-  op
-  let start = v(xdut.xamp.vrep)
+  tran 1p 2p
+  let start = v(xdut.xamp.vrep)[0]
   set start = "$&start"
   alterparam detector_start = $start
   destroy all
