@@ -54,16 +54,38 @@ Because `signoff sim --corner C` runs each row's `at` at that corner as well, th
 
 ## 3. Trial length
 
-TRIAL
+A trial must run until the tank and the detector have settled and one clock edge has decided after that. The least deciding edge was found on the two codes on either side of the first calibration's result, where the detector's inputs differ least. At tt these were hand copies of the bench's deck (working tree after commit 4c151a0, design note: Amp bench, calibration trials decided before the detector settled), and at ss and ff the bench's deck from the runs of section 2 with the first edge moved (a loop over edges at 7, 9 and 25 ns, each read 3 ns after its edge). The table below gives the readings, H for high and L for low, and the swing over the 3 ns after the edge.
+
+| Corner | Codes | Edge at 5 ns | Edge at 7 ns | Edge at 9 ns | Edge at 20 or 25 ns |
+|---|---|---|---|---|---|
+| tt, bank code 16 | 28, 29 | L (0.708), L (0.735) | L (0.706), H (0.733) | H (0.704), H (0.730) | H (0.701), H (0.728) |
+| tt, bank code 16 | 26, 27 | L, L | | | L (0.649), L (0.675) |
+| ss, bank code 16 | 40, 41 | | L (0.721), L (0.739) | L (0.714), H (0.731) | L (0.709), H (0.726) |
+| ff, bank code 16 | 21, 22 | | VAL_FF7 | VAL_FF9 | VAL_FF25 |
+
+An edge at 7 ns reads the code just over the trip low at tt and ss, and an edge at 9 ns agrees with the edge at 20 or 25 ns at every corner checked, so a trial runs 12 ns with its edge at 9 ns. The crossings were not checked this way. The swing also settles slowly after the kick: at ss, code 39 at bank code 7 held at -40 C swings 0.809 V over 7 to 12 ns, 0.797 V over 15 to 20 ns and 0.797 V over 25 to 30 ns. A trial's swing is therefore read over its last 2 ns, and a held run, which decides nothing, runs 20 ns and is read over its last 5 ns (commit efb0852). The runs of section 2 read the swing over 7 to 12 ns, up to 1.5% over the steady value, and section 2 gives the held swings of the later deck where they were run again.
 
 ## 4. Run time
 
-CPU
+One run of the bench at one corner took 290 to 330 s of CPU: 308 s for the hand run of the tt deck in section 5 (user time of ngspice), 878 s for the three runs of `signoff sim signoff/cutlo.toml amp --corner ff -j 1` (ff and its two rows' `at` runs), and 327 s for `signoff sim signoff/crossings.toml amp --corner slow_cold --at temp=-40 -j 1` stopped after its first run. The threshold part takes 35 to 50 s of it. The rest is about 30 oscillator runs: 12 calibration trials of 12 ns, 2 runs from rest of 14 ns, 6 search runs of 4.5 ns, 2 to 16 runs of the held calibration and 2 held runs, at about 0.8 s of CPU a nanosecond. That is five times the plan's minute and not well under 5 minutes. The bench's limit in cutlo.toml is 30 minutes, so a loaded machine does not stop it. At the three corners and the three `at` runs of its rows the bench adds about 1,700 s of CPU to a whole sign-off run, against 150 s before, and that must be counted against CI's 10,000 s.
+
+The trial length is set by the detector, whose inputs take about 9 ns to settle near the threshold (section 3). A larger step does not help: at 10 ps against 7 ps a 15 ns run of tt, tail code 27, took 9.1 s against 9.7 s of CPU and read 0.5% less swing and 6 MHz less frequency, so the step stays at 7 ps with trap, as on the vco bench.
 
 ## 5. Planted fault half_tail
 
-HALF
+tests/faults/half_tail.patch halves MT0 to MT5. It was applied to a copy of commit 8b1489c (`git worktree add`, `patch -p1`, `make netlist`, the extracted divider copied from the working tree), and the bench's tt deck from signoff sim, with the patched vco_core in its cells, was run by hand with ngspice. The table below compares it with the run at tt of section 2.
+
+| Figure | Row | tt | tt with half_tail |
+|---|---|---|---|
+| First calibration (V) | | 27 (0.678) | 56 (0.697) |
+| From rest, codes 0 and 63 (V) | | 0.715, 0.522 | 0.737, 0.541 |
+| Second calibration (V) | amp_lock_swing | 27 (0.667) | 56 (0.686) |
+| Held codes, swing at the other end (V) | amp_held_swing_low, amp_held_swing_high | 0.635, 0.718 | 0.669, 0.706 |
+| Least distance from 0 and 63 | amp_code_distance | 26 | 6 |
+| DAC step (mA) | amp_tail_step | 0.0722 | 0.0370 |
+
+The calibration takes up the halved DAC, so every swing row still holds, and the calibrated codes stay 6 codes from the top. Only amp_tail_step catches the fault, at 0.0370 mA against its 0.06 mA floor. The start from rest no longer sees it either, since it runs on the calibrated code.
 
 ## 6. Runs not made
 
-OPEN
+The tt, ff and ff_wcs columns were not run again on the deck of commit efb0852, so their swings are read over 7 to 12 ns. The crossings were not checked for the trial length. The held-code calibration walks from the second calibration's code, and a search at the other temperature was not run beside it. The vco bench does not include benches/tail_search.control yet. No whole sign-off run (`signoff run`) was made.
