@@ -26,7 +26,6 @@ Cutlo power-on run: bias, pump in hold, filter and oscillator at ff
 .include ../../../../build/netlist/amp_detect.spice
 .include ../../../../build/netlist/div2_cml.spice
 .include ../../../../spice/vco.spice
-.include ../../../../spice/tail_codes.spice
 
 * ------------------------------------------------------------------------
 * Sequence
@@ -43,10 +42,11 @@ Cutlo power-on run: bias, pump in hold, filter and oscillator at ff
 .param t_stop    = 440n
 .param bank_code = 8
 
-.param group      = {floor(bank_code/8)}
-.param tail_code  = {(group==0)*tail_group0 + (group==1)*tail_group1 + (group==2)*tail_group2
-+                  + (group==3)*tail_group3 + (group==4)*tail_group4 + (group==5)*tail_group5
-+                  + (group==6)*tail_group6 + (group==7)*tail_group7}
+* The logic holds the calibration's first trial, code 32, from reset, and
+* drives it onto the tail as soon as en_osc rises, so the tank starts on
+* it before the first decision.
+.param tail_code = 32
+
 .param bank_bit0 = {floor(bank_code/1)  - 2*floor(bank_code/2)}
 .param bank_bit1 = {floor(bank_code/2)  - 2*floor(bank_code/4)}
 .param bank_bit2 = {floor(bank_code/4)  - 2*floor(bank_code/8)}

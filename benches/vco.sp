@@ -1,6 +1,6 @@
-Cutlo oscillator bench: bank sweep over the control window
+Cutlo oscillator bench: calibrated bank sweep over the control window
 * ------------------------------------------------------------------------
-* vco.sp   Oscillator bank sweep and device stress
+* vco.sp   Oscillator calibration, bank sweep and device stress
 * ------------------------------------------------------------------------
 
 * Supplies vdd, vdd_osc and vdd_cml come from the sign-off command
@@ -20,21 +20,31 @@ Cutlo oscillator bench: bank sweep over the control window
 .include ../build/netlist/div2_cml.spice
 .include ../build/netlist/loop_filter.spice
 .include ../spice/vco.spice
-.include ../spice/tail_codes.spice
 
 * ------------------------------------------------------------------------
-* Sweep state
+* Run state
 * ------------------------------------------------------------------------
-* vtune_point: 0 at 0.3 V, 1 at vdd - 0.3 V
-.param bank_code   = 0
-.param vtune_point = 0
+* vtune_point: 0 at 0.3 V, 0.5 at vmid, 1 at vdd - 0.3 V
+.param bank_code   = 16
+.param vtune_point = 0.5
+.param tail_code   = 32
+.param vtune_set   = {0.3 + vtune_point*(vdd - 0.6)}
 
-.param vtune_set  = {0.3 + vtune_point*(vdd - 0.6)}
-.param group      = {floor(bank_code/8)}
-.param tail_table = {(group==0)*tail_group0 + (group==1)*tail_group1 + (group==2)*tail_group2
-+                  + (group==3)*tail_group3 + (group==4)*tail_group4 + (group==5)*tail_group5
-+                  + (group==6)*tail_group6 + (group==7)*tail_group7}
-.param tail_code  = {tail_table}
+* Start kick, as the swing it gives. During a calibration it is the last
+* trial's swing per code times the code under trial, 10% high, so the
+* tank and the detector's hold node start from above their steady level
+* and settle downward, which is fast. kick_fixed > 0 overrides it.
+.param tail_volts  = 0.026
+.param kick_fixed  = 0
+.param kick_swing  = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*1.1*tail_volts*tail_code}
+.param kick_amps   = {min(12m, 8m*kick_swing)}
+
+* Detector clock's first rising edge, and the level at which the
+* detector's hold node and its filter start (the replica's, set by an
+* operating point before the first run)
+.param clk_first   = 5n
+.param vstart      = 0.5
+.ic v(xdut.xamp.vdet)={vstart} v(xdut.xamp.gdet)={vstart}
 
 .param bank_bit0 = {floor(bank_code/1)  - 2*floor(bank_code/2)}
 .param bank_bit1 = {floor(bank_code/2)  - 2*floor(bank_code/4)}
@@ -106,9 +116,9 @@ xfilter   0 vtune_drive vtune  loop_filter
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en clk amp_high vco
 
-* Detector clock: a reference-rate square wave behind 300 ohm, its first
-* rising edge at 5 ns, and the logic's synchronizer as the output's load
-vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p 5.0417n 10.1833n)
+* Detector clock: a reference-rate square wave behind 300 ohm, and the
+* logic's synchronizer as the output's load
+vclk  clk_src 0 pulse(0 {vdd} {clk_first} 50p 50p 5.0417n 10.1833n)
 rclk  clk_src clk 300
 xwamp amp_high 0 cparasitic C=5f
 
@@ -127,84 +137,195 @@ xwin   div_in  0  cparasitic C=30f
 xwqp   div_qp  0  cparasitic C=30f
 xwqn   div_qn  0  cparasitic C=30f
 
-* Start kick: a 100 ps pulse of 4 mA across the tank starts each point at
-* about 0.5 V, at or below its final swing, so a healthy point grows into
-* the counting interval and a decaying one stands out.
-ikick tp tn pulse(0 4m 10p 10p 10p 100p 1)
+* Start kick: a 100 ps pulse across the tank, about 8 mA for each volt of
+* differential peak it leaves
+ikick tp tn pulse(0 {kick_amps} 10p 10p 10p 100p 1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tp tn vtune viso vosc#branch xdut.xcore.bp xdut.xcore.bn
+
+* ------------------------------------------------------------------------
+* Replica level
+* ------------------------------------------------------------------------
+op
+let start = v(xdut.xamp.vrep)
+set start = "$&start"
+alterparam vstart = $start
+destroy all
+
+save tp tn vtune viso vdd amp_high vosc#branch xdut.xcore.bp xdut.xcore.bn
 +    xdut.xvar.gp0 xdut.xvar.gn0 xdut.xvar.gp1 xdut.xvar.gn1 xdut.xvar.gp2 xdut.xvar.gn2
 +    xdut.xbank.top0 xdut.xbank.gate0 xdut.xbank.bot0 xdut.xbank.top1 xdut.xbank.gate1 xdut.xbank.bot1
 +    xdut.xbank.top2 xdut.xbank.gate2 xdut.xbank.bot2 xdut.xbank.top3 xdut.xbank.gate3 xdut.xbank.bot3
 +    xdut.xbank.top4 xdut.xbank.gate4 xdut.xbank.bot4 xdut.xbank.top5 xdut.xbank.gate5 xdut.xbank.bot5
 
-* Bank sweep at both ends of the control window
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  foreach point 0 1
-    alterparam bank_code = $code
-    alterparam vtune_point = $point
-    reset
-    tran 7p 4.2n 0 7p
-    let vdiff = v(tp) - v(tn)
-    let control = v(vtune)
-    let supply = -i(vosc)
+* ------------------------------------------------------------------------
+* First calibration: bank code 16, vtune at vmid
+* ------------------------------------------------------------------------
+* One run a trial, read 2.5 ns after the detector's first decision at
+* 6 ns, since amp_high takes about 1.4 ns to follow a decision. The tank
+* and hold node are within a few millivolts of steady by then (design
+* note: Calibrating vco bench).
+set cal_step = 7p
+set cal_stop = 8.5n
+set cal_from = 2n
+alterparam clk_first = 6n
+alterparam bank_code = 16
+alterparam vtune_point = 0.5
+.include tail_search.control
+set tail_first = $tail_cal
+set tail_first_trials = ( $tail_trials )
+set tail_first_readings = ( $tail_readings )
+set swing_first = $tail_swing
+destroy all
 
-    * Varactor oxide: largest gate voltage against the device's own
-    * source, drain and p-well, all three on vtune.
-    * max(a, b) is written as (a + b + |a - b|) / 2.
-    let oxide = abs(v(xdut.xvar.gp0) - v(vtune))
-    foreach gate gn0 gp1 gn1 gp2 gn2
-      let across = abs(v(xdut.xvar.$gate) - v(vtune))
-      let oxide = 0.5*(oxide + across + abs(oxide - across))
+* ------------------------------------------------------------------------
+* Bank search at vmid on the first calibration's code
+* ------------------------------------------------------------------------
+* From the top bit down, a frequency at or above 3142.4 MHz (a count of
+* 256 or more) keeps the bit under trial. The frequency is taken over
+* five cycles from 1.2 ns, as the sweep takes it.
+alterparam clk_first = 5n
+alterparam kick_fixed = 0.5
+alterparam tail_code = $tail_first
+set search_code = 0
+set search_trials = ( )
+set search_mhz = ( )
+set search_margin = 1e6
+foreach weight 32 16 8 4 2 1
+  let next = $search_code + $weight
+  set trial = "$&next"
+  alterparam bank_code = $trial
+  reset
+  tran 7p 3.8n 0 7p
+  let vdiff = v(tp) - v(tn)
+  meas tran cycle_first when vdiff=0 rise=1 td=1.2n
+  meas tran cycle_last when vdiff=0 rise=6 td=1.2n
+  let mhz = 5/(cycle_last - cycle_first)/1e6
+  let margin = abs(mhz - 3142.4)
+  let least = $search_margin
+  if margin < least
+    set search_margin = "$&margin"
+  end
+  set search_trials = ( $search_trials $trial )
+  set search_mhz = ( $search_mhz "$&mhz" )
+  if mhz >= 3142.4
+    set search_code = $trial
+  end
+  destroy all
+end
+
+* ------------------------------------------------------------------------
+* Second calibration at the searched code
+* ------------------------------------------------------------------------
+alterparam kick_fixed = 0
+alterparam clk_first = 6n
+alterparam bank_code = $search_code
+alterparam vtune_point = 0.5
+.include tail_search.control
+set tail_lock = $tail_cal
+set swing_lock = $tail_swing
+destroy all
+
+* ------------------------------------------------------------------------
+* Bank sweep and lock code
+* ------------------------------------------------------------------------
+* Every code at both ends of the control window on the first
+* calibration's code (stage 0), then the searched code on the second's
+* (stage 1). Runs stop at 3.8 ns and are counted from 1.2 ns.
+alterparam clk_first = 5n
+alterparam kick_fixed = 0.5
+foreach stage 0 1
+  if $stage = 0
+    set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
++                 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
+    alterparam tail_code = $tail_first
+  else
+    set codes = ( $search_code )
+    alterparam tail_code = $tail_lock
+  end
+  foreach code $codes
+    foreach point 0 1
+      alterparam bank_code = $code
+      alterparam vtune_point = $point
+      reset
+      tran 7p 3.8n 0 7p
+      let vdiff = v(tp) - v(tn)
+      let control = v(vtune)
+      let supply = -i(vosc)
+      * Varactor oxide: largest gate voltage against the device's own
+      * source, drain and p-well, all three on vtune.
+      * max(a, b) is written as (a + b + |a - b|) / 2.
+      let oxide = abs(v(xdut.xvar.gp0) - v(vtune))
+      foreach gate gn0 gp1 gn1 gp2 gn2
+        let across = abs(v(xdut.xvar.$gate) - v(vtune))
+        let oxide = 0.5*(oxide + across + abs(oxide - across))
+      end
+
+      * Isolation junctions, forward bias: p-well (vtune) to n-well (viso)
+      * and substrate (vss) to n-well
+      let well_top = v(vtune) - v(viso)
+      let well_bottom = -v(viso)
+      let well = 0.5*(well_top + well_bottom + abs(well_top - well_bottom))
+
+      * Bank switches: largest voltage between two of drain, gate, source
+      * and bulk (vss), and the forward bias of the drain and source
+      * junctions to the bulk
+      let switch = abs(v(xdut.xbank.top0) - v(xdut.xbank.gate0))
+      let junction = -v(xdut.xbank.top0)
+      foreach bit 0 1 2 3 4 5
+        let sw_d = v(xdut.xbank.top{$bit})
+        let sw_g = v(xdut.xbank.gate{$bit})
+        let sw_s = v(xdut.xbank.bot{$bit})
+        let across = abs(sw_d - sw_g)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = abs(sw_d - sw_s)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = abs(sw_g - sw_s)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = abs(sw_d)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = abs(sw_g)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = abs(sw_s)
+        let switch = 0.5*(switch + across + abs(switch - across))
+        let across = -sw_d
+        let junction = 0.5*(junction + across + abs(junction - across))
+        let across = -sw_s
+        let junction = 0.5*(junction + across + abs(junction - across))
+      end
+
+      * Largest forward base-collector voltage of the core
+      let forward_p = v(xdut.xcore.bp) - v(tp)
+      let forward_n = v(xdut.xcore.bn) - v(tn)
+      let vbc = 0.5*(forward_p + forward_n + abs(forward_p - forward_n))
+
+      if $stage = 0
+        set file = vco_c{$code}_v{$point}.txt
+      else
+        set file = vco_lock_v{$point}.txt
+      end
+      wrdata $file vdiff control supply oxide vbc well switch junction
+      destroy all
     end
-
-    * Isolation junctions, forward bias: p-well (vtune) to n-well (viso)
-    * and substrate (vss) to n-well
-    let well_top = v(vtune) - v(viso)
-    let well_bottom = -v(viso)
-    let well = 0.5*(well_top + well_bottom + abs(well_top - well_bottom))
-
-    * Bank switches: largest voltage between two of drain, gate, source
-    * and bulk (vss), and the forward bias of the drain and source
-    * junctions to the bulk
-    let switch = abs(v(xdut.xbank.top0) - v(xdut.xbank.gate0))
-    let junction = -v(xdut.xbank.top0)
-    foreach bit 0 1 2 3 4 5
-      let sw_d = v(xdut.xbank.top{$bit})
-      let sw_g = v(xdut.xbank.gate{$bit})
-      let sw_s = v(xdut.xbank.bot{$bit})
-      let across = abs(sw_d - sw_g)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = abs(sw_d - sw_s)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = abs(sw_g - sw_s)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = abs(sw_d)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = abs(sw_g)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = abs(sw_s)
-      let switch = 0.5*(switch + across + abs(switch - across))
-      let across = -sw_d
-      let junction = 0.5*(junction + across + abs(junction - across))
-      let across = -sw_s
-      let junction = 0.5*(junction + across + abs(junction - across))
-    end
-
-    * Largest forward base-collector voltage of the core
-    let forward_p = v(xdut.xcore.bp) - v(tp)
-    let forward_n = v(xdut.xcore.bn) - v(tn)
-    let vbc = 0.5*(forward_p + forward_n + abs(forward_p - forward_n))
-
-    set file = vco_c{$code}_v{$point}.txt
-    wrdata $file vdiff control supply oxide vbc well switch junction
-    destroy all
   end
 end
+
+* ------------------------------------------------------------------------
+* Sequence figures
+* ------------------------------------------------------------------------
+echo "vco: first calibration at bank code 16, trials $tail_first_trials, readings $tail_first_readings"
+echo "vco: bank search, trials $search_trials at $search_mhz MHz"
+let tail_first_code = $tail_first
+let tail_first_swing_v = $swing_first
+let lock_code = $search_code
+let search_margin_mhz = $search_margin
+let tail_lock_code = $tail_lock
+let tail_lock_swing_v = $swing_lock
+print tail_first_code tail_first_swing_v lock_code search_margin_mhz
+print tail_lock_code tail_lock_swing_v
 .endc
 
 .end

@@ -20,17 +20,31 @@ Cutlo oscillator start-up bench: runs from rest at both ends of the bank
 .include ../build/netlist/div2_cml.spice
 .include ../build/netlist/loop_filter.spice
 .include ../spice/vco.spice
-.include ../spice/tail_codes.spice
 
 * ------------------------------------------------------------------------
 * Run state
 * ------------------------------------------------------------------------
-* The tank starts with vtune held at mid-supply, as in hold, on the least
-* tail code of the table, the weakest start the sequencer can make.
-.param bank_code  = 0
+* The first calibration runs at bank code 16 with vtune at vmid, as in
+* the vco bench. The tank then starts from rest on that code, with vtune
+* held at vmid as in hold: the chip keeps the code through the bank
+* search, whose first trial after an enable meets the tank at rest.
+.param bank_code  = 16
 .param vtune_set  = {vdd/2}
-.param tail_code  = {min(min(min(tail_group0, tail_group1), min(tail_group2, tail_group3)),
-+                        min(min(tail_group4, tail_group5), min(tail_group6, tail_group7)))}
+.param tail_code  = 32
+
+* Start kick, as the swing it gives: during the calibration the last
+* trial's swing per code times the code under trial, 10% high, else
+* kick_fixed
+.param tail_volts = 0.026
+.param kick_fixed = 0
+.param kick_swing = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*1.1*tail_volts*tail_code}
+.param kick_amps  = {min(12m, 8m*kick_swing)}
+
+* Detector clock's first rising edge, and the level of the detector's
+* hold node and its filter at the start of each run
+.param clk_first  = 5n
+.param vstart     = 0.5
+.ic v(xdut.xamp.vdet)={vstart} v(xdut.xamp.gdet)={vstart}
 
 .param bank_bit0 = {floor(bank_code/1)  - 2*floor(bank_code/2)}
 .param bank_bit1 = {floor(bank_code/2)  - 2*floor(bank_code/4)}
@@ -102,9 +116,9 @@ xfilter   0 vtune_drive vtune  loop_filter
 xdut vdd_osc vdd 0 tp tn vtune vvar0 vvar1 vvar2 viso
 +    bank0 bank1 bank2 bank3 bank4 bank5 tail0 tail1 tail2 tail3 tail4 tail5 ib_vco en clk amp_high vco
 
-* Detector clock: a reference-rate square wave behind 300 ohm, its first
-* rising edge at 5 ns, and the logic's synchronizer as the output's load
-vclk  clk_src 0 pulse(0 {vdd} 5n 50p 50p 5.0417n 10.1833n)
+* Detector clock: a reference-rate square wave behind 300 ohm, and the
+* logic's synchronizer as the output's load
+vclk  clk_src 0 pulse(0 {vdd} {clk_first} 50p 50p 5.0417n 10.1833n)
 rclk  clk_src clk 300
 xwamp amp_high 0 cparasitic C=5f
 
@@ -123,17 +137,50 @@ xwin   div_in  0  cparasitic C=30f
 xwqp   div_qp  0  cparasitic C=30f
 xwqn   div_qn  0  cparasitic C=30f
 
-* Start kick: a 100 ps pulse of 10 uA across the tank, about 1 mV
-ikick tp tn pulse(0 10u 10p 10p 10p 100p 1)
+* Start kick: a 100 ps pulse across the tank, about 8 mA for each volt of
+* differential peak it leaves (10 uA and about 1 mV from rest)
+ikick tp tn pulse(0 {kick_amps} 10p 10p 10p 100p 1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tp tn vtune viso vosc#branch xdut.xcore.bp xdut.xcore.bn
+
+* ------------------------------------------------------------------------
+* Replica and rest levels
+* ------------------------------------------------------------------------
+op
+let start = v(xdut.xamp.vrep)
+let rest = v(xdut.xamp.vdet)
+set start = "$&start"
+set rest = "$&rest"
+echo "vco_start: detector hold node $rest V at rest, replica $start V"
+alterparam vstart = $start
+destroy all
+
+save tp tn vtune viso vdd amp_high vosc#branch xdut.xcore.bp xdut.xcore.bn
 +    xdut.xvar.gp0 xdut.xvar.gn0 xdut.xvar.gp1 xdut.xvar.gn1 xdut.xvar.gp2 xdut.xvar.gn2
 
+* ------------------------------------------------------------------------
+* First calibration, as in the vco bench
+* ------------------------------------------------------------------------
+set cal_step = 7p
+set cal_stop = 8.5n
+set cal_from = 2n
+alterparam clk_first = 6n
+.include tail_search.control
+set tail_first = $tail_cal
+destroy all
+
+* ------------------------------------------------------------------------
 * Start-up at both ends of the bank
+* ------------------------------------------------------------------------
+* The detector's hold node starts at its level at rest, and the kick is
+* 10 uA.
+alterparam vstart = $rest
+alterparam clk_first = 5n
+alterparam kick_fixed = 1.25e-3
+alterparam tail_code = $tail_first
 foreach code 0 63
   alterparam bank_code = $code
   reset
@@ -160,6 +207,9 @@ foreach code 0 63
   wrdata $file vdiff control supply oxide vbc well
   destroy all
 end
+
+let start_tail_code = $tail_first
+print start_tail_code
 .endc
 
 .end

@@ -8,13 +8,12 @@ namespace eval vco_post {
     variable lock_ghz     3.1424
     variable min_swing    0.4
     variable min_ratio    0.95
-    variable count_start  1.5e-9
+    variable count_start  1.2e-9
     variable start_window 4e-9
     variable start_swing  0.1
     variable min_cycles   6
     variable sweep_stress {oxide vbc well switch junction}
     variable start_stress {oxide vbc well}
-    variable root         [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # ------------------------------------------------------------------------
@@ -90,8 +89,8 @@ proc vco_post::rejection {result} {
 }
 
 # Empty when a start-up run from rest has grown to a steady oscillation,
-# else the reason. It runs on the least tail code, so its swing may stay
-# below the sweep's floor, and it must reach 100 times the 1 mV kick.
+# else the reason. It must reach 100 times the 1 mV kick, below the
+# sweep's floor, so that a weak start is reported with its swing.
 proc vco_post::start_failure {result} {
     variable start_swing
     return [vco_post::failure $result $start_swing "the tank did not start"]
@@ -190,7 +189,9 @@ proc vco_post::lock {points target} {
 # ------------------------------------------------------------------------
 # Tail table
 # ------------------------------------------------------------------------
-# Reads the .param lines of tail_codes.spice into a list of eight codes
+# Reads the .param lines of tail_codes.spice into a list of eight codes.
+# The benches calibrate the tail code, and the model's fit still takes
+# its codes from this table.
 proc vco_post::tail_table {path} {
     if {![file readable $path]} {
         error "vco_post::tail_table: no file $path"
@@ -229,13 +230,15 @@ proc vco_post::tail_for {table bank} {
 # ------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------
-# Prints the figures of one run folder. Returns the list of printed lines.
-proc vco_post::report {folder table_path} {
+# Prints the figures of one run folder: the sweep on the first
+# calibration's tail code, and the searched code on the second's (the
+# runs vco_lock_v0 and vco_lock_v1). The deck prints the codes itself.
+# Returns the list of printed lines.
+proc vco_post::report {folder} {
     variable codes
     variable count_start
     variable lock_ghz
     set lines {}
-    set table [vco_post::tail_table $table_path]
 
     # sweep points
     set points [dict create]
@@ -275,32 +278,39 @@ proc vco_post::report {folder table_path} {
             lappend lines "vco_post: rejected $reason"
         }
         lappend lines "vco_post: [llength $reasons] points rejected, so no frequency figure is given"
-        return $lines
+    } else {
+        set figures [vco_post::ranges $points]
+        foreach name {f_low_ghz f_high_ghz} {
+            lappend lines [format "%s = %.5f" $name [dict get $figures $name]]
+        }
+        lappend lines [format "overlap_mhz = %.3f" [dict get $figures overlap_mhz]]
+        lappend lines [format "overlap_code = %d" [dict get $figures overlap_code]]
     }
 
-    # frequency figures
-    set figures [vco_post::ranges $points]
-    foreach name {f_low_ghz f_high_ghz} {
-        lappend lines [format "%s = %.5f" $name [dict get $figures $name]]
+    # searched code on the second calibration's tail code
+    set pair {}
+    foreach point {0 1} {
+        set result [vco_post::point [file join $folder vco_lock_v${point}.txt] $count_start]
+        set reason [vco_post::rejection $result]
+        if {$reason ne ""} {
+            lappend lines [format "vco_post: rejected the searched code at vtune %.3f V: %s" \
+                [dict get $result control] $reason]
+            return $lines
+        }
+        lappend pair $result
     }
-    lappend lines [format "overlap_mhz = %.3f" [dict get $figures overlap_mhz]]
-    lappend lines [format "overlap_code = %d" [dict get $figures overlap_code]]
-
-    set lock [vco_post::lock $points [expr {$lock_ghz * 1e9}]]
+    set lock [vco_post::lock [dict create 0 $pair] [expr {$lock_ghz * 1e9}]]
     if {$lock eq ""} {
-        lappend lines "vco_post: no code holds $lock_ghz GHz inside the window"
+        lappend lines "vco_post: the searched code does not hold $lock_ghz GHz inside the window"
         return $lines
     }
-    set code [dict get $lock code]
-    lappend lines "lock_code = $code"
-    lappend lines "tail_lock_code = [vco_post::tail_for $table $code]"
     lappend lines [format "lock_vtune_v = %.4f" [dict get $lock control]]
     lappend lines [format "kvco_lock_mhz_per_v = %.2f" [expr {[dict get $lock gain] / 1e6}]]
     lappend lines [format "amplitude_lock_v = %.4f" [dict get $lock swing]]
     lappend lines [format "current_lock_ma = %.4f" [expr {[dict get $lock supply] * 1e3}]]
 
-    # stress at the lock code, the larger of the two window ends
-    lassign [dict get $points $code] low high
+    # stress at the searched code, the larger of the two window ends
+    lassign $pair low high
     lappend lines [format "oxide_lock_v = %.4f" [expr {max([dict get $low oxide], [dict get $high oxide])}]]
     lappend lines [format "vbc_lock_v = %.4f" [expr {max([dict get $low vbc], [dict get $high vbc])}]]
     return $lines
@@ -310,9 +320,9 @@ proc vco_post::report {folder table_path} {
 # Start-up folder
 # ------------------------------------------------------------------------
 # Prints the figures of the runs from rest at the two ends of the bank
-# on the least tail code of the table. Code 0 is also given alone, since
-# the least code is at most the code the table gives there. Returns the
-# list of printed lines.
+# on the first calibration's tail code, which the chip holds through the
+# bank search. Code 0 is also given alone. Returns the list of printed
+# lines.
 proc vco_post::start_report {folder} {
     variable codes
     variable start_window
@@ -376,7 +386,6 @@ proc vco_post::table {folder source} {
 # vco_post.tcl [start] [FOLDER], the folder by default from SIGNOFF_DIR;
 # vco_post.tcl table FOLDER OUTPUT SOURCE writes the frequency table.
 proc vco_post::main {arguments} {
-    variable root
     if {[lindex $arguments 0] eq "table"} {
         if {[llength $arguments] != 4} {
             error "vco_post: table needs the run folder, the output file and the run's description"
@@ -403,7 +412,7 @@ proc vco_post::main {arguments} {
     if {$mode eq "start"} {
         set lines [vco_post::start_report $folder]
     } else {
-        set lines [vco_post::report $folder [file join $root spice tail_codes.spice]]
+        set lines [vco_post::report $folder]
     }
     foreach line $lines {
         puts $line

@@ -42,8 +42,10 @@ proc tank {frequency swing {decay Inf}} {
 # A folder of four codes whose ranges step down by 50 MHz and span 60 MHz
 # over the window, so adjacent codes overlap by exactly 10 MHz. A broken
 # code decays at the low end of the window, and a loud code swings 0.70 V
-# at the high end, against 0.62 V and 0.66 V elsewhere.
-proc write_sweep {folder {broken {}} {loud {}}} {
+# at the high end, against 0.62 V and 0.66 V elsewhere. The searched
+# code's runs on the second calibration's tail code span 3.10 to 3.16 GHz
+# (lock_bottom) with their own swings, 0.64 V and 0.68 V by default.
+proc write_sweep {folder {broken {}} {loud {}} {lock_swings {0.64 0.68}} {lock_bottom 3.10e9}} {
     file mkdir $folder
     for {set code 0} {$code < 4} {incr code} {
         set bottom [expr {3.25e9 - 0.05e9 * $code}]
@@ -55,6 +57,13 @@ proc write_sweep {folder {broken {}} {loud {}}} {
         set swing [expr {$code == $loud ? 0.70 : 0.66}]
         write_tank [file join $folder vco_c${code}_v1.txt] [expr {$bottom + 0.06e9}] $swing 0.9
     }
+    lassign $lock_swings low high
+    if {$broken eq "lock"} {
+        write_tank [file join $folder vco_lock_v0.txt] $lock_bottom 1.6 0.3 8e-9
+    } else {
+        write_tank [file join $folder vco_lock_v0.txt] $lock_bottom $low 0.3
+    }
+    write_tank [file join $folder vco_lock_v1.txt] [expr {$lock_bottom + 0.06e9}] $high 0.9
 }
 
 # Runs from rest at codes 0 and 3 with the given steady swings
@@ -270,32 +279,34 @@ test vco-report-1 {figures of a clean sweep} -setup {
     set folder [makeDirectory sweep_clean]
     write_sweep $folder
 } -body {
-    set lines [vco_post::report $folder $table]
+    set lines [vco_post::report $folder]
     list [figure $lines f_low_ghz] [figure $lines f_high_ghz] [format %.1f [figure $lines overlap_mhz]] \
         [figure $lines lock_code] [figure $lines lock_vtune_v] [figure $lines kvco_lock_mhz_per_v] \
         [format %.2f [figure $lines amplitude_min_v]] [format %.2f [figure $lines amplitude_max_v]] \
         [figure $lines oxide_search_v] [figure $lines vbc_lock_v] [figure $lines well_forward_v] \
-        [figure $lines switch_terminal_v] [figure $lines switch_forward_v]
+        [figure $lines switch_terminal_v] [figure $lines switch_forward_v] \
+        [format %.2f [figure $lines amplitude_lock_v]] [figure $lines oxide_lock_v]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_clean
-} -result {3.10000 3.31000 10.0 3 0.7240 100.00 0.62 0.66 1.3300 -0.0700 -0.2340 1.3320 0.0650}
+} -result {3.10000 3.31000 10.0 missing 0.7240 100.00 0.62 0.66 1.3300 -0.0600 -0.2340 1.3320 0.0650 0.66 1.3400}
 
-test vco-report-5 {search stress is the largest of the sweep, lock stress that of the lock code} -setup {
+test vco-report-5 {search stress is the largest of the sweep, lock stress the larger of the lock runs} -setup {
     set saved $vco_post::codes
     set vco_post::codes 4
-    write_sweep [makeDirectory sweep_loud_first] {} 0
-    write_sweep [makeDirectory sweep_loud_last] {} 3
+    write_sweep [makeDirectory sweep_loud_first] {} 0 {0.68 0.64}
+    write_sweep [makeDirectory sweep_loud_last] {} 3 {0.64 0.68}
 } -body {
-    set first [vco_post::report [file join [temporaryDirectory] sweep_loud_first] $table]
-    set last  [vco_post::report [file join [temporaryDirectory] sweep_loud_last] $table]
+    set first [vco_post::report [file join [temporaryDirectory] sweep_loud_first]]
+    set last  [vco_post::report [file join [temporaryDirectory] sweep_loud_last]]
     list [figure $first oxide_search_v] [figure $first oxide_lock_v] [figure $first vbc_search_v] \
-        [figure $last oxide_search_v] [figure $last oxide_lock_v] [figure $last vbc_lock_v]
+        [figure $first vbc_lock_v] [figure $last oxide_search_v] [figure $last oxide_lock_v] \
+        [figure $last vbc_lock_v]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_loud_first
     removeDirectory sweep_loud_last
-} -result {1.3500 1.3300 -0.0500 1.3500 1.3500 -0.0500}
+} -result {1.3500 1.3400 -0.0500 -0.0600 1.3500 1.3400 -0.0600}
 
 test vco-report-6 {junction and switch figures are the largest of the sweep, in either order} -setup {
     set saved $vco_post::codes
@@ -303,8 +314,8 @@ test vco-report-6 {junction and switch figures are the largest of the sweep, in 
     write_sweep [makeDirectory sweep_hot_first] {} 0
     write_sweep [makeDirectory sweep_hot_last] {} 3
 } -body {
-    set first [vco_post::report [file join [temporaryDirectory] sweep_hot_first] $table]
-    set last  [vco_post::report [file join [temporaryDirectory] sweep_hot_last] $table]
+    set first [vco_post::report [file join [temporaryDirectory] sweep_hot_first] ]
+    set last  [vco_post::report [file join [temporaryDirectory] sweep_hot_last] ]
     list [figure $first well_forward_v] [figure $first switch_terminal_v] [figure $first switch_forward_v] \
         [figure $last well_forward_v] [figure $last switch_terminal_v] [figure $last switch_forward_v]
 } -cleanup {
@@ -313,19 +324,48 @@ test vco-report-6 {junction and switch figures are the largest of the sweep, in 
     removeDirectory sweep_hot_last
 } -result {-0.2300 1.3400 0.0750 -0.2300 1.3400 0.0750}
 
-test vco-report-2 {a decaying point gives a reason and no frequency figure} -setup {
+test vco-report-2 {a decaying point gives a reason and no frequency figure, but the lock figures} -setup {
     set saved $vco_post::codes
     set vco_post::codes 4
     set folder [makeDirectory sweep_decaying]
     write_sweep $folder 2
 } -body {
-    set lines [vco_post::report $folder $table]
+    set lines [vco_post::report $folder]
     list [figure $lines f_low_ghz] [figure $lines overlap_mhz] \
-        [llength [lsearch -all -glob $lines {vco_post: rejected code 2 *decaying*}]]
+        [llength [lsearch -all -glob $lines {vco_post: rejected code 2 *decaying*}]] \
+        [format %.2f [figure $lines amplitude_lock_v]]
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_decaying
-} -result {missing missing 1}
+} -result {missing missing 1 0.66}
+
+test vco-report-7 {a searched code that misses the lock frequency gives no lock figure} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_missed]
+    write_sweep $folder {} {} {0.64 0.68} 3.15e9
+} -body {
+    set lines [vco_post::report $folder]
+    list [figure $lines f_low_ghz] [figure $lines amplitude_lock_v] [figure $lines vbc_lock_v] \
+        [llength [lsearch -all -glob $lines {vco_post: the searched code does not hold*}]]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_missed
+} -result {3.10000 missing missing 1}
+
+test vco-report-8 {a decaying lock run gives a reason and no lock figure} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_lock_decaying]
+    write_sweep $folder lock
+} -body {
+    set lines [vco_post::report $folder]
+    list [figure $lines f_high_ghz] [figure $lines amplitude_lock_v] \
+        [llength [lsearch -all -glob $lines {vco_post: rejected the searched code *decaying*}]]
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_lock_decaying
+} -result {3.31000 missing 1}
 
 # ------------------------------------------------------------------------
 # Start-up folder
@@ -389,11 +429,24 @@ test vco-report-4 {a missing run file fails} -setup {
     write_sweep $folder
     file delete [file join $folder vco_c1_v1.txt]
 } -body {
-    vco_post::report $folder $table
+    vco_post::report $folder
 } -cleanup {
     set vco_post::codes $saved
     removeDirectory sweep_short
 } -returnCodes error -match glob -result {*no file*vco_c1_v1.txt}
+
+test vco-report-9 {a missing lock run fails} -setup {
+    set saved $vco_post::codes
+    set vco_post::codes 4
+    set folder [makeDirectory sweep_no_lock]
+    write_sweep $folder
+    file delete [file join $folder vco_lock_v1.txt]
+} -body {
+    vco_post::report $folder
+} -cleanup {
+    set vco_post::codes $saved
+    removeDirectory sweep_no_lock
+} -returnCodes error -match glob -result {*no file*vco_lock_v1.txt}
 
 # ------------------------------------------------------------------------
 # Frequency table
