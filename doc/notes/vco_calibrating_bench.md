@@ -87,19 +87,27 @@ The sequence simulates 619 ns of tank against 538 ns for the former sweep (12 tr
 
 ## 6. Start-up bench
 
-vco_start calibrates at bank code 16 in the same way (the same six trials), then starts the tank from rest at bank codes 0 and 63 on that code with vtune at vmid, the detector's hold node at its level at rest and a 10 uA kick. The table below gives its figures (`signoff sim` of vco_start on commit d0dcc2d, schematic).
+vco_start calibrates at bank code 16 in the same way (the same six trials), then starts the tank from rest at bank codes 0 and 63 on that code with vtune at vmid, the detector's hold node at its level at rest and a 10 uA kick. The table below gives its figures (`signoff sim signoff/cutlo.toml vco_start --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco_start --corner C` at the crossings, commit d0dcc2d, schematic). Both rows are met everywhere, and each corner's calibrated code is the vco bench's.
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
-| start_tail_code | | 27 | ST_SS_T | ST_FF_T | ST_SC_T | ST_FHL_T | ST_FW_T | ST_SB_T |
-| start_ok | at least 1 | 1 | ST_SS_OK | ST_FF_OK | ST_SC_OK | ST_FHL_OK | ST_FW_OK | ST_SB_OK |
-| start_amplitude_code0_v | at least 0.4 | 0.7159 | ST_SS_A0 | ST_FF_A0 | ST_SC_A0 | ST_FHL_A0 | ST_FW_A0 | ST_SB_A0 |
-| start_amplitude_v (codes 0 and 63) | | 0.5205 | ST_SS_A | ST_FF_A | ST_SC_A | ST_FHL_A | ST_FW_A | ST_SB_A |
-| CPU (s) | | 77 | ST_SS_C | ST_FF_C | ST_SC_C | ST_FHL_C | ST_FW_C | ST_SB_C |
+| start_tail_code (tail_code_room) | 4 to 59 | 27 | 39 | 20 | 31 | 24 | 29 | 27 |
+| start_ok | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| start_amplitude_code0_v | at least 0.4 | 0.7159 | 0.7709 | 0.6724 | 0.6379 | 0.7724 | 0.7070 | 0.7966 |
+| start_amplitude_v (codes 0 and 63) | | 0.5205 | 0.5245 | 0.5196 | 0.4428 | 0.5732 | 0.4799 | 0.5939 |
+| CPU (s) | | 77 | 64 | 64 | 69 | 54 | 58 | 59 |
 
 ## 7. Planted fault half_tail
 
-FAULT_TEXT
+tests/faults/half_tail.patch halves every tail mirror device, and so the tail current at every code. It was applied to a copy of the worktree on commit d0dcc2d, netlisted with `make netlist` and run with signoff sim. The table below gives the figures that bear on it.
+
+| Run | Calibrated code | Rows of the bench |
+|---|---|---|
+| vco at tt | 55 (first and second calibration), lock code 21 | every row met: amplitude_lock 0.6731 V, amplitude_min_v 0.5204 V, amplitude_max_v 0.7574 V, vbc_search 0.2958 V |
+| vco_start at tt | 55 | both met: start_amplitude_code0_v 0.7252 V |
+| vco_start at ss | 63, every trial low | both met (start_amplitude_code0_v 0.6128 V), tail_code_room 63 (at most 59) missed |
+
+At tt the calibration doubles the code and absorbs the fault, so no row of the vco or vco_start bench catches it there. Without the patch vco_start holds tail_code_room at every corner and crossing (20 to 39, section 6). The row tail_code_room, on the vco_start bench (about 70 s of CPU a corner), catches the fault at ss, where the halved DAC no longer reaches the detector's trip point, and start_amplitude no longer catches it anywhere it was run.
 
 ## 8. Not done
 
