@@ -351,6 +351,7 @@ let step = (-i(vosc) - $supply_low)/32*1e3
 set tail_step = "$&step"
 let start = v(xdut.xamp.vrep)
 set start = "$&start"
+set corner_start = "$&start"
 alterparam detector_start = $start
 let corner = coil_temp(v(vdd_osc), v(xdut.xcoil.mid_p), i(l.xdut.xcoil.l1))
 set corner_temp = "$&corner"
@@ -476,7 +477,11 @@ foreach end -40 85
     * The tail current of 32 codes (33 less 1) shows the temperature in
     * the devices. Both come from the first point of a short transient,
     * because a plain operating point failed at ss_bcs and -40 C where the
-    * one of a transient, with its .ic, converged.
+    * one of a transient converged. Its .ic starts near the level, about
+    * 2 mV/K from the corner's, since from the other end's it failed at ss.
+    let guess = $corner_start + 2e-3*($end - $corner_temp)
+    set guess = "$&guess"
+    alterparam detector_start = $guess
     alterparam tail_code = 1
     reset
     option temp=$end
@@ -563,6 +568,9 @@ foreach run 1 2
   end
   * The hold node starts at the replica's level at this temperature, since
   * from the other end's level the operating point failed at slow-cold
+  let guess = $corner_start + 2e-3*($cal_temp - $corner_temp)
+  set guess = "$&guess"
+  alterparam detector_start = $guess
   reset
   option temp=$cal_temp
   tran 1p 2p
