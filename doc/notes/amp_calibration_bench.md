@@ -28,27 +28,27 @@ The DAC step is the oscillator's supply current at tail code 32 less that at cod
 
 ## 2. Figures
 
-Every figure below is from the schematic leaves with the extracted quadrature divider. The tt and ss columns come from `signoff sim signoff/cutlo.toml amp --corner C -j 1` on the working tree of commit c839be0 with the walk bounded at 8 runs, ff and fast_hot_low from the same command at ff on commit 8b1489c (fast_hot_low is the `at` run of row amp_vbc_lock_fast_hot_low, ff at 85 C with every supply 5% low and bcs passives, which is that crossing), ff_wcs from `signoff sim signoff/crossings.toml amp --corner ff_wcs --at temp=-40 -j 1` on commit 8b1489c, slow_cold from the same command at slow_cold on commit 3ee4772, and ss_bcs from it at ss_bcs (`--at temp=85`) on commit 37946a3. The decks of these commits differ in the start criterion, the hold node's level in the held runs and the check current of the walk, and none of these moves a code or a swing. At ss the start criterion of c839be0 (the swing over the last 2 ns at least 0.98 of the 2 ns before) read 0, because both starts overshoot and settle (code 0: 0.818 V over 10 to 12 ns, 0.800 V over 12 to 14 ns), and the final criterion reads 1 on the same swings.
+Every figure below is from the schematic leaves with the extracted quadrature divider. The ss, slow_cold, fast_hot_low and ss_bcs columns come from the deck of commit 9087c7d, run by hand with ngspice in copies of the run folders that signoff sim made for the bench (its header, cells and the kit's .spiceinit): ss from `signoff sim signoff/cutlo.toml amp --corner ss`, fast_hot_low from the `at` run of row amp_vbc_lock_fast_hot_low at ff (ff at 85 C with every supply 5% low and bcs passives, which is that crossing), and slow_cold and ss_bcs from `signoff sim signoff/crossings.toml amp --corner C --at temp=T`. The tt column comes from `signoff sim signoff/cutlo.toml amp --corner tt -j 1` on the working tree of commit c839be0 with the walk bounded at 8 runs, ff from the same command at ff on commit 8b1489c, and ff_wcs from `signoff sim signoff/crossings.toml amp --corner ff_wcs --at temp=-40 -j 1` on commit 8b1489c. Those three read the swing from 7 to 12 ns, up to 1.5% over its steady value (section 3), and their codes and readings do not depend on it.
 
 The table below gives the figures at the three corners and four crossings. A code's swing is given in parentheses, and a held code is given with its swing at the temperature where it was calibrated and at the other end.
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
 | Detector threshold, driven tank (V) | 0.655 to 0.762 | 0.7189 | 0.7177 | 0.7193 | 0.7200 | 0.7108 | 0.7269 | SSBCS_THR |
-| First calibration, bank code 16 (V) | | 27 (0.678) | 40 (0.721) | 21 (0.695) | 33 (0.653) | 24 (0.716) | 29 (0.666) | SSBCS_FIRST |
+| First calibration, bank code 16 (V) | | 27 (0.678) | 40 (0.713) | 21 (0.695) | 33 (0.646) | 24 (0.716) | 29 (0.666) | SSBCS_FIRST |
 | From rest, codes 0 and 63 (V) | at least 0.4 at slow_cold | 0.715, 0.522 | 0.800, 0.554 | 0.706, 0.551 | 0.689, 0.481 | 0.771, 0.574 | 0.707, 0.482 | SSBCS_REST |
 | Both start | | 1 | 1 | 1 | 1 | 1 | 1 | SSBCS_OK |
-| Searched bank code (least distance from 3142.4 MHz) | | 21 (1.54) | 7 (5.25) | 39 (1.96) | 9 (0.08) | 35 (2.58) | 9 (3.87) | SSBCS_SEARCH |
-| Second calibration, searched code (V) | 0.6 to 0.8 | 27 (0.667) | 39 (0.747) | 21 (0.639) | 33 (0.673) | 24 (0.660) | 28 (0.667) | SSBCS_LOCK |
+| Searched bank code (least distance from 3142.4 MHz) | | 21 (1.54) | 7 (5.24) | 39 (1.96) | 9 (0.07) | 35 (2.58) | 9 (3.87) | SSBCS_SEARCH |
+| Second calibration, searched code (V) | 0.6 to 0.8 | 27 (0.667) | 39 (0.740) | 21 (0.639) | 33 (0.667) | 24 (0.660) | 28 (0.667) | SSBCS_LOCK |
 | Forward base-collector voltage there (V) | at most 0.4 at fast_hot_low | 0.210 | 0.264 | 0.181 | 0.249 | 0.228 | 0.196 | SSBCS_VBC |
-| Calibrated at -40 C, run at 85 C (V) | at least 0.6 | 26 (0.663, 0.635) | 34 (0.701, 0.650) | 21 (0.639, 0.627) | 33 (0.673, 0.622) | 22 (0.622, 0.601) | 28 (0.667, 0.639) | SSBCS_COLD |
-| Calibrated at 85 C, run at -40 C (V) | at most 0.8 | 28 (0.686, 0.718) | 39 (0.747, **0.809**) | 22 (0.659, 0.674) | 39 (0.734, **0.801**) | 24 (0.660, 0.687) | 31 (0.710, 0.746) | SSBCS_HOT |
+| Calibrated at -40 C, run at 85 C (V) | at least 0.6 | 26 (0.663, 0.635) | 34 (0.694, 0.644) | 21 (0.639, 0.627) | 33 (0.667, 0.615) | 22 (0.622, 0.601) | 28 (0.667, 0.639) | SSBCS_COLD |
+| Calibrated at 85 C, run at -40 C (V) | at most 0.8 | 28 (0.686, 0.718) | 39 (0.740, 0.797) | 22 (0.659, 0.674) | 39 (0.729, 0.790) | 24 (0.660, 0.687) | 31 (0.710, 0.746) | SSBCS_HOT |
 | Least distance of a calibrated code from 0 and 63 | at least 4 | 26 | 23 | 21 | 24 | 22 | 28 | SSBCS_DIST |
 | DAC step (mA) | 0.06 to 0.10 at tt | 0.0722 | 0.0642 | 0.0682 | 0.0418 | 0.0942 | 0.0515 | SSBCS_STEP |
 
-Every row holds at every corner and crossing except amp_held_swing_high at ss (0.809 V) and at slow_cold (0.801 V), both for the code calibrated at 85 C and held at -40 C (design note: Held tail code at ss, 0.809 V at -40 C). slow_cold is kept by the rows amp_start_slow_cold and amp_lock_swing_slow_cold (at ss with `at`), and fast_hot_low by amp_vbc_lock_fast_hot_low (at ff with `at`). The held rows have no slow-cold copy yet, since that would add a whole run of the bench at ss to every sign-off. `at` can set the temperature, vdd and the parameters but not the passives' or HBT's corner, so ff_wcs (ff devices, -40 C, ff supplies, wcs passives) cannot be a row of cutlo.toml. It is kept by the amp bench's place in the crossing benches of scripts/corners.tcl, so `make crossings` runs it there.
+ROWS_HOLD slow_cold is kept by the rows amp_start_slow_cold and amp_lock_swing_slow_cold (at ss with `at`), and fast_hot_low by amp_vbc_lock_fast_hot_low (at ff with `at`). The held rows have no slow-cold copy yet, since that would add a whole run of the bench at ss to every sign-off. `at` can set the temperature, vdd and the parameters but not the passives' or HBT's corner, so ff_wcs (ff devices, -40 C, ff supplies, wcs passives) cannot be a row of cutlo.toml. It is kept by the amp bench's place in the crossing benches of scripts/corners.tcl, so `make crossings` runs it there.
 
-The search's step nearest the target was 0.08 MHz under it at slow_cold (bank code 10, 3142.32 MHz), inside the band where the chip's count depends on the window's phase, so the chip may end on bank code 10 or 9 there. At the other corners and crossings a step came 1.5 to 5.3 MHz under or over 3142.4 MHz, and those under it (tt at 3140.86 MHz, ff at 3140.44 MHz) lie in the same band.
+The search's step nearest the target was 0.07 MHz under it at slow_cold (bank code 10, 3142.33 MHz), inside the band where the chip's count depends on the window's phase, so the chip may end on bank code 10 or 9 there. At the other corners and crossings a step came 1.5 to 5.3 MHz under or over 3142.4 MHz, and those under it (tt at 3140.86 MHz, ff at 3140.44 MHz) lie in the same band.
 
 Because `signoff sim --corner C` runs each row's `at` at that corner as well, the runs above also gave the bench at tt and at ff with -40 C and every supply 5% low. At tt there the held swings are 0.611 and 0.754 V and every row holds. At ff there the code calibrated at -40 C (22, 0.612 V) holds 0.590 V at 85 C, under amp_held_swing_low. That condition is neither a signed-off corner nor one of the four crossings.
 

@@ -12,4 +12,4 @@ The margin is small nonetheless. The code that reads high moves from 34 at -40 C
 
 ## 3. Fix
 
-A trial's swing is read over its last 2 ns (10 to 12 ns), and a held run, which decides nothing, runs 20 ns and is read from 15 to 20 ns (commit efb0852). The held swing at -40 C then reads FIX_SS V at ss and FIX_SC V at slow_cold (hand runs of the bench's decks from the runs above on commit 9087c7d).
+A trial's swing is read over its last 2 ns (10 to 12 ns), and a held run, which decides nothing, runs 20 ns and is read from 15 to 20 ns (commit efb0852). The held swing at -40 C then reads 0.797 V at ss and 0.790 V at slow_cold, within the row by 3 and 10 mV (hand runs of the bench's decks from the runs above, deck of commit 9087c7d).
