@@ -34,19 +34,19 @@ The table below gives the figures at the three corners and four crossings. A cod
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
-| Detector threshold, driven tank (V) | 0.655 to 0.762 | 0.7189 | 0.7177 | 0.7193 | 0.7200 | 0.7108 | 0.7269 | SSBCS_THR |
-| First calibration, bank code 16 (V) | | 27 (0.678) | 40 (0.713) | 21 (0.695) | 33 (0.646) | 24 (0.716) | 29 (0.666) | SSBCS_FIRST |
-| From rest, codes 0 and 63 (V) | at least 0.4 at slow_cold | 0.715, 0.522 | 0.800, 0.554 | 0.706, 0.551 | 0.689, 0.481 | 0.771, 0.574 | 0.707, 0.482 | SSBCS_REST |
-| Both start | | 1 | 1 | 1 | 1 | 1 | 1 | SSBCS_OK |
-| Searched bank code (least distance from 3142.4 MHz) | | 21 (1.54) | 7 (5.24) | 39 (1.96) | 9 (0.07) | 35 (2.58) | 9 (3.87) | SSBCS_SEARCH |
-| Second calibration, searched code (V) | 0.6 to 0.8 | 27 (0.667) | 39 (0.740) | 21 (0.639) | 33 (0.667) | 24 (0.660) | 28 (0.667) | SSBCS_LOCK |
-| Forward base-collector voltage there (V) | at most 0.4 at fast_hot_low | 0.210 | 0.264 | 0.181 | 0.249 | 0.228 | 0.196 | SSBCS_VBC |
-| Calibrated at -40 C, run at 85 C (V) | at least 0.6 | 26 (0.663, 0.635) | 34 (0.694, 0.644) | 21 (0.639, 0.627) | 33 (0.667, 0.615) | 22 (0.622, 0.601) | 28 (0.667, 0.639) | SSBCS_COLD |
-| Calibrated at 85 C, run at -40 C (V) | at most 0.8 | 28 (0.686, 0.718) | 39 (0.740, 0.797) | 22 (0.659, 0.674) | 39 (0.729, 0.790) | 24 (0.660, 0.687) | 31 (0.710, 0.746) | SSBCS_HOT |
-| Least distance of a calibrated code from 0 and 63 | at least 4 | 26 | 23 | 21 | 24 | 22 | 28 | SSBCS_DIST |
-| DAC step (mA) | 0.06 to 0.10 at tt | 0.0722 | 0.0642 | 0.0682 | 0.0418 | 0.0942 | 0.0515 | SSBCS_STEP |
+| Detector threshold, driven tank (V) | 0.655 to 0.762 | 0.7189 | 0.7177 | 0.7193 | 0.7200 | 0.7108 | 0.7269 | 0.7061 |
+| First calibration, bank code 16 (V) | | 27 (0.678) | 40 (0.713) | 21 (0.695) | 33 (0.646) | 24 (0.716) | 29 (0.666) | 27 (0.733) |
+| From rest, codes 0 and 63 (V) | at least 0.4 at slow_cold | 0.715, 0.522 | 0.800, 0.554 | 0.706, 0.551 | 0.689, 0.481 | 0.771, 0.574 | 0.707, 0.482 | 0.796, 0.595 |
+| Both start | | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Searched bank code (least distance from 3142.4 MHz) | | 21 (1.54) | 7 (5.24) | 39 (1.96) | 9 (0.07) | 35 (2.58) | 9 (3.87) | 36 (2.60) |
+| Second calibration, searched code (V) | 0.6 to 0.8 | 27 (0.667) | 39 (0.740) | 21 (0.639) | 33 (0.667) | 24 (0.659) | 28 (0.667) | 27 (0.672) |
+| Forward base-collector voltage there (V) | at most 0.4 at fast_hot_low | 0.210 | 0.264 | 0.181 | 0.249 | 0.228 | 0.196 | 0.241 |
+| Calibrated at -40 C, run at 85 C (V) | at least 0.6 | 26 (0.663, 0.635) | 34 (0.694, 0.644) | 21 (0.639, 0.627) | 33 (0.667, 0.615) | 22 (0.622, **0.600**) | 28 (0.667, 0.639) | 24 (0.634, **0.593**) |
+| Calibrated at 85 C, run at -40 C (V) | at most 0.8 | 28 (0.686, 0.718) | 39 (0.740, 0.797) | 22 (0.659, 0.674) | 39 (0.729, 0.790) | 24 (0.659, 0.685) | 31 (0.710, 0.746) | 27 (0.672, 0.720) |
+| Least distance of a calibrated code from 0 and 63 | at least 4 | 26 | 23 | 21 | 24 | 22 | 28 | 24 |
+| DAC step (mA) | 0.06 to 0.10 at tt | 0.0722 | 0.0642 | 0.0682 | 0.0418 | 0.0942 | 0.0515 | 0.0872 |
 
-ROWS_HOLD slow_cold is kept by the rows amp_start_slow_cold and amp_lock_swing_slow_cold (at ss with `at`), and fast_hot_low by amp_vbc_lock_fast_hot_low (at ff with `at`). The held rows have no slow-cold copy yet, since that would add a whole run of the bench at ss to every sign-off. `at` can set the temperature, vdd and the parameters but not the passives' or HBT's corner, so ff_wcs (ff devices, -40 C, ff supplies, wcs passives) cannot be a row of cutlo.toml. It is kept by the amp bench's place in the crossing benches of scripts/corners.tcl, so `make crossings` runs it there.
+On the final deck every row holds at tt, ss, ff, slow_cold and ff_wcs. At the two hot crossings with bcs passives the code calibrated at -40 C and held at 85 C swings 0.5926 V at ss_bcs and 0.5997 V at fast_hot_low, under the 0.6 V of amp_held_swing_low (design note: Held tail code at the hot crossings, under 0.6 V at 85 C). slow_cold is kept by the rows amp_start_slow_cold and amp_lock_swing_slow_cold (at ss with `at`), and fast_hot_low by amp_vbc_lock_fast_hot_low (at ff with `at`). The held rows have no slow-cold copy yet, since that would add a whole run of the bench at ss to every sign-off. `at` can set the temperature, vdd and the parameters but not the passives' or HBT's corner, so ff_wcs (ff devices, -40 C, ff supplies, wcs passives) cannot be a row of cutlo.toml. It is kept by the amp bench's place in the crossing benches of scripts/corners.tcl, so `make crossings` runs it there.
 
 The search's step nearest the target was 0.07 MHz under it at slow_cold (bank code 10, 3142.33 MHz), inside the band where the chip's count depends on the window's phase, so the chip may end on bank code 10 or 9 there. At the other corners and crossings a step came 1.5 to 5.3 MHz under or over 3142.4 MHz, and those under it (tt at 3140.86 MHz, ff at 3140.44 MHz) lie in the same band.
 
@@ -61,13 +61,12 @@ A trial must run until the tank and the detector have settled and one clock edge
 | tt, bank code 16 | 28, 29 | L (0.708), L (0.735) | L (0.706), H (0.733) | H (0.704), H (0.730) | H (0.701), H (0.728) |
 | tt, bank code 16 | 26, 27 | L, L | | | L (0.649), L (0.675) |
 | ss, bank code 16 | 40, 41 | | L (0.721), L (0.739) | L (0.714), H (0.731) | L (0.709), H (0.726) |
-| ff, bank code 16 | 21, 22 | | VAL_FF7 | VAL_FF9 | VAL_FF25 |
 
-An edge at 7 ns reads the code just over the trip low at tt and ss, and an edge at 9 ns agrees with the edge at 20 or 25 ns at every corner checked, so a trial runs 12 ns with its edge at 9 ns. The crossings were not checked this way. The swing also settles slowly after the kick: at ss, code 39 at bank code 7 held at -40 C swings 0.809 V over 7 to 12 ns, 0.797 V over 15 to 20 ns and 0.797 V over 25 to 30 ns. A trial's swing is therefore read over its last 2 ns, and a held run, which decides nothing, runs 20 ns and is read over its last 5 ns (commit efb0852). The runs of section 2 read the swing over 7 to 12 ns, up to 1.5% over the steady value, and section 2 gives the held swings of the later deck where they were run again.
+An edge at 7 ns reads the code just over the trip low at tt and ss, and an edge at 9 ns agrees with the edge at 20 or 25 ns at both, so a trial runs 12 ns with its edge at 9 ns. ff and the crossings were not checked this way (the check deck for ff was made but not run). The swing also settles slowly after the kick: at ss, code 39 at bank code 7 held at -40 C swings 0.809 V over 7 to 12 ns, 0.797 V over 15 to 20 ns and 0.797 V over 25 to 30 ns. A trial's swing is therefore read over its last 2 ns, and a held run, which decides nothing, runs 20 ns and is read over its last 5 ns (commit efb0852). The runs of section 2 read the swing over 7 to 12 ns, up to 1.5% over the steady value, and section 2 gives the held swings of the later deck where they were run again.
 
 ## 4. Run time
 
-One run of the bench at one corner took 290 to 330 s of CPU: 308 s for the hand run of the tt deck in section 5 (user time of ngspice), 878 s for the three runs of `signoff sim signoff/cutlo.toml amp --corner ff -j 1` (ff and its two rows' `at` runs), and 327 s for `signoff sim signoff/crossings.toml amp --corner slow_cold --at temp=-40 -j 1` stopped after its first run. The threshold part takes 35 to 50 s of it. The rest is about 30 oscillator runs: 12 calibration trials of 12 ns, 2 runs from rest of 14 ns, 6 search runs of 4.5 ns, 2 to 16 runs of the held calibration and 2 held runs, at about 0.8 s of CPU a nanosecond. That is five times the plan's minute and not well under 5 minutes. The bench's limit in cutlo.toml is 30 minutes, so a loaded machine does not stop it. At the three corners and the three `at` runs of its rows the bench adds about 1,700 s of CPU to a whole sign-off run, against 150 s before, and that must be counted against CI's 10,000 s.
+One run of the bench at one corner took 255 to 345 s of CPU (user time of ngspice or of signoff sim with -j 1): 308 s for the hand run of the tt deck in section 5, 878 s for the three runs of `signoff sim signoff/cutlo.toml amp --corner ff -j 1` (ff and its two rows' `at` runs), and on the final deck 301 s at ss, 344 s at slow_cold, 266 s at ss_bcs and 256 s at fast_hot_low. The threshold part takes 35 to 50 s of it. The rest is about 30 oscillator runs: 12 calibration trials of 12 ns, 2 runs from rest of 14 ns, 6 search runs of 4.5 ns, 2 to 16 runs of the held calibration and 2 held runs, at about 0.8 s of CPU a nanosecond. That is five times the plan's minute and not well under 5 minutes. The bench's limit in cutlo.toml is 30 minutes, so a loaded machine does not stop it. At the three corners and the three `at` runs of its rows the bench adds about 1,700 s of CPU to a whole sign-off run, against 150 s before, and that must be counted against CI's 10,000 s.
 
 The trial length is set by the detector, whose inputs take about 9 ns to settle near the threshold (section 3). A larger step does not help: at 10 ps against 7 ps a 15 ns run of tt, tail code 27, took 9.1 s against 9.7 s of CPU and read 0.5% less swing and 6 MHz less frequency, so the step stays at 7 ps with trap, as on the vco bench.
 
@@ -88,4 +87,4 @@ The calibration takes up the halved DAC, so every swing row still holds, and the
 
 ## 6. Runs not made
 
-The tt, ff and ff_wcs columns were not run again on the deck of commit efb0852, so their swings are read over 7 to 12 ns. The crossings were not checked for the trial length. The held-code calibration walks from the second calibration's code, and a search at the other temperature was not run beside it. The vco bench does not include benches/tail_search.control yet. No whole sign-off run (`signoff run`) was made.
+The tt, ff and ff_wcs columns were not run again on the final deck, so their swings are read over 7 to 12 ns. ff and the crossings were not checked for the trial length. The held-code calibration walks from the second calibration's code, and a search at the other temperature was not run beside it. The vco bench does not include benches/tail_search.control yet. No whole sign-off run (`signoff run`) was made.
