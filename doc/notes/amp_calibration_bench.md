@@ -16,7 +16,7 @@ The table below gives the bench's steps in order at one corner.
 | Bank search at vdd/2 on the first calibration's code | 6 | 4.5 |
 | Second calibration at the searched code | 6 | 12 |
 | Calibration at the other end of -40 to 85 C, at the corner's process and supply | 2 to 16 each | 12 |
-| Held code at the other end | 2 | 12 |
+| Held code at the other end | 2 | 20 |
 
 A run from rest starts at tail code 0 with en high, and the code's bits rise at 0.2 ns with no kick (design note: Amp bench, no operating point with the oscillator disabled at -40 C). It has started when it swings at least 0.1 V over its last 2 ns, and that swing is the figure.
 

@@ -13,7 +13,7 @@ The other way, the code calibrated at 85 C holds 0.720 and 0.685 V at -40 C, and
 
 ## 2. Cause
 
-At -40 C the detector reads the oscillator high at a lower swing than at 85 C: at ss_bcs code 25 reads high at -40 C, so the calibration stops at 0.634 V, against 0.672 V at 85 C on the same bank code. The held code then loses 6.5% (ss_bcs) and 3.6% (fast_hot_low) from -40 to 85 C, where at tt it loses 4.2% from 0.663 V. Starting 5% lower than at 85 C, the swing cannot lose more than about 5% and stay over 0.6 V. With bcs passives the coil's series resistance is lower and the tank's loss rises with temperature by the same fraction, so the cause is not traced further here. A search at -40 C was not run beside the walk, which finds the same code only if the reading rises with the code, as it did in every run.
+At -40 C the detector reads the oscillator high at a lower swing than at 85 C: at ss_bcs code 25 reads high at -40 C, so the calibration stops at 0.634 V, against 0.672 V at 85 C on the same bank code. The held code then loses 6.5% (ss_bcs) and 3.6% (fast_hot_low) from -40 to 85 C, where at tt it loses 4.2% from 0.663 V. Starting 5% lower than at 85 C, the swing cannot lose more than about 5% and stay over 0.6 V. Why the loss over temperature is larger with bcs passives was not traced. A search at -40 C was not run beside the walk, which finds the same code only if the reading rises with the code, as it did in every run.
 
 ## 3. Fix
 
