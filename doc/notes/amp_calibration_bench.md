@@ -61,8 +61,9 @@ A trial must run until the tank and the detector have settled and one clock edge
 | tt, bank code 16 | 28, 29 | L (0.708), L (0.735) | L (0.706), H (0.733) | H (0.704), H (0.730) | H (0.701), H (0.728) |
 | tt, bank code 16 | 26, 27 | L, L | | | L (0.649), L (0.675) |
 | ss, bank code 16 | 40, 41 | | L (0.721), L (0.739) | L (0.714), H (0.731) | L (0.709), H (0.726) |
+| ff, bank code 16 | 21, 22 | | L (0.695), H (0.731) | L (0.694), H (0.730) | **H** (0.693), H (0.728) |
 
-An edge at 7 ns reads the code just over the trip low at tt and ss, and an edge at 9 ns agrees with the edge at 20 or 25 ns at both, so a trial runs 12 ns with its edge at 9 ns. ff and the crossings were not checked this way (the check deck for ff was made but not run). The swing also settles slowly after the kick: at ss, code 39 at bank code 7 held at -40 C swings 0.809 V over 7 to 12 ns, 0.797 V over 15 to 20 ns and 0.797 V over 25 to 30 ns. A trial's swing is therefore read over its last 2 ns, and a held run, which decides nothing, runs 20 ns and is read over its last 5 ns (commit efb0852). The runs of section 2 read the swing over 7 to 12 ns, up to 1.5% over the steady value, and section 2 gives the held swings of the later deck where they were run again.
+An edge at 7 ns reads the code just over the trip low at tt and ss, and an edge at 9 ns agrees with the edge at 20 or 25 ns at both, so a trial runs 12 ns with its edge at 9 ns. At ff it does not: code 21, which the first calibration keeps with 0.695 V, reads low at 7 and 9 ns and high at 25 ns, so a settled calibration at ff ends at least one code lower. The least trial length that gives the settled decision at every corner is therefore not found, and it is longer than 12 ns at ff. The crossings were not checked this way. The ff runs were made on the deck of commit 9087c7d with the first edge moved, in a copy of the ff run folder. The swing also settles slowly after the kick: at ss, code 39 at bank code 7 held at -40 C swings 0.809 V over 7 to 12 ns, 0.797 V over 15 to 20 ns and 0.797 V over 25 to 30 ns. A trial's swing is therefore read over its last 2 ns, and a held run, which decides nothing, runs 20 ns and is read over its last 5 ns (commit efb0852). The runs of section 2 read the swing over 7 to 12 ns, up to 1.5% over the steady value, and section 2 gives the held swings of the later deck where they were run again.
 
 ## 4. Run time
 
@@ -87,4 +88,4 @@ The calibration takes up the halved DAC, so every swing row still holds, and the
 
 ## 6. Runs not made
 
-The tt, ff and ff_wcs columns were not run again on the final deck, so their swings are read over 7 to 12 ns. ff and the crossings were not checked for the trial length. The held-code calibration walks from the second calibration's code, and a search at the other temperature was not run beside it. The vco bench does not include benches/tail_search.control yet. No whole sign-off run (`signoff run`) was made.
+The tt, ff and ff_wcs columns were not run again on the final deck, so their swings are read over 7 to 12 ns. The trial length is not settled at ff (section 3), and the crossings were not checked for it. The held-code calibration walks from the second calibration's code, and a search at the other temperature was not run beside it. The vco bench does not include benches/tail_search.control yet. No whole sign-off run (`signoff run`) was made.

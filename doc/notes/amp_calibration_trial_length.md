@@ -11,3 +11,5 @@ The trial starts with the hold node and its filter at the replica's level, so th
 ## 3. Fix
 
 The deciding edge comes at 9 ns and amp_high is read 3 ns later (design note: Amp bench, amp_high read before it followed the decision at ss), so each trial runs 12 ns. At tt codes 28 and 29 then read high at the 9 ns edge, as with the edge at 20 ns. The design note "Amp calibration bench" gives the check of this length at the other corners.
+
+The same check at ff on the final deck (bank code 16, codes 21 and 22) read code 21 (0.694 V) low with the edge at 9 ns and high with the edge at 25 ns, so 12 ns is not long enough there (design note: Amp calibration bench, section 3). That part is open.
