@@ -12,10 +12,6 @@ Cutlo oscillator device noise at points of its cycle
 * goes straight to gmin stepping.
 .option noopiter
 
-* 10 Gohm from every node to ground: without it gmin and source stepping
-* failed at ss, -40 C and every supply 5% low
-.option rshunt=1e10
-
 * ------------------------------------------------------------------------
 * Held point of the cycle
 * ------------------------------------------------------------------------

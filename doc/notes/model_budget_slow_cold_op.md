@@ -10,4 +10,6 @@ The kick deck (model/noise_isf.sp) starts its transient from the operating point
 
 ## 3. Fix
 
-Both decks now carry `.option rshunt=1e10`, as the fit's decks and the budget's divider decks do. By hand on the same folder, the kick deck's operating point then converged by dynamic gmin stepping in under a second, and model/budget.py on the bench's fitted parameters ran to its end in 58.4 s with 0.4433 ps of jitter at band 9. The shunt's own noise current, about 1.3 fA per root hertz a node, lies more than three decades under the devices' noise. The model bench at the crossing with this change is given in the design note on the model's amplitude fit.
+The kick deck now carries `.option rshunt=1e10`, as the fit's decks and the budget's divider decks do. It is a transient, so the shunt adds nothing to any noise figure. By hand on the same folder its operating point then converged by dynamic gmin stepping in under a second.
+
+The same shunt in the held-point deck let model/budget.py run to its end at the crossing (0.4433 ps of jitter at band 9, 58.4 s, and the model bench at the crossing then met every row, lock_time_slow_cold among them, on commit de212f0). At tt, however, it put a spike of 2.3e6 into the tank's noise at one frequency of one held point, against 3.9e-21 without the shunt, and the jitter read 28.9 ps against 0.4547 ps (model bench at tt on commit c294fc4). A shunt of 1 Tohm also converged at the crossing by hand. The held-point deck was therefore put back without the shunt, and at the slow-cold crossing its operating point is still open: the model bench there stops in the noise budget, and lock_time_slow_cold is not measured. A second try with gminsteps, srcsteps and itl1 raised in place of the shunt failed at the crossing as well.
