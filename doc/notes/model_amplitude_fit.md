@@ -43,7 +43,7 @@ The amplitude runs add 145 to 200 s of CPU to each model bench, 35 to 42% of the
 
 ## 4. Benches on the calibrated codes
 
-The table below gives the model bench's rows at each corner from the runs above (model). lock_time_slow_cold comes from the slow-cold run. The ss run at the crossing on commit 2183009 stopped in the noise budget (design note: Noise budget at the slow-cold crossing) and the crossing was run again on commit de212f0, whose 10 Gohm shunt in the budget's held-point deck was later withdrawn because it spoiled the estimate at tt. Without it the crossing stops in the noise budget again, so its column holds until that is mended. Run alone on the fitted parameters without the shunt, model/budget.py gave the same jitter at tt (0.4547 ps) and ff (0.4327 ps) as the bench runs above.
+The table below gives the model bench's rows at each corner from the runs above (model). lock_time_slow_cold comes from the slow-cold run. The ss run at the crossing on commit 2183009 stopped in the noise budget (design note: Noise budget at the slow-cold crossing) and the crossing was run again on commit de212f0, whose 10 Gohm shunt in the budget's held-point deck was later withdrawn because it spoiled the estimate at tt. Without it the crossing stops in the noise budget again, so its column holds until that is mended. Run alone on the fitted parameters without the shunt, model/budget.py gave the same jitter at tt (0.4547 ps) and ff (0.4327 ps) as the bench runs above. The model bench at ss on commit f25eaad, which holds the split varactor deck and the budget's final decks, gave every figure of the ss column again.
 
 | Row | Limit | tt | ss | ff | slow-cold |
 |---|---|---|---|---|---|
