@@ -15,6 +15,7 @@ Cutlo power-on run: bias, pump in hold, filter and oscillator at ff
 .lib cornerHBT.lib hbt_bcs
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
+.lib cornerDIO.lib dio_ff
 
 .include ../../../../build/netlist/bias.spice
 .include ../../../../build/netlist/cp.spice

@@ -32,8 +32,7 @@ Cutlo oscillator bench: calibrated bank sweep over the control window
 
 * Start kick, as the swing it gives. During a calibration it is the last
 * trial's swing per code times the code under trial, 10% high, so the
-* tank and the detector's hold node start from above their steady level
-* and settle downward, which is fast. kick_fixed > 0 overrides it.
+* tank starts just above its steady swing. kick_fixed > 0 overrides it.
 .param tail_volts  = 0.026
 .param kick_fixed  = 0
 .param kick_swing  = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*1.1*tail_volts*tail_code}
@@ -165,8 +164,9 @@ save tp tn vtune viso vdd amp_high vosc#branch xdut.xcore.bp xdut.xcore.bn
 * First calibration: bank code 16, vtune at vmid
 * ------------------------------------------------------------------------
 * One run a trial, read 2.5 ns after the detector's first decision at
-* 6 ns, since amp_high takes about 1.4 ns to follow a decision. The tank
-* and hold node are within a few millivolts of steady by then (design
+* 6 ns, since amp_high takes about 1.4 ns to follow a decision. Within a
+* code or two of the trip point the decision flips from edge to edge
+* however long the trial, so a longer trial buys no accuracy (design
 * note: Calibrating vco bench).
 set cal_step = 7p
 set cal_stop = 8.5n

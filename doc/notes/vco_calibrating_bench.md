@@ -113,4 +113,6 @@ At tt the calibration doubles the code and absorbs the fault, so no row of the v
 
 - The spread of one or two codes near the detector's trip point (section 2) is not narrowed, and the bench does not run the logic's trial of 16 reference cycles.
 - The figures were not run at the temperature ends of the signed-off corners with a code held from the other end.
-- The calibration trials' own stress (the trial at code 48 at ss) is not held by a row: a trial lasts 16 reference cycles in the chip, and the core's junctions at the top codes are the subject of the design note on the tail DAC's top codes.
+- The calibration trials' own stress is not held by a row. A trial lasts 16 reference cycles in the chip, and the first trial (code 32) forward biases the core's base-collector junctions by 0.5620 V at ff and -40 C on the power-on deck (design note: Power-on deck, isolbox unknown when run by hand), beyond the 0.4 V of vbc_search. The core's junctions at the top codes are the subject of the design note on the tail DAC's top codes.
+- The bench's CPU time is over the plan's 5 minutes a corner (section 5), and no further cut of the sweep was tried.
+- benches/vco_start.sp and benches/vco.sp no longer read spice/tail_codes.spice, nor does scripts/vco_post.tcl for its figures, but the table stays: model/fit.tcl takes its tail codes from it through vco_post::tail_table.
