@@ -31,11 +31,11 @@ Cutlo oscillator bench: calibrated bank sweep over the control window
 .param vtune_set   = {0.3 + vtune_point*(vdd - 0.6)}
 
 * Start kick, as the swing it gives. During a calibration it is the last
-* trial's swing per code times the code under trial, 10% high, so the
-* tank starts just above its steady swing. kick_fixed > 0 overrides it.
+* trial's swing per code times the code under trial, less 5%, so the
+* tank starts just under its steady swing. kick_fixed > 0 overrides it.
 .param tail_volts  = 0.026
 .param kick_fixed  = 0
-.param kick_swing  = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*1.1*tail_volts*tail_code}
+.param kick_swing  = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*0.95*tail_volts*tail_code}
 .param kick_amps   = {min(12m, 8m*kick_swing)}
 
 * Detector clock's first rising edge, and the level at which the
@@ -163,15 +163,14 @@ save tp tn vtune viso vdd amp_high vosc#branch xdut.xcore.bp xdut.xcore.bn
 * ------------------------------------------------------------------------
 * First calibration: bank code 16, vtune at vmid
 * ------------------------------------------------------------------------
-* One run a trial, read 2.5 ns after the detector's first decision at
-* 6 ns, since amp_high takes about 1.4 ns to follow a decision. Within a
-* code or two of the trip point the decision flips from edge to edge
-* however long the trial, so a longer trial buys no accuracy (design
-* note: Calibrating vco bench).
+* One run a trial, read 3 ns after the detector's first decision at 9 ns,
+* since amp_high takes about 1.4 ns to follow a decision. An earlier
+* edge reads the code just over the trip point low at ss (design note:
+* Calibrating vco bench).
 set cal_step = 7p
-set cal_stop = 8.5n
+set cal_stop = 12n
 set cal_from = 2n
-alterparam clk_first = 6n
+alterparam clk_first = 9n
 alterparam bank_code = 16
 alterparam vtune_point = 0.5
 .include tail_search.control
@@ -221,7 +220,7 @@ end
 * Second calibration at the searched code
 * ------------------------------------------------------------------------
 alterparam kick_fixed = 0
-alterparam clk_first = 6n
+alterparam clk_first = 9n
 alterparam bank_code = $search_code
 alterparam vtune_point = 0.5
 .include tail_search.control

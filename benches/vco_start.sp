@@ -33,11 +33,11 @@ Cutlo oscillator start-up bench: runs from rest at both ends of the bank
 .param tail_code  = 32
 
 * Start kick, as the swing it gives: during the calibration the last
-* trial's swing per code times the code under trial, 10% high, else
+* trial's swing per code times the code under trial, less 5%, else
 * kick_fixed
 .param tail_volts = 0.026
 .param kick_fixed = 0
-.param kick_swing = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*1.1*tail_volts*tail_code}
+.param kick_swing = {(kick_fixed > 0)*kick_fixed + (kick_fixed <= 0)*0.95*tail_volts*tail_code}
 .param kick_amps  = {min(12m, 8m*kick_swing)}
 
 * Detector clock's first rising edge, and the level of the detector's
@@ -165,9 +165,9 @@ save tp tn vtune viso vdd amp_high vosc#branch xdut.xcore.bp xdut.xcore.bn
 * First calibration, as in the vco bench
 * ------------------------------------------------------------------------
 set cal_step = 7p
-set cal_stop = 8.5n
+set cal_stop = 12n
 set cal_from = 2n
-alterparam clk_first = 6n
+alterparam clk_first = 9n
 .include tail_search.control
 set tail_first = $tail_cal
 destroy all
