@@ -10,4 +10,4 @@ The output latch of amp_detect powers up high, and amp_high follows a decision a
 
 ## 3. Fix
 
-The bench decides on an edge at 6.0 ns and reads amp_high 2.5 ns later, at the end of an 8.5 ns trial. On the same deck that gave calibrated code 27 at tt, with readings 1, 0, 0, 1, 0, 0 for trials 32, 16, 24, 28, 26 and 27 (design note: Calibrating vco bench, section 2).
+The bench decided on an edge at 6.0 ns and read amp_high 2.5 ns later, at the end of an 8.5 ns trial, which gave calibrated code 27 at tt with readings 1, 0, 0, 1, 0 and 0 for trials 32, 16, 24, 28, 26 and 27 (commit d0dcc2d). It now decides at 9.0 ns and reads at the end of a 12 ns trial, as the amp bench does (design note: Calibrating vco bench, section 2).

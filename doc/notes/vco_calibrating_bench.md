@@ -6,9 +6,9 @@ The vco bench (benches/vco.sp) runs the oscillator through the sequence of the c
 
 | Step | Bank code | vtune | Tail code | Runs | Rule |
 |---|---|---|---|---|---|
-| First calibration | 16 | vmid | trials 32 down to 1 | 6 of 8.5 ns | amp_high high clears the bit under trial |
+| First calibration | 16 | vmid | trials 32 down to 1 | 6 of 12 ns | amp_high high clears the bit under trial |
 | Bank search | trials 32 down to 1 | vmid | first calibration's | 6 of 3.8 ns | 3142.4 MHz or more keeps the bit under trial |
-| Second calibration | searched | vmid | trials 32 down to 1 | 6 of 8.5 ns | as the first |
+| Second calibration | searched | vmid | trials 32 down to 1 | 6 of 12 ns | as the first |
 | Sweep | 0 to 63 | 0.3 V and vdd - 0.3 V | first calibration's | 128 of 3.8 ns | |
 | Lock code | searched | 0.3 V and vdd - 0.3 V | second calibration's | 2 of 3.8 ns | |
 
@@ -16,9 +16,9 @@ The binary search of each calibration is benches/tail_search.control, shared wit
 
 ## 2. Calibration trials
 
-Each trial starts the tank with a 100 ps kick of about 8 mA per volt of swing, sized at 1.1 times the previous trial's swing per code times the code under trial, so that the tank starts just above its steady swing. The detector's hold node and its filter (vdet, gdet) start at the replica's level, read from an operating point before the first trial, as the amp bench does. The detector's clock has its first rising edge at 6.0 ns and amp_high is read 10 ps before the trial ends at 8.5 ns, since amp_high follows a decision about 1.4 ns after the edge (design note: Calibrating vco bench, amp_high read before the decision).
+Each trial starts the tank with a 100 ps kick of about 8 mA per volt of swing, sized at 0.95 of the previous trial's swing per code times the code under trial, so that the tank starts just under its steady swing. The detector's hold node and its filter (vdet, gdet) start at the replica's level, read from an operating point before the first trial, as the amp bench does. The detector's clock has its first rising edge at 9.0 ns and amp_high is read 10 ps before the trial ends at 12 ns, since amp_high follows a decision about 1.4 ns after the edge (design note: Calibrating vco bench, amp_high read before the decision). This is the amp bench's trial, whose edge at 9 ns agreed with edges at 20 and 25 ns on the two codes either side of the calibrated code at tt and ss, so the two benches calibrate alike.
 
-Near its trip point the comparator does not settle to one answer. In a 70 ns run at tt, bank code 16 and tail code 27 (0.675 V of swing), the hold node stayed within 1 mV of the replica's level from 13 ns on, and amp_high read 0, 0, 1, 1, 0, 1, 0 and 0 at 13, 18, 23, 28, 38, 48, 58 and 69 ns. The table below compares the bench's trial with longer trials on the same deck (ngspice by hand on the decks that signoff sim wrote at tt on commits 5700850 and d0dcc2d, the first with benches/tail_search.control of commit 4c151a0, and at ss on commit d0dcc2d, schematic). Every reading that differs lies within two codes of the trip point.
+Near its trip point the comparator does not settle to one answer. In a 70 ns run at tt, bank code 16 and tail code 27 (0.675 V of swing), the hold node stayed within 1 mV of the replica's level from 13 ns on, and amp_high read 0, 0, 1, 1, 0, 1, 0 and 0 at 13, 18, 23, 28, 38, 48, 58 and 69 ns. The bench first decided at 6.0 ns after a kick 10% high (commit d0dcc2d). The table below compares trials of several lengths on the same deck (ngspice by hand on the decks that signoff sim wrote at tt on commits 5700850 and d0dcc2d, the first with benches/tail_search.control of commit 4c151a0, and at ss on commit d0dcc2d, schematic). Every reading that differs lies within two codes of the trip point.
 
 | Corner | Kick factor | Decision at (ns) | Read at (ns) | Trials and readings | Code |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Near its trip point the comparator does not settle to one answer. In a 70 ns run
 | ss | 0.95 | 16.2 (2nd) | 18.7 | 32, 48, 40, 36, 38, 39: 0 1 1 0 0 0 | 39 |
 | ss | 1.1 | 36.5 (4th) | 39 | 32, 48, 40, 44, 42, 41: 0 1 0 1 1 0 | 41 |
 
-The bench keeps the 8.5 ns trial with the kick 10% high. A longer trial does not narrow the spread of one or two codes, which is the detector's own, and the logic's trial of 16 reference cycles meets the same comparator.
+A longer trial does not narrow this spread of one or two codes, which is the detector's own, and the logic's trial of 16 reference cycles meets the same comparator. On the deck of commit d0dcc2d the first calibration ended one or two codes under the amp bench's at ss, ff and slow_cold (39, 20 and 31 against 40, 21 and 33), which moved the bench to the amp bench's trial on commit 23e66d5.
 
 ## 3. Bank search and sweep runs
 
@@ -41,32 +41,32 @@ The sweep's runs were 4.2 ns, counted from 1.5 ns. They now stop at 3.8 ns and a
 
 ## 4. Figures
 
-The table below gives the bench's figures from `signoff sim signoff/cutlo.toml vco --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco --corner C` at the crossings, all on commit d0dcc2d (schematic leaves with the extracted divider).
+The table below gives the bench's figures from `signoff sim signoff/cutlo.toml vco --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco --corner C` at the crossings (schematic leaves with the extracted divider). ss and ff come from commit 23e66d5, which has the amp bench's calibration trial, and tt and the crossings from commit d0dcc2d, whose trial decided at 6 ns (section 2). At ss both commits gave the same codes and figures. At ff the second calibration ended at 20 on commit 23e66d5 and at 21 on d0dcc2d, where amplitude_lock was 0.6249 V, vbc_lock 0.1901 V and oxide_lock 1.0041 V.
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
 | tail_first_code | | 27 | 39 | 20 | 31 | 24 | 29 | 27 |
 | lock_code | | 21 | 7 | 39 | 10 | 35 | 9 | 36 |
-| tail_lock_code | | 27 | 38 | 21 | 32 | 24 | 28 | 27 |
+| tail_lock_code | | 27 | 38 | 20 | 32 | 24 | 28 | 27 |
 | search_margin_mhz | | 1.66 | 5.48 | 1.20 | 1.23 | 2.74 | 3.57 | 2.74 |
 | f_low_ghz | at most 3.07 | 2.8003 | 2.6554 | 2.9495 | 2.6958 | 2.9197 | 2.6829 | 2.9269 |
 | f_high_ghz | at least 3.22 | 3.3954 | 3.2483 | 3.5545 | 3.2777 | 3.5244 | 3.2786 | 3.5338 |
 | overlap_mhz | at least 0 | 38.33 | 28.65 | 49.56 | 28.54 | 40.88 | 39.20 | 36.39 |
-| lock_vtune_v | | 0.5515 | 0.5425 | 0.5534 | 0.5887 | 0.5136 | 0.5778 | 0.5538 |
-| kvco_lock_mhz_per_v | | 103.72 | 93.06 | 104.25 | 101.97 | 105.83 | 110.48 | 94.37 |
-| amplitude_lock_v | at least 0.6 | 0.6649 | 0.7560 | 0.6249 | 0.6424 | 0.6653 | 0.6533 | 0.6765 |
+| lock_vtune_v | | 0.5515 | 0.5425 | 0.5436 | 0.5887 | 0.5136 | 0.5778 | 0.5538 |
+| kvco_lock_mhz_per_v | | 103.72 | 93.06 | 105.06 | 101.97 | 105.83 | 110.48 | 94.37 |
+| amplitude_lock_v | at least 0.6 | 0.6649 | 0.7560 | 0.5916 | 0.6424 | 0.6653 | 0.6533 | 0.6765 |
 | amplitude_min_v | at least 0.4 | 0.5106 | 0.5281 | 0.5004 | 0.4289 | 0.5655 | 0.4602 | 0.5854 |
 | amplitude_max_v | at most 0.8 | 0.7481 | 0.8366 | 0.7034 | 0.6668 | 0.8072 | 0.7363 | 0.8248 |
-| oxide_lock_v | at most 1.32 | 0.9574 | 0.9160 | 1.0041 | 0.8969 | 0.8970 | 1.0081 | 0.8989 |
+| oxide_lock_v | at most 1.32 | 0.9574 | 0.9160 | 0.9934 | 0.8969 | 0.8970 | 1.0081 | 0.8989 |
 | oxide_search_v | at most 1.32 | 0.9583 | 0.9227 | 0.9970 | 0.8938 | 0.8997 | 1.0194 | 0.9007 |
 | well_forward_v | at most 0 | -0.2815 | -0.2834 | -0.2791 | -0.2868 | -0.2790 | -0.2791 | -0.2839 |
 | switch_terminal_v | at most 1.32 | 1.3035 | 1.2403 | 1.3694 | 1.2287 | 1.2430 | 1.3654 | 1.2337 |
 | switch_forward_v | at most 0.3 | 0.1108 | 0.1089 | 0.1153 | 0.0966 | 0.1092 | 0.1140 | 0.0992 |
-| vbc_lock_v | at most 0.4 | 0.2300 | 0.2637 | 0.1901 | 0.2468 | 0.2453 | 0.2191 | 0.2559 |
+| vbc_lock_v | at most 0.4 | 0.2300 | 0.2637 | 0.1581 | 0.2468 | 0.2453 | 0.2191 | 0.2559 |
 | vbc_search_v | at most 0.4 | 0.2871 | 0.3146 | 0.2505 | 0.2433 | 0.3662 | 0.2705 | 0.3831 |
-| current_lock_ma | | 2.4851 | 3.3694 | 1.8888 | 1.8083 | 3.0766 | 1.8617 | 3.1356 |
+| current_lock_ma | | 2.4851 | 3.3694 | 1.8053 | 1.8083 | 3.0766 | 1.8617 | 3.1356 |
 
-amplitude_ceiling is missed at ss (0.8366 V at code 0 and vdd - 0.3 V), fast_hot_low (0.8072 V) and ss_bcs (0.8248 V), because the detector's trip point on the tank moves with the corner (design note: Calibrated vco bench at ss, swing over 0.8 V at the low bank codes). bank_switch_terminal is missed at ff and ff_wcs, as before the calibration. Every other row is met at every corner and crossing, vbc_search with the least margin at ss_bcs (0.3831 V). On the fixed table the same bench missed amplitude_lock at ss (0.5284 V) and amplitude_ceiling (1.0131 V), vbc_lock (0.4722 V) and vbc_search (0.5392 V) at ff (design note: Fixed tail table on a reference that follows temperature).
+amplitude_ceiling is missed at ss (0.8366 V at code 0 and vdd - 0.3 V), fast_hot_low (0.8072 V) and ss_bcs (0.8248 V), because the detector's trip point on the tank moves with the corner (design note: Calibrated vco bench at ss, swing over 0.8 V at the low bank codes). amplitude_lock is missed at ff on commit 23e66d5 (0.5916 V), where the detector trips near 0.62 V at the lock code (design note: Calibrated vco bench at ff, swing in lock under 0.6 V). bank_switch_terminal is missed at ff and ff_wcs, as before the calibration. Every other row is met at every corner and crossing, vbc_search with the least margin at ss_bcs (0.3831 V). On the fixed table the same bench missed amplitude_lock at ss (0.5284 V) and amplitude_ceiling (1.0131 V), vbc_lock (0.4722 V) and vbc_search (0.5392 V) at ff (design note: Fixed tail table on a reference that follows temperature).
 
 ## 5. Run time
 
@@ -82,8 +82,10 @@ The table below gives the CPU time of each run above (user and system, `/usr/bin
 | fast_hot_low | 545 |
 | ff_wcs | 649 |
 | ss_bcs | 562 |
+| ss, commit 23e66d5 | 578 |
+| ff, commit 23e66d5 | 654 |
 
-The sequence simulates 619 ns of tank against 538 ns for the former sweep (12 trials of 8.5 ns, 6 search runs and 130 sweep runs of 3.8 ns), 15% more. The same single run of 3.8 ns took 3.3 to 4.4 s of CPU in hand runs at different times of the same day, so the machine's load moves these figures by about a third. Every run is over the plan's 5 minutes of CPU a corner, and the former deck was too on the same day (472 s at tt).
+The runs above are on commit d0dcc2d unless named. Its sequence simulates 619 ns of tank against 538 ns for the former sweep (12 trials of 8.5 ns, 6 search runs and 130 sweep runs of 3.8 ns), 15% more, and the 12 ns trials of commit 23e66d5 bring it to 661 ns, 23% more. The same single run of 3.8 ns took 3.3 to 4.4 s of CPU in hand runs at different times of the same day, so the machine's load moves these figures by about a third. Every run is over the plan's 5 minutes of CPU a corner, and the former deck was too on the same day (472 s at tt).
 
 ## 6. Start-up bench
 
