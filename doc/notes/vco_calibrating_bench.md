@@ -89,7 +89,7 @@ The runs above are on commit d0dcc2d unless named. Its sequence simulates 619 ns
 
 ## 6. Start-up bench
 
-vco_start calibrates at bank code 16 in the same way (the same six trials), then starts the tank from rest at bank codes 0 and 63 on that code with vtune at vmid, the detector's hold node at its level at rest and a 10 uA kick. The table below gives its figures (`signoff sim signoff/cutlo.toml vco_start --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco_start --corner C` at the crossings, commit d0dcc2d, schematic). Both rows are met everywhere, and each corner's calibrated code is the vco bench's.
+vco_start calibrates at bank code 16 in the same way (the same six trials), then starts the tank from rest at bank codes 0 and 63 on that code with vtune at vmid, the detector's hold node at its level at rest and a 10 uA kick. The table below gives its figures (`signoff sim signoff/cutlo.toml vco_start --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco_start --corner C` at the crossings, commit d0dcc2d, schematic). Both rows are met everywhere, and each corner's calibrated code is the vco bench's. On commit 23e66d5 vco_start gave the same codes and figures at ss and ff (69 and 95 s of CPU).
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|

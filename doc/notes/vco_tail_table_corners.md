@@ -27,4 +27,4 @@ The vco bench's lock code lies in a different bank group at each corner (9 at ss
 
 Not mended. The table keeps tt whole and the slow corner's sweep above 0.4 V, so that the bench still measures the frequency plan at ss: ss misses amplitude_lock (0.5284 V) and ff misses amplitude_ceiling, vbc_lock, vbc_search and bank_switch_terminal (the last pending before at 1.3636 V). These rows are met once the benches calibrate the tail code as the logic does, as the tail bench's calibrated codes show, and they stand in the pending list until then. The loop bench was not run on the new table.
 
-The vco and vco_start benches now calibrate the tail code against amp_high as the logic does, and no bench reads the table. On commit d0dcc2d the vco bench meets amplitude_lock at ss (0.7560 V) and vbc_lock and vbc_search at ff (0.1901 and 0.2505 V), and amplitude_ceiling at ff (0.7034 V), but misses amplitude_ceiling at ss with 0.8366 V (design note: Calibrated vco bench at ss, swing over 0.8 V at the low bank codes). spice/tail_codes.spice stays, because model/fit.tcl still takes its tail codes from it.
+The vco and vco_start benches now calibrate the tail code against amp_high as the logic does, and no bench reads the table. On commit d0dcc2d the vco bench meets amplitude_lock at ss (0.7560 V) and vbc_lock and vbc_search at ff (0.1901 and 0.2505 V), and amplitude_ceiling at ff (0.7034 V), but misses amplitude_ceiling at ss with 0.8366 V (design note: Calibrated vco bench at ss, swing over 0.8 V at the low bank codes). With the amp bench's calibration trial (commit 23e66d5) it misses amplitude_lock at ff with 0.5916 V (design note: Calibrated vco bench at ff, swing in lock under 0.6 V). spice/tail_codes.spice stays, because model/fit.tcl still takes its tail codes from it.
