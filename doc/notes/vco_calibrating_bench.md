@@ -41,7 +41,7 @@ The sweep's runs were 4.2 ns, counted from 1.5 ns. They now stop at 3.8 ns and a
 
 ## 4. Figures
 
-The table below gives the bench's figures from `signoff sim signoff/cutlo.toml vco --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco --corner C` at the crossings (schematic leaves with the extracted divider). ss and ff come from commit 23e66d5, which has the amp bench's calibration trial, and tt and the crossings from commit d0dcc2d, whose trial decided at 6 ns (section 2). At ss both commits gave the same codes and figures. At ff the second calibration ended at 20 on commit 23e66d5 and at 21 on d0dcc2d, where amplitude_lock was 0.6249 V, vbc_lock 0.1901 V and oxide_lock 1.0041 V.
+The table below gives the bench's figures from `signoff sim signoff/cutlo.toml vco --corner C` at tt, ss and ff and `signoff sim signoff/crossings.toml vco --corner C` at the crossings (schematic leaves with the extracted divider). tt, ss and ff come from commit 23e66d5, which has the amp bench's calibration trial, and the crossings from commit d0dcc2d, whose trial decided at 6 ns (section 2). At tt and ss both commits gave the same codes and figures. At ff the second calibration ended at 20 on commit 23e66d5 and at 21 on d0dcc2d, where amplitude_lock was 0.6249 V, vbc_lock 0.1901 V and oxide_lock 1.0041 V.
 
 | Figure | Row | tt | ss | ff | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,7 @@ The table below gives the CPU time of each run above (user and system, `/usr/bin
 | ss_bcs | 562 |
 | ss, commit 23e66d5 | 578 |
 | ff, commit 23e66d5 | 654 |
+| tt, commit 23e66d5 | 715 |
 
 The runs above are on commit d0dcc2d unless named. Its sequence simulates 619 ns of tank against 538 ns for the former sweep (12 trials of 8.5 ns, 6 search runs and 130 sweep runs of 3.8 ns), 15% more, and the 12 ns trials of commit 23e66d5 bring it to 661 ns, 23% more. The same single run of 3.8 ns took 3.3 to 4.4 s of CPU in hand runs at different times of the same day, so the machine's load moves these figures by about a third. Every run is over the plan's 5 minutes of CPU a corner, and the former deck was too on the same day (472 s at tt).
 
@@ -114,6 +115,7 @@ At tt the calibration doubles the code and absorbs the fault, so no row of the v
 ## 8. Not done
 
 - The spread of one or two codes near the detector's trip point (section 2) is not narrowed, and the bench does not run the logic's trial of 16 reference cycles.
+- The crossings were not run again on commit 23e66d5, and the half_tail check (section 7) was made on commit d0dcc2d.
 - The figures were not run at the temperature ends of the signed-off corners with a code held from the other end.
 - The calibration trials' own stress is not held by a row. A trial lasts 16 reference cycles in the chip, and the first trial (code 32) forward biases the core's base-collector junctions by 0.5620 V at ff and -40 C on the power-on deck (design note: Power-on deck, isolbox unknown when run by hand), beyond the 0.4 V of vbc_search. The core's junctions at the top codes are the subject of the design note on the tail DAC's top codes.
 - The bench's CPU time is over the plan's 5 minutes a corner (section 5), and no further cut of the sweep was tried.
