@@ -378,6 +378,7 @@ class Runner:
             status = subprocess.call(["ngspice", "-b", deck], stdout=stream, stderr=subprocess.STDOUT,
                                      cwd=self.folder, env=environment)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         with open(log) as stream:
             output = stream.read()
         for pattern in [r"(?m)^\s*Error\b", r"(?i)error:", r"Timestep too small", r"simulation\(s\) aborted",
@@ -389,7 +390,6 @@ class Runner:
             raise BudgetError("ngspice run %s exited with %d; see %s" % (name, status, log))
         if not re.search(r"Total analysis time", output):
             raise BudgetError("ngspice run %s did not finish; see %s" % (name, log))
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         return output
 
     def path(self, name):
@@ -582,7 +582,21 @@ def oscillator_part(runner, params, isf, target):
         for output, source in (("tank", "vhold_tp"), ("tail", "vhold_em")):
             lines += ["noise v(%s_noise) %s dec 1 %.6e %.6e 1" % (output, source, target / 1e6, target),
                       "setplot noise1", "write osc_%02d_%s.raw" % (j, output), "destroy all"]
-    runner.run("osc", "noise_osc.sp", {"BITS": code_bits(params), "POINTS": "\n".join(lines)})
+    # The held points are solved without a shunt, which would put a spike
+    # into the tank's noise at tt. Where gmin and source stepping fail
+    # there (ss devices at -40 C and low supplies), a 1 ns transient op
+    # is no operating point, so the deck is run again with the fit's
+    # 10 Gohm shunt, which converges there.
+    fields = {"BITS": code_bits(params), "POINTS": "\n".join(lines)}
+    try:
+        runner.run("osc", "noise_osc.sp", dict(fields, SHUNT="", OPTRAN="optran 0 1 1 1n 1n 0"))
+        with open(runner.path("osc.log")) as stream:
+            if "Transient op started" in stream.read():
+                raise BudgetError("held points: gmin and source stepping failed")
+        runner.shunted = 0
+    except BudgetError:
+        runner.run("osc_shunt", "noise_osc.sp", dict(fields, SHUNT=".option rshunt=1e10", OPTRAN=""))
+        runner.shunted = 1
 
     # the bias cell's share is kept apart from the oscillator's own devices
     groups = {
@@ -758,6 +772,8 @@ def report(result):
     lines.append("reference taken as %.0f dBc/Hz at %.1f MHz (assumed)" % (REFERENCE_DBC, 98.2))
     lines.append("Integrated jitter at the LO, 10 kHz to 10 MHz, an estimate:")
     lines.append("jitter_ps = %.4f" % result["jitter_ps"])
+    if result.get("held_points_shunt"):
+        lines.append("held points solved again with a 10 Gohm shunt, their operating point having failed without it")
     lines.append("budget_cpu_s = %.1f" % result["total_cpu_s"])
     return "\n".join(lines)
 
@@ -782,6 +798,7 @@ def main(argv):
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
     result["total_cpu_s"] = sum(runner.cpu.values()) + own.ru_utime + own.ru_stime
+    result["held_points_shunt"] = getattr(runner, "shunted", 0)
     with open(os.path.join(arguments.out, "budget.json"), "w") as stream:
         json.dump(result, stream, indent=1)
     print(report(result))

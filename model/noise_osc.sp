@@ -11,6 +11,7 @@ Cutlo oscillator device noise at points of its cycle
 * The held points lie far from the free operating point, so the solver
 * goes straight to gmin stepping.
 .option noopiter
+@SHUNT@
 
 * ------------------------------------------------------------------------
 * Held point of the cycle
@@ -73,6 +74,7 @@ htank tank_noise 0 poly(2) vhold_tp vhold_tn 0 0.5 -0.5
 htail tail_noise 0 vhold_em 1
 
 .control
+@OPTRAN@
 set num_threads=1
 set sqrnoise
 set filetype=ascii

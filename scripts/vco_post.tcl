@@ -187,47 +187,6 @@ proc vco_post::lock {points target} {
 }
 
 # ------------------------------------------------------------------------
-# Tail table
-# ------------------------------------------------------------------------
-# Reads the .param lines of tail_codes.spice into a list of eight codes.
-# The benches calibrate the tail code, and the model's fit still takes
-# its codes from this table.
-proc vco_post::tail_table {path} {
-    if {![file readable $path]} {
-        error "vco_post::tail_table: no file $path"
-    }
-    set stream [open $path r]
-    set lines [split [read $stream] "\n"]
-    close $stream
-    set table [dict create]
-    foreach line $lines {
-        if {[string match {\**} $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\.param\s+tail_group([0-7])\s*=\s*(\d+)\s*(\$.*)?$} $line -> group code]} {
-            error "vco_post::tail_table: cannot read '$line' in $path"
-        }
-        set code [scan $code %d]
-        if {$code > 63} {
-            error "vco_post::tail_table: tail code $code of group $group exceeds 63"
-        }
-        dict set table $group $code
-    }
-    set codes {}
-    for {set group 0} {$group < 8} {incr group} {
-        if {![dict exists $table $group]} {
-            error "vco_post::tail_table: no tail code for group $group in $path"
-        }
-        lappend codes [dict get $table $group]
-    }
-    return $codes
-}
-
-proc vco_post::tail_for {table bank} {
-    return [lindex $table [expr {$bank >> 3}]]
-}
-
-# ------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------
 # Prints the figures of one run folder: the sweep on the first

@@ -7,7 +7,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts vco_post.tcl]
 
 set cases [file join $here cases]
-set table [file join $here .. spice tail_codes.spice]
 
 # ------------------------------------------------------------------------
 # Synthetic waveforms
@@ -240,35 +239,6 @@ test vco-lock-3 {the code nearest mid-window is taken} -body {
     set lock [vco_post::lock [dict create 0 [pair 3.12e9 3.18e9] 1 [pair 3.11e9 3.17e9]] 3.1424e9]
     dict get $lock code
 } -result 1
-
-# ------------------------------------------------------------------------
-# Tail table
-# ------------------------------------------------------------------------
-test vco-tail-1 {the project table gives eight codes within range} -body {
-    set codes [vco_post::tail_table $table]
-    list [llength $codes] [expr {[tcl::mathfunc::max {*}$codes] <= 63 && [tcl::mathfunc::min {*}$codes] >= 1}]
-} -result {8 1}
-
-test vco-tail-2 {bank[5:3] selects the group} -body {
-    list [vco_post::tail_for {1 2 3 4 5 6 7 8} 0] [vco_post::tail_for {1 2 3 4 5 6 7 8} 7] \
-        [vco_post::tail_for {1 2 3 4 5 6 7 8} 8] [vco_post::tail_for {1 2 3 4 5 6 7 8} 63]
-} -result {1 1 2 8}
-
-test vco-tail-3 {a garbled table fails} -body {
-    vco_post::tail_table [file join $cases vco_tail_garbled.spice]
-} -returnCodes error -match glob -result {*cannot read '.param tail_group1 = twenty'*}
-
-test vco-tail-4 {six-bit codes read in group order, leading zeros as decimal} -body {
-    vco_post::tail_table [file join $cases vco_tail_six_bits.spice]
-} -result {63 32 31 9 40 1 8 47}
-
-test vco-tail-5 {a code over six bits fails} -body {
-    vco_post::tail_table [file join $cases vco_tail_wide.spice]
-} -returnCodes error -match glob -result {*tail code 64 of group 2 exceeds 63*}
-
-test vco-tail-6 {a table without every group fails} -body {
-    vco_post::tail_table [file join $cases vco_tail_short.spice]
-} -returnCodes error -match glob -result {*no tail code for group 7*}
 
 # ------------------------------------------------------------------------
 # Whole run folder

@@ -19,7 +19,7 @@ The oscillator's tank drives an HBT CML master-slave divide-by-two, whose master
              +---- div_out <-- tspc_div8 <-- tspc_div2 <--------------------------+
 ```
 
-The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at staggered biases (vvar0 to vvar2, at 5/12, 3/5 and 7/8 of vdd), so their C-V transitions overlap across the control window. Each pair sits in its own isolated p-well (the kit's isolbox) with its source, drain and well on vtune, so its oxide sees the gate-to-vtune voltage alone and the top pair can be biased high in the window. The isolation n-wells sit on viso, which the bias cell takes from vdd. The LO buffers' inputs are AC coupled onto bases held about 0.3 V below vdd_cml, so no HBT of the LO chain is forward biased base to collector by the divider's swing. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. Both pump directions are cascoded. The oscillator's tail is a 6-bit DAC of about 0.08 mA per LSB at tt on a reference of twelve beta-multiplier currents less a small vmid/R current, which rises with temperature as the tank's loss does, so that a tail code calibrated at one temperature holds the swing over -40 to 85 C (doc/notes/vco_tail_dac.md). Until the benches calibrate it, the tail code is chosen per bank group from the table in spice/tail_codes.spice. The detector is held reset by en_pfd until the logic releases hold.
+The varactor is three AC-coupled pairs of the kit's RF nmos whose gates sit at staggered biases (vvar0 to vvar2, at 5/12, 3/5 and 7/8 of vdd), so their C-V transitions overlap across the control window. Each pair sits in its own isolated p-well (the kit's isolbox) with its source, drain and well on vtune, so its oxide sees the gate-to-vtune voltage alone and the top pair can be biased high in the window. The isolation n-wells sit on viso, which the bias cell takes from vdd. The LO buffers' inputs are AC coupled onto bases held about 0.3 V below vdd_cml, so no HBT of the LO chain is forward biased base to collector by the divider's swing. The pump current is vmid across an rppd resistor of the same type and width as the filter's R1, so the product Icp R1 that sets the loop gain follows only the supply. Both pump directions are cascoded. The oscillator's tail is a 6-bit DAC of about 0.08 mA per LSB at tt on a reference of twelve beta-multiplier currents less a small vmid/R current, which rises with temperature as the tank's loss does, so that a tail code calibrated at one temperature holds the swing over -40 to 85 C (doc/notes/vco_tail_dac.md). The control logic calibrates the tail code against the amplitude detector amp_detect, a peak detector on the tank with a comparator clocked by the reference, at bank code 16 before the bank search and again at the searched code (section 5). The detector is held reset by en_pfd until the logic releases hold.
 
 ## 2. Tools
 
@@ -140,7 +140,7 @@ The model bench fits the behavioural loop to short block runs at each corner and
 
 The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. With the varactor pairs in isolated p-wells the gain at the bands' lock voltages spans 78 to 119 MHz/V at the three corners, against 57 to 185 MHz/V before (whole CI run on commit 077d4db), so every band's bandwidth lies within 0.81 to 1.25 MHz (design note: Varactor in isolated p-wells). The jitter estimate rose from 0.43 to 0.59 ps to 0.51 to 0.77 ps at the three corners. The budget by source (4.5) was not run again on this design. The whole-bank fit takes code 48 as its low point, since code 56 swings under the fit's 0.3 V floor at the slow-cold crossing on the fixed tail table (design note: Model fit at the slow-cold crossing), and the cold start runs in Gear, since trap stalled after lock at ff (design note: Model bench at ff, cold start stalls at 18 us). The search's cold start meets its first reference edge after the release late by the figures of the pending list (dr_35), and `make release CORNER=tt` on commit dc6e330 ran that release once more on the settling deck, whose vtune excursion came within 17.2% of the model's, before the varactor's change (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
 
-The model no longer reads the fixed tail table spice/tail_codes.spice. It fits the tank's swing against tail code and bank code and the detector's threshold at the corner, and every run that stands for the bank search takes the first calibration's code at bank code 16, while each band's runs, the loop bench's whole-netlist runs and the noise budget take the second calibration's code at their band (design note: Model: amplitude fit and calibrated tail codes). The cold starts run both calibrations on the same tables, so lock_time includes them, and at tt a bring-up with the swing scaled by 0.3 must end with the driver's amplitude error and still lock (row amp_error_report). The table above predates the fit. On the fit, the model bench met every row at tt, ss and ff, with thresholds of 0.717 to 0.719 V, first and second codes of 28 and 29 at tt, 40 and 37 at ss and 21 and 23 at ff, and 20.54 us of lock time at each (runs named in that note, model). At the slow-cold crossing the fit gives codes 36 and 35 and the cold starts lock in 20.54 us, but the noise budget's held-point deck finds no operating point there, so the bench stops and lock_time_slow_cold is open (design note: Noise budget at the slow-cold crossing).
+The model fits the tank's swing against tail code and bank code and the detector's threshold at the corner, and every run that stands for the bank search takes the first calibration's code at bank code 16, while each band's runs, the loop bench's whole-netlist runs and the noise budget take the second calibration's code at their band (design note: Model: amplitude fit and calibrated tail codes). The cold starts run both calibrations on the same tables, so lock_time includes them, and at tt a bring-up with the swing scaled by 0.3 must end with the driver's amplitude error and still lock (row amp_error_report). The table above predates the fit. On the fit, the model bench met every row at tt, ss and ff, with thresholds of 0.717 to 0.719 V, first and second codes of 28 and 29 at tt, 40 and 37 at ss and 21 and 23 at ff, and 20.54 us of lock time at each (runs named in that note, model). At the slow-cold crossing the fit gives codes 36 and 35 and the cold starts lock in 20.54 us, and the noise budget solves its held points there with a 10 Gohm shunt, because their operating point fails without one (design note: Noise budget at the slow-cold crossing).
 
 ### 4.4 Closed loop
 

@@ -10,6 +10,8 @@ The kick deck (model/noise_isf.sp) starts its transient from the operating point
 
 ## 3. Fix
 
-The kick deck now carries `.option rshunt=1e10`, as the fit's decks and the budget's divider decks do. It is a transient, so the shunt adds nothing to any noise figure. By hand on the same folder its operating point then converged by dynamic gmin stepping in under a second.
+The kick deck (model/noise_isf.sp) carries `.option rshunt=1e10`, as the fit's decks and the budget's divider decks do. It is a transient, so the shunt adds nothing to any noise figure, and its operating point at the crossing then converged by dynamic gmin stepping in under a second.
 
-The same shunt in the held-point deck let model/budget.py run to its end at the crossing (0.4433 ps of jitter at band 9, 58.4 s, and the model bench at the crossing then met every row, lock_time_slow_cold among them, on commit de212f0). At tt, however, it put a spike of 2.3e6 into the tank's noise at one frequency of one held point, against 3.9e-21 without the shunt, and the jitter read 28.9 ps against 0.4547 ps (model bench at tt on commit c294fc4). A shunt of 1 Tohm also converged at the crossing by hand. The held-point deck was therefore put back without the shunt, and at the slow-cold crossing its operating point is still open: the model bench there stops in the noise budget, and lock_time_slow_cold is not measured. A second try with gminsteps, srcsteps and itl1 raised in place of the shunt failed at the crossing as well.
+The held-point deck (model/noise_osc.sp) cannot carry the shunt everywhere. At the crossing it let model/budget.py run to its end (0.4433 ps of jitter at band 9), but at tt it put a spike of 2.3e6 into the tank's noise at one frequency of one held point, against 3.9e-21 without it, and the jitter read 28.9 ps against 0.4547 ps (model bench at tt on commit c294fc4). Shunts of 1e11 and 1e12 ohm converged at the crossing (0.4433 ps) but sent every held point at tt into ngspice's transient operating point, at about a minute a point. Without a shunt the deck at the crossing failed after 600 s of CPU, in the transient operating point of its first points.
+
+model/budget.py therefore solves the held points first without a shunt and with ngspice's transient operating point cut to 1 ns, and accepts that run only where gmin or source stepping converged at every point. Otherwise it runs the deck again with the 10 Gohm shunt and says so in its report. A 1 ns transient is no operating point: accepted, it gave 0.4054 ps at the crossing. By hand on the parameter files of the model bench's runs at tt and at the crossing (commit b0158f1), the budget gives 0.4547 ps at tt without the shunt (55 s of CPU, no transient operating point in the log, equal to the run before the change) and falls back to the shunt at the crossing.
