@@ -12,14 +12,12 @@ The plan was reviewed before circuit design by reviewers who had no part in
 it, working concrete cases by hand. A second reading of the plan added the
 cases R-1 to R-3, a review of the first loop on transistors added DR-11
 to DR-19, a review of the divider's layout added DR-20 to DR-22, and a
-review of the closed corners added DR-23 to DR-26 and DR-30 to DR-35
-below. The table below gives each fault with its failing case, its
-severity, the fix and the test or run that covers it. Figures up to DR-19
-come from the schematics and those of DR-20 to DR-22 from the extracted
-divider, unless they say model. The other findings of the last review
-(DR-27 to DR-29 and DR-31, on amplitude calibration) stand in
-signoff/pending as not mended, since the tail DAC and the amplitude
-detector they need are not built yet. A finding marked pending stands in signoff/pending with its
+review of the closed corners added DR-23 to DR-35 below. The table below
+gives each fault with its failing case, its severity, the fix and the test
+or run that covers it. Figures up to DR-19 come from the schematics and
+those of DR-20 to DR-22 from the extracted divider, unless they say model.
+Those of DR-27 to DR-31 come from the schematics with the extracted
+divider. A finding marked pending stands in signoff/pending with its
 figure.
 
 .. list-table::
@@ -414,6 +412,52 @@ figure.
        0.219 V at tt, ss and ff, 0.185 V at the crossing, divider 0.272,
        0.252 and 0.300 V; signoff sim, schematic leaves with the
        extracted divider). quad_post.test junction cases.
+   * - DR-27
+     - A fixed tail table cannot hold the swing at the crossings. At the
+       slow-cold crossing the swing in lock was 0.39 V and from rest
+       0.397 V, at ff with wcs passives the tank at code 56 decayed, and at
+       the fast-hot crossing at low supply the core's base-collector
+       junctions were 0.565 V forward in lock.
+     - major
+     - amp_detect, a peak detector on the tank with a clocked comparator
+       against a replica threshold, sits in the oscillator, and the logic
+       calibrates the tail code against it. The amp and vco benches run
+       the same binary search on the detector's own decisions, so no bench
+       reads a table.
+     - Amp bench rows amp_start_slow_cold (0.481 V from rest),
+       amp_lock_swing_slow_cold (0.667 V) and amp_vbc_lock_fast_hot_low
+       (0.228 V), and amp_lock_swing at tt, ss and ff (0.667, 0.740 and
+       0.639 V; signoff sim on commit 56cdaf5 and its working tree). ff
+       with wcs passives cannot be given with ``at`` and stays a run of
+       make crossings (0.482 V from rest, 0.667 V in lock). Pending: the
+       detector trips higher on the tank at ss and lower at ff than on a
+       driven sine, so amplitude_ceiling is missed at ss (0.8366 V) and
+       amplitude_lock at ff (0.5916 V) on the vco bench, and make
+       crossings has not been run on the calibrating benches.
+   * - DR-28
+     - A calibrated swing drifts out of its window with temperature. At ss
+       one code gave 0.61 to 0.71 V at 85 C and 0.39 V at -40 C.
+     - major
+     - The tail reference is twelve beta-multiplier currents less 0.44 of
+       a vmid/R current, and rises 1.65 to 1.67 times from -40 to 85 C, as
+       the coil's series resistance does. The calibration runs only at
+       enable, so the code is held while the temperature moves.
+     - Amp bench rows amp_held_swing_low and amp_held_swing_high: a code
+       calibrated at -40 C run at 85 C and the reverse, at the corner's
+       process and supply (0.635 to 0.718 V at tt, 0.644 to 0.797 V at ss,
+       0.627 to 0.674 V at ff). Pending: 0.5997 V at the fast-hot crossing
+       and 0.5926 V at ss with bcs passives.
+   * - DR-29
+     - A 5-bit tail DAC could not reach the threshold at slow-cold: 0.7 V
+       needed codes 31 to 36 of 31.
+     - major
+     - A 6-bit DAC of 72 uA per LSB at tt on the reference of DR-28.
+     - Amp bench rows amp_code_distance (the four calibrated codes at
+       least 21 codes from either end at tt, ss, ff and the four
+       crossings) and amp_tail_step (0.0722 mA at tt), and vco_start row
+       tail_code_room. The planted fault half_tail halves the DAC and fails
+       amp_tail_step (0.0370 mA). The core's junctions at the top codes,
+       which the search's first trial visits, stand in the pending list.
    * - DR-30
      - With the amplitude calibrations in every restart, a restart count
        cleared by each calibration would never reach its limit on a target
@@ -428,6 +472,17 @@ figure.
        out_of_range 148.7 us after the enable write (Icarus, commit
        2d53e66). With the count cleared by each first calibration the case
        fails with 11 searches and no flag in 400 us.
+   * - DR-31
+     - Calibrated to 0.66 to 0.70 V mid-bank, the tank would swing 0.82 to
+       0.87 V at code 0 during the search.
+     - major
+     - The first calibration runs at bank code 16, and the second at the
+       searched code.
+     - Logic bench calibration cases; the amp bench reports codes 0 and 63
+       from rest on the first calibration's code (0.522 to 0.595 V, both
+       start at every corner and crossing), and the vco bench sweeps every
+       code on it. Pending: that sweep still reaches 0.8366 V at code 0 at
+       ss with vtune at vdd - 0.3 V (amplitude_ceiling).
    * - DR-32
      - A divider that stopped across a search step's closing toggle made
        the next step count twice (508 edges in 128 reference cycles), and

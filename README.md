@@ -75,28 +75,43 @@ CI (.ci/run) builds everything from source (the netlists, the divider's GDS and 
 
 ## 4. Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 990dbec beside the project with an empty HOME (exit 0, SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml with every failing item on the pending list, 40.2 minutes and 14,259 s of CPU on 8 cores), unless it names another run, and the datasheet's tables are generated from its record (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 1f9f629 beside the project with an empty HOME, unless it names another run. That run passed signoff/div2_cml.toml and met or listed every row of signoff/cutlo.toml, but exited 1 because one pending row (amplitude_lock_loop) was met and still listed; the next commit removes it, and the run on it is named in doc/run_time.md. The datasheet's tables are generated from the record of the run (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, amp, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
-The table below gives the vco bench (64 bank codes at both ends of the control window, the extracted quadrature divider as the tank's load, the bias cell feeding the oscillator and its well bias, loop_filter's R3 and C3 on vtune) and the start-up bench (codes 0 and 63 from rest on the least tail code).
+The oscillator benches run the chip's sequence. The tail code is calibrated against the oscillator's own amp_detect at bank code 16 with vtune at vmid, by the logic's binary search with one run a trial (benches/tail_search.control), the bank is searched at vmid on that code, and the tail code is calibrated again at the searched code. The vco bench then sweeps 64 bank codes at both ends of the control window on the first calibration's code and runs the searched code on the second's, with the extracted quadrature divider as the tank's load, the bias cell feeding the oscillator and its well bias, and loop_filter's R3 and C3 on vtune. The start-up bench starts codes 0 and 63 from rest on the first calibration's code. The table below gives their figures.
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | at most 3.07 | 2.807 | 2.660 | 2.956 |
-| Highest oscillator frequency (GHz) | at least 3.22 | 3.414 | 3.265 | 3.569 |
-| Least overlap of adjacent codes (MHz) | at least 0 | 37.77 | 28.69 | 50.09 |
-| Lock code, its vtune (V) and gain (MHz/V) | | 23, 0.580, 103.1 | 8, 0.564, 97.5 | 41, 0.657, 101.2 |
-| Tank swing at the lock code (V, differential peak) | at least 0.6 | 0.6767 | 0.6273 | 0.6252 |
-| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.5581 to 0.7983 | 0.4214 to 0.6497 | 0.5074 to 0.7096 |
-| Largest varactor gate-to-vtune voltage, lock code and search (V) | at most 1.32 | 0.965, 0.980 | 0.880, 0.880 | 1.000, 1.000 |
-| Largest forward bias of the varactor's isolation junctions (V) | at most 0 | -0.281 | -0.290 | -0.281 |
-| Largest bank switch terminal voltage (V) | at most 1.32 | 1.3015 | 1.2047 | 1.3631 |
-| Largest forward bias of the bank switches' junctions (V) | at most 0.3 | 0.109 | 0.073 | 0.109 |
-| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2368, 0.3305 | 0.1593, 0.1593 | 0.1912, 0.2527 |
-| Swing from rest at code 0, least tail code (V) | at least 0.4 | 0.6953 | 0.5688 | 0.5946 |
+| Lowest oscillator frequency (GHz) | at most 3.07 | 2.800 | 2.655 | 2.950 |
+| Highest oscillator frequency (GHz) | at least 3.22 | 3.395 | 3.248 | 3.554 |
+| Least overlap of adjacent codes (MHz) | at least 0 | 38.33 | 28.65 | 49.56 |
+| First calibration's tail code (start-up bench) | 4 to 59 | 27 | 39 | 20 |
+| Tank swing at the searched code (V, differential peak) | at least 0.6 | 0.6649 | 0.7560 | 0.5916 |
+| Least and largest tank swing over the sweep (V) | 0.4 to 0.8 | 0.5106 to 0.7481 | 0.5281 to 0.8366 | 0.5004 to 0.7034 |
+| Largest varactor gate-to-vtune voltage, lock code and search (V) | at most 1.32 | 0.957, 0.958 | 0.916, 0.923 | 0.993, 0.997 |
+| Largest forward bias of the varactor's isolation junctions (V) | at most 0 | -0.282 | -0.283 | -0.279 |
+| Largest bank switch terminal voltage (V) | at most 1.32 | 1.3035 | 1.2403 | 1.3694 |
+| Largest forward bias of the bank switches' junctions (V) | at most 0.3 | 0.111 | 0.109 | 0.115 |
+| Largest forward base-collector voltage, lock code and search (V) | at most 0.4 | 0.2300, 0.2871 | 0.2637, 0.3146 | 0.1581, 0.2505 |
+| Swing from rest at code 0, first calibration's tail code (V) | at least 0.4 | 0.7159 | 0.7709 | 0.6724 |
 
-The varactor's oxide sees only its gate-to-vtune voltage, since source, drain and isolated p-well all sit on vtune. The bank switches' terminal voltage is missed at ff, where an on switch has its gate at vdd while the tank pulls its drain and source about 0.1 V below vss, and it stands in the pending list. The largest swing at tt now keeps under the plan's 0.8 V, because the varactor's channel loss lowers the swing 3 to 8% at equal tail current.
+The swing at the searched code is missed at ff and the largest swing of the sweep at ss, and both stand in the pending list. On the oscillator's own tank the detector trips near 0.675 V at tt, 0.73 to 0.75 V at ss and about 0.62 to 0.65 V at ff, against 0.718 to 0.719 V on a driven sine, and code 0 at the top of the window swings up to 1.15 times the calibrated swing at bank code 16 (design notes: Calibrated vco bench at ss, swing over 0.8 V at the low bank codes; Calibrating vco bench). The bank switches' terminal voltage is missed at ff, where an on switch has its gate at vdd while the tank pulls its drain and source below vss.
+
+The amp bench measures the detector's threshold on a driven sine and calibrates the oscillator against the detector as the vco bench does. The table below gives its figures.
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Detector threshold (V, differential peak) | 0.655 to 0.762 | 0.7189 | 0.7177 | 0.7193 |
+| Threshold under mismatch, 30 samples, 3 sigma (V) | 0.655 to 0.762 | 0.7076 to 0.7307 | 0.6995 to 0.7328 | 0.7107 to 0.7318 |
+| Calibrated swing at the searched code, vtune at vmid (V) | 0.6 to 0.8 | 0.6656 | 0.7402 | 0.6385 |
+| Swing on a code held from the other end of -40 to 85 C (V) | 0.6 to 0.8 | 0.6073 to 0.7150 | 0.6438 to 0.7969 | 0.6263 to 0.6730 |
+| Calibrated codes' least distance from 0 and 63 | at least 4 | 25 | 23 | 21 |
+| Tail DAC step (mA) | 0.06 to 0.10 at tt | 0.0722 | | |
+| Detector's largest forward base-collector voltage (V) | at most 0.4 | -0.133 | -0.080 | -0.193 |
+| Detector's largest sg13_lv terminal voltage (V) | at most 1.32 | 1.234 | 1.170 | 1.299 |
+
+At the slow-cold crossing the tank swings 0.4811 V from rest and 0.6672 V calibrated in lock (rows amp_start_slow_cold and amp_lock_swing_slow_cold), and at the fast-hot crossing at low supply the core's junctions are 0.2283 V forward in lock (amp_vbc_lock_fast_hot_low). The amp bench decides each calibration trial on the first reference edge of a 12 ns run started near the predicted swing, while the chip waits 16 reference cycles, and at ff that edge can read one code high (pending amp_trial_length).
 
 ### 4.2 LO chain, detector and pump
 
@@ -123,24 +138,21 @@ While en_tspc is low the feedback dividers hold every output high, so their firs
 
 ### 4.3 Model
 
-The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run on commit 990dbec, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
+The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run named above, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
 
 | Figure | Row | tt | ss | ff | ss, -40 C, supplies 5% low |
 |---|---|---|---|---|---|
-| Bands (search's band) | | 20 to 26 (23) | 7 to 10 (8) | 37 to 45 (40) | 10 to 14 (11) |
-| Oscillator gain at the bands' lock voltages (MHz/V) | | 78.3 to 108.9 | 83.3 to 101.1 | 87.8 to 118.5 | 103.6 to 130.0 |
-| Least phase margin (deg) | at least 50 | 59.93 (20) | 60.03 (7) | 60.02 (37) | 58.60 (13) |
-| Least bandwidth (MHz) | at least 0.6 | 0.8172 (26) | 0.8128 (10) | 0.9621 (45) | 0.9759 (11) |
-| Greatest bandwidth (MHz) | at most 1.5 | 1.0801 (20) | 0.9543 (7) | 1.2525 (42) | 1.1992 (13) |
-| Reference spur at the LO (dBc) | at most -45 | -95.06 (20) | -95.45 (7) | -94.55 (42) | -94.29 (13) |
-| Lock time from enable, bank search included (us), both cold starts | at most 30 | 17.77 | 17.77 | 17.77 | 17.77 |
-| vtune after the release, least and largest (V) | within 0 V and vdd | 0.563, 0.931 | 0.554, 0.877 | 0.616, 1.008 | 0.475, 0.671 |
+| Search's band, first and second calibrated tail codes (amplitude fit) | | 21, 28, 29 | 7, 40, 37 | 39, 21, 23 | 9, 36, 35 |
+| Least phase margin (deg) | at least 50 | 60.30 (19) | 59.89 (6) | 60.18 (36) | 59.72 (9) |
+| Least bandwidth (MHz) | at least 0.6 | 0.8495 (24) | 0.7613 (9) | 0.9609 (39) | 0.8129 (12) |
+| Greatest bandwidth (MHz) | at most 1.5 | 1.0540 (19) | 0.9744 (6) | 1.2558 (40) | 1.0412 (9) |
+| Reference spur at the LO (dBc) | at most -45 | -96.37 (19) | -95.80 (6) | -95.07 (40) | -95.99 (9) |
+| Lock time from enable, both calibrations and the bank search included (us), both cold starts | at most 30 | 20.54 | 20.54 | 20.54 | 20.54 |
+| vtune after the release, least and largest (V) | within 0 V and vdd | 0.585, 0.951 | 0.490, 0.827 | 0.564, 0.682 | 0.558, 0.878 |
 | Cycle slips after the release | none | 0 | 0 | 0 | 0 |
-| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.663 (23) | 0.512 (8) | 0.772 (40) | 1.123 (11) |
+| Jitter at the LO, 10 kHz to 10 MHz, estimate (ps rms) | at most 2 | 0.4547 (21) | 0.4961 (7) | 0.4327 (39) | 0.4433 (9) |
 
-The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. With the varactor pairs in isolated p-wells the gain at the bands' lock voltages spans 78 to 119 MHz/V at the three corners, against 57 to 185 MHz/V before (whole CI run on commit 077d4db), so every band's bandwidth lies within 0.81 to 1.25 MHz (design note: Varactor in isolated p-wells). The jitter estimate rose from 0.43 to 0.59 ps to 0.51 to 0.77 ps at the three corners. The budget by source (4.5) was not run again on this design. The whole-bank fit takes code 48 as its low point, since code 56 swings under the fit's 0.3 V floor at the slow-cold crossing on the fixed tail table (design note: Model fit at the slow-cold crossing), and the cold start runs in Gear, since trap stalled after lock at ff (design note: Model bench at ff, cold start stalls at 18 us). The search's cold start meets its first reference edge after the release late by the figures of the pending list (dr_35), and `make release CORNER=tt` on commit dc6e330 ran that release once more on the settling deck, whose vtune excursion came within 17.2% of the model's, before the varactor's change (design note: Cold start: release on the settling deck). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 32, unknown outputs 0.
-
-The model fits the tank's swing against tail code and bank code and the detector's threshold at the corner, and every run that stands for the bank search takes the first calibration's code at bank code 16, while each band's runs, the loop bench's whole-netlist runs and the noise budget take the second calibration's code at their band (design note: Model: amplitude fit and calibrated tail codes). The cold starts run both calibrations on the same tables, so lock_time includes them, and at tt a bring-up with the swing scaled by 0.3 must end with the driver's amplitude error and still lock (row amp_error_report). The table above predates the fit. On the fit, the model bench met every row at tt, ss and ff, with thresholds of 0.717 to 0.719 V, first and second codes of 28 and 29 at tt, 40 and 37 at ss and 21 and 23 at ff, and 20.54 us of lock time at each (runs named in that note, model). At the slow-cold crossing the fit gives codes 36 and 35 and the cold starts lock in 20.54 us, and the noise budget solves its held points there with a 10 Gohm shunt, because their operating point fails without one (design note: Noise budget at the slow-cold crossing).
+The row lock_time_slow_cold holds the last column's lock time, and the other figures of that column are not held by a row. The cold starts run both amplitude calibrations of the logic against a comparator on the fitted swing, which adds about 2.8 us to the lock time (17.77 us before). At tt a bring-up with the swing scaled by 0.3 ends with the driver's amplitude error and still locks (row amp_error_report). At the slow-cold crossing the noise budget solves its held points with a 10 Gohm shunt, because their operating point fails without one (design note: Noise budget at the slow-cold crossing). The cold start runs in Gear, since trap stalled after lock at ff (design note: Model bench at ff, cold start stalls at 18 us), and the search's cold start meets its first reference edge after the release late by the figures of the pending list (dr_35). The logic's own testbench and reset test pass (Icarus, same run): failures 0, cases 41, unknown outputs 0.
 
 ### 4.4 Closed loop
 
@@ -148,20 +160,18 @@ The settling runs use the behavioural oscillator and divider fitted at the corne
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Band (the search's) and tail code | | 21, 18 | 7, 17 | 39, 19 |
-| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.8185 | 0.8138 | 1.0299 |
-| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0622 | | |
+| Band (the search's) and the second calibration's tail code (amplitude fit) | | 20, 28 | 6, 37 | 37, 23 |
+| settle_ps, 100 ps step (model oscillator and divider) | at most 2 | 0.9534 | 0.8809 | 0.9582 |
+| settle_ps, no step (model oscillator and divider) | at most 0.5 at tt | 0.0067 | | |
 | Divide ratio (all transistors) | 31.99 to 32.01 | 31.9998 | 31.9999 | 31.9999 |
-| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 12.54 | 12.04 | 12.67 |
-| Agreement, model against transistors (%) | at most 20 | 5.70 | 5.97 | 5.73 |
-| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 3.44, 0.615 | -2.00, -0.135 | 1.94, 0.429 |
-| Least tank swing in lock (V) | at least 0.6 | 0.6529 | 0.5251 | 0.5816 |
-| Power of the analog blocks (mW) | at most 30 at tt | 20.31 | 16.85 | 23.48 |
-| Start phase error in lock, balance_ps (ps, all transistors) | | -21.97 | -41.72 | -8.07 |
+| Correction after a 100 ps step (mV, all transistors) | at least 0.1 | 12.04 | 12.02 | 12.91 |
+| Agreement, model against transistors (%) | at most 20 | 8.91 | 7.64 | 6.87 |
+| Drift of the no-step run (ps, mV) | within 20 ps, 5 mV | 5.34, 0.500 | -0.63, -0.614 | 3.02, -0.363 |
+| Least tank swing in lock (V) | at least 0.6 | 0.6759 | 0.6885 | 0.6951 |
+| Power of the analog blocks (mW) | at most 30 at tt | 20.42 | 17.69 | 24.08 |
+| Start phase error in lock, balance_ps (ps, all transistors) | | -18.46 | -39.21 | -9.04 |
 
-The swing in lock is missed at ss and ff and stands in the pending list: the varactor's channel loss lowers the swing 3 to 8%, and the fixed tail table cannot raise the low bank groups without passing the 0.8 V ceiling at tt (design note: Loop bench at ss, swing in lock under 0.6 V). With the logic, the total power at tt is 21.899 mW (goal total_power_mw).
-
-The whole-netlist runs now take the second calibration's code at their band from the model's amplitude fit in place of the fixed table. On it the loop bench met every row at tt (band 20, tail code 28, drift 5.34 ps and 0.500 mV, swing in lock 0.6759 V) and at ff (band 37, tail code 23, drift 3.02 ps and -0.363 mV, swing in lock 0.6951 V), and was not run at ss (design note: Model: amplitude fit and calibrated tail codes, schematic leaves with the extracted divider).
+The whole-netlist runs take the second calibration's code at their band from the model's amplitude fit, so the swing in lock, 0.5251 V at ss and 0.5816 V at ff on the fixed tail table, is now met at every corner (design note: Model: amplitude fit and calibrated tail codes). The drift at ff, 24.95 ps on the table's code, is 3.02 ps.
 
 The crossings of the loop are kept on short benches: at ff, 85 C and 0.95 times every supply the whole netlist holds vtune within 5.16 mV of its preset up to the first reference edge (row start_fast_hot_low, at most 50 mV), and at ss and -40 C the settling deck starts 0 mV and 0.05 ps from its preset (rows settle_start_slow_cold and settle_start_phase_slow_cold).
 
@@ -180,16 +190,18 @@ Pump and bias noise lead in band, the filter's resistors and the oscillator near
 
 ### 4.6 Crossings
 
-The crossings are run outside CI by `make crossings`, which runs the short benches and the loop bench of signoff/cutlo.toml at four further corners of signoff/crossings.toml: slow-cold (ss devices, -40 C, every supply 5% low, wcs passives), fast-hot at low supply (ff devices, 85 C, every supply 5% low, bcs passives), and ff and ss devices against the other corner's passives (ff_wcs at -40 C, ss_bcs at 85 C). doc/crossings.md holds every figure of one such run on a fresh clone of commit 7a4056c (schematic, 27.1 minutes and 4,752 s of CPU on 3 cores), and the vco bench was run beside it at each crossing on the same clone (schematic). The table below gives what each crossing misses.
+The crossings are run outside CI by `make crossings`, which runs the short benches, the vco and amp benches and the loop bench of signoff/cutlo.toml at four further corners of signoff/crossings.toml: slow-cold (ss devices, -40 C, every supply 5% low, wcs passives), fast-hot at low supply (ff devices, 85 C, every supply 5% low, bcs passives), and ff and ss devices against the other corner's passives (ff_wcs at -40 C, ss_bcs at 85 C). doc/crossings.md holds every figure of its last run, on a fresh clone of commit 7a4056c with the fixed tail table, and has not been regenerated on the calibrating benches.
+
+The calibrating benches were run at each crossing with `signoff sim signoff/crossings.toml` (schematic with the extracted divider; amp bench on commit 56cdaf5 and its working tree, vco bench on commit d0dcc2d, bias, dividers and pump on commit abc5000). The table below gives what each crossing misses there.
 
 | Crossing | Rows missed (schematic) |
 |---|---|
-| slow_cold | start-up swing 0.397 V (at least 0.4), swing in lock 0.392 V (at least 0.6), vco bench's least swing 0.274 V |
-| fast_hot_low | vco bench only: largest swing 1.20 V (at most 0.8), forward base-collector voltage 0.56 V at lock and 0.71 V in the search (at most 0.4) |
-| ff_wcs | start-up swing 0.361 V; the loop bench stopped in its block fit (0.278 V of swing at code 56), so its rows were not measured; vco bench's least swing 0.251 V |
-| ss_bcs | vco bench only: largest swing 1.02 V, forward base-collector voltage 0.41 V at lock and 0.57 V in the search |
+| slow_cold | none of the amp, vco, vco_start, bias, dividers and pump rows |
+| fast_hot_low | held-code swing 0.5997 V (at least 0.6), largest swing of the vco sweep 0.8072 V (at most 0.8) |
+| ff_wcs | bank switch terminal voltage 1.3654 V (at most 1.32) |
+| ss_bcs | held-code swing 0.5926 V, largest swing of the vco sweep 0.8248 V |
 
-The bias, pump, dividers and quad rows are met at all four crossings, and every loop row at fast_hot_low and ss_bcs. Every miss has one cause: the tail reference (three beta-multiplier currents less two vmid/R currents) was balanced against the coil's Q at the signed-off corners, where the slow process is hot and the fast process cold, and over the crossings it spans 35 to 177 uA (doc/notes/crossing_runs.md). A fixed tail table cannot hold the swing at every crossing, so holding it there needs amplitude control. The loop's drift rows, missed at slow_cold on 7a4056c (-44.6 ps, 7.43 mV), are met there by the loop bench's start in lock (-1.11 ps, 0.56 mV, loop bench at the crossing on commit 033a240, schematic).
+The failing cases of the fixed table hold on the calibrated code: the swing from rest is 0.481 V at slow_cold and 0.482 V at ff_wcs, the swing in lock 0.667 V at slow_cold and 0.667 V at ff_wcs, and the core's junctions 0.228 V forward in lock at fast_hot_low. The loop and quad benches were not run at the crossings on the calibrated codes, and crossing_runs stays in the pending list.
 
 ### 4.7 Divider layout
 

@@ -6,8 +6,10 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 
 | Bench | What runs | CPU time a corner | Plan's budget |
 |---|---|---|---|
-| vco | 128 points of 4.2 ns at a 7 ps step, the extracted quadrature divider as load | 348 to 395 s on the schematic, 331 s alone at tt on the extracted divider with merged fingers (452 s unmerged); 586 to 759 s beside other work with the varactor in isolated p-wells, its loop_filter cell and 18 more saved vectors for the stress rows (commits b6011fe to 665ccc1) | 300 s |
-| vco_start | codes 0 and 63 from rest | 14 to 19 s; 33 to 34 s beside other work with the varactor in isolated p-wells (commit 672b4d2) | |
+| vco | the first calibration at bank code 16 (six 12 ns trials), the bank search at vmid (six runs), the second calibration, 130 points of 3.8 ns at a 7 ps step on the first calibration's code, the extracted quadrature divider as load | 545 to 715 s alone at tt, ss, ff and the four crossings on commits d0dcc2d and 23e66d5, beside other work, against 472 s for the table's deck at tt on the same day; the sweep's 4.2 ns runs were cut to 3.8 ns after a comparison on the table's deck at tt (at most 0.42 MHz and 5.0 mV apart, design note: Calibrating vco bench). Before: 348 to 395 s on the schematic, 586 to 759 s beside other work with the varactor in isolated p-wells (commits b6011fe to 665ccc1) | 300 s |
+| vco_start | the first calibration at bank code 16, then codes 0 and 63 from rest on its code | 54 to 95 s alone on commit 23e66d5; 14 to 34 s on the fixed table | |
+| amp | the detector's threshold (eleven runs of 34.5 ns on a driven sine and a microsecond with en low), then the oscillator calibrated against the detector: both calibrations, codes 0 and 63 from rest, the bank search, the held code at the other temperature end, the DAC step (about 30 oscillator runs of 4.5 to 20 ns) | 255 to 345 s alone at tt, ss, ff and the crossings (tt 308 s, ss 301 s, slow-cold 344 s) on commit 56cdaf5; the threshold part alone about 50 s. CI runs it at tt, ss and ff and twice more for the rows held at the slow-cold and fast-hot crossings | 60 s |
+| amp_offset | 30 fixed-seed mismatch samples of the detector, a five-trial bisection of 24.5 ns trials each | about 420 s a corner, about 14 s a sample, on commit 5700850 | |
 | quad | one mismatch sample, 6 ns at a 5 ps step, and one run without mismatch a corner for the junction rows, one more at the fast-hot crossing | about 6 to 10 s a sample, 30 samples; 10 to 12.5 s a sample with the LO buffers' coupled inputs and their junction waveforms (327 to 398 s a corner with two jobs, commit 447bfa7), the crossing run about 12 s | 10 s a sample |
 | pump | window ends, lock, phase sweep and hold settling | 61 to 89 s; 106.4 s alone at tt on commit dd336e6 with a 50 ps largest step in the lock run, against 121.4 s for the 20 ps deck on the same day (design note: Pump bench run time) | 60 s |
 | dividers | one output period at 2.6 and 3.8 GHz, and the release of a second divider pair on a 1571.2 MHz clock in the first run | 42 to 53 s in CI before the release was added; at tt 43.8 s of ngspice analysis time against 35.3 s for the deck before, run side by side by hand (design note: the release chain's CPU time) | 60 s |
@@ -17,7 +19,7 @@ The table below gives the CPU time of one run of each bench at one corner, one n
 | drawn checks of div2_cml | DRC, LVS and extraction of the divider, and its planted fault | about 20 s, once | |
 | logic | 41 testbench cases and the reset test in Icarus | 40 s alone on commit 8ef4db0 (32 cases); 16.0 s alone on commit 2d53e66 (41 cases), once | |
 | flow | the stock OpenROAD flow on the control logic, synthesis to the final report with two threads, and its power at the typical corner | 361 to 365 s alone, 407 s alone on commit 8ef4db0, once; `make flow` 150 s on commit 2d53e66 and 141 s on 57aa7af on the same day | |
-| model | block fit, linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it; 529 to 603 s at each of its four runs in the CI run on 077d4db, on a slow day | 360 s |
+| model | block fit with the amplitude fit (the tank's swing against tail and bank code, the detector's threshold), linear loop, spur, the pump's output characteristic, four cold starts with the logic and the C code, noise budget | 221 to 269 s alone, 377 to 407 s in CI; 482.6 s at tt in make release on commit dc6e330, the four cold starts 50.0 s and the pump's DC run 4.5 s of it; 529 to 603 s at each of its four runs in the CI run on 077d4db, on a slow day ; the amplitude fit adds 145 to 200 s a run on commits 2183009 to b0158f1, and the loop, loop_start and loop_settle_start benches run it too (134 to 160 s) | 360 s |
 | loop | block fit, free run (which also aligns the trial run), a three-cycle closed trial run, one 20 ns alignment run, two settling runs, two all-transistor runs, two model step runs, up to three at once | 1,259 to 1,534 s in CI before commit b2d6710 and 2,648 to 2,773 s in the slow CI run on it. Alone at tt on commit 71a89a3, beside other work, 2,809 s, of which the whole-netlist runs took 1,618 s against 1,558 s on b2d6710, or 1,367 s at that run's speed (design note: Loop bench, CPU time of the whole-netlist runs); trial run 178 s, the alignment run 78 s; 2,225 to 2,242 s in the CI run on 077d4db, with its own fit of the search's band, on a slow day. Since commit 05f4c0c the settling run has a 640 ps largest step (1.2 us long there, 1.6 us again since the settling at ff came within 2.5% of its row with the flatter gain), and the run without a step is 0.6 us long and left out at ss and ff. Alone at tt with LOOP_JOBS=2, on a faster day, `signoff sim` took 1,462 s of CPU: settling run 246.4 s (125,546 Newton iterations against 221,753), run without a step 129.5 s (67,093 against 105,075), the two ten-cycle runs 360.6 and 362.2 s against 552.6 and 562.7 s, trial run 155.0 s, alignment run 77.0 s, free run 61.1 s (design note: Settling run, CPU time) | 1,200 s |
 | loop_start | whole netlist to its first reference edge, at the fast-hot crossing at low supply | 114 s alone, 168 s in CI, once; start_cpu_s 86.6 s alone on commit 05f4c0c | |
 | loop_settle_start | settling deck for five reference cycles, at the slow-cold crossing | 98 s alone, 132 s in CI, once; start_cpu_s 66.9 s alone on commit 05f4c0c, the settling deck 12.8 s of it against 39.8 s in CI on 077d4db | |
