@@ -75,7 +75,7 @@ CI (.ci/run) builds everything from source (the netlists, the divider's GDS and 
 
 ## 4. Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 1f9f629 beside the project with an empty HOME, unless it names another run. That run passed signoff/div2_cml.toml and met or listed every row of signoff/cutlo.toml, but exited 1 because one pending row (amplitude_lock_loop) was met and still listed; the next commit removes it, and the run on it is named in doc/run_time.md. The datasheet's tables are generated from the record of the run (doc/datasheet/results.tsv). In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, amp, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a fresh clone of commit 1f9f629 beside the project with an empty HOME, unless it names another run. That run passed signoff/div2_cml.toml and met or listed every row of signoff/cutlo.toml, but exited 1 because one pending row (amplitude_lock_loop) was met and still listed and a planted fault left its row without a value. The run on the next commit, 0b22425, which mends both, exited 0 with SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml (spec 78 of 81 items, every failing item on the pending list, goals and faults 4 of 4 passed, 41.2 minutes and 13,776 s of CPU on 8 cores) and gave the same figures. The datasheet's record (doc/datasheet/results.tsv) is still that of the whole run on commit 990dbec, because the datasheet's generated tables overflow the page with the new record's rows, so the datasheet's tables do not yet carry these figures. In that run the quadrature divider is its extracted layout (4.7) in every bench that holds it (vco, vco_start, amp, quad, loop, loop_start and model) and in its own configuration. Every other block is its schematic (xschem netlists with junction areas and wire estimates), and the model's figures say so. The sign-off command holds each figure to the specification at the typical, slow and fast corners of the locked limits (tt at 1.2 V and 27 C; ss at 0.95 times every supply, 85 C, wcs passives; ff at 1.05 times, -40 C, bcs passives).
 
 ### 4.1 Oscillator
 
@@ -186,7 +186,7 @@ The noise budget (`make budget`, model/budget.py) estimates the phase noise at t
 | 1 MHz | -114.4 | -108.4 | -112 |
 | 10 MHz | -136.7 | -130.7 | |
 
-Pump and bias noise lead in band, the filter's resistors and the oscillator near the loop bandwidth, and the oscillator above it. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.429 ps rms in that run, the same figure as the model bench's at tt in the whole CI run on commit 077d4db. That run predates the varactor pairs in isolated p-wells, and the budget by source was not run again on them. The model bench's estimate at tt is now 0.663 ps (4.3). doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit, at the search's band.
+Pump and bias noise lead in band, the filter's resistors and the oscillator near the loop bandwidth, and the oscillator above it. The reference is taken as -150 dBc/Hz at 98.2 MHz. The integrated jitter at the LO from 10 kHz to 10 MHz is 0.429 ps rms in that run, the same figure as the model bench's at tt in the whole CI run on commit 077d4db. That run predates the varactor pairs in isolated p-wells and the calibrated tail code, and the budget by source was not run again on them. The model bench's estimate at tt is now 0.4547 ps at band 21 on the second calibration's tail code 29 (4.3). doc/phase_noise.png shows the estimate by source from the same run, and doc/notes/budget_method.md gives the method and its limits. The jitter row of 4.3 runs the same program at each corner on the model bench's fit, at the search's band.
 
 ### 4.6 Crossings
 
@@ -241,7 +241,9 @@ With the amplitude calibration, `make flow` on commit 2d53e66 gives a setup slac
 
 ### 4.9 Not met or not built
 
-Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Two rows are not met. The bank switches' terminal voltage reaches 1.3631 V at ff against 1.32 V (4.1), a row added with this design, on which no attempt has been made yet. The tank's swing in lock on the whole netlist is 0.5251 V at ss and 0.5816 V at ff against 0.6 V (4.4), because the varactor in isolated p-wells adds channel loss and the tail table is fixed per bank group. That is the finding on the crossings (DR-27 to DR-29), which amplitude calibration against a peak detector is to mend, and the swing at the crossings (4.6) stays open with it. The bandwidth rows and the 0.8 V swing ceiling, pending before, are met (DR-23, 4.1 and 4.3), and the LO chain's junctions are held by rows (DR-26, 4.2). The control logic calibrates the tail code against amp_detect (5.2), which is not built yet, so every bench still runs the fixed tail table, and the model bench's cold start stops until the fit writes the amplitude fields it now needs (amp_threshold_v, amp_tail_codes, amp_tail_swing_v, amp_bank_codes and amp_bank_ratio). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The planted fault pump_resistor is caught by icp_r1 on the pump bench (design note: Planted fault pump_resistor). The whole CI run above took 14,259 s of CPU and 40.2 minutes on a day when the machine ran slow (the loop bench's loop_cpu_s 1,994 to 2,241 s a corner, against 1,283 to 1,479 s for the same decks alone on the same day), over the 10,000 s budget of a 2-core machine and the 30 minutes on 8 cores, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Three rows are not met. The tank's swing at the searched code is 0.5916 V at ff against 0.6 V, and the largest swing of the vco bench's sweep is 0.8366 V at ss against 0.8 V (4.1). Both come from the detector's trip point on the oscillator's own tank, which spreads from about 0.62 V at ff to 0.75 V at ss while a driven sine gives 0.718 to 0.719 V at every corner, and the window of 0.6 to 0.8 V leaves no room for that spread with the sweep's ratio of 1.15 between code 0 and bank code 16. The bank switches' terminal voltage reaches 1.3694 V at ff against 1.32 V, on which no attempt has been made yet. The swing in lock on the whole netlist, pending before, is met at every corner with the calibrated codes (4.4).
+
+Of the review's findings on amplitude calibration, DR-27, DR-28 and DR-31 stay open with the figures above and those of the crossings (4.6), where the code held from the other end of the temperature range loses 4 to 6.5% at the hot crossings with bcs passives, and DR-29 and DR-30 are met. The core's base-collector junctions at the tail DAC's top codes, which the search's first trial visits, are far beyond 0.4 V forward (tail_top_codes), and the benches decide each calibration trial earlier than the chip does (amp_trial_length). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The whole CI run on 0b22425 took 13,776 s of CPU and 41.2 minutes on 8 cores, over the 10,000 s budget of a 2-core machine and the 30 minutes, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 
@@ -284,7 +286,7 @@ Each search step waits 8 reference cycles and counts both divider edges over 128
 
 Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the sequence from the hold when auto_relock is set. Lock must come within 16 windows of the release, or the sequence restarts (acquisition time-out). A restart and a written cal_start run both calibrations and the search again before the release. Consecutive failed restarts are counted, and the count clears only on enable, on a written cal_start and after 16 locked windows, never on a restart's own calibrations and search (DR-30). The fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
 
-The logic bench (`signoff sim signoff/cutlo.toml logic` on commit 2d53e66, Icarus on the RTL with the behavioural loop of tb/) runs the calibration on the swing estimates of doc/notes/logic_bench.md. The release comes 743 cycles (15.13 us) after en_bias rises, a cycle of hand-over at each calibration's start and end included. Lock comes 20.57 us after the enable write in its power-up cases, against 17.80 us before the calibrations, and a target 40 MHz beyond code 0, which restarts four times, sets out_of_range 148.7 us after the enable write.
+The logic bench (`signoff sim signoff/cutlo.toml logic` on commit 2d53e66, Icarus on the RTL with the behavioural loop of tb/) runs the calibration on the model's fitted swing curves at tt, ss, ff, the slow-cold crossing and the fast-hot crossing at low supply (tb/cutlo_ctrl_tb.sv names the runs), and its 41 cases pass in the whole CI run of section 4. The release comes 743 cycles (15.13 us) after en_bias rises, a cycle of hand-over at each calibration's start and end included. Lock comes 20.57 us after the enable write in its power-up cases, against 17.80 us before the calibrations, and a target 40 MHz beyond code 0, which restarts four times, sets out_of_range 148.7 us after the enable write.
 
 ### 5.3 Driver
 

@@ -65,6 +65,10 @@ A whole run on a fresh clone of the following commit 5d537b5 (README, run times,
 
 A whole run on a fresh clone of commit 990dbec beside the project, with the varactor pairs in isolated p-wells, the LO buffers' coupled inputs, the settling deck's edges block and the pump bench's 50 ps step, took 40.2 minutes and 14,259 s of CPU (user 14,129 s and system 130 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 65 of 67 items with the two failing items (bank_switch_terminal, amplitude_lock_loop) on the pending list, goals and faults 3 of 3 passed (faults 506 s of wall time). The machine ran slow that day: the loop bench took loop_cpu_s 2,220, 1,994 and 2,241 s at tt, ss and ff against 1,479 and 1,283 s for the same decks at tt and ss alone earlier that day, and the model bench 659, 577, 634 and 439 s at its four runs. An earlier attempt on commit 6387b42 stopped in make datasheet (a generated table too wide for groff), before any bench ran. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores, and the excess stays in the pending list (ci_cpu). README's figures come from this run.
 
+A whole run on a fresh clone of commit 1f9f629 beside the project, the first with the amplitude calibration (the amp bench's calibration part, the offset bench, the calibrating vco and start-up benches and the model's amplitude fit), took 37.2 minutes and 12,619 s of CPU (user 12,505 s and system 114 s) and exited 1: SIGNOFF PASS for signoff/div2_cml.toml, and SIGNOFF FAIL for signoff/cutlo.toml because the pending row amplitude_lock_loop was met and still listed, and because the fault amp_detect_replica_tap left amp_threshold without a value at ss (design note: Amp bench under the replica-tap fault). Spec passed 78 of 82 items, the other three failing items being on the pending list; the spec stage took 1,631 s and the faults stage 534 s of wall time. The loop bench took loop_cpu_s 1,404, 1,328 and 1,421 s at tt, ss and ff and the model bench model_cpu_s 593 and 536 s at ff and ss (its other two runs were not read). The machine ran fast that day: the pump bench alone at tt took 37.9 s of CPU earlier in the day, against 61 to 122 s in the earlier records. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu in the pending list).
+
+The next commit, 0b22425, removed that pending row and declared the fault on the offset bench's amp_threshold_mismatch. A whole run on a fresh clone of it beside the project, with an empty HOME and CI=true, took 41.2 minutes and 13,776 s of CPU (user 13,651 s and system 125 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items (amplitude_lock, amplitude_ceiling, bank_switch_terminal) on the pending list, goals (total power 22.446 mW) and faults 4 of 4 passed (688 s of wall time, the offset bench at three corners for the replica-tap fault among them). Its figures equal those of the run on 1f9f629, and README's figures come from both. It is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
+
 ## 3. Runs outside CI
 
 The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
