@@ -589,14 +589,11 @@ def oscillator_part(runner, params, isf, target):
     # 10 Gohm shunt, which converges there.
     fields = {"BITS": code_bits(params), "POINTS": "\n".join(lines)}
     try:
-        runner.run("osc", "noise_osc.sp", dict(fields, SHUNT="", OPTRAN="optran 0 1 1 1n 1n 0"))
-        with open(runner.path("osc.log")) as stream:
-            if "Transient op started" in stream.read():
-                raise BudgetError("held points: gmin and source stepping failed")
-        runner.shunted = 0
+        output = runner.run("osc", "noise_osc.sp", dict(fields, SHUNT="", OPTRAN="optran 0 1 1 1n 1n 0"))
+        if "Transient op started" in output:
+            raise BudgetError("held points: gmin and source stepping failed")
     except BudgetError:
         runner.run("osc_shunt", "noise_osc.sp", dict(fields, SHUNT=".option rshunt=1e10", OPTRAN=""))
-        runner.shunted = 1
 
     # the bias cell's share is kept apart from the oscillator's own devices
     groups = {
@@ -798,7 +795,7 @@ def main(argv):
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
     result["total_cpu_s"] = sum(runner.cpu.values()) + own.ru_utime + own.ru_stime
-    result["held_points_shunt"] = getattr(runner, "shunted", 0)
+    result["held_points_shunt"] = int("osc_shunt" in runner.cpu)
     with open(os.path.join(arguments.out, "budget.json"), "w") as stream:
         json.dump(result, stream, indent=1)
     print(report(result))
