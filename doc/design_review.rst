@@ -531,3 +531,10 @@ figure.
        the settling deck's release with the model's (17.2% at tt). The
        first comparison's error, 0.14 to 1.27 ns, is over the plan's
        0.7 ns and stands in the pending list.
+   * - DR-36
+     - Codes calibrated at -40 C on a slow part, held to 85 C, leave the
+       loop above the control window with too little bandwidth.
+     - minor
+     - README section 5.2 and the datasheet: write cal_start after large
+       temperature changes.
+     - None (documents).

@@ -509,7 +509,7 @@ proc datasheet::groups {} {
         pump "Detector, pump, dividers and bias"
         "The table below gives the rows of the pump, dividers and bias benches."
         loop "Loop dynamics, noise and lock time"
-        "The table below gives the rows of the behavioural model, which is fitted at each corner to short runs of the blocks (oscillator frequency and gain at each band, pump currents at the lock voltage, divider delay and the filter's devices), and of the settling runs, where the behavioural oscillator and divider run with the detector, pump, filter and bias as transistors."
+        "The table below gives the rows of the behavioural model, which is fitted at each corner to short runs of the blocks (oscillator frequency and gain at each band, pump currents at the lock voltage, divider delay and the filter's devices), and of the settling runs, where the behavioural oscillator and divider run with the detector, pump, filter and bias as transistors. The table's figures hold for the bank and tail codes that a calibration at that corner finds."
         lock "Lock on transistors"
         "The table below gives the loop bench's rows from all-transistor runs of ten reference cycles started in lock, and the start of the whole netlist at the fast-hot corner at low supply."
         power "Power"

@@ -138,7 +138,7 @@ While en_tspc is low the feedback dividers hold every output high, so their firs
 
 ### 4.3 Model
 
-The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run named above, fitted to every block's schematic with the extracted divider. Each worst figure is given with its band.
+The model bench fits the behavioural loop to short block runs at each corner and evaluates the linear loop at every band, each with the oscillator's gain between its lock voltage less and plus 25 mV and the pump's up and down currents there, the divider delay, the pump's output capacitance and the filter's devices. The reference spur comes from the vtune ripple of the transistor detector, pump and filter at the detector's own static phase offset, where the pump's net charge per cycle is zero. The bench also runs four cold starts with the logic and the C driver (one from power-up, a second that lands on the band of least bandwidth through the model deck's hold level, and two more with the divider at other phases at the release) and the noise budget. The model's pump carries the transistor pump's output current against output voltage from 0 V to vdd, and its divider chain takes the TSPC cells' reset. The table below gives its figures (model) from the whole CI run named above, fitted to every block's schematic with the extracted divider, and they hold for the bank and tail codes that a calibration at that corner finds. Each worst figure is given with its band.
 
 | Figure | Row | tt | ss | ff | ss, -40 C, supplies 5% low |
 |---|---|---|---|---|---|
@@ -285,6 +285,8 @@ The amplitude detector (amp_detect) compares the tank's differential peak swing 
 Each search step waits 8 reference cycles and counts both divider edges over 128 reference cycles, and a count of 256 or more keeps the bit under trial. Each count window is labelled before it opens, and a count is taken only from a window whose opening and closing toggles both counters saw, so a step during which the divider stops reads 0. A search that ends at code 0 or 63 sets out_of_range only when its last count is 6 or more off 256, beyond the control window's reach. Every rising edge of the logic clock is a rising reference edge, and the TSPC chain's first output edge comes 16 input periods (10.18 ns) after en_tspc rises, so it falls on the next reference edge that the released detector compares. The logic's clock-to-output delay (0.66 to 1.70 ns on the routed block), the chain's own delay and the phase of div_clk at the release put that first edge 0.14 to 1.27 ns late in the model's cold starts, over the plan's 0.7 ns, and the release still keeps vtune inside the rails with no cycle slip (4.3). Restarts and cal_start end their searches the same way.
 
 Lock is declared after 4 consecutive windows of exactly 128 divider edges, launched from the reference's falling edge. A later window of another count is loss of lock, which restarts the sequence from the hold when auto_relock is set. Lock must come within 16 windows of the release, or the sequence restarts (acquisition time-out). A restart and a written cal_start run both calibrations and the search again before the release. Consecutive failed restarts are counted, and the count clears only on enable, on a written cal_start and after 16 locked windows, never on a restart's own calibrations and search (DR-30). The fourth consecutive failed restart sets out_of_range, which stops the sequencer until the next enable.
+
+The bank and tail codes are those of the last calibration. On a slow part, codes found at -40 C can leave the loop at 85 C locked above the control window, where the oscillator's gain and the loop bandwidth are much lower, so cal_start is written again after a large change of temperature.
 
 The logic bench (`signoff sim signoff/cutlo.toml logic` on commit 2d53e66, Icarus on the RTL with the behavioural loop of tb/) runs the calibration on the model's fitted swing curves at tt, ss, ff, the slow-cold crossing and the fast-hot crossing at low supply (tb/cutlo_ctrl_tb.sv names the runs), and its 41 cases pass in the whole CI run of section 4. The release comes 743 cycles (15.13 us) after en_bias rises, a cycle of hand-over at each calibration's start and end included. Lock comes 20.57 us after the enable write in its power-up cases, against 17.80 us before the calibrations, and a target 40 MHz beyond code 0, which restarts four times, sets out_of_range 148.7 us after the enable write.
 
