@@ -69,6 +69,8 @@ A whole run on a fresh clone of commit 1f9f629 beside the project, the first wit
 
 The next commit, 0b22425, removed that pending row and declared the fault on the offset bench's amp_threshold_mismatch. A whole run on a fresh clone of it beside the project, with an empty HOME and CI=true, took 41.2 minutes and 13,776 s of CPU (user 13,651 s and system 125 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items (amplitude_lock, amplitude_ceiling, bank_switch_terminal) on the pending list, goals (total power 22.446 mW) and faults 4 of 4 passed (688 s of wall time, the offset bench at three corners for the replica-tap fault among them). Its figures equal those of the run on 1f9f629, and README's figures come from both. It is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
 
+A whole run on a fresh clone of commit dfb4904 beside the project (the documents on calibration codes and temperature; no deck, bench or limit changed since 0b22425), with an empty HOME and CI=true, took 39.8 minutes and 13,656 s of CPU (user 13,584 s and system 72 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list (1,698 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (627 s of wall time). The pump bench alone at tt (`signoff sim signoff/cutlo.toml pump --corner tt`) took 42.3 s of CPU (user 42.1 s and system 0.2 s) on the idle machine after the run, so the day was about as fast as that of the run on 1f9f629. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
+
 ## 3. Runs outside CI
 
 The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
