@@ -32,17 +32,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # ------------------------------------------------------------------------
 # Magic exits 0 when its script fails, so the log is checked. Magic leaves
 # EXTBlock out of its rppd resistors, and scripts/gds_extblock.py adds it.
+# scripts/latchup.py holds every part of the N+Activ to latch-up rule LU.b,
+# which the kit's deck checks only shape by shape.
 PYTHON_EXE ?= /usr/bin/python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 gds: build/gds/div2_cml.gds
 
-build/gds/div2_cml.gds: layout/div2_cml.tcl scripts/gds_extblock.py
+build/gds/div2_cml.gds: layout/div2_cml.tcl scripts/gds_extblock.py scripts/latchup.py
 	@mkdir -p build/layout build/gds
 	@rm -f build/layout/div2_cml.gds
 	$(MAGIC) layout/div2_cml.tcl >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@grep -q '^div2_cml: wrote' build/layout/magic.log || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 	$(PYTHON_EXE) scripts/gds_extblock.py build/layout/div2_cml.gds $@
+	$(PYTHON_EXE) scripts/latchup.py $@ || { rm -f $@; exit 1; }
 
 # The benches simulate the merged netlist that signoff/div2_cml.toml names,
 # so Magic's own netlist comes from signoff extract on a configuration that

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# test_layout_gds.py   EXTBlock edit and layout picture
+# test_layout_gds.py   EXTBlock edit, latch-up rule and layout picture
 # ------------------------------------------------------------------------
 import os
 import struct
@@ -13,6 +13,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import gds_extblock  # noqa: E402
+import latchup  # noqa: E402
 import layout_png  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), gds_extblock.KIT_LIBRARY)
@@ -160,6 +161,87 @@ class ExtBlockTest(unittest.TestCase):
         target = os.path.join(FOLDER.name, "missing.gds")
         self.assertEqual(gds_extblock.main(["/nonexistent/div2_cml.gds", target, "--kit", KIT]), 1)
         self.assertFalse(os.path.exists(target))
+
+
+# ------------------------------------------------------------------------
+# Latch-up rule LU.b
+# ------------------------------------------------------------------------
+def tie(cell, layout, left, bottom, right, top):
+    box(cell, layout, latchup.ACTIV, left, bottom, right, top)
+    box(cell, layout, latchup.PSD, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
+
+
+def checked(layout):
+    return latchup.main([written(layout), "--kit", os.environ.get("PDK_ROOT", "")])
+
+
+def latchup_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("div2_cml")
+    tie(top, layout, 0, 0, 1, 1)
+    return layout, top
+
+
+class LatchupTest(unittest.TestCase):
+    def test_kit_space(self):
+        self.assertAlmostEqual(latchup.rule_space(os.environ.get("PDK_ROOT", "")), 20.0, places=6)
+
+    def test_diffusion_within_reach(self):
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 15, 0, 19, 1)
+        self.assertEqual(checked(layout), 0)
+
+    def test_part_beyond_reach(self):
+        # One strip from 15 to 30 um: its near end meets the grown tie, so
+        # the kit deck's shape-by-shape reading passes it, and its far part
+        # breaks the rule
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 15, 0, 30, 1)
+        parts, shapes, ties = latchup.out_of_reach(layout, top, 20.0)
+        self.assertEqual((parts.count(), shapes, ties), (1, 1, 1))
+        self.assertEqual(str(parts.bbox().to_dtype(layout.dbu)), "(21,0;30,1)")
+        self.assertEqual(checked(layout), 1)
+
+    def test_reach_is_a_disc(self):
+        # 14.5 um beyond the tie's corner on each axis is 20.5 um away
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 15.5, 15.5, 16.5, 16.5)
+        self.assertEqual(checked(layout), 1)
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 14.0, 14.0, 15.0, 15.0)
+        self.assertEqual(checked(layout), 0)
+
+    def test_nwell_and_p_diffusion_are_left_out(self):
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 40, 0, 44, 1)
+        box(top, layout, latchup.NWELL, 39, -1, 45, 2)
+        box(top, layout, latchup.ACTIV, 0, 40, 4, 41)
+        box(top, layout, latchup.PSD, -1, 39, 5, 42)
+        box(top, layout, latchup.ACTIV, 40, 40, 44, 41)
+        box(top, layout, latchup.PWELL_BLOCK, 39, 39, 45, 42)
+        self.assertEqual(checked(layout), 0)
+
+    def test_tie_in_nwell_does_not_count(self):
+        layout, top = latchup_layout()
+        box(top, layout, latchup.NWELL, -1, -1, 2, 2)
+        box(top, layout, latchup.ACTIV, 5, 0, 6, 1)
+        self.assertEqual(checked(layout), 1)
+
+    def test_missing_input_fails(self):
+        self.assertEqual(latchup.main(["/nonexistent/div2_cml.gds"]), 1)
+
+    def test_missing_rule_values_fail(self):
+        layout, top = latchup_layout()
+        box(top, layout, latchup.ACTIV, 5, 0, 6, 1)
+        self.assertEqual(latchup.main([written(layout), "--kit", "/nonexistent"]), 1)
+
+    def test_cell_without_activ_fails(self):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("div2_cml")
+        box(top, layout, (8, 0), 0, 0, 1, 1)
+        self.assertEqual(checked(layout), 1)
 
 
 # ------------------------------------------------------------------------

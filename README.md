@@ -205,7 +205,7 @@ The failing cases of the fixed table hold on the calibrated code: the swing from
 
 ### 4.7 Divider layout
 
-The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
+The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. A substrate tie under the bias mirror's nmos row keeps every part of the divider's N+Activ within 20 um of a tie (latch-up rule LU.b). The kit's deck checks that rule shape by shape, passing a diffusion shape of which any part is within reach, so scripts/latchup.py checks each part at every `make gds` and the build fails on a part out of reach (design note: Divider layout: latch-up rule LU.b on the bias row). The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
 
 The table below gives the divider's own configuration (signoff/div2_cml.toml, SIGNOFF PASS, its planted clock-stub fault caught by LVS) and a `make layout JOBS=2` run on a fresh clone of commit 2d7db92 (21.8 minutes and 2,581 s of CPU, and the same figures again on commit b2d6710), which runs the same chain at tt on the schematic and on the extracted divider. The schematic's figure for the divider alone comes from `signoff sim signoff/div2_cml.toml div2 --corner tt --schematic` on commit 129175a.
 
