@@ -205,7 +205,7 @@ The failing cases of the fixed table hold on the calibrated code: the swing from
 
 ### 4.7 Divider layout
 
-The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. A substrate tie under the bias mirror's nmos row keeps every part of the divider's N+Activ within 20 um of a tie (latch-up rule LU.b). The kit's deck checks that rule shape by shape, passing a diffusion shape of which any part is within reach, so scripts/latchup.py checks each part at every `make gds` and the build fails on a part out of reach (design note: Divider layout: latch-up rule LU.b on the bias row). The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
+The divider is drawn by layout/div2_cml.tcl, one Magic script that places the kit's own npn13G2 cell and Magic's generated hv MOS, rppd and MIM devices and draws every wire (doc/div2_cml_layout.png, 153 by 104 um). Each latch has three rows of eight HBTs, four of each side in the order A B B A A B B A, and the slave is the master's mirror image but for the order of its track-row base tracks and the crossing between the latches. The two tails share one row of sixteen units, A B B A repeated. The tracks of each output pair are 1.4 um apart, and a grounded shield keeps the I tracks from the Q tracks where each latch's outputs meet the other's inputs (DR-20 in doc/design_review.rst). Magic's rppd lacks the EXTBlock layer, which scripts/gds_extblock.py adds. A substrate tie under the bias mirror's nmos row keeps every part of the divider's N+Activ within 20 um of a tie (latch-up rule LU.b). The kit's deck checks that rule shape by shape, passing a diffusion shape of which any part is within reach, so scripts/latchup.py checks each part at every `make gds` and the build fails on a part out of reach (design note: Divider layout: latch-up rule LU.b on the bias row). With the tie, the whole CI run on 889b83a gives SIGNOFF PASS for signoff/div2_cml.toml, with the same area, 418.1 fF of wiring capacitance and an I/Q error of the divider alone of at most 0.1252 deg over the three corners (extracted). The benches simulate signoff's extraction (capacitance only) with each MOS's parallel fingers as one instance (scripts/merge_fingers.py), which gives the same figures as the unmerged netlist (vco bench at tt, in one pair of runs 331 s of CPU against 452 s).
 
 The table below gives the divider's own configuration (signoff/div2_cml.toml, SIGNOFF PASS, its planted clock-stub fault caught by LVS) and a `make layout JOBS=2` run on a fresh clone of commit 2d7db92 (21.8 minutes and 2,581 s of CPU, and the same figures again on commit b2d6710), which runs the same chain at tt on the schematic and on the extracted divider. The schematic's figure for the divider alone comes from `signoff sim signoff/div2_cml.toml div2 --corner tt --schematic` on commit 129175a.
 
@@ -243,7 +243,7 @@ With the amplitude calibration, `make flow` on commit 2d53e66 gives a setup slac
 
 Everything that is not met or not built yet stands in signoff/pending with its reason and best figure, and CI prints it. Three rows are not met. The tank's swing at the searched code is 0.5916 V at ff against 0.6 V, and the largest swing of the vco bench's sweep is 0.8366 V at ss against 0.8 V (4.1). Both come from the detector's trip point on the oscillator's own tank, which spreads from about 0.62 V at ff to 0.75 V at ss while a driven sine gives 0.718 to 0.719 V at every corner, and the window of 0.6 to 0.8 V leaves no room for that spread with the sweep's ratio of 1.15 between code 0 and bank code 16. The bank switches' terminal voltage reaches 1.3694 V at ff against 1.32 V, on which no attempt has been made yet. The swing in lock on the whole netlist, pending before, is met at every corner with the calibrated codes (4.4).
 
-Of the review's findings on amplitude calibration, DR-27, DR-28 and DR-31 stay open with the figures above and those of the crossings (4.6), where the code held from the other end of the temperature range loses 4 to 6.5% at the hot crossings with bcs passives, and DR-29 and DR-30 are met. The core's base-collector junctions at the tail DAC's top codes, which the search's first trial visits, are far beyond 0.4 V forward (tail_top_codes), and the benches decide each calibration trial earlier than the chip does (amp_trial_length). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The whole CI run on 0b22425 took 13,776 s of CPU and 41.2 minutes on 8 cores, over the 10,000 s budget of a 2-core machine and the 30 minutes, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
+Of the review's findings on amplitude calibration, DR-27, DR-28 and DR-31 stay open with the figures above and those of the crossings (4.6), where the code held from the other end of the temperature range loses 4 to 6.5% at the hot crossings with bcs passives, and DR-29 and DR-30 are met. The core's base-collector junctions at the tail DAC's top codes, which the search's first trial visits, are far beyond 0.4 V forward (tail_top_codes), and the benches decide each calibration trial earlier than the chip does (amp_trial_length). Two findings of the earlier reviews are still open: the agreement's change with a 10 mV preset shift (DR-5) and the first comparison's error after the release (part of DR-35), each with its figures in the pending list. Of the lesser findings, the divider's clock bases at about 0.52 V differential peak and the bias cell's two converter sinks, which the self-biased converters end in a mirror input that mirrors nothing, stay open. The whole CI run on 889b83a took 20,004 s of CPU and 57.7 minutes on 8 cores on a slow day (13,656 s and 39.8 minutes on dfb4904 with the same decks), over the 10,000 s budget of a 2-core machine and the 30 minutes, and stands in the pending list as ci_cpu (doc/run_time.md section 2). The design review findings and their tests are in doc/design_review.rst, and each design failure met is described in doc/notes.
 
 `signoff run signoff/cutlo.toml --release` was run once, on a clone of commit 94a78f6 beside the project, with make quad, model, bringup and budget beside it on the same machine (44.7 minutes). Its verdict was SIGNOFF FAIL: lock, goals (total power 21.649 mW) and faults (3 of 3) passed, and spec passed 54 of 56 items. The two items that stand between the project and SIGNOFF PASS are the rows bandwidth_high (1.5635 to 1.7144 MHz against at most 1.5, model) and amplitude_ceiling (0.8584 V at tt against at most 0.8, vco bench, schematic with the extracted divider), which a release does not take as pending. Neither carries out_of_reach in the locked limits. An earlier attempt on commit cbb18d3, with more work beside it, also lost the vco rows at ss and ff to the bench's 20-minute time-out (design note: Vco bench: time-out on a loaded machine).
 

@@ -71,6 +71,8 @@ The next commit, 0b22425, removed that pending row and declared the fault on the
 
 A whole run on a fresh clone of commit dfb4904 beside the project (the documents on calibration codes and temperature; no deck, bench or limit changed since 0b22425), with an empty HOME and CI=true, took 39.8 minutes and 13,656 s of CPU (user 13,584 s and system 72 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list (1,698 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (627 s of wall time). The pump bench alone at tt (`signoff sim signoff/cutlo.toml pump --corner tt`) took 42.3 s of CPU (user 42.1 s and system 0.2 s) on the idle machine after the run, so the day was about as fast as that of the run on 1f9f629. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
 
+A whole run on a fresh clone of commit 889b83a beside the project (the substrate tie under the divider's bias row and the latch-up check at make gds; no deck, bench or limit changed), with an empty HOME and CI=true, took 57.7 minutes and 20,004 s of CPU (user 19,835 s and system 169 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml (spec 2 of 2, div2_iq_error 0.1252 deg, wiring 418.1 fF) and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list at the same figures as on dfb4904 (2,487 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (882 s of wall time). The pump bench alone at tt took 67.5 s of CPU (user 66.9 s and system 0.5 s) on the idle machine after the run, 1.6 times its 42.3 s after the run on dfb4904, so the day was slow; scaled by that ratio the run's CPU is about 12,500 s. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
+
 ## 3. Runs outside CI
 
 The make targets that run at one corner or at every corner are run on fresh clones, each with an empty HOME, beside other work on the same machine. The last runs were `make corners` and `make loop` on fresh clones of commit e55f3a6, one after the other on 3 cores. make loop takes its correction, drift and agreement over 40 reference cycles, and the loop bench takes its rows over ten. Other simulations and flows of the project shared the machine throughout (load 6 to 9 on 8 cores, and a whole sign-off run during the loop run), and the same benches took 1.7 to 1.9 times the CPU time of the CI runs of section 2 (loop bench at tt 2,389 s against 1,259 to 1,312 s, vco bench at tt 640 s against 331 s). make quad, make model, make bringup and make budget then ran on fresh clones of commits e6255dc and b2d6710, after the quad target gained its extracted netlist and the targets at one corner took the extracted divider (design notes: make quad on a fresh clone, make targets on the extracted divider), beside a whole sign-off run, and make layout JOBS=2 on a fresh clone of commit b2d6710. make crossings comes from a fresh clone of commit 7a4056c. make loop ran again on a fresh clone of commit 15b3b3e, the first with the loop bench's shorter whole-netlist runs, with other simulations and a flow of the project beside it (load 7 to 11 on 8 cores). The table below gives each target's wall and CPU time (user plus system, from `time`).
