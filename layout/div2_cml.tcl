@@ -546,7 +546,7 @@ via 1 3 -76.0 $vss_b
 # Substrate tie under the bias nmos row, on vss_b. The ring alone leaves
 # XMNE's diffusion 20.35 um from the nearest tie, past the 20 um that
 # latch-up rule LU.b allows for every part of N+Activ outside NWell; the
-# strip brings every part of this row within 6 um.
+# strip brings every part of this row within 6.9 um.
 rect psd -66.0 [expr {$vss_b - 0.6}] -50.5 [expr {$vss_b + 0.6}]
 rect psc -65.65 [expr {$vss_b - 0.25}] -50.85 [expr {$vss_b + 0.25}]
 rect metal1 -66.0 [expr {$vss_b - 0.6}] -50.5 [expr {$vss_b + 0.6}]

@@ -10,7 +10,7 @@ The bias mirror's nmos row (XMN0, XMNK, XMNE) stands 20 um above the ring's lowe
 
 ## 3. Change
 
-layout/div2_cml.tcl draws a substrate tie under the row on vss_b: 1.2 um of p+ diffusion from x = -66.0 to -50.5 um with a 0.5 um contact strip inside and Metal1 over it, joined to the vss_b line by three via stacks. Every part of the row is now within 6 um of a tie. scripts/latchup.py checks each part of the N+Activ against the rule's space (read from the kit deck's rule values, grown as a disc) at every `make gds`, and the build fails on any part out of reach; tests/test_layout_gds.py holds its cases, among them a strip whose near end is within reach and whose far part is not.
+layout/div2_cml.tcl draws a substrate tie under the row on vss_b: 1.2 um of p+ diffusion from x = -66.0 to -50.5 um with a 0.5 um contact strip inside and Metal1 over it, joined to the vss_b line by three via stacks. Every part of the row is now within 6.9 um of a tie. scripts/latchup.py checks each part of the N+Activ against the rule's space (read from the kit deck's rule values, grown as a disc) at every `make gds`, and the build fails on any part out of reach; tests/test_layout_gds.py holds its cases, among them a strip whose near end is within reach and whose far part is not.
 
 ## 4. Result
 
