@@ -81,10 +81,10 @@ def out_of_reach(layout, cell, space):
         raise LatchupError("cell %s holds no Activ" % cell.name)
     pwell = db.Region(cell.bbox()) - region(layout, cell, PWELL_BLOCK) - region(layout, cell, NWELL)
     psd = region(layout, cell, PSD)
-    nactiv = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
-    tie = (activ & psd) & pwell
-    reach = tie.merged().minkowski_sum(disc(space / layout.dbu)) if not tie.is_empty() else db.Region()
-    return (nactiv - reach).merged(), nactiv.merged().count(), tie.merged().count()
+    nactiv = ((activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell).merged()
+    ties = ((activ & psd) & pwell).merged()
+    reach = ties.minkowski_sum(disc(space / layout.dbu))
+    return (nactiv - reach).merged(), nactiv.count(), ties.count()
 
 
 def main(argv=None):
