@@ -71,7 +71,7 @@ The next commit, 0b22425, removed that pending row and declared the fault on the
 
 A whole run on a fresh clone of commit dfb4904 beside the project (the documents on calibration codes and temperature; no deck, bench or limit changed since 0b22425), with an empty HOME and CI=true, took 39.8 minutes and 13,656 s of CPU (user 13,584 s and system 72 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list (1,698 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (627 s of wall time). The pump bench alone at tt (`signoff sim signoff/cutlo.toml pump --corner tt`) took 42.3 s of CPU (user 42.1 s and system 0.2 s) on the idle machine after the run, so the day was about as fast as that of the run on 1f9f629. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
 
-A whole run on a fresh clone of commit 889b83a beside the project (the substrate tie under the divider's bias row and the latch-up check at make gds; no deck, bench or limit changed), with an empty HOME and CI=true, took 57.7 minutes and 20,004 s of CPU (user 19,835 s and system 169 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml (spec 2 of 2, div2_iq_error 0.1252 deg, wiring 418.1 fF) and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list at the same figures as on dfb4904 (2,487 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (882 s of wall time). The pump bench alone at tt took 67.5 s of CPU (user 66.9 s and system 0.5 s) on the idle machine after the run, 1.6 times its 42.3 s after the run on dfb4904, so the day was slow; scaled by that ratio the run's CPU is about 12,500 s. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
+A whole run on a fresh clone of commit 889b83a beside the project (the substrate tie under the divider's bias row and the latch-up check at make gds; no deck, bench or limit changed), with an empty HOME and CI=true, took 57.7 minutes and 20,004 s of CPU (user 19,835 s and system 169 s) and exited 0: SIGNOFF PASS for signoff/div2_cml.toml (spec 2 of 2, div2_iq_error 0.1252 deg and wiring 418.1 fF on the extracted divider) and SIGNOFF OPEN for signoff/cutlo.toml, spec 78 of 81 items with the three failing items on the pending list at the same figures as on dfb4904 (2,487 s of wall time), goals (total power 22.446 mW) and faults 4 of 4 passed (882 s of wall time). The pump bench alone at tt took 67.5 s of CPU (user 66.9 s and system 0.5 s) on the idle machine after the run, 1.6 times its 42.3 s after the run on dfb4904, so the day was slow; scaled by that ratio the run's CPU is about 12,500 s. The run is over the 10,000 s of CPU and the 30 minutes on 8 cores (ci_cpu).
 
 ## 3. Runs outside CI
 

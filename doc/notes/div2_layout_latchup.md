@@ -14,4 +14,4 @@ layout/div2_cml.tcl draws a substrate tie under the row on vss_b: 1.2 um of p+ d
 
 ## 4. Result
 
-`make gds` on the layout of this note, which runs scripts/latchup.py: 69 N+Activ shapes, 51 ties, every part within reach; on the GDS drawn without the strip it reports the one part above. `signoff run signoff/div2_cml.toml --only drc,lvs,pex` passes drc, lvs and pex, with area 15,983 um2 and wiring capacitance 418.1 fF, as before.
+`make gds` on the layout of this note, which runs scripts/latchup.py: 69 N+Activ shapes, 51 ties, every part within reach; on the GDS drawn without the strip it reports the one part above. `signoff run signoff/div2_cml.toml --only drc,lvs,pex` passes drc, lvs and pex, with area 15,983 um2 and wiring capacitance 418.1 fF of the extracted divider, as before.
